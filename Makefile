@@ -1,0 +1,40 @@
+# liamux receiver slice
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+CORNERS := tt ss ff ss_lowr
+SIZING := $(wildcard benches/sizing/*.sp)
+SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
+
+.PHONY: all lane test sizing channel signoff clean
+
+all: test
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+lane: $(VENV)/done
+	$(PY) -m model.lane --corner $(CORNER)
+
+test: $(VENV)/done
+	$(PY) -m pytest -q tests
+
+channel: $(VENV)/done
+	$(PY) -m model.channel
+
+sizing: $(SIZING_RUNS)
+
+build/sizing/%.log: $(VENV)/done
+	@mkdir -p $(dir $@)
+	$(PY) -m model.spice benches/sizing/$(notdir $(patsubst %/,%,$(dir $@))).sp \
+		--corner $(basename $(notdir $@)) --dir $(basename $@) > $@
+
+signoff: $(VENV)/done
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/rx.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+latch_dac currents and headroom against code, clock held at 0.6 Vppd
+.include cells/latch_dac.sp
+
+* supply and vbn reference
+vdd vdd 0 {vdd}
+vref rtop 0 25.55m
+xrref rtop rbot sky130_fd_pr__res_generic_po w=1 l=10
+vsense rbot 0 0
+fref vdd vbn vsense 1
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* outputs at the latch common mode, clock tracking
+vqp qp 0 1.5
+vqn qn 0 1.5
+vhp hp 0 1.5
+vhn hn 0 1.5
+vckp ckp 0 1.15
+vckn ckn 0 0.85
+
+* codes
+vo0 off_0 0 0
+vo1 off_1 0 0
+vo2 off_2 0 0
+vo3 off_3 0 0
+vo4 off_4 0 0
+vo5 off_5 0 0
+vh0 h1_0 0 0
+vh1 h1_1 0 0
+vh2 h1_2 0 0
+vh3 h1_3 0 0
+vh4 h1_4 0 0
+
+xdac qp qn hp hn ckp ckn off_0 off_1 off_2 off_3 off_4 off_5 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd 0 latch_dac
+
+.control
+op
+let high = v(vdd)
+set hi = "$&high"
+let unit_ua = i(vsense) * 1e6
+echo "unit_ua = $&unit_ua"
+let h1_zero_ua = -i(vhp) * 1e6
+echo "h1_zero_ua = $&h1_zero_ua"
+
+* h1 step and full scale
+alter vh0 dc = $hi
+op
+let h1_step_ua = -i(vhp) * 1e6
+echo "h1_step_ua = $&h1_step_ua"
+set step = "$&h1_step_ua"
+alter vh1 dc = $hi
+alter vh2 dc = $hi
+alter vh3 dc = $hi
+alter vh4 dc = $hi
+op
+let h1_full_ua = -i(vhp) * 1e6
+echo "h1_full_ua = $&h1_full_ua"
+let h1_full_steps = h1_full_ua / $step
+echo "h1_full_steps = $&h1_full_steps"
+let h1_tail_vds = v(xdac.th4)
+echo "h1_tail_vds = $&h1_tail_vds"
+
+* hold phase
+alter vckp dc = 0.85
+alter vckn dc = 1.15
+op
+let h1_hold_ua = -i(vhp) * 1e6
+echo "h1_hold_ua = $&h1_hold_ua"
+alter vckp dc = 1.15
+alter vckn dc = 0.85
+alter vh0 dc = 0
+alter vh1 dc = 0
+alter vh2 dc = 0
+alter vh3 dc = 0
+alter vh4 dc = 0
+
+* offset step and ends, current sunk from qn counted positive
+alter vo0 dc = $hi
+op
+let offset_step_ua = (i(vqp) - i(vqn)) * 1e6
+echo "offset_step_ua = $&offset_step_ua"
+alter vo1 dc = $hi
+alter vo2 dc = $hi
+alter vo3 dc = $hi
+alter vo4 dc = $hi
+op
+let offset_max_ua = (i(vqp) - i(vqn)) * 1e6
+echo "offset_max_ua = $&offset_max_ua"
+let offset_tail_vds = v(xdac.to0)
+echo "offset_tail_vds = $&offset_tail_vds"
+alter vo0 dc = 0
+alter vo1 dc = 0
+alter vo2 dc = 0
+alter vo3 dc = 0
+alter vo4 dc = 0
+alter vo5 dc = $hi
+op
+let offset_min_ua = (i(vqp) - i(vqn)) * 1e6
+echo "offset_min_ua = $&offset_min_ua"
+.endc
+.end

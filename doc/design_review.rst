@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and worked concrete
+cases through it. Each fault below has its failing case, its severity, the fix now in the design,
+and the test or run that covers it. Findings R1 to R10 came from the first review of the plan,
+C1 to C5 from a second reading of the plan and the specification. Where a fix belongs to a part
+that is not built yet, the rule is carried into that part's description and the part is on
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A retiming latch transparent while its own speculative latches track passes the tracking
+       mux output to the other half's select, so PRBS7 fails at every corner.
+     - high
+     - Each retiming latch is transparent while its own speculative latches hold
+       (``cells/dfe_core.sp``).
+     - ``benches/loop.sp``: both halves with crossed selects, PRBS7 with h1 near the top of the
+       DAC, at tt and ss; the lane bench at every corner.
+   * - R2
+     - DAC current during hold fights the hold pair, so 120 mV of h1 is out of reach and the
+       mV per code follows the hold gain.
+     - high
+     - ``latch_dac`` is steered by the latch clock and flows only while its latch tracks. The h1
+       full scale is sized at ff and -40 C, the offset step at ss_lowr.
+     - The ``dac`` bench finds each threshold from clocked decisions at every code; the lane's
+       DC step deck and ``tests/test_dac_polarity.py`` run the clocked cell.
+   * - R3
+     - Tails mirrored from a fixed current move every I*R drop with poly resistance, and the CTLE
+       output falls to 1.04 V at ss, starving the latch clock pair.
+     - high
+     - Replica bias holds I*R to a fraction of the supply; lvt sample and clock pairs; levels set
+       from the model's VGS and VDSAT.
+     - ``benches/sizing/ctle_op.sp`` and ``benches/sizing/latch_op.sp`` print VDS - VDSAT of
+       every tail and pair at ss and ss_lowr and fail below 50 mV.
+   * - R4
+     - With gate gain 1.2 alone the latch time constant is about 250 ps at ss_lowr and a 25 mV
+       half eye takes longer than 1 UI to resolve.
+     - high
+     - Hold-loop gain A >= 2.2 and output RC <= 50 ps at ss_lowr, recorded in the sizing tables.
+     - ``benches/loop.sp`` prints clock-to-output and set-up slack at tt, ss and ss_lowr.
+   * - R5
+     - One divided clock cannot keep 150 ps from every edge of both half-rate streams, and a
+       divider in the clock path moves by hundreds of ps over corners.
+     - high
+     - An alignment latch on the odd half; the first deserialiser stage samples with the
+       undivided ``ck1600``; the divider is synchronous.
+     - The lane bench prints ``sample_margin_even_ps`` and ``sample_margin_odd_ps``.
+   * - R6
+     - The sequencer's reset stopped the divider that clocks the sequencer, so start-up
+       deadlocked.
+     - high
+     - ``clkdiv`` is reset by power-on reset only. The registers and watchdog run on ``pclk``.
+     - Comes with the logic (cocotb cases with and without the bench clock).
+   * - R7
+     - A self-synchronising checker locks on an all-zero stream, so a dead lane reports no errors.
+     - high
+     - Lock needs a non-zero state and a run of matching words; stuck or unbalanced words count
+       as errors.
+     - Comes with the logic and the margin scan.
+   * - R8
+     - A source behind a 100 nF coupling capacitor that starts on a bit shifts the whole run by
+       half the swing.
+     - high
+     - Every coupled source starts at its mean; the lane script checks the mean differential at
+       the termination and both latch clocks before it counts bits.
+     - ``tests/test_lane_mean.py``: a driver that starts on a 1 fails the check, one that starts
+       at its mean passes.
+   * - R9
+     - Live data through a 100 Ohm calibration short makes each vote near the trip point a coin
+       toss.
+     - high
+     - ``cal_short`` is at most 50 Ohm at every corner; the input is quiet during calibration;
+       votes either side of the result must be near unanimous.
+     - ``benches/sizing/cal_short_ron.sp`` for the resistance; the vote rule comes with the logic.
+   * - R10
+     - Offset rows with samples and no corners run at typical only.
+     - medium
+     - The offset rows run 30 samples at all four corners.
+     - Comes with the offset bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A DAC of one h1 sign wired crossed on the -h1 latch also reverses that latch's offset
+       code, so calibration forcing and trim searches run the wrong way on two latches.
+     - high
+     - ``latch_dac`` has separate h1 pins (``hp``, ``hn``) and only those are crossed. A higher
+       offset code favours a 1 on all four latches.
+     - ``tests/test_dac_polarity.py`` checks the offset direction on the plain and the crossed
+       connection, and the h1 direction of each, in transistors at tt.
+   * - C2
+     - The odd half delivers the earlier bit of each pair, so a gearbox that puts even first
+       scrambles every word.
+     - high
+     - The serial order is ``d_odd[0], d_even[0], d_odd[1], d_even[1]`` and so on.
+     - The lane script interleaves odd first (``tests/test_measure.py`` shows that the other
+       order gives errors). Replaying lane words through ``rx_gearbox`` comes with the logic.
+   * - C3
+     - Deserialiser outputs that change on the rising ``clk200`` edge race the logic's input
+       flops behind a routed clock tree.
+     - high
+     - The deserialiser outputs change at the ``ck1600`` edge nearest the falling ``clk200``
+       edge, and the logic samples them on the rising edge.
+     - ``benches/sizing/deser_*.sp`` print the time from output change to rising ``clk200``.
+       Output delays measured on the lane go into the flow's constraints when the flow exists.
+   * - C4
+     - The h1 search starts before the host sends PRBS, so early codes count as errors and the
+       chosen code is off by several steps.
+     - high
+     - After calibration the sequencer waits, with its own time-out, for the host to set a
+       PRBS-running bit in ``rx_regs``, then sweeps from code 0.
+     - Comes with the logic (a late-host case in the cocotb bench).
+   * - C5
+     - An eye figure that assumes perfect h1 cancellation hides a wrong h1 code.
+     - high
+     - ``spec_eye_mv`` is twice the smallest signed distance from a sample to the threshold of
+       the latch in use, at the h1 code in use.
+     - ``model/measure.py`` and ``tests/test_measure.py`` (a deliberately wrong code shrinks the
+       eye). The model side comes with the model.

@@ -1,0 +1,129 @@
+# liamux
+
+liamux is a 3.2 Gb/s NRZ receiver slice in SKY130 at 1.8 V for the host side of an optical
+module retimer. It takes the host signal from the pads through a 100 Ohm termination and one
+CTLE stage into a half-rate, one-tap, loop-unrolled DFE, and hands 2 x 8 bits at 200 MHz to the
+logic. Every analog block is a hand-written transistor netlist on the SKY130 PDK, simulated in
+ngspice 45.
+
+What sets the design apart is its DFE: each half has two speculative CML latches whose
+thresholds are set by clocked current DACs (the DAC current flows only while its latch tracks,
+so it never fights the hold pair), a symmetric source-coupled 2:1 mux picked by the other half's
+decision, and a retiming latch. Every CML gate is sized by the swing-first method of the SCL
+thesis (Design and Optimization of Source Coupled Logic in Multi-Gbit/s Clock and Data Recovery
+Circuits, Chapter 4): swing, then tail current, then width, for unity gain at ss_lowr, the corner
+of lowest gm*R.
+
+```
+ bench driver    channel model                       rx_lane (transistors)
+ 800 mVppd ─ AC ─ pad ─ trace ─ connector ─ pad_esd ─ term ─ ctle ─┬─ dfe_core even ─────────────── cml2cmos ─ deser ─ d_even[7:0]
+ 50 Ω/side 100 nF                                      (vcm)  │    │   sel ▲▼ sel
+ 30 ps edges                                          cal_short   └─ dfe_core odd ─ align latch ─ cml2cmos ─ deser ─ d_odd[7:0]
+ bench clock 1.6 GHz ─ ck_buf ─ latch clocks ─ cml2cmos ─ ck1600 ─ clkdiv ─ clk200
+ iref 100 µA ─ bias (replica) ─ vbn, vcm, vck           codes ─ latch_dac x4 (clocked) ─ latch outputs
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows that are not met yet, and every part of the specification not built yet, are listed with
+their reasons in `signoff/pending`.
+
+## Setting up
+
+Two commands do all the set-up on a fresh machine with the PDK, ngspice and `signoff`:
+
+| Command | What it does |
+|---|---|
+| `make lane` | builds the Python environment and runs the whole transistor lane at tt (`CORNER=ss` and so on for the others) |
+| `make test` | builds the Python environment and runs the tests |
+
+`make sizing` runs every sizing deck at the four corners, `make channel` regenerates the channel
+subcircuit and its plot, and `make signoff` runs the sign-off.
+
+The project needs `signoff`, the sign-off command of this workplace. It judges every row of the
+specification from the benches here, and only a run whose last line is `SIGNOFF PASS` is signed
+off. `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`.
+
+## Blocks
+
+Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`; `dfe_core` and
+`rx_lane` are parents that the decks include.
+
+| Block | Contents |
+|---|---|
+| `pad_esd` | ESD diode to vss, gate-tied pmos junction to vdd, MIM plate; 200 fF per pad at tt |
+| `term` | two 50 Ohm `res_generic_po` legs to the centre tap `vcm` |
+| `ctle` | source-degenerated CML stage with split tails, 4 mA |
+| `cal_short` | transmission gate across the CTLE outputs, at most 50 Ohm |
+| `cml_latch` | CML latch, used as speculative, retiming and alignment latch |
+| `cml_mux` | symmetric source-coupled 2:1 mux with a level-shifted select |
+| `latch_dac` | clocked current DAC, 6-bit signed offset on `qp qn`, 5-bit h1 on `hp hn` |
+| `dfe_core` | one half: two speculative latches, mux, retiming latch |
+| `ck_buf` | clock termination, receiver and two AC-coupled latch clock drivers |
+| `cml2cmos` | CML to CMOS converter for both data halves and the clock |
+| `deser` | 1:8 shift register on `ck1600` with an output register |
+| `clkdiv` | synchronous divide by 2, 4 and 8, reset by power-on reset only |
+| `bias` | replica bias for every tail (I*R held to a fraction of the supply), `vcm`, `vck` |
+| `rx_lane` | the lane |
+
+## Lane ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `padp`, `padn` | in | host signal from the channel |
+| `ckp`, `ckn` | in | 1.6 GHz clock, driven through 50 Ohm per side and 100 nF |
+| `iref` | in | 100 uA reference current into the lane |
+| `por_b` | in | power-on reset, active low, resets `clkdiv` only |
+| `cal`, `calb` | in | shorts the CTLE outputs for offset calibration |
+| `off_ep`, `off_en`, `off_op`, `off_on` [5:0] | in | offset codes, two's complement, for the even +h1, even -h1, odd +h1 and odd -h1 latches; a higher code favours a 1 |
+| `h1` [4:0] | in | h1 code, common to the four latches |
+| `d_even`, `d_odd` [7:0] | out | deserialised bits, bit 0 earliest; they change near the falling edge of `clk200` |
+| `clk200` | out | data clock for the logic |
+| `vdd`, `vss` | supply | 1.8 V +- 5 % |
+
+The serial order is `d_odd[0], d_even[0], d_odd[1], d_even[1]` and so on, because the alignment
+latch on the odd half lets both halves change after the same clock edge, one bit apart.
+
+## Departures from the plan
+
+- `rx_lane` has a `calb` input beside `cal`, so that no inverter sits in a parent cell.
+- The ESD path from pad to vdd is the drain junction of a gate-tied pmos, because the PDK's
+  `pd2nw` diodes stop ngspice's transient (`doc/failures.rst`).
+- The replica holds I*R to a fixed fraction of the supply, so the CTLE output common mode is
+  1.39 V at 1.71 V but 1.46 V at tt and 1.54 V at ff. The latches were checked over that range.
+- `cml_mux` level-shifts its select inside the cell, so that the lower pair switches fully.
+
+## How the lane bench works
+
+`model/lane.py` is the lane bench. Under `signoff` it builds its decks from `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`; with `--corner` it writes both itself. It runs, at the same corner:
+
+1. a front-end pulse (driver, channel, pads, termination, CTLE, with both DFE halves as load) for
+   the pulse peak, its delay and h1 at the latch inputs;
+2. a DC sweep of a tracking latch with its DAC at h1 codes 0 and 31, for the h1 step;
+3. a short lane run with idle data, for the delay from the bench clock to the latch clocks;
+4. the lane: PRBS7 twice through the channel, the bench clock placed so that the even latch clock
+   edge falls on the pulse peak.
+
+Until the logic and the model exist, the offset codes are 0 and the h1 code is the pulse's h1
+divided by the DAC step. Before it counts bits the script checks that the mean differential at
+the termination and at both latch clocks is within 10 mV of zero (a driver that starts on a 1
+fails this, `tests/test_lane_mean.py`). It samples `d_even` and `d_odd` on rising `clk200`,
+aligns them with the bits sent and prints `errors` and `compared_bits`. `spec_eye_mv` is twice
+the smallest signed distance, at the sampling instants, from the latch input to the threshold of
+the latch in use at the h1 code in use. `energy_pj_per_bit` is the lane's average supply current
+(clock buffers, bias and `iref` included) times VDD over 3.2 Gb/s. `sample_margin_even_ps` and
+`sample_margin_odd_ps` are the shortest times from a `ck1600` rising edge to a data transition at
+each deserialiser input.
+
+No behavioural stand-ins were used: the lane was closed directly on the transistor blocks.
+
+## Documents
+
+- `doc/sizing.rst`: sizing tables of every block, with the deck that made each figure.
+- `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
+- `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/channel_loss.png`: the channel's SDD21 and pulse response.
