@@ -8,7 +8,7 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane test sizing channel signoff clean
+.PHONY: all lane test sizing loop channel signoff clean
 
 all: test
 
@@ -27,6 +27,11 @@ channel: $(VENV)/done
 	$(PY) -m model.channel
 
 sizing: $(SIZING_RUNS)
+
+loop: $(VENV)/done
+	for corner in $(CORNERS); do \
+		$(PY) -m model.spice benches/loop.sp --corner $$corner --dir build/loop/$$corner || exit 1; \
+	done
 
 build/sizing/%.log: $(VENV)/done
 	@mkdir -p $(dir $@)

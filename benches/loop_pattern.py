@@ -4,19 +4,14 @@
 import argparse
 import os
 import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.stimulus import prbs7  # noqa: E402
 
 UI = 312.5e-12
 START = 4 * UI
 EDGE = 30e-12
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def pwl(points):

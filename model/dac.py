@@ -67,6 +67,7 @@ def configs():
     found = [Config("reference", dac="off"), Config("bare", dac="none")]
     found += [Config(f"h1_{code}", h1=code) for code in range(H1_TOP + 1)]
     found += [Config("offset_min", offset=OFFSET_MIN), Config("offset_max", offset=OFFSET_MAX)]
+    found += [Config("offset_minus_one", offset=-1), Config("offset_plus_one", offset=1)]
     return found
 
 
@@ -268,13 +269,15 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
     stop = hold_start(cycles) + PERIOD / 2
     lines = ["dac clocked thresholds"] + _common(netlist_path, netlist_text, dac)
 
-    # clock around vck, real edges and source impedance
+    # Clock around a buffered copy of vck. Unbuffered, the gate charge of the DAC clock pairs
+    # moved vck by about 3 mV at each code change, which a lane with static codes never sees.
     width = PERIOD / 2 - EDGE
     amplitude = CLOCK_VPPD / 4
     lines += [
-        f"vclock_p ckp_src vck PULSE({-amplitude} {amplitude} {CLOCK_DELAY:.4e} "
+        "eclock_cm clock_cm 0 vck 0 1",
+        f"vclock_p ckp_src clock_cm PULSE({-amplitude} {amplitude} {CLOCK_DELAY:.4e} "
         f"{EDGE:.3e} {EDGE:.3e} {width:.4e} {PERIOD:.4e})",
-        f"vclock_n ckn_src vck PULSE({amplitude} {-amplitude} {CLOCK_DELAY:.4e} "
+        f"vclock_n ckn_src clock_cm PULSE({amplitude} {-amplitude} {CLOCK_DELAY:.4e} "
         f"{EDGE:.3e} {EDGE:.3e} {width:.4e} {PERIOD:.4e})",
         f"rclock_p ckp_src ckp {SOURCE_OHMS}",
         f"rclock_n ckn_src ckn {SOURCE_OHMS}",
@@ -401,10 +404,14 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder):
 
     def run_pass(pending, windows):
         stage = next(passes)
-        with_dac = [config for config in pending if config.dac == "on"]
-        half = (len(with_dac) + 1) // 2
-        decks = [(with_dac[:half], "on"), (with_dac[half:], "on")]
-        decks += [([config for config in pending if config.dac == kind], kind) for kind in ("off", "none")]
+        decks = []
+        h1_codes = sorted((c for c in pending if c.dac == "on" and c.offset == 0), key=lambda c: c.h1)
+        half = (len(h1_codes) + 1) // 2
+        decks += [(h1_codes[:half], "on"), (h1_codes[half:], "on")]
+        for sign in (1, -1):
+            decks.append((sorted((c for c in pending if c.dac == "on" and c.offset * sign > 0),
+                                 key=lambda c: c.offset), "on"))
+        decks += [([c for c in pending if c.dac == kind], kind) for kind in ("off", "none")]
         decks = [(group, kind) for group, kind in decks if group]
         outcome = {}
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -417,7 +424,8 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder):
         return outcome
 
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
-        anchors = ["reference", "bare", "h1_0", f"h1_{H1_TOP}", "offset_min", "offset_max"]
+        anchors = ["reference", "bare", "h1_0", f"h1_{H1_TOP}", "offset_min", "offset_max",
+                   "offset_minus_one", "offset_plus_one"]
         wide = tuple(np.linspace(ANCHOR_LOW, ANCHOR_HIGH, COARSE_LEVELS))
         results, records = resolve([chosen[name] for name in anchors], {name: wide for name in anchors},
                                    run_pass, summary)
@@ -451,6 +459,12 @@ def figures_from(results, records):
     if "offset_min_mv" in figures and "offset_max_mv" in figures:
         figures["offset_step_mv"] = (figures["offset_min_mv"] - figures["offset_max_mv"]) / (OFFSET_MAX - OFFSET_MIN)
 
+    # codes -1 and +1 sit either side of the sign change, where the summed current jumps
+    zero = centre("h1_0")
+    if zero is not None and centre("offset_minus_one") is not None and centre("offset_plus_one") is not None:
+        figures["offset_sign_step_min_mv"] = min(centre("offset_minus_one") - zero,
+                                                 zero - centre("offset_plus_one")) * 1e3
+
     # both follow a 0 decision, so this is the decision memory that the DAC's load adds
     if centre("bare") is not None and reference is not None:
         figures["dac_memory_mv"] = (reference - centre("bare")) * 1e3
@@ -469,9 +483,9 @@ def figures_from(results, records):
     return figures
 
 
-REQUIRED = ["h1_top_mv", "h1_zero_mv", "h1_codes", "h1_nonmonotonic", "h1_step_min_mv", "h1_step_max_mv",
-            "offset_min_mv", "offset_max_mv", "offset_step_mv", "held_one_mv", "held_zero_mv",
-            "held_off_mv", "dac_memory_mv"]
+REQUIRED = ["h1_top_mv", "h1_zero_mv", "h1_codes", "h1_nonmonotonic", "h1_step_min_mv",
+            "h1_step_max_mv", "offset_min_mv", "offset_max_mv", "offset_step_mv",
+            "offset_sign_step_min_mv", "held_one_mv", "held_zero_mv", "held_off_mv", "dac_memory_mv"]
 
 
 def _local_files(corner, folder):

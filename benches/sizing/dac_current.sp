@@ -58,6 +58,8 @@ let h1_full_steps = h1_full_ua / $step
 echo "h1_full_steps = $&h1_full_steps"
 let h1_tail_vds = v(xdac.th4)
 echo "h1_tail_vds = $&h1_tail_vds"
+let h1_switch_drop = v(xdac.sh) - v(xdac.th4)
+echo "h1_switch_drop = $&h1_switch_drop"
 
 * hold phase
 alter vckp dc = 0.85

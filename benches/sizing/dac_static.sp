@@ -55,7 +55,7 @@ alter vh1 dc = $hi
 alter vh2 dc = $hi
 alter vh3 dc = $hi
 alter vh4 dc = $hi
-dc vid -0.05 0.3 0.5m
+dc vid -0.05 0.45 0.5m
 meas dc h1_top when v(qp)=v(qn)
 let h1_top_mv = h1_top * 1e3
 echo "h1_top_mv = $&h1_top_mv"

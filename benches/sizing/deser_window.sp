@@ -39,9 +39,9 @@ foreach mode 0 1
     meas tran vsup find v(vdd) at=1n
     set vsup = "$&vsup"
     if $polarity eq 1
-      meas tran t_q when v(xdut.s_0)=0.9 fall=1 from=2.09n
-    else
       meas tran t_q when v(xdut.s_0)=0.9 rise=1 from=2.09n
+    else
+      meas tran t_q when v(xdut.s_0)=0.9 fall=1 from=2.09n
     end
     let tcq_ref = t_q - 2.09n
     set tcq_ref = "$&tcq_ref"
@@ -63,9 +63,9 @@ foreach mode 0 1
       let late = 2.09n + 1.1 * $tcq_ref
       meas tran level_late find v(xdut.s_0) at=$&late
       if $polarity eq 1
-        let pass = (level lt 0.5 * $vsup) & (level_late lt 0.5 * $vsup)
-      else
         let pass = (level gt 0.5 * $vsup) & (level_late gt 0.5 * $vsup)
+      else
+        let pass = (level lt 0.5 * $vsup) & (level_late lt 0.5 * $vsup)
       end
       if pass
         set good = $trial

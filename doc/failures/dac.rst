@@ -19,10 +19,10 @@ and its tails off, and the offset ends came out at +31 and −25 mV instead of m
 the pair with no tail now hangs on ``hn``. The offset ends are symmetric again, and the threshold
 moves the same way after a 1 as after a 0, so what is left is decision memory and not an offset.
 
-Tracking estimate overstated the DAC reach by 1.6 times
+Tracking estimate overstated the DAC reach by 1.8 times
 -------------------------------------------------------
 
-``benches/sizing/dac_static.sp`` holds the latch tracking and predicted 227 mV at the top h1 code
+``benches/sizing/dac_static.sp`` holds the latch tracking and predicted 297 mV at the top h1 code
 at tt, where the clocked bench measured 161 mV. After the clock edge the latch's sample pair keeps
 discharging its source node into the outputs for about 50 ps, while the DAC current stops within
 10 ps, so the input gets an extra integration window that the DAC does not oppose. We size the
