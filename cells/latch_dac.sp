@@ -2,7 +2,7 @@
 .subckt latch_dac qp qn hp hn ckp ckn off_0 off_1 off_2 off_3 off_4 off_5 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd vss
 
 * h1 cells, sunk from hp
-xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=1 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ h1 step: 0.48 unit, 24 uA at tt, top code 156 mV at ff
+xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=1 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ h1 step: 0.48 unit, 24 uA at tt, top code 152 mV at ff
 xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.30 V at ss_lowr
 xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=2 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 2 cells
 xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
@@ -17,12 +17,18 @@ xh4s sh h1_4 th4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 ad=0.24 as=0.24 
 xhcp hp ckp sh vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ up to 890 uA at ff, 99 % switched by 0.6 Vppd
 xhcn vdd ckn sh vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ hold phase current to vdd
 
-* h1 pair replica on hn, no tail
+* h1 pair replica on hn
 xhbp hn ckp sb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same clock feedthrough into hn as xhcp gives hp
 xhbn vdd ckn sb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xhcn
 
+* bleeds, one per summing node
+xsh_bleed sh vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2.7 uA keeps sh driven when no h1 bit is set
+xsb_bleed sb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsh_bleed, so hn gets the same current as hp
+xsp_bleed sp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsh_bleed
+xsn_bleed sn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsp_bleed, so qp gets the same current as qn
+
 * offset cells, bits 0 to 4 sunk from qn
-xo0t to0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset step: 7.8 uA at tt, 1.49 mV at ss_lowr
+xo0t to0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset step: 7.8 uA at tt, 1.46 mV at ss_lowr
 xo0s sp off_0 to0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xo1t to1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 cells
 xo1s sp off_1 to1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 cells

@@ -51,6 +51,8 @@ xdes_odd odd_cmos ck1600 ck800 ck400 clk200
 + d_odd_0 d_odd_1 d_odd_2 d_odd_3 d_odd_4 d_odd_5 d_odd_6 d_odd_7 vdd vss deser
 
 * lane routes
+cw_padp padp vss 10f $ wire estimate, 50 um from pad to termination and CTLE
+cw_padn padn vss 10f $ wire estimate
 cw_cp cp vss 30f $ wire estimate, 150 um to both halves and the short
 cw_cn cn vss 30f $ wire estimate
 cw_cke_p cke_p vss 20f $ wire estimate, 100 um clock spine

@@ -168,7 +168,8 @@ def h1_figures(thresholds, reference):
         figures["h1_zero_mv"] = abs(relative[0]) * 1e3
     if relative[-1] is not None:
         figures["h1_top_mv"] = relative[-1] * 1e3
-    steps = [high - low for low, high in zip(relative[:-1], relative[1:]) if low is not None and high is not None]
+    steps = [high - low for low, high in zip(relative[:-1], relative[1:])
+             if low is not None and high is not None]
     if steps:
         figures["h1_step_min_mv"] = min(steps) * 1e3
         figures["h1_step_max_mv"] = max(steps) * 1e3
@@ -233,9 +234,10 @@ def _common(netlist_path, netlist_text, dac):
             "xmux qp qn mux_bp mux_bn mux_sp mux_sn mux_yp mux_yn vbn vdd 0 cml_mux",
         ]
     else:
+        pair = "sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
         lines += [
-            "xload_p vdd qp load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xload_n vdd qn load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xload_p vdd qp load_tail 0 {pair}",
+            f"xload_n vdd qn load_tail 0 {pair}",
             "xload_tail load_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         ]
     return lines
@@ -295,13 +297,15 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
         if config.bits() != previous_bits:
             for pin, bit in config.bits().items():
                 if bit != previous_bits[pin]:
-                    code_points[pin] += [(change, previous_bits[pin] * vdd), (change + LEVEL_EDGE, bit * vdd)]
+                    code_points[pin] += [(change, previous_bits[pin] * vdd),
+                                         (change + LEVEL_EDGE, bit * vdd)]
             previous_bits = config.bits()
         for offset, level in enumerate(levels):
             change = hold_start(start + offset - 1) + LEVEL_DELAY
             if level != previous:
-                positive += [(change, INPUT_CM + previous / 2), (change + LEVEL_EDGE, INPUT_CM + level / 2)]
-                negative += [(change, INPUT_CM - previous / 2), (change + LEVEL_EDGE, INPUT_CM - level / 2)]
+                for points, sign in ((positive, 1), (negative, -1)):
+                    points += [(change, INPUT_CM + sign * previous / 2),
+                               (change + LEVEL_EDGE, INPUT_CM + sign * level / 2)]
                 previous = level
     lines += [f"vdata_p dp_src 0 {_pwl(positive)}", f"vdata_n dn_src 0 {_pwl(negative)}",
               f"rdata_p dp_src dp {SOURCE_OHMS}", f"rdata_n dn_src dn {SOURCE_OHMS}"]
@@ -385,7 +389,7 @@ def resolve(chosen, windows, run_pass, summary):
                 windows[name] = tuple(np.linspace(low, high, COARSE_LEVELS))
                 still.append(config)
             else:
-                _warn(f"{name}: one decision only, next window would be {low * 1e3:.0f} to {high * 1e3:.0f} mV")
+                _warn(f"{name}: one decision only, gave up before {low * 1e3:.0f} to {high * 1e3:.0f} mV")
         pending = still
     for config in pending:
         if results[config.name] is not None:
@@ -457,13 +461,13 @@ def figures_from(results, records):
         if centre(name) is not None and reference is not None:
             figures[f"{name}_mv"] = (centre(name) - reference) * 1e3
     if "offset_min_mv" in figures and "offset_max_mv" in figures:
-        figures["offset_step_mv"] = (figures["offset_min_mv"] - figures["offset_max_mv"]) / (OFFSET_MAX - OFFSET_MIN)
+        span = figures["offset_min_mv"] - figures["offset_max_mv"]
+        figures["offset_step_mv"] = span / (OFFSET_MAX - OFFSET_MIN)
 
     # codes -1 and +1 sit either side of the sign change, where the summed current jumps
-    zero = centre("h1_0")
-    if zero is not None and centre("offset_minus_one") is not None and centre("offset_plus_one") is not None:
-        figures["offset_sign_step_min_mv"] = min(centre("offset_minus_one") - zero,
-                                                 zero - centre("offset_plus_one")) * 1e3
+    zero, below, above = centre("h1_0"), centre("offset_minus_one"), centre("offset_plus_one")
+    if None not in (zero, below, above):
+        figures["offset_sign_step_min_mv"] = min(below - zero, zero - above) * 1e3
 
     # both follow a 0 decision, so this is the decision memory that the DAC's load adds
     if centre("bare") is not None and reference is not None:
@@ -509,7 +513,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="local run: write the header and netlist from cells/")
     parser.add_argument("--clock-vppd", type=float,
-                        help=f"differential peak-to-peak latch clock of a local run (default {CLOCK_VPPD})")
+                        help=f"latch clock of a local run, differential peak to peak (default {CLOCK_VPPD})")
     args = parser.parse_args(argv)
     if args.clock_vppd is not None:
         if not args.corner:
@@ -535,7 +539,8 @@ def main(argv=None):
         header_text = handle.read()
     with open(netlist_path) as handle:
         netlist_text = handle.read()
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text, re.IGNORECASE | re.MULTILINE)
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text,
+                      re.IGNORECASE | re.MULTILINE)
     if not match:
         print("the header has no .param vdd", file=sys.stderr)
         return 2
@@ -545,7 +550,8 @@ def main(argv=None):
             return 2
 
     try:
-        results, records = measure_all(netlist_path, netlist_text, header_text, float(match.group(1)), folder)
+        vdd = float(match.group(1))
+        results, records = measure_all(netlist_path, netlist_text, header_text, vdd, folder)
         figures = figures_from(results, records)
     except (DacError, MeasureError, spice.SpiceError) as error:
         print(error, file=sys.stderr)

@@ -100,7 +100,8 @@ def read_raw(path):
         raise SpiceError(f"{path}: garbled header")
     if "complex" in flags:
         raise SpiceError(f"{path}: complex data is not read here")
-    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    payload = data[marker + 8:]
+    values = np.frombuffer(payload[: len(payload) // 8 * 8], dtype="<f8")
     if values.size < nvars * npoints:
         raise SpiceError(f"{path}: {values.size} values for {nvars} x {npoints}")
     table = values[: nvars * npoints].reshape(npoints, nvars)

@@ -38,13 +38,16 @@ let high = v(vdd)
 set hi = "$&high"
 let unit_ua = i(vsense) * 1e6
 echo "unit_ua = $&unit_ua"
-let h1_zero_ua = -i(vhp) * 1e6
-echo "h1_zero_ua = $&h1_zero_ua"
+let h1_bleed_ua = -i(vhp) * 1e6
+echo "h1_bleed_ua = $&h1_bleed_ua"
+set bleed = "$&h1_bleed_ua"
+let hn_bleed_ua = -i(vhn) * 1e6
+echo "hn_bleed_ua = $&hn_bleed_ua"
 
-* h1 step and full scale
+* h1 step and full scale, bleed taken off
 alter vh0 dc = $hi
 op
-let h1_step_ua = -i(vhp) * 1e6
+let h1_step_ua = -i(vhp) * 1e6 - $bleed
 echo "h1_step_ua = $&h1_step_ua"
 set step = "$&h1_step_ua"
 alter vh1 dc = $hi
@@ -52,7 +55,7 @@ alter vh2 dc = $hi
 alter vh3 dc = $hi
 alter vh4 dc = $hi
 op
-let h1_full_ua = -i(vhp) * 1e6
+let h1_full_ua = -i(vhp) * 1e6 - $bleed
 echo "h1_full_ua = $&h1_full_ua"
 let h1_full_steps = h1_full_ua / $step
 echo "h1_full_steps = $&h1_full_steps"

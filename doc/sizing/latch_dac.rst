@@ -31,7 +31,7 @@ Operation
 
 Each bit is a group of identical step cells, 2^k cells for bit k. A cell is one tail device on
 ``vbn`` and one NMOS switch driven by the code pin. The codes are static, so a cleared bit simply
-turns its tails off; nothing is dumped and the DAC draws only the current it uses. The switched
+turns its tails off. Nothing is dumped, and the DAC draws only the current it uses. The switched
 currents are summed on a common source node and steered by an ``nfet_01v8_lvt`` clock pair. The
 ``ckp`` side goes to the output and the ``ckn`` side goes to ``vdd``, so no DAC current reaches
 the latch while it holds (review finding R2).
@@ -47,9 +47,12 @@ from ``qn``, one step net toward a 0. The price is that codes just below zero dr
 of current, which lowers the output common mode by about 0.13 V (491 uA on 515 Ohm, split between
 the outputs) at code −1. The clocked steps either side of code 0 are checked below.
 
-The h1 clock pair is 24 um wide and its drain hangs on ``hp`` alone. A copy of the pair with no
-tail hangs on ``hn`` so both outputs get the same clock feedthrough and junction load. The two
-offset pairs are equal and already balance each other.
+The h1 clock pair is 24 um wide and its drain hangs on ``hp`` alone. A copy of the pair hangs on
+``hn`` so both outputs get the same clock feedthrough and junction load. The two offset pairs are
+equal and already balance each other. Each summing node, and the replica's source node, has a
+2.7 uA bleed tail that is always on. Without it a node whose last bit is cleared floats up slowly
+through its clock pair and leaks current from one output for over 100 ns. The bleeds on ``hp`` and
+``hn`` are equal, as are those on ``qp`` and ``qn``, so they add no threshold.
 
 Sizing
 ------
@@ -58,7 +61,7 @@ The DAC is not a logic gate, so the swing-first steps of the SCL thesis (Chapter
 Design Methodology) do not size it directly. Its currents follow from the latch, whose load
 resistance and tracking gain turn a DAC current into an input threshold. We first estimated the
 threshold per microampere with the latch held tracking (``dac_static.sp``), then sized the full
-scale from clocked decisions (``model.dac``), because the clocked threshold is only 0.47 to 0.60
+scale from clocked decisions (``model.dac``), because the clocked threshold is only 0.46 to 0.59
 times the tracking estimate (``doc/failures/dac.rst`` has the reason).
 
 The step devices use the unit tail's 0.5 um length so that they follow the replica bias. The h1
@@ -73,51 +76,54 @@ Instance           Device            W/L (um)    Reason
 xh0t..xh4t         nfet_01v8         2.75/0.5    h1 step, 24 uA at tt, m = 1 to 16
 xh0s..xh4s         nfet_01v8         0.84/0.15   switch, 0.05 V drop at full scale
 xhcp, xhcn         nfet_01v8_lvt     24/0.15     up to 890 uA at ff, 99 % switched at 0.6 Vppd
-xhbp, xhbn         nfet_01v8_lvt     24/0.15     replica of xhcp/xhcn on ``hn``, no current
+xhbp, xhbn         nfet_01v8_lvt     24/0.15     replica of xhcp/xhcn on ``hn``, bleed only
 xo0t..xo4t, xo5t   nfet_01v8         1/0.5       offset step, 7.8 uA at tt, m = 1 to 32
 xo0s..xo5s         nfet_01v8         0.42/0.15   switch
 xpcp..xncn         nfet_01v8_lvt     8/0.15      up to 320 uA at ff
+xsh_bleed..        nfet_01v8         0.42/1      2.7 uA at tt on sh, sb, sp and sn
 =================  ================  ==========  ================================================
 
 Currents and headroom
 ---------------------
 
 ``benches/sizing/dac_current.sp`` holds the outputs at 1.5 V and the clock at the 0.6 Vppd
-minimum, with ``vbn`` from a bench replica of the unit current.
+minimum, with ``vbn`` from a bench replica of the unit current. The h1 figures have the bleed
+taken off.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss       ff       ss_lowr
 =========================  =======  =======  =======  =======
 Unit current (uA)          50.0     39.6     62.1     52.3
-h1 step (uA)               24.1     19.4     29.3     25.6
-h1 full scale (uA)         727      577      888      751
-Full scale in steps        30.1     29.8     30.3     29.4
+Bleed on hp and hn (uA)    2.69     2.01     3.64     2.57
+h1 step (uA)               24.1     19.3     29.2     25.5
+h1 full scale (uA)         726      577      888      751
+Full scale in steps        30.1     29.9     30.4     29.5
 h1 tail VDS (V)            0.37     0.34     0.42     0.30
 h1 switch drop (V)         0.035    0.043    0.028    0.054
 h1 current in hold (uA)    1.3      3.8      0.2      6.6
 Offset step (uA)           7.8      5.7      10.4     7.6
-Offset +31 (uA)            234      169      314      224
-Offset −32 (uA)            −241     −175     −324     −231
-Offset tail VDS (V)        0.38     0.36     0.42     0.32
+Offset +31 (uA)            233      169      314      224
+Offset −32 (uA)            −241     −174     −324     −231
+Offset tail VDS (V)        0.38     0.35     0.42     0.32
 =========================  =======  =======  =======  =======
 
-The full scale is 29.4 to 30.3 steps instead of 31, because the tails lose a little current as the
+The full scale is 29.5 to 30.4 steps instead of 31, because the tails lose a little current as the
 summing node drops at high codes. Every step cell of a bit sees the same drain node, so this
 compresses the curve but cannot reverse a step.
 
 Tracking estimate
 -----------------
 
-``benches/sizing/dac_static.sp`` holds the latch and DAC tracking at 0.6 Vppd and sweeps the
-input to find where ``qp`` = ``qn``.
+``benches/sizing/dac_static.sp`` holds the latch and DAC tracking at 0.6 Vppd, with the same
+bench ``vbn`` as above, and sweeps the input to find where ``qp`` = ``qn``.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss       ff       ss_lowr
 =========================  =======  =======  =======  =======
 Tracking gain              1.67     1.66     1.63     1.44
-h1 code 1 (mV)             6.75     7.15     6.42     8.45
+h1 code 1 (mV)             6.74     7.13     6.41     8.43
 h1 code 31 (mV)            297      332      259      369
-Offset code +1 (mV)        −2.18    −2.10    −2.29    −2.52
+Offset code +1 (mV)        −2.17    −2.09    −2.28    −2.50
 =========================  =======  =======  =======  =======
 
 Clocked thresholds
@@ -133,20 +139,21 @@ off. The last column is the same run at ff with ``--clock-vppd 1.0``.
 =============================  =======  =======  =======  =======  =============
 Figure                         tt       ss       ff       ss_lowr  ff, 1.0 Vppd
 =============================  =======  =======  =======  =======  =============
-h1 at code 31 (mV)             160.6    164.2    156.3    175.0    139.2
+h1 at code 31 (mV)             156.0    159.9    152.3    170.5    134.9
 h1 at code 0 (mV)              0.0      0.0      0.0      0.0      0.0
 Codes with both decisions      32       32       32       32       32
 Non-rising steps               0        0        0        0        0
-Smallest h1 step (mV)          4.28     4.45     3.98     4.89     3.73
-Largest h1 step (mV)           7.92     7.87     7.29     7.87     6.77
-Offset −32 (mV)                46.3     42.9     50.4     47.7     45.6
-Offset +31 (mV)                −44.5    −41.1    −48.6    −46.1    −43.8
-Offset step (mV)               1.44     1.33     1.57     1.49     1.42
-Held swing at code 31, 1 (mV)  404      330      434      357      441
-Held swing at code 31, 0 (mV)  401      336      432      361      438
+Smallest h1 step (mV)          4.26     4.44     3.98     4.77     3.68
+Largest h1 step (mV)           6.92     6.98     6.85     6.96     5.65
+Offset −32 (mV)                45.3     42.0     49.3     46.6     44.4
+Offset +31 (mV)                −44.1    −40.8    −48.0    −45.6    −43.4
+Offset step (mV)               1.42     1.32     1.55     1.46     1.39
+Smallest step at code 0 (mV)   1.54     1.39     1.54     1.35     1.54
+Held swing at code 31, 1 (mV)  404      343      434      359      441
+Held swing at code 31, 0 (mV)  400      335      432      351      438
 Held swing, DAC off (mV)       399      353      431      360      437
 Memory added by the DAC (mV)   0.67     2.26     0.19     1.06     0.19
-CPU time (s)                   117      105      106      103      109
+CPU time (s)                   126      118      126      111      106
 =============================  =======  =======  =======  =======  =============
 
 The code-0 threshold equals the DAC-off threshold to within the 0.4 mV bracket the search stops
@@ -155,11 +162,11 @@ the smallest differential read 20 ps before the clock leaves hold, over decision
 from the threshold. At the top code it matches the DAC-off latch, so the clocked DAC does not
 fight the hold pair.
 
-The h1 curve is not uniform. In the ``thresholds.txt`` that the tt run writes, the first step is
-7.0 mV, the steps from code 1 to 16 are 4.3 to 4.8 mV, and they grow to 7.9 mV at the top as the
-sample pair runs out of linear range. The smallest offset step either side of code 0 (codes −1 to
-0 and 0 to +1) is in the table so that the sign change, where the summed current jumps from 0 to
-63 steps, is seen to keep the threshold falling.
+The h1 curve is not uniform. In the ``thresholds.txt`` that the tt run writes, the steps are
+4.3 to 5.0 mV up to code 17 and grow to 6.9 mV at the top as the sample pair runs out of linear
+range. The smallest offset step either side of code 0 (codes −1 to 0 and 0 to +1) is in the
+table so that the sign change, where the summed current jumps from 0 to 63 steps, is seen to keep
+the threshold falling.
 
 Side effects on the latch
 -------------------------
@@ -177,8 +184,8 @@ codes, from an AC run at 1.6 GHz, beside one latch.
 =========================  =======  =======  =======  =======
 Figure (fF on ``ckp``)     tt       ss       ff       ss_lowr
 =========================  =======  =======  =======  =======
-DAC at the clock crossing  51.3     50.9     52.9     51.0
-DAC while tracking         38.0     39.5     37.7     39.6
+DAC at the clock crossing  55.8     54.8     57.6     55.1
+DAC while tracking         42.4     43.6     41.5     43.7
 Latch at the crossing      33.1     32.4     34.4     32.9
 Latch while tracking       21.4     24.2     19.8     26.2
 =========================  =======  =======  =======  =======
