@@ -8,7 +8,7 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane test sizing loop channel signoff clean
+.PHONY: all lane eye test sizing loop channel signoff clean
 
 all: test
 
@@ -19,6 +19,9 @@ $(VENV)/done: requirements.txt
 
 lane: $(VENV)/done
 	$(PY) -m model.lane --corner $(CORNER)
+
+eye: $(VENV)/done
+	$(PY) -m model.eye --corner $(CORNER)
 
 test: $(VENV)/done
 	$(PY) -m pytest -q tests

@@ -3,7 +3,7 @@ deser: first-stage set-up and hold at the pins, clock-to-q and pin capacitance
 
 vdd vdd 0 {vdd}
 
-* 1.6 GHz clock, 30 ps edges, 50 Ohm; the fourth rise at 2.09 ns is the test edge
+* 1.6 GHz clock, 30 ps edges, 50 Ohm, test edge at the fourth rise (2.09 ns)
 .param tck = 2090p
 vck ck_src 0 pulse(0 {vdd} 200p 30p 30p 282.5p 625p)
 rck ck_src ck1600 50
