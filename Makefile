@@ -39,7 +39,8 @@ loop: $(VENV)/done
 build/sizing/%.log: $(VENV)/done
 	@mkdir -p $(dir $@)
 	$(PY) -m model.spice benches/sizing/$(notdir $(patsubst %/,%,$(dir $@))).sp \
-		--corner $(basename $(notdir $@)) --dir $(basename $@) > $@
+		--corner $(basename $(notdir $@)) --dir $(basename $@) > $@.part
+	mv $@.part $@
 
 signoff: $(VENV)/done
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/rx.toml

@@ -340,6 +340,15 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
         distance = measure.sampling_distance(ck_edges, transitions[transitions > counted - PERIOD])
         figures[f"sample_margin_{half}_ps"] = 1e12 * distance
 
+    # output timing against rising clk200, for the logic's input constraints
+    clock_edges = measure.crossings(time, wave["v(clk200)"], threshold_level, "rise")
+    clock_edges = clock_edges[clock_edges > counted]
+    changes = np.concatenate([measure.crossings(time, bit, threshold_level, "both")
+                              for bit in even_names + odd_names])
+    setup, hold = measure.setup_hold(changes[changes > counted], clock_edges)
+    figures["output_setup_ns"] = 1e9 * setup
+    figures["output_hold_ns"] = 1e9 * hold
+
     # energy over whole words
     energy_stop = edges[-1]
     energy_start = energy_stop - 5e-9 * max(1, int((energy_stop - window_start) / 5e-9))

@@ -148,3 +148,17 @@ def sampling_distance(sample_edges, data_edges):
     nearest = np.where(data_edges.size == 1, np.abs(sample_edges - data_edges[0]),
                        np.minimum(before, after))
     return float(nearest.min())
+
+
+def setup_hold(data_edges, clock_edges):
+    """Shortest time from a data transition to the next clock edge, and from a clock edge to the next transition."""
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    if data_edges.size == 0 or clock_edges.size < 2:
+        raise MeasureError("setup and hold need data transitions and two clock edges")
+    inside = data_edges[(data_edges > clock_edges[0]) & (data_edges < clock_edges[-1])]
+    if inside.size == 0:
+        raise MeasureError("no data transition between the clock edges")
+    following = clock_edges[np.searchsorted(clock_edges, inside)]
+    preceding = clock_edges[np.searchsorted(clock_edges, inside) - 1]
+    return float((following - inside).min()), float((inside - preceding).min())

@@ -126,3 +126,18 @@ def test_sampling_distance_picks_the_nearest_edge_either_side():
     assert measure.sampling_distance([500e-12], data) == pytest.approx(125e-12)
     with pytest.raises(MeasureError):
         measure.sampling_distance([], data)
+
+
+def test_setup_hold_known_answer_and_order():
+    clock = np.arange(0, 50e-9, 5e-9)
+    data = np.array([7.4e-9, 12.6e-9, 22.5e-9])
+    setup, hold = measure.setup_hold(data, clock)
+    assert setup == pytest.approx(2.4e-9)
+    assert hold == pytest.approx(2.4e-9)
+    setup, hold = measure.setup_hold(data[::-1] + 0.1e-9, clock)
+    assert setup == pytest.approx(2.3e-9)
+    assert hold == pytest.approx(2.5e-9)
+    with pytest.raises(MeasureError):
+        measure.setup_hold([], clock)
+    with pytest.raises(MeasureError):
+        measure.setup_hold([60e-9], clock)

@@ -25,7 +25,28 @@ of lowest gm*R.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), made by `signoff run
+signoff/rx.toml` inside `.ci/run` on a clean clone on 2026-12-19. The lane figures come from one
+transistor run of the whole lane per corner (PRBS7 through driver, channel and pads, 200 bits
+sent, 176 compared after start-up). A run of this length proves that the lane carries data at
+each corner. It proves no low error rate, and ngspice adds no device noise in transient.
+
+| Figure | Limit | tt | ss | ff | ss_lowr |
+|---|---|---|---|---|---|
+| PRBS7 errors in compared bits (lane) | 0 in at least 127 | 0 in 176 | 0 in 176 | 0 in 176 | 0 in 176 |
+| Speculative eye at the latch inputs, mV (lane) | at least 50 | 421.5 | 430.1 | 378.2 | 378.4 |
+| Energy per bit, pJ (lane, clock buffers and bias included) | at most 22 at tt (15 stretch) | 10.82 | 7.99 | 14.61 | 9.95 |
+| Shortest ck1600 edge to data transition, even / odd, ps (lane) | at least 150 | 290 / 308 | 271 / 293 | 302 / 305 | 290 / 295 |
+| h1 code used (lane, from the front-end pulse) | | 4 | 8 | 3 | 4 |
+| Differential return loss to 1.6 GHz, dB (`term`) | at least 10 | 22.3 | 17.0 | 19.0 | 22.1 |
+| CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.98 | 8.38 | 7.96 |
+| h1 threshold at code 31, mV (`dac`) | at least 120 | 156.0 | 159.9 | 152.3 | 170.5 |
+| h1 threshold at code 0, mV (`dac`) | at most 1.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| h1 codes with both decisions / non-increasing steps (`dac`) | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 |
+
+The `dac` bench resolves a threshold to 0.4 mV, so 0.0 at code 0 means below that.
+The eye agreement with the model, the model's eye and margin, the offset trim rows, the logic and
+the flow are not built yet.
 
 Rows that are not met yet, and every part of the specification not built yet, are listed with
 their reasons in `signoff/pending`.
@@ -39,8 +60,9 @@ Two commands do all the set-up on a fresh machine with the PDK, ngspice and `sig
 | `make lane` | builds the Python environment and runs the whole transistor lane at tt (`CORNER=ss` and so on for the others) |
 | `make test` | builds the Python environment and runs the tests |
 
-`make sizing` runs every sizing deck at the four corners, `make channel` regenerates the channel
-subcircuit and its plot, and `make signoff` runs the sign-off.
+`make sizing` runs every sizing deck at the four corners, `make loop` runs the two-half DFE loop
+bench, `make eye` plots the eye of the last `make lane` run, `make channel` regenerates the
+channel subcircuit and its plot, and `make signoff` runs the sign-off.
 
 The project needs `signoff`, the sign-off command of this workplace. It judges every row of the
 specification from the benches here, and only a run whose last line is `SIGNOFF PASS` is signed
@@ -103,7 +125,8 @@ latch on the odd half lets both halves change after the same clock edge, one bit
 
 1. a front-end pulse (driver, channel, pads, termination, CTLE, with both DFE halves as load) for
    the pulse peak, its delay and h1 at the latch inputs;
-2. a DC sweep of a tracking latch with its DAC at h1 codes 0 and 31, for the h1 step;
+2. a DC sweep of a tracking latch with its DAC at h1 codes 0 and 31, for the h1 step (4.9 mV a
+   code at tt, where the clocked `dac` bench finds 5.0 mV);
 3. a short lane run with idle data, for the delay from the bench clock to the latch clocks;
 4. the lane: PRBS7 twice through the channel, the bench clock placed so that the even latch clock
    edge falls on the pulse peak.
@@ -126,4 +149,6 @@ No behavioural stand-ins were used: the lane was closed directly on the transist
 - `doc/sizing.rst`: sizing tables of every block, with the deck that made each figure.
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/channel_loss.png`: the channel's SDD21 and pulse response.
+- `doc/channel_loss.png`: the channel's SDD21 and pulse response (`make channel`).
+- `doc/lane_eye.png`: the latch inputs of a tt lane run folded on the even latch clock (`make eye`
+  after `make lane`, schematic).
