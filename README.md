@@ -37,6 +37,7 @@ each corner. It proves no low error rate, and ngspice adds no device noise in tr
 | Speculative eye at the latch inputs, mV (lane) | at least 50 | 421.5 | 430.1 | 378.2 | 378.4 |
 | Energy per bit, pJ (lane, clock buffers and bias included) | at most 22 at tt (15 stretch) | 10.82 | 7.99 | 14.61 | 9.95 |
 | Shortest ck1600 edge to data transition, even / odd, ps (lane) | at least 150 | 290 / 308 | 271 / 293 | 302 / 305 | 290 / 295 |
+| Deserialiser output change to rising clk200, set-up / hold, ns (lane) | | 2.58 / 2.36 | 2.49 / 2.43 | 2.63 / 2.33 | 2.50 / 2.42 |
 | h1 code used (lane, from the front-end pulse) | | 4 | 8 | 3 | 4 |
 | Differential return loss to 1.6 GHz, dB (`term`) | at least 10 | 22.3 | 17.0 | 19.0 | 22.1 |
 | CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.98 | 8.38 | 7.96 |
