@@ -149,28 +149,30 @@ def pulse_deck(netlist, amplitude=stimulus.SWING / 2, start=1e-9, stop=14e-9):
     return deck, start
 
 
-def dac_step_deck(netlist):
-    """Tracking-latch thresholds at h1 codes 0 and 31, from a DC sweep of the input."""
+def threshold_deck(include_lines, cases, sweep_step=0.5e-3):
+    """Tracking latches with their DACs, one per case, swept together by a DC input.
+
+    Each case is (name, offset code, h1 code, crossed), where crossed wires the h1 pins to the
+    opposite outputs as on a -h1 latch.
+    """
     high, low = SPEC_CLOCK
-    lines = ["latch threshold at h1 codes 0 and 31", includes(netlist).rstrip(),
+    lines = ["latch thresholds from a DC sweep", include_lines.rstrip(),
              "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "iiref vdd iref dc 100u",
              "xbias iref vbn vcm vck vdd 0 bias",
              f"vckh ckh_src 0 {high}", f"vckl ckl_src 0 {low}",
              "rckh ckh_src ckh 50", "rckl ckl_src ckl 50",
              f"vcm_in mid 0 {SPEC_CM}", "vdiff dpos mid 0", "edn dneg mid dpos mid -1"]
-    for name, code in (("zero", 0), ("top", H1_CODES - 1)):
+    for name, offset, h1, crossed in cases:
+        qp, qn = f"{name}_qp", f"{name}_qn"
+        hp, hn = (qn, qp) if crossed else (qp, qn)
         offsets = " ".join(f"{name}_off_{i}" for i in range(6))
-        h1 = " ".join(f"{name}_h1_{i}" for i in range(5))
-        lines += [
-            f"x{name} dpos dneg ckh ckl {name}_qp {name}_qn vbn vdd 0 cml_latch",
-            f"xdac_{name} {name}_qp {name}_qn {name}_qp {name}_qn ckh ckl {offsets} {h1} vbn vdd 0 latch_dac",
-        ]
-        lines += code_bits(f"{name}_off", 0, 6) + code_bits(f"{name}_h1", code, 5)
-    lines += [
-        ".control", "set num_threads=1", "dc vdiff -0.3 0.3 0.5m",
-        "let zero_out = v(zero_qp) - v(zero_qn)", "let top_out = v(top_qp) - v(top_qn)",
-        "wrdata dac_step.txt zero_out top_out", "quit", ".endc", ".end",
-    ]
+        codes = " ".join(f"{name}_h1_{i}" for i in range(5))
+        lines += [f"x{name} dpos dneg ckh ckl {qp} {qn} vbn vdd 0 cml_latch",
+                  f"xdac_{name} {qp} {qn} {hp} {hn} ckh ckl {offsets} {codes} vbn vdd 0 latch_dac"]
+        lines += code_bits(f"{name}_off", offset, 6) + code_bits(f"{name}_h1", h1, 5)
+    outputs = " ".join(f"v({name}_qp)-v({name}_qn)" for name, *_ in cases)
+    lines += [".control", "set num_threads=1", f"dc vdiff -0.3 0.3 {sweep_step:g}",
+              f"wrdata thresholds.txt {outputs}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,20 +236,24 @@ def threshold(sweep, output):
     return float(sweep[i] - output[i] * (sweep[i + 1] - sweep[i]) / (output[i + 1] - output[i]))
 
 
-def dac_step(netlist, folder, header_text):
-    os.makedirs(folder, exist_ok=True)
-    path = spice.prepare(dac_step_deck(netlist), folder, header_text=header_text)
+def thresholds(include_lines, cases, folder, header_text):
+    """Input thresholds in volts of the tracking latches of threshold_deck, by case name."""
+    path = spice.prepare(threshold_deck(include_lines, cases), folder, header_text=header_text)
     spice.run(path, folder)
-    table = np.loadtxt(os.path.join(folder, "dac_step.txt"))
-    if table.ndim != 2 or table.shape[1] < 4:
-        raise LaneError("DAC step sweep output is garbled")
-    sweep = table[:, 0]
-    zero = threshold(sweep, table[:, 1])
-    top = threshold(sweep, table[:, 3])
-    step = (top - zero) / (H1_CODES - 1)
+    table = np.loadtxt(os.path.join(folder, "thresholds.txt"))
+    if table.ndim != 2 or table.shape[1] != 2 * len(cases):
+        raise LaneError("threshold sweep output is garbled")
+    return {name: threshold(table[:, 0], table[:, 2 * index + 1])
+            for index, (name, *_) in enumerate(cases)}
+
+
+def dac_step(netlist, folder, header_text):
+    cases = [("zero", 0, 0, False), ("top", 0, H1_CODES - 1, False)]
+    found = thresholds(includes(netlist), cases, folder, header_text)
+    step = (found["top"] - found["zero"]) / (H1_CODES - 1)
     if not step > 0:
         raise LaneError(f"h1 DAC step {step:g} V is not positive")
-    return zero, step
+    return found["zero"], step
 
 
 def clock_delay(netlist, folder, header_text):

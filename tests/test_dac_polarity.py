@@ -1,38 +1,13 @@
-import numpy as np
 import pytest
 
-from model import lane, spice
+from model import lane
 from model.corners import header
 
 CELLS = "".join(f".include cells/{name}.sp\n" for name in ("cml_latch", "latch_dac", "bias"))
 
 
 def thresholds(tmp_path, cases):
-    """Tracking-latch thresholds, in volts at the input, for (name, offset, h1, crossed) cases."""
-    high, low = lane.SPEC_CLOCK
-    lines = ["latch_dac polarity on both latch connections", CELLS.rstrip(),
-             "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "iiref vdd iref dc 100u",
-             "xbias iref vbn vcm vck vdd 0 bias",
-             f"vckh ckh_src 0 {high}", f"vckl ckl_src 0 {low}",
-             "rckh ckh_src ckh 50", "rckl ckl_src ckl 50",
-             f"vcm_in mid 0 {lane.SPEC_CM}", "vdiff dpos mid 0", "edn dneg mid dpos mid -1"]
-    for name, offset, h1, crossed in cases:
-        qp, qn = f"{name}_qp", f"{name}_qn"
-        hp, hn = (qn, qp) if crossed else (qp, qn)
-        offsets = " ".join(f"{name}_off_{i}" for i in range(6))
-        codes = " ".join(f"{name}_h1_{i}" for i in range(5))
-        lines += [f"x{name} dpos dneg ckh ckl {qp} {qn} vbn vdd 0 cml_latch",
-                  f"xdac_{name} {qp} {qn} {hp} {hn} ckh ckl {offsets} {codes} vbn vdd 0 latch_dac"]
-        lines += lane.code_bits(f"{name}_off", offset, 6) + lane.code_bits(f"{name}_h1", h1, 5)
-    outputs = " ".join(f"v({name}_qp)-v({name}_qn)" for name, *_ in cases)
-    lines += [".control", "set num_threads=1", "dc vdiff -0.3 0.3 1m",
-              f"wrdata out.txt {outputs}", "quit", ".endc", ".end"]
-    folder = str(tmp_path)
-    path = spice.prepare("\n".join(lines) + "\n", folder, corner="tt")
-    spice.run(path, folder)
-    table = np.loadtxt(folder + "/out.txt")
-    return {name: lane.threshold(table[:, 0], table[:, 2 * index + 1])
-            for index, (name, *_) in enumerate(cases)}
+    return lane.thresholds(CELLS, cases, str(tmp_path), header("tt"))
 
 
 def test_higher_offset_code_favours_a_one_on_both_connections(tmp_path):
