@@ -203,20 +203,8 @@ def _netlist_has(netlist_text, cell):
 
 
 def _common(netlist_path, netlist_text, dac):
-    lines = [f".include {netlist_path}", "vdd vdd 0 {vdd}"]
-
-    # bias, or a bench replica of it while the cell is missing
-    if _netlist_has(netlist_text, "bias"):
-        lines += ["iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
-    else:
-        lines += [
-            "vref rtop 0 25.55m",
-            "xrref rtop rbot sky130_fd_pr__res_generic_po w=1 l=10",
-            "vsense rbot 0 0",
-            "fref vdd vbn vsense 1",
-            "xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-            "vck vck 0 1.0",
-        ]
+    lines = [f".include {netlist_path}", "vdd vdd 0 {vdd}",
+             "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
 
     # latch and DAC, wired as the +h1 latch; an off DAC has its tails grounded
     codes = " ".join([f"off_{k}" for k in range(OFFSET_BITS)] + [f"h1_{k}" for k in range(H1_BITS)])
@@ -271,12 +259,13 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
     stop = hold_start(cycles) + PERIOD / 2
     lines = ["dac clocked thresholds"] + _common(netlist_path, netlist_text, dac)
 
-    # Clock around a buffered copy of vck. Unbuffered, the gate charge of the DAC clock pairs
-    # moved vck by about 3 mV at each code change, which a lane with static codes never sees.
+    # Clock around a bench level equal to vck (1.0 V at 1.8 V, a fixed share of the supply).
+    # Hung on vck itself, the gate charge of the DAC clock pairs moved it by about 3 mV at each
+    # code change, which a lane with static codes never sees.
     width = PERIOD / 2 - EDGE
     amplitude = CLOCK_VPPD / 4
     lines += [
-        "eclock_cm clock_cm 0 vck 0 1",
+        "vclock_cm clock_cm 0 {vdd*1.0/1.8}",
         f"vclock_p ckp_src clock_cm PULSE({-amplitude} {amplitude} {CLOCK_DELAY:.4e} "
         f"{EDGE:.3e} {EDGE:.3e} {width:.4e} {PERIOD:.4e})",
         f"vclock_n ckn_src clock_cm PULSE({amplitude} {-amplitude} {CLOCK_DELAY:.4e} "
@@ -544,7 +533,7 @@ def main(argv=None):
     if not match:
         print("the header has no .param vdd", file=sys.stderr)
         return 2
-    for cell in ("cml_latch", "latch_dac"):
+    for cell in ("cml_latch", "latch_dac", "bias"):
         if not _netlist_has(netlist_text, cell):
             print(f"the netlist has no {cell}", file=sys.stderr)
             return 2

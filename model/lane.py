@@ -149,7 +149,7 @@ def pulse_deck(netlist, amplitude=stimulus.SWING / 2, start=1e-9, stop=14e-9):
     return deck, start
 
 
-def threshold_deck(include_lines, cases, sweep_step=0.5e-3):
+def threshold_deck(include_lines, cases):
     """Tracking latches with their DACs, one per case, swept together by a DC input.
 
     Each case is (name, offset code, h1 code, crossed), where crossed wires the h1 pins to the
@@ -171,7 +171,7 @@ def threshold_deck(include_lines, cases, sweep_step=0.5e-3):
                   f"xdac_{name} {qp} {qn} {hp} {hn} ckh ckl {offsets} {codes} vbn vdd 0 latch_dac"]
         lines += code_bits(f"{name}_off", offset, 6) + code_bits(f"{name}_h1", h1, 5)
     outputs = " ".join(f"v({name}_qp)-v({name}_qn)" for name, *_ in cases)
-    lines += [".control", "set num_threads=1", f"dc vdiff -0.3 0.3 {sweep_step:g}",
+    lines += [".control", "set num_threads=1", "dc vdiff -0.3 0.3 0.5m",
               f"wrdata thresholds.txt {outputs}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -312,16 +312,17 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
     threshold_level = vdd / 2
     even_names = [wave[f"v(d_even_{i})"] for i in range(8)]
     odd_names = [wave[f"v(d_odd_{i})"] for i in range(8)]
-    edges, even = measure.words(time, wave["v(clk200)"], even_names, threshold_level, after=counted)
+    word_edges, even = measure.words(time, wave["v(clk200)"], even_names, threshold_level,
+                                     after=counted)
     _, odd = measure.words(time, wave["v(clk200)"], odd_names, threshold_level, after=counted)
     received = measure.interleave(odd, even)
     offset, _ = measure.align(received, bits)
     # words that run past the sent sequence are not compared
-    whole = min(len(edges), (bits.size - offset) // 16)
+    whole = min(len(word_edges), (bits.size - offset) // 16)
     if whole < 1:
         raise LaneError("no whole word of received bits lies inside the sent sequence")
     errors, compared = measure.count_errors(received[:16 * whole], bits, offset)
-    edges = edges[:whole]
+    edges = word_edges[:whole]
     figures.update(errors=errors, compared_bits=compared)
 
     # speculative eye at the sampling instants
@@ -347,11 +348,9 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
         figures[f"sample_margin_{half}_ps"] = 1e12 * distance
 
     # output timing against rising clk200, for the logic's input constraints
-    clock_edges = measure.crossings(time, wave["v(clk200)"], threshold_level, "rise")
-    clock_edges = clock_edges[clock_edges > counted]
     changes = np.concatenate([measure.crossings(time, bit, threshold_level, "both")
                               for bit in even_names + odd_names])
-    setup, hold = measure.setup_hold(changes[changes > counted], clock_edges)
+    setup, hold = measure.setup_hold(changes[changes > counted], word_edges)
     figures["output_setup_ns"] = 1e9 * setup
     figures["output_hold_ns"] = 1e9 * hold
 

@@ -159,6 +159,7 @@ def setup_hold(data_edges, clock_edges):
     inside = data_edges[(data_edges > clock_edges[0]) & (data_edges < clock_edges[-1])]
     if inside.size == 0:
         raise MeasureError("no data transition between the clock edges")
-    following = clock_edges[np.searchsorted(clock_edges, inside)]
-    preceding = clock_edges[np.searchsorted(clock_edges, inside) - 1]
+    index = np.searchsorted(clock_edges, inside)
+    following = clock_edges[index]
+    preceding = clock_edges[index - 1]
     return float((following - inside).min()), float((inside - preceding).min())
