@@ -18,10 +18,10 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 lane: $(VENV)/done
-	$(PY) -m model.lane --corner $(CORNER)
+	$(PY) -m benches.lane --corner $(CORNER)
 
 eye: $(VENV)/done
-	$(PY) -m model.eye --corner $(CORNER)
+	$(PY) -m benches.eye --corner $(CORNER)
 
 test: $(VENV)/done
 	$(PY) -m pytest -q tests
@@ -33,12 +33,12 @@ sizing: $(SIZING_RUNS)
 
 loop: $(VENV)/done
 	for corner in $(CORNERS); do \
-		$(PY) -m model.spice benches/loop.sp --corner $$corner --dir build/loop/$$corner || exit 1; \
+		$(PY) -m sim.spice benches/loop.sp --corner $$corner --dir build/loop/$$corner || exit 1; \
 	done
 
 build/sizing/%.log: $(VENV)/done
 	@mkdir -p $(dir $@)
-	$(PY) -m model.spice benches/sizing/$(notdir $(patsubst %/,%,$(dir $@))).sp \
+	$(PY) -m sim.spice benches/sizing/$(notdir $(patsubst %/,%,$(dir $@))).sp \
 		--corner $(basename $(notdir $@)) --dir $(basename $@) > $@.part
 	mv $@.part $@
 

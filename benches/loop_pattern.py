@@ -7,7 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.stimulus import prbs7  # noqa: E402
+from sim.stimulus import prbs7  # noqa: E402
 
 UI = 312.5e-12
 START = 4 * UI

@@ -381,7 +381,7 @@ def pulse_deck(ui=UI, edge=30e-12, start=100e-12, amplitude=0.4, stop=12e-9):
 
 
 def spice_sdd21(folder, corner="tt", freqs=(0.8e9, NYQUIST)):
-    from model import spice
+    from sim import spice
     path = spice.prepare(sdd21_deck(freqs), folder, corner=corner)
     found = spice.figures(spice.run(path, folder))
     result = {}
@@ -395,7 +395,7 @@ def spice_sdd21(folder, corner="tt", freqs=(0.8e9, NYQUIST)):
 
 def spice_pulse(folder, corner="tt", step=0.5e-12, **options):
     """Far-end differential pulse from ngspice, resampled on a uniform grid."""
-    from model import spice
+    from sim import spice
     path = spice.prepare(pulse_deck(**options), folder, corner=corner)
     spice.run(path, folder)
     data = spice.read_raw(os.path.join(folder, "pulse.raw"))

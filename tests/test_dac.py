@@ -3,8 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from model import dac
-from model.dac import DacError
+from benches import dac
+from benches.dac import DacError
 
 STEP = 0.5e-3
 LEVELS = np.arange(-20, 21) * STEP

@@ -1,7 +1,7 @@
 import pytest
 
-from model import lane
-from model.corners import header
+from benches import lane
+from sim.corners import header
 
 CELLS = "".join(f".include cells/{name}.sp\n" for name in ("cml_latch", "latch_dac", "bias"))
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model import lane, measure, spice, stimulus
-from model.corners import header
+from benches import lane
+from sim import measure, spice, stimulus
+from sim.corners import header
 
 BITS = stimulus.prbs7(2 * 127)
 STOP = lane.LEAD + len(BITS) * stimulus.UI + 7e-9

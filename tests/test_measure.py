@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
+from sim import measure
+from sim.measure import MeasureError
 
 UI = measure.UI
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import spice
+from sim import spice
 
 RC_DECK = """rc step
 vin in 0 pwl(0 0 1p 1)

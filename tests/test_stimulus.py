@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from model import spice, stimulus
+from sim import spice, stimulus
 
 RUN = os.path.join(spice.ROOT, "build", "run", "channel")
 

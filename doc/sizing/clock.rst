@@ -18,7 +18,7 @@ Every tail mirrors a 25 uA reference made inside the cell from a poly resistor, 
 cell has no ``vbn`` port.
 
 Every figure below comes from the schematics in ``cells/ck_buf.sp`` and ``cells/cml2cmos.sp``,
-simulated in ngspice with ``python3 -m model.spice DECK --corner CORNER``. ``vbn`` and ``vck``
+simulated in ngspice with ``python3 -m sim.spice DECK --corner CORNER``. ``vbn`` and ``vck``
 come from ``cells/bias.sp`` with a 100 uA reference.
 
 Ports

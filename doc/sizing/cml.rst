@@ -6,7 +6,7 @@ at −h1), a ``cml_mux`` that picks one of them with the other half's decision, 
 ``cml_latch``. The same latch cell is also the odd-half alignment latch. Every figure below comes
 from ngspice runs of the schematics in ``cells/cml_latch.sp``, ``cells/cml_mux.sp`` and
 ``cells/dfe_core.sp``, with ``vbn`` from ``cells/bias.sp`` on a 100 uA reference. Each table names
-the deck that made it, and the decks are run from the project root with ``python3 -m model.spice``.
+the deck that made it, and the decks are run from the project root with ``python3 -m sim.spice``.
 
 Latch
 -----

@@ -6,7 +6,7 @@ while the latch tracks, which moves the latch threshold by a 6-bit signed offset
 a 5-bit h1 of fixed sign (for the loop-unrolled DFE). All figures below come from simulations of
 the schematic in ``cells/latch_dac.sp`` with ``cells/cml_latch.sp`` (515 Ohm loads, 16 tail
 units). Each table names the deck or command that made it. Decks are run from the project root
-with ``python3 -m model.spice DECK --corner CORNER``.
+with ``python3 -m sim.spice DECK --corner CORNER``.
 
 Ports
 -----
@@ -61,7 +61,7 @@ The DAC is not a logic gate, so the swing-first steps of the SCL thesis (Chapter
 Design Methodology) do not size it directly. Its currents follow from the latch, whose load
 resistance and tracking gain turn a DAC current into an input threshold. We first estimated the
 threshold per microampere with the latch held tracking (``dac_static.sp``), then sized the full
-scale from clocked decisions (``model.dac``), because the clocked threshold is only 0.46 to 0.59
+scale from clocked decisions (``benches.dac``), because the clocked threshold is only 0.46 to 0.59
 times the tracking estimate (``doc/failures/dac.rst`` has the reason).
 
 The step devices use the unit tail's 0.5 um length so that they follow the replica bias. The h1
@@ -129,7 +129,7 @@ Offset code +1 (mV)        −2.17    −2.09    −2.28    −2.50
 Clocked thresholds
 ------------------
 
-``python3 -m model.dac --corner CORNER`` is the sign-off ``dac`` bench run locally. It drives the
+``python3 -m benches.dac --corner CORNER`` is the sign-off ``dac`` bench run locally. It drives the
 latch and DAC with ``vbn`` and ``vck`` from ``bias`` on a 100 uA reference, a 1.6 GHz clock of
 0.6 Vppd with 30 ps edges through 50 Ohm, and the input through 50 Ohm per side at 1.375 V. The
 latch is loaded by a selected ``cml_mux`` data input. Thresholds are found from clocked decisions,

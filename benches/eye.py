@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
-from model import measure, spice
-from model.lane import PERIOD, UI
+from sim import measure, spice
+from benches.lane import PERIOD, UI
+from sim.corners import CORNERS
 
 ROOT = spice.ROOT
 
@@ -49,9 +50,11 @@ def plot(folder, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", default=os.path.join(ROOT, "doc", "lane_eye.png"))
+    parser.add_argument("--corner", default="tt", choices=list(CORNERS))
+    parser.add_argument("--output", help="PNG to write (default: the run's own folder)")
     args = parser.parse_args(argv)
+    if args.output is None:
+        args.output = os.path.join(ROOT, "build", "lane", args.corner, "lane_eye.png")
     folder = os.path.join(ROOT, "build", "lane", args.corner)
     title = f"latch inputs, PRBS7 through the channel, schematic, {args.corner}"
     try:

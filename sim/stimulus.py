@@ -122,7 +122,7 @@ class Waveform:
     def write(self, path, name, node_p, node_n, resistance=SOURCE_RESISTANCE, reference="0"):
         """Write the source lines as a file for `.include`."""
         with open(path, "w") as handle:
-            handle.write(f"* {name}: {len(self.bits)} symbols from model/stimulus.py\n")
+            handle.write(f"* {name}: {len(self.bits)} symbols from sim/stimulus.py\n")
             handle.write(self.source_lines(name, node_p, node_n, resistance, reference))
         return path
 

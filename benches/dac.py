@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model import spice
-from model.corners import CORNERS, header
-from model.measure import MeasureError, crossings, sample
+from sim import spice
+from sim.corners import CORNERS, CornerError, header
+from sim.measure import MeasureError, crossings, sample
 
 PERIOD = 625e-12
 EDGE = 30e-12
@@ -513,7 +513,11 @@ def main(argv=None):
     if args.corner:
         name = args.corner if args.clock_vppd is None else f"{args.corner}_{args.clock_vppd:g}vppd"
         folder = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "run", "dac", name)
-        header_path, netlist_path = _local_files(args.corner, folder)
+        try:
+            header_path, netlist_path = _local_files(args.corner, folder)
+        except CornerError as error:
+            print(error, file=sys.stderr)
+            return 2
     else:
         try:
             header_path = os.environ["SIGNOFF_HEADER"]

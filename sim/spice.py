@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model.corners import CORNERS, header
+from sim.corners import CORNERS, CornerError, header
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^(\.include|\.inc|\.lib)\s+(\S+)(.*)$", re.IGNORECASE)
@@ -111,16 +111,16 @@ def read_raw(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=list(CORNERS))
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
     stem = os.path.splitext(os.path.basename(args.deck))[0]
     folder = args.dir or os.path.join(ROOT, "build", "run", stem, args.corner)
-    with open(args.deck) as handle:
-        path = prepare(handle.read(), folder, corner=args.corner)
     try:
+        with open(args.deck) as handle:
+            path = prepare(handle.read(), folder, corner=args.corner)
         log = run(path, folder)
-    except SpiceError as error:
+    except (SpiceError, CornerError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
     for name, value in figures(log).items():

@@ -6,9 +6,9 @@ import sys
 
 import numpy as np
 
-from model import measure, spice, stimulus
+from sim import measure, spice, stimulus
 from model.channel import cursors
-from model.corners import CORNERS, header
+from sim.corners import CORNERS, CornerError, header
 
 ROOT = spice.ROOT
 UI = stimulus.UI
@@ -398,13 +398,17 @@ def local_netlist(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside the sign-off at this corner")
+    parser.add_argument("--corner", choices=list(CORNERS), help="run outside the sign-off at this corner")
     parser.add_argument("--start-on-one", action="store_true",
                         help="start the driver on a 1 (known-answer case for the mean check)")
     args = parser.parse_args(argv)
     if args.corner:
         folder = os.path.join(ROOT, "build", "lane", args.corner)
-        header_text = header(args.corner)
+        try:
+            header_text = header(args.corner)
+        except CornerError as error:
+            print(f"lane: {error}", file=sys.stderr)
+            return 2
         netlist = local_netlist(folder)
         vdd = CORNERS[args.corner]["vdd"]
     else:
