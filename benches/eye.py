@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice
-from benches.lane import PERIOD, UI
+from benches.lane import UI
 from sim.corners import CORNERS
 
 ROOT = spice.ROOT

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lane
-from sim import measure, spice, stimulus
+from sim import decks, measure, spice, stimulus
 from sim.corners import header
 
 BITS = stimulus.prbs7(2 * 127)
@@ -10,16 +10,16 @@ STOP = lane.LEAD + len(BITS) * stimulus.UI + 7e-9
 
 
 def front_end(tmp_path, start_on_one):
-    data = stimulus.nrz(BITS, lead=lane.LEAD, common=lane.DRIVER_COMMON)
+    data = stimulus.nrz(BITS, lead=lane.LEAD, common=decks.DRIVER_COMMON)
     if start_on_one:
         data.differential[:2] = data.differential[2]
     deck = (
         "coupled front end, mean check\n"
         ".include cells/pad_esd.sp\n.include cells/term.sp\n.include benches/channel.sp\n"
-        + lane.supplies() + lane.channel_lines(data)
+        + decks.supplies() + decks.channel_lines(data)
         + "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
         + "xterm padp padn vcm term\nvcm vcm 0 1.25\n"
-        + lane.control(["v(padp)", "v(padn)"], STOP)
+        + decks.control(["v(padp)", "v(padn)"], STOP)
     )
     folder = str(tmp_path / ("one" if start_on_one else "mean"))
     path = spice.prepare(deck, folder, corner="tt")

@@ -1,0 +1,90 @@
+"""Deck pieces shared by the lane and front-end benches: supplies, driver and channel, codes."""
+
+import os
+
+from sim.spice import ROOT
+
+PARENTS = ["cells/dfe_core.sp", "cells/rx_lane.sp"]
+CHANNEL = "benches/channel.sp"
+DRIVER_COMMON = 0.9
+CODE_RESISTANCE = 1e3
+OUTPUT_LOAD = 5e-15
+POR_RELEASE = 2e-9
+# A stop time on a round number can meet a channel line breakpoint, and ngspice then aborts on
+# its last step with "timestep too small"; an odd few picoseconds more avoid it.
+STOP_NUDGE = 3.7e-12
+
+
+def supplies():
+    return (
+        "vdd vdd 0 {vdd}\n"
+        "vtx vtx 0 {vdd}\n"
+        "vhigh high 0 {vdd}\n"
+        "iiref vdd iref dc 100u\n"
+    )
+
+
+def channel_lines(data):
+    """Driver, far-end pads, channel and the 100 nF coupling onto the lane pads."""
+    return (
+        data.source_lines("data", "tx_p", "tx_n", reference="0")
+        + "xtxpad_p tx_p vtx 0 pad_esd\n"
+        + "xtxpad_n tx_n vtx 0 pad_esd\n"
+        + "xchannel tx_p tx_n ch_p ch_n channel\n"
+        + "cac_p ch_p padp 100n\n"
+        + "cac_n ch_n padn 100n\n"
+    )
+
+
+def code_bits(name, value, width):
+    """Resistors tying a code's bits to high or ground; value is taken modulo 2**width."""
+    value %= 1 << width
+    lines = []
+    for bit in range(width):
+        level = "high" if (value >> bit) & 1 else "0"
+        lines.append(f"r{name}_{bit} {name}_{bit} {level} {CODE_RESISTANCE:g}")
+    return lines
+
+
+def lane_lines(clock, offsets, h1_code, cal=False):
+    """The rx_lane instance with its clock source, codes, reset and output loads."""
+    lines = [clock.source_lines("clk", "ck_src_p", "ck_src_n", reference="0").rstrip()]
+    lines += ["cck_p ck_src_p ckp 100n", "cck_n ck_src_n ckn 100n"]
+    for name in ("off_ep", "off_en", "off_op", "off_on"):
+        lines += code_bits(name, offsets[name], 6)
+    lines += code_bits("h1", h1_code, 5)
+    lines += [
+        f"rcal cal {'high' if cal else '0'} {CODE_RESISTANCE:g}",
+        f"rcalb calb {'0' if cal else 'high'} {CODE_RESISTANCE:g}",
+        f"vpor por_src 0 pwl(0 0 {POR_RELEASE:g} 0 {POR_RELEASE + 100e-12:g} {{vdd}})",
+        f"rpor por_src por_b {CODE_RESISTANCE:g}",
+    ]
+    outputs = [f"d_even_{i}" for i in range(8)] + [f"d_odd_{i}" for i in range(8)] + ["clk200"]
+    lines += [f"cload_{net} {net} 0 {OUTPUT_LOAD:g}" for net in outputs]
+    ports = ["padp", "padn", "ckp", "ckn", "iref", "por_b", "cal", "calb"]
+    for name in ("off_ep", "off_en", "off_op", "off_on"):
+        ports += [f"{name}_{i}" for i in range(6)]
+    ports += [f"h1_{i}" for i in range(5)] + outputs + ["vdd", "0"]
+    lines.append("xlane " + " ".join(ports) + " rx_lane")
+    return "\n".join(lines) + "\n"
+
+
+def includes(netlist):
+    paths = [netlist] + [os.path.join(ROOT, parent) for parent in PARENTS]
+    paths.append(os.path.join(ROOT, CHANNEL))
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def control(saves, stop, step=10e-12, raw="run.raw"):
+    # Gear with a 0.1 nA and 10 uV floor: with the default tolerances the lane's first step
+    # after the operating point fails with "timestep too small".
+    return (
+        ".option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50\n"
+        ".control\n"
+        "set num_threads=1\n"
+        f"save {' '.join(saves)}\n"
+        f"tran {step:g} {stop + STOP_NUDGE:g}\n"
+        f"write {raw}\n"
+        "quit\n"
+        ".endc\n.end\n"
+    )
