@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -240,6 +241,7 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
     errors, compared = measure.count_errors(received[:16 * whole], bits, offset)
     edges = word_edges[:whole]
     figures.update(errors=errors, compared_bits=compared)
+    figures["words"] = (odd, even)
 
     # speculative eye at the sampling instants
     latch_input = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
@@ -278,7 +280,17 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
     return figures
 
 
-def run_lane(header_text, netlist, folder, vdd, start_on_one=False):
+def write_words(path, odd, even, command):
+    """Lane words as two hex bytes a rising clk200 edge, odd first, bit 0 earliest."""
+    weights = 1 << np.arange(8)
+    with open(path, "w") as handle:
+        handle.write(f"# written by: {command}\n")
+        handle.write("# one line per rising clk200 edge: d_odd d_even, bit 0 the earliest bit\n")
+        for odd_word, even_word in zip(odd @ weights, even @ weights):
+            handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
+
+
+def run_lane(header_text, netlist, folder, vdd, start_on_one=False, bit_count=BIT_COUNT):
     pulse = front_end_pulse(netlist, os.path.join(folder, "pulse"), header_text)
     zero, step = dac_step(netlist, os.path.join(folder, "dac_step"), header_text)
     delay = clock_delay(netlist, os.path.join(folder, "clock"), header_text)
@@ -286,7 +298,7 @@ def run_lane(header_text, netlist, folder, vdd, start_on_one=False):
 
     # place the even latch clock edge on the pulse peak of an even bit
     phase = (LEAD + pulse["peak_delay"] - delay) % PERIOD
-    bits = stimulus.prbs7(BIT_COUNT)
+    bits = stimulus.prbs7(bit_count)
     offsets = dict.fromkeys(("off_ep", "off_en", "off_op", "off_on"), 0)
     deck, data, _ = lane_deck(netlist, bits, phase, code, offsets, start_on_one)
     lane_folder = os.path.join(folder, "lane")
@@ -315,6 +327,8 @@ def local_netlist(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=list(CORNERS), help="run outside the sign-off at this corner")
+    parser.add_argument("--bits", type=int, default=BIT_COUNT, help="PRBS7 bits sent")
+    parser.add_argument("--record", help="write the received words to this file")
     parser.add_argument("--start-on-one", action="store_true",
                         help="start the driver on a 1 (known-answer case for the mean check)")
     args = parser.parse_args(argv)
@@ -340,10 +354,16 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        figures = run_lane(header_text, netlist, folder, vdd, args.start_on_one)
+        figures = run_lane(header_text, netlist, folder, vdd, args.start_on_one, args.bits)
     except (spice.SpiceError, measure.MeasureError, LaneError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    odd, even = figures.pop("words")
+    if args.record:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip()
+        command = "python3 -m benches.lane " + " ".join(argv if argv is not None else sys.argv[1:])
+        write_words(args.record, odd, even, f"{command} (commit {commit}, schematic)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
