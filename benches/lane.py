@@ -10,7 +10,8 @@ import numpy as np
 from sim import measure, spice, stimulus
 from sim.decks import (DRIVER_COMMON, channel_lines, code_bits, control, includes, lane_lines,
                        supplies)
-from model.channel import cursors
+from benches import dac, frontend
+from model import pda
 from sim.corners import CORNERS, CornerError, header
 
 ROOT = spice.ROOT
@@ -26,9 +27,16 @@ MEAN_LIMIT = 0.010
 # Words are counted from this long after the data reach the latches: one word to fill the
 # deserialiser, half a word to its output, and a margin.
 LATENCY = 10e-9
+# The termination's mean is taken over one PRBS7 period from this long after the lead.
+MEAN_DELAY = 10e-9
+READ_BEFORE_TRACK = 20e-12
 SPEC_CM = 1.375
 SPEC_CLOCK = (1.15, 0.85)
 H1_CODES = 32
+# stated Gaussian noise at the latch inputs for training on the model, rms
+TRAINING_NOISE = 2e-3
+# post-cursors beyond h1 covered by the worst-case patterns appended to PRBS7
+PATTERN_POST = 12
 
 
 class LaneError(RuntimeError):
@@ -36,35 +44,6 @@ class LaneError(RuntimeError):
 
 
 # decks
-
-def pulse_deck(netlist, amplitude=stimulus.SWING / 2, start=1e-9, stop=14e-9):
-    """One bit through driver, channel, pads, termination and CTLE, both DFE halves as load.
-
-    The DFE clocks are held in the tracking state, so the latch inputs load the CTLE as they
-    do while sampling, and nothing switches.
-    """
-    half = stimulus.EDGE / 2
-    times = np.array([0.0, start - half, start + half, start + UI - half, start + UI + half])
-    values = np.array([0.0, 0.0, 2 * amplitude, 2 * amplitude, 0.0])
-    data = stimulus.Waveform(times, values, DRIVER_COMMON, [1], [start + UI / 2])
-    high, low = SPEC_CLOCK
-    deck = (
-        "lane front-end pulse\n" + includes(netlist) + supplies() + channel_lines(data)
-        + "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
-        + "xterm padp padn vcm term\n"
-        + "xctle padp padn cp cn vbn vdd 0 ctle\n"
-        + "xcal cp cn 0 high vdd 0 cal_short\n"
-        + "xbias iref vbn vcm vck vdd 0 bias\n"
-        + f"vckh ckh_src 0 {high}\nvckl ckl_src 0 {low}\n"
-        + "rckh ckh_src ckh 50\nrckl ckl_src ckl 50\n"
-        + "xeven cp cn ckl ckh sel_p sel_n ed_p ed_n ep_p ep_n em_p em_n vbn vdd 0 dfe_core\n"
-        + "xodd cp cn ckl ckh sel_p sel_n od_p od_n op_p op_n om_p om_n vbn vdd 0 dfe_core\n"
-        + "rsel_p sel_p high 1k\nrsel_n sel_n 0 1k\n"
-        + "cw_cp cp 0 30f\ncw_cn cn 0 30f\n"
-        + control(["v(cp)", "v(cn)", "v(padp)", "v(padn)"], stop, step=2e-12)
-    )
-    return deck, start
-
 
 def threshold_deck(include_lines, cases):
     """Tracking latches with their DACs, one per case, swept together by a DC input.
@@ -129,22 +108,6 @@ def simulate(deck, folder, header_text):
     return folder
 
 
-def front_end_pulse(netlist, folder, header_text):
-    deck, start = pulse_deck(netlist)
-    simulate(deck, folder, header_text)
-    wave = spice.read_raw(os.path.join(folder, "run.raw"))
-    time = wave["time"]
-    response = wave["v(cp)"] - wave["v(cn)"]
-    # the pulse rides on the CTLE's own offset, taken just before the bit arrives
-    baseline = float(np.interp(start, time, response))
-    found = cursors(time, response - baseline)
-    if not found["peak"] > 0:
-        raise LaneError("front-end pulse has no positive peak at the latch inputs")
-    found["peak_delay"] = found["peak_time"] - (start - stimulus.EDGE / 2)
-    found["offset"] = baseline
-    return found
-
-
 def threshold(sweep, output):
     index = np.nonzero(np.diff(np.sign(output)) != 0)[0]
     if index.size != 1:
@@ -164,15 +127,6 @@ def thresholds(include_lines, cases, folder, header_text):
             for index, (name, *_) in enumerate(cases)}
 
 
-def dac_step(netlist, folder, header_text):
-    cases = [("zero", 0, 0, False), ("top", 0, H1_CODES - 1, False)]
-    found = thresholds(includes(netlist), cases, folder, header_text)
-    step = (found["top"] - found["zero"]) / (H1_CODES - 1)
-    if not step > 0:
-        raise LaneError(f"h1 DAC step {step:g} V is not positive")
-    return found["zero"], step
-
-
 def clock_delay(netlist, folder, header_text):
     deck, clock = clock_deck(netlist)
     simulate(deck, folder, header_text)
@@ -188,10 +142,6 @@ def clock_delay(netlist, folder, header_text):
     return float(delay)
 
 
-def h1_code_for(post1, step):
-    return int(np.clip(np.round(post1 / step), 0, H1_CODES - 1))
-
-
 def check_means(means_mv):
     """Refuse to count bits when a coupled source did not start at its mean (review finding R8)."""
     failed = [name for name, value in means_mv.items() if not abs(value) <= 1e3 * MEAN_LIMIT]
@@ -200,20 +150,50 @@ def check_means(means_mv):
                         + ", ".join(f"{name} = {means_mv[name]:.1f} mV" for name in failed))
 
 
-def evaluate(wave, data, pulse, h1_threshold, vdd):
-    """Figures of one lane run: errors, compared bits, means, eye, energy and sampling distance."""
+def termination_mean(time, term, expected):
+    """Mean of the termination less its expected response, over one PRBS7 period.
+
+    The expected response is the linear sum of the symbol response for the bits sent, so the
+    channel's slow tail cancels and what is left is the step of a coupled source that did not
+    start at its mean.
+    """
+    start = LEAD + MEAN_DELAY
+    return measure.mean_over_periods(time, term - expected, 127 * UI, start, start + 127 * UI)
+
+
+def expected_termination(time, bits, pulse_time, pulse):
+    symbols = 2 * np.asarray(bits) - 1
+    return measure.superpose(time, symbols, LEAD + UI * np.arange(len(bits)), pulse_time, pulse)
+
+
+def speculative_decisions(time, wave, holds, tracks, half):
+    """Decisions of a half's +h1 and -h1 latches, read just before each hold phase ends."""
+    names = {"even": ("ep", "em"), "odd": ("op", "om")}[half]
+    index = np.searchsorted(tracks, holds)
+    if np.any(index >= tracks.size):
+        raise LaneError(f"no end of hold after a sampling instant of the {half} half")
+    read = tracks[index] - READ_BEFORE_TRACK
+    return [measure.sample(time, wave[f"v(xlane.{name}_p)"] - wave[f"v(xlane.{name}_n)"], read) > 0
+            for name in names]
+
+
+def evaluate(wave, data, context, vdd):
+    """Figures of one lane run: errors, compared bits, means, eye, energy and sampling distance.
+
+    `context` holds the sampling phase from the bit boundary (s), the CTLE's own offset at the
+    latch inputs (V), the h1 threshold in use (V) and the termination's expected waveform for
+    these bits (V, on the run's time axis).
+    """
     time = wave["time"]
     bits = np.array(data.bits)
-    arrival = LEAD + pulse["peak_delay"]
+    arrival = LEAD + context["phase"]
     window_start = arrival + 4 * UI
-    window_stop = LEAD + len(bits) * UI + pulse["peak_delay"]
+    window_stop = LEAD + len(bits) * UI + context["phase"]
     counted = arrival + LATENCY
 
     # means before counting
     term = wave["v(padp)"] - wave["v(padn)"]
-    # one whole PRBS7 period inside the sequence, so its mean is that of the pattern alone
-    term_start = arrival + 64 * UI
-    mean_term = measure.mean_over_periods(time, term, 127 * UI, term_start, term_start + 127 * UI)
+    mean_term = termination_mean(time, term, context["term_expected"])
     clocks = {}
     for half in ("cke", "cko"):
         gate = wave[f"v(xlane.{half}_p)"] - wave[f"v(xlane.{half}_n)"]
@@ -247,15 +227,28 @@ def evaluate(wave, data, pulse, h1_threshold, vdd):
     latch_input = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
     even_gate = wave["v(xlane.cke_p)"] - wave["v(xlane.cke_n)"]
     odd_gate = wave["v(xlane.cko_p)"] - wave["v(xlane.cko_n)"]
-    instants = np.concatenate([measure.crossings(time, even_gate, 0.0, "rise"),
-                               measure.crossings(time, odd_gate, 0.0, "fall")])
-    instants = np.sort(instants[(instants > window_start) & (instants < window_stop)])
-    index = np.round((instants - LEAD - pulse["peak_delay"]) / UI).astype(int)
-    keep = (index >= 1) & (index < bits.size)
-    samples = measure.sample(time, latch_input, instants[keep]) - pulse["offset"]
-    eye = measure.spec_eye(samples, bits[index[keep]], bits[index[keep] - 1], h1_threshold)
+    # even latches hold from the rising crossing of their clock, odd ones from the falling one
+    halves = {"even": (measure.crossings(time, even_gate, 0.0, "rise"),
+                       measure.crossings(time, even_gate, 0.0, "fall")),
+              "odd": (measure.crossings(time, odd_gate, 0.0, "fall"),
+                      measure.crossings(time, odd_gate, 0.0, "rise"))}
+    samples, sent, previous = [], [], []
+    for half, (instants, tracks) in halves.items():
+        instants = instants[(instants > window_start) & (instants < window_stop)]
+        index = np.round((instants - LEAD - context["phase"]) / UI).astype(int)
+        keep = (index >= 1) & (index < bits.size)
+        instants, index = instants[keep], index[keep]
+        samples.append(measure.sample(time, latch_input, instants) - context["baseline"])
+        sent.append(bits[index])
+        previous.append(bits[index - 1])
+
+        # the two speculative latches of a half disagree only where h1 decides the bit
+        plus, minus = speculative_decisions(time, wave, instants, tracks, half)
+        figures[f"dfe_decisions_{half}"] = int(np.count_nonzero(plus != minus))
+    eye = measure.spec_eye(np.concatenate(samples), np.concatenate(sent),
+                           np.concatenate(previous), context["h1_threshold"])
     figures["spec_eye_mv"] = 1e3 * eye
-    figures["eye_samples"] = int(keep.sum())
+    figures["eye_samples"] = int(sum(part.size for part in samples))
 
     # first-stage sampling distance for each half
     ck_edges = measure.crossings(time, wave["v(xlane.ck1600)"], threshold_level, "rise")
@@ -290,26 +283,115 @@ def write_words(path, odd, even, command):
             handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
 
 
-def run_lane(header_text, netlist, folder, vdd, start_on_one=False, bit_count=BIT_COUNT):
-    pulse = front_end_pulse(netlist, os.path.join(folder, "pulse"), header_text)
-    zero, step = dac_step(netlist, os.path.join(folder, "dac_step"), header_text)
-    delay = clock_delay(netlist, os.path.join(folder, "clock"), header_text)
-    code = h1_code_for(pulse["post1"], step)
+def stage(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
 
-    # place the even latch clock edge on the pulse peak of an even bit
-    phase = (LEAD + pulse["peak_delay"] - delay) % PERIOD
-    bits = stimulus.prbs7(bit_count)
-    offsets = dict.fromkeys(("off_ep", "off_en", "off_op", "off_on"), 0)
-    deck, data, _ = lane_deck(netlist, bits, phase, code, offsets, start_on_one)
+
+def h1_table(zero, top):
+    """Thresholds of every h1 code on the straight line through the clocked ends."""
+    return [zero + (top - zero) * code / (H1_CODES - 1) for code in range(H1_CODES)]
+
+
+def run_model(header_text, netlist, folder, vdd):
+    """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
+    stage("front-end pulse at the lane's signal level")
+    pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text)
+    phase = pda.best_phase(pulse)
+    cursors, main = pulse.cursors(phase, pda.PRE)
+
+    stage("clocked DAC thresholds at the h1 and offset ends")
+    ends = [dac.Config("reference", dac="off"), dac.Config("h1_0", h1=0),
+            dac.Config(f"h1_{H1_CODES - 1}", h1=H1_CODES - 1),
+            dac.Config("offset_min", offset=dac.OFFSET_MIN), dac.Config("offset_max", offset=dac.OFFSET_MAX)]
+    found = dac.clocked_thresholds(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
+    reference = found["reference"]
+    table = h1_table(found["h1_0"] - reference, found[f"h1_{H1_CODES - 1}"] - reference)
+    offset_step = (found["offset_min"] - found["offset_max"]) / (dac.OFFSET_MAX - dac.OFFSET_MIN)
+    if not (table[-1] > table[0] and offset_step > 0):
+        raise LaneError("clocked DAC thresholds do not rise with the h1 code or fall with the offset code")
+
+    stage("training: the logic in Icarus on the model")
+    from tb import train
+    params = {
+        "cursors_v": [float(value) for value in cursors], "main": int(main),
+        "h1_thresholds_v": table, "offset_step_v": offset_step,
+        "latch_offsets_v": dict.fromkeys(("ep", "en", "op", "on"), 0.0),
+        "ctle_offset_v": 0.0, "noise_v": TRAINING_NOISE, "short_leak": 0.0,
+    }
+    codes = train.find_codes(params, os.path.join(folder, "training"))
+    flagged = sorted(name for name, value in codes["flags"].items() if value)
+    if flagged:
+        stage(f"training ended flagged: {', '.join(flagged)}")
+
+    stage(f"clocked threshold of h1 code {codes['h1']}")
+    in_use = dac.clocked_thresholds(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
+                                    [dac.Config("reference", dac="off"),
+                                     dac.Config("in_use", h1=codes["h1"])])
+    threshold = in_use["in_use"] - in_use["reference"]
+
+    ideal = float(cursors[main + 1])
+    figures = {
+        "spec_eye_mv": 1e3 * pda.spec_eye(cursors, main, threshold),
+        "spec_eye_ideal_mv": 1e3 * pda.spec_eye(cursors, main, ideal),
+        "main_mv": 1e3 * cursors[main], "h1_mv": 1e3 * ideal,
+        "sample_phase_ps": 1e12 * phase, "eye_width_ps": 1e12 * pda.eye_width(pulse, threshold),
+        "h1_code": codes["h1"], "h1_threshold_mv": 1e3 * threshold,
+        "h1_step_mv": 1e3 * (table[-1] - table[0]) / (H1_CODES - 1),
+        "offset_step_mv": 1e3 * offset_step, "ctle_offset_mv": 1e3 * pulse.baseline,
+        "training_flags": len(flagged),
+    }
+    for name in ("off_ep", "off_en", "off_op", "off_on"):
+        figures[f"{name}_code"] = codes[name]
+    worst = pda.worst_patterns(cursors[:main + 2 + PATTERN_POST], main, threshold)
+    return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
+            "patterns": worst, "figures": figures}
+
+
+def termination_pulse(netlist, folder, header_text, start=1e-9, stop=40e-9):
+    """Response at the termination to one +1 symbol, from a bench with passives and pads only."""
+    half = stimulus.EDGE / 2
+    times = np.array([0.0, start - half, start + half, start + UI - half, start + UI + half])
+    values = np.array([0.0, 0.0, stimulus.SWING, stimulus.SWING, 0.0])
+    data = stimulus.Waveform(times, values, DRIVER_COMMON, [1], [start + UI / 2])
+    deck = ("termination symbol response\n" + includes(netlist) + supplies() + channel_lines(data)
+            + "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
+            + "xterm padp padn vcm term\nvcm vcm 0 {vdd*1.25/1.8}\n"
+            + control(["v(padp)", "v(padn)"], stop, step=5e-12))
+    simulate(deck, folder, header_text)
+    wave = spice.read_raw(os.path.join(folder, "run.raw"))
+    return wave["time"] - start, wave["v(padp)"] - wave["v(padn)"]
+
+
+def run_lane(header_text, netlist, folder, vdd, start_on_one=False, bit_count=BIT_COUNT):
+    found = run_model(header_text, netlist, folder, vdd)
+    figures = {f"model_{name}": value for name, value in found["figures"].items()}
+
+    stage("termination reference and clock delay")
+    term_time, term_pulse = termination_pulse(netlist, os.path.join(folder, "termination"), header_text)
+    delay = clock_delay(netlist, os.path.join(folder, "clock"), header_text)
+
+    # the even latch clock's rising crossing falls on the model's best phase of even bits
+    phase = found["phase"]
+    clock_start = (LEAD + phase - delay) % PERIOD
+    bits = stimulus.prbs7(bit_count) + found["patterns"][0] + found["patterns"][1]
+    codes = found["codes"]
+    offsets = {name: codes[name] for name in ("off_ep", "off_en", "off_op", "off_on")}
+    deck, data, _ = lane_deck(netlist, bits, clock_start, codes["h1"], offsets, start_on_one)
     lane_folder = os.path.join(folder, "lane")
+    stage(f"transistor lane: {len(bits)} bits, h1 code {codes['h1']}")
     simulate(deck, lane_folder, header_text)
     wave = spice.read_raw(os.path.join(lane_folder, "run.raw"))
-    figures = evaluate(wave, data, pulse, code * step, vdd)
-    figures.update(
-        main_mv=1e3 * pulse["peak"], h1_mv=1e3 * pulse["post1"], h1_code=code,
-        h1_step_mv=1e3 * step, dac_zero_mv=1e3 * zero, clock_delay_ps=1e12 * delay,
-        clock_phase_ps=1e12 * phase,
-    )
+
+    stage("figures")
+    context = {
+        "phase": phase, "baseline": found["pulse"].baseline, "h1_threshold": found["threshold"],
+        "term_expected": expected_termination(wave["time"], bits, term_time, term_pulse),
+    }
+    figures.update(evaluate(wave, data, context, vdd))
+    model_eye = found["figures"]["spec_eye_mv"]
+    figures["eye_error_pct"] = 100 * abs(model_eye - figures["spec_eye_mv"]) / figures["spec_eye_mv"]
+    figures.update(h1_code=codes["h1"], h1_threshold_mv=1e3 * found["threshold"],
+                   clock_delay_ps=1e12 * delay, clock_start_ps=1e12 * clock_start)
     return figures
 
 
@@ -327,13 +409,15 @@ def local_netlist(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=list(CORNERS), help="run outside the sign-off at this corner")
+    parser.add_argument("--model-only", action="store_true",
+                        help="stop after the model: pulse, DAC thresholds, training and the model's eye")
     parser.add_argument("--bits", type=int, default=BIT_COUNT, help="PRBS7 bits sent")
     parser.add_argument("--record", help="write the received words to this file")
     parser.add_argument("--start-on-one", action="store_true",
                         help="start the driver on a 1 (known-answer case for the mean check)")
     args = parser.parse_args(argv)
     if args.corner:
-        folder = os.path.join(ROOT, "build", "lane", args.corner)
+        folder = os.path.join(ROOT, "build", "lane", args.corner + ("_model" if args.model_only else ""))
         try:
             header_text = header(args.corner)
         except CornerError as error:
@@ -354,12 +438,15 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        figures = run_lane(header_text, netlist, folder, vdd, args.start_on_one, args.bits)
+        if args.model_only:
+            figures = run_model(header_text, netlist, folder, vdd)["figures"]
+        else:
+            figures = run_lane(header_text, netlist, folder, vdd, args.start_on_one, args.bits)
     except (spice.SpiceError, measure.MeasureError, LaneError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    odd, even = figures.pop("words")
-    if args.record:
+    odd, even = figures.pop("words", (None, None))
+    if args.record and odd is not None:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True).stdout.strip()
         command = "python3 -m benches.lane " + " ".join(argv if argv is not None else sys.argv[1:])

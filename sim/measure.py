@@ -163,3 +163,22 @@ def setup_hold(data_edges, clock_edges):
     following = clock_edges[index]
     preceding = clock_edges[index - 1]
     return float((following - inside).min()), float((inside - preceding).min())
+
+
+def superpose(time, symbols, starts, pulse_time, pulse):
+    """Linear response to a symbol train: the sum of symbol * pulse(time - start).
+
+    `pulse` is the response to one +1 symbol that starts at pulse_time = 0, and is taken as
+    zero before its first point and as its last value after its end.
+    """
+    time = np.asarray(time, dtype=float)
+    pulse_time, pulse = _check(pulse_time, pulse)
+    symbols = np.asarray(symbols, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if symbols.shape != starts.shape or symbols.ndim != 1:
+        raise MeasureError("symbols and their start times differ in shape")
+    total = np.zeros_like(time)
+    for symbol, start in zip(symbols, starts):
+        if symbol:
+            total += symbol * np.interp(time - start, pulse_time, pulse, left=0.0)
+    return total

@@ -1,12 +1,9 @@
-import os
 
 import numpy as np
 import pytest
 import skrf
 
 from model import channel
-
-RUN = os.path.join(channel.ROOT, "build", "run", "channel")
 
 # SPICE against scikit-rf
 LOSS_TOLERANCE_DB = 0.15
@@ -23,8 +20,8 @@ def fft_pulse():
 
 
 @pytest.fixture(scope="module")
-def spice_pulse():
-    return channel.spice_pulse(os.path.join(RUN, "test_pulse_tt"), corner="tt")
+def spice_pulse(tmp_path_factory):
+    return channel.spice_pulse(str(tmp_path_factory.mktemp("pulse_tt")), corner="tt")
 
 
 def test_loss_at_nyquist_is_14_db():
@@ -55,8 +52,8 @@ def test_ladder_rejects_too_small_lossy_share():
         channel.subckt_text(lossy_share=0.05)
 
 
-def test_spice_sdd21_agrees_with_scikit_rf():
-    found = channel.spice_sdd21(os.path.join(RUN, "test_sdd21_tt"), corner="tt")
+def test_spice_sdd21_agrees_with_scikit_rf(tmp_path):
+    found = channel.spice_sdd21(str(tmp_path), corner="tt")
     for freq, (spice_loss, spice_phase) in found.items():
         reference = channel.sdd21(freq)[0]
         loss = -20 * np.log10(abs(reference))
@@ -80,3 +77,15 @@ def test_spice_pulse_waveform_matches_fft(fft_pulse, spice_pulse):
     expected = np.interp(time, *fft_pulse)
     worst = np.max(np.abs(response - expected))
     assert worst <= WAVEFORM_TOLERANCE * np.max(expected), f"worst difference {worst * 1e3:.2f} mV"
+
+
+def test_cursors_of_a_known_pulse():
+    # triangle peaking at 1.0 ns with 0.3 one UI before and 0.1 one UI after
+    ui = channel.UI
+    time = np.arange(0, 3e-9, 1e-12)
+    response = np.interp(time, [0, 1e-9 - ui, 1e-9, 1e-9 + ui, 3e-9], [0, 0.3, 1.0, 0.1, 0])
+    found = channel.cursors(time, response)
+    assert found["peak"] == pytest.approx(1.0, abs=2e-3)
+    assert found["peak_time"] == pytest.approx(1e-9, abs=2e-12)
+    assert found["pre1"] == pytest.approx(0.3, abs=5e-3)
+    assert found["post1"] == pytest.approx(0.1, abs=5e-3)

@@ -141,3 +141,20 @@ def test_setup_hold_known_answer_and_order():
         measure.setup_hold([], clock)
     with pytest.raises(MeasureError):
         measure.setup_hold([60e-9], clock)
+
+
+def test_superpose_of_two_symbols_adds_shifted_pulses():
+    time = np.linspace(0, 10e-9, 1001)
+    pulse_time = np.linspace(0, 2e-9, 201)
+    pulse = np.where(pulse_time < 1e-9, pulse_time / 1e-9, 2 - pulse_time / 1e-9)
+    total = measure.superpose(time, [1, -1], [1e-9, 5e-9], pulse_time, pulse)
+    assert np.interp(2e-9, time, total) == pytest.approx(1.0, abs=1e-6)
+    assert np.interp(6e-9, time, total) == pytest.approx(-1.0, abs=1e-6)
+    assert np.interp(0.5e-9, time, total) == pytest.approx(0.0, abs=1e-9)
+    # a later start moves the peak later, not earlier
+    assert time[np.argmax(total)] == pytest.approx(2e-9, abs=1e-11)
+
+
+def test_superpose_refuses_unequal_symbols_and_starts():
+    with pytest.raises(MeasureError):
+        measure.superpose(np.linspace(0, 1, 10), [1, 0, 1], [0.0, 0.1], [0, 1], [0, 1])
