@@ -221,7 +221,7 @@ def evaluate(wave, data, context, vdd):
     errors, compared = measure.count_errors(received[:16 * whole], bits, offset)
     edges = word_edges[:whole]
     figures.update(errors=errors, compared_bits=compared)
-    figures["words"] = (odd, even)
+    figures["words"] = (odd[:whole], even[:whole])
 
     # speculative eye at the sampling instants
     latch_input = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
