@@ -9,7 +9,7 @@ import numpy as np
 
 from sim import measure, spice, stimulus
 from sim.decks import (DRIVER_COMMON, channel_lines, code_bits, control, includes, lane_lines,
-                       supplies)
+                       local_netlist, supplies)
 from benches import dac, frontend
 from model import pda
 from sim.corners import CORNERS, CornerError, header
@@ -17,8 +17,6 @@ from sim.corners import CORNERS, CornerError, header
 ROOT = spice.ROOT
 UI = stimulus.UI
 PERIOD = 2 * UI
-LEAVES = ["pad_esd", "term", "ctle", "cal_short", "cml_latch", "cml_mux", "latch_dac",
-          "ck_buf", "cml2cmos", "deser", "clkdiv", "bias"]
 
 LEAD = 1e-9
 BIT_COUNT = 200
@@ -35,8 +33,6 @@ SPEC_CLOCK = (1.15, 0.85)
 H1_CODES = 32
 # stated Gaussian noise at the latch inputs for training on the model, rms
 TRAINING_NOISE = 2e-3
-# post-cursors beyond h1 covered by the worst-case patterns appended to PRBS7
-PATTERN_POST = 12
 
 
 class LaneError(RuntimeError):
@@ -292,12 +288,13 @@ def h1_table(zero, top):
     return [zero + (top - zero) * code / (H1_CODES - 1) for code in range(H1_CODES)]
 
 
-def run_model(header_text, netlist, folder, vdd):
+def run_model(header_text, netlist, folder, vdd, corner=""):
     """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
     stage("front-end pulse at the lane's signal level")
-    pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text)
-    phase = pda.best_phase(pulse)
-    cursors, main = pulse.cursors(phase, pda.PRE)
+    pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text,
+                                     corner=corner)
+    # training sees the cursors at the best phase for the ideal threshold
+    cursors, main = pulse.cursors(pda.best_phase(pulse), pda.PRE, pda.POST)
 
     stage("clocked DAC thresholds at the h1 and offset ends")
     ends = [dac.Config("reference", dac="off"), dac.Config("h1_0", h1=0),
@@ -329,12 +326,18 @@ def run_model(header_text, netlist, folder, vdd):
                                      dac.Config("in_use", h1=codes["h1"])])
     threshold = in_use["in_use"] - in_use["reference"]
 
-    ideal = float(cursors[main + 1])
+    # the lane samples at the best phase for the threshold in use
+    phase = pda.best_phase(pulse, threshold)
+    cursors, main = pulse.cursors(phase, pda.PRE, pda.POST)
+    ideal_phase = pda.best_phase(pulse)
+    ideal_cursors, _ = pulse.cursors(ideal_phase, pda.PRE, pda.POST)
+    ideal = float(ideal_cursors[main + 1])
     figures = {
         "spec_eye_mv": 1e3 * pda.spec_eye(cursors, main, threshold),
-        "spec_eye_ideal_mv": 1e3 * pda.spec_eye(cursors, main, ideal),
-        "main_mv": 1e3 * cursors[main], "h1_mv": 1e3 * ideal,
-        "sample_phase_ps": 1e12 * phase, "eye_width_ps": 1e12 * pda.eye_width(pulse, threshold),
+        "spec_eye_ideal_mv": 1e3 * pda.spec_eye(ideal_cursors, main, ideal),
+        "main_mv": 1e3 * cursors[main], "h1_mv": 1e3 * cursors[main + 1],
+        "sample_phase_ps": 1e12 * phase, "ideal_phase_ps": 1e12 * ideal_phase,
+        "eye_width_ps": 1e12 * pda.eye_width(pulse, threshold),
         "h1_code": codes["h1"], "h1_threshold_mv": 1e3 * threshold,
         "h1_step_mv": 1e3 * (table[-1] - table[0]) / (H1_CODES - 1),
         "offset_step_mv": 1e3 * offset_step, "ctle_offset_mv": 1e3 * pulse.baseline,
@@ -342,7 +345,7 @@ def run_model(header_text, netlist, folder, vdd):
     }
     for name in ("off_ep", "off_en", "off_op", "off_on"):
         figures[f"{name}_code"] = codes[name]
-    worst = pda.worst_patterns(cursors[:main + 2 + PATTERN_POST], main, threshold)
+    worst = pda.worst_patterns(cursors, main, threshold)
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": worst, "figures": figures}
 
@@ -362,8 +365,8 @@ def termination_pulse(netlist, folder, header_text, start=1e-9, stop=40e-9):
     return wave["time"] - start, wave["v(padp)"] - wave["v(padn)"]
 
 
-def run_lane(header_text, netlist, folder, vdd, start_on_one=False, bit_count=BIT_COUNT):
-    found = run_model(header_text, netlist, folder, vdd)
+def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, bit_count=BIT_COUNT):
+    found = run_model(header_text, netlist, folder, vdd, corner)
     figures = {f"model_{name}": value for name, value in found["figures"].items()}
 
     stage("termination reference and clock delay")
@@ -395,17 +398,6 @@ def run_lane(header_text, netlist, folder, vdd, start_on_one=False, bit_count=BI
     return figures
 
 
-def local_netlist(folder):
-    """The listed leaf cells in one file, as the sign-off writes them, for runs outside it."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w") as handle:
-        for name in LEAVES:
-            with open(os.path.join(ROOT, "cells", f"{name}.sp")) as cell:
-                handle.write(cell.read() + "\n")
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=list(CORNERS), help="run outside the sign-off at this corner")
@@ -425,6 +417,7 @@ def main(argv=None):
             return 2
         netlist = local_netlist(folder)
         vdd = CORNERS[args.corner]["vdd"]
+        corner = args.corner
     else:
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                    if not os.environ.get(name)]
@@ -437,11 +430,12 @@ def main(argv=None):
             header_text = handle.read()
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
         if args.model_only:
-            figures = run_model(header_text, netlist, folder, vdd)["figures"]
+            figures = run_model(header_text, netlist, folder, vdd, corner)["figures"]
         else:
-            figures = run_lane(header_text, netlist, folder, vdd, args.start_on_one, args.bits)
+            figures = run_lane(header_text, netlist, folder, vdd, corner, args.start_on_one, args.bits)
     except (spice.SpiceError, measure.MeasureError, LaneError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

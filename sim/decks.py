@@ -4,6 +4,9 @@ import os
 
 from sim.spice import ROOT
 
+# leaf cells of the lane, as listed in the sign-off configuration
+LEAVES = ["pad_esd", "term", "ctle", "cal_short", "cml_latch", "cml_mux", "latch_dac",
+          "ck_buf", "cml2cmos", "deser", "clkdiv", "bias"]
 PARENTS = ["cells/dfe_core.sp", "cells/rx_lane.sp"]
 CHANNEL = "benches/channel.sp"
 DRIVER_COMMON = 0.9
@@ -88,3 +91,14 @@ def control(saves, stop, step=10e-12, raw="run.raw"):
         "quit\n"
         ".endc\n.end\n"
     )
+
+
+def local_netlist(folder):
+    """The listed leaf cells in one file, as the sign-off writes them, for runs outside it."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        for name in LEAVES:
+            with open(os.path.join(ROOT, "cells", f"{name}.sp")) as cell:
+                handle.write(cell.read() + "\n")
+    return path

@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from benches import frontend
+from sim import stimulus
+
+UI = stimulus.UI
+
+
+def driver_pair(swing=stimulus.SWING):
+    bits = frontend.background(frontend.FLIP + 8)
+    one, zero = list(bits), list(bits)
+    one[frontend.FLIP], zero[frontend.FLIP] = 1, 0
+    return frontend.driver(one, swing), frontend.driver(zero, swing)
+
+
+@pytest.mark.parametrize("neighbours", [(0, 0), (1, 1), (0, 1), (1, 0)])
+def test_bit_under_test_starts_at_the_centre_of_its_edge(neighbours):
+    bits = frontend.background(frontend.FLIP + 8)
+    bits[frontend.FLIP - 1], bits[frontend.FLIP + 1] = neighbours
+    one, zero = list(bits), list(bits)
+    one[frontend.FLIP], zero[frontend.FLIP] = 1, 0
+    start = frontend.boundary()
+    times = start + np.array([-stimulus.EDGE / 2, 0.0, UI / 2, UI, UI + stimulus.EDGE / 2])
+    # halved difference of the EMFs: one symbol of 0.8 V, half of it at each edge centre
+    half = (frontend.driver(one).at(times) - frontend.driver(zero).at(times)) / 2
+    assert half == pytest.approx([0.0, 0.4, 0.8, 0.4, 0.0], abs=1e-9)
+
+
+def test_driver_swings_as_the_lane_from_its_mean():
+    one, _ = driver_pair()
+    assert one.differential[0] == 0.0
+    assert one.positive.max() == pytest.approx(0.9 + 0.4)
+    assert one.negative.min() == pytest.approx(0.9 - 0.4)
+    quarter, _ = driver_pair(swing=0.2)
+    assert quarter.positive.max() == pytest.approx(0.9 + 0.1)
+
+
+def test_deck_loads_the_ctle_with_both_halves_tracking():
+    one, _ = driver_pair()
+    text, stop = frontend.deck("cells.spice", one.bits, stimulus.SWING)
+    assert stop == pytest.approx(frontend.boundary() + frontend.ARRIVAL + frontend.TAIL)
+    assert text.count(" dfe_core\n") == 2
+    assert "xcal cp cn 0 high vdd 0 cal_short" in text
+    assert "set num_threads=1" in text
+    # speculative latches track while their ckp input sits below ckn
+    high, low = frontend.SPEC_CLOCK
+    assert low < high
+    assert "xeven cp cn ckl ckh" in text and "xodd cp cn ckl ckh" in text
+
+
+def synthetic(swing, baseline=3e-3, wander=0.0):
+    """Two runs with a known pulse: 250 mV 6.3 ns after the bit boundary and 20 mV one UI later."""
+    time = np.arange(0.0, 30e-9, 2e-12)
+    relative = time - frontend.boundary()
+    pulse = 0.250 * np.clip(1 - np.abs(relative - 6.3e-9) / 300e-12, 0, None)
+    pulse += 0.020 * np.clip(1 - np.abs(relative - 6.3e-9 - UI) / 300e-12, 0, None)
+    background = 0.1 * np.sin(2 * np.pi * 1.1e9 * time) * (time > frontend.LEAD + 6e-9)
+    background += wander * time
+    scale = swing / stimulus.SWING
+    return time, baseline + background + scale * pulse, baseline + background - scale * pulse
+
+
+@pytest.mark.parametrize("swing", [stimulus.SWING, 0.2])
+def test_response_is_the_halved_difference_from_the_bit_boundary(monkeypatch, swing):
+    monkeypatch.setattr(frontend, "run_pair", lambda *args: synthetic(swing))
+    pulse = frontend.symbol_response("cells.spice", "unused", "", "tt", swing)
+    peak, peak_time = pulse.peak()
+    assert peak == pytest.approx(0.250, abs=1e-6)
+    assert peak_time == pytest.approx(6.3e-9, abs=1e-12)
+    # the h1 apex falls between the 2 ps samples, 1 ps off
+    assert pulse.at(peak_time + UI) == pytest.approx(0.020, abs=1e-4)
+    assert pulse.baseline == pytest.approx(3e-3, abs=1e-9)
+    assert pulse.corner == "tt"
+
+
+def test_runs_in_the_wrong_order_fail(monkeypatch):
+    time, one, zero = synthetic(stimulus.SWING)
+    monkeypatch.setattr(frontend, "run_pair", lambda *args: (time, zero, one))
+    with pytest.raises(frontend.FrontEndError):
+        frontend.symbol_response("cells.spice", "unused", "", "tt")
+
+
+def test_latch_inputs_moving_before_the_data_fail(monkeypatch):
+    monkeypatch.setattr(frontend, "run_pair", lambda *args: synthetic(stimulus.SWING, wander=1e6))
+    with pytest.raises(frontend.FrontEndError):
+        frontend.symbol_response("cells.spice", "unused", "", "tt")
