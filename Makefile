@@ -47,3 +47,16 @@ signoff: $(VENV)/done
 
 clean:
 	rm -rf build
+
+.PHONY: rtl logic
+
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -s rtl/synth.ys > /dev/null
+	@if grep -i warning build/rtl/synth.log | grep -v -e 'ABC: Warning: The network is combinational' -e ' 0 warnings'; then \
+		echo "rtl: Yosys warnings above are not explained in doc/logic.rst"; exit 1; fi
+	@grep -m1 'cells$$' build/rtl/stat.txt
+	@echo "rtl: rx_ctrl synthesised with no latch (build/rtl/)"
+
+logic: $(VENV)/done
+	$(PY) -m benches.logic

@@ -1,0 +1,226 @@
+Receiver logic
+==============
+
+``rx_ctrl`` takes the lane's two 8-bit halves on ``clk200``, builds 32-bit words, trains the four
+speculative latches and the h1 code, and checks PRBS7 or PRBS15 in mission. A host reaches it
+through a small APB-style register block on its own clock ``pclk``. Everything in ``rtl/`` is
+synthesisable SystemVerilog, one module a file.
+
+Clocks and reset
+----------------
+
+The logic has two clock domains. The data domain runs on the lane's ``clk200`` and holds the
+gearbox, the checker and generator, the offset calibration, the h1 search and the sequencer. The
+register block and the watchdog run on ``pclk``, which keeps running when the lane does not.
+
+Words come at 100 MHz, but we do not divide ``clk200`` to make a word clock. The gearbox raises a
+one-cycle strobe every second ``clk200`` cycle, and every word register is enabled by it. This
+keeps one clock tree in the data domain, so the OpenROAD flow needs one clock and no generated
+clock, and the gearbox-to-word path is an ordinary single-clock path. The word logic has two
+``clk200`` cycles per word, and the checker is pipelined so that each stage also fits in one.
+
+``prst_n`` resets the register block directly and the data domain through ``rx_reset_sync``, so
+the data domain enters reset at once and leaves it on the second ``clk200`` edge after release.
+With no ``clk200`` it stays in reset, and its outputs still have known values. Nothing in the
+logic drives the lane's ``por_b``, so a logic reset never stops ``clk200`` (design review, R6).
+
+The lane hands ``d_even`` and ``d_odd`` near the falling edge of ``clk200`` and the gearbox
+samples them on the rising edge (design review, C3). In serial order a cycle is ``d_odd[0]``,
+``d_even[0]``, ``d_odd[1]`` and so on, and bit 0 of a word is the earliest bit (design review,
+C2).
+
+Ports
+-----
+
+======================================  =====  ==================================================
+Port                                    Dir    Description
+======================================  =====  ==================================================
+``pclk``                                in     register clock from the host
+``prst_n``                              in     reset, active low, for the whole logic
+``psel``, ``penable``, ``pwrite``       in     register bus controls (APB-style)
+``paddr[7:0]``, ``pwdata[31:0]``        in     register byte address and write data
+``prdata[31:0]``                        out    read data, 0 while ``psel`` is low
+``pready``, ``pslverr``                 out    tied to 1 and 0, the bus has no wait states
+``clk200``                              in     data clock from the lane
+``d_even[7:0]``, ``d_odd[7:0]``         in     decisions from the lane, bit 0 earliest
+``off_ep``, ``off_en``, ``off_op``,     out    offset codes, two's complement, a higher code
+``off_on`` [5:0]                               favours a 1
+``h1[4:0]``                             out    h1 code, 0 outside the search and mission
+``cal``, ``calb``                       out    CTLE short and its complement, each from its
+                                               own flop
+``done``                                out    sequencer in mission (``pclk`` domain)
+``irq``                                 out    any flag or a missing ``clk200`` (``pclk`` domain)
+======================================  =====  ==================================================
+
+Registers
+---------
+
+Registers are 32 bits at byte addresses. Writes take effect when ``psel``, ``penable`` and
+``pwrite`` are high on a ``pclk`` edge. The control bits reach the data domain through two-flop
+synchronisers. Every read-only field comes from one snapshot that crosses from the data domain by
+a toggle handshake (``rx_cdc_bus``), so a read never mixes fields of different moments. The
+snapshot is a few ``pclk`` cycles old, and it stops updating while ``clk200`` is missing.
+
+=======  ========  ====  =======================================================================
+Offset   Name      Type  Fields
+=======  ========  ====  =======================================================================
+0x00     CONTROL   rw    [0] run, [1] PRBS15 (else PRBS7), [2] host sends PRBS, [3] loopback
+                         (checker fed by the generator)
+0x04     STATUS    ro    [2:0] state, [4] done, [5] failed, [6] checker locked, [8] ``clk200``
+                         missing
+0x08     FLAGS     ro    [0] calibration time-out, [1] host time-out, [2] search time-out,
+                         [7:4] out of range (ep, en, op, on), [11:8] noisy (ep, en, op, on),
+                         [12] no error-free h1 code, [16] ``clk200`` missing
+0x0c     CODES     ro    [5:0] ``off_ep``, [13:8] ``off_en``, [21:16] ``off_op``, [29:24]
+                         ``off_on``
+0x10     H1        ro    [4:0] h1 in use, [12:8] first and [20:16] last code of the chosen
+                         error-free run
+0x14     ERRORS    ro    checker error count, saturating at 2^32 − 1
+0x18     MARGIN    --    kept free for the margin-scan control, reads 0
+=======  ========  ====  =======================================================================
+
+Clearing the run bit returns the sequencer to idle from any state, and setting it again starts a
+new training and clears the flags. The trained codes stay on the lane until the next calibration.
+
+Sequencer
+---------
+
+``rx_sequencer`` steps through the states below, counting words in each. A training state that
+runs past its time-out sets its flag and stops in ``failed``. A flag from the calibration or the
+search also stops it there, with the codes left as found.
+
+=====  ===========  ================================  =====================  ===================
+Code   State        Leaves when                       Time-out (words)       Time at 100 MHz
+=====  ===========  ================================  =====================  ===================
+0      idle         run bit set                       none                   
+1      bias         count done                        256 (a wait, no flag)  2.56 us
+2      calibration  all four latches trimmed          2048                   20.5 us
+3      host_wait    host sets its PRBS bit            8192                   81.9 us
+4      h1_search    32 codes swept                    2048                   20.5 us
+5      mission      run bit cleared                   none                   
+6      failed       run bit cleared                   none                   
+=====  ===========  ================================  =====================  ===================
+
+The host must hold its data at electrical idle until calibration ends, then start PRBS and set
+the host bit. The sequencer waits for that bit before the search, so early codes never count
+the host's silence as errors (design review, C4). In the bench, calibration takes 3.2 us and
+the search 13.1 us. In mission the error count is cleared, the checker is restarted, and
+errors count from its first lock at the chosen code.
+
+Offset calibration
+------------------
+
+``rx_offset_cal`` trims ep, en, op and on in that order with ``cal`` set and h1 at 0. To make a
+half's mux select the latch under trim, the other half's latches are set to full scale: +31 to
+trim a +h1 latch (the previous bit is then always 1) and −32 to trim a −h1 latch. Each
+measurement waits 4 words for the lane to settle, then takes the 64 decisions of the half under
+trim in the next 4 words and calls the majority.
+
+1. Code −32 must decide 0 and code +31 must decide 1. Otherwise the latch is flagged out of range
+   and left at the end of the range that its decisions point to.
+2. A binary search over −32 to 31 (6 steps) finds the two neighbouring codes between which the
+   majority changes. We keep the one whose vote is nearer an even split.
+3. Codes 3 below and 3 above the result must give at most 4 ones and at least 60 ones of 64.
+   Otherwise the latch is flagged noisy, because that is what data leaking through the short
+   looks like (design review, R9).
+
+One measurement takes 8 words, so a latch takes 10 and the whole calibration 320 words. A latch
+far out of range can also spoil the trim of the other half: with +80 mV on ep, forcing the even
+half to −32 no longer holds its decision at 0, so the odd mux does not stay on ``on`` and ``on``
+is flagged noisy as well. Both flags are correct, and the sequencer stops.
+
+h1 search
+---------
+
+``rx_h1_search`` sets each h1 code from 0 to 31, restarts the checker, lets 8 words pass, and
+then counts errors over 32 words. A code is error-free when the count did not move and the
+checker is locked at the end, so a code at which the checker never locked counts as errored
+(design review, R7). The result is the centre of the longest run of error-free codes, rounded
+down. When all 32 codes are error-free, which is the case at the specified channel, the result is
+code 15. When no code is error-free the search flags it, h1 goes back to 0 and the sequencer
+stops.
+
+PRBS checker and generator
+--------------------------
+
+Both follow the project's PRBS in the Python stimulus (x^7 + x^6 + 1 and x^15 + x^14 + 1, each
+new bit the xor of bits n − order and n − tap, bit 0 of a word sent first). The generator starts
+from all ones and matches that PRBS word for word.
+
+The checker is self-synchronising. Each received bit is compared with the xor of the two earlier
+received bits the polynomial names, so one wrong bit shows as three mismatches. It locks after 2
+words in a row with no mismatch that follow a non-zero state. A word of all zeros or all ones, a
+word with more than 8 mismatches, or a ones density outside 40 to 60 % over a window of 32 words
+(410 to 614 ones in 1024 bits) is loss of lock. While counting, a locked word adds its mismatches,
+a word out of lock or a stuck word adds 32, and a failed density window adds another 32. The
+worst 1024-bit window of PRBS15 holds 42 % ones, inside the limit.
+
+Watchdog
+--------
+
+``rx_watchdog`` divides ``clk200`` by 128 into a beat, brings the beat into ``pclk`` through a
+synchroniser, and counts its transitions over 1024 ``pclk`` cycles. Fewer than 8 transitions in a
+window flag ``clk200`` as missing (design review, R6). At 50 MHz a window is 20.5 us and holds 64
+transitions. ``pclk`` must be faster than 6.25 MHz, so that no beat transition is missed, and
+slower than about 200 MHz, where a window holds 16 transitions, twice the threshold.
+
+Synthesis
+---------
+
+``make rtl`` reads the RTL with ``read_slang``, runs ``synth -top rx_ctrl``, fails on any latch
+or on a problem that ``check -assert`` finds, and writes the netlist, a JSON copy and the
+statistics to ``build/rtl/``. The generic netlist has 3040 cells, 668 of them flip-flops, and no
+latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
+flip-flops inside ABC: "The network is combinational" comes from its ``scorr`` step, because
+Yosys hands ABC the logic between flip-flops only.
+
+Testbench
+---------
+
+``benches/logic.py`` runs ``rx_ctrl`` in Icarus under cocotb, and a coroutine closes each loop
+through the bit-level lane model (``model/link.py``). At every falling ``clk200`` edge it reads
+the codes and ``cal``, advances the model by 16 bits and drives the decisions, which reach
+``d_even`` and ``d_odd`` two cycles later, as through a deserialiser. The model uses synthetic tt
+cursors (main 267 mV, h1 21 mV, a 12 mV pre-cursor and 9 and 4 mV post-cursors), 5 mV an h1 code,
+1.45 mV an offset code and 1 mV rms of Gaussian noise at every latch input. ``pclk`` runs at
+50 MHz.
+
+The results below are from ``python -m benches.logic`` (model, 68 CPU-seconds for all cases).
+
+=================  ==============================================================  ===========
+Case               What it shows                                                   Result
+=================  ==============================================================  ===========
+startup_prbs7      start-up to mission, PRBS7: h1 15, offsets 0, 0 errors          pass
+startup_prbs15     the same with PRBS15                                            pass
+h1_window          50 mV pre-cursor and h2 with 100 mV h1: error-free codes 11     pass
+                   to 29, h1 20, 0 errors
+cal_out_of_range   +80 mV on ep: flagged out of range, stopped                     pass
+cal_live_data      ±30 mV of PRBS7 through the short: all four latches noisy       pass
+no_clock           no ``clk200``: watchdog flag and ``irq``                        pass
+divider_por        ``clk200`` from a divide-by-8 under power-on reset: mission,    pass
+                   and the clock runs on through a logic reset
+late_host          host starts 20 us into ``host_wait``: mission, h1 15, 0 errors  pass
+host_never         host never starts: host time-out                                pass
+stuck_zero         host stuck at zero after calibration: no lock, no h1 code       pass
+loopback           the generator locks the checker in PRBS7 and PRBS15, the idle   pass
+                   lane does not
+replay_lane_words  words of a transistor lane run through the gearbox and checker: pass
+                   23 ``clk200`` cycles, 8 words checked in lock, 0 errors
+reset_unknowns     outputs x or z in reset before any clock or after release       0 of 12
+=================  ==============================================================  ===========
+
+The replay reads ``tests/cases/lane_words_tt.txt``, one line per rising ``clk200`` edge with two
+hex bytes ``ODD EVEN`` after ``#`` comment lines. The file holds the words of a 400-bit PRBS7 run
+of the whole lane at tt (schematic), and its comment lines give the command and commit. The case
+fails when the file is missing. A file made from the model also replays with lock and no error,
+and the same file with the halves swapped fails (``tests/test_logic_bench.py``).
+
+Training for the lane bench
+---------------------------
+
+``tb.train.find_codes(params, folder, seed)`` runs the same start-up as ``startup_prbs7`` on a
+model built from ``params`` (the keyword names of ``model.link.Lane``) and returns the codes on
+the lane ports, the flags, the mission errors and the final state. It prints a line per state and
+takes about 6 CPU-seconds. With latch offsets of +10, −5, +3 and −20 mV on the synthetic tt
+cursors it returns −7, +3, −2 and +14, the offsets divided by −1.45 mV and rounded
+(``tests/test_train.py``).

@@ -1,0 +1,204 @@
+`timescale 1ns / 1ps
+
+// Receiver logic: gearbox, PRBS checker and generator, offset calibration, h1 search and
+// start-up sequencer on the lane's clk200, with the register block and watchdog on pclk.
+// The data clock domain is reset from prst_n through its own synchroniser, so it stays in
+// reset while clk200 is absent, and nothing here resets the lane's clock divider.
+module rx_ctrl #(
+  parameter int unsigned BiasWords          = 256,
+  parameter int unsigned CalTimeoutWords    = 2048,
+  parameter int unsigned HostTimeoutWords   = 8192,
+  parameter int unsigned SearchTimeoutWords = 2048
+) (
+  // host register bus
+  input  logic        pclk,
+  input  logic        prst_n,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  // lane
+  input  logic        clk200,
+  input  logic [7:0]  d_even,
+  input  logic [7:0]  d_odd,
+  output logic [5:0]  off_ep,
+  output logic [5:0]  off_en,
+  output logic [5:0]  off_op,
+  output logic [5:0]  off_on,
+  output logic [4:0]  h1,
+  output logic        cal,
+  output logic        calb,
+
+  // status
+  output logic        done,
+  output logic        irq
+);
+
+  logic rst_data_n;
+
+  rx_reset_sync u_reset_sync (
+    .clk_i  (clk200),
+    .rst_ni (prst_n),
+    .rst_no (rst_data_n)
+  );
+
+  // words
+  logic        word_valid;
+  logic [31:0] lane_word, gen_word, chk_word;
+  logic        run, prbs15, host_ready, loopback;
+
+  rx_gearbox u_gearbox (
+    .clk_i        (clk200),
+    .rst_ni       (rst_data_n),
+    .d_even_i     (d_even),
+    .d_odd_i      (d_odd),
+    .word_valid_o (word_valid),
+    .word_o       (lane_word)
+  );
+
+  rx_prbs_gen u_prbs_gen (
+    .clk_i     (clk200),
+    .rst_ni    (rst_data_n),
+    .prbs15_i  (prbs15),
+    .advance_i (word_valid),
+    .data_o    (gen_word)
+  );
+
+  assign chk_word = loopback ? gen_word : lane_word;
+
+  // checker
+  logic        chk_valid, chk_locked, chk_restart, search_restart;
+  logic        mission, mission_restart, mission_count, search_run;
+  logic [31:0] chk_count;
+
+  assign chk_restart = search_restart || mission_restart;
+
+  rx_prbs_chk u_prbs_chk (
+    .clk_i         (clk200),
+    .rst_ni        (rst_data_n),
+    .prbs15_i      (prbs15),
+    .valid_i       (word_valid),
+    .data_i        (chk_word),
+    .restart_i     (chk_restart),
+    .count_clear_i (mission_restart),
+    .count_en_i    (search_run || mission_count),
+    .valid_o       (chk_valid),
+    .locked_o      (chk_locked),
+    .err_count_o   (chk_count)
+  );
+
+  // training
+  logic        cal_run, cal_done;
+  logic [3:0]  range_fail, noisy;
+  logic [23:0] codes;
+  logic        search_done, h1_none;
+  logic [4:0]  search_h1, h1_first, h1_last;
+  logic [2:0]  state, timeout;
+
+  rx_offset_cal u_offset_cal (
+    .clk_i        (clk200),
+    .rst_ni       (rst_data_n),
+    .run_i        (cal_run),
+    .word_valid_i (word_valid),
+    .word_i       (lane_word),
+    .codes_o      (codes),
+    .done_o       (cal_done),
+    .range_fail_o (range_fail),
+    .noisy_o      (noisy)
+  );
+
+  rx_h1_search u_h1_search (
+    .clk_i         (clk200),
+    .rst_ni        (rst_data_n),
+    .run_i         (search_run),
+    .chk_valid_i   (chk_valid),
+    .chk_locked_i  (chk_locked),
+    .chk_count_i   (chk_count),
+    .chk_restart_o (search_restart),
+    .h1_o          (search_h1),
+    .done_o        (search_done),
+    .none_o        (h1_none),
+    .first_o       (h1_first),
+    .last_o        (h1_last)
+  );
+
+  rx_sequencer #(
+    .BiasWords          (BiasWords),
+    .CalTimeoutWords    (CalTimeoutWords),
+    .HostTimeoutWords   (HostTimeoutWords),
+    .SearchTimeoutWords (SearchTimeoutWords)
+  ) u_sequencer (
+    .clk_i             (clk200),
+    .rst_ni            (rst_data_n),
+    .word_valid_i      (word_valid),
+    .run_i             (run),
+    .host_ready_i      (host_ready),
+    .cal_done_i        (cal_done),
+    .cal_fail_i        ((|range_fail) || (|noisy)),
+    .search_done_i     (search_done),
+    .search_fail_i     (h1_none),
+    .chk_locked_i      (chk_locked),
+    .state_o           (state),
+    .cal_run_o         (cal_run),
+    .search_run_o      (search_run),
+    .mission_o         (mission),
+    .mission_restart_o (mission_restart),
+    .mission_count_o   (mission_count),
+    .cal_o             (cal),
+    .calb_o            (calb),
+    .timeout_o         (timeout)
+  );
+
+  // codes to the lane, h1 held at 0 outside the search and mission
+  logic [4:0] h1_q;
+
+  always_ff @(posedge clk200 or negedge rst_data_n) begin
+    if (!rst_data_n) begin
+      h1_q <= '0;
+    end else begin
+      h1_q <= (search_run || mission) ? search_h1 : '0;
+    end
+  end
+
+  assign off_ep = codes[5:0];
+  assign off_en = codes[11:6];
+  assign off_op = codes[17:12];
+  assign off_on = codes[23:18];
+  assign h1     = h1_q;
+
+  // registers
+  rx_regs u_regs (
+    .clk_i        (pclk),
+    .rst_ni       (prst_n),
+    .psel_i       (psel),
+    .penable_i    (penable),
+    .pwrite_i     (pwrite),
+    .paddr_i      (paddr),
+    .pwdata_i     (pwdata),
+    .prdata_o     (prdata),
+    .pready_o     (pready),
+    .pslverr_o    (pslverr),
+    .clk_data_i   (clk200),
+    .rst_data_ni  (rst_data_n),
+    .run_o        (run),
+    .prbs15_o     (prbs15),
+    .host_ready_o (host_ready),
+    .loopback_o   (loopback),
+    .state_i      (state),
+    .locked_i     (chk_locked),
+    .flags_i      ({h1_none, noisy, range_fail, timeout}),
+    .codes_i      (codes),
+    .h1_i         (h1_q),
+    .h1_first_i   (h1_first),
+    .h1_last_i    (h1_last),
+    .errors_i     (chk_count),
+    .done_o       (done),
+    .irq_o        (irq)
+  );
+
+endmodule

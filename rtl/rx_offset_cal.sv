@@ -1,0 +1,297 @@
+`timescale 1ns / 1ps
+
+// Offset trim of the four speculative latches (ep, en, op, on) through the CTLE short, one
+// latch at a time. The other half's two latches are driven to full scale so that their
+// decisions, and with them this half's mux select, never change: +31 to select a +h1 latch,
+// -32 to select a -h1 latch. Both ends of the code range are measured first and must decide 0
+// at -32 and 1 at +31, or the latch is flagged out of range. A binary search on majority
+// votes then finds the trip point, and the votes a few codes either side of it must be near
+// unanimous, or the latch is flagged as noisy (data leaking through the short).
+module rx_offset_cal #(
+  parameter int unsigned SettleWords = 4,
+  parameter int unsigned VoteWords   = 4,
+  parameter int unsigned CheckCodes  = 3,
+  parameter int unsigned Tolerance   = 4
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        run_i,
+  input  logic        word_valid_i,
+  input  logic [31:0] word_i,
+  output logic [23:0] codes_o,
+  output logic        done_o,
+  output logic [3:0]  range_fail_o,
+  output logic [3:0]  noisy_o
+);
+
+  localparam int unsigned Votes      = VoteWords * 16;
+  localparam int unsigned Half       = Votes / 2;
+  localparam int unsigned VoteWidth  = $clog2(Votes + 1);
+  localparam int unsigned CountWidth = $clog2(SettleWords + VoteWords + 1);
+
+  localparam logic signed [6:0] CodeMin = -7'sd32;
+  localparam logic signed [6:0] CodeMax = 7'sd31;
+
+  typedef enum logic [2:0] {
+    Idle,
+    Settle,
+    Vote,
+    Decide,
+    Done
+  } state_e;
+
+  typedef enum logic [2:0] {
+    StepLow,
+    StepHigh,
+    StepSearch,
+    StepCheckLow,
+    StepCheckHigh
+  } step_e;
+
+  state_e                 state_q, state_d;
+  step_e                  step_q, step_d;
+  logic [1:0]             latch_q, latch_d;
+  logic signed [6:0]      code_q, code_d, low_q, low_d, high_q, high_d, result_q, result_d;
+  logic [VoteWidth-1:0]   ones_q, ones_d, ones_low_q, ones_low_d, ones_high_q, ones_high_d;
+  logic [CountWidth-1:0]  count_q, count_d;
+  logic [3:0]             range_q, range_d, noisy_q, noisy_d;
+  logic [23:0]            trimmed_q, trimmed_d, codes_q, codes_d;
+  logic                   run_q;
+
+  // votes of the half under trim: even bits for ep and en, odd bits for op and on
+  logic [15:0] half_bits;
+  logic [4:0]  half_ones;
+
+  always_comb begin
+    for (int k = 0; k < 16; k++) begin
+      half_bits[k] = latch_q[1] ? word_i[2*k] : word_i[2*k+1];
+    end
+    half_ones = '0;
+    for (int k = 0; k < 16; k++) begin
+      half_ones = half_ones + 5'(half_bits[k]);
+    end
+  end
+
+  function automatic logic signed [6:0] midpoint(logic signed [6:0] low, logic signed [6:0] high);
+    logic signed [6:0] total;
+    total = low + high;
+    return total >>> 1;
+  endfunction
+
+  // search
+  logic signed [6:0] check_high, picked;
+  logic              decides_one, low_one, high_one;
+
+  assign decides_one = ones_q > VoteWidth'(Half);
+  assign check_high  = (result_q + 7'(CheckCodes) > CodeMax) ? CodeMax : result_q + 7'(CheckCodes);
+
+  always_comb begin
+    state_d     = state_q;
+    step_d      = step_q;
+    latch_d     = latch_q;
+    code_d      = code_q;
+    low_d       = low_q;
+    high_d      = high_q;
+    result_d    = result_q;
+    ones_d      = ones_q;
+    ones_low_d  = ones_low_q;
+    ones_high_d = ones_high_q;
+    count_d     = count_q;
+    range_d     = range_q;
+    noisy_d     = noisy_q;
+    trimmed_d   = trimmed_q;
+    low_one     = 1'b0;
+    high_one    = 1'b0;
+    picked      = '0;
+
+    unique case (state_q)
+      Idle: begin
+        if (run_i && !run_q) begin
+          state_d   = Settle;
+          step_d    = StepLow;
+          latch_d   = '0;
+          code_d    = CodeMin;
+          count_d   = '0;
+          range_d   = '0;
+          noisy_d   = '0;
+          trimmed_d = '0;
+        end
+      end
+
+      Settle: begin
+        if (word_valid_i) begin
+          if (count_q == CountWidth'(SettleWords - 1)) begin
+            state_d = Vote;
+            count_d = '0;
+            ones_d  = '0;
+          end else begin
+            count_d = count_q + 1'b1;
+          end
+        end
+      end
+
+      Vote: begin
+        if (word_valid_i) begin
+          ones_d = ones_q + VoteWidth'(half_ones);
+          if (count_q == CountWidth'(VoteWords - 1)) begin
+            state_d = Decide;
+            count_d = '0;
+          end else begin
+            count_d = count_q + 1'b1;
+          end
+        end
+      end
+
+      Decide: begin
+        state_d = Settle;
+        unique case (step_q)
+          StepLow: begin
+            ones_low_d = ones_q;
+            step_d     = StepHigh;
+            code_d     = CodeMax;
+          end
+
+          StepHigh: begin
+            ones_high_d = ones_q;
+            low_one     = ones_low_q > VoteWidth'(Half);
+            high_one    = decides_one;
+            if (!low_one && high_one) begin
+              low_d  = CodeMin;
+              high_d = CodeMax;
+              step_d = StepSearch;
+              code_d = midpoint(CodeMin, CodeMax);
+            end else begin
+              range_d[latch_q] = 1'b1;
+              if (low_one && high_one) begin
+                result_d = CodeMin;
+              end else if (!low_one && !high_one) begin
+                result_d = CodeMax;
+              end else begin
+                result_d = '0;
+              end
+              trimmed_d[latch_q*6 +: 6] = result_d[5:0];
+              step_d = StepLow;
+              code_d = CodeMin;
+              if (latch_q == 2'd3) begin
+                state_d = Done;
+              end else begin
+                latch_d = latch_q + 1'b1;
+              end
+            end
+          end
+
+          StepSearch: begin
+            if (decides_one) begin
+              high_d      = code_q;
+              ones_high_d = ones_q;
+            end else begin
+              low_d      = code_q;
+              ones_low_d = ones_q;
+            end
+            if (high_d - low_d == 7'sd1) begin
+              // the code whose vote is nearer an even split
+              picked   = (VoteWidth'(Half) - ones_low_d <= ones_high_d - VoteWidth'(Half)) ?
+                         low_d : high_d;
+              result_d = picked;
+              step_d   = StepCheckLow;
+              code_d   = (picked - 7'(CheckCodes) < CodeMin) ? CodeMin : picked - 7'(CheckCodes);
+            end else begin
+              code_d = midpoint(low_d, high_d);
+            end
+          end
+
+          StepCheckLow: begin
+            if (ones_q > VoteWidth'(Tolerance)) begin
+              noisy_d[latch_q] = 1'b1;
+            end
+            step_d = StepCheckHigh;
+            code_d = check_high;
+          end
+
+          default: begin
+            if (ones_q < VoteWidth'(Votes - Tolerance)) begin
+              noisy_d[latch_q] = 1'b1;
+            end
+            trimmed_d[latch_q*6 +: 6] = result_q[5:0];
+            step_d = StepLow;
+            code_d = CodeMin;
+            if (latch_q == 2'd3) begin
+              state_d = Done;
+            end else begin
+              latch_d = latch_q + 1'b1;
+            end
+          end
+        endcase
+      end
+
+      default: begin
+        // Done holds the trimmed codes until the next run
+      end
+    endcase
+
+    if (!run_i) begin
+      state_d = Idle;
+    end
+  end
+
+  // codes to the lane: the latch under trim, the other half forced, the rest trimmed
+  logic [5:0] force_code;
+
+  assign force_code = latch_q[0] ? 6'b100000 : 6'b011111;
+
+  always_comb begin
+    codes_d = trimmed_q;
+    if (state_q == Settle || state_q == Vote || state_q == Decide) begin
+      for (int j = 0; j < 4; j++) begin
+        if (j[1] != latch_q[1]) begin
+          codes_d[j*6 +: 6] = force_code;
+        end
+      end
+      codes_d[latch_q*6 +: 6] = code_q[5:0];
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= Idle;
+      step_q      <= StepLow;
+      latch_q     <= '0;
+      code_q      <= '0;
+      low_q       <= '0;
+      high_q      <= '0;
+      result_q    <= '0;
+      ones_q      <= '0;
+      ones_low_q  <= '0;
+      ones_high_q <= '0;
+      count_q     <= '0;
+      range_q     <= '0;
+      noisy_q     <= '0;
+      trimmed_q   <= '0;
+      codes_q     <= '0;
+      run_q       <= 1'b0;
+    end else begin
+      state_q     <= state_d;
+      step_q      <= step_d;
+      latch_q     <= latch_d;
+      code_q      <= code_d;
+      low_q       <= low_d;
+      high_q      <= high_d;
+      result_q    <= result_d;
+      ones_q      <= ones_d;
+      ones_low_q  <= ones_low_d;
+      ones_high_q <= ones_high_d;
+      count_q     <= count_d;
+      range_q     <= range_d;
+      noisy_q     <= noisy_d;
+      trimmed_q   <= trimmed_d;
+      codes_q     <= codes_d;
+      run_q       <= run_i;
+    end
+  end
+
+  assign codes_o      = codes_q;
+  assign done_o       = (state_q == Done);
+  assign range_fail_o = range_q;
+  assign noisy_o      = noisy_q;
+
+endmodule

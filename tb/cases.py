@@ -1,0 +1,289 @@
+"""cocotb tests of rx_ctrl closed around the bit-level lane model."""
+
+import json
+import os
+import re
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from model.link import LATCHES, Host, Lane, signed_code
+from tb import bus as regs
+from tb.lane_words import read_lane_words
+
+ROOT = Path(__file__).resolve().parent.parent
+PCLK_NS = 20
+CLK200_NS = 5
+CK1600_NS = 0.625
+POLL_NS = 1000
+
+
+def settings():
+    return json.loads(os.environ["LOGIC_CONFIG"])
+
+
+def save(result):
+    Path(os.environ["LOGIC_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
+
+
+class CodeReader:
+    """The codes rx_ctrl drives to the lane, with the handles looked up once."""
+
+    def __init__(self, ctrl):
+        self.offsets = [(f"off_{name}", getattr(ctrl, f"off_{name}")) for name in LATCHES]
+        self.h1 = ctrl.h1
+        self.cal = ctrl.cal
+
+    def read(self):
+        codes = {name: signed_code(handle.value.to_unsigned()) for name, handle in self.offsets}
+        codes["h1"] = self.h1.value.to_unsigned()
+        return codes, bool(int(self.cal.value))
+
+
+class LaneDriver:
+    """Steps the model at every falling clk200 edge with the codes rx_ctrl drives now.
+
+    The decisions reach d_even and d_odd `latency` cycles later, as the lane's deserialiser
+    delays them, and the trace keeps the sequencer's state changes and the checker's lock.
+    """
+
+    def __init__(self, dut, lane, host, latency=2):
+        self.dut = dut
+        self.ctrl = dut.u_ctrl
+        self.lane = lane
+        self.host = host
+        self.pipe = deque([(0, 0)] * latency)
+        self.states = []
+        self.locked_in = set()
+        self.cycles = 0
+        self.history = []
+
+    async def run(self):
+        reader = CodeReader(self.ctrl)
+        clock, d_even_port, d_odd_port = self.dut.clk200, self.dut.d_even, self.dut.d_odd
+        state_signal, locked_signal = self.ctrl.state, self.ctrl.chk_locked
+        while True:
+            await FallingEdge(clock)
+            codes, cal = reader.read()
+            self.pipe.append(self.lane.step(codes, self.host, cal=cal))
+            d_even, d_odd = self.pipe.popleft()
+            d_even_port.value = d_even
+            d_odd_port.value = d_odd
+            self.cycles += 1
+
+            state = regs.STATES[state_signal.value.to_unsigned()]
+            if not self.states or self.states[-1][1] != state:
+                time_us = cocotb.utils.get_sim_time(unit="ns") / 1000
+                self.states.append((round(time_us, 3), state, codes))
+            if int(locked_signal.value):
+                self.locked_in.add(state)
+
+
+async def reset(dut, clock="bench"):
+    dut.prst_n.value = 0
+    dut.por_n.value = 0
+    dut.use_divider.value = 1 if clock == "divider" else 0
+    dut.bench_clk200.value = 0
+    dut.ck1600.value = 0
+    dut.d_even.value = 0
+    dut.d_odd.value = 0
+    Clock(dut.pclk, PCLK_NS, unit="ns", impl="gpi").start()
+    if clock == "bench":
+        Clock(dut.bench_clk200, CLK200_NS, unit="ns", impl="gpi").start()
+    elif clock == "divider":
+        Clock(dut.ck1600, CK1600_NS, unit="ns", impl="gpi").start()
+    await Timer(100, unit="ns")
+    dut.por_n.value = 1
+    await Timer(100, unit="ns")
+    dut.prst_n.value = 1
+    await Timer(100, unit="ns")
+
+
+async def snapshot(bus):
+    status = await bus.read(regs.STATUS)
+    result = {
+        "state": regs.STATES.get(status & 0x7, f"unknown {status & 0x7}"),
+        "locked": (status >> 6) & 1,
+        "clock_missing": (status >> 8) & 1,
+        "flags": regs.flags_of(await bus.read(regs.FLAGS)),
+        "codes": regs.codes_of(await bus.read(regs.CODES)),
+    }
+    h1 = await bus.read(regs.H1)
+    result["h1"] = h1 & 0x1F
+    result["h1_first"] = (h1 >> 8) & 0x1F
+    result["h1_last"] = (h1 >> 16) & 0x1F
+    result["errors"] = await bus.read(regs.ERRORS)
+    return result
+
+
+async def wait_for(bus, states, deadline_us):
+    while True:
+        status = await bus.read(regs.STATUS)
+        state = regs.STATES.get(status & 0x7)
+        if state in states:
+            return state
+        if cocotb.utils.get_sim_time(unit="ns") > deadline_us * 1000:
+            return state
+        await Timer(POLL_NS, unit="ns")
+
+
+@cocotb.test()
+async def startup(dut):
+    """Start-up to mission; the host starts sending when the sequencer waits for it."""
+    config = settings()
+    lane = Lane.from_params(config["lane"], seed=config.get("seed", 1))
+    host = Host(config.get("host_initial", "idle"))
+    clock = config.get("clock", "bench")
+    deadline_us = config.get("deadline_us", 300)
+
+    await reset(dut, clock)
+    driver = LaneDriver(dut, lane, host)
+    cocotb.start_soon(driver.run())
+    bus = regs.Bus(dut)
+
+    control = regs.RUN | (regs.PRBS15 if config.get("prbs") == 15 else 0)
+    await bus.write(regs.CONTROL, control)
+    state = await wait_for(bus, ("host_wait", "failed", "mission"), deadline_us)
+
+    host_delay_us = config.get("host_delay_us", 0)
+    if state == "host_wait" and host_delay_us is not None:
+        await Timer(host_delay_us * 1000 + 1, unit="ns")
+        host.start(config.get("host_mode", "prbs7"))
+        await bus.write(regs.CONTROL, control | regs.HOST_READY)
+    state = await wait_for(bus, ("failed", "mission"), deadline_us)
+
+    if state == "mission":
+        await Timer(config.get("mission_us", 2) * 1000, unit="ns")
+
+    result = await snapshot(bus)
+    result["states"] = driver.states
+    result["locked_in"] = sorted(driver.locked_in)
+    result["clk200_cycles"] = driver.cycles
+
+    if clock == "divider":
+        # a logic reset must leave the lane's divider running
+        edges = 0
+        dut.prst_n.value = 0
+        for _ in range(100):
+            await RisingEdge(dut.clk200)
+            edges += 1
+        await Timer(1000, unit="ns")
+        dut.prst_n.value = 1
+        result["clk200_edges_in_logic_reset"] = edges
+        result["reset_state"] = (await snapshot(bus))["state"]
+
+    save(result)
+
+
+@cocotb.test()
+async def no_clock(dut):
+    """No clk200 at all: the watchdog on pclk must flag it."""
+    config = settings()
+    await reset(dut, "none")
+    bus = regs.Bus(dut)
+    await bus.write(regs.CONTROL, regs.RUN)
+    await Timer(config.get("wait_us", 50) * 1000, unit="ns")
+    result = await snapshot(bus)
+    result["irq"] = int(dut.irq.value)
+    save(result)
+
+
+@cocotb.test()
+async def loopback(dut):
+    """The generator fed to the checker locks it; the idle lane alone does not."""
+    config = settings()
+    lane = Lane.from_params(config["lane"], seed=config.get("seed", 1))
+    await reset(dut, "bench")
+    cocotb.start_soon(LaneDriver(dut, lane, Host("idle")).run())
+    bus = regs.Bus(dut)
+    result = {}
+    for name, control in (("lane", 0), ("generator", regs.LOOPBACK),
+                          ("generator_prbs15", regs.LOOPBACK | regs.PRBS15)):
+        await bus.write(regs.CONTROL, control)
+        await Timer(3000, unit="ns")
+        result[f"locked_{name}"] = (await snapshot(bus))["locked"]
+    save(result)
+
+
+def output_ports():
+    """Names of rx_ctrl's output ports, read from its source."""
+    text = (ROOT / "rtl" / "rx_ctrl.sv").read_text()
+    names = re.findall(r"^\s*output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", text, re.MULTILINE)
+    if not names:
+        raise RuntimeError("found no output ports in rtl/rx_ctrl.sv")
+    return names
+
+
+def unknown_outputs(ctrl, names):
+    unknown = []
+    for name in names:
+        text = str(getattr(ctrl, name).value).lower()
+        if "x" in text or "z" in text:
+            unknown.append(name)
+    return unknown
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Outputs of rx_ctrl that are x or z in reset before any clock, and after release."""
+    names = output_ports()
+    for signal in (dut.psel, dut.penable, dut.pwrite, dut.paddr, dut.pwdata, dut.d_even,
+                   dut.d_odd, dut.bench_clk200, dut.ck1600, dut.pclk, dut.use_divider):
+        signal.value = 0
+    dut.prst_n.value = 0
+    dut.por_n.value = 0
+    await Timer(50, unit="ns")
+    await ReadOnly()
+    in_reset = unknown_outputs(dut.u_ctrl, names)
+
+    await Timer(1, unit="ns")
+    Clock(dut.pclk, PCLK_NS, unit="ns", impl="gpi").start()
+    Clock(dut.bench_clk200, CLK200_NS, unit="ns", impl="gpi").start()
+    await Timer(200, unit="ns")
+    dut.prst_n.value = 1
+    await Timer(1000, unit="ns")
+    await ReadOnly()
+    after_release = unknown_outputs(dut.u_ctrl, names)
+
+    save({"outputs": names, "unknown_in_reset": in_reset, "unknown_after_release": after_release,
+          "unknown": sorted(set(in_reset) | set(after_release))})
+
+
+@cocotb.test()
+async def replay(dut):
+    """Recorded lane words through rx_gearbox and rx_prbs_chk."""
+    config = settings()
+    pairs = read_lane_words(config["words"])
+    dut.rst_n.value = 0
+    dut.hold.value = 0
+    dut.prbs15.value = 1 if config.get("prbs") == 15 else 0
+    dut.d_even.value = 0
+    dut.d_odd.value = 0
+    Clock(dut.clk200, CLK200_NS, unit="ns", impl="gpi").start()
+    await Timer(20, unit="ns")
+    await FallingEdge(dut.clk200)
+    dut.rst_n.value = 1
+
+    # A word whose second half is the last recorded pair reaches the checker two edges after
+    # that pair is sampled, so the checker is held from the third edge on, which keeps the
+    # padding out of the count.
+    # a word counts once the checker was already locked before it
+    checked = 0
+    was_locked = 0
+    padding = [(0, 0)] * 2
+    for index, (odd, even) in enumerate(pairs + padding + [(0, 0)] * 8):
+        await FallingEdge(dut.clk200)
+        if index == len(pairs) + len(padding):
+            dut.hold.value = 1
+        dut.d_odd.value = odd
+        dut.d_even.value = even
+        if int(dut.valid.value):
+            locked = int(dut.locked.value)
+            checked += locked and was_locked
+            was_locked = locked
+
+    save({"pairs": len(pairs), "words_checked_in_lock": checked,
+          "locked": int(dut.locked.value), "errors": dut.errors.value.to_unsigned()})

@@ -1,0 +1,111 @@
+import json
+
+import pytest
+
+from benches import logic
+from model.link import SYNTHETIC_TT, Host, Lane
+from tb.lane_words import LaneWordsError, read_lane_words, write_lane_words
+
+ZERO = {"off_ep": 0, "off_en": 0, "off_op": 0, "off_on": 0, "h1": 0}
+
+
+def model_words(idle_cycles=2, prbs_cycles=14, swap=False):
+    lane = Lane.from_params(SYNTHETIC_TT)
+    host = Host("idle")
+    pairs = []
+    for cycle in range(idle_cycles + prbs_cycles):
+        if cycle == idle_cycles:
+            host.start("prbs7")
+        d_even, d_odd = lane.step(ZERO, host)
+        pairs.append((d_even, d_odd) if swap else (d_odd, d_even))
+    return pairs
+
+
+def test_reader_takes_comments_and_pairs(tmp_path):
+    path = write_lane_words(tmp_path / "words.txt", [(0xA5, 0x3C), (0x00, 0xFF)],
+                            ["python -m benches.lane --corner tt", "commit 0123456"])
+    assert read_lane_words(path) == [(0xA5, 0x3C), (0x00, 0xFF)]
+
+
+@pytest.mark.parametrize("text", ["# only a comment\n", "a5\n", "a5 3c 00\n", "a5 zz\n",
+                                  "a53c 00\n", "1a5 3c\n"])
+def test_reader_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "words.txt"
+    path.write_text(text)
+    with pytest.raises(LaneWordsError):
+        read_lane_words(path)
+
+
+def test_reader_rejects_a_missing_file(tmp_path):
+    with pytest.raises(LaneWordsError):
+        read_lane_words(tmp_path / "absent.txt")
+
+
+def test_model_words_replay_locks_with_no_error(tmp_path):
+    path = write_lane_words(tmp_path / "words.txt", model_words(), ["from model.link"])
+    result, problems, text = logic.run_case("replay_lane_words", tmp_path, {}, lane_words=path)
+    assert problems == [], text
+    assert result["words_checked_in_lock"] >= 2
+
+
+def test_even_first_words_fail_the_replay(tmp_path):
+    path = write_lane_words(tmp_path / "words.txt", model_words(swap=True))
+    _, problems, _ = logic.run_case("replay_lane_words", tmp_path, {}, lane_words=path)
+    assert problems
+
+
+def test_missing_lane_words_is_a_failure(tmp_path):
+    result, problems, text = logic.run_case("replay_lane_words", tmp_path, {},
+                                            lane_words=tmp_path / "absent.txt")
+    assert result is None and problems and "missing" in problems[0]
+
+
+def mission_result(**changes):
+    result = {
+        "state": "mission", "locked": 1, "errors": 0, "h1": 15, "h1_first": 0, "h1_last": 31,
+        "flags": {name: 0 for name in ("cal_timeout", "host_timeout", "range_ep", "noisy_op",
+                                       "h1_none", "clock_missing")},
+        "codes": {"off_ep": 0, "off_en": 1, "off_op": -1, "off_on": 2},
+        "states": [[0.1, "idle", ZERO], [0.2, "bias", ZERO], [2.9, "calibration", ZERO],
+                   [6.1, "host_wait", ZERO], [6.7, "h1_search", ZERO], [19.8, "mission", ZERO]],
+        "locked_in": ["h1_search", "mission"],
+    }
+    result.update(changes)
+    return json.loads(json.dumps(result))
+
+
+def test_mission_judge_passes_a_clean_start_up():
+    assert logic.judge_mission(mission_result()) == []
+
+
+@pytest.mark.parametrize("changes", [
+    {"state": "failed"}, {"errors": 1}, {"locked": 0}, {"h1": 16},
+    {"codes": {"off_ep": 3, "off_en": 0, "off_op": 0, "off_on": 0}},
+])
+def test_mission_judge_catches_each_fault(changes):
+    assert logic.judge_mission(mission_result(**changes))
+
+
+def test_mission_judge_catches_a_raised_flag_and_a_skipped_state():
+    flagged = mission_result()
+    flagged["flags"]["clock_missing"] = 1
+    assert logic.judge_mission(flagged)
+    skipped = mission_result()
+    del skipped["states"][3]
+    assert logic.judge_mission(skipped)
+
+
+def test_stuck_judge_needs_no_lock_in_the_search():
+    result = mission_result(state="failed", locked_in=[])
+    result["flags"]["h1_none"] = 1
+    assert logic.judge_stuck(result) == []
+    result["locked_in"] = ["h1_search"]
+    assert logic.judge_stuck(result)
+
+
+def test_out_of_range_judge_needs_the_flag():
+    result = mission_result(state="failed")
+    del result["states"][3:]
+    assert logic.judge_out_of_range(result)
+    result["flags"]["range_ep"] = 1
+    assert logic.judge_out_of_range(result) == []
