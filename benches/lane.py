@@ -1,6 +1,7 @@
 """Whole-lane transistor run: PRBS7 through the channel into rx_lane, bits compared with those sent."""
 
 import argparse
+import contextlib
 import os
 import subprocess
 import sys
@@ -33,6 +34,9 @@ SPEC_CLOCK = (1.15, 0.85)
 H1_CODES = 32
 # stated Gaussian noise at the latch inputs for training on the model, rms
 TRAINING_NOISE = 2e-3
+# Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
+# model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
+PATTERN_POST = 24
 
 
 class LaneError(RuntimeError):
@@ -288,6 +292,12 @@ def h1_table(zero, top):
     return [zero + (top - zero) * code / (H1_CODES - 1) for code in range(H1_CODES)]
 
 
+def clocked(netlist, header_text, vdd, folder, configs):
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    return dac.clocked_thresholds(netlist, netlist_text, header_text, vdd, folder, configs)
+
+
 def run_model(header_text, netlist, folder, vdd, corner=""):
     """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
     stage("front-end pulse at the lane's signal level")
@@ -300,7 +310,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     ends = [dac.Config("reference", dac="off"), dac.Config("h1_0", h1=0),
             dac.Config(f"h1_{H1_CODES - 1}", h1=H1_CODES - 1),
             dac.Config("offset_min", offset=dac.OFFSET_MIN), dac.Config("offset_max", offset=dac.OFFSET_MAX)]
-    found = dac.clocked_thresholds(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
+    found = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
     reference = found["reference"]
     table = h1_table(found["h1_0"] - reference, found[f"h1_{H1_CODES - 1}"] - reference)
     offset_step = (found["offset_min"] - found["offset_max"]) / (dac.OFFSET_MAX - dac.OFFSET_MIN)
@@ -315,15 +325,15 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
         "latch_offsets_v": dict.fromkeys(("ep", "en", "op", "on"), 0.0),
         "ctle_offset_v": 0.0, "noise_v": TRAINING_NOISE, "short_leak": 0.0,
     }
-    codes = train.find_codes(params, os.path.join(folder, "training"))
+    with contextlib.redirect_stdout(sys.stderr):
+        codes = train.find_codes(params, os.path.join(folder, "training"))
     flagged = sorted(name for name, value in codes["flags"].items() if value)
     if flagged:
         stage(f"training ended flagged: {', '.join(flagged)}")
 
     stage(f"clocked threshold of h1 code {codes['h1']}")
-    in_use = dac.clocked_thresholds(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
-                                    [dac.Config("reference", dac="off"),
-                                     dac.Config("in_use", h1=codes["h1"])])
+    in_use = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
+                     [dac.Config("reference", dac="off"), dac.Config("in_use", h1=codes["h1"])])
     threshold = in_use["in_use"] - in_use["reference"]
 
     # the lane samples at the best phase for the threshold in use
@@ -345,7 +355,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     }
     for name in ("off_ep", "off_en", "off_op", "off_on"):
         figures[f"{name}_code"] = codes[name]
-    worst = pda.worst_patterns(cursors, main, threshold)
+    worst = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": worst, "figures": figures}
 
@@ -436,8 +446,8 @@ def main(argv=None):
             figures = run_model(header_text, netlist, folder, vdd, corner)["figures"]
         else:
             figures = run_lane(header_text, netlist, folder, vdd, corner, args.start_on_one, args.bits)
-    except (spice.SpiceError, measure.MeasureError, LaneError, OSError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+    except Exception as error:  # every failure of a stage voids the run
+        print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     odd, even = figures.pop("words", (None, None))
     if args.record and odd is not None:

@@ -139,3 +139,125 @@ Second review
        the latch in use, at the h1 code in use.
      - ``model/measure.py`` and ``tests/test_measure.py`` (a deliberately wrong code shrinks the
        eye). The model side comes with the model.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review, with the lane run again at tt and ss and its figures
+recounted from the raw waveforms. The recounts agreed with the printed figures. The faults below
+were found and are mended as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane took its h1 step from a DC sweep of a tracking latch, in half-differential
+       volts. At tt that is twice the clocked step, and the two errors cancelled.
+     - medium
+     - The lane and the model take their thresholds from clocked decisions with the lane's own
+       latch clock path, in differential volts at the latch input (``benches/dac.py``).
+     - The known-answer test of the threshold's units in ``tests/test_dac.py``; the lane prints
+       ``model_h1_threshold_mv``, the clocked threshold of the code in use.
+   * - L2
+     - The DFE never decided a bit in the lane. At the specified channel every h1 code is
+       error-free, so the +h1 and -h1 latches agreed on every decision.
+     - high for the DFE claim
+     - The loop bench, the one run that drives the select path, is a row of the project's own at
+       every corner. The lane prints, per half, the decisions where its two latches disagree.
+       The model and the lane state the eye at the code in use beside the eye at the ideal code.
+     - ``loop_errors`` and ``loop_delay`` rows; ``lane.dfe_decisions_even`` and
+       ``lane.dfe_decisions_odd``; ``model.spec_eye_ideal_mv``.
+   * - L3
+     - The ``dac`` bench clocked its latch with 0.6 Vppd from a bench source, while the lane
+       delivers 0.89 to 1.24 Vppd through ``ck_buf``. At ff the top code then reached 126.9 mV
+       against 120 mV.
+     - high, thin margin
+     - The ``dac`` bench clocks its latch through ``ck_buf`` from the bench clock, with the
+       lane's loads on the clock outputs.
+     - ``dac`` bench at every corner (``h1_range``, ``h1_zero``, ``h1_codes``, ``h1_monotonic``).
+   * - L4
+     - The pulse delay was measured from half an edge before the bit boundary, so the even
+       latch clock landed 15 ps after the pulse peak, and the eye depended on where the bench
+       put the clock.
+     - medium, wrong figure
+     - The pulse is referenced to the bit boundary, the model scans the eye over the sampling
+       phase, and the lane places its clock at the model's best phase.
+     - ``tests/test_pda.py`` (phase between samples); ``model.sample_phase_ps`` and
+       ``model.eye_width_ps``.
+   * - L5
+     - Tests missed bugs they seemed to cover: swapped cursors, a doubled h1 code, an untested
+       ``evaluate``, a polarity test that accepted a factor of 2.
+     - medium
+     - Known-answer tests on the code itself with bounds that catch a factor of 2.
+     - ``tests/test_channel.py`` (cursors of a known pulse), ``tests/test_lane_evaluate.py``
+       (errors, eye, energy, timing and latch disagreements of a synthetic run),
+       ``tests/test_dac.py`` and ``tests/test_dac_polarity.py``.
+   * - L6
+     - A new user waited 11.5 minutes with no output, a wrong corner gave a traceback, the kit
+       path defaulted to one machine's folder, requirements were unpinned, ``make eye`` rewrote
+       a tracked plot, and the CI probe for ``python3-venv`` passed without it.
+     - medium
+     - A line per stage, corner names checked, ``PDK_ROOT`` required, pinned requirements,
+       plots to ``build/``, and a probe that imports ``ensurepip``.
+     - ``make lane``; ``python3 -m benches.lane --corner nokit`` prints one line.
+   * - L7
+     - README figures had a date but no commit, the sizing tables quoted stale loop figures, and
+       the 150 ps sampling distance was enforced by nothing.
+     - low
+     - Results name the command and the commit; stale figures rerun; the sampling distance is a
+       row.
+     - ``sample_margin_even`` and ``sample_margin_odd`` rows.
+   * - L8
+     - The mean check before counting read 8.8 mV against its own 10 mV limit, because the
+       channel's slow tail moves the mean of one PRBS7 period by several millivolts.
+     - low, thin margin
+     - The termination's mean is taken against its expected response, the linear sum of its
+       symbol response for the bits sent, so the channel's tail cancels. It reads 0.05 mV for a
+       correct start and 360 mV for a driver that starts on a 1 (tt).
+     - ``tests/test_lane_mean.py``.
+
+Review of the steps after the lane
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - #
+     - Fault
+     - Fix
+     - Covered by
+   * - S1
+     - One step of work held training, the statistical eye, the crossed corners and the lane's
+       cost.
+     - The statistical eye and budget go with the margin scan; the crossed corners and the
+       lane's cost go with the layout of the DFE core.
+     - ``signoff/pending`` rows ``model``, ``margin_scan`` and the crossed-corner part.
+   * - S2
+     - 120 offset samples at about 2 CPU-minutes each would fill CI, and a fault aimed at the
+       offset or lane rows reruns them all.
+     - Under 30 CPU-seconds a sample with the four latches in the same transients; faults aim
+       at short benches.
+     - ``fault_circuit_model`` aims at ``model_eye``; the offset bench comes later.
+   * - S3
+     - The offset DAC reaches about 45 mV against a half eye of about 200 mV, so a margin scan
+       would report the DAC's ends.
+     - A lower bound is reported, and the model's bathtub gives the margin.
+     - Comes with the margin scan.
+   * - S4
+     - The latch output RC (66 and 85 ps against 50 ps) was left pending into the layout,
+       which freezes the latch.
+     - Settled before layout; the loop delay is a row and reruns on the extracted core.
+     - ``loop_delay`` row; ``doc/failures/cml.rst``.
+   * - S5
+     - Nothing built the voltage and timing budget, and the CTLE's offset under mismatch had no
+       source.
+     - The offset bench prints the CTLE offset with the short open; the budget table comes with
+       the statistical eye.
+     - Comes with the offset bench and the statistical eye.
