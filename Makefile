@@ -8,7 +8,7 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane eye test sizing loop channel signoff clean
+.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean
 
 all: test
 
@@ -20,8 +20,14 @@ $(VENV)/done: requirements.txt
 lane: $(VENV)/done
 	$(PY) -m benches.lane --corner $(CORNER)
 
+model: $(VENV)/done
+	$(PY) -m benches.lane --corner $(CORNER) --model-only
+
 eye: $(VENV)/done
 	$(PY) -m benches.eye --corner $(CORNER)
+
+eye-doc: $(VENV)/done
+	$(PY) -m benches.eye --corner tt --output doc/lane_eye.png
 
 test: $(VENV)/done
 	$(PY) -m pytest -q tests

@@ -1,17 +1,33 @@
 """Logic bench: rx_ctrl in Icarus, closed around the bit-level lane model, case by case."""
 
 import argparse
+import functools
 import json
 import os
 import sys
 import time
 from pathlib import Path
 
-from model.link import LATCHES, SYNTHETIC_TT
+from model import pda
+from model.link import H1_CODES, LATCHES
+from model.pulse import read as read_pulse
 from tb import rtl
 
 ROOT = Path(__file__).resolve().parent.parent
-LANE_WORDS = ROOT / "tests" / "cases" / "lane_words_tt.txt"
+CASE_FILES = ROOT / "tests" / "cases"
+LANE_WORDS = CASE_FILES / "lane_words_tt.txt"
+
+CORNERS = ("tt", "ss", "ff", "ss_lowr")
+
+# Clocked DAC figures of the schematic from the dac bench (python3 -m benches.dac --corner
+# CORNER), as given in Latch DAC, section Clocked thresholds: h1 threshold at code 31 and the
+# offset step. The h1 thresholds follow a straight line from 0 mV at code 0.
+DAC = {
+    "tt": {"h1_top_mv": 156.0, "offset_step_mv": 1.42},
+    "ss": {"h1_top_mv": 159.9, "offset_step_mv": 1.32},
+    "ff": {"h1_top_mv": 152.3, "offset_step_mv": 1.55},
+    "ss_lowr": {"h1_top_mv": 170.5, "offset_step_mv": 1.46},
+}
 
 # Gaussian noise at the latch inputs in every case, rms
 NOISE_V = 0.001
@@ -20,15 +36,59 @@ OFFSET_TOLERANCE = 2
 TRAINING = ("bias", "calibration", "host_wait", "h1_search", "mission")
 
 
-def lane(**changes):
-    params = json.loads(json.dumps(SYNTHETIC_TT))
-    params["noise_v"] = NOISE_V
+def pulse_file(corner):
+    return CASE_FILES / f"pulse_{corner}.txt"
+
+
+@functools.cache
+def front_end(corner):
+    """Cursors of the corner's schematic pulse at the best phase for the ideal threshold."""
+    pulse = read_pulse(pulse_file(corner))
+    if pulse.corner != corner:
+        raise ValueError(f"{pulse_file(corner)} holds corner {pulse.corner!r}, not {corner!r}")
+    phase = pda.best_phase(pulse)
+    cursors, main = pulse.cursors(phase, pda.PRE, pda.POST)
+    return {"cursors_v": [float(value) for value in cursors], "main": int(main),
+            "ctle_offset_v": float(pulse.baseline), "phase_s": phase, "source": pulse.source}
+
+
+def h1_thresholds(corner):
+    top = 1e-3 * DAC[corner]["h1_top_mv"]
+    return [top * code / (H1_CODES - 1) for code in range(H1_CODES)]
+
+
+def lane(corner, leak_v=0.0, **changes):
+    """Lane parameters at a corner; `leak_v` is the data through the short at the main cursor."""
+    found = front_end(corner)
+    params = {
+        "cursors_v": list(found["cursors_v"]), "main": found["main"],
+        "h1_thresholds_v": h1_thresholds(corner),
+        "offset_step_v": 1e-3 * DAC[corner]["offset_step_mv"],
+        "latch_offsets_v": {name: 0.0 for name in LATCHES},
+        "ctle_offset_v": found["ctle_offset_v"], "noise_v": NOISE_V, "short_leak": 0.0,
+    }
     for key, value in changes.items():
         if key in LATCHES:
             params["latch_offsets_v"][key] = value
         else:
             params[key] = value
+    if leak_v:
+        params["short_leak"] = leak_v / params["cursors_v"][params["main"]]
     return params
+
+
+def describe_lane(corner):
+    found = front_end(corner)
+    cursors, main = found["cursors_v"], found["main"]
+    dac = DAC[corner]
+    eyes = [pda.spec_eye(cursors, main, threshold) for threshold in h1_thresholds(corner)]
+    narrowest = min(range(H1_CODES), key=eyes.__getitem__)
+    return (f"lane {corner}: {found['source']}, phase {1e12 * found['phase_s']:.1f} ps, "
+            f"main {1e3 * cursors[main]:.1f} mV, h1 {1e3 * cursors[main + 1]:.1f} mV, "
+            f"{main} pre- and {len(cursors) - main - 1} post-cursors, "
+            f"h1 {dac['h1_top_mv'] / (H1_CODES - 1):.2f} mV a code, "
+            f"offset {dac['offset_step_mv']:.2f} mV a code, "
+            f"worst-case eye {1e3 * min(eyes):.1f} mV at h1 code {narrowest}")
 
 
 def raised(flags, *allowed):
@@ -71,8 +131,9 @@ def describe(result):
             f"flags {raised(result['flags']) or 'none'}")
 
 
-# h1 of 100 mV with 50 mV pre-cursor and h2: error-free for h1 thresholds of 50 to 150 mV,
-# so codes 11 to 29 at 5 mV a code, centre 20
+# Constructed cursors, not a corner pulse: h1 of 100 mV with a 50 mV pre-cursor and h2 is
+# error-free for h1 thresholds of 50 to 150 mV. On the tt DAC (5.03 mV a code) that is codes 11
+# to 29, centre 20. Code 10 lies only 0.3 mV inside the eye, so the noise makes it err.
 WINDOW_CURSORS_V = [0.050, 0.150, 0.100, 0.050]
 WINDOW_CODES = (11, 29, 20)
 
@@ -192,30 +253,38 @@ def describe_reset(result):
     return f"{len(result['unknown'])} of {len(result['outputs'])} outputs unknown {result['unknown']}"
 
 
-# name: (top, cocotb test, settings, judge, description)
+# The start-up runs at every corner. The other cases check sequencing, flags or the checker,
+# which the pulse hardly moves, so each runs at one corner: tt unless noted.
+# name: (top, cocotb test, corner of the lane, settings, judge, description)
 CASES = {
-    "startup_prbs7": ("tb_top", "startup", {"lane": lane()}, judge_mission, describe),
-    "startup_prbs15": ("tb_top", "startup", {"lane": lane(), "prbs": 15, "host_mode": "prbs15"},
-                       judge_mission, describe),
-    "h1_window": ("tb_top", "startup", {"lane": lane(cursors_v=WINDOW_CURSORS_V)},
+    **{f"startup_prbs7_{corner}": ("tb_top", "startup", corner, {"lane": {}}, judge_mission,
+                                   describe) for corner in CORNERS},
+    # ss has the longest tail, which PRBS15's long runs reach
+    "startup_prbs15": ("tb_top", "startup", "ss",
+                       {"lane": {}, "prbs": 15, "host_mode": "prbs15"}, judge_mission, describe),
+    "h1_window": ("tb_top", "startup", "tt",
+                  {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0}},
                   judge_h1_window, describe),
-    "cal_out_of_range": ("tb_top", "startup", {"lane": lane(ep=0.080)}, judge_out_of_range,
+    # ff has the widest offset range (about +-49 mV), so +80 mV is out of range at every corner
+    "cal_out_of_range": ("tb_top", "startup", "ff", {"lane": {"ep": 0.080}}, judge_out_of_range,
                          describe),
-    "cal_live_data": ("tb_top", "startup",
-                      {"lane": lane(short_leak=0.030 / SYNTHETIC_TT["cursors_v"][1]),
-                       "host_initial": "prbs7"}, judge_live_data, describe),
-    "no_clock": ("tb_top", "no_clock", {"wait_us": 50}, judge_no_clock, describe_no_clock),
-    "divider_por": ("tb_top", "startup", {"lane": lane(), "clock": "divider"}, judge_divider,
+    # ff has the largest offset step, so the 3-code noise test is at its least sensitive
+    "cal_live_data": ("tb_top", "startup", "ff", {"lane": {"leak_v": 0.030},
+                                                  "host_initial": "prbs7"},
+                      judge_live_data, describe),
+    "no_clock": ("tb_top", "no_clock", None, {"wait_us": 50}, judge_no_clock, describe_no_clock),
+    "divider_por": ("tb_top", "startup", "tt", {"lane": {}, "clock": "divider"}, judge_divider,
                     describe),
-    "late_host": ("tb_top", "startup", {"lane": lane(), "host_delay_us": 20}, judge_late_host,
+    "late_host": ("tb_top", "startup", "tt", {"lane": {}, "host_delay_us": 20}, judge_late_host,
                   describe),
-    "host_never": ("tb_top", "startup", {"lane": lane(), "host_delay_us": None,
-                                         "deadline_us": 200}, judge_host_never, describe),
-    "stuck_zero": ("tb_top", "startup", {"lane": lane(), "host_mode": "zero"}, judge_stuck,
+    "host_never": ("tb_top", "startup", "tt", {"lane": {}, "host_delay_us": None,
+                                               "deadline_us": 200},
+                   judge_host_never, describe),
+    "stuck_zero": ("tb_top", "startup", "tt", {"lane": {}, "host_mode": "zero"}, judge_stuck,
                    describe),
-    "loopback": ("tb_top", "loopback", {"lane": lane()}, judge_loopback, describe_loopback),
-    "replay_lane_words": ("tb_replay", "replay", {}, judge_replay, describe_replay),
-    "reset_unknowns": ("tb_top", "reset_outputs", {}, None, describe_reset),
+    "loopback": ("tb_top", "loopback", "tt", {"lane": {}}, judge_loopback, describe_loopback),
+    "replay_lane_words": ("tb_replay", "replay", None, {}, judge_replay, describe_replay),
+    "reset_unknowns": ("tb_top", "reset_outputs", None, {}, None, describe_reset),
 }
 
 
@@ -223,12 +292,26 @@ class CaseCrash(RuntimeError):
     pass
 
 
+def setting(name):
+    """What the case's lane is made of, for its result line."""
+    _, _, corner, config, _, _ = CASES[name]
+    if name == "replay_lane_words":
+        return "recorded tt lane words, schematic"
+    if "lane" not in config:
+        return "no lane model"
+    cursors = "constructed cursors" if "cursors_v" in config["lane"] else f"{corner} pulse"
+    return f"{cursors}, {corner} DAC, {1e3 * NOISE_V:.1f} mV rms noise"
+
+
 def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
-    top, test, config, judge, text = CASES[name]
+    top, test, corner, config, judge, text = CASES[name]
+    config = dict(config)
+    if "lane" in config:
+        config["lane"] = lane(corner, **config["lane"])
     if name == "replay_lane_words":
         if not Path(lane_words).is_file():
             return None, [f"{lane_words} is missing"], "not run"
-        config = dict(config, words=str(lane_words))
+        config["words"] = str(lane_words)
     if top not in runners:
         runners[top] = rtl.build(folder, top)
     results, path = rtl.run(runners[top], folder, top, test, name,
@@ -240,7 +323,7 @@ def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
         problems = [f"unknown outputs {result['unknown']}"] if result["unknown"] else []
     else:
         problems = judge(result)
-    return result, problems, text(result)
+    return result, problems, f"[{setting(name)}] {text(result)}"
 
 
 def main(argv=None):
@@ -261,9 +344,18 @@ def main(argv=None):
     lines = []
     start = time.process_time()
 
-    print(f"model: synthetic tt cursors, {NOISE_V * 1e3:.1f} mV rms Gaussian noise at each latch "
-          f"input, seed {seed}")
-    for name in arguments.cases or CASES:
+    names = arguments.cases or list(CASES)
+    print(f"model: schematic pulse of each corner at the best phase for the ideal threshold, "
+          f"schematic clocked DAC figures, {NOISE_V * 1e3:.1f} mV rms Gaussian noise at each "
+          f"latch input, seed {seed}")
+    try:
+        for corner in CORNERS:
+            if any(CASES[name][2] == corner for name in names):
+                print(describe_lane(corner))
+    except ValueError as error:
+        print(f"logic: corner pulse unusable: {error}", file=sys.stderr)
+        return 2
+    for name in names:
         try:
             result, problems, text = run_case(name, folder, runners, seed)
         except (rtl.SimulationError, CaseCrash, KeyError, ValueError) as error:

@@ -180,34 +180,78 @@ Testbench
 ``benches/logic.py`` runs ``rx_ctrl`` in Icarus under cocotb, and a coroutine closes each loop
 through the bit-level lane model (``model/link.py``). At every falling ``clk200`` edge it reads
 the codes and ``cal``, advances the model by 16 bits and drives the decisions, which reach
-``d_even`` and ``d_odd`` two cycles later, as through a deserialiser. The model uses synthetic tt
-cursors (main 267 mV, h1 21 mV, a 12 mV pre-cursor and 9 and 4 mV post-cursors), 5 mV an h1 code,
-1.45 mV an offset code and 1 mV rms of Gaussian noise at every latch input. ``pclk`` runs at
-50 MHz.
+``d_even`` and ``d_odd`` two cycles later, as through a deserialiser. ``pclk`` runs at 50 MHz.
 
-The results below are from ``python -m benches.logic`` (model, 68 CPU-seconds for all cases).
+Every case that uses the model names the corner of its lane. The model reads that corner's
+pulse at the latch inputs from ``tests/cases/pulse_CORNER.txt`` (schematic, written by
+``benches.frontend``) and samples it at the best phase for the ideal threshold
+(``model.pda.best_phase``), with 3 pre-cursors and 40 post-cursors as in the peak-distortion
+model. The CTLE offset is the pulse file's baseline, which is below 1 nV in the schematic. The
+h1 threshold of a code lies on a straight line from 0 mV at code 0 to the clocked threshold at
+code 31, and the offset step is the clocked one. Both come from the Latch DAC document, section
+Clocked thresholds (schematic), and sit in one table in the bench. Every latch input gets 1 mV
+rms of Gaussian noise, seeded with the bench seed (1). The lanes below are printed by the run
+that made the results table.
 
-=================  ==============================================================  ===========
-Case               What it shows                                                   Result
-=================  ==============================================================  ===========
-startup_prbs7      start-up to mission, PRBS7: h1 15, offsets 0, 0 errors          pass
-startup_prbs15     the same with PRBS15                                            pass
-h1_window          50 mV pre-cursor and h2 with 100 mV h1: error-free codes 11     pass
-                   to 29, h1 20, 0 errors
-cal_out_of_range   +80 mV on ep: flagged out of range, stopped                     pass
-cal_live_data      ±30 mV of PRBS7 through the short: all four latches noisy       pass
-no_clock           no ``clk200``: watchdog flag and ``irq``                        pass
-divider_por        ``clk200`` from a divide-by-8 under power-on reset: mission,    pass
-                   and the clock runs on through a logic reset
-late_host          host starts 20 us into ``host_wait``: mission, h1 15, 0 errors  pass
-host_never         host never starts: host time-out                                pass
-stuck_zero         host stuck at zero after calibration: no lock, no h1 code       pass
-loopback           the generator locks the checker in PRBS7 and PRBS15, the idle   pass
-                   lane does not
-replay_lane_words  words of a transistor lane run through the gearbox and checker: pass
-                   23 ``clk200`` cycles, 8 words checked in lock, 0 errors
-reset_unknowns     outputs x or z in reset before any clock or after release       0 of 12
-=================  ==============================================================  ===========
+=======  ========  ======  ======  ============  ============  ======================
+Corner   Phase     Main    h1      h1 per code   Offset step   Worst-case eye, code
+         (ps)      (mV)    (mV)    (mV)          (mV)          (mV)
+=======  ========  ======  ======  ============  ============  ======================
+tt       6245.8    265.6   27.2    5.03          1.42          166.2 at 31
+ss       6260.7    309.9   49.9    5.16          1.32          221.9 at 31
+ff       6230.2    216.0   18.9    4.91          1.55          89.9 at 31
+ss_lowr  6245.6    223.8   30.0    5.50          1.46          93.3 at 31
+=======  ========  ======  ======  ============  ============  ======================
+
+The phase is counted from the bit boundary. The last column is the smallest peak-distortion eye
+over the 32 h1 codes. It is far above the noise at every corner, so every code is error-free and
+the search must return code 15. The start-up runs at all four corners. PRBS15 runs at ss, whose
+pulse has the longest tail, because its long runs reach further into it. The two calibration
+failures run at ff, which has the widest offset range (about ±49 mV) and the largest step, so
++80 mV is out of range at every corner and the 3-code noise test is at its least sensitive. The
+other cases check sequencing, flags and the checker, which the pulse hardly moves, and run at
+tt. ``h1_window`` uses constructed cursors instead of a pulse (main 150 mV, h1 100 mV, a 50 mV
+pre-cursor and a 50 mV h2) on the tt DAC. They are error-free for thresholds of 50 to 150 mV,
+which is codes 11 to 29. Code 10 sits 0.3 mV inside the eye, so the noise makes it err.
+
+The results below are from ``python -m benches.logic`` (model on the schematic corner pulses
+and clocked DAC figures, seed 1, 88 CPU-seconds for the 16 cases).
+
+=====================  ========  ====================================================  ========
+Case                   Lane      What it shows                                         Result
+=====================  ========  ====================================================  ========
+startup_prbs7_tt       tt        start-up to mission, PRBS7: h1 15 (codes 0 to 31      pass
+                                 error-free), offsets 0, 0 errors
+startup_prbs7_ss       ss        the same at ss                                        pass
+startup_prbs7_ff       ff        the same at ff                                        pass
+startup_prbs7_ss_lowr  ss_lowr   the same at ss_lowr                                   pass
+startup_prbs15         ss        the same with PRBS15                                  pass
+h1_window              tt DAC    constructed cursors: error-free codes 11 to 29, h1    pass
+                                 20, 0 errors
+cal_out_of_range       ff        +80 mV on ep: ep flagged out of range and left at     pass
+                                 −32, on flagged noisy, stopped
+cal_live_data          ff        ±30 mV of PRBS7 through the short: all four latches   pass
+                                 noisy
+no_clock               none      no ``clk200``: watchdog flag and ``irq``              pass
+divider_por            tt        ``clk200`` from a divide-by-8 under power-on reset:   pass
+                                 mission, and the clock runs on through a logic reset
+late_host              tt        host starts 20 us into ``host_wait``: mission, h1     pass
+                                 15, 0 errors
+host_never             tt        host never starts: host time-out                      pass
+stuck_zero             tt        host stuck at zero after calibration: no lock, no h1  pass
+                                 code
+loopback               tt        the generator locks the checker in PRBS7 and PRBS15,  pass
+                                 the idle lane does not
+replay_lane_words      none      words of a transistor lane run through the gearbox    pass
+                                 and checker: 23 ``clk200`` cycles, 8 words checked
+                                 in lock, 0 errors
+reset_unknowns         none      outputs x or z in reset before any clock or after     0 of 12
+                                 release
+=====================  ========  ====================================================  ========
+
+The bench prints ``failures = 0``, ``cal_fail_flagged = 1`` and ``reset_unknown_outputs = 0``.
+A missing pulse file, or one whose header names another corner, stops the bench before any case
+runs, so no figure is printed.
 
 The replay reads ``tests/cases/lane_words_tt.txt``, one line per rising ``clk200`` edge with two
 hex bytes ``ODD EVEN`` after ``#`` comment lines. The file holds the words of a 400-bit PRBS7 run
@@ -218,9 +262,9 @@ and the same file with the halves swapped fails (``tests/test_logic_bench.py``).
 Training for the lane bench
 ---------------------------
 
-``tb.train.find_codes(params, folder, seed)`` runs the same start-up as ``startup_prbs7`` on a
-model built from ``params`` (the keyword names of ``model.link.Lane``) and returns the codes on
-the lane ports, the flags, the mission errors and the final state. It prints a line per state and
-takes about 6 CPU-seconds. With latch offsets of +10, −5, +3 and −20 mV on the synthetic tt
-cursors it returns −7, +3, −2 and +14, the offsets divided by −1.45 mV and rounded
-(``tests/test_train.py``).
+``tb.train.find_codes(params, folder, seed)`` runs the same start-up as ``startup_prbs7_tt``
+on a model built from ``params`` (the keyword names of ``model.link.Lane``) and returns the codes
+on the lane ports, the flags, the mission errors and the final state. It prints a line per state
+and takes about 7 CPU-seconds. On the tt lane of the bench with latch offsets of +10, −5, +3 and
+−20 mV it returns −7, +4, −2 and +14, the offsets divided by −1.42 mV and rounded to within a
+code (model, ``tests/test_train.py``).

@@ -10,7 +10,7 @@ H1_CODES = 32
 OFFSET_MIN = -32
 OFFSET_MAX = 31
 
-# synthetic tt front end until the corner pulses are read in
+# small synthetic front end for the model's own tests
 SYNTHETIC_TT = {
     "cursors_v": [0.012, 0.267, 0.021, 0.009, 0.004],
     "main": 1,

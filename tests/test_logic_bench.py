@@ -1,9 +1,11 @@
 import json
+import shutil
 
 import pytest
 
 from benches import logic
-from model.link import SYNTHETIC_TT, Host, Lane
+from model import pda
+from model.link import H1_CODES, SYNTHETIC_TT, Host, Lane
 from tb.lane_words import LaneWordsError, read_lane_words, write_lane_words
 
 ZERO = {"off_ep": 0, "off_en": 0, "off_op": 0, "off_on": 0, "h1": 0}
@@ -109,3 +111,48 @@ def test_out_of_range_judge_needs_the_flag():
     assert logic.judge_out_of_range(result)
     result["flags"]["range_ep"] = 1
     assert logic.judge_out_of_range(result) == []
+
+
+def test_start_up_runs_at_every_corner_and_every_lane_names_one():
+    for corner in logic.CORNERS:
+        assert f"startup_prbs7_{corner}" in logic.CASES
+    for name, (_, _, corner, config, _, _) in logic.CASES.items():
+        if "lane" in config:
+            assert corner in logic.CORNERS, name
+            Lane.from_params(logic.lane(corner, **config["lane"]))
+
+
+def test_corner_lanes_come_from_the_pulse_files():
+    for corner in logic.CORNERS:
+        params = logic.lane(corner)
+        assert params["main"] == pda.PRE
+        assert len(params["cursors_v"]) == pda.PRE + pda.POST + 1
+        assert params["h1_thresholds_v"][0] == 0.0
+        assert params["h1_thresholds_v"][H1_CODES - 1] == pytest.approx(
+            1e-3 * logic.DAC[corner]["h1_top_mv"])
+        assert params["noise_v"] == logic.NOISE_V
+    assert logic.lane("ss")["cursors_v"] != logic.lane("tt")["cursors_v"]
+
+
+def test_every_h1_code_is_open_at_every_corner():
+    # the start-up judge expects the middle code, which needs all 32 codes error-free
+    for corner in logic.CORNERS:
+        params = logic.lane(corner)
+        main = params["main"]
+        for threshold in params["h1_thresholds_v"]:
+            eye = pda.spec_eye(params["cursors_v"], main, threshold)
+            assert eye > 20 * logic.NOISE_V, (corner, threshold, eye)
+
+
+def test_a_missing_or_mislabelled_pulse_stops_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(logic, "CASE_FILES", tmp_path)
+    logic.front_end.cache_clear()
+    try:
+        assert logic.main(["startup_prbs7_tt"]) == 2
+        shutil.copy(logic.ROOT / "tests" / "cases" / "pulse_ss.txt", tmp_path / "pulse_tt.txt")
+        with pytest.raises(ValueError, match="corner"):
+            logic.lane("tt")
+    finally:
+        logic.front_end.cache_clear()
+    assert "failures =" not in capsys.readouterr().out

@@ -2,17 +2,15 @@ import json
 
 import pytest
 
-from model.link import SYNTHETIC_TT
+from benches import logic
 from tb import rtl
 from tb.train import TrainingError, find_codes
 
-STEP = SYNTHETIC_TT["offset_step_v"]
+STEP = 1e-3 * logic.DAC["tt"]["offset_step_mv"]
 
 
 def params(**offsets):
-    values = json.loads(json.dumps(SYNTHETIC_TT))
-    values["latch_offsets_v"].update(offsets)
-    return values
+    return json.loads(json.dumps(logic.lane("tt", **offsets)))
 
 
 def test_zero_offsets_train_to_zero_codes_and_the_middle_h1(tmp_path, capsys):
@@ -21,7 +19,7 @@ def test_zero_offsets_train_to_zero_codes_and_the_middle_h1(tmp_path, capsys):
     assert found["errors"] == 0
     assert not any(found["flags"].values())
     assert all(abs(found[f"off_{name}"]) <= 1 for name in ("ep", "en", "op", "on"))
-    # every h1 code is error-free on the synthetic tt cursors, so the search returns 15
+    # every h1 code is error-free on the tt pulse, so the search returns 15
     assert found["h1"] == 15
     stages = capsys.readouterr().out
     for stage in ("bias", "calibration", "host_wait", "h1_search", "mission"):
