@@ -94,6 +94,7 @@ def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False):
     saves = ["v(padp)", "v(padn)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.cke_p)",
              "v(xlane.cke_n)", "v(xlane.cko_p)", "v(xlane.cko_n)", "v(clk200)",
              "v(xlane.even_cmos)", "v(xlane.odd_cmos)", "v(xlane.ck1600)", "i(vdd)"]
+    saves += [f"v(xlane.{latch}_{side})" for latch in ("ep", "em", "op", "om") for side in "pn"]
     saves += [f"v(d_even_{i})" for i in range(8)] + [f"v(d_odd_{i})" for i in range(8)]
     deck = ("lane prbs7\n" + includes(netlist) + supplies() + channel_lines(data)
             + lane_lines(clock, offsets, h1_code) + control(saves, stop))
