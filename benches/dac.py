@@ -1,4 +1,4 @@
-"""The dac bench: clocked thresholds of one cml_latch with its latch_dac at every code."""
+"""The dac bench: clocked thresholds of a speculative cml_latch with its latch_dac at every code."""
 
 import argparse
 import itertools
@@ -9,17 +9,26 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sim import spice
+from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
 from sim.measure import MeasureError, crossings, sample
 
 PERIOD = 625e-12
 EDGE = 30e-12
-CLOCK_DELAY = 400e-12
-CLOCK_VPPD = 0.6
+CLOCK_DELAY = 500e-12
+# Bench clock edge to the latch clock crossing through ck_buf and its loads, 80 ps at ff to
+# 120 ps at ss. The bench clock is placed by this figure, and the edges found in the run may
+# sit up to a sixth of a period away from where it puts them.
+CLOCK_PATH = 100e-12
+CLOCK_COMMON = 0.9
+COUPLING = 100e-9
+SPINE = 20e-15
 INPUT_CM = 1.375
 SOURCE_OHMS = 50
 CODE_OHMS = 200
+SELECT_OHMS = 500
+LOAD_OHMS = 170
+LOAD_INPUT = -0.2
 LEVEL_DELAY = 50e-12
 LEVEL_EDGE = 60e-12
 READ_BEFORE_EDGE = 20e-12
@@ -32,16 +41,23 @@ ANCHOR_LOW = -0.16
 ANCHOR_HIGH = 0.32
 INTERIOR_SPREAD = 0.15
 FINE_LEVELS = 12
+# The next window spans 0.6 brackets either side of the centre, which holds the threshold with
+# margin and shrinks the bracket ninefold a pass.
+FINE_SPAN = 0.6
 RESOLUTION = 0.4e-3
 MAX_PASSES = 6
 FAR_FROM_THRESHOLD = 10e-3
+SEGMENTS_PER_DECK = 8
+WORKERS = 2
 H1_BITS = 5
 OFFSET_BITS = 6
 H1_TOP = 2 ** H1_BITS - 1
 OFFSET_MIN = -2 ** (OFFSET_BITS - 1)
 OFFSET_MAX = 2 ** (OFFSET_BITS - 1) - 1
-CELLS = ["cml_latch", "latch_dac", "bias", "cml_mux"]
-SIGNALS = ["v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(qp)", "v(qn)"]
+CELLS = ["cml_latch", "latch_dac", "bias", "cml_mux", "ck_buf", "cml2cmos"]
+PARENT = os.path.join(spice.ROOT, "cells", "dfe_core.sp")
+OUTPUTS = {"plus": ("l1p", "l1n"), "minus": ("l2p", "l2n")}
+SIGNALS = ["v(dp)", "v(dn)", "v(cke_p)", "v(cke_n)", "v(l1p)", "v(l1n)", "v(l2p)", "v(l2n)"]
 
 
 class DacError(RuntimeError):
@@ -49,17 +65,46 @@ class DacError(RuntimeError):
 
 
 class Config:
-    def __init__(self, name, h1=0, offset=0, dac="on"):
+    """One DAC setting of the even half's speculative latches.
+
+    latch is "plus" for the +h1 latch (h1 current sunk from qp) or "minus" for the -h1 latch
+    (h1 pins crossed); the offset code goes to the DAC of that latch, the h1 code to all four.
+    dac is "on", "off" (the +h1 latch's DAC present with its tails grounded) or "none".
+    input_offset is a differential voltage added at the latch inputs behind the measured node,
+    for known-answer runs.
+    """
+
+    def __init__(self, name, h1=0, offset=0, dac="on", latch="plus", input_offset=0.0):
+        if latch not in OUTPUTS or dac not in ("on", "off", "none"):
+            raise DacError(f"{name}: no latch {latch!r} or DAC state {dac!r}")
+        if dac != "on" and latch != "plus":
+            raise DacError(f"{name}: only the +h1 latch's DAC can be off or left out")
+        if not (0 <= h1 <= H1_TOP and OFFSET_MIN <= offset <= OFFSET_MAX):
+            raise DacError(f"{name}: h1 code {h1} or offset code {offset} out of range")
         self.name = name
         self.h1 = h1
         self.offset = offset
         self.dac = dac
+        self.latch = latch
+        self.input_offset = input_offset
 
     def bits(self):
         """Code pin levels as 0/1, two's complement offset with off_5 as the sign."""
         word = self.offset & (2 ** OFFSET_BITS - 1)
         levels = {f"off_{k}": (word >> k) & 1 for k in range(OFFSET_BITS)}
         levels.update({f"h1_{k}": (self.h1 >> k) & 1 for k in range(H1_BITS)})
+        return levels
+
+    def pins(self):
+        """Levels of every driven pin of the deck: both latches' offset codes, h1 and select."""
+        bits = self.bits()
+        levels = {f"h1_{k}": bits[f"h1_{k}"] for k in range(H1_BITS)}
+        for latch, prefix in (("plus", "off1"), ("minus", "off2")):
+            for k in range(OFFSET_BITS):
+                levels[f"{prefix}_{k}"] = bits[f"off_{k}"] if latch == self.latch else 0
+        # the mux selects the measured latch, so it always sees a selected data input
+        levels["sel_p"] = 1 if self.latch == "plus" else 0
+        levels["sel_n"] = 1 - levels["sel_p"]
         return levels
 
 
@@ -69,6 +114,13 @@ def configs():
     found += [Config("offset_min", offset=OFFSET_MIN), Config("offset_max", offset=OFFSET_MAX)]
     found += [Config("offset_minus_one", offset=-1), Config("offset_plus_one", offset=1)]
     return found
+
+
+def wide_window(config):
+    low, high = ANCHOR_LOW, ANCHOR_HIGH
+    if config.latch == "minus":
+        low, high = -high, -low
+    return tuple(np.linspace(low, high, COARSE_LEVELS))
 
 
 # threshold finding
@@ -112,11 +164,12 @@ def threshold(levels, decisions):
 def decisions_from_waves(time, ckp, ckn, qp, qn, dp, dn, windows):
     """Clocked decisions at the programmed input levels.
 
-    windows is a list of (first_hold_start, levels) for consecutive cycles; for each level the
-    decision is the sign of qp - qn just before the clock leaves hold. Returns, per window,
-    (levels, decisions, held) with held the differential output read for each decision.
-    A decision close to the threshold may still be regenerating when it is read; its sign
-    is kept, and the held swing away from the threshold is reported on its own.
+    ckp and ckn are the clock pins of the latch itself. windows is a list of
+    (first_hold_start, levels) for consecutive cycles; for each level the decision is the sign
+    of qp - qn just before the clock leaves hold. Returns, per window, (levels, decisions,
+    held) with held the differential output read for each decision. A decision close to the
+    threshold may still be regenerating when it is read; its sign is kept, and the held swing
+    away from the threshold is reported on its own.
     """
     clock = np.asarray(ckp, dtype=float) - np.asarray(ckn, dtype=float)
     data = np.asarray(dp, dtype=float) - np.asarray(dn, dtype=float)
@@ -202,46 +255,66 @@ def _netlist_has(netlist_text, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\b", netlist_text, re.IGNORECASE | re.MULTILINE) is not None
 
 
-def _common(netlist_path, netlist_text, dac):
-    lines = [f".include {netlist_path}", "vdd vdd 0 {vdd}",
-             "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
+def _pins(prefix, count):
+    return " ".join(f"{prefix}_{k}" for k in range(count))
 
-    # latch and DAC, wired as the +h1 latch; an off DAC has its tails grounded
-    codes = " ".join([f"off_{k}" for k in range(OFFSET_BITS)] + [f"h1_{k}" for k in range(H1_BITS)])
-    lines.append("xlatch dp dn ckp ckn qp qn vbn vdd 0 cml_latch")
-    if dac != "none":
-        lines.append(f"xdac qp qn qp qn ckp ckn {codes} {'vbn' if dac == 'on' else '0'} vdd 0 latch_dac")
 
-    # next stage: one data input of the mux, selected
-    if _netlist_has(netlist_text, "cml_mux"):
-        lines += [
-            "vmux_bp vdd mux_bp 0",
-            "vmux_bn vdd mux_bn 0.4",
-            "vmux_sp vdd mux_sp 0",
-            "vmux_sn vdd mux_sn 0.4",
-            "xmux qp qn mux_bp mux_bn mux_sp mux_sn mux_yp mux_yn vbn vdd 0 cml_mux",
-        ]
-    else:
-        pair = "sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-        lines += [
-            f"xload_p vdd qp load_tail 0 {pair}",
-            f"xload_n vdd qn load_tail 0 {pair}",
-            "xload_tail load_tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-        ]
+def lane_clock_lines(stop, inputs=("dp", "dn")):
+    """Bench clock, ck_buf and everything the lane hangs on its two output pairs.
+
+    The even dfe_core carries the measured latches. The odd core, the four DACs, the alignment
+    latch and the clock cml2cmos are wired as in rx_lane. The odd core's input is held at a
+    static 0 so that its latches decide without going metastable.
+    """
+    first_rise = (hold_start(0) - CLOCK_PATH) % PERIOD
+    cycles = int(np.ceil((stop - first_rise) / PERIOD)) + 1
+    bench = stimulus.clock(cycles, frequency=1 / PERIOD, delay=first_rise, common=CLOCK_COMMON)
+    h1 = _pins("h1", H1_BITS)
+    zero = " ".join(["0"] * OFFSET_BITS)
+    lines = [
+        bench.source_lines("clock", "clock_p", "clock_n", resistance=SOURCE_OHMS).rstrip(),
+        f"cclock_p clock_p ckp {COUPLING:g}",
+        f"cclock_n clock_n ckn {COUPLING:g}",
+        "xck ckp ckn cke_p cke_n cko_p cko_n vbn vck vdd 0 ck_buf",
+    ]
+    lines += [f"cw_{net} {net} 0 {SPINE:g} $ wire estimate, lane clock spine"
+              for net in ("cke_p", "cke_n", "cko_p", "cko_n")]
+
+    # even half
+    lines += [
+        f"xeven {inputs[0]} {inputs[1]} cke_p cke_n sel_p sel_n ed_p ed_n l1p l1n l2p l2n vbn vdd 0 dfe_core",
+        f"xdac_l2 l2p l2n l2n l2p cke_n cke_p {_pins('off2', OFFSET_BITS)} {h1} vbn vdd 0 latch_dac",
+    ]
+
+    # odd half and the other clock loads
+    lines += [
+        f"vodd_p odd_src_p 0 {INPUT_CM + LOAD_INPUT / 2}",
+        f"vodd_n odd_src_n 0 {INPUT_CM - LOAD_INPUT / 2}",
+        f"rodd_p odd_src_p odd_p {LOAD_OHMS}",
+        f"rodd_n odd_src_n odd_n {LOAD_OHMS}",
+        "xodd odd_p odd_n cko_n cko_p ed_p ed_n od_p od_n o1p o1n o2p o2n vbn vdd 0 dfe_core",
+        f"xdac_o1 o1p o1n o1p o1n cko_p cko_n {zero} {h1} vbn vdd 0 latch_dac",
+        f"xdac_o2 o2p o2n o2n o2p cko_p cko_n {zero} {h1} vbn vdd 0 latch_dac",
+        "xalign od_p od_n cke_p cke_n oa_p oa_n vbn vdd 0 cml_latch",
+        "xc2c_clock cko_n cko_p ck1600 vdd 0 cml2cmos",
+        "cw_ck1600 ck1600 0 15f $ wire estimate, as in rx_lane",
+    ]
     return lines
 
 
 def schedule(segments):
     """Cycle plan of one transient: per segment its codes, first cycle and input levels.
 
-    Every measured level follows a cycle at a reset level well below the window, so each
-    decision has the same history whatever the level before it. Without it the latch's
-    memory of its last decision moved the threshold with the step between levels.
+    Every measured level follows a cycle at a reset level below the window, so each decision
+    has the same history whatever the level before it. Without it the latch's memory of its
+    last decision moved the threshold with the step between levels. The reset sits a fixed
+    distance below the window's centre, because at ss the threshold also moves with how far
+    below it the reset is, and in a wide window it stays below the lowest level.
     """
     plan = []
     cycle = 0
     for config, levels in segments:
-        reset = float(np.mean(levels)) - RESET_BELOW
+        reset = min(float(np.mean(levels)) - RESET_BELOW, float(np.min(levels)) - RESET_BELOW / 4)
         cycles = [reset] * SETTLE_CYCLES
         for level in levels:
             cycles += [reset, float(level)]
@@ -257,40 +330,36 @@ def hold_start(cycle):
 def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
     plan, cycles = schedule(segments)
     stop = hold_start(cycles) + PERIOD / 2
-    lines = ["dac clocked thresholds"] + _common(netlist_path, netlist_text, dac)
+    lines = ["dac clocked thresholds", f".include {netlist_path}", f".include {PARENT}",
+             "vdd vdd 0 {vdd}", "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
+    shifted = any(config.input_offset != 0 for config, _ in segments)
+    lines += lane_clock_lines(stop, ("dpc", "dnc") if shifted else ("dp", "dn"))
 
-    # Clock around a bench level equal to vck (1.0 V at 1.8 V, a fixed share of the supply).
-    # Hung on vck itself, the gate charge of the DAC clock pairs moved it by about 3 mV at each
-    # code change, which a lane with static codes never sees.
-    width = PERIOD / 2 - EDGE
-    amplitude = CLOCK_VPPD / 4
-    lines += [
-        "vclock_cm clock_cm 0 {vdd*1.0/1.8}",
-        f"vclock_p ckp_src clock_cm PULSE({-amplitude} {amplitude} {CLOCK_DELAY:.4e} "
-        f"{EDGE:.3e} {EDGE:.3e} {width:.4e} {PERIOD:.4e})",
-        f"vclock_n ckn_src clock_cm PULSE({amplitude} {-amplitude} {CLOCK_DELAY:.4e} "
-        f"{EDGE:.3e} {EDGE:.3e} {width:.4e} {PERIOD:.4e})",
-        f"rclock_p ckp_src ckp {SOURCE_OHMS}",
-        f"rclock_n ckn_src ckn {SOURCE_OHMS}",
-    ]
+    # +h1 latch's DAC; an off DAC has its tails grounded
+    if dac != "none":
+        lines.append(f"xdac_l1 l1p l1n l1p l1n cke_n cke_p {_pins('off1', OFFSET_BITS)} "
+                     f"{_pins('h1', H1_BITS)} {'vbn' if dac == 'on' else '0'} vdd 0 latch_dac")
 
     # input staircase, one level a cycle, changed during the hold phase before it
     first_level = plan[0][2][0]
     positive = [(0.0, INPUT_CM + first_level / 2)]
     negative = [(0.0, INPUT_CM - first_level / 2)]
-    code_points = {pin: [(0.0, bit * vdd)] for pin, bit in plan[0][0].bits().items()}
+    first_pins = plan[0][0].pins()
+    pin_points = {pin: [(0.0, level)] for pin, level in first_pins.items()}
+    offsets = [(0.0, plan[0][0].input_offset)]
     previous = first_level
-    previous_bits = plan[0][0].bits()
+    previous_pins = first_pins
     for config, start, levels in plan:
         change = hold_start(start - 1) + LEVEL_DELAY
-        if config.bits() != previous_bits:
-            for pin, bit in config.bits().items():
-                if bit != previous_bits[pin]:
-                    code_points[pin] += [(change, previous_bits[pin] * vdd),
-                                         (change + LEVEL_EDGE, bit * vdd)]
-            previous_bits = config.bits()
-        for offset, level in enumerate(levels):
-            change = hold_start(start + offset - 1) + LEVEL_DELAY
+        pins = config.pins()
+        for pin, level in pins.items():
+            if level != previous_pins[pin]:
+                pin_points[pin] += [(change, previous_pins[pin]), (change + LEVEL_EDGE, level)]
+        previous_pins = pins
+        if config.input_offset != offsets[-1][1]:
+            offsets += [(change, offsets[-1][1]), (change + LEVEL_EDGE, config.input_offset)]
+        for index, level in enumerate(levels):
+            change = hold_start(start + index - 1) + LEVEL_DELAY
             if level != previous:
                 for points, sign in ((positive, 1), (negative, -1)):
                     points += [(change, INPUT_CM + sign * previous / 2),
@@ -298,12 +367,23 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
                 previous = level
     lines += [f"vdata_p dp_src 0 {_pwl(positive)}", f"vdata_n dn_src 0 {_pwl(negative)}",
               f"rdata_p dp_src dp {SOURCE_OHMS}", f"rdata_n dn_src dn {SOURCE_OHMS}"]
-    for pin, points in code_points.items():
-        lines += [f"vcode_{pin} {pin}_src 0 {_pwl(points)}", f"rcode_{pin} {pin}_src {pin} {CODE_OHMS}"]
+    if shifted:
+        half = _pwl([(t, v / 2) for t, v in offsets])
+        lines += [f"voffset_p dpc dp {half}", f"voffset_n dn dnc {half}"]
+
+    # codes at CMOS levels, the select at the retiming latch's levels
+    for pin, points in pin_points.items():
+        if pin.startswith("sel"):
+            volts = [(t, vdd - 0.4 * (1 - level)) for t, level in points]
+            lines += [f"v{pin} {pin}_src 0 {_pwl(volts)}", f"r{pin} {pin}_src {pin} {SELECT_OHMS}"]
+        else:
+            volts = [(t, vdd * level) for t, level in points]
+            lines += [f"vcode_{pin} {pin}_src 0 {_pwl(volts)}", f"rcode_{pin} {pin}_src {pin} {CODE_OHMS}"]
 
     lines += [".control", "save " + " ".join(SIGNALS),
               f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", "write clocked.raw", ".endc", ".end"]
-    windows = [(hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:]) for _, start, levels in plan]
+    windows = [(config, hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:])
+               for config, start, levels in plan]
     return "\n".join(lines) + "\n", windows
 
 
@@ -322,26 +402,40 @@ def _run(deck, folder, header_text):
 
 
 def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, dac):
+    """One transient over the segments; returns the decision records in segment order and the
+    smallest peak-to-peak latch clock over the measured cycles."""
     deck, windows = clocked_deck(netlist_path, netlist_text, segments, vdd, dac)
     _run(deck, folder, header_text)
     waves = spice.read_raw(os.path.join(folder, "clocked.raw"))
     missing = [name for name in ["time"] + SIGNALS if name not in waves]
     if missing:
         raise DacError(f"clocked run lacks {', '.join(missing)}")
-    return decisions_from_waves(waves["time"], waves["v(ckp)"], waves["v(ckn)"], waves["v(qp)"],
-                                waves["v(qn)"], waves["v(dp)"], waves["v(dn)"], windows)
+    time = waves["time"]
+    records = []
+    for config, first, levels in windows:
+        qp, qn = OUTPUTS[config.latch]
+        records += decisions_from_waves(time, waves["v(cke_n)"], waves["v(cke_p)"], waves[f"v({qp})"],
+                                        waves[f"v({qn})"], waves["v(dp)"], waves["v(dn)"],
+                                        [(first, levels)])
+    clock = waves["v(cke_n)"] - waves["v(cke_p)"]
+    start = windows[0][1] - PERIOD
+    swings = []
+    for begin in np.arange(start, time[-1] - PERIOD, PERIOD):
+        inside = (time >= begin) & (time < begin + PERIOD)
+        swings.append(np.ptp(clock[inside]))
+    if not swings:
+        raise DacError("clocked run too short to read the latch clock")
+    return records, float(min(swings))
 
 
 def next_window(result):
-    """Levels of the next pass around a threshold, or None once its bracket is fine enough."""
+    """Levels of the next pass around a threshold found to within its bracket."""
     centre, bracket = result
-    if bracket <= RESOLUTION:
-        return None
-    return tuple(np.linspace(centre - bracket, centre + bracket, FINE_LEVELS))
+    return tuple(np.linspace(centre - FINE_SPAN * bracket, centre + FINE_SPAN * bracket, FINE_LEVELS))
 
 
-def resolve(chosen, windows, run_pass, summary):
-    """Clocked passes over the configs until each threshold is bracketed to RESOLUTION."""
+def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION):
+    """Clocked passes over the configs until each threshold is bracketed to the resolution."""
     results = {config.name: None for config in chosen}
     records = {config.name: [] for config in chosen}
     pending = list(chosen)
@@ -361,9 +455,8 @@ def resolve(chosen, windows, run_pass, summary):
                           f"threshold {verdict} decisions {''.join(map(str, decisions))}\n")
             if found is not None:
                 results[name] = found
-                following = next_window(found)
-                if following is not None:
-                    windows[name] = following
+                if found[1] > resolution:
+                    windows[name] = next_window(found)
                     still.append(config)
                 continue
 
@@ -389,39 +482,91 @@ def resolve(chosen, windows, run_pass, summary):
     return results, records
 
 
-def measure_all(netlist_path, netlist_text, header_text, vdd, folder):
+class Runner:
+    """Runs each pass as a few decks at once, grouped by the +h1 latch's DAC state."""
+
+    def __init__(self, netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
+        self.args = (netlist_path, netlist_text, header_text, vdd)
+        self.folder = folder
+        self.workers = workers
+        self.passes = itertools.count(1)
+        self.clock_vppd = []
+
+    def decks(self, pending):
+        groups = []
+        for kind in ("on", "off", "none"):
+            chosen = [config for config in pending if config.dac == kind]
+            chosen.sort(key=lambda c: (c.latch, c.offset, c.h1))
+            if not chosen:
+                continue
+            count = -(-len(chosen) // SEGMENTS_PER_DECK)
+            groups += [(list(part), kind) for part in np.array_split(np.array(chosen, dtype=object), count)]
+        return groups
+
+    def __call__(self, pending, windows):
+        stage = next(self.passes)
+        outcome = {}
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            jobs = [(group, pool.submit(clocked_pass, *self.args,
+                                        os.path.join(self.folder, f"run{stage}_{index}"),
+                                        [(config, windows[config.name]) for config in group], kind))
+                    for index, (group, kind) in enumerate(self.decks(pending))]
+            for group, job in jobs:
+                records, clock_vppd = job.result()
+                self.clock_vppd.append(clock_vppd)
+                outcome.update({config.name: record for config, record in zip(group, records)})
+        return outcome
+
+
+def _as_config(entry):
+    if isinstance(entry, Config):
+        return entry
+    try:
+        return Config(*entry)
+    except TypeError as error:
+        raise DacError(f"not a configuration: {entry!r}") from error
+
+
+def clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs,
+                       windows=None, resolution=RESOLUTION, workers=WORKERS):
+    """Clocked thresholds through the lane's clock path, in differential volts at the latch input.
+
+    configs holds Config objects or (name, h1, offset[, dac[, latch]]) tuples. Each threshold is
+    absolute (subtract that of Config("reference", dac="off") for the DAC's share) and
+    bracketed to the resolution, or DacError is raised. windows may give first input levels by
+    name; the default is a wide window on the side the latch's h1 moves it to.
+    """
+    chosen = [_as_config(entry) for entry in configs]
+    names = [config.name for config in chosen]
+    if not chosen or len(set(names)) != len(names):
+        raise DacError("configurations missing or with repeated names")
+    os.makedirs(folder, exist_ok=True)
+    start = {config.name: wide_window(config) for config in chosen}
+    for name, levels in (windows or {}).items():
+        if name not in start:
+            raise DacError(f"window for {name}, which is not among the configurations")
+        start[name] = tuple(levels)
+    runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers)
+    with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
+        results, _ = resolve(chosen, start, runner, summary, resolution)
+    failed = [name for name, found in results.items() if found is None]
+    if failed:
+        raise DacError(f"no threshold to {resolution * 1e3:.2f} mV for {', '.join(failed)}")
+    return {name: found[0] for name, found in results.items()}
+
+
+def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
     """Thresholds of every config: the code ends first, then the codes between them."""
     chosen = {config.name: config for config in configs()}
     os.makedirs(folder, exist_ok=True)
-    passes = itertools.count(1)
-
-    def run_pass(pending, windows):
-        stage = next(passes)
-        decks = []
-        h1_codes = sorted((c for c in pending if c.dac == "on" and c.offset == 0), key=lambda c: c.h1)
-        half = (len(h1_codes) + 1) // 2
-        decks += [(h1_codes[:half], "on"), (h1_codes[half:], "on")]
-        for sign in (1, -1):
-            decks.append((sorted((c for c in pending if c.dac == "on" and c.offset * sign > 0),
-                                 key=lambda c: c.offset), "on"))
-        decks += [([c for c in pending if c.dac == kind], kind) for kind in ("off", "none")]
-        decks = [(group, kind) for group, kind in decks if group]
-        outcome = {}
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [(group, pool.submit(clocked_pass, netlist_path, netlist_text, header_text, vdd,
-                                        os.path.join(folder, f"run{stage}_{index}"),
-                                        [(config, windows[config.name]) for config in group], kind))
-                    for index, (group, kind) in enumerate(decks)]
-            for group, job in jobs:
-                outcome.update({config.name: record for config, record in zip(group, job.result())})
-        return outcome
+    runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers)
 
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
         anchors = ["reference", "bare", "h1_0", f"h1_{H1_TOP}", "offset_min", "offset_max",
                    "offset_minus_one", "offset_plus_one"]
-        wide = tuple(np.linspace(ANCHOR_LOW, ANCHOR_HIGH, COARSE_LEVELS))
-        results, records = resolve([chosen[name] for name in anchors], {name: wide for name in anchors},
-                                   run_pass, summary)
+        results, records = resolve([chosen[name] for name in anchors],
+                                   {name: wide_window(chosen[name]) for name in anchors},
+                                   runner, summary)
 
         # codes between the ends start from a straight line through them
         interior = [chosen[f"h1_{code}"] for code in range(1, H1_TOP)]
@@ -429,15 +574,15 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder):
         windows = {}
         for config in interior:
             if bottom is None or top is None:
-                windows[config.name] = wide
+                windows[config.name] = wide_window(config)
                 continue
             centre = bottom[0] + (top[0] - bottom[0]) * config.h1 / H1_TOP
             half = max(COARSE_HALF, INTERIOR_SPREAD * abs(top[0] - bottom[0]))
             windows[config.name] = tuple(np.linspace(centre - half, centre + half, COARSE_LEVELS))
-        more, more_records = resolve(interior, windows, run_pass, summary)
+        more, more_records = resolve(interior, windows, runner, summary)
     results.update(more)
     records.update(more_records)
-    return results, records
+    return results, records, min(runner.clock_vppd)
 
 
 def figures_from(results, records):
@@ -478,10 +623,12 @@ def figures_from(results, records):
 
 REQUIRED = ["h1_top_mv", "h1_zero_mv", "h1_codes", "h1_nonmonotonic", "h1_step_min_mv",
             "h1_step_max_mv", "offset_min_mv", "offset_max_mv", "offset_step_mv",
-            "offset_sign_step_min_mv", "held_one_mv", "held_zero_mv", "held_off_mv", "dac_memory_mv"]
+            "offset_sign_step_min_mv", "held_one_mv", "held_zero_mv", "held_off_mv", "dac_memory_mv",
+            "latch_clock_vppd"]
 
 
-def _local_files(corner, folder):
+def local_files(corner, folder):
+    """Corner header and the bench's cells in one netlist, as the sign-off writes them."""
     os.makedirs(folder, exist_ok=True)
     header_path = os.path.join(folder, "header.sp")
     with open(header_path, "w") as handle:
@@ -489,32 +636,26 @@ def _local_files(corner, folder):
     netlist_path = os.path.join(folder, "netlist.sp")
     with open(netlist_path, "w") as handle:
         for cell in CELLS:
-            path = os.path.join(spice.ROOT, "cells", f"{cell}.sp")
-            if os.path.exists(path):
-                with open(path) as source:
-                    handle.write(source.read() + "\n")
+            with open(os.path.join(spice.ROOT, "cells", f"{cell}.sp")) as source:
+                handle.write(source.read() + "\n")
     return header_path, netlist_path
 
 
 def main(argv=None):
-    global CLOCK_VPPD
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="local run: write the header and netlist from cells/")
-    parser.add_argument("--clock-vppd", type=float,
-                        help=f"latch clock of a local run, differential peak to peak (default {CLOCK_VPPD})")
+    parser.add_argument("--dir", help="run folder of a local run (default build/run/dac/CORNER)")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    if args.clock_vppd is not None:
-        if not args.corner:
-            print("--clock-vppd is for local runs with --corner", file=sys.stderr)
-            return 2
-        CLOCK_VPPD = args.clock_vppd
+    if args.dir and not args.corner:
+        print("--dir is for local runs with --corner", file=sys.stderr)
+        return 2
 
     if args.corner:
-        name = args.corner if args.clock_vppd is None else f"{args.corner}_{args.clock_vppd:g}vppd"
-        folder = os.environ.get("SIGNOFF_DIR") or os.path.join(spice.ROOT, "build", "run", "dac", name)
+        folder = args.dir or os.path.join(spice.ROOT, "build", "run", "dac", args.corner)
         try:
-            header_path, netlist_path = _local_files(args.corner, folder)
+            header_path, netlist_path = local_files(args.corner, folder)
         except CornerError as error:
             print(error, file=sys.stderr)
             return 2
@@ -537,15 +678,17 @@ def main(argv=None):
     if not match:
         print("the header has no .param vdd", file=sys.stderr)
         return 2
-    for cell in ("cml_latch", "latch_dac", "bias"):
+    for cell in CELLS:
         if not _netlist_has(netlist_text, cell):
             print(f"the netlist has no {cell}", file=sys.stderr)
             return 2
 
     try:
         vdd = float(match.group(1))
-        results, records = measure_all(netlist_path, netlist_text, header_text, vdd, folder)
+        results, records, clock_vppd = measure_all(netlist_path, netlist_text, header_text, vdd, folder,
+                                                   max(1, args.jobs))
         figures = figures_from(results, records)
+        figures["latch_clock_vppd"] = clock_vppd
     except (DacError, MeasureError, spice.SpiceError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -303,7 +303,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
     stage("front-end pulse at the lane's signal level")
     pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text,
-                                     corner=corner)
+                                     corner=corner, jobs=2)
     # training sees the cursors at the best phase for the ideal threshold
     cursors, main = pulse.cursors(pda.best_phase(pulse), pda.PRE, pda.POST)
 

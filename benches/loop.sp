@@ -14,109 +14,109 @@ iref vdd iref 100u
 xbias iref vbn vcm vck vdd 0 bias
 
 * stimulus begin
-* written by benches/loop_pattern.py: 150 bits, main 150 mV, h1 100 mV, skew 75 ps
+* written by benches/loop_pattern.py: 150 bits, main 100 mV, h1 130 mV, skew 75 ps
 vdatp datp 0 PWL(
-+ 0.0p 1.2500 1466.2p 1.2500 1496.2p 1.2500 1778.8p 1.2500 1808.8p 1.2500 2091.2p 1.2500 2121.2p
-+ 1.2500 2403.7p 1.2500 2433.8p 1.2500 2716.2p 1.2500 2746.2p 1.2500 3028.8p 1.2500 3058.8p 1.4000
-+ 3341.2p 1.4000 3371.2p 1.3500 3653.7p 1.3500 3683.8p 1.2500 3966.3p 1.2500 3996.2p 1.2500 4278.8p
-+ 1.2500 4308.8p 1.2500 4591.2p 1.2500 4621.2p 1.2500 4903.8p 1.2500 4933.7p 1.4000 5216.3p 1.4000
-+ 5246.2p 1.5000 5528.8p 1.5000 5558.8p 1.3500 5841.3p 1.3500 5871.2p 1.2500 6153.8p 1.2500 6183.7p
-+ 1.2500 6466.2p 1.2500 6496.2p 1.2500 6778.8p 1.2500 6808.8p 1.4000 7091.3p 1.4000 7121.2p 1.3500
-+ 7403.8p 1.3500 7433.8p 1.4000 7716.2p 1.4000 7746.3p 1.3500 8028.8p 1.3500 8058.8p 1.2500 8341.2p
-+ 1.2500 8371.3p 1.2500 8653.8p 1.2500 8683.8p 1.4000 8966.2p 1.4000 8996.2p 1.5000 9278.8p 1.5000
-+ 9308.8p 1.5000 9591.2p 1.5000 9621.2p 1.5000 9903.8p 1.5000 9933.8p 1.3500 10216.2p 1.3500 10246.3p
-+ 1.2500 10528.8p 1.2500 10558.8p 1.4000 10841.2p 1.4000 10871.2p 1.3500 11153.8p 1.3500 11183.8p
-+ 1.2500 11466.2p 1.2500 11496.3p 1.2500 11778.8p 1.2500 11808.8p 1.4000 12091.2p 1.4000 12121.3p
-+ 1.3500 12403.8p 1.3500 12433.8p 1.4000 12716.2p 1.4000 12746.2p 1.5000 13028.8p 1.5000 13058.8p
-+ 1.3500 13341.2p 1.3500 13371.3p 1.2500 13653.8p 1.2500 13683.8p 1.4000 13966.2p 1.4000 13996.2p
-+ 1.5000 14278.8p 1.5000 14308.8p 1.5000 14591.2p 1.5000 14621.3p 1.3500 14903.7p 1.3500 14933.8p
-+ 1.4000 15216.2p 1.4000 15246.2p 1.3500 15528.8p 1.3500 15558.8p 1.4000 15841.2p 1.4000 15871.2p
-+ 1.3500 16153.8p 1.3500 16183.8p 1.2500 16466.2p 1.2500 16496.2p 1.4000 16778.8p 1.4000 16808.8p
-+ 1.5000 17091.2p 1.5000 17121.3p 1.5000 17403.8p 1.5000 17433.8p 1.5000 17716.2p 1.5000 17746.3p
-+ 1.5000 18028.8p 1.5000 18058.8p 1.3500 18341.2p 1.3500 18371.2p 1.4000 18653.8p 1.4000 18683.8p
-+ 1.3500 18966.2p 1.3500 18996.2p 1.2500 19278.8p 1.2500 19308.8p 1.2500 19591.2p 1.2500 19621.2p
-+ 1.2500 19903.8p 1.2500 19933.8p 1.4000 20216.2p 1.4000 20246.2p 1.5000 20528.8p 1.5000 20558.8p
-+ 1.5000 20841.2p 1.5000 20871.3p 1.3500 21153.8p 1.3500 21183.8p 1.2500 21466.2p 1.2500 21496.2p
-+ 1.2500 21778.8p 1.2500 21808.8p 1.4000 22091.2p 1.4000 22121.2p 1.3500 22403.8p 1.3500 22433.8p
-+ 1.2500 22716.2p 1.2500 22746.2p 1.4000 23028.8p 1.4000 23058.8p 1.3500 23341.2p 1.3500 23371.2p
-+ 1.2500 23653.8p 1.2500 23683.8p 1.4000 23966.2p 1.4000 23996.3p 1.5000 24278.8p 1.5000 24308.8p
-+ 1.3500 24591.3p 1.3500 24621.3p 1.4000 24903.8p 1.4000 24933.8p 1.5000 25216.2p 1.5000 25246.2p
-+ 1.3500 25528.8p 1.3500 25558.8p 1.4000 25841.2p 1.4000 25871.2p 1.3500 26153.8p 1.3500 26183.8p
-+ 1.4000 26466.2p 1.4000 26496.2p 1.5000 26778.8p 1.5000 26808.8p 1.3500 27091.2p 1.3500 27121.3p
-+ 1.4000 27403.8p 1.4000 27433.8p 1.5000 27716.2p 1.5000 27746.3p 1.5000 28028.8p 1.5000 28058.8p
-+ 1.5000 28341.2p 1.5000 28371.2p 1.3500 28653.8p 1.3500 28683.8p 1.4000 28966.2p 1.4000 28996.2p
-+ 1.5000 29278.8p 1.5000 29308.8p 1.3500 29591.2p 1.3500 29621.2p 1.2500 29903.8p 1.2500 29933.7p
-+ 1.2500 30216.3p 1.2500 30246.2p 1.4000 30528.8p 1.4000 30558.7p 1.5000 30841.3p 1.5000 30871.2p
-+ 1.3500 31153.8p 1.3500 31183.7p 1.4000 31466.3p 1.4000 31496.2p 1.3500 31778.8p 1.3500 31808.7p
-+ 1.2500 32091.3p 1.2500 32121.2p 1.4000 32403.8p 1.4000 32433.7p 1.3500 32716.3p 1.3500 32746.2p
-+ 1.4000 33028.8p 1.4000 33058.8p 1.5000 33341.2p 1.5000 33371.2p 1.5000 33653.8p 1.5000 33683.8p
-+ 1.3500 33966.2p 1.3500 33996.2p 1.4000 34278.8p 1.4000 34308.8p 1.5000 34591.2p 1.5000 34621.2p
-+ 1.5000 34903.8p 1.5000 34933.8p 1.3500 35216.2p 1.3500 35246.2p 1.2500 35528.8p 1.2500 35558.8p
-+ 1.4000 35841.2p 1.4000 35871.2p 1.5000 36153.8p 1.5000 36183.8p 1.3500 36466.3p 1.3500 36496.2p
-+ 1.2500 36778.8p 1.2500 36808.7p 1.4000 37091.3p 1.4000 37121.2p 1.3500 37403.8p 1.3500 37433.7p
-+ 1.4000 37716.3p 1.4000 37746.2p 1.3500 38028.8p 1.3500 38058.8p 1.4000 38341.3p 1.4000 38371.2p
-+ 1.3500 38653.8p 1.3500 38683.8p 1.4000 38966.3p 1.4000 38996.2p 1.5000 39278.8p 1.5000 39308.8p
-+ 1.5000 39591.3p 1.5000 39621.2p 1.5000 39903.8p 1.5000 39933.8p 1.5000 40216.2p 1.5000 40246.2p
-+ 1.5000 40528.8p 1.5000 40558.8p 1.5000 40841.2p 1.5000 40871.2p 1.3500 41153.8p 1.3500 41183.8p
-+ 1.2500 41466.2p 1.2500 41496.2p 1.2500 41778.8p 1.2500 41808.8p 1.2500 42091.2p 1.2500 42121.2p
-+ 1.2500 42403.8p 1.2500 42433.8p 1.2500 42716.3p 1.2500 42746.2p 1.4000 43028.8p 1.4000 43058.7p
-+ 1.3500 43341.3p 1.3500 43371.2p 1.2500 43653.8p 1.2500 43683.7p 1.2500 43966.3p 1.2500 43996.2p
-+ 1.2500 44278.8p 1.2500 44308.7p 1.2500 44591.3p 1.2500 44621.2p 1.4000 44903.8p 1.4000 44933.8p
-+ 1.5000 45216.3p 1.5000 45246.2p 1.3500 45528.8p 1.3500 45558.8p 1.2500 45841.3p 1.2500 45871.2p
-+ 1.2500 46153.8p 1.2500 46183.8p 1.2500 46466.2p 1.2500 46496.2p 1.4000 46778.8p 1.4000 46808.8p
-+ 1.3500 47091.2p 1.3500 47121.2p 1.4000 47403.8p 1.4000 47433.8p 1.3500 47716.2p 1.3500 47746.2p
-+ 1.2500)
++ 0.0p 1.2600 1466.2p 1.2600 1496.2p 1.2600 1778.8p 1.2600 1808.8p 1.2600 2091.2p 1.2600 2121.2p
++ 1.2600 2403.7p 1.2600 2433.8p 1.2600 2716.2p 1.2600 2746.2p 1.2600 3028.8p 1.2600 3058.8p 1.3600
++ 3341.2p 1.3600 3371.2p 1.3900 3653.7p 1.3900 3683.8p 1.2600 3966.3p 1.2600 3996.2p 1.2600 4278.8p
++ 1.2600 4308.8p 1.2600 4591.2p 1.2600 4621.2p 1.2600 4903.8p 1.2600 4933.7p 1.3600 5216.3p 1.3600
++ 5246.2p 1.4900 5528.8p 1.4900 5558.8p 1.3900 5841.3p 1.3900 5871.2p 1.2600 6153.8p 1.2600 6183.7p
++ 1.2600 6466.2p 1.2600 6496.2p 1.2600 6778.8p 1.2600 6808.8p 1.3600 7091.3p 1.3600 7121.2p 1.3900
++ 7403.8p 1.3900 7433.8p 1.3600 7716.2p 1.3600 7746.3p 1.3900 8028.8p 1.3900 8058.8p 1.2600 8341.2p
++ 1.2600 8371.3p 1.2600 8653.8p 1.2600 8683.8p 1.3600 8966.2p 1.3600 8996.2p 1.4900 9278.8p 1.4900
++ 9308.8p 1.4900 9591.2p 1.4900 9621.2p 1.4900 9903.8p 1.4900 9933.8p 1.3900 10216.2p 1.3900 10246.3p
++ 1.2600 10528.8p 1.2600 10558.8p 1.3600 10841.2p 1.3600 10871.2p 1.3900 11153.8p 1.3900 11183.8p
++ 1.2600 11466.2p 1.2600 11496.3p 1.2600 11778.8p 1.2600 11808.8p 1.3600 12091.2p 1.3600 12121.3p
++ 1.3900 12403.8p 1.3900 12433.8p 1.3600 12716.2p 1.3600 12746.2p 1.4900 13028.8p 1.4900 13058.8p
++ 1.3900 13341.2p 1.3900 13371.3p 1.2600 13653.8p 1.2600 13683.8p 1.3600 13966.2p 1.3600 13996.2p
++ 1.4900 14278.8p 1.4900 14308.8p 1.4900 14591.2p 1.4900 14621.3p 1.3900 14903.7p 1.3900 14933.8p
++ 1.3600 15216.2p 1.3600 15246.2p 1.3900 15528.8p 1.3900 15558.8p 1.3600 15841.2p 1.3600 15871.2p
++ 1.3900 16153.8p 1.3900 16183.8p 1.2600 16466.2p 1.2600 16496.2p 1.3600 16778.8p 1.3600 16808.8p
++ 1.4900 17091.2p 1.4900 17121.3p 1.4900 17403.8p 1.4900 17433.8p 1.4900 17716.2p 1.4900 17746.3p
++ 1.4900 18028.8p 1.4900 18058.8p 1.3900 18341.2p 1.3900 18371.2p 1.3600 18653.8p 1.3600 18683.8p
++ 1.3900 18966.2p 1.3900 18996.2p 1.2600 19278.8p 1.2600 19308.8p 1.2600 19591.2p 1.2600 19621.2p
++ 1.2600 19903.8p 1.2600 19933.8p 1.3600 20216.2p 1.3600 20246.2p 1.4900 20528.8p 1.4900 20558.8p
++ 1.4900 20841.2p 1.4900 20871.3p 1.3900 21153.8p 1.3900 21183.8p 1.2600 21466.2p 1.2600 21496.2p
++ 1.2600 21778.8p 1.2600 21808.8p 1.3600 22091.2p 1.3600 22121.2p 1.3900 22403.8p 1.3900 22433.8p
++ 1.2600 22716.2p 1.2600 22746.2p 1.3600 23028.8p 1.3600 23058.8p 1.3900 23341.2p 1.3900 23371.2p
++ 1.2600 23653.8p 1.2600 23683.8p 1.3600 23966.2p 1.3600 23996.3p 1.4900 24278.8p 1.4900 24308.8p
++ 1.3900 24591.3p 1.3900 24621.3p 1.3600 24903.8p 1.3600 24933.8p 1.4900 25216.2p 1.4900 25246.2p
++ 1.3900 25528.8p 1.3900 25558.8p 1.3600 25841.2p 1.3600 25871.2p 1.3900 26153.8p 1.3900 26183.8p
++ 1.3600 26466.2p 1.3600 26496.2p 1.4900 26778.8p 1.4900 26808.8p 1.3900 27091.2p 1.3900 27121.3p
++ 1.3600 27403.8p 1.3600 27433.8p 1.4900 27716.2p 1.4900 27746.3p 1.4900 28028.8p 1.4900 28058.8p
++ 1.4900 28341.2p 1.4900 28371.2p 1.3900 28653.8p 1.3900 28683.8p 1.3600 28966.2p 1.3600 28996.2p
++ 1.4900 29278.8p 1.4900 29308.8p 1.3900 29591.2p 1.3900 29621.2p 1.2600 29903.8p 1.2600 29933.7p
++ 1.2600 30216.3p 1.2600 30246.2p 1.3600 30528.8p 1.3600 30558.7p 1.4900 30841.3p 1.4900 30871.2p
++ 1.3900 31153.8p 1.3900 31183.7p 1.3600 31466.3p 1.3600 31496.2p 1.3900 31778.8p 1.3900 31808.7p
++ 1.2600 32091.3p 1.2600 32121.2p 1.3600 32403.8p 1.3600 32433.7p 1.3900 32716.3p 1.3900 32746.2p
++ 1.3600 33028.8p 1.3600 33058.8p 1.4900 33341.2p 1.4900 33371.2p 1.4900 33653.8p 1.4900 33683.8p
++ 1.3900 33966.2p 1.3900 33996.2p 1.3600 34278.8p 1.3600 34308.8p 1.4900 34591.2p 1.4900 34621.2p
++ 1.4900 34903.8p 1.4900 34933.8p 1.3900 35216.2p 1.3900 35246.2p 1.2600 35528.8p 1.2600 35558.8p
++ 1.3600 35841.2p 1.3600 35871.2p 1.4900 36153.8p 1.4900 36183.8p 1.3900 36466.3p 1.3900 36496.2p
++ 1.2600 36778.8p 1.2600 36808.7p 1.3600 37091.3p 1.3600 37121.2p 1.3900 37403.8p 1.3900 37433.7p
++ 1.3600 37716.3p 1.3600 37746.2p 1.3900 38028.8p 1.3900 38058.8p 1.3600 38341.3p 1.3600 38371.2p
++ 1.3900 38653.8p 1.3900 38683.8p 1.3600 38966.3p 1.3600 38996.2p 1.4900 39278.8p 1.4900 39308.8p
++ 1.4900 39591.3p 1.4900 39621.2p 1.4900 39903.8p 1.4900 39933.8p 1.4900 40216.2p 1.4900 40246.2p
++ 1.4900 40528.8p 1.4900 40558.8p 1.4900 40841.2p 1.4900 40871.2p 1.3900 41153.8p 1.3900 41183.8p
++ 1.2600 41466.2p 1.2600 41496.2p 1.2600 41778.8p 1.2600 41808.8p 1.2600 42091.2p 1.2600 42121.2p
++ 1.2600 42403.8p 1.2600 42433.8p 1.2600 42716.3p 1.2600 42746.2p 1.3600 43028.8p 1.3600 43058.7p
++ 1.3900 43341.3p 1.3900 43371.2p 1.2600 43653.8p 1.2600 43683.7p 1.2600 43966.3p 1.2600 43996.2p
++ 1.2600 44278.8p 1.2600 44308.7p 1.2600 44591.3p 1.2600 44621.2p 1.3600 44903.8p 1.3600 44933.8p
++ 1.4900 45216.3p 1.4900 45246.2p 1.3900 45528.8p 1.3900 45558.8p 1.2600 45841.3p 1.2600 45871.2p
++ 1.2600 46153.8p 1.2600 46183.8p 1.2600 46466.2p 1.2600 46496.2p 1.3600 46778.8p 1.3600 46808.8p
++ 1.3900 47091.2p 1.3900 47121.2p 1.3600 47403.8p 1.3600 47433.8p 1.3900 47716.2p 1.3900 47746.2p
++ 1.2600)
 vdatn datn 0 PWL(
-+ 0.0p 1.5000 1466.2p 1.5000 1496.2p 1.5000 1778.8p 1.5000 1808.8p 1.5000 2091.2p 1.5000 2121.2p
-+ 1.5000 2403.7p 1.5000 2433.8p 1.5000 2716.2p 1.5000 2746.2p 1.5000 3028.8p 1.5000 3058.8p 1.3500
-+ 3341.2p 1.3500 3371.2p 1.4000 3653.7p 1.4000 3683.8p 1.5000 3966.3p 1.5000 3996.2p 1.5000 4278.8p
-+ 1.5000 4308.8p 1.5000 4591.2p 1.5000 4621.2p 1.5000 4903.8p 1.5000 4933.7p 1.3500 5216.3p 1.3500
-+ 5246.2p 1.2500 5528.8p 1.2500 5558.8p 1.4000 5841.3p 1.4000 5871.2p 1.5000 6153.8p 1.5000 6183.7p
-+ 1.5000 6466.2p 1.5000 6496.2p 1.5000 6778.8p 1.5000 6808.8p 1.3500 7091.3p 1.3500 7121.2p 1.4000
-+ 7403.8p 1.4000 7433.8p 1.3500 7716.2p 1.3500 7746.3p 1.4000 8028.8p 1.4000 8058.8p 1.5000 8341.2p
-+ 1.5000 8371.3p 1.5000 8653.8p 1.5000 8683.8p 1.3500 8966.2p 1.3500 8996.2p 1.2500 9278.8p 1.2500
-+ 9308.8p 1.2500 9591.2p 1.2500 9621.2p 1.2500 9903.8p 1.2500 9933.8p 1.4000 10216.2p 1.4000 10246.3p
-+ 1.5000 10528.8p 1.5000 10558.8p 1.3500 10841.2p 1.3500 10871.2p 1.4000 11153.8p 1.4000 11183.8p
-+ 1.5000 11466.2p 1.5000 11496.3p 1.5000 11778.8p 1.5000 11808.8p 1.3500 12091.2p 1.3500 12121.3p
-+ 1.4000 12403.8p 1.4000 12433.8p 1.3500 12716.2p 1.3500 12746.2p 1.2500 13028.8p 1.2500 13058.8p
-+ 1.4000 13341.2p 1.4000 13371.3p 1.5000 13653.8p 1.5000 13683.8p 1.3500 13966.2p 1.3500 13996.2p
-+ 1.2500 14278.8p 1.2500 14308.8p 1.2500 14591.2p 1.2500 14621.3p 1.4000 14903.7p 1.4000 14933.8p
-+ 1.3500 15216.2p 1.3500 15246.2p 1.4000 15528.8p 1.4000 15558.8p 1.3500 15841.2p 1.3500 15871.2p
-+ 1.4000 16153.8p 1.4000 16183.8p 1.5000 16466.2p 1.5000 16496.2p 1.3500 16778.8p 1.3500 16808.8p
-+ 1.2500 17091.2p 1.2500 17121.3p 1.2500 17403.8p 1.2500 17433.8p 1.2500 17716.2p 1.2500 17746.3p
-+ 1.2500 18028.8p 1.2500 18058.8p 1.4000 18341.2p 1.4000 18371.2p 1.3500 18653.8p 1.3500 18683.8p
-+ 1.4000 18966.2p 1.4000 18996.2p 1.5000 19278.8p 1.5000 19308.8p 1.5000 19591.2p 1.5000 19621.2p
-+ 1.5000 19903.8p 1.5000 19933.8p 1.3500 20216.2p 1.3500 20246.2p 1.2500 20528.8p 1.2500 20558.8p
-+ 1.2500 20841.2p 1.2500 20871.3p 1.4000 21153.8p 1.4000 21183.8p 1.5000 21466.2p 1.5000 21496.2p
-+ 1.5000 21778.8p 1.5000 21808.8p 1.3500 22091.2p 1.3500 22121.2p 1.4000 22403.8p 1.4000 22433.8p
-+ 1.5000 22716.2p 1.5000 22746.2p 1.3500 23028.8p 1.3500 23058.8p 1.4000 23341.2p 1.4000 23371.2p
-+ 1.5000 23653.8p 1.5000 23683.8p 1.3500 23966.2p 1.3500 23996.3p 1.2500 24278.8p 1.2500 24308.8p
-+ 1.4000 24591.3p 1.4000 24621.3p 1.3500 24903.8p 1.3500 24933.8p 1.2500 25216.2p 1.2500 25246.2p
-+ 1.4000 25528.8p 1.4000 25558.8p 1.3500 25841.2p 1.3500 25871.2p 1.4000 26153.8p 1.4000 26183.8p
-+ 1.3500 26466.2p 1.3500 26496.2p 1.2500 26778.8p 1.2500 26808.8p 1.4000 27091.2p 1.4000 27121.3p
-+ 1.3500 27403.8p 1.3500 27433.8p 1.2500 27716.2p 1.2500 27746.3p 1.2500 28028.8p 1.2500 28058.8p
-+ 1.2500 28341.2p 1.2500 28371.2p 1.4000 28653.8p 1.4000 28683.8p 1.3500 28966.2p 1.3500 28996.2p
-+ 1.2500 29278.8p 1.2500 29308.8p 1.4000 29591.2p 1.4000 29621.2p 1.5000 29903.8p 1.5000 29933.7p
-+ 1.5000 30216.3p 1.5000 30246.2p 1.3500 30528.8p 1.3500 30558.7p 1.2500 30841.3p 1.2500 30871.2p
-+ 1.4000 31153.8p 1.4000 31183.7p 1.3500 31466.3p 1.3500 31496.2p 1.4000 31778.8p 1.4000 31808.7p
-+ 1.5000 32091.3p 1.5000 32121.2p 1.3500 32403.8p 1.3500 32433.7p 1.4000 32716.3p 1.4000 32746.2p
-+ 1.3500 33028.8p 1.3500 33058.8p 1.2500 33341.2p 1.2500 33371.2p 1.2500 33653.8p 1.2500 33683.8p
-+ 1.4000 33966.2p 1.4000 33996.2p 1.3500 34278.8p 1.3500 34308.8p 1.2500 34591.2p 1.2500 34621.2p
-+ 1.2500 34903.8p 1.2500 34933.8p 1.4000 35216.2p 1.4000 35246.2p 1.5000 35528.8p 1.5000 35558.8p
-+ 1.3500 35841.2p 1.3500 35871.2p 1.2500 36153.8p 1.2500 36183.8p 1.4000 36466.3p 1.4000 36496.2p
-+ 1.5000 36778.8p 1.5000 36808.7p 1.3500 37091.3p 1.3500 37121.2p 1.4000 37403.8p 1.4000 37433.7p
-+ 1.3500 37716.3p 1.3500 37746.2p 1.4000 38028.8p 1.4000 38058.8p 1.3500 38341.3p 1.3500 38371.2p
-+ 1.4000 38653.8p 1.4000 38683.8p 1.3500 38966.3p 1.3500 38996.2p 1.2500 39278.8p 1.2500 39308.8p
-+ 1.2500 39591.3p 1.2500 39621.2p 1.2500 39903.8p 1.2500 39933.8p 1.2500 40216.2p 1.2500 40246.2p
-+ 1.2500 40528.8p 1.2500 40558.8p 1.2500 40841.2p 1.2500 40871.2p 1.4000 41153.8p 1.4000 41183.8p
-+ 1.5000 41466.2p 1.5000 41496.2p 1.5000 41778.8p 1.5000 41808.8p 1.5000 42091.2p 1.5000 42121.2p
-+ 1.5000 42403.8p 1.5000 42433.8p 1.5000 42716.3p 1.5000 42746.2p 1.3500 43028.8p 1.3500 43058.7p
-+ 1.4000 43341.3p 1.4000 43371.2p 1.5000 43653.8p 1.5000 43683.7p 1.5000 43966.3p 1.5000 43996.2p
-+ 1.5000 44278.8p 1.5000 44308.7p 1.5000 44591.3p 1.5000 44621.2p 1.3500 44903.8p 1.3500 44933.8p
-+ 1.2500 45216.3p 1.2500 45246.2p 1.4000 45528.8p 1.4000 45558.8p 1.5000 45841.3p 1.5000 45871.2p
-+ 1.5000 46153.8p 1.5000 46183.8p 1.5000 46466.2p 1.5000 46496.2p 1.3500 46778.8p 1.3500 46808.8p
-+ 1.4000 47091.2p 1.4000 47121.2p 1.3500 47403.8p 1.3500 47433.8p 1.4000 47716.2p 1.4000 47746.2p
-+ 1.5000)
++ 0.0p 1.4900 1466.2p 1.4900 1496.2p 1.4900 1778.8p 1.4900 1808.8p 1.4900 2091.2p 1.4900 2121.2p
++ 1.4900 2403.7p 1.4900 2433.8p 1.4900 2716.2p 1.4900 2746.2p 1.4900 3028.8p 1.4900 3058.8p 1.3900
++ 3341.2p 1.3900 3371.2p 1.3600 3653.7p 1.3600 3683.8p 1.4900 3966.3p 1.4900 3996.2p 1.4900 4278.8p
++ 1.4900 4308.8p 1.4900 4591.2p 1.4900 4621.2p 1.4900 4903.8p 1.4900 4933.7p 1.3900 5216.3p 1.3900
++ 5246.2p 1.2600 5528.8p 1.2600 5558.8p 1.3600 5841.3p 1.3600 5871.2p 1.4900 6153.8p 1.4900 6183.7p
++ 1.4900 6466.2p 1.4900 6496.2p 1.4900 6778.8p 1.4900 6808.8p 1.3900 7091.3p 1.3900 7121.2p 1.3600
++ 7403.8p 1.3600 7433.8p 1.3900 7716.2p 1.3900 7746.3p 1.3600 8028.8p 1.3600 8058.8p 1.4900 8341.2p
++ 1.4900 8371.3p 1.4900 8653.8p 1.4900 8683.8p 1.3900 8966.2p 1.3900 8996.2p 1.2600 9278.8p 1.2600
++ 9308.8p 1.2600 9591.2p 1.2600 9621.2p 1.2600 9903.8p 1.2600 9933.8p 1.3600 10216.2p 1.3600 10246.3p
++ 1.4900 10528.8p 1.4900 10558.8p 1.3900 10841.2p 1.3900 10871.2p 1.3600 11153.8p 1.3600 11183.8p
++ 1.4900 11466.2p 1.4900 11496.3p 1.4900 11778.8p 1.4900 11808.8p 1.3900 12091.2p 1.3900 12121.3p
++ 1.3600 12403.8p 1.3600 12433.8p 1.3900 12716.2p 1.3900 12746.2p 1.2600 13028.8p 1.2600 13058.8p
++ 1.3600 13341.2p 1.3600 13371.3p 1.4900 13653.8p 1.4900 13683.8p 1.3900 13966.2p 1.3900 13996.2p
++ 1.2600 14278.8p 1.2600 14308.8p 1.2600 14591.2p 1.2600 14621.3p 1.3600 14903.7p 1.3600 14933.8p
++ 1.3900 15216.2p 1.3900 15246.2p 1.3600 15528.8p 1.3600 15558.8p 1.3900 15841.2p 1.3900 15871.2p
++ 1.3600 16153.8p 1.3600 16183.8p 1.4900 16466.2p 1.4900 16496.2p 1.3900 16778.8p 1.3900 16808.8p
++ 1.2600 17091.2p 1.2600 17121.3p 1.2600 17403.8p 1.2600 17433.8p 1.2600 17716.2p 1.2600 17746.3p
++ 1.2600 18028.8p 1.2600 18058.8p 1.3600 18341.2p 1.3600 18371.2p 1.3900 18653.8p 1.3900 18683.8p
++ 1.3600 18966.2p 1.3600 18996.2p 1.4900 19278.8p 1.4900 19308.8p 1.4900 19591.2p 1.4900 19621.2p
++ 1.4900 19903.8p 1.4900 19933.8p 1.3900 20216.2p 1.3900 20246.2p 1.2600 20528.8p 1.2600 20558.8p
++ 1.2600 20841.2p 1.2600 20871.3p 1.3600 21153.8p 1.3600 21183.8p 1.4900 21466.2p 1.4900 21496.2p
++ 1.4900 21778.8p 1.4900 21808.8p 1.3900 22091.2p 1.3900 22121.2p 1.3600 22403.8p 1.3600 22433.8p
++ 1.4900 22716.2p 1.4900 22746.2p 1.3900 23028.8p 1.3900 23058.8p 1.3600 23341.2p 1.3600 23371.2p
++ 1.4900 23653.8p 1.4900 23683.8p 1.3900 23966.2p 1.3900 23996.3p 1.2600 24278.8p 1.2600 24308.8p
++ 1.3600 24591.3p 1.3600 24621.3p 1.3900 24903.8p 1.3900 24933.8p 1.2600 25216.2p 1.2600 25246.2p
++ 1.3600 25528.8p 1.3600 25558.8p 1.3900 25841.2p 1.3900 25871.2p 1.3600 26153.8p 1.3600 26183.8p
++ 1.3900 26466.2p 1.3900 26496.2p 1.2600 26778.8p 1.2600 26808.8p 1.3600 27091.2p 1.3600 27121.3p
++ 1.3900 27403.8p 1.3900 27433.8p 1.2600 27716.2p 1.2600 27746.3p 1.2600 28028.8p 1.2600 28058.8p
++ 1.2600 28341.2p 1.2600 28371.2p 1.3600 28653.8p 1.3600 28683.8p 1.3900 28966.2p 1.3900 28996.2p
++ 1.2600 29278.8p 1.2600 29308.8p 1.3600 29591.2p 1.3600 29621.2p 1.4900 29903.8p 1.4900 29933.7p
++ 1.4900 30216.3p 1.4900 30246.2p 1.3900 30528.8p 1.3900 30558.7p 1.2600 30841.3p 1.2600 30871.2p
++ 1.3600 31153.8p 1.3600 31183.7p 1.3900 31466.3p 1.3900 31496.2p 1.3600 31778.8p 1.3600 31808.7p
++ 1.4900 32091.3p 1.4900 32121.2p 1.3900 32403.8p 1.3900 32433.7p 1.3600 32716.3p 1.3600 32746.2p
++ 1.3900 33028.8p 1.3900 33058.8p 1.2600 33341.2p 1.2600 33371.2p 1.2600 33653.8p 1.2600 33683.8p
++ 1.3600 33966.2p 1.3600 33996.2p 1.3900 34278.8p 1.3900 34308.8p 1.2600 34591.2p 1.2600 34621.2p
++ 1.2600 34903.8p 1.2600 34933.8p 1.3600 35216.2p 1.3600 35246.2p 1.4900 35528.8p 1.4900 35558.8p
++ 1.3900 35841.2p 1.3900 35871.2p 1.2600 36153.8p 1.2600 36183.8p 1.3600 36466.3p 1.3600 36496.2p
++ 1.4900 36778.8p 1.4900 36808.7p 1.3900 37091.3p 1.3900 37121.2p 1.3600 37403.8p 1.3600 37433.7p
++ 1.3900 37716.3p 1.3900 37746.2p 1.3600 38028.8p 1.3600 38058.8p 1.3900 38341.3p 1.3900 38371.2p
++ 1.3600 38653.8p 1.3600 38683.8p 1.3900 38966.3p 1.3900 38996.2p 1.2600 39278.8p 1.2600 39308.8p
++ 1.2600 39591.3p 1.2600 39621.2p 1.2600 39903.8p 1.2600 39933.8p 1.2600 40216.2p 1.2600 40246.2p
++ 1.2600 40528.8p 1.2600 40558.8p 1.2600 40841.2p 1.2600 40871.2p 1.3600 41153.8p 1.3600 41183.8p
++ 1.4900 41466.2p 1.4900 41496.2p 1.4900 41778.8p 1.4900 41808.8p 1.4900 42091.2p 1.4900 42121.2p
++ 1.4900 42403.8p 1.4900 42433.8p 1.4900 42716.3p 1.4900 42746.2p 1.3900 43028.8p 1.3900 43058.7p
++ 1.3600 43341.3p 1.3600 43371.2p 1.4900 43653.8p 1.4900 43683.7p 1.4900 43966.3p 1.4900 43996.2p
++ 1.4900 44278.8p 1.4900 44308.7p 1.4900 44591.3p 1.4900 44621.2p 1.3900 44903.8p 1.3900 44933.8p
++ 1.2600 45216.3p 1.2600 45246.2p 1.3600 45528.8p 1.3600 45558.8p 1.4900 45841.3p 1.4900 45871.2p
++ 1.4900 46153.8p 1.4900 46183.8p 1.4900 46466.2p 1.4900 46496.2p 1.3900 46778.8p 1.3900 46808.8p
++ 1.3600 47091.2p 1.3600 47121.2p 1.3900 47403.8p 1.3900 47433.8p 1.3600 47716.2p 1.3600 47746.2p
++ 1.4900)
 vclkp bckp 0 PWL(
 + 0.0p 0.0000 15.0p 0.4000 297.5p 0.4000 327.5p -0.4000 610.0p -0.4000 640.0p 0.4000 922.5p 0.4000
 + 952.5p -0.4000 1235.0p -0.4000 1265.0p 0.4000 1547.5p 0.4000 1577.5p -0.4000 1860.0p -0.4000
@@ -225,7 +225,7 @@ vclkn bckn 0 PWL(
 + 48110.0p 0.4000 48140.0p -0.4000 48422.5p -0.4000 48452.5p 0.4000 48735.0p 0.4000 48765.0p -0.4000)
 * stimulus end
 
-* bench clock, 1.6 Vppd behind 50 Ohm per side, AC coupled
+* bench clock, 800 mVppd into 100 Ohm, 50 Ohm per side, AC coupled
 rclkp bckp ckrp 50
 rclkn bckn ckrn 50
 cclkp ckrp ckp 100n
@@ -242,15 +242,21 @@ xeven inp inn cke_p cke_n dop don dep den l1ep l1en l2ep l2en vbn vdd 0 dfe_core
 xodd inp inn cko_n cko_p dep den dop don l1op l1on l2op l2on vbn vdd 0 dfe_core
 
 * DAC codes
-* Offsets at zero, h1 at code 16 of 31, a threshold near the 100 mV of ISI.
+* Offsets at zero, h1 at code 28 of 31, which the dac bench puts at 104 mV (ff) to 140 mV
+* (ss_lowr), about halfway between the 30 and 230 mV levels after a 1.
 vhigh high 0 {vdd}
+rh1_0 h1_0 0 1k
+rh1_1 h1_1 0 1k
+rh1_2 h1_2 high 1k
+rh1_3 h1_3 high 1k
+rh1_4 h1_4 high 1k
 
 * DACs
 * Each DAC gets its latch's clock, which is the core clock swapped.
-xdac1e l1ep l1en l1ep l1en cke_n cke_p 0 0 0 0 0 0 0 0 0 0 high vbn vdd 0 latch_dac
-xdac2e l2ep l2en l2en l2ep cke_n cke_p 0 0 0 0 0 0 0 0 0 0 high vbn vdd 0 latch_dac
-xdac1o l1op l1on l1op l1on cko_p cko_n 0 0 0 0 0 0 0 0 0 0 high vbn vdd 0 latch_dac
-xdac2o l2op l2on l2on l2op cko_p cko_n 0 0 0 0 0 0 0 0 0 0 high vbn vdd 0 latch_dac
+xdac1e l1ep l1en l1ep l1en cke_n cke_p 0 0 0 0 0 0 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd 0 latch_dac
+xdac2e l2ep l2en l2en l2ep cke_n cke_p 0 0 0 0 0 0 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd 0 latch_dac
+xdac1o l1op l1on l1op l1on cko_p cko_n 0 0 0 0 0 0 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd 0 latch_dac
+xdac2o l2op l2on l2on l2op cko_p cko_n 0 0 0 0 0 0 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd 0 latch_dac
 
 * odd alignment latch
 xalign dop don cke_p cke_n alp aln vbn vdd 0 cml_latch
@@ -260,13 +266,28 @@ xconveven dep den evenout vdd 0 cml2cmos
 xconvodd alp aln oddout vdd 0 cml2cmos
 xconvclock cko_n cko_p clockout vdd 0 cml2cmos
 
+* lane routes
+cw_inp inp 0 30f $ wire estimate, as rx_lane
+cw_inn inn 0 30f $ wire estimate
+cw_cke_p cke_p 0 20f $ wire estimate, clock spine
+cw_cke_n cke_n 0 20f $ wire estimate
+cw_cko_p cko_p 0 20f $ wire estimate
+cw_cko_n cko_n 0 20f $ wire estimate
+cw_dep dep 0 10f $ wire estimate, to the odd select
+cw_den den 0 10f $ wire estimate
+cw_dop dop 0 10f $ wire estimate
+cw_don don 0 10f $ wire estimate
+cw_clockout clockout 0 15f $ wire estimate, to both deserialisers
+
 .control
+set num_threads=1
 * expected begin
 compose expected values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0
 let ui = 3.1250e-10
 let start = 1.2500e-09
 let nbits = 150
 * expected end
+let fewest = 127
 let tstop = start + (nbits + 2) * ui
 set stop = "$&tstop"
 tran 1p $stop 0 2p
@@ -283,6 +304,7 @@ let odd_l2 = v(l2op) - v(l2on)
 let even_mux = v(xeven.mp) - v(xeven.mn)
 let odd_mux = v(xodd.mp) - v(xodd.mn)
 linearize bench_clock even_clock even_decision odd_decision even_l1 even_l2 odd_l1 odd_l2 even_mux odd_mux
+let points = length(even_decision)
 
 * clock
 meas tran tbench when bench_clock=0 rise=1 td=4.9n
@@ -292,9 +314,11 @@ let delay = tlatch - tbench
 meas tran ck_pp pp even_clock from=5n to=$stop
 
 * decisions and loop timing
-* For every bit the stage outputs of its half are timed where they last reach
-* 250 mV toward the expected bit, the level the next stage needs to switch fully.
-* The crossings are found on the grid, because a measure with no crossing would fail.
+* Bit n is decided by the speculative latches of its half from the clock edge t0 and
+* read from the retiming latch one and a half UI later. Each stage is timed where its
+* output last reaches 250 mV toward the expected bit; the retiming output has to get
+* there before it holds, so that crossing stands for the latch's set-up. The crossings
+* are found on the grid, because a measure with no crossing would void the run.
 let step = 1e-12
 let errors = 0
 let compared = 0
@@ -321,50 +345,61 @@ while n < nbits
   let latch = {$half}_{$spec}
   let mux = {$half}_mux
 
-  let vdec = decision[i0 + iui + ihalf]
-  if (vdec gt 0) ne expected[n]
-    let errors = errors + 1
-  end
-  let compared = compared + 1
+  if i0 + iui + ihalf lt points
+    let vdec = decision[i0 + iui + ihalf]
+    if (vdec gt 0) ne expected[n]
+      let errors = errors + 1
+    end
+    let compared = compared + 1
 
-  let sign = 2 * expected[n] - 1
-  let first = i0 - ihalf
-  let last = i0 + iui
-  let index = vector(last - first) + first
-  let level = sign * latch[first, last] - 0.25
-  let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
-  let tl = vecmax(flip * index) * step
-  let level = sign * mux[first, last] - 0.25
-  let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
-  let tm = vecmax(flip * index) * step
-  let level = sign * decision[first, last] - 0.25
-  let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
-  let td = vecmax(flip * index) * step
+    let sign = 2 * expected[n] - 1
+    let first = i0 - ihalf
+    let last = i0 + iui
+    let index = vector(last - first) + first
+    let level = sign * latch[first, last] - 0.25
+    let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
+    let tl = vecmax(flip * index) * step
+    let level = sign * mux[first, last] - 0.25
+    let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
+    let tm = vecmax(flip * index) * step
+    let level = sign * decision[first, last] - 0.25
+    let flip = (level[0, last - first - 1] * level[1, last - first]) lt 0
+    let td = vecmax(flip * index) * step
 
-  if tl gt 0
-    let ck2q = max(ck2q, tl - t0)
-  end
-  if (tm gt 0) and (tl gt 0)
-    let muxd = max(muxd, tm - tl)
-  end
-  if td gt 0
-    let loopd = max(loopd, td - t0)
+    if tl gt 0
+      let ck2q = max(ck2q, tl - t0)
+    end
+    if (tm gt 0) and (tl gt 0)
+      let muxd = max(muxd, tm - tl)
+    end
+    if td gt 0
+      let loopd = max(loopd, td - t0)
+    end
   end
   let n = n + 1
 end
 
+* A short run compares too few bits, and then errors is not printed, so the row fails.
 let clock_delay_ps = delay * 1e12
 let spec_ck2q_ps = ck2q * 1e12
 let mux_delay_ps = muxd * 1e12
-let loop_delay_ps = loopd * 1e12
+let delay_ps = loopd * 1e12
 let setup_slack_ps = (ui - loopd) * 1e12
-echo "errors = $&errors"
 echo "compared_bits = $&compared"
+if compared ge fewest
+  echo "errors = $&errors"
+else
+  echo "loop: $&compared bits compared, fewer than $&fewest"
+end
 echo "clock_delay_ps = $&clock_delay_ps"
 echo "latch_clock_vppd = $&ck_pp"
 echo "spec_ck2q_ps = $&spec_ck2q_ps"
 echo "mux_delay_ps = $&mux_delay_ps"
-echo "loop_delay_ps = $&loop_delay_ps"
-echo "setup_slack_ps = $&setup_slack_ps"
+if loopd gt 0
+  echo "delay_ps = $&delay_ps"
+  echo "setup_slack_ps = $&setup_slack_ps"
+else
+  echo "loop: no retiming output crossed 250 mV"
+end
 .endc
 .end

@@ -172,23 +172,205 @@ def test_code_bits():
 
 
 def pwl_points(deck, source):
-    match = re.search(rf"^{source} \S+ \S+ PWL\(\n((?:\+ .*\n)+)", deck, re.MULTILINE)
+    match = re.search(rf"^{source} \S+ \S+ PWL\(\n((?:\+ .*\n)+)", deck, re.MULTILINE | re.IGNORECASE)
     body = " ".join(line[1:] for line in match.group(1).splitlines()).replace(")", " ")
-    numbers = [float(x) for x in body.split()]
+    numbers = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1) for x in body.split()]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
+SEGMENTS = [(dac.Config("h1_3", h1=3), (0.010, 0.012)),
+            (dac.Config("minus_low", offset=-32, latch="minus"), (0.030, 0.034)),
+            (dac.Config("h1_31", h1=31), (0.120, 0.125))]
+
+
 def test_deck_programs_each_level_before_its_sample():
-    segments = [(dac.Config("h1_3", h1=3), (0.010, 0.012)), (dac.Config("h1_31", h1=31), (0.120, 0.125))]
-    deck, windows = dac.clocked_deck("/tmp/netlist.sp", ".subckt bias\n", segments, 1.8, "on")
+    deck, windows = dac.clocked_deck("/tmp/netlist.sp", ".subckt bias\n", SEGMENTS, 1.8, "on")
     assert ".include /tmp/netlist.sp" in deck
     positive = pwl_points(deck, "vdata_p")
     negative = pwl_points(deck, "vdata_n")
     code_four = pwl_points(deck, "vcode_h1_4")
-    for (first, levels), (config, _) in zip(windows, segments):
+    sign_plus = pwl_points(deck, "vcode_off1_5")
+    sign_minus = pwl_points(deck, "vcode_off2_5")
+    for (config, first, levels), (segment, asked) in zip(windows, SEGMENTS):
+        assert config is segment
         instants = first + dac.PERIOD * np.arange(len(levels)) - dac.PERIOD / 8
         differential = np.interp(instants, *positive) - np.interp(instants, *negative)
         assert np.allclose(differential, levels, atol=1e-9)
         assert np.allclose(np.interp(instants, *code_four), 1.8 * (config.h1 >> 4))
-        assert list(levels[1::2]) == list(dict(segments)[config])
+        # the offset code reaches the DAC of the measured latch only
+        assert np.allclose(np.interp(instants, *sign_plus), 1.8 * (config.latch == "plus" and config.offset < 0))
+        assert np.allclose(np.interp(instants, *sign_minus), 1.8 * (config.latch == "minus" and config.offset < 0))
+        assert list(levels[1::2]) == list(asked)
         assert all(reset < min(levels[1::2]) for reset in levels[0::2])
+
+
+def instances(deck):
+    return [line.split() for line in deck.splitlines() if line[:1].lower() == "x"]
+
+
+def test_deck_clocks_the_latch_through_ck_buf_with_the_lane_loads():
+    deck, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on")
+    cells = [words[-1] for words in instances(deck)]
+    assert cells.count("ck_buf") == 1
+    assert cells.count("dfe_core") == 2
+    assert cells.count("latch_dac") == 4
+    assert cells.count("cml_latch") == 1
+    assert cells.count("cml2cmos") == 1
+    assert f".include {dac.PARENT}" in deck
+
+    # measured half on cke as in rx_lane, its DACs on the latch clock, the odd half on cko swapped
+    by_name = {words[0]: words for words in instances(deck)}
+    assert by_name["xeven"][3:5] == ["cke_p", "cke_n"]
+    assert by_name["xodd"][3:5] == ["cko_n", "cko_p"]
+    assert by_name["xdac_l1"][1:7] == ["l1p", "l1n", "l1p", "l1n", "cke_n", "cke_p"]
+    assert by_name["xdac_l2"][1:7] == ["l2p", "l2n", "l2n", "l2p", "cke_n", "cke_p"]
+    assert by_name["xalign"][3:5] == ["cke_p", "cke_n"]
+    assert by_name["xc2c_clock"][1:3] == ["cko_n", "cko_p"]
+    for net in ("cke_p", "cke_n", "cko_p", "cko_n"):
+        assert re.search(rf"^cw_{net} {net} 0 2e-14\b", deck, re.MULTILINE)
+
+    # bench clock: 50 Ohm per side, 100 nF, from its crossing
+    assert re.search(r"^rclock_p clock_p_emf clock_p 50$", deck, re.MULTILINE)
+    assert re.search(r"^cclock_p clock_p ckp 1e-07$", deck, re.MULTILINE)
+    clock_p = pwl_points(deck, "vclock_p")
+    clock_n = pwl_points(deck, "vclock_n")
+    assert clock_p[1][0] - clock_n[1][0] == pytest.approx(0.0)
+    grid = np.linspace(0, clock_p[0][-1], 200001)
+    bench = np.interp(grid, *clock_p) - np.interp(grid, *clock_n)
+    assert np.ptp(bench) == pytest.approx(1.6)
+    rises = grid[1:][(bench[1:] > 0) & (bench[:-1] <= 0)]
+    expected = dac.hold_start(np.arange(-1, 3)) - dac.CLOCK_PATH
+    assert np.allclose(rises[:4], expected, atol=2e-12)
+
+
+def test_deck_dac_states():
+    off, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS[:1], 1.8, "off")
+    none, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS[:1], 1.8, "none")
+    on, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS[:1], 1.8, "on")
+    tail = {name: {w[0]: w for w in instances(deck)}.get("xdac_l1") for name, deck in
+            (("on", on), ("off", off), ("none", none))}
+    assert tail["on"][-4] == "vbn"
+    assert tail["off"][-4] == "0"
+    assert tail["none"] is None
+
+
+def test_deck_input_offset_sits_behind_the_measured_node():
+    segments = [(dac.Config("plain"), (0.0, 0.002)),
+                (dac.Config("shifted", input_offset=0.02), (-0.02, -0.018))]
+    deck, windows = dac.clocked_deck("/tmp/netlist.sp", "", segments, 1.8, "on")
+    assert {w[0]: w for w in instances(deck)}["xeven"][1:3] == ["dpc", "dnc"]
+    plus = pwl_points(deck, "voffset_p")
+    minus = pwl_points(deck, "voffset_n")
+    for (config, first, levels) in windows:
+        instants = first + dac.PERIOD * np.arange(len(levels)) - dac.PERIOD / 8
+        # dpc - dnc = dp - dn + plus + minus
+        assert np.allclose(np.interp(instants, *plus) + np.interp(instants, *minus), config.input_offset)
+    plain, _ = dac.clocked_deck("/tmp/netlist.sp", "", segments[:1], 1.8, "on")
+    assert "voffset" not in plain
+    assert {w[0]: w for w in instances(plain)}["xeven"][1:3] == ["dp", "dn"]
+
+
+def test_config_pins_follow_the_measured_latch():
+    plus = dac.Config("plus", h1=5, offset=-1).pins()
+    minus = dac.Config("minus", h1=5, offset=-1, latch="minus").pins()
+    assert [plus[f"off1_{k}"] for k in range(6)] == [1] * 6
+    assert [plus[f"off2_{k}"] for k in range(6)] == [0] * 6
+    assert [minus[f"off2_{k}"] for k in range(6)] == [1] * 6
+    assert [minus[f"off1_{k}"] for k in range(6)] == [0] * 6
+    assert (plus["sel_p"], plus["sel_n"]) == (1, 0)
+    assert (minus["sel_p"], minus["sel_n"]) == (0, 1)
+    assert [plus[f"h1_{k}"] for k in range(5)] == [minus[f"h1_{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(h1=32), dict(h1=-1), dict(offset=32), dict(offset=-33), dict(latch="middle"),
+    dict(dac="half"), dict(dac="off", latch="minus"),
+])
+def test_config_out_of_range_fails(arguments):
+    with pytest.raises(DacError):
+        dac.Config("bad", **arguments)
+
+
+def comparator(thresholds, order=1):
+    """A run_pass of ideal clocked comparators with known thresholds, records in either order."""
+    calls = []
+
+    def run_pass(pending, windows):
+        calls.append([config.name for config in pending])
+        outcome = {}
+        for config in pending:
+            levels = np.asarray(windows[config.name])[::order]
+            decisions = (levels > thresholds[config.name]).astype(int)
+            outcome[config.name] = (levels, decisions, np.where(decisions, 0.4, -0.4))
+        return outcome
+    return run_pass, calls
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resolve_known_answer(order, tmp_path):
+    truth = {"low": -0.0731, "high": 0.1466, "near": 0.0012}
+    chosen = [dac.Config(name) for name in truth]
+    windows = {name: dac.wide_window(config) for name, config in zip(truth, chosen)}
+    run_pass, calls = comparator(truth, order)
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, records = dac.resolve(chosen, windows, run_pass, summary)
+    for name, value in truth.items():
+        centre, bracket = results[name]
+        assert bracket <= dac.RESOLUTION
+        assert abs(centre - value) <= bracket / 2 + 1e-12
+    assert len(calls) <= 4
+
+
+def test_resolve_widens_a_one_sided_window(tmp_path):
+    truth = {"beyond": 0.25}
+    chosen = [dac.Config("beyond")]
+    run_pass, calls = comparator(truth)
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, _ = dac.resolve(chosen, {"beyond": tuple(np.linspace(0.0, 0.1, 16))}, run_pass, summary)
+    assert results["beyond"][0] == pytest.approx(0.25, abs=dac.RESOLUTION)
+
+
+def test_resolve_gives_up_on_a_threshold_out_of_reach(tmp_path):
+    run_pass, _ = comparator({"stuck": 5.0})
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, _ = dac.resolve([dac.Config("stuck")], {"stuck": dac.wide_window(dac.Config("stuck"))},
+                                 run_pass, summary)
+    assert results["stuck"] is None
+
+
+def test_wide_window_follows_the_latch():
+    plus = dac.wide_window(dac.Config("plus"))
+    minus = dac.wide_window(dac.Config("minus", latch="minus"))
+    assert max(plus) == pytest.approx(-min(minus)) == pytest.approx(dac.ANCHOR_HIGH)
+
+
+def test_clocked_thresholds_refuses_bad_requests(tmp_path):
+    arguments = ("/tmp/netlist.sp", "", "", 1.8, str(tmp_path))
+    with pytest.raises(DacError):
+        dac.clocked_thresholds(*arguments, [])
+    with pytest.raises(DacError):
+        dac.clocked_thresholds(*arguments, [("a", 0, 0), ("a", 1, 0)])
+    with pytest.raises(DacError):
+        dac.clocked_thresholds(*arguments, [("a", 0, 0)], windows={"b": (0.0, 0.1)})
+    with pytest.raises(DacError):
+        dac.clocked_thresholds(*arguments, ["a"])
+
+
+def test_decisions_from_waves_swapped_clock_fails():
+    signals, windows = waves(np.linspace(-6e-3, 6e-3, 13), 0.0)
+    time, ckp, ckn = signals[:3]
+    with pytest.raises(DacError):
+        dac.decisions_from_waves(time, ckn, ckp, *signals[3:], windows)
+
+
+def test_clocked_threshold_is_differential_at_the_latch_input(tmp_path):
+    """A known differential offset at the latch inputs must move the found threshold by itself."""
+    cells = tmp_path / "cells"
+    header_path, netlist_path = dac.local_files("tt", str(cells))
+    shift = 0.020
+    found = dac.clocked_thresholds(
+        netlist_path, open(netlist_path).read(), open(header_path).read(), 1.8, str(tmp_path / "run"),
+        [dac.Config("plain"), dac.Config("shifted", input_offset=shift)],
+        windows={"plain": np.linspace(-0.004, 0.008, 12), "shifted": np.linspace(-0.024, -0.012, 12)},
+        resolution=1.2e-3)
+    assert found["plain"] - found["shifted"] == pytest.approx(shift, abs=1.5e-3)

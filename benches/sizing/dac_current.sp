@@ -1,4 +1,4 @@
-latch_dac currents and headroom against code, clock held at 0.6 Vppd
+latch_dac currents and headroom against code, clock held at 0.6 Vppd unless noted
 .include cells/latch_dac.sp
 
 * supply and vbn reference
@@ -63,6 +63,31 @@ let h1_tail_vds = v(xdac.th4)
 echo "h1_tail_vds = $&h1_tail_vds"
 let h1_switch_drop = v(xdac.sh) - v(xdac.th4)
 echo "h1_switch_drop = $&h1_switch_drop"
+
+* VDS - VDSAT at full scale with the clock at 0.6 Vppd and at 0.9 Vppd, about the least that
+* ck_buf delivers, and with hp at 1.5 V and at 1.2 V, about the lowest it reaches at the
+* threshold of the top code
+foreach clock 6 9
+  if $clock eq 6
+    alter vckp dc = 1.15
+    alter vckn dc = 0.85
+  else
+    alter vckp dc = 1.225
+    alter vckn dc = 0.775
+  end
+  foreach level 15 12
+    let volts = $level / 10
+    alter vhp dc = volts
+    op
+    let tail_mv = 1000 * (@m.xdac.xh4t.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xh4t.msky130_fd_pr__nfet_01v8[vdsat])
+    let pair_mv = 1000 * (@m.xdac.xhcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xhcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    echo "h1_tail_margin_mv_{$clock}vppd_{$level}v = $&tail_mv"
+    echo "h1_pair_margin_mv_{$clock}vppd_{$level}v = $&pair_mv"
+  end
+end
+alter vckp dc = 1.15
+alter vckn dc = 0.85
+alter vhp dc = 1.5
 
 * hold phase
 alter vckp dc = 0.85

@@ -23,10 +23,14 @@ isp 0 sqp dc 0 ac 0
 isn 0 sqn dc 0 ac 0
 xspec sdp sdn ckp ckn sqp sqn vbn vdd 0 cml_latch
 
-* its loads: mux data input and the DAC with codes at zero
+* its loads as in dfe_core: one mux data input, selected, the DAC with codes at zero and the
+* core's wire
 vhigh high 0 {vdd}
-xspecmux sqp sqn sqp sqn high 0 smp smn vbn vdd 0 cml_mux
+vrefp refp 0 {vdd-0.2}
+xspecmux sqp sqn refp refp high 0 smp smn vbn vdd 0 cml_mux
 xspecdac sqp sqn sqp sqn ckp ckn 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 latch_dac
+cw_sqp sqp 0 3f $ wire estimate, cw_l1p of dfe_core
+cw_sqn sqn 0 3f $ wire estimate
 
 * retiming latch, input from the mux through its 500 Ohm loads
 vrp rsp 0 dc {vdd-0.2} ac 0
@@ -37,8 +41,9 @@ irp 0 rqp dc 0 ac 0
 irn 0 rqn dc 0 ac 0
 xret rdp rdn ckp ckn rqp rqn vbn vdd 0 cml_latch
 
-* its loads: the other half's mux select and the alignment latch
-vrefp refp 0 {vdd-0.2}
+* its loads: the other half's mux select, the alignment latch and the core and lane wires
+cw_rqp rqp 0 18f $ wire estimate, cw_dp of dfe_core and cw_od_p of rx_lane
+cw_rqn rqn 0 18f $ wire estimate
 xretmux refp refp refp refp rqp rqn rmp rmn vbn vdd 0 cml_mux
 xretalign rqp rqn ckp ckn rap ran vbn vdd 0 cml_latch
 

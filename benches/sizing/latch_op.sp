@@ -15,7 +15,8 @@ vdn dn 0 1.375
 vckp ckp vck 0.15
 vckn ckn vck -0.15
 xlatch dp dn ckp ckn qp qn vbn vdd 0 cml_latch
-xload qp qn qp qn vdd 0 lyp lyn vbn vdd 0 cml_mux
+vlref lref 0 {vdd-0.2}
+xload qp qn lref lref vdd 0 lyp lyn vbn vdd 0 cml_mux
 
 * The hold runs start from a decided latch, the state it really holds.
 .nodeset v(qp)=1.7 v(qn)=1.3

@@ -49,9 +49,13 @@ xdut dp dn ckp ckn qp qn vbn vdd 0 sizing_latch
 * The hold runs need the balanced, metastable point, so Newton starts there.
 .nodeset v(qp)=1.55 v(qn)=1.55
 
-* loads: mux data input and the DAC, codes at zero
+* loads as in dfe_core: one mux data input, selected, the DAC with codes at zero and the
+* core's wire
 vhigh high 0 {vdd}
-xmux qp qn qp qn high 0 yp yn vbn vdd 0 cml_mux
+vrefp refp 0 {vdd-0.2}
+xmux qp qn refp refp high 0 yp yn vbn vdd 0 cml_mux
+cw_lqp qp 0 3f $ wire estimate, cw_l1p of dfe_core
+cw_lqn qn 0 3f $ wire estimate
 xdac qp qn qp qn ckp ckn 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 latch_dac
 
 .control

@@ -35,7 +35,8 @@ vln ln 0 1.375
 vlckp lckp vck dc 0.15 ac 0
 vlckn lckn vck dc -0.15 ac 0
 xlatch lp ln lckp lckn lqp lqn vbn vdd 0 cml_latch
-xlmux lqp lqn lqp lqn vdd 0 lyp lyn vbn vdd 0 cml_mux
+vlref lref 0 {vdd-0.2}
+xlmux lqp lqn lref lref vdd 0 lyp lyn vbn vdd 0 cml_mux
 
 .control
 * The core's speculative latches hold while its ckp > ckn, so both clock states are run.

@@ -1,4 +1,4 @@
-Speculative latch threshold with its DAC at h1 codes 16 and 31, latch tracking
+Speculative latch threshold with its DAC at h1 codes 16 and 26, latch tracking
 .include cells/bias.sp
 .include cells/latch_dac.sp
 .include cells/cml_latch.sp
@@ -31,17 +31,16 @@ xlatch inp inn ckp ckn qp qn vbn vdd 0 cml_latch
 xdac qp qn qp qn ckp ckn 0 0 0 0 0 0 h0 h1 h2 h3 h4 vbn vdd 0 latch_dac
 
 * mux data input as the next stage
-xmux qp qn qp qn vdd 0 yp yn vbn vdd 0 cml_mux
+vref ref 0 {vdd-0.2}
+xmux qp qn ref ref vdd 0 yp yn vbn vdd 0 cml_mux
 
 .control
-foreach code 16 31
-  if $code eq 31
-    alter vh0 dc=$high
+foreach code 16 26
+  if $code eq 26
     alter vh1 dc=$high
-    alter vh2 dc=$high
     alter vh3 dc=$high
   end
-  dc vdiff -0.2 0.2 0.5m
+  dc vdiff -0.3 0.3 0.5m
   let high = v(vdd)[0]
   set high = "$&high"
   let out = v(qp) - v(qn)

@@ -31,8 +31,8 @@ Standard-threshold hold pair
 An ``nfet_01v8`` hold pair of 32 um reached a hold-loop gain of only 2.0 at ss_lowr. The ``lvt``
 device of the same width gives 2.26, and 30 um of it is used.
 
-Output RC above 50 ps
----------------------
+Output RC above 50 ps, first two attempts
+-----------------------------------------
 
 The plan asks for A ≥ 2.2 and an output RC of at most 50 ps at ss_lowr. At 0.4 V of swing A is
 0.2·gm/Id, so A ≥ 2.2 fixes the hold pair's current density, and its share of RC (about 31 ps)
@@ -42,6 +42,50 @@ with the hold and clock pairs scaled with the tail still gave 53 ps at 32 units 
 kept 16 and checked the loop itself instead. From a 25 mV input the loop takes 186 ps at ss_lowr
 and 218 ps at ss, inside 1 UI less 20 % (250 ps) but over the 210 ps breakdown at ss. This target
 stays unmet, and a lighter DAC output would help it most.
+
+Sizing decks loaded a speculative latch with both mux inputs
+------------------------------------------------------------
+
+``latch_gain.sp``, ``latch_sweep.sp``, ``latch_op.sp``, ``loop_h1.sp`` and ``loop_cin.sp`` tied
+both data inputs of a ``cml_mux`` to one latch, where ``dfe_core`` gives each speculative latch
+one data input. The decks now hang one selected data input on the latch and the other on a
+static level, and ``latch_gain.sp`` and ``latch_sweep.sp`` add the core's 3 fF route. The
+speculative latch's output RC at ss_lowr is 61.5 ps with the lane's load, not 65.8 ps. The same
+deck now puts the core's and the lane's 18 fF of route on the retiming latch output, which moves
+its RC at ss_lowr from 56.5 to 64.9 ps.
+
+Output RC above 50 ps, third attempt
+------------------------------------
+
+``benches/sizing/latch_rc_dac.sp`` runs three speculative latches with the lane's load, one
+without a DAC, one with ``latch_dac`` and one with a cascoded copy of it. The cascoded copy puts
+an 8 um ``lvt`` cascode (gate on vdd) between each h1 clock pair and its output and a 3 um one
+on each offset pair, so only the small cascode drains reach the latch outputs.
+
+=========================  ======  ======  ======  =======
+Output RC (ps)             tt      ss      ff      ss_lowr
+=========================  ======  ======  ======  =======
+No DAC                     49.0    64.6    36.9    50.2
+``latch_dac``              59.5    79.3    44.3    61.5
+Cascoded DAC               53.9    71.3    40.4    55.3
+=========================  ======  ======  ======  =======
+
+The cascodes took 6.2 ps off at ss_lowr, but we did not keep them. When the clock pair turns
+off, the cascode goes on drawing current from the output until its source node has charged up to
+about vdd less a threshold, so the DAC acts for a while after the hold edge and fights the hold
+pair. Through ``ck_buf`` the top h1 code of the same sizes gave 147 mV at ff and 221 mV at
+ss_lowr, where the plain DAC gives PLAIN_RANGE, and the first h1 step grew to 13 mV
+(``doc/failures/dac.rst`` has the figures).
+
+The DAC alone cannot reach 50 ps. With no DAC at all the lane's load leaves 50.2 ps at ss_lowr.
+At 0.4 V of swing the hold pair is fixed at gm/Id 11 by A ≥ 2.2 and gives about 31 ps whatever
+the tail current. The mux data input adds about 7 ps and the 13 fF of wire estimates on each
+output about 6 ps. A larger tail with every pair scaled would shrink only the fixed loads' share,
+while the DAC current and the clock load grow with it, and a narrower mux data pair costs mux
+gain. The target stays unmet. The best figures of the cell as kept are 61.5 ps at ss_lowr and
+79.3 ps at ss for the speculative latch and 64.9 and 84.2 ps for the retiming latch
+(``benches/sizing/latch_gain.sp``), and the loop bench closes with its delay inside 250 ps at
+every corner.
 
 Hold runs settling to a decided latch
 -------------------------------------

@@ -70,3 +70,54 @@ clocked bench at tt the code-0 threshold read 2.25 mV after a segment at h1 code
 1.25 mV at the start of the run, and offset −32 moved by 1 mV with the segment before it. Each
 summing node and the replica's source node now have a 2.7 uA bleed tail, equal on both outputs,
 so no node floats and the threshold no longer depends on the code before it.
+
+h1 range short at ff through ck_buf
+-----------------------------------
+
+The bench used to clock the latch with 0.6 Vppd from a bench source, but the lane clocks it
+through ``ck_buf`` with 0.9 to 1.2 Vppd, which turns the DAC off sooner after the hold edge. With
+the bench clocked through ``ck_buf`` and the lane's clock loads, the top code gives FF_TOP mV at ff
+against 120 mV required and 135 mV wanted (``python3 -m benches.dac --corner ff``).
+
+Wider h1 step against the latch tail at ss
+------------------------------------------
+
+We could not widen the h1 step. Run through ``ck_buf`` (``clocked_thresholds`` on the DAC-off
+reference and code 31), a 2.9 um step gave 133.8 mV at ff, and 3.1 um gave 157.5 mV at ff and
+181.3 mV at tt. At ss the 2.9 um step left the top code with more than 40 mV of memory, since a
+reset level 40 mV below the window decided 1 after a 1, and with 3.1 um code 31 decided 0 at every
+level up to 320 mV. The top code draws about as much as the latch tail. With 2.75 um the h1 full
+scale is 0.99 of the tail at ss (577 against 582 uA, ``dac_current.sp`` and ``latch_gain.sp``),
+and 3.1 um makes it 1.13. A tracking latch cannot balance once the DAC takes more than its tail,
+and the clocked latch keeps a threshold only through the sample pair's discharge after the edge.
+At ff the tail runs above its unit share (1023 uA from 16 units of 62.1 uA) while the full scale
+compresses to 30.4 steps, so ff has the smallest ratio (0.87) and the smallest range. The step
+stays at 2.75 um, and the 135 mV aim at ff stays open. A fix must raise the DAC's share at ff
+without raising it at ss, for example by step tails that follow the latch tail's drain voltage.
+
+Cascode charge after the hold edge
+----------------------------------
+
+The cascoded DAC of the third output RC attempt (``doc/failures/cml.rst``) made the clocked range
+grow far more than its current. When the clock pair turns off, the cascode keeps drawing current
+from ``hp`` until its source has charged up to about vdd less a threshold, so the DAC acts for a
+while after the hold edge. That charge rises with the current and with the pair's drain
+capacitance. With a 3.3 um step and 28 um pairs the top code reached 250 mV at ff and more than
+320 mV at ss_lowr, and with the original sizes it gave 147 mV at ff, 179 mV at tt and 221 mV at
+ss_lowr. The first step was 13 mV at tt, because at code 0 the cascode sat near cut-off. One step
+of current kept flowing through each cascode brought code 1 to 6.5 mV. At ss, with a 3.0 um step,
+code 31 came out near 300 mV and offset −32 near 80 mV. We dropped the cascodes.
+
+Reset level inside a wide window
+--------------------------------
+
+Each measured level followed a reset cycle at the window mean less 40 mV, which lies inside any
+window wider than 80 mV. At ss_lowr a reset at the bottom of an 82 mV window decided 1 after a
+1, and the code-0 search took two more passes. We first moved the reset to 40 mV below the lowest
+level, but through ``ck_buf`` at ss the threshold then changed with the window. Offset −32 gave
+49 mV after a reset 40 mV under a wide window and less than 47 mV after one 40 mV under a narrow
+window, and at code 31 a reset about 380 mV below gave 208 mV where one 40 mV below gave
+168 mV. Two reset cycles in a row changed nothing, so it is not the decision two cycles back but
+how far below the threshold the last input was. The reset is now 40 mV below the window's centre,
+and at least 10 mV below its lowest level, so every fine pass has the same history. The same
+memory reaches the lane at ss, where it acts like a post-cursor of the previous bit's size.

@@ -19,7 +19,7 @@ We followed the swing-first method of the SCL thesis (Chapter 4, Proposed Design
 steps 1 to 5), with one twist. The swing is fixed by the lane interface at 0.4 V single-ended, so
 step 1 only checks that the lower pairs switch and the gates have gain at that swing. The tail is
 16 units (780 uA at tt) with 515 Ohm poly loads. With the hold and clock widths below, 12 units
-give an output RC of 86 ps, and 20 units drop the hold-loop gain under 2.2 and leave the tail less
+give an output RC of 80 ps, and 20 units drop the hold-loop gain under 2.2 and leave the tail less
 than 50 mV above VDSAT at ss_lowr with a 0.6 Vppd clock.
 
 At 0.4 V of swing the hold-loop gain is A = gm·R = 0.2·gm/Id, whatever the tail current, so
@@ -40,7 +40,8 @@ xtail      nfet_01v8            5/0.5, m=16  16 tail units
 =========  ===================  ===========  ===================================================
 
 The sweeps below are from ``benches/sizing/latch_sweep.sp`` at ss_lowr. It carries a copy of the
-latch with its sizes as parameters, loaded by a ``cml_mux`` data input and a ``latch_dac``, and
+latch with its sizes as parameters, loaded as in ``dfe_core`` by one ``cml_mux`` data input, a
+``latch_dac`` and the core's 3 fF route, and
 steps one size at a time from the chosen point. The gain is the small-signal tracking gain, A
 comes from the differential output impedance at DC (2R tracking against 2R/(1 − A) holding), τ is
 the regeneration time constant from the holding impedance, and RC is τ·(A − 1).
@@ -48,18 +49,18 @@ the regeneration time constant from the holding impedance, and RC is τ·(A − 
 =====================  ======  =====  =======  ======  ======================
 Point                  Gain    A      RC (ps)  τ (ps)  Note
 =====================  ======  =====  =======  ======  ======================
-12 units, 687 Ohm      1.64    2.43   85.6     60.1    573 uA
-16 units, 515 Ohm      1.42    2.25   65.8     52.6    756 uA, chosen
-20 units, 412 Ohm      1.25    2.10   53.9     49.1    tail margin 50 mV
-sample 6 um            1.01    2.29   66.7     51.7
-sample 8 um            1.24    2.27   66.0     52.1
-sample 12 um           1.56    2.24   65.7     53.1
-sample 16 um           1.78    2.22   65.9     54.1
-hold 16 um             1.41    1.76   49.8     65.3
-hold 20 um             1.41    1.94   54.3     57.6
-hold 28 um             1.42    2.20   63.5     52.9
-hold 32 um             1.42    2.29   68.1     52.6
-hold 40 um             1.42    2.44   77.3     53.6
+12 units, 687 Ohm      1.64    2.42   80.0     56.1    573 uA
+16 units, 515 Ohm      1.42    2.25   61.5     49.2    756 uA, chosen
+20 units, 412 Ohm      1.25    2.10   50.4     46.0    tail margin 50 mV
+sample 6 um            1.01    2.29   62.4     48.3
+sample 8 um            1.24    2.27   61.7     48.8
+sample 12 um           1.56    2.24   61.5     49.7
+sample 16 um           1.78    2.22   61.7     50.7
+hold 16 um             1.41    1.76   45.4     59.6
+hold 20 um             1.41    1.94   50.0     53.0
+hold 28 um             1.42    2.20   59.2     49.4
+hold 32 um             1.42    2.29   63.8     49.3
+hold 40 um             1.42    2.44   73.0     50.6
 =====================  ======  =====  =======  ======  ======================
 
 The clock pair was sized for switching and tail headroom with a static 0.6 Vppd clock on ``vck``.
@@ -74,17 +75,18 @@ Clock pair     Switched, tracking   Switched, holding   Tail VDS − VDSAT (mV)
 =============  ===================  ==================  ========================
 
 ``benches/sizing/latch_gain.sp`` gives the figures of the cell itself at every corner. The
-speculative latch has its input from 170 Ohm at 1.375 V and the lane's load (a mux data input and
-a ``latch_dac``). The retiming latch has its input from 500 Ohm at vdd − 0.2 V and drives the other
-half's mux select and the alignment latch. The swing is read with 0.4 V of static input.
+speculative latch has its input from 170 Ohm at 1.375 V and the lane's load (one mux data input,
+a ``latch_dac`` and the core's 3 fF route). The retiming latch has its input from 500 Ohm at
+vdd − 0.2 V and drives the other half's mux select, the alignment latch and 18 fF of core and lane
+route. The swing is read with 0.4 V of static input.
 
 =============================  =======  =======  =======  =======
 Speculative latch              tt       ss       ff       ss_lowr
 =============================  =======  =======  =======  =======
 Tracking gain                  1.69     1.64     1.67     1.42
 Hold-loop gain A               2.76     2.43     2.99     2.25
-Output RC (ps)                 63.8     85.0     47.6     65.8
-τ (ps)                         36.2     59.5     23.9     52.6
+Output RC (ps)                 59.5     79.3     44.3     61.5
+τ (ps)                         33.8     55.5     22.2     49.2
 Switched, tracking             99.4 %   98.9 %   99.6 %   98.5 %
 Switched, holding              99.8 %   99.3 %   99.95 %  99.1 %
 Tail current (uA)              779      582      1023     756
@@ -96,12 +98,14 @@ Retiming latch                 tt      ss      ff      ss_lowr
 =============================  ======  ======  ======  =======
 Tracking gain                  1.67    1.62    1.64    1.40
 Hold-loop gain A               2.73    2.41    2.95    2.23
-Output RC (ps)                 55.2    73.3    41.3    56.5
-τ (ps)                         31.9    52.1    21.2    46.1
+Output RC (ps)                 63.5    84.2    47.6    64.9
+τ (ps)                         36.7    59.8    24.4    53.0
 =============================  ======  ======  ======  =======
 
-The hold-loop gain meets 2.2 at ss_lowr, but the output RC does not meet 50 ps (see
-``doc/failures/cml.rst``). Note that ss, not ss_lowr, is the slowest corner for the latch: the
+The hold-loop gain meets 2.2 at ss_lowr, but the output RC does not meet 50 ps for either use
+(``doc/failures/cml.rst`` has three attempts). ``benches/sizing/latch_rc_dac.sp`` shows what the
+DAC costs: the speculative latch with the lane's load gives 50.2 ps at ss_lowr without a DAC and
+61.5 ps with it. Note that ss, not ss_lowr, is the slowest corner for the latch: the
 replica bias lowers the current in step with the higher poly resistance, so the same capacitance
 sees 32 % more R. The loop timing below is therefore checked at both.
 
@@ -226,11 +230,11 @@ timed where its differential output reaches 250 mV toward the new bit, and the s
 =============================  ======  ======  ======  =======
 Loop from 25 mV (ps)           tt      ss      ff      ss_lowr
 =============================  ======  ======  ======  =======
-Speculative clock-to-output    99.9    179.9   59.7    148.7
-Mux                            −6.6    −13.3   −4.4    −4.3
-Retiming latch                 41.0    50.9    35.2    42.0
-Loop                           134.3   217.5   90.4    186.4
-Set-up slack                   178.2   95.0    222.1   126.1
+Speculative clock-to-output    100.0   179.1   59.6    148.7
+Mux                            −6.9    −12.7   −4.9    −4.1
+Retiming latch                 40.7    50.0    35.7    41.2
+Loop                           133.9   216.4   90.4    185.8
+Set-up slack                   178.6   96.1    222.1   126.7
 =============================  ======  ======  ======  =======
 
 The loop fits in 1 UI with more than 20 % to spare at every corner (250 ps is the limit). It
@@ -241,30 +245,39 @@ Loop bench
 ----------
 
 ``benches/loop.sp`` closes the loop with both halves and crossed selects, with ``bias``,
-``ck_buf``, four ``latch_dac`` cells, the alignment latch and the three ``cml2cmos`` converters.
-The bench clock is 1.6 Vppd behind 50 Ohm per side and 100 nF, with 30 ps edges, and it starts at
-its crossing for the operating point. The data are PRBS7 through 170 Ohm per side at 1.375 V, each
-bit being 150 mV·b[n] + 100 mV·b[n−1] differential. The DAC offsets are at zero and h1 is at code
-16, which ``benches/sizing/loop_h1.sp`` puts at 102 mV (tt), 103 mV (ss), 101 mV (ff) and 121 mV
-(ss_lowr), and the top code gives 231, 241, 222 and 274 mV. With a threshold near 100 mV a wrong
-select turns the 50 mV level into a wrong decision, so the bench fails if the select path or the
-retiming phase is wrong. ``benches/loop_pattern.py`` writes the sources and the expected bits into
-the deck.
+``ck_buf``, four ``latch_dac`` cells, the alignment latch, the three ``cml2cmos`` converters and
+the lane's route estimates. The bench clock is 800 mVppd into 100 Ohm from 50 Ohm per side through
+100 nF, with 30 ps edges, and it starts at its crossing for the operating point. The data are
+PRBS7 through 170 Ohm per side at 1.375 V, each bit being 100 mV·b[n] + 130 mV·b[n−1]
+differential, so the levels are ±230 mV and ±30 mV, and a bit that differs from the one before
+has the wrong sign at the latch input. The DAC offsets are at zero and h1 is at code 28, which the
+dac bench puts at 104 mV (ff) to 140 mV (ss_lowr). A latch without h1, a wrong select or a wrong
+retiming phase therefore gives errors. ``benches/loop_pattern.py`` writes the sources and the
+expected bits into the deck.
 
-The first ten decisions are skipped while the loop settles. Timing is taken as in the loop timing
-deck, but over every compared bit of the PRBS, so the input is 150 mV rather than 25 mV.
+The first ten decisions are skipped while the loop settles, and the deck prints ``errors`` only
+when it has compared at least 127 bits. The loop delay is timed as in the loop timing deck, from
+the speculative latch's clock edge to the retiming latch output reaching 250 mV toward the new
+bit through the mux, and the worst over the run is printed as ``delay_ps``. The retiming latch
+holds 1 UI after that edge, so a crossing inside 1 UI is its set-up, and the budget is 1 UI less
+20 % (250 ps).
 
 ===============================  ======  ======  ======  =======
 PRBS7 loop                       tt      ss      ff      ss_lowr
 ===============================  ======  ======  ======  =======
-Errors                           0       0       0       0
+Errors                           0       0       0       LOOP_SSL_ERR
 Compared bits                    140     140     140     140
-Latch clock from ck_buf (Vppd)   1.10    0.94    1.22    0.98
-Clock-to-output (ps)             63.4    98.5    38.6    83.9
-Mux (ps)                         −4      2       −4      13
-Loop (ps)                        104.4   152.5   75.6    136.9
-Set-up slack (ps)                208.1   160.0   236.9   175.6
+Latch clock from ck_buf (Vppd)   1.04    0.88    1.18    LOOP_SSL_CK
+Clock-to-output (ps)             85.4    149.5   49.1    LOOP_SSL_CQ
+Mux (ps)                         −2      8       −2      LOOP_SSL_MUX
+Loop delay (ps)                  127.4   198.5   87.1    LOOP_SSL_DELAY
+Set-up slack (ps)                185.1   114.0   225.4   LOOP_SSL_SLACK
+CPU time (s)                     143     160     155     LOOP_SSL_CPU
 ===============================  ======  ======  ======  =======
+
+Two known-answer runs at tt show that the bench catches the faults it is there for: with the
+selects of both halves swapped it counts SWAP_ERR errors, and with h1 at code 0 it counts
+CODE0_ERR (``build/latch`` copies of the deck, not kept).
 
 Current
 -------

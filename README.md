@@ -61,9 +61,12 @@ Two commands do all the set-up on a fresh machine with the PDK, ngspice and `sig
 | `make lane` | builds the Python environment and runs the whole transistor lane at tt (`CORNER=ss` and so on for the others) |
 | `make test` | builds the Python environment and runs the tests |
 
-`make sizing` runs every sizing deck at the four corners, `make loop` runs the two-half DFE loop
-bench, `make eye` plots the eye of the last `make lane` run, `make channel` regenerates the
-channel subcircuit and its plot, and `make signoff` runs the sign-off.
+`make model` runs the model bench alone (pulse, DAC thresholds, training and the model's eye),
+`make rtl` synthesises `rx_ctrl` with Yosys and fails on a latch, `make logic` runs the logic's
+cocotb cases, `make sizing` runs every sizing deck at the four corners, `make loop` runs the
+two-half DFE loop bench, `make eye` plots the eye of the last `make lane` run, `make channel`
+regenerates the channel subcircuit and its plot, and `make signoff` runs the sign-off. A wrong
+corner name or a missing `PDK_ROOT` stops a run with one line.
 
 The project needs `signoff`, the sign-off command of this workplace. It judges every row of the
 specification from the benches here, and only a run whose last line is `SIGNOFF PASS` is signed
@@ -92,6 +95,24 @@ Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`; 
 | `bias` | replica bias for every tail (I*R held to a fraction of the supply), `vcm`, `vck` |
 | `rx_lane` | the lane |
 
+The logic is in `rtl/`, one module a file, and its cocotb bench is in `tb/` (`doc/logic.rst`).
+
+| Module | Contents |
+|---|---|
+| `rx_ctrl` | the top: register block on `pclk`, data domain on `clk200` |
+| `rx_gearbox` | 2 x 8 bits at 200 MHz to a 32-bit word with a strobe every second `clk200` cycle, odd half first |
+| `rx_prbs_gen`, `rx_prbs_chk` | PRBS7 and PRBS15, 32 bits a word; the checker locks only on a non-zero, balanced stream |
+| `rx_offset_cal` | per-latch offset trim through the CTLE short, with range and vote checks |
+| `rx_h1_search` | h1 sweep over 32 codes, centre of the longest error-free run |
+| `rx_sequencer` | bias wait, calibration, wait for the host's PRBS, h1 search, mission, each with a time-out |
+| `rx_regs`, `rx_watchdog` | registers on `pclk`, and a watchdog that flags a missing `clk200` |
+| `rx_sync`, `rx_reset_sync`, `rx_cdc_bus` | synchronisers, reset synchroniser and the handshake for multi-bit fields |
+
+The link model is in `model/` (`doc/model.rst`): `channel.py` (the RLGC channel and its
+scikit-rf reference), `pulse.py` (the symbol response at the latch inputs), `pda.py`
+(peak-distortion eye, worst-case patterns and phase scan) and `link.py` (the bit-level lane that
+the logic is trained on).
+
 ## Lane ports
 
 | Port | Direction | Description |
@@ -110,6 +131,38 @@ Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`; 
 The serial order is `d_odd[0], d_even[0], d_odd[1], d_even[1]` and so on, because the alignment
 latch on the odd half lets both halves change after the same clock edge, one bit apart.
 
+## Logic ports (`rx_ctrl`)
+
+| Port | Direction | Description |
+|---|---|---|
+| `pclk` | in | register clock from the host, 6.25 to 200 MHz |
+| `prst_n` | in | reset, active low, for the whole logic (never reaches the lane's `por_b`) |
+| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB-style register bus |
+| `prdata[31:0]`, `pready`, `pslverr` | out | read data; no wait states and no errors |
+| `clk200` | in | data clock from the lane |
+| `d_even[7:0]`, `d_odd[7:0]` | in | decisions from the lane, sampled on rising `clk200` |
+| `off_ep`, `off_en`, `off_op`, `off_on` [5:0] | out | offset codes to the lane |
+| `h1[4:0]` | out | h1 code to the lane |
+| `cal`, `calb` | out | CTLE short and its complement |
+| `done`, `irq` | out | in mission; any flag or a missing `clk200` |
+
+## Registers
+
+| Offset | Name | Type | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | [0] run, [1] PRBS15 (else PRBS7), [2] host sends PRBS, [3] loopback |
+| 0x04 | STATUS | ro | [2:0] state, [4] done, [5] failed, [6] checker locked, [8] `clk200` missing |
+| 0x08 | FLAGS | ro | [0] calibration time-out, [1] host time-out, [2] search time-out, [7:4] out of range (ep, en, op, on), [11:8] noisy (ep, en, op, on), [12] no error-free h1 code, [16] `clk200` missing |
+| 0x0c | CODES | ro | [5:0] `off_ep`, [13:8] `off_en`, [21:16] `off_op`, [29:24] `off_on` |
+| 0x10 | H1 | ro | [4:0] h1 in use, [12:8] first and [20:16] last code of the chosen error-free run |
+| 0x14 | ERRORS | ro | checker error count, saturating |
+| 0x18 | MARGIN | | reserved for the margin scan, reads 0 |
+
+The host holds its data at electrical idle until calibration ends, then starts PRBS and sets
+CONTROL[2]; the sequencer waits for that bit before the h1 search. At the specified channel every
+h1 code is error-free, so the search returns the middle code, 15. The model and the lane state
+the eye at that code beside the eye at the ideal threshold.
+
 ## Departures from the plan
 
 - `rx_lane` has a `calb` input beside `cal`, so that no inverter sits in a parent cell.
@@ -118,38 +171,56 @@ latch on the odd half lets both halves change after the same clock edge, one bit
 - The replica holds I*R to a fixed fraction of the supply, so the CTLE output common mode is
   1.39 V at 1.71 V but 1.46 V at tt and 1.54 V at ff. The latches were checked over that range.
 - `cml_mux` level-shifts its select inside the cell, so that the lower pair switches fully.
+- The 100 MHz word clock is a strobe on `clk200` rather than a divided clock, so the logic has
+  one clock tree in its data domain.
 
-## How the lane bench works
+## How the lane and model benches work
 
-`model/lane.py` is the lane bench. Under `signoff` it builds its decks from `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`; with `--corner` it writes both itself. It runs, at the same corner:
+`benches/lane.py` is both the `model` bench (with `--model-only`) and the `lane` bench. Under
+`signoff` it builds its decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; with `--corner` it
+writes both itself (`make model`, `make lane`). It prints a line per stage on standard error. At
+one corner it runs:
 
-1. a front-end pulse (driver, channel, pads, termination, CTLE, with both DFE halves as load) for
-   the pulse peak, its delay and h1 at the latch inputs;
-2. a DC sweep of a tracking latch with its DAC at h1 codes 0 and 31, for the h1 step (4.9 mV a
-   code at tt, where the clocked `dac` bench finds 5.0 mV);
-3. a short lane run with idle data, for the delay from the bench clock to the latch clocks;
-4. the lane: PRBS7 twice through the channel, the bench clock placed so that the even latch clock
-   edge falls on the pulse peak.
+1. the front-end pulse (`benches/frontend.py`): driver, channel, pads, termination and CTLE with
+   both DFE halves as load, two PRBS7 runs that differ in one bit, so the symbol response is taken
+   at the lane's own signal level and referenced to the bit boundary (`doc/model.rst`);
+2. clocked thresholds of one latch with its DAC at h1 codes 0 and 31 and at both offset ends,
+   with the latch clock through `ck_buf` from the bench clock as in the lane (`benches/dac.py`);
+3. training: `rx_ctrl` in Icarus on the bit-level lane model built from that pulse and those
+   thresholds, with 2 mV rms of Gaussian noise at the latch inputs (`tb/train.py`), which returns
+   the four offset codes and the h1 code;
+4. the clocked threshold of the h1 code found, and the model's eye at that threshold, at the best
+   sampling phase for it. Here the `model` bench stops and prints `spec_eye_mv`;
+5. the termination's symbol response (passives and pads only) and the delay from the bench clock
+   to the latch clocks;
+6. the whole lane in transistors with the trained codes: PRBS7 followed by the model's worst-case
+   1 and worst-case 0 patterns (3 pre-cursors and 24 post-cursors), the even latch clock placed on
+   the model's sampling phase.
 
-Until the logic and the model exist, the offset codes are 0 and the h1 code is the pulse's h1
-divided by the DAC step. Before it counts bits the script checks that the mean differential at
-the termination and at both latch clocks is within 10 mV of zero (a driver that starts on a 1
-fails this, `tests/test_lane_mean.py`). It samples `d_even` and `d_odd` on rising `clk200`,
-aligns them with the bits sent and prints `errors` and `compared_bits`. `spec_eye_mv` is twice
-the smallest signed distance, at the sampling instants, from the latch input to the threshold of
-the latch in use at the h1 code in use. `energy_pj_per_bit` is the lane's average supply current
-(clock buffers, bias and `iref` included) times VDD over 3.2 Gb/s. `sample_margin_even_ps` and
-`sample_margin_odd_ps` are the shortest times from a `ck1600` rising edge to a data transition at
-each deserialiser input.
+Before it counts bits, the script checks that the termination differs from its expected
+waveform (the sum of its symbol response over the bits sent) by less than 10 mV on average, and
+that the latch clocks average to within 10 mV of zero. A driver that starts on a 1 fails this
+(`tests/test_lane_mean.py`). It samples `d_even` and `d_odd` on rising `clk200`, aligns them
+with the bits sent and prints `errors` and `compared_bits`. `spec_eye_mv` is twice the smallest
+signed distance, at the latch clock crossings, from the latch input to the threshold of the
+latch in use at the h1 code in use, and `eye_error_pct` is |model - transistors| / transistors.
+`dfe_decisions_even` and `dfe_decisions_odd` count the decisions where a half's +h1 and -h1
+latches disagree, which are the only bits that the DFE decides. `energy_pj_per_bit` is the
+lane's average supply current (clock buffers, bias and `iref` included) times VDD over 3.2 Gb/s.
+`sample_margin_even_ps` and `sample_margin_odd_ps` are the shortest times from a `ck1600` rising
+edge to a data transition at each deserialiser input, and `output_setup_ns` and
+`output_hold_ns` place the deserialiser outputs against rising `clk200`. Every figure of the
+model bench is repeated in the lane bench's output with a `model_` prefix.
 
-No behavioural stand-ins were used: the lane was closed directly on the transistor blocks.
+No behavioural stand-ins are used in the lane: it is closed directly on the transistor blocks.
 
 ## Documents
 
 - `doc/sizing.rst`: sizing tables of every block, with the deck that made each figure.
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
+- `doc/logic.rst`: the logic, its registers, training sequence and testbench cases.
+- `doc/model.rst`: the link model, its pulse and peak-distortion analysis.
 - `doc/channel_loss.png`: the channel's SDD21 and pulse response (`make channel`).
-- `doc/lane_eye.png`: the latch inputs of a tt lane run folded on the even latch clock (`make eye`
-  after `make lane`, schematic).
+- `doc/lane_eye.png`: the latch inputs of a tt lane run folded on the even latch clock
+  (`make eye-doc` after `make lane`, schematic; `make eye` writes to `build/`).
