@@ -19,14 +19,15 @@ LANE_WORDS = CASE_FILES / "lane_words_tt.txt"
 
 CORNERS = ("tt", "ss", "ff", "ss_lowr")
 
-# Clocked DAC figures of the schematic from the dac bench (python3 -m benches.dac --corner
-# CORNER), as given in Latch DAC, section Clocked thresholds: h1 threshold at code 31 and the
-# offset step. The h1 thresholds follow a straight line from 0 mV at code 0.
+# Clocked DAC figures of the schematic from the dac bench, latch clock through ck_buf
+# (python3 -m benches.dac --corner CORNER), as given in Latch DAC, section Clocked thresholds:
+# h1 threshold at code 31 and the offset step. The h1 thresholds follow a straight line from
+# 0 mV at code 0.
 DAC = {
-    "tt": {"h1_top_mv": 156.0, "offset_step_mv": 1.42},
-    "ss": {"h1_top_mv": 159.9, "offset_step_mv": 1.32},
-    "ff": {"h1_top_mv": 152.3, "offset_step_mv": 1.55},
-    "ss_lowr": {"h1_top_mv": 170.5, "offset_step_mv": 1.46},
+    "tt": {"h1_top_mv": 138.9, "offset_step_mv": 1.14},
+    "ss": {"h1_top_mv": 160.9, "offset_step_mv": 1.23},
+    "ff": {"h1_top_mv": 122.3, "offset_step_mv": 1.15},
+    "ss_lowr": {"h1_top_mv": 164.3, "offset_step_mv": 1.26},
 }
 
 # Gaussian noise at the latch inputs in every case, rms
@@ -131,10 +132,11 @@ def describe(result):
             f"flags {raised(result['flags']) or 'none'}")
 
 
-# Constructed cursors, not a corner pulse: h1 of 100 mV with a 50 mV pre-cursor and h2 is
-# error-free for h1 thresholds of 50 to 150 mV. On the tt DAC (5.03 mV a code) that is codes 11
-# to 29, centre 20. Code 10 lies only 0.3 mV inside the eye, so the noise makes it err.
+# Constructed cursors and DAC, not a corner's: h1 of 100 mV with a 50 mV pre-cursor and h2 is
+# error-free for h1 thresholds of 50 to 150 mV. At 5.03 mV a code that is codes 11 to 29,
+# centre 20. Code 10 lies only 0.3 mV inside the eye, so the noise makes it err.
 WINDOW_CURSORS_V = [0.050, 0.150, 0.100, 0.050]
+WINDOW_THRESHOLDS_V = [0.156 * code / 31 for code in range(32)]
 WINDOW_CODES = (11, 29, 20)
 
 
@@ -263,7 +265,8 @@ CASES = {
     "startup_prbs15": ("tb_top", "startup", "ss",
                        {"lane": {}, "prbs": 15, "host_mode": "prbs15"}, judge_mission, describe),
     "h1_window": ("tb_top", "startup", "tt",
-                  {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0}},
+                  {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0,
+                            "h1_thresholds_v": WINDOW_THRESHOLDS_V}},
                   judge_h1_window, describe),
     # ff has the widest offset range (about +-49 mV), so +80 mV is out of range at every corner
     "cal_out_of_range": ("tb_top", "startup", "ff", {"lane": {"ep": 0.080}}, judge_out_of_range,
@@ -300,7 +303,8 @@ def setting(name):
     if "lane" not in config:
         return "no lane model"
     cursors = "constructed cursors" if "cursors_v" in config["lane"] else f"{corner} pulse"
-    return f"{cursors}, {corner} DAC, {1e3 * NOISE_V:.1f} mV rms noise"
+    dac = "constructed DAC" if "h1_thresholds_v" in config["lane"] else f"{corner} DAC"
+    return f"{cursors}, {dac}, {1e3 * NOISE_V:.1f} mV rms noise"
 
 
 def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):

@@ -179,7 +179,9 @@ were found and are mended as shown.
        against 120 mV.
      - high, thin margin
      - The ``dac`` bench clocks its latch through ``ck_buf`` from the bench clock, with the
-       lane's loads on the clock outputs.
+       lane's loads on the clock outputs. The top code then gives 122.3 mV at ff, under the
+       135 mV aim. A wider h1 step was tried and lost the top code's threshold at ss
+       (``doc/failures/dac.rst``), so the aim stays open in ``signoff/pending``.
      - ``dac`` bench at every corner (``h1_range``, ``h1_zero``, ``h1_codes``, ``h1_monotonic``).
    * - L4
      - The pulse delay was measured from half an edge before the bit boundary, so the even
@@ -253,8 +255,11 @@ Review of the steps after the lane
    * - S4
      - The latch output RC (66 and 85 ps against 50 ps) was left pending into the layout,
        which freezes the latch.
-     - Settled before layout; the loop delay is a row and reruns on the extracted core.
-     - ``loop_delay`` row; ``doc/failures/cml.rst``.
+     - A third attempt (a cascoded DAC output) took 6 ps off at ss_lowr but made the DAC act
+       after the hold edge, so it was dropped. The target stays unmet (61.5 ps at ss_lowr) and
+       is a departure from the plan. The loop delay, at most 250 ps at every corner, stands
+       instead and reruns on the extracted core.
+     - ``loop_delay`` row; ``doc/failures/cml.rst``; ``signoff/pending``.
    * - S5
      - Nothing built the voltage and timing budget, and the CTLE's offset under mismatch had no
        source.

@@ -107,15 +107,15 @@ against a 1 inside PRBS7) is left out. To see its size we ran the same pair of r
 driver at a quarter of the swing (``--swing 0.2``) and scaled the result by 4. At the
 full-swing best phase:
 
-=========  ==============  ==============  =============  =============  ================
-Corner     Main, full (mV) Main, ¼ ×4 (mV) h1, full (mV)  h1, ¼ ×4 (mV)  Ideal eye, full
-                                                                         / ¼ ×4 (mV)
-=========  ==============  ==============  =============  =============  ================
-tt         265.6           269.0           27.2           26.8           423.9 / 425.6
-ss         309.9           319.2           49.9           51.7           442.0 / 436.8
-ff         216.0           217.2           18.9           18.7           356.8 / 357.8
-ss_lowr    223.8           226.5           30.0           29.8           374.3 / 376.1
-=========  ==============  ==============  =============  =============  ================
+=========  ================  ================  ==============  ==============  =================
+Corner     Main, full (mV)   Main, ¼ ×4 (mV)   h1, full (mV)   h1, ¼ ×4 (mV)   Ideal eye, full
+                                                                               and ¼ ×4 (mV)
+=========  ================  ================  ==============  ==============  =================
+tt         265.6             269.0             27.2            26.8            423.9 / 425.6
+ss         309.9             319.2             49.9            51.7            442.0 / 436.8
+ff         216.0             217.2             18.9            18.7            356.8 / 357.8
+ss_lowr    223.8             226.5             30.0            29.8            374.3 / 376.1
+=========  ================  ================  ==============  ==============  =================
 
 The main cursor is compressed by 1.2 % at tt, 0.5 % at ff, 1.2 % at ss_lowr and 2.9 % at ss,
 where the CTLE's poly loads are highest and its output swing largest. Compression shrinks the

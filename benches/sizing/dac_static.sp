@@ -45,20 +45,24 @@ dc vid -10m 10m 1m
 let track_gain = (v(qp)[20] - v(qn)[20] - v(qp)[0] + v(qn)[0]) / 20m
 echo "track_gain = $&track_gain"
 
-* h1 step and code 16
-* From about code 29 the h1 current exceeds the latch tail, and the tracking latch has no
-* threshold left, so the top code is not run here.
+* h1 step and top code
 alter vh0 dc = $hi
 dc vid -0.05 0.2 0.5m
 meas dc h1_step when v(qp)=v(qn)
 let h1_step_mv = h1_step * 1e3
 echo "h1_step_mv = $&h1_step_mv"
-alter vh0 dc = 0
+alter vh1 dc = $hi
+alter vh2 dc = $hi
+alter vh3 dc = $hi
 alter vh4 dc = $hi
 dc vid -0.05 0.45 0.5m
-meas dc h1_half when v(qp)=v(qn)
-let h1_code16_mv = h1_half * 1e3
-echo "h1_code16_mv = $&h1_code16_mv"
+meas dc h1_top when v(qp)=v(qn)
+let h1_top_mv = h1_top * 1e3
+echo "h1_top_mv = $&h1_top_mv"
+alter vh0 dc = 0
+alter vh1 dc = 0
+alter vh2 dc = 0
+alter vh3 dc = 0
 alter vh4 dc = 0
 
 * offset step and ends

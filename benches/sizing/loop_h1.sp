@@ -1,4 +1,4 @@
-Speculative latch threshold with its DAC at h1 codes 16 and 26, latch tracking
+Speculative latch threshold with its DAC at h1 codes 16 and 31, latch tracking
 .include cells/bias.sp
 .include cells/latch_dac.sp
 .include cells/cml_latch.sp
@@ -35,12 +35,14 @@ vref ref 0 {vdd-0.2}
 xmux qp qn ref ref vdd 0 yp yn vbn vdd 0 cml_mux
 
 .control
-foreach code 16 26
-  if $code eq 26
+foreach code 16 31
+  if $code eq 31
+    alter vh0 dc=$high
     alter vh1 dc=$high
+    alter vh2 dc=$high
     alter vh3 dc=$high
   end
-  dc vdiff -0.3 0.3 0.5m
+  dc vdiff -0.2 0.2 0.5m
   let high = v(vdd)[0]
   set high = "$&high"
   let out = v(qp) - v(qn)

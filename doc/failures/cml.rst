@@ -74,7 +74,7 @@ The cascodes took 6.2 ps off at ss_lowr, but we did not keep them. When the cloc
 off, the cascode goes on drawing current from the output until its source node has charged up to
 about vdd less a threshold, so the DAC acts for a while after the hold edge and fights the hold
 pair. Through ``ck_buf`` the top h1 code of the same sizes gave 147 mV at ff and 221 mV at
-ss_lowr, where the plain DAC gives PLAIN_RANGE, and the first h1 step grew to 13 mV
+ss_lowr, where the plain DAC gives 122 and 164 mV, and the first h1 step grew to 13 mV
 (``doc/failures/dac.rst`` has the figures).
 
 The DAC alone cannot reach 50 ps. With no DAC at all the lane's load leaves 50.2 ps at ss_lowr.

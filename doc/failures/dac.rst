@@ -75,8 +75,8 @@ h1 range short at ff through ck_buf
 -----------------------------------
 
 The bench used to clock the latch with 0.6 Vppd from a bench source, but the lane clocks it
-through ``ck_buf`` with 0.9 to 1.2 Vppd, which turns the DAC off sooner after the hold edge. With
-the bench clocked through ``ck_buf`` and the lane's clock loads, the top code gives FF_TOP mV at ff
+through ``ck_buf`` with 0.85 to 1.2 Vppd, which turns the DAC off sooner after the hold edge. With
+the bench clocked through ``ck_buf`` and the lane's clock loads, the top code gives 122.3 mV at ff
 against 120 mV required and 135 mV wanted (``python3 -m benches.dac --corner ff``).
 
 Wider h1 step against the latch tail at ss
@@ -89,7 +89,8 @@ reset level 40 mV below the window decided 1 after a 1, and with 3.1 um code 31 
 level up to 320 mV. The top code draws about as much as the latch tail. With 2.75 um the h1 full
 scale is 0.99 of the tail at ss (577 against 582 uA, ``dac_current.sp`` and ``latch_gain.sp``),
 and 3.1 um makes it 1.13. A tracking latch cannot balance once the DAC takes more than its tail,
-and the clocked latch keeps a threshold only through the sample pair's discharge after the edge.
+and the clocked latch can keep a threshold only through the sample pair's discharge after the
+edge.
 At ff the tail runs above its unit share (1023 uA from 16 units of 62.1 uA) while the full scale
 compresses to 30.4 steps, so ff has the smallest ratio (0.87) and the smallest range. The step
 stays at 2.75 um, and the 135 mV aim at ff stays open. A fix must raise the DAC's share at ff
@@ -116,8 +117,8 @@ window wider than 80 mV. At ss_lowr a reset at the bottom of an 82 mV window dec
 1, and the code-0 search took two more passes. We first moved the reset to 40 mV below the lowest
 level, but through ``ck_buf`` at ss the threshold then changed with the window. Offset −32 gave
 49 mV after a reset 40 mV under a wide window and less than 47 mV after one 40 mV under a narrow
-window, and at code 31 a reset about 380 mV below gave 208 mV where one 40 mV below gave
+window, and at code 31 a reset about 380 mV below gave 192 to 224 mV where one 40 mV below gave
 168 mV. Two reset cycles in a row changed nothing, so it is not the decision two cycles back but
 how far below the threshold the last input was. The reset is now 40 mV below the window's centre,
-and at least 10 mV below its lowest level, so every fine pass has the same history. The same
-memory reaches the lane at ss, where it acts like a post-cursor of the previous bit's size.
+and at least 10 mV below its lowest level, so every fine pass has the same history. The lane at
+ss may see the same memory as a post-cursor that follows the size of the previous bit.

@@ -44,7 +44,7 @@ We follow the SCL thesis, Chapter 4, Proposed Design Methodology, steps 1 to 3.
 
 Swing
    The drivers swing 0.7 V per side. The coupling capacitor and the settling at 1.6 GHz keep
-   66 % (ss) to 86 % (ff) of it, and the gates need 0.8 Vppd with some margin. The receiver
+   63 % (ss) to 85 % (ff) of it, and the gates need 0.8 Vppd with some margin. The receiver
    swings 0.6 V, because a smaller swing leaves the drivers only partly switched at ss_lowr
    (see ``doc/failures/clock.rst``).
 
@@ -112,16 +112,16 @@ The mean differential is taken over eight periods.
 ==========================================  ==========  ==========  ==========  ==========
 Figure                                      tt          ss          ff          ss_lowr
 ==========================================  ==========  ==========  ==========  ==========
-Delay to ``cke`` gates, rise/fall (ps)      98/94       121/118     80/76       101/97
-Delay to ``cko`` gates, rise/fall (ps)      91/93       114/116     73/75       94/95
-``cke`` swing (Vppd)                        1.08        0.92        1.20        0.96
-``cko`` swing (Vppd)                        1.13        0.98        1.24        1.01
+Delay to ``cke`` gates, rise/fall (ps)      100/96      124/120     82/77       103/99
+Delay to ``cko`` gates, rise/fall (ps)      93/95       116/118     74/77       96/98
+``cke`` swing (Vppd)                        1.05        0.88        1.18        0.94
+``cko`` swing (Vppd)                        1.10        0.94        1.22        0.98
 ``cke``, ``cko`` common mode (V)            1.00        0.95        1.05        0.95
 ``cke`` duty cycle (%)                      49.3        49.4        49.3        49.4
 ``cko`` duty cycle (%)                      50.4        50.3        50.4        50.2
-Mean differential, ``cke``/``cko`` (mV)     -2.9/-4.5   -2.3/-3.3   -3.5/-5.7   -3.0/-3.9
-Bench crossing to ``ck1600`` rise (ps)      328         427         256         395
-``ck1600`` duty cycle (%)                   50.8        51.5        50.1        47.7
+Mean differential, ``cke``/``cko`` (mV)     -2.8/-4.4   -2.3/-3.2   -3.2/-5.7   -2.8/-3.8
+Bench crossing to ``ck1600`` rise (ps)      330         431         258         398
+``ck1600`` duty cycle (%)                   50.7        51.2        50.0        47.5
 ``ck_buf`` supply (mA)                      4.38        3.28        5.75        4.30
 ==========================================  ==========  ==========  ==========  ==========
 

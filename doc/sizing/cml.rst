@@ -230,15 +230,15 @@ timed where its differential output reaches 250 mV toward the new bit, and the s
 =============================  ======  ======  ======  =======
 Loop from 25 mV (ps)           tt      ss      ff      ss_lowr
 =============================  ======  ======  ======  =======
-Speculative clock-to-output    100.0   179.1   59.6    148.7
-Mux                            −6.9    −12.7   −4.9    −4.1
-Retiming latch                 40.7    50.0    35.7    41.2
-Loop                           133.9   216.4   90.4    185.8
-Set-up slack                   178.6   96.1    222.1   126.7
+Speculative clock-to-output    99.9    179.1   59.6    148.9
+Mux                            −6.8    −12.7   −4.9    −4.1
+Retiming latch                 40.7    50.0    35.7    41.3
+Loop                           133.7   216.4   90.4    186.0
+Set-up slack                   178.8   96.1    222.1   126.5
 =============================  ======  ======  ======  =======
 
 The loop fits in 1 UI with more than 20 % to spare at every corner (250 ps is the limit). It
-exceeds the 210 ps breakdown at ss, where the speculative latch alone takes 180 ps against its
+exceeds the 210 ps breakdown at ss, where the speculative latch alone takes 179 ps against its
 100 ps share, because of the output RC.
 
 Loop bench
@@ -251,8 +251,12 @@ the lane's route estimates. The bench clock is 800 mVppd into 100 Ohm from 50 Oh
 PRBS7 through 170 Ohm per side at 1.375 V, each bit being 100 mV·b[n] + 130 mV·b[n−1]
 differential, so the levels are ±230 mV and ±30 mV, and a bit that differs from the one before
 has the wrong sign at the latch input. The DAC offsets are at zero and h1 is at code 28, which the
-dac bench puts at 104 mV (ff) to 140 mV (ss_lowr). A latch without h1, a wrong select or a wrong
-retiming phase therefore gives errors. ``benches/loop_pattern.py`` writes the sources and the
+dac bench puts at 117 mV (tt), 137 mV (ss), 104 mV (ff) and 140 mV (ss_lowr), so every level is at
+least 73 mV from the threshold in use. A latch without h1, a wrong select or a wrong retiming phase
+therefore gives errors. The code is taken from the clocked thresholds, because the tracking
+estimate of ``benches/sizing/loop_h1.sp`` is about twice as large: it puts code 16 at 113, 116,
+112 and 135 mV and code 31 at 302, 327, 273 and 357 mV, where the dac bench gives 55, 66, 47 and
+68 mV and 139, 161, 122 and 164 mV. ``benches/loop_pattern.py`` writes the sources and the
 expected bits into the deck.
 
 The first ten decisions are skipped while the loop settles, and the deck prints ``errors`` only
@@ -265,19 +269,21 @@ holds 1 UI after that edge, so a crossing inside 1 UI is its set-up, and the bud
 ===============================  ======  ======  ======  =======
 PRBS7 loop                       tt      ss      ff      ss_lowr
 ===============================  ======  ======  ======  =======
-Errors                           0       0       0       LOOP_SSL_ERR
+Errors                           0       0       0       0
 Compared bits                    140     140     140     140
-Latch clock from ck_buf (Vppd)   1.04    0.88    1.18    LOOP_SSL_CK
-Clock-to-output (ps)             85.4    149.5   49.1    LOOP_SSL_CQ
-Mux (ps)                         −2      8       −2      LOOP_SSL_MUX
-Loop delay (ps)                  127.4   198.5   87.1    LOOP_SSL_DELAY
-Set-up slack (ps)                185.1   114.0   225.4   LOOP_SSL_SLACK
-CPU time (s)                     143     160     155     LOOP_SSL_CPU
+Latch clock from ck_buf (Vppd)   1.04    0.88    1.18    0.93
+Clock-to-output (ps)             85.4    149.5   49.1    123.9
+Mux (ps)                         −2      8       −2      23
+Loop delay (ps)                  127.4   198.5   87.1    166.9
+Set-up slack (ps)                185.1   114.0   225.4   145.6
+CPU time (s)                     143     160     155     162
 ===============================  ======  ======  ======  =======
 
-Two known-answer runs at tt show that the bench catches the faults it is there for: with the
-selects of both halves swapped it counts SWAP_ERR errors, and with h1 at code 0 it counts
-CODE0_ERR (``build/latch`` copies of the deck, not kept).
+Two known-answer runs at tt show that the bench catches the faults it is there for. With the
+select pins of both cores swapped it counts 47 errors in 140 bits, and with every h1 pin on
+ground it counts 70. The worst loop delay is 198.5 ps at ss, inside the 250 ps limit and the
+210 ps breakdown (100 + 60 + 50 ps), although the speculative latch's clock-to-output alone is
+149.5 ps there against its 100 ps share.
 
 Current
 -------

@@ -61,14 +61,17 @@ The DAC is not a logic gate, so the swing-first steps of the SCL thesis (Chapter
 Design Methodology) do not size it directly. Its currents follow from the latch, whose load
 resistance and tracking gain turn a DAC current into an input threshold. We first estimated the
 threshold per microampere with the latch held tracking (``dac_static.sp``), then sized the full
-scale from clocked decisions (``benches.dac``), because the clocked threshold is only 0.46 to 0.59
-times the tracking estimate (``doc/failures/dac.rst`` has the reason).
+scale from clocked decisions (``benches.dac``), because the clocked threshold is only about half
+the tracking estimate (``doc/failures/dac.rst`` has the reason).
 
 The step devices use the unit tail's 0.5 um length so that they follow the replica bias. The h1
 step is 0.48 of a unit and the offset step is 0.16 of a unit at tt. The h1 full scale was set at
-ff (−40 C), where the latch gains most, with margin for a 1.0 Vppd clock. The offset step was
-set at ss_lowr to about 1.5 mV, which leaves the trim residual near 0.75 mV and a range of more
-than ±40 mV at every corner.
+ff (−40 C), where the latch gains most, with a bench clock of 0.6 to 1.0 Vppd. Clocked through
+``ck_buf`` as in the lane, the top code gives 122 mV at ff, which meets the specification's
+120 mV but not the 135 mV we aim for. It cannot simply be widened, because the top code already
+draws 0.99 of the latch tail at ss (``doc/failures/dac.rst``). The offset step was set at ss_lowr
+to about 1.5 mV with a 0.6 Vppd clock. Through ``ck_buf`` it is 1.14 to 1.26 mV, which leaves the
+trim residual near 0.6 mV and a range of at least ±35 mV.
 
 =================  ================  ==========  ================================================
 Instance           Device            W/L (um)    Reason
@@ -88,28 +91,36 @@ Currents and headroom
 
 ``benches/sizing/dac_current.sp`` holds the outputs at 1.5 V and the clock at the 0.6 Vppd
 minimum, with ``vbn`` from a bench replica of the unit current. The h1 figures have the bleed
-taken off.
+taken off. The margins are VDS − VDSAT at full scale, the smaller of ``hp`` at 1.5 V and at 1.2 V
+(about the lowest it reaches at the threshold of the top code), with the clock at 0.6 Vppd or at
+0.9 Vppd, close to the least that ``ck_buf`` delivers (0.85 Vppd at ss on the dac bench). The
+clock pairs are lower pairs and may run in triode, so only the tails are held to 50 mV.
 
-=========================  =======  =======  =======  =======
-Figure                     tt       ss       ff       ss_lowr
-=========================  =======  =======  =======  =======
-Unit current (uA)          50.0     39.6     62.1     52.3
-Bleed on hp and hn (uA)    2.69     2.01     3.64     2.57
-h1 step (uA)               24.1     19.3     29.2     25.5
-h1 full scale (uA)         726      577      888      751
-Full scale in steps        30.1     29.9     30.4     29.5
-h1 tail VDS (V)            0.37     0.34     0.42     0.30
-h1 switch drop (V)         0.035    0.043    0.028    0.054
-h1 current in hold (uA)    1.3      3.8      0.2      6.6
-Offset step (uA)           7.8      5.7      10.4     7.6
-Offset +31 (uA)            233      169      314      224
-Offset −32 (uA)            −241     −174     −324     −231
-Offset tail VDS (V)        0.38     0.35     0.42     0.32
-=========================  =======  =======  =======  =======
+=============================  =======  =======  =======  =======
+Figure                         tt       ss       ff       ss_lowr
+=============================  =======  =======  =======  =======
+Unit current (uA)              50.0     39.6     62.1     52.3
+Bleed on hp and hn (uA)        2.69     2.01     3.64     2.57
+h1 step (uA)                   24.1     19.3     29.2     25.5
+h1 full scale (uA)             726      577      888      751
+Full scale in steps            30.1     29.9     30.4     29.5
+h1 tail VDS (V)                0.37     0.34     0.42     0.30
+h1 switch drop (V)             0.035    0.043    0.028    0.054
+h1 tail margin, 0.6 Vppd (mV)  184      135      257      77
+h1 tail margin, 0.9 Vppd (mV)  244      193      317      133
+h1 pair margin, 0.6 Vppd (mV)  655      642      648      649
+h1 current in hold (uA)        1.3      3.8      0.2      6.6
+Offset step (uA)               7.8      5.7      10.4     7.6
+Offset +31 (uA)                233      169      314      224
+Offset −32 (uA)                −241     −174     −324     −231
+Offset tail VDS (V)            0.38     0.35     0.42     0.32
+=============================  =======  =======  =======  =======
 
 The full scale is 29.5 to 30.4 steps instead of 31, because the tails lose a little current as the
 summing node drops at high codes. Every step cell of a bit sees the same drain node, so this
-compresses the curve but cannot reverse a step.
+compresses the curve but cannot reverse a step. Note that the full scale is 0.93 (tt), 0.99 (ss),
+0.87 (ff) and 0.99 (ss_lowr) of the latch tail in ``benches/sizing/latch_gain.sp``, which is what
+stops a wider h1 step.
 
 Tracking estimate
 -----------------
@@ -129,44 +140,61 @@ Offset code +1 (mV)        −2.17    −2.09    −2.28    −2.50
 Clocked thresholds
 ------------------
 
-``python3 -m benches.dac --corner CORNER`` is the sign-off ``dac`` bench run locally. It drives the
-latch and DAC with ``vbn`` and ``vck`` from ``bias`` on a 100 uA reference, a 1.6 GHz clock of
-0.6 Vppd with 30 ps edges through 50 Ohm, and the input through 50 Ohm per side at 1.375 V. The
-latch is loaded by a selected ``cml_mux`` data input. Thresholds are found from clocked decisions,
-each one following a decision of 0, and are given relative to the same latch with the DAC tails
-off. The last column is the same run at ff with ``--clock-vppd 1.0``.
+``python3 -m benches.dac --corner CORNER`` is the sign-off ``dac`` bench run locally. It clocks
+the latches as the lane does: the bench clock (1.6 GHz, 800 mVppd into 100 Ohm from 50 Ohm per
+side, 30 ps edges, through 100 nF, starting at its crossing) drives ``ck_buf``, whose even pair
+clocks a ``dfe_core`` with the +h1 and −h1 ``latch_dac`` cells and the alignment latch, and whose
+odd pair clocks a second core with its two DACs and the clock ``cml2cmos``, with the lane's
+20 fF of spine on each clock net. ``vbn`` and ``vck`` come from ``bias`` on a 100 uA reference.
+The measured latch is the even +h1 latch, its input is driven through 50 Ohm per side at
+1.375 V, and its mux input is selected. The odd core sits at a static 0. Thresholds are found
+from clocked decisions, each one following a reset 40 mV below the window's centre, and are
+given relative to the same latch with its DAC tails off.
 
-=============================  =======  =======  =======  =======  =============
-Figure                         tt       ss       ff       ss_lowr  ff, 1.0 Vppd
-=============================  =======  =======  =======  =======  =============
-h1 at code 31 (mV)             156.0    159.9    152.3    170.5    134.9
-h1 at code 0 (mV)              0.0      0.0      0.0      0.0      0.0
-Codes with both decisions      32       32       32       32       32
-Non-rising steps               0        0        0        0        0
-Smallest h1 step (mV)          4.26     4.44     3.98     4.77     3.68
-Largest h1 step (mV)           6.92     6.98     6.85     6.96     5.65
-Offset −32 (mV)                45.3     42.0     49.3     46.6     44.4
-Offset +31 (mV)                −44.1    −40.8    −48.0    −45.6    −43.4
-Offset step (mV)               1.42     1.32     1.55     1.46     1.39
-Smallest step at code 0 (mV)   1.54     1.39     1.54     1.35     1.54
-Held swing at code 31, 1 (mV)  404      343      434      359      441
-Held swing at code 31, 0 (mV)  400      335      432      351      438
-Held swing, DAC off (mV)       399      353      431      360      437
-Memory added by the DAC (mV)   0.67     2.26     0.19     1.06     0.19
-CPU time (s)                   126      118      126      111      106
-=============================  =======  =======  =======  =======  =============
+=============================  =======  =======  =======  =======
+Figure                         tt       ss       ff       ss_lowr
+=============================  =======  =======  =======  =======
+h1 at code 31 (mV)             138.9    160.9    122.3    164.3
+h1 at code 0 (mV)              0.0      0.0      0.4      0.0
+Codes with both decisions      32       32       32       32
+Non-rising steps               0        0        0        0
+Smallest h1 step (mV)          2.61     3.03     2.04     3.45
+Largest h1 step (mV)           8.47     8.41     6.95     8.94
+Offset −32 (mV)                36.6     38.6     36.6     40.5
+Offset +31 (mV)                −35.3    −38.6    −35.7    −39.2
+Offset step (mV)               1.14     1.23     1.15     1.26
+Smallest step at code 0 (mV)   1.21     1.14     0.96     1.14
+Held swing at code 31, 1 (mV)  358      284      370      335
+Held swing at code 31, 0 (mV)  372      260      391      349
+Held swing, DAC off (mV)       375      335      396      347
+Memory added by the DAC (mV)   0.76     3.49     0.44     1.52
+Latch clock, least (Vppd)      0.99     0.85     1.11     0.89
+CPU time (s)                   1137     1308     1203     1252
+=============================  =======  =======  =======  =======
 
-The code-0 threshold equals the DAC-off threshold to within the 0.4 mV bracket the search stops
-at. It is printed as 0.000 because both decision records came out identical. The held swing is
-the smallest differential read 20 ps before the clock leaves hold, over decisions at least 10 mV
-from the threshold. At the top code it matches the DAC-off latch, so the clocked DAC does not
-fight the hold pair.
+The search stops at a 0.4 mV bracket, so 0.0 at code 0 means below that. The held swing is the
+smallest differential read 20 ps before the clock leaves hold, over decisions at least 10 mV from
+the threshold. At ss the top code takes 50 to 75 mV off it, and more than 250 mV is left. The h1
+curve is not uniform: the steps grow toward the top as the sample pair runs out of linear range
+and the DAC current nears the latch tail. The smallest offset step either side of code 0 (codes −1 to 0 and 0 to +1) shows that the
+sign change, where the summed current jumps from 0 to 63 steps, keeps the threshold falling.
+With the 0.6 Vppd bench clock used before, the same cell gave 156.0, 159.9, 152.3 and
+170.5 mV at the top code and offset steps of 1.32 to 1.55 mV. The faster, larger clock from
+``ck_buf`` cuts the DAC off sooner, most of all at ff (``doc/failures/dac.rst``).
 
-The h1 curve is not uniform. In the ``thresholds.txt`` that the tt run writes, the steps are
-4.3 to 5.0 mV up to code 17 and grow to 6.9 mV at the top as the sample pair runs out of linear
-range. The smallest offset step either side of code 0 (codes −1 to 0 and 0 to +1) is in the
-table so that the sign change, where the summed current jumps from 0 to 63 steps, is seen to keep
-the threshold falling.
+The bench runs two ngspice jobs at a time by default (``--jobs``), so a corner takes about 10
+minutes of wall time.
+
+Thresholds for other benches
+----------------------------
+
+``benches.dac.clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs)``
+gives the clocked threshold of any list of DAC settings through exactly this clock path, in
+differential volts at the latch input, each bracketed to 0.4 mV or else an error. A setting is a
+``Config`` (or a tuple of name, h1 code and offset code), and ``latch="minus"`` measures the −h1
+latch. The thresholds are absolute, so the DAC's share is the difference from
+``Config("reference", dac="off")``. For the DAC-off reference, h1 codes 0 and 31 and the two
+offset ends, one call took 188 CPU-seconds at tt and gave 0.0, 138.9, 36.6 and −34.9 mV.
 
 Side effects on the latch
 -------------------------
@@ -176,7 +204,9 @@ decision a little more. The last row of the clocked table is the extra threshold
 (the bare latch against the latch with the DAC off). We also ran the bench code once at ss with
 the reset cycle above the window, so that each decision followed a 1. The shifts were ±4.1 mV with
 the DAC and ±1.9 mV without it, equal and opposite for the two histories, so this is memory and not
-offset. In the lane it acts like a small post-cursor two bits back.
+offset. In the lane it acts like a small post-cursor two bits back. Through ``ck_buf`` at ss the
+threshold also moves with how far below it the previous input was, by tens of millivolts at the
+top code (``doc/failures/dac.rst``, reset level), which is why the bench fixes that distance.
 
 ``benches/sizing/dac_clock_load.sp`` gives the clock input capacitance of one DAC at the top
 codes, from an AC run at 1.6 GHz, beside one latch.
