@@ -313,7 +313,9 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
             dac.Config("offset_min", offset=dac.OFFSET_MIN), dac.Config("offset_max", offset=dac.OFFSET_MAX)]
     found = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
     reference = found["reference"]
-    table = h1_table(found["h1_0"] - reference, found[f"h1_{H1_CODES - 1}"] - reference)
+    # code 0 sits within the bench's resolution of the DAC-off reference, either side of it
+    zero = max(0.0, found["h1_0"] - reference)
+    table = h1_table(zero, found[f"h1_{H1_CODES - 1}"] - reference)
     offset_step = (found["offset_min"] - found["offset_max"]) / (dac.OFFSET_MAX - dac.OFFSET_MIN)
     if not (table[-1] > table[0] and offset_step > 0):
         raise LaneError("clocked DAC thresholds do not rise with the h1 code or fall with the offset code")
