@@ -3,8 +3,10 @@
 liamux is a 3.2 Gb/s NRZ receiver slice in SKY130 at 1.8 V for the host side of an optical
 module retimer. It takes the host signal from the pads through a 100 Ohm termination and one
 CTLE stage into a half-rate, one-tap, loop-unrolled DFE, and hands 2 x 8 bits at 200 MHz to the
-logic. Every analog block is a hand-written transistor netlist on the SKY130 PDK, simulated in
-ngspice 45.
+logic, which builds 32-bit words, trains the latch offsets and the h1 code, and checks PRBS7 and
+PRBS15. Every analog block is a hand-written transistor netlist on the SKY130 PDK, simulated in
+ngspice 45, the logic is SystemVerilog, and a Python link model applies peak-distortion analysis
+to pulses simulated at each corner.
 
 What sets the design apart is its DFE: each half has two speculative CML latches whose
 thresholds are set by clocked current DACs (the DAC current flows only while its latch tracks,
@@ -26,31 +28,54 @@ of lowest gm*R.
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), made by `signoff run
-signoff/rx.toml` inside `.ci/run` on a clean clone on 2026-12-19. The lane figures come from one
-transistor run of the whole lane per corner (PRBS7 through driver, channel and pads, 200 bits
-sent, 176 compared after start-up). A run of this length proves that the lane carries data at
-each corner. It proves no low error rate, and ngspice adds no device noise in transient.
+signoff/rx.toml` inside `.ci/run` on a clean clone of commit 663b22c on 2026-12-20. A figure
+marked model comes from the peak-distortion model on a front-end pulse simulated at the same
+corner. The lane figures come from one transistor run of the whole lane per corner: PRBS7 and the
+model's two worst-case patterns through driver, channel and pads (256 bits sent, 224 or 240
+compared after start-up), with the offset and h1 codes that the logic found in Icarus on the
+model. A run of this length proves that the lane carries data at each corner. It proves no low
+error rate, and ngspice adds no device noise in transient.
 
 | Figure | Limit | tt | ss | ff | ss_lowr |
 |---|---|---|---|---|---|
-| PRBS7 errors in compared bits (lane) | 0 in at least 127 | 0 in 176 | 0 in 176 | 0 in 176 | 0 in 176 |
-| Speculative eye at the latch inputs, mV (lane) | at least 50 | 421.5 | 430.1 | 378.2 | 378.4 |
-| Energy per bit, pJ (lane, clock buffers and bias included) | at most 22 at tt (15 stretch) | 10.82 | 7.99 | 14.61 | 9.95 |
-| Shortest ck1600 edge to data transition, even / odd, ps (lane) | at least 150 | 290 / 308 | 271 / 293 | 302 / 305 | 290 / 295 |
-| Deserialiser output change to rising clk200, set-up / hold, ns (lane) | | 2.58 / 2.36 | 2.49 / 2.43 | 2.63 / 2.33 | 2.50 / 2.42 |
-| h1 code used (lane, from the front-end pulse) | | 4 | 8 | 3 | 4 |
+| PRBS7 errors in compared bits (lane) | 0 in at least 127 | 0 in 240 | 0 in 224 | 0 in 240 | 0 in 224 |
+| Speculative eye at the latch inputs, mV (lane) | at least 50 | 406.0 | 447.7 | 334.2 | 335.8 |
+| Speculative eye, mV (model, peak distortion) | at least 50 | 398.7 | 435.5 | 324.4 | 327.8 |
+| Model against lane on the eye, % (lane) | at most 20 | 1.8 | 2.7 | 2.9 | 2.4 |
+| Model eye at the ideal h1 threshold, mV (model) |  | 423.9 | 442.0 | 356.8 | 374.3 |
+| h1 code from training / its clocked threshold, mV (model) |  | 15 / 49.8 | 15 / 60.9 | 15 / 41.6 | 15 / 62.0 |
+| h1 cursor at the sampling phase, mV (model) |  | 49.8 | 60.7 | 41.5 | 61.9 |
+| Offset codes from training, ep en op on (model) |  | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| Decisions where the two latches of a half disagree, even / odd (lane) |  | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Energy per bit, pJ (lane, clock buffers and bias included) | at most 22 at tt (15 stretch) | 11.40 | 8.25 | 15.48 | 10.49 |
+| Shortest ck1600 edge to data transition, even / odd, ps (lane) | at least 150 | 291 / 308 | 270 / 294 | 302 / 304 | 287 / 295 |
+| Deserialiser output change to rising clk200, set-up / hold, ns (lane) |  | 2.58 / 2.36 | 2.49 / 2.43 | 2.63 / 2.33 | 2.50 / 2.42 |
+| Termination mean against its expected response, mV (lane) | bench check: within 10 | -0.21 | -0.27 | -0.15 | -0.19 |
 | Differential return loss to 1.6 GHz, dB (`term`) | at least 10 | 22.3 | 17.0 | 19.0 | 22.1 |
 | CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.98 | 8.38 | 7.96 |
-| h1 threshold at code 31, mV (`dac`) | at least 120 | 156.0 | 159.9 | 152.3 | 170.5 |
-| h1 threshold at code 0, mV (`dac`) | at most 1.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| h1 threshold at code 31, mV (`dac`) | at least 120 | 138.9 | 160.9 | 122.3 | 164.3 |
+| h1 threshold at code 0, mV (`dac`) | at most 1.9 | 0.0 | 0.0 | 0.4 | 0.0 |
 | h1 codes with both decisions / non-increasing steps (`dac`) | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 |
+| Loop errors in compared bits / loop delay, ps (`loop`) | 0 / at most 250 | 0 in 140 / 127 | 0 in 140 / 198 | 0 in 140 / 87 | 0 in 140 / 167 |
 
-The `dac` bench resolves a threshold to 0.4 mV, so 0.0 at code 0 means below that.
-The eye agreement with the model, the model's eye and margin, the offset trim rows, the logic and
-the flow are not built yet.
+The compared bits include those of the two appended patterns (28 bits each). The logic's cocotb bench (`logic`, no corner, 16 cases around the bit-level model with 1 mV rms of
+Gaussian noise) ends with 0 failures, the out-of-range offset flagged, and 0 of 12 outputs
+unknown after reset.
+
+At the specified channel every h1 code is error-free, so training picks the middle code, 15. Its
+threshold lies within 0.2 mV of the h1 cursor at the sampling phase that the model picks for it,
+and the eye at the ideal threshold is given beside it. The two latches of a half then agree on
+every decision, so the lane does not exercise the select path. The loop bench does, with 130 mV
+of h1 at code 28. The `dac` bench resolves a threshold to 0.4 mV, so 0.0 at code 0 means below
+that. The top h1 code meets the specification's 120 mV at ff by 2.3 mV, under the plan's 135 mV
+aim, which stays open in `signoff/pending` with the attempts recorded in `doc/failures/dac.rst`.
+
+A clean-clone `.ci/run` took 36 minutes and 241 CPU-minutes on eight cores, over the aim of 30
+minutes. The four lane runs set its length.
 
 Rows that are not met yet, and every part of the specification not built yet, are listed with
-their reasons in `signoff/pending`.
+their reasons in `signoff/pending`. The statistical eye (`margin_1e12`), the offset trim rows,
+the flow, the layout and the margin scan are not built yet.
 
 ## Setting up
 
