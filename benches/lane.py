@@ -1,4 +1,4 @@
-"""Whole-lane transistor run: PRBS7 through the channel into rx_lane, bits compared with those sent."""
+"""The model and lane benches: pulse, clocked DAC thresholds and training on the model, then the whole lane."""
 
 import argparse
 import contextlib
@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice, stimulus
-from sim.decks import (DRIVER_COMMON, channel_lines, code_bits, control, includes, lane_lines,
+from sim.decks import (DRIVER_COMMON, channel_lines, control, includes, lane_lines,
                        local_netlist, supplies)
 from benches import dac, frontend
 from model import pda
@@ -29,8 +29,6 @@ LATENCY = 10e-9
 # The termination's mean is taken over one PRBS7 period from this long after the lead.
 MEAN_DELAY = 10e-9
 READ_BEFORE_TRACK = 20e-12
-SPEC_CM = 1.375
-SPEC_CLOCK = (1.15, 0.85)
 H1_CODES = 32
 # stated Gaussian noise at the latch inputs for training on the model, rms
 TRAINING_NOISE = 2e-3
@@ -44,33 +42,6 @@ class LaneError(RuntimeError):
 
 
 # decks
-
-def threshold_deck(include_lines, cases):
-    """Tracking latches with their DACs, one per case, swept together by a DC input.
-
-    Each case is (name, offset code, h1 code, crossed), where crossed wires the h1 pins to the
-    opposite outputs as on a -h1 latch.
-    """
-    high, low = SPEC_CLOCK
-    lines = ["latch thresholds from a DC sweep", include_lines.rstrip(),
-             "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "iiref vdd iref dc 100u",
-             "xbias iref vbn vcm vck vdd 0 bias",
-             f"vckh ckh_src 0 {high}", f"vckl ckl_src 0 {low}",
-             "rckh ckh_src ckh 50", "rckl ckl_src ckl 50",
-             f"vcm_in mid 0 {SPEC_CM}", "vdiff dpos mid 0", "edn dneg mid dpos mid -1"]
-    for name, offset, h1, crossed in cases:
-        qp, qn = f"{name}_qp", f"{name}_qn"
-        hp, hn = (qn, qp) if crossed else (qp, qn)
-        offsets = " ".join(f"{name}_off_{i}" for i in range(6))
-        codes = " ".join(f"{name}_h1_{i}" for i in range(5))
-        lines += [f"x{name} dpos dneg ckh ckl {qp} {qn} vbn vdd 0 cml_latch",
-                  f"xdac_{name} {qp} {qn} {hp} {hn} ckh ckl {offsets} {codes} vbn vdd 0 latch_dac"]
-        lines += code_bits(f"{name}_off", offset, 6) + code_bits(f"{name}_h1", h1, 5)
-    outputs = " ".join(f"v({name}_qp)-v({name}_qn)" for name, *_ in cases)
-    lines += [".control", "set num_threads=1", "dc vdiff -0.3 0.3 0.5m",
-              f"wrdata thresholds.txt {outputs}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
 
 def clock_deck(netlist, stop=3.5e-9):
     """The lane with idle data, to find the delay from bench clock to latch clock gates."""
@@ -107,25 +78,6 @@ def simulate(deck, folder, header_text):
     path = spice.prepare(deck, folder, header_text=header_text)
     spice.run(path, folder)
     return folder
-
-
-def threshold(sweep, output):
-    index = np.nonzero(np.diff(np.sign(output)) != 0)[0]
-    if index.size != 1:
-        raise LaneError(f"latch output crosses zero {index.size} times in the DC sweep")
-    i = index[0]
-    return float(sweep[i] - output[i] * (sweep[i + 1] - sweep[i]) / (output[i + 1] - output[i]))
-
-
-def thresholds(include_lines, cases, folder, header_text):
-    """Input thresholds in volts of the tracking latches of threshold_deck, by case name."""
-    path = spice.prepare(threshold_deck(include_lines, cases), folder, header_text=header_text)
-    spice.run(path, folder)
-    table = np.loadtxt(os.path.join(folder, "thresholds.txt"))
-    if table.ndim != 2 or table.shape[1] != 2 * len(cases):
-        raise LaneError("threshold sweep output is garbled")
-    return {name: threshold(table[:, 0], table[:, 2 * index + 1])
-            for index, (name, *_) in enumerate(cases)}
 
 
 def clock_delay(netlist, folder, header_text):
