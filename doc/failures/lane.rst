@@ -34,3 +34,20 @@ The lane took its h1 step from a DC sweep of a tracking latch in half-differenti
 twice the clocked step, and a second error cancelled the first. The lane and the model now take
 every threshold from clocked decisions with the lane's own clock path (``benches/dac.py``), in
 differential volts at the latch input.
+
+Training refused a negative code-0 threshold at ff
+--------------------------------------------------
+
+In the first clean-clone sign-off run the model and lane benches stopped at ff with "h1
+thresholds must be 32 non-negative volts". The clocked threshold at h1 code 0 came out 0.44 mV
+below the DAC-off reference, inside the ``dac`` bench's 0.4 mV bracket on each. The model stage
+now takes a code-0 threshold below the reference as zero, which is within the resolution of both
+measurements.
+
+dac bench cut off by its time limit
+-----------------------------------
+
+In the same run the ``dac`` bench gave no figures at any corner. Clocked through ``ck_buf`` with
+the lane's loads it costs about 20 CPU-minutes a corner, about 11 minutes of wall time with its
+two jobs on an idle machine and more on a loaded one, and its ``minutes = 10`` ended it. The
+limit is now 30 minutes.
