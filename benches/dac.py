@@ -54,8 +54,7 @@ OFFSET_BITS = 6
 H1_TOP = 2 ** H1_BITS - 1
 OFFSET_MIN = -2 ** (OFFSET_BITS - 1)
 OFFSET_MAX = 2 ** (OFFSET_BITS - 1) - 1
-CELLS = ["cml_latch", "latch_dac", "bias", "cml_mux", "ck_buf", "cml2cmos"]
-PARENT = os.path.join(spice.ROOT, "cells", "dfe_core.sp")
+CELLS = ["dfe_core", "cml_latch", "latch_dac", "bias", "ck_buf", "cml2cmos"]
 OUTPUTS = {"plus": ("l1p", "l1n"), "minus": ("l2p", "l2n")}
 SIGNALS = ["v(dp)", "v(dn)", "v(cke_p)", "v(cke_n)", "v(l1p)", "v(l1n)", "v(l2p)", "v(l2n)"]
 
@@ -330,7 +329,7 @@ def hold_start(cycle):
 def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
     plan, cycles = schedule(segments)
     stop = hold_start(cycles) + PERIOD / 2
-    lines = ["dac clocked thresholds", f".include {netlist_path}", f".include {PARENT}",
+    lines = ["dac clocked thresholds", f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
     shifted = any(config.input_offset != 0 for config, _ in segments)
     lines += lane_clock_lines(stop, ("dpc", "dnc") if shifted else ("dp", "dn"))

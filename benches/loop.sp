@@ -3,7 +3,6 @@ Two dfe_core halves with crossed selects, PRBS7 with one tap of ISI
 .include cells/ck_buf.sp
 .include cells/latch_dac.sp
 .include cells/cml_latch.sp
-.include cells/cml_mux.sp
 .include cells/dfe_core.sp
 .include cells/cml2cmos.sp
 

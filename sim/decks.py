@@ -5,9 +5,9 @@ import os
 from sim.spice import ROOT
 
 # leaf cells of the lane, as listed in the sign-off configuration
-LEAVES = ["pad_esd", "term", "ctle", "cal_short", "cml_latch", "cml_mux", "latch_dac",
+LEAVES = ["pad_esd", "term", "ctle", "cal_short", "dfe_core", "cml_latch", "latch_dac",
           "ck_buf", "cml2cmos", "deser", "clkdiv", "bias"]
-PARENTS = ["cells/dfe_core.sp", "cells/rx_lane.sp"]
+PARENTS = ["cells/rx_lane.sp"]
 CHANNEL = "benches/channel.sp"
 DRIVER_COMMON = 0.9
 CODE_RESISTANCE = 1e3

@@ -216,7 +216,7 @@ def test_deck_clocks_the_latch_through_ck_buf_with_the_lane_loads():
     assert cells.count("latch_dac") == 4
     assert cells.count("cml_latch") == 1
     assert cells.count("cml2cmos") == 1
-    assert f".include {dac.PARENT}" in deck
+    assert ".include /tmp/netlist.sp" in deck
 
     # measured half on cke as in rx_lane, its DACs on the latch clock, the odd half on cko swapped
     by_name = {words[0]: words for words in instances(deck)}
