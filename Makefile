@@ -8,7 +8,7 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean
+.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean layout layout-doc
 
 all: test
 
@@ -47,6 +47,17 @@ build/sizing/%.log: $(VENV)/done
 	$(PY) -m sim.spice benches/sizing/$(notdir $(patsubst %/,%,$(dir $@))).sp \
 		--corner $(basename $(notdir $@)) --dir $(basename $@) > $@.part
 	mv $@.part $@
+
+layout:
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/dfe_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/dfe_core.gds || { tail build/layout/magic.log; exit 1; }
+	@echo "layout: build/layout/dfe_core.mag and dfe_core.gds"
+
+layout-doc: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/dfe_core.gds doc/dfe_core_layout.png
 
 signoff: $(VENV)/done
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/rx.toml

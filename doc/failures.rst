@@ -12,3 +12,4 @@ Each entry gives what did not work, its cause and the fix. They are kept by bloc
 .. include:: failures/clock.rst
 .. include:: failures/deser.rst
 .. include:: failures/lane.rst
+.. include:: failures/layout.rst
