@@ -15,7 +15,8 @@ EDGE = 30e-12
 
 
 def pwl(points):
-    text = " ".join(f"{t * 1e12:.1f}p {v:.4f}" for t, v in points)
+    """PWL pairs on continuation lines; a value is a number or a parameter expression."""
+    text = " ".join(f"{t * 1e12:.1f}p {v if isinstance(v, str) else format(v, '.4f')}" for t, v in points)
     lines, line = [], "+"
     for word in text.split(" "):
         if len(line) + len(word) > 100:
