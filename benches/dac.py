@@ -304,19 +304,17 @@ def lane_clock_lines(stop, inputs=("dp", "dn")):
 def schedule(segments):
     """Cycle plan of one transient: per segment its codes, first cycle and input levels.
 
-    Every measured level follows a cycle at a reset level below the window, so each decision
-    has the same history whatever the level before it. Without it the latch's memory of its
-    last decision moved the threshold with the step between levels. The reset sits a fixed
-    distance below the window's centre, because at ss the threshold also moves with how far
-    below it the reset is, and in a wide window it stays below the lowest level.
+    Every measured level follows a reset cycle RESET_BELOW under it, so each decision has the
+    same history in every pass of the search, whatever the window. The latch remembers how far
+    below the threshold its last input was, and near the top h1 code at ss that memory is tens
+    of millivolts, so a reset tied to the window let the coarse and fine passes disagree.
     """
     plan = []
     cycle = 0
     for config, levels in segments:
-        reset = min(float(np.mean(levels)) - RESET_BELOW, float(np.min(levels)) - RESET_BELOW / 4)
-        cycles = [reset] * SETTLE_CYCLES
+        cycles = [float(np.min(levels)) - RESET_BELOW] * SETTLE_CYCLES
         for level in levels:
-            cycles += [reset, float(level)]
+            cycles += [float(level) - RESET_BELOW, float(level)]
         plan.append((config, cycle, cycles))
         cycle += len(cycles)
     return plan, cycle
@@ -379,7 +377,9 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
             volts = [(t, vdd * level) for t, level in points]
             lines += [f"vcode_{pin} {pin}_src 0 {_pwl(volts)}", f"rcode_{pin} {pin}_src {pin} {CODE_OHMS}"]
 
-    lines += [".control", "save " + " ".join(SIGNALS),
+    # Gear and the lane's tolerance floors: with the trapezoidal rule the first step fails
+    # ("timestep too small") at ss and -40 C, and with Gear alone at ss.
+    lines += [".option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50", ".control", "save " + " ".join(SIGNALS),
               f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", "write clocked.raw", ".endc", ".end"]
     windows = [(config, hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:])
                for config, start, levels in plan]
@@ -584,6 +584,14 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WO
     return results, records, min(runner.clock_vppd)
 
 
+def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
+    """The top h1 code over the DAC-off reference, for the range row at a crossed corner."""
+    top = f"h1_{H1_TOP}"
+    found = clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder,
+                               [Config("reference", dac="off"), Config(top, h1=H1_TOP)], workers=workers)
+    return {"h1_top_mv": (found[top] - found["reference"]) * 1e3}
+
+
 def figures_from(results, records):
     def centre(name):
         return None if results[name] is None else results[name][0]
@@ -646,6 +654,8 @@ def main(argv=None):
                         help="local run: write the header and netlist from cells/")
     parser.add_argument("--dir", help="run folder of a local run (default build/run/dac/CORNER)")
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--top-only", action="store_true",
+                        help="measure only the top h1 code against the DAC-off reference")
     args = parser.parse_args(argv)
     if args.dir and not args.corner:
         print("--dir is for local runs with --corner", file=sys.stderr)
@@ -684,19 +694,24 @@ def main(argv=None):
 
     try:
         vdd = float(match.group(1))
-        results, records, clock_vppd = measure_all(netlist_path, netlist_text, header_text, vdd, folder,
-                                                   max(1, args.jobs))
-        figures = figures_from(results, records)
-        figures["latch_clock_vppd"] = clock_vppd
+        if args.top_only:
+            figures = top_only(netlist_path, netlist_text, header_text, vdd, folder, max(1, args.jobs))
+            required = ["h1_top_mv"]
+        else:
+            results, records, clock_vppd = measure_all(netlist_path, netlist_text, header_text, vdd,
+                                                       folder, max(1, args.jobs))
+            figures = figures_from(results, records)
+            figures["latch_clock_vppd"] = clock_vppd
+            required = REQUIRED
     except (DacError, MeasureError, spice.SpiceError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    for name in REQUIRED:
+    for name in required:
         if name in figures:
             value = figures[name]
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    missing = [name for name in REQUIRED if name not in figures]
+    missing = [name for name in required if name not in figures]
     if missing:
         print(f"not measured: {', '.join(missing)}", file=sys.stderr)
         return 1

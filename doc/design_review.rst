@@ -240,7 +240,9 @@ Review of the steps after the lane
        cost.
      - The statistical eye and budget go with the margin scan; the crossed corners and the
        lane's cost go with the layout of the DFE core.
-     - ``signoff/pending`` rows ``model``, ``margin_scan`` and the crossed-corner part.
+     - ``doc/crossed_corners.rst`` (each block's shortest bench at three crossings, and the
+       ``h1_range_cold`` row); ``doc/lane_cost.rst``; ``signoff/pending`` rows
+       ``statistical_eye`` and ``margin_scan``.
    * - S2
      - 120 offset samples at about 2 CPU-minutes each would fill CI, and a fault aimed at the
        offset or lane rows reruns them all.
@@ -259,7 +261,9 @@ Review of the steps after the lane
        after the hold edge, so it was dropped. The target stays unmet (61.5 ps at ss_lowr) and
        is a departure from the plan. The loop delay, at most 250 ps at every corner, stands
        instead and reruns on the extracted core.
-     - ``loop_delay`` row; ``doc/failures/cml.rst``; ``signoff/pending``.
+     - ``loop_delay`` row, run on the extracted core at every corner; ``doc/layout.rst``
+       (the first drawing gave 301 ps at ss, the second 216 ps); ``doc/failures/cml.rst``;
+       ``signoff/pending``.
    * - S5
      - Nothing built the voltage and timing budget, and the CTLE's offset under mismatch had no
        source.

@@ -201,7 +201,7 @@ def test_deck_programs_each_level_before_its_sample():
         assert np.allclose(np.interp(instants, *sign_plus), 1.8 * (config.latch == "plus" and config.offset < 0))
         assert np.allclose(np.interp(instants, *sign_minus), 1.8 * (config.latch == "minus" and config.offset < 0))
         assert list(levels[1::2]) == list(asked)
-        assert all(reset < min(levels[1::2]) for reset in levels[0::2])
+        assert np.allclose(np.asarray(levels[1::2]) - np.asarray(levels[0::2]), dac.RESET_BELOW)
 
 
 def instances(deck):
@@ -374,3 +374,33 @@ def test_clocked_threshold_is_differential_at_the_latch_input(tmp_path):
         windows={"plain": np.linspace(-0.004, 0.008, 12), "shifted": np.linspace(-0.024, -0.012, 12)},
         resolution=1.2e-3)
     assert found["plain"] - found["shifted"] == pytest.approx(shift, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("order", [("reference", "h1_31"), ("h1_31", "reference")])
+def test_top_only_known_answer_in_both_orders(order, monkeypatch):
+    levels = {"reference": 0.0021, "h1_31": 0.1304}
+    asked = []
+
+    def fake(netlist_path, netlist_text, header_text, vdd, folder, configs, workers=2):
+        asked.extend(config.name for config in configs)
+        return {name: levels[name] for name in order}
+
+    monkeypatch.setattr(dac, "clocked_thresholds", fake)
+    figures = dac.top_only("n", "", "", 1.8, "f")
+    assert sorted(asked) == ["h1_31", "reference"]
+    assert figures["h1_top_mv"] == pytest.approx(128.3)
+
+
+def test_top_only_passes_a_failed_search_on(monkeypatch):
+    def fake(*args, **kwargs):
+        raise dac.DacError("no threshold to 0.40 mV for h1_31")
+
+    monkeypatch.setattr(dac, "clocked_thresholds", fake)
+    with pytest.raises(dac.DacError):
+        dac.top_only("n", "", "", 1.8, "f")
+
+
+def test_top_only_without_sign_off_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert dac.main(["--top-only"]) == 2

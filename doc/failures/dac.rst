@@ -122,3 +122,43 @@ window, and at code 31 a reset about 380 mV below gave 192 to 224 mV where one 4
 how far below the threshold the last input was. The reset is now 40 mV below the window's centre,
 and at least 10 mV below its lowest level, so every fine pass has the same history. The lane at
 ss may see the same memory as a post-cursor that follows the size of the previous bit.
+
+On the extracted core that was not enough. Its latch outputs carry about 5 fF more than the
+schematic's estimates, and at ss the top code's threshold came out at 208 mV in the coarse pass,
+with its reset 168 mV below, but under 189 mV in the fine pass, with its reset 40 mV under the
+window's centre. The search found no bracket and the lane's model stage stopped. Every level now
+follows a reset exactly 40 mV under it, so a level has the same history in every pass. The top
+code then resolved to 170.8 mV at ss in three passes, and code 16 to 70.1 mV.
+
+Top h1 code short at −40 C with high R
+--------------------------------------
+
+Run once at the crossings that the supply and temperature ranges allow but the locked corners
+miss, the top h1 code gave 107.2 mV at ss, 1.71 V and −40 C, and 105.3 mV at ff, 1.89 V, −40 C
+with high R and C, against the specification's 120 mV (``dac`` bench on the schematic,
+``doc/crossed_corners.rst``). At 100 C the same ss devices give 161 mV, so temperature is the
+main cause: cold, the sample pair has more gm per microampere, so each microampere of DAC current
+moves the threshold less. High R adds to it, because the replica then sets a lower unit current
+(49 uA at ff with high R against 65 uA at ff). The DAC's full scale is 0.90 of the latch tail
+there, against 0.99 at ss and 100 C, so more DAC current is no way out.
+
+The first attempt narrowed the sample pair of every ``cml_latch`` from 10 to 7 um, which lifts
+every threshold by about 1.2 and keeps the tracking gain at 1.14 at ss_lowr. At ss and −40 C
+the top code then gave 140.0 mV on the extracted core (``dac_top``). At ss and 100 C, though,
+the top code draws 0.99 of the tail, which with the narrower pair sits so close to full switching
+that the latch has almost no gain left there. Its threshold then followed the previous input:
+above 224 mV after a reset at 40 mV, below 221 mV after one at 200 mV, and the ``dac`` bench's
+search could not bracket it. We went back to 10 um. A fix must make the DAC's share of the tail
+the same at every corner, for example step tails whose drain follows the latch tail's, so that
+the cold corners can take a larger share without the hot ones reaching the tail. The top code at
+ss and −40 C is a row of its own (``h1_range_cold``, bench ``dac_top``) and stays in
+``signoff/pending``, and the ff crossing with high R and C is run outside CI.
+
+Clocked deck stops at its first step
+------------------------------------
+
+With the trapezoidal rule the ``dac`` bench's clocked deck stopped with "timestep too small"
+within 2 ps of its start at ss and −40 C. With Gear alone it stopped the same way at 1.19 ps at
+ss on the extracted core, on a code source's branch. The deck now uses Gear with the lane's
+tolerance floors (``abstol=1e-10 vntol=1e-5 chgtol=1e-15``), as ``sim/decks.py`` does, and runs
+at every corner and crossing.

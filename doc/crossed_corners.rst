@@ -1,0 +1,331 @@
+Crossed corners
+===============
+
+The four sign-off corners pair slow devices with the hot, low-supply end of the specification's
+ranges and fast devices with the cold, high-supply end. The ranges (1.71 to 1.89 V, -40 to
+100 C, any process and either RC corner) also allow crossings that none of them covers, and a
+block whose worst case needs one of those would pass sign-off unseen. We ran three crossings
+once, outside CI:
+
+===========  =======  ======  ===========  =======
+Corner       Devices  Supply  Temperature  R and C
+===========  =======  ======  ===========  =======
+ss_cold      ss       1.71 V  -40 C        high
+ff_hot_lowv  ff       1.71 V  100 C        low
+ff_highrc    ff       1.89 V  -40 C        high
+===========  =======  ======  ===========  =======
+
+Each block got the shortest bench that judges its rows, run once at each crossing on the
+schematics in ``cells/`` of commit bc45d3c, where ``dfe_core`` is written flat and without wire
+estimates. The runs came from a scratch configuration of kind analog under ``build/``, which
+lists the leaf cells as ``signoff/rx.toml`` does, adds the three corners, and names the sign-off
+benches (``term``, ``ctle``, ``dac`` and ``loop``) and the decks of ``benches/sizing/`` as
+benches of the same name.
+Every figure below is from the schematic and was made by
+
+.. code-block:: sh
+
+   signoff sim CONFIG BENCH --corner CORNER -j 1
+
+with the bench named in the last column, one ngspice job per core. This is not a sign-off, and no
+row of ``signoff/rx.toml`` runs at these corners.
+
+The ``dac`` bench failed to start at ss_cold and at ff_highrc with the default trapezoidal
+integration. ngspice stopped with "timestep too small" within 1.6 ps of the start of its first
+deck, at the bench clock node or at the mux select device. So we ran it at all three crossings
+with ``.option method=gear``, set in the scratch configuration's ``[spice]`` options. At
+ff_hot_lowv, where both methods run, Gear moved the top h1 code by 0.4 mV (the bench's
+resolution) and left every offset figure unchanged.
+
+Results
+-------
+
+The locked-corner worst is the least favourable figure over tt, ss, ff and ss_lowr, from the
+results table in ``README.md`` for the sign-off benches and from the sizing notes in
+``doc/sizing/`` for the sizing decks. A limit marked specification is a locked row, one marked
+project is a row of ``signoff/rx.toml``, and the rest are targets of the sizing notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 16 12 9 9 9 9
+
+   * - Block
+     - Figure
+     - Limit or target
+     - Locked worst
+     - ss_cold
+     - ff_hot_lowv
+     - ff_highrc
+     - Bench
+   * - ``pad_esd``, ``term``
+     - Differential return loss to 1.6 GHz (dB)
+     - at least 10, specification
+     - 17.0 (ss)
+     - 20.1
+     - 22.5
+     - 20.5
+     - ``term``
+   * - ``ctle``
+     - Boost at 1.6 GHz over DC (dB)
+     - at least 6, specification
+     - 7.96 (ss_lowr)
+     - 9.80
+     - 7.87
+     - 9.76
+     - ``ctle``
+   * -
+     - DC gain (dB)
+     - about -1.9
+     - -1.89 (ss_lowr)
+     - -1.18
+     - -2.06
+     - -1.23
+     - ``ctle_op``
+   * -
+     - Output common mode (V)
+     - at least 1.375, the level the latch headroom deck checks
+     - 1.387 (ss)
+     - 1.391
+     - 1.383
+     - 1.533
+     - ``ctle_op``
+   * -
+     - Least VDS - VDSAT, 200 mV input (mV)
+     - at least 50
+     - 150 (ss_lowr)
+     - 210
+     - 264
+     - 316
+     - ``ctle_op``
+   * - ``cal_short``
+     - On resistance (Ohm)
+     - at most 50
+     - 41.4 (ss)
+     - 49.2
+     - 31.7
+     - 28.3
+     - ``cal_short_ron``
+   * - ``bias``
+     - Unit current times poly resistance, per volt of supply (mV/V)
+     - held to a fraction of the supply
+     - 14.11 to 14.28
+     - 14.24
+     - 14.26
+     - 14.14
+     - ``bias_op``
+   * -
+     - Least VDS - VDSAT (mV)
+     - at least 50
+     - 129 (ss, ``xinrep``)
+     - 136 (``xtail``)
+     - **-11** (``xinrep``)
+     - 280 (``xinrep``)
+     - ``bias_op``
+   * -
+     - Unit current at 98 %, from the start of a 1 us supply ramp (us)
+     - starts and settles
+     - 0.988
+     - 1.033
+     - 0.988
+     - 0.984
+     - ``bias_startup``
+   * - ``ck_buf``
+     - Latch clock swing, ``cke`` / ``cko`` (Vppd)
+     - at least 0.8
+     - 0.88 / 0.94 (ss)
+     - 1.00 / 1.05
+     - 0.98 / 1.02
+     - 1.16 / 1.22
+     - ``ck_buf_clock``
+   * -
+     - Bench clock to ``cke`` gates, rising (ps)
+     - 80 to 120, placed by the ``dac`` bench
+     - 124 (ss)
+     - 104
+     - 96
+     - 98
+     - ``ck_buf_clock``
+   * -
+     - ``ck1600`` duty cycle through ``ck_buf`` (%)
+     - 45 to 55
+     - 47.5 (ss_lowr)
+     - **42.9**
+     - 52.2
+     - 51.9
+     - ``ck_buf_clock``
+   * - ``cml2cmos``
+     - Clock duty cycle, four input cases (%)
+     - 45 to 55
+     - 47.4 (ss_lowr)
+     - 45.9 to 46.7
+     - 50.8 to 52.4
+     - 51.3 to 53.2
+     - ``cml2cmos_clock``
+   * -
+     - Data delay, rising / falling (ps)
+     - none stated
+     - 250 / 260 (ss)
+     - 245 / 254
+     - 168 / 176
+     - 145 / 162
+     - ``cml2cmos_data``
+   * -
+     - Data delay spread over PRBS7 (ps)
+     - none stated
+     - 16.0 (ss)
+     - 15.7
+     - 10.1
+     - 20.4
+     - ``cml2cmos_data``
+   * - ``clkdiv``
+     - Periods of ``ck800``, ``ck400``, ``ck200`` (``ck1600`` cycles)
+     - 2 / 4 / 8
+     - 2 / 4 / 8
+     - 2 / 4 / 8
+     - 2 / 4 / 8
+     - 2 / 4 / 8
+     - ``clkdiv_phase``
+   * -
+     - Clock pin to output edge, longest (ps)
+     - none stated, judged by ``deser_words``
+     - 567 (ss)
+     - 593
+     - 405
+     - 331
+     - ``clkdiv_phase``
+   * - ``deser``
+     - Bit errors in bits compared, both halves
+     - 0
+     - 0 in 112
+     - 0 in 112
+     - 0 in 112
+     - 0 in 112
+     - ``deser_words``
+   * -
+     - Word set-up / hold at rising ``ck200`` (ns)
+     - none stated
+     - 2.48 / 2.36
+     - 2.47 / 2.45
+     - 2.60 / 2.36
+     - 2.60 / 2.36
+     - ``deser_words``
+   * - ``latch_dac``
+     - h1 threshold at code 31 (mV)
+     - at least 120, specification
+     - 122.3 (ff)
+     - **107.2**
+     - 167.7
+     - **105.3**
+     - ``dac``
+   * -
+     - h1 threshold at code 0 (mV)
+     - at most 1.9, specification
+     - 0.4 (ff)
+     - 0.0
+     - 0.4
+     - 0.4
+     - ``dac``
+   * -
+     - h1 codes with both decisions / non-rising steps
+     - 32 / 0, specification
+     - 32 / 0
+     - 32 / 0
+     - 32 / 0
+     - 32 / 0
+     - ``dac``
+   * -
+     - Offset threshold at code -32 / +31 (mV)
+     - about 35 / -35
+     - 36.6 / -35.3 (tt)
+     - 26.3 / -25.4
+     - 46.3 / -45.0
+     - 31.2 / -30.5
+     - ``dac``
+   * -
+     - Offset step (mV)
+     - about 1.2
+     - 1.14 to 1.26
+     - 0.82
+     - 1.45
+     - 0.98
+     - ``dac``
+   * -
+     - h1 tail VDS - VDSAT at full scale, 0.6 Vppd clock (mV)
+     - at least 50
+     - 77 (ss_lowr)
+     - 171
+     - 194
+     - 298
+     - ``dac_current``
+   * - ``dfe_core``, ``cml_latch``, ``cml_mux``
+     - Loop errors in compared bits
+     - 0, project
+     - 0 in 140
+     - 0 in 140
+     - 0 in 140
+     - 0 in 140
+     - ``loop``
+   * -
+     - Loop delay (ps)
+     - at most 250, project
+     - 198 (ss)
+     - 137
+     - 151
+     - 108
+     - ``loop``
+   * -
+     - Least VDS - VDSAT of latch and mux (mV)
+     - at least 50
+     - 72 (ss_lowr)
+     - 136
+     - 160
+     - 227
+     - ``latch_op``
+
+The ``loop`` figures at the crossings were made with ``dfe_core`` as a parent of ``cml_latch`` and
+``cml_mux``, before it was written flat. The ``dac`` and ``ck_buf_clock`` figures use the flat
+cell. ``dac_current`` takes ``vbn`` from a bench replica of the unit current, not from ``bias``.
+
+No bench here gives the specification's offset rows (residual after trim and samples out of
+range), because they need the mismatch bench, which is not built. The offset range from the
+``dac`` bench shrinks to about 25 mV either way at ss_cold, so the mismatch bench should run
+there too. Neither the lane nor the model ran at these corners, so the eye, energy and
+sampling-margin rows are not judged at them.
+
+Failed or missed
+----------------
+
+- **h1 range at -40 C with high R and C.** The top code gives 107.2 mV at ss_cold and 105.3 mV at
+  ff_highrc against the specification's 120 mV. The same devices at 100 C give 160.9 mV (ss), so
+  temperature is the main cause. At -40 C the sample pair has more gm for its current, and a DAC
+  current moves the threshold less. High R adds to it, because the replica then sets a lower unit
+  current (49.2 uA at ff_highrc against 64.8 uA at ff), and the threshold falls with it
+  (122.3 mV times the square root of 49.2/64.8 is 106.5 mV). The h1 full scale is 0.91 (ss_cold)
+  and 0.90 (ff_highrc) of the latch tail, against 0.99 at ss (``dac_current`` scaled to the unit
+  current of ``bias``, over the tail from ``latch_op``). Even a full share would leave about
+  118 mV at -40 C if the threshold grew in proportion. Codes, monotonicity and code 0 still meet
+  their rows.
+- **``ck1600`` duty cycle at ss_cold.** It is 42.9 % through ``ck_buf`` against 45 to 55 %. The
+  output inverter of ``cml2cmos`` (2.5/1 um) pulls ``ck1600`` up more slowly than it pulls it
+  down at ss and -40 C. ``ck1600`` rises 138 ps after ``buffer_mid`` falls and falls 99 ps after it
+  rises, where ss at 100 C gives 121 and 123 ps (the same deck with its waveforms written out).
+  The edges are slow (135 ps from 20 to 80 % on the rise), so the imbalance costs 6 points of
+  duty. The converter bench alone, driven from 390 Ohm, stays inside at 45.9 %.
+- **Replica OTA input pair out of saturation at ff_hot_lowv.** ``xinrep`` and ``xinref`` are
+  11 and 6 mV below VDSAT. For a saturated pair, VDS - VDSAT is its input level plus its
+  threshold less its drain level. At ff and 100 C the lvt pmos threshold is at its lowest, and at
+  1.71 V the input (0.278 vdd, 0.475 V) is at its lowest too, while the drains stay near ``vbn``
+  (0.78 V). The loop still regulates, at 14.26 mV/V against 14.11 to 14.28 at the locked corners.
+
+Met with little to spare, or not as the sizing notes state:
+
+- ``cal_short`` is 49.2 Ohm at ss_cold, 0.8 Ohm inside its limit.
+- The offset ends are 26.3 and -25.4 mV at ss_cold and the offset step is 0.82 mV, against about
+  35 mV either way and 1.14 to 1.26 mV in the DAC note.
+- The converter bench's clock duty cycle is 45.9 % at ss_cold, 0.9 point inside.
+- ``bias`` reaches 98 % of its unit current 33 ns after the 1 us ramp ends at ss_cold, where the
+  bias note has it before the ramp ends at every locked corner. It settles to its operating point.
+- ``clkdiv`` takes up to 593 ps from the clock pin to an output edge at ss_cold, 26 ps more than
+  at ss, and ``deser_words`` is still error-free with 2.45 ns of hold.
+- The CTLE output common mode is 1.383 V at ff_hot_lowv, 8 mV above the 1.375 V that
+  ``latch_op.sp`` checks.
