@@ -286,10 +286,11 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     if flagged:
         stage(f"training ended flagged: {', '.join(flagged)}")
 
+    # The DAC-off reference deck would be the same as in the first call, so its threshold is reused.
     stage(f"clocked threshold of h1 code {codes['h1']}")
     in_use = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
-                     [dac.Config("reference", dac="off"), dac.Config("in_use", h1=codes["h1"])])
-    threshold = in_use["in_use"] - in_use["reference"]
+                     [dac.Config("in_use", h1=codes["h1"])])
+    threshold = in_use["in_use"] - reference
 
     # the lane samples at the best phase for the threshold in use
     phase = pda.best_phase(pulse, threshold)
