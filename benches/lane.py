@@ -35,6 +35,9 @@ TRAINING_NOISE = 2e-3
 # Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
+# The whole lane runs with looser tolerances than the model's decks. Its steps are held at the
+# 10 ps tran step, and the lane's figures moved by less than 0.1 % against the default set.
+LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14 itl4=50 klu"
 
 
 class LaneError(RuntimeError):
@@ -68,7 +71,7 @@ def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False):
     saves += [f"v(xlane.{latch}_{side})" for latch in ("ep", "em", "op", "om") for side in "pn"]
     saves += [f"v(d_even_{i})" for i in range(8)] + [f"v(d_odd_{i})" for i in range(8)]
     deck = ("lane prbs7\n" + includes(netlist) + supplies() + channel_lines(data)
-            + lane_lines(clock, offsets, h1_code) + control(saves, stop))
+            + lane_lines(clock, offsets, h1_code) + control(saves, stop, options=LANE_OPTIONS))
     return deck, data, stop
 
 
