@@ -3,6 +3,7 @@
 import argparse
 import contextlib
 import os
+import resource
 import subprocess
 import sys
 
@@ -239,8 +240,21 @@ def write_words(path, odd, even, command):
             handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
 
 
+def child_cpu():
+    """User and system seconds of every finished simulator and Icarus run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+_stage_cpu = child_cpu()
+
+
 def stage(message):
-    print(f"lane: {message}", file=sys.stderr, flush=True)
+    global _stage_cpu
+    now = child_cpu()
+    print(f"lane: {message} [{now - _stage_cpu:.0f} CPU s since the last line, {now:.0f} in all]",
+          file=sys.stderr, flush=True)
+    _stage_cpu = now
 
 
 def h1_table(zero, top):
@@ -408,6 +422,7 @@ def main(argv=None):
     except Exception as error:  # every failure of a stage voids the run
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    stage("done")
     odd, even = figures.pop("words", (None, None))
     if args.record and odd is not None:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
