@@ -36,9 +36,10 @@ TRAINING_NOISE = 2e-3
 # Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
-# The whole lane runs with looser tolerances than the model's decks. Its steps are held at the
-# 10 ps tran step, and the lane's figures moved by less than 0.1 % against the default set.
-LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14 itl4=50 klu"
+# The whole lane runs with looser Newton and charge tolerances than the model's decks, which
+# takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and no figure of
+# the lane moved by 0.1 % at tt or ss.
+LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14 itl4=50 klu"
 
 
 class LaneError(RuntimeError):

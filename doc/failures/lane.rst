@@ -51,3 +51,32 @@ In the same run the ``dac`` bench gave no figures at any corner. Clocked through
 the lane's loads it costs about 20 CPU-minutes a corner, about 11 minutes of wall time with its
 two jobs on an idle machine and more on a loaded one, and its ``minutes = 10`` ended it. The
 limit is now 30 minutes.
+
+KLU stopped the clocked DAC decks
+---------------------------------
+
+With ``.option klu`` added, a clocked DAC deck of the model stage stopped 0.23 ps into its
+transient with "timestep too small" at ``clock_p``. Those decks keep ngspice's trapezoidal
+integration and default tolerances, as the ``dac`` bench runs them, and that set fails the same
+way in the whole lane. The DAC decks therefore keep the default sparse solver, and KLU is used
+only in the decks built by ``control()`` in ``sim/decks.py``, which carry Gear integration and the
+current and voltage floors. There it gives the same waveforms as the sparse solver.
+
+Device bypass moved the lane's energy
+-------------------------------------
+
+``.option bypass=1`` cut the CPU time of a 64-bit lane run by 11 % on top of KLU, but the energy
+per bit moved by -1.5 % and some latch decisions changed, because a bypassed transistor keeps
+currents from an earlier iteration. The lane runs without bypass.
+
+A longer maximum step lost a word at tt
+---------------------------------------
+
+A maximum step of 15 ps with the lane's looser tolerances cut the whole lane's timepoints by
+27 %, but at tt the compared bits fell from 240 to 224 and the eye moved by -0.7 %. The 15th
+rising edge of ``clk200`` after the count starts falls 3.7 ps before the deck's stop time at tt
+(89.5000 ns against 89.5037 ns), and the longer step delayed the divider by 4 ps, so the last word
+was no longer seen. At ss that edge falls after the stop time, which is why ss compares 224 bits.
+A 12 ps step kept the 240 bits but moved the edge by 1.5 ps and the eye by -0.35 %, so the lane
+keeps its 10 ps step. Any change that delays ``clk200`` by 4 ps at tt will take 16 bits off the
+count the same way.
