@@ -37,8 +37,8 @@ TRAINING_NOISE = 2e-3
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
 # The whole lane runs with looser Newton and charge tolerances than the model's decks, which
-# takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and no figure of
-# the lane moved by 0.1 % at tt or ss.
+# takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and the eye,
+# sampling margins, output timing and energy moved by less than 0.1 % at tt and ss.
 LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14 itl4=50 klu"
 
 
