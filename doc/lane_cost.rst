@@ -1,0 +1,166 @@
+Lane bench cost
+===============
+
+The lane bench (``benches/lane.py``) first runs its model stage: the front-end pulse from two
+transistor runs, the clocked DAC thresholds through ``ck_buf``, training in Icarus, the clocked
+threshold of the trained h1 code, the termination reference and the clock delay. It then runs the
+whole transistor lane (``cells/rx_lane.sp``) on 200 PRBS7 bits and the model's two worst-case
+patterns, 256 bits in all. Every figure on this page is from the schematic. CPU times are user
+plus system time of ngspice and Icarus, one thread each.
+
+Where the time goes
+-------------------
+
+Most of the bench's time is the whole-lane deck, and most of that is the two deserialisers and
+the clock divider, which hold about 980 of the lane's 1250 transistors. We ran a 64-bit lane deck
+at tt with ngspice's ``rusage all``, once as it is and once in a scratch copy of ``rx_lane``
+without ``xdes_even``, ``xdes_odd`` and ``xdiv`` (their outputs tied down through 1 MOhm).
+
+=================================  =========  ==========  ==========  ======  ======  =====  =====
+Deck (64 bits, tt, old options)    Equations  Timepoints  Iterations  Load s  Factor  Solve  CPU s
+=================================  =========  ==========  ==========  ======  ======  =====  =====
+whole lane                         7984       3803        14211       124     52      25     224
+without deserialisers and divider  2611       3795        11819       16      4.0     1.2    26
+whole lane with KLU                7984       3803        14212       97      11      3.5    134
+=================================  =========  ==========  ==========  ======  ======  =====  =====
+
+Without the CMOS logic the deck took the same number of timepoints, so the deserialisers do not
+set the time step. Half the steps sit at the 10 ps maximum, and the rest are cut short by the
+breakpoints of the bench clock and data edges. The logic costs its device evaluations at every
+Newton iteration, and its 5400 equations made the default sparse solver spend more time in
+factoring than the analog blocks spend in their evaluations.
+
+What was changed
+----------------
+
+The circuits, the stimulus, the saved vectors and the 10 ps step are as before. The lane deck
+already saved only what ``evaluate()`` reads.
+
+* The decks built by ``control()`` in ``sim/decks.py`` (whole lane, clock delay, termination
+  reference, front-end pulse) use the KLU solver. It factors the lane's matrix five times faster
+  than the default sparse solver, and the waveforms agree. A 64-bit lane run took the same 3803
+  timepoints, its latch-input samples and CMOS edge times agreed to 0.001 mV and 0.001 ps, and
+  the front-end pulse at tt agreed to 2 nV.
+* The whole-lane deck runs with ``reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14`` (the last is
+  ngspice's default) in place of ``reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15``. That
+  takes 17 % of the Newton iterations and 3 % of the timepoints off. A node near 1 V now
+  converges to 3 mV (2 mV from ``reltol`` and 1 mV from ``vntol``) where it did to 1 mV. The
+  model's decks keep the tighter set, so the pulse and the clock delay are computed as before.
+* The second call to ``clocked_thresholds`` measured the DAC-off reference again in a deck equal
+  to the first one. Its threshold is now reused, which saves three clocked runs, 40 to 50 CPU
+  seconds a corner.
+* Each progress line of the bench gives the CPU time of the stage before it.
+
+These were tried on the 64-bit deck, and the longer steps also on the 256-bit deck at tt. They
+were left out.
+
+============================  ================================================================
+Change                        Result
+============================  ================================================================
+maximum step 20 ps            14 % fewer timepoints, but 5 % more iterations and 739 steps
+                              rejected, so slower
+maximum step 15 ps            27 % fewer timepoints, but 240 compared bits fell to 224 at tt
+                              and the eye moved by -0.7 % (``doc/failures/lane.rst``)
+maximum step 12 ps            11 % fewer timepoints, but the eye moved by -0.35 % and the last
+                              ``clk200`` edge came 1.5 ps closer to the stop time
+trapezoidal integration       4.5 % fewer iterations, CMOS edges moved by 2 ps
+``bypass=1``                  11 % faster, energy per bit moved by -1.5 %
+``maxord=3``                  no change, the steps are held at 10 ps
+``reltol=3e-3``               1.4 % fewer iterations than ``reltol=2e-3``
+KLU in the clocked DAC decks  "timestep too small" at 0.23 ps (``doc/failures/lane.rst``)
+============================  ================================================================
+
+The clocked DAC decks of the model stage (``benches/dac.py``) are unchanged. They run with
+trapezoidal integration and default tolerances, as the ``dac`` bench does, and KLU fails there.
+
+CPU time before and after
+-------------------------
+
+The machine was shared with other simulations (a load of 5 to 7 on 8 cores), and under that load
+the same deck took up to 1.6 times the CPU time it took on an idle machine. Each comparison below
+was therefore run as a pair, old and new at the same time.
+
+The old bench is commit 4596637 and the new one is this branch. Both ran through ``run_lane``,
+the code path of ``python -m benches.lane --corner tt`` (and ``--corner ss``), with 200 PRBS7
+bits and the two 28-bit patterns (256 bits), from a scratch script that runs one simulator at a
+time and prints the CPU time of each stage. The whole-lane deck covers 89.5 ns (1 ns of lead,
+256 UI and 8.5 ns for the last words), and its CPU time per bit is that time over 256.
+
+====================================  ======  ======  ======  ======
+CPU seconds                           tt old  tt new  ss old  ss new
+====================================  ======  ======  ======  ======
+front-end pulse (two runs)            89      67      63      52
+clocked DAC thresholds, code ends     203     165     185     183
+training in Icarus                    6.3     5.3     6.1     5.7
+clocked threshold of the h1 code      85      37      81      41
+termination reference, clock delay    61      36      36      31
+whole-lane deck, 256 bits             846     418     777     388
+whole-lane deck per bit               3.30    1.63    3.03    1.51
+whole bench                           1291    729     1148    700
+whole bench, wall time (min)          21.7    12.2    19.2    11.7
+====================================  ======  ======  ======  ======
+
+The whole-lane deck took 0.49 of its old CPU time at tt and 0.50 at ss, and the whole bench 0.56
+and 0.61. The DAC step did not change, so its 20 % difference at tt is the machine's load, and
+the other tt model-stage rows carry that much noise. The ss pair started together and ran in
+step. On an idle machine at the start of this work, the old bench took 1050 CPU seconds at tt,
+759 of them in the whole-lane deck (2.96 a bit).
+
+Two more pairs of the whole-lane deck alone, made from the old bench's deck at tt with only the
+options changed, gave a ratio of 0.46 and 0.48.
+
+==========================================  ====  ==========  ==========  =====  =====
+Deck at tt, run side by side                Bits  Iterations  Timepoints  CPU s  Ratio
+==========================================  ====  ==========  ==========  =====  =====
+old options                                 256   42305       11610       822
+new options                                 256   35191       11248       377    0.46
+old options                                 64    14211       3803        313
+``abstol=1e-9 vntol=1e-4``, otherwise new   64    12793       3688        151    0.48
+==========================================  ====  ==========  ==========  =====  =====
+
+In the 256-bit pair the load, factor and solve times fell from 452, 199 and 106 seconds to 274,
+32 and 10 seconds.
+
+Lane figures before and after
+-----------------------------
+
+The bench pairs above printed these lane figures. The largest change of a figure with a limit is
+-0.06 % (the odd sampling margin at ss). Errors stayed 0 and the compared bits are unchanged.
+
+=====================  ======  ======  ======  ======  ==================
+Figure                 tt old  tt new  ss old  ss new  Largest change
+=====================  ======  ======  ======  ======  ==================
+errors                 0       0       0       0
+compared_bits          240     240     224     224
+spec_eye_mv            406.01  405.85  447.70  447.52  -0.04 %
+eye_samples            252     252     252     252
+sample_margin_even_ps  290.52  290.47  270.07  269.95  -0.04 %
+sample_margin_odd_ps   308.16  307.98  294.10  293.91  -0.06 %
+output_setup_ns        2.5830  2.5830  2.4877  2.4875  -0.01 %
+output_hold_ns         2.3605  2.3603  2.4302  2.4303  +0.01 %
+energy_pj_per_bit      11.395  11.396  8.2478  8.2500  +0.03 %
+eye_error_pct          1.806   1.767   2.719   2.679   -0.04 % of the eye
+dfe_decisions_even     0       0       0       0
+dfe_decisions_odd      0       0       0       0
+mean_term_mv           -0.212  -0.218  -0.273  -0.278  0.005 mV
+mean_clock_even_mv     -0.738  -0.825  -0.906  -1.115  0.21 mV
+mean_clock_odd_mv      -0.850  -0.887  -0.932  -1.014  0.08 mV
+h1_code                15      15      15      15
+h1_threshold_mv        49.835  49.835  60.890  60.890  0
+clock_delay_ps         99.47   99.38   122.94  122.89  -0.09 ps
+clock_start_ps         230.37  230.46  245.74  245.78  +0.09 ps
+=====================  ======  ======  ======  ======  ==================
+
+Three kinds of figure sit near zero, so their change is given against the quantity they are a
+fraction of. ``eye_error_pct`` is a fraction of the lane eye, and it moved by 0.04 % of the eye.
+The mean of the termination and of each latch clock is a fraction of its own swing (about
+0.7 Vppd at the termination and 0.9 to 1.1 Vppd on the latch clocks). The largest move, 0.21 mV
+on the even clock at ss, is 0.02 % of that swing and 2 % of the 10 mV limit of the bench's mean
+check. Most of it comes from ``vntol=1e-3``, because with ``vntol=1e-4`` the same mean moved by
+0.06 mV.
+
+The clock delay moved by 0.09 ps because KLU is also used in the clock deck, and the lane's clock
+start follows it. The model figures at tt are those of the old bench. At ss KLU moved the
+front-end pulse by a few microvolts, so the model's h1 cursor went from 60.6712 to 60.6732 mV and
+its eye at the ideal threshold from 441.974 to 441.971 mV. ``model_ctle_offset_mv`` stays below
+1e-6 mV, a numerical zero.
