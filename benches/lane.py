@@ -304,7 +304,8 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     if flagged:
         stage(f"training ended flagged: {', '.join(flagged)}")
 
-    # The DAC-off reference deck would be the same as in the first call, so its threshold is reused.
+    # The DAC-off reference deck of the first call would run again unchanged, so its threshold
+    # is reused.
     stage(f"clocked threshold of h1 code {codes['h1']}")
     in_use = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
                      [dac.Config("in_use", h1=codes["h1"])])

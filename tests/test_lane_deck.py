@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from benches import frontend, lane
+from model.pulse import Pulse
+from sim import decks, stimulus
+
+OFFSETS = dict.fromkeys(("off_ep", "off_en", "off_op", "off_on"), 0)
+
+
+def option_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".option"))
+
+
+def test_lane_deck_runs_gear_and_klu_at_its_10_ps_step():
+    deck, _, stop = lane.lane_deck("cells.spice", stimulus.prbs7(16), 2e-10, 15, OFFSETS)
+    options = option_line(deck).split()
+    assert "method=gear" in options and "klu" in options
+    # a longer step delays clk200 enough to lose the last word at tt
+    assert f"tran 1e-11 {stop + decks.STOP_NUDGE:g}" in deck.splitlines()
+
+
+def test_model_decks_keep_the_tight_tolerances():
+    clock, _ = lane.clock_deck("cells.spice")
+    pulse, _ = frontend.deck("cells.spice", stimulus.prbs7(40), stimulus.SWING)
+    for deck in (clock, pulse):
+        options = option_line(deck).split()
+        for option in ("method=gear", "abstol=1e-10", "vntol=1e-5", "chgtol=1e-15", "klu"):
+            assert option in options
+
+
+def triangles(*lobes, step=2.5e-12, stop=16e-9):
+    time = np.arange(0.0, stop, step)
+    response = np.zeros_like(time)
+    for apex, height, half in lobes:
+        response += height * np.clip(1 - np.abs(time - apex) / half, 0, None)
+    return Pulse(time, response, stimulus.UI)
+
+
+def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
+    found = {"reference": 1.0e-3, "h1_0": 1.2e-3, "h1_31": 0.140, "offset_min": 0.037,
+             "offset_max": -0.034, "in_use": 0.050}
+    calls = []
+
+    def clocked(netlist, header_text, vdd, folder, configs):
+        calls.append([config.name for config in configs])
+        return {config.name: found[config.name] for config in configs}
+
+    codes = {"h1": 15, "off_ep": 0, "off_en": 0, "off_op": 0, "off_on": 0, "flags": {}}
+    pulse = triangles((2e-9, 0.200, 150e-12), (2e-9 + stimulus.UI, 0.050, 150e-12))
+    monkeypatch.setattr(lane, "clocked", clocked)
+    monkeypatch.setattr(lane.frontend, "symbol_response", lambda *args, **kwargs: pulse)
+    monkeypatch.setattr("tb.train.find_codes", lambda params, folder: codes)
+
+    result = lane.run_model("", "cells.spice", str(tmp_path), 1.8, "tt")
+    assert calls[0].count("reference") == 1
+    assert calls[1:] == [["in_use"]]
+    assert result["threshold"] == pytest.approx(0.049)
