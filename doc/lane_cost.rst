@@ -121,10 +121,16 @@ old options                                 64    14211       3803        313
 In the 256-bit pair the load, factor and solve times fell from 452, 199 and 106 seconds to 274,
 32 and 10 seconds.
 
-On this branch, ``signoff sim signoff/rx.toml lane --corner tt`` printed the same lane figures as
-the tt run below and met every lane row. It took 689 CPU seconds in all, 352 of them in the
-whole-lane deck (1.38 a bit), and 10.2 minutes of wall time with two simulators at a time in the
-model stage.
+On this branch, ``signoff sim signoff/rx.toml lane --corner tt`` and ``--corner ss`` printed the
+same lane figures as the runs below and met every lane row. With two simulators at a time in the
+model stage they took these times.
+
+======  ===========  ===============  ===========  ==========
+Corner  Bench CPU s  Lane deck CPU s  Lane, a bit  Wall (min)
+======  ===========  ===============  ===========  ==========
+tt      689          352              1.38         10.2
+ss      825          423              1.65         12.5
+======  ===========  ===============  ===========  ==========
 
 Lane figures before and after
 -----------------------------
