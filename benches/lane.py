@@ -3,6 +3,7 @@
 import argparse
 import contextlib
 import os
+import resource
 import subprocess
 import sys
 
@@ -35,6 +36,10 @@ TRAINING_NOISE = 2e-3
 # Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
+# The whole lane runs with looser Newton and charge tolerances than the model's decks, which
+# takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and the eye,
+# sampling margins, output timing and energy moved by less than 0.1 % at tt and ss.
+LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14 itl4=50 klu"
 
 
 class LaneError(RuntimeError):
@@ -68,7 +73,7 @@ def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False):
     saves += [f"v(xlane.{latch}_{side})" for latch in ("ep", "em", "op", "om") for side in "pn"]
     saves += [f"v(d_even_{i})" for i in range(8)] + [f"v(d_odd_{i})" for i in range(8)]
     deck = ("lane prbs7\n" + includes(netlist) + supplies() + channel_lines(data)
-            + lane_lines(clock, offsets, h1_code) + control(saves, stop))
+            + lane_lines(clock, offsets, h1_code) + control(saves, stop, options=LANE_OPTIONS))
     return deck, data, stop
 
 
@@ -236,8 +241,21 @@ def write_words(path, odd, even, command):
             handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
 
 
+def child_cpu():
+    """User and system seconds of every finished simulator and Icarus run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+_stage_cpu = child_cpu()
+
+
 def stage(message):
-    print(f"lane: {message}", file=sys.stderr, flush=True)
+    global _stage_cpu
+    now = child_cpu()
+    print(f"lane: {message} [{now - _stage_cpu:.0f} CPU s since the last line, {now:.0f} in all]",
+          file=sys.stderr, flush=True)
+    _stage_cpu = now
 
 
 def h1_table(zero, top):
@@ -286,10 +304,12 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     if flagged:
         stage(f"training ended flagged: {', '.join(flagged)}")
 
+    # The DAC-off reference deck of the first call would run again unchanged, so its threshold
+    # is reused.
     stage(f"clocked threshold of h1 code {codes['h1']}")
     in_use = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
-                     [dac.Config("reference", dac="off"), dac.Config("in_use", h1=codes["h1"])])
-    threshold = in_use["in_use"] - in_use["reference"]
+                     [dac.Config("in_use", h1=codes["h1"])])
+    threshold = in_use["in_use"] - reference
 
     # the lane samples at the best phase for the threshold in use
     phase = pda.best_phase(pulse, threshold)
@@ -404,6 +424,7 @@ def main(argv=None):
     except Exception as error:  # every failure of a stage voids the run
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    stage("done")
     odd, even = figures.pop("words", (None, None))
     if args.record and odd is not None:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
