@@ -8,7 +8,7 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean layout layout-doc
+.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean layout extract layout-doc
 
 all: test
 
@@ -55,6 +55,12 @@ layout:
 		../../layout/dfe_core.tcl < /dev/null > magic.log 2>&1
 	@test -s build/layout/dfe_core.gds || { tail build/layout/magic.log; exit 1; }
 	@echo "layout: build/layout/dfe_core.mag and dfe_core.gds"
+
+# Magic extracts every finger on its own; the merged netlist has one instance per device
+extract: layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract layout/extract.toml dfe_core
+	@mkdir -p build/pex
+	python3 layout/merge.py build/extracted/dfe_core.spice build/pex/dfe_core.spice
 
 layout-doc: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/dfe_core.gds doc/dfe_core_layout.png
