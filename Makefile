@@ -65,7 +65,8 @@ extract: layout
 layout-doc: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/dfe_core.gds doc/dfe_core_layout.png
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done extract
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/dfe_core.toml
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/rx.toml
 
 clean:

@@ -6,9 +6,10 @@ when every decision it makes sees the input 25 mV above or below the threshold o
 that the select picks. That is a 50 mV speculative eye centred on the threshold in use, with h1
 at mid-range (code 16 of 0..31). It holds the row ``core_decisions`` of
 ``signoff/dfe_core.toml``: ``core.errors`` at most 0, over at least 127 compared decisions.
-Because the deck names the core as a cell, sign-off runs it on the core's extracted layout once
-that is drawn. Until then it runs on the schematic, and every figure below is from the
-schematic.
+The core is the only cell of that configuration, so sign-off runs the deck on the core's
+extracted netlist. The blocks around it (``bias``, ``ck_buf``, the two ``latch_dac`` cells, the
+converter and the second core's alignment latch) are the bench's fixtures, which the deck
+includes from their schematics, as no other block is drawn yet.
 
 Circuit around the core
 -----------------------

@@ -329,3 +329,39 @@ Met with little to spare, or not as the sizing notes state:
   at ss, and ``deser_words`` is still error-free with 2.45 ns of hold.
 - The CTLE output common mode is 1.383 V at ff_hot_lowv, 8 mV above the 1.375 V that
   ``latch_op.sp`` checks.
+
+After the layout
+----------------
+
+Once ``dfe_core`` was drawn, the two runs that bear on it were repeated at the crossings on its
+extracted netlist (``build/pex/dfe_core.spice``), from a scratch configuration like the first one
+that gives ``dfe_core`` its layout and extracted keys as ``signoff/rx.toml`` does. The other
+blocks are schematics as before.
+
+=======================================  ============  ========  ===========  =========
+Figure (extracted core)                  Limit         ss_cold   ff_hot_lowv  ff_highrc
+=======================================  ============  ========  ===========  =========
+Loop errors in compared bits (``loop``)  0             0 in 140  0 in 140     0 in 140
+Loop delay, ps (``loop``)                at most 250   148.6     165.7        119.2
+Top h1 code, mV (``dac_top``)            at least 120  119.85    not run      124.89
+=======================================  ============  ========  ===========  =========
+
+``dac_top`` is ``python3 -m benches.dac --top-only``: the top code and the DAC-off reference
+alone, searched as the ``dac`` bench searches them. By then the bench had changed its reset to
+40 mV under each level (``doc/failures/dac.rst``), and it runs Gear with the lane's tolerance
+floors. The top code reads higher than the 107.2 and 105.3 mV of the first table, which came
+from the flat schematic without wire loads and with the reset tied to the search window. At
+ff_highrc it now meets the row. At ss_cold it is 0.15 mV short, which is under the search's
+0.4 mV resolution but still a miss.
+
+We tried one mend for the h1 range: a 7 um sample pair in every latch in place of 10 um. It
+gave 140.0 mV at ss_cold on the extracted core, but at ss (100 C) the top code then draws so
+nearly all of the latch tail that its threshold followed the previous input by more than 20 mV
+and the ``dac`` bench could not bracket it, so we went back to 10 um. The case stays as the row
+``h1_range_cold`` in ``signoff/rx.toml`` (the ``dac_top`` bench at ss with ``at = {temp =
+[-40]}``), unmet and listed in ``signoff/pending``. The ff_highrc case needs a corner with high R
+and C, which ``at`` cannot give, so it stays a run outside CI.
+
+The ``ck1600`` duty cycle at ss_cold and the bias replica's input pair at ff_hot_lowv are not
+mended. Both blocks still work there (the deserialisers are error-free and the replica
+regulates), and both are listed in ``signoff/pending`` with the mend that a copy showed.

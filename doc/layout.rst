@@ -165,6 +165,22 @@ drawing, and leaves 34 ps to the row. The mux delay is measured on a 1 ps grid f
 output's crossing to the mux output's, and at tt and ff no bit shows the mux output crossing
 later than the latch output.
 
+Extracted netlist
+-----------------
+
+Magic extracts every finger as a transistor of its own, so the drawn core came out as 180
+transistors where the schematic has 46 instances. ngspice evaluates each one, and a clocked
+``dac`` deck with two extracted cores took about 320 CPU-seconds, four times its schematic time.
+``make extract`` runs ``signoff extract`` on the layout (through ``layout/extract.toml``, which
+lists the layout alone) and then ``layout/merge.py``, which joins fingers that share all four
+terminals, model, W and L into one instance with ``m`` fingers and the fingers' mean junction
+areas and perimeters, so the totals are unchanged. A finger drawn the other way round has its
+drain and source, and their areas, swapped first. Capacitors and resistors are kept as Magic
+wrote them. The result, ``build/pex/dfe_core.spice`` with 35 transistor instances, is the
+``extracted`` netlist of both sign-off configurations, which check that it matches the schematic
+and holds Magic's capacitance. On the same inputs the merged and unmerged netlists gave the same
+loop delay at ss (216.4 ps) and the same top h1 code at ss and −40 C (119.85 mV).
+
 Commands
 --------
 
@@ -173,8 +189,11 @@ Command                                                     What it does
 ==========================================================  ==========================================
 ``make layout``                                             draws ``build/layout/dfe_core.mag`` and
                                                             ``dfe_core.gds`` (Magic in batch, 2 s)
+``make extract``                                            and extracts it into
+                                                            ``build/pex/dfe_core.spice``, fingers
+                                                            merged
 ``make layout-doc``                                         and plots ``doc/dfe_core_layout.png``
-``signoff extract signoff/dfe_core.toml dfe_core``          extraction and match in seconds, writes
+``signoff extract layout/extract.toml dfe_core``            Magic's extraction and match in seconds,
                                                             ``build/extracted/dfe_core.spice``
 ``signoff run signoff/dfe_core.toml --only drc,lvs,pex``    DRC, LVS and extraction of the block
 ``signoff sim signoff/rx.toml loop --corner ss``            loop bench on the extracted block

@@ -150,9 +150,11 @@ that the latch has almost no gain left there. Its threshold then followed the pr
 above 224 mV after a reset at 40 mV, below 221 mV after one at 200 mV, and the ``dac`` bench's
 search could not bracket it. We went back to 10 um. A fix must make the DAC's share of the tail
 the same at every corner, for example step tails whose drain follows the latch tail's, so that
-the cold corners can take a larger share without the hot ones reaching the tail. The top code at
-ss and −40 C is a row of its own (``h1_range_cold``, bench ``dac_top``) and stays in
-``signoff/pending``, and the ff crossing with high R and C is run outside CI.
+the cold corners can take a larger share without the hot ones reaching the tail. On the extracted core,
+with the reset 40 mV under each level, the 10 um pair gives 119.85 mV at ss and −40 C and
+124.89 mV at ff with high R and C (``doc/crossed_corners.rst``). The top code at ss and −40 C is a
+row of its own (``h1_range_cold``, bench ``dac_top``) and stays in ``signoff/pending``, and the ff
+crossing with high R and C is run outside CI.
 
 Clocked deck stops at its first step
 ------------------------------------

@@ -92,3 +92,21 @@ The level-shift straps belong to the mux cell. In the redrawn top level the shor
 the labels of ``selp`` and ``seln`` were first left out, so the labels lay on the mux cell's metal
 only, and ``signoff extract`` refused the block because the ports had no label on a drawn shape of
 the top cell. The top cell draws an m4 piece under each of these labels again.
+
+Every finger a transistor of its own
+------------------------------------
+
+With the core extracted into the lane, the ``dac`` bench at ss ran past its 30-minute limit and
+stopped. Magic extracts each finger of a multi-finger device as a separate transistor, so each
+core had 180 transistors where the schematic has 46 instances (the tails alone are 16 each), and
+an eight-segment clocked deck took about 320 CPU-seconds whatever the integration options. The
+parallel fingers are now merged into one instance with ``m`` fingers by ``layout/merge.py``,
+which keeps their total junction areas and every capacitor, and the merged netlist is the one
+that the configurations simulate (``doc/layout.rst``, extracted netlist).
+
+Lane stage stopped on the first extraction
+------------------------------------------
+
+The first drawing's extraction made the lane's model stage stop at ss: the top h1 code's
+clocked threshold depended on the reset level before it, and the search could not bracket it
+(``doc/failures/dac.rst``, reset level). The ``dac`` bench now resets 40 mV under each level.

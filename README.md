@@ -86,12 +86,16 @@ Two commands do all the set-up on a fresh machine with the PDK, ngspice and `sig
 | `make lane` | builds the Python environment and runs the whole transistor lane at tt (`CORNER=ss` and so on for the others) |
 | `make test` | builds the Python environment and runs the tests |
 
-`make model` runs the model bench alone (pulse, DAC thresholds, training and the model's eye),
-`make rtl` synthesises `rx_ctrl` with Yosys and fails on a latch, `make logic` runs the logic's
-cocotb cases, `make sizing` runs every sizing deck at the four corners, `make loop` runs the
-two-half DFE loop bench, `make eye` plots the eye of the last `make lane` run, `make channel`
-regenerates the channel subcircuit and its plot, and `make signoff` runs the sign-off. A wrong
-corner name or a missing `PDK_ROOT` stops a run with one line.
+`make layout` draws the DFE core in Magic, `make extract` extracts it into the netlist that the
+sign-off simulates, and `make layout-doc` plots it. `make model` runs the model bench alone
+(pulse, DAC thresholds, training and the model's eye), `make rtl` synthesises `rx_ctrl` with
+Yosys and fails on a latch, `make logic` runs the logic's cocotb cases, `make sizing` runs every
+sizing deck at the four corners, `make loop` runs the two-half DFE loop bench, `make eye` plots
+the eye of the last `make lane` run, `make channel` regenerates the channel subcircuit and its
+plot, and `make signoff` runs the sign-off. `make lane`, `make model` and `make loop` build their
+netlists from `cells/`, so they simulate the core's schematic; `signoff sim signoff/rx.toml lane
+--corner tt` runs the lane on the extracted core. A wrong corner name or a missing `PDK_ROOT`
+stops a run with one line.
 
 The project needs `signoff`, the sign-off command of this workplace. It judges every row of the
 specification from the benches here, and only a run whose last line is `SIGNOFF PASS` is signed
@@ -100,8 +104,10 @@ prints `signoff/pending`.
 
 ## Blocks
 
-Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`; `dfe_core` and
-`rx_lane` are parents that the decks include.
+Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`, and `rx_lane` is
+the parent that the decks include. `dfe_core` is drawn (`layout/dfe_core.tcl`, `doc/layout.rst`),
+and every sign-off bench simulates its extracted netlist; `cml_latch` and `cml_mux` stay listed
+for the alignment latch and the block benches.
 
 | Block | Contents |
 |---|---|
@@ -112,7 +118,7 @@ Each block is one file in `cells/`. The leaves are listed in `signoff/rx.toml`; 
 | `cml_latch` | CML latch, used as speculative, retiming and alignment latch |
 | `cml_mux` | symmetric source-coupled 2:1 mux with a level-shifted select |
 | `latch_dac` | clocked current DAC, 6-bit signed offset on `qp qn`, 5-bit h1 on `hp hn` |
-| `dfe_core` | one half: two speculative latches, mux, retiming latch |
+| `dfe_core` | one half: two speculative latches, mux, retiming latch, written flat and drawn |
 | `ck_buf` | clock termination, receiver and two AC-coupled latch clock drivers |
 | `cml2cmos` | CML to CMOS converter for both data halves and the clock |
 | `deser` | 1:8 shift register on `ck1600` with an output register |
@@ -246,6 +252,13 @@ No behavioural stand-ins are used in the lane: it is closed directly on the tran
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/logic.rst`: the logic, its registers, training sequence and testbench cases.
 - `doc/model.rst`: the link model, its pulse and peak-distortion analysis.
+- `doc/layout.rst`: the DFE core's layout, its rows, its extracted wire loads against the
+  schematic's estimates, and the loop delay on the extraction; `doc/dfe_core_layout.png` is its
+  plot (`make layout-doc`).
+- `doc/core_bench.rst`: the bench of the drawn core alone (`core_decisions`).
+- `doc/crossed_corners.rst`: each block's shortest bench at the crossings of the specification's
+  ranges that the locked corners miss.
+- `doc/lane_cost.rst`: where the lane bench's CPU time goes, before and after.
 - `doc/channel_loss.png`: the channel's SDD21 and pulse response (`make channel`).
 - `doc/lane_eye.png`: the latch inputs of a tt lane run folded on the even latch clock
   (`make eye-doc` after `make lane`, schematic; `make eye` writes to `build/`).
