@@ -400,6 +400,19 @@ def _run(deck, folder, header_text):
         raise DacError(str(error)) from error
 
 
+def measured_only(record):
+    """The measured levels of a (levels, decisions, held) record that alternates reset and level.
+
+    A reset 40 mV under a level near the threshold has a history of its own and would blur the fit.
+    """
+    levels, decisions, held = (np.asarray(part) for part in record)
+    if not levels.size == decisions.size == held.size or levels.size % 2:
+        raise DacError("record does not alternate reset and measured cycles")
+    if not np.allclose(levels[1::2] - levels[0::2], RESET_BELOW):
+        raise DacError("reset cycles are not 40 mV under their levels")
+    return levels[1::2], decisions[1::2], held[1::2]
+
+
 def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, dac):
     """One transient over the segments; returns the decision records in segment order and the
     smallest peak-to-peak latch clock over the measured cycles."""
@@ -413,9 +426,9 @@ def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments,
     records = []
     for config, first, levels in windows:
         qp, qn = OUTPUTS[config.latch]
-        records += decisions_from_waves(time, waves["v(cke_n)"], waves["v(cke_p)"], waves[f"v({qp})"],
-                                        waves[f"v({qn})"], waves["v(dp)"], waves["v(dn)"],
-                                        [(first, levels)])
+        records += [measured_only(record) for record in decisions_from_waves(
+            time, waves["v(cke_n)"], waves["v(cke_p)"], waves[f"v({qp})"], waves[f"v({qn})"],
+            waves["v(dp)"], waves["v(dn)"], [(first, levels)])]
     clock = waves["v(cke_n)"] - waves["v(cke_p)"]
     start = windows[0][1] - PERIOD
     swings = []

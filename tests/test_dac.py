@@ -404,3 +404,25 @@ def test_top_only_without_sign_off_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert dac.main(["--top-only"]) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_measured_only_keeps_the_levels_after_their_resets(order):
+    measured = np.array([0.010, 0.012, 0.014])[::order]
+    levels = np.ravel(np.column_stack([measured - dac.RESET_BELOW, measured]))
+    decisions = np.array([0, 0, 0, 1, 1, 1])
+    held = np.arange(6) * 0.1
+    kept = dac.measured_only((levels, decisions, held))
+    assert np.allclose(kept[0], measured)
+    assert list(kept[1]) == [0, 1, 1]
+    assert np.allclose(kept[2], [0.1, 0.3, 0.5])
+
+
+@pytest.mark.parametrize("record", [
+    (np.array([0.0, 0.04, 0.01]), np.array([0, 1, 0]), np.zeros(3)),
+    (np.array([0.0, 0.03]), np.array([0, 1]), np.zeros(2)),
+    (np.array([0.0, 0.04]), np.array([0, 1, 1]), np.zeros(2)),
+])
+def test_measured_only_refuses_a_record_that_does_not_alternate(record):
+    with pytest.raises(DacError):
+        dac.measured_only(record)
