@@ -175,3 +175,21 @@ start follows it. The model figures at tt are those of the old bench. At ss KLU 
 front-end pulse by a few microvolts, so the model's h1 cursor went from 60.6712 to 60.6732 mV and
 its eye at the ideal threshold from 441.974 to 441.971 mV. ``model_ctle_offset_mv`` stays below
 1e-6 mV, a numerical zero.
+
+On the extracted core
+---------------------
+
+With ``dfe_core`` drawn, the lane simulates its extraction with the fingers merged
+(``doc/layout.rst``). In the clean-clone ``.ci/run`` of commit b1b6fff the bench's own progress
+lines gave, for 256 bits on one thread:
+
+==========================  ======  ======  ======  =======
+CPU s (extracted core)      tt      ss      ff      ss_lowr
+==========================  ======  ======  ======  =======
+Whole-lane deck             387     370     400     363
+Whole bench                 892     861     908     816
+==========================  ======  ======  ======  =======
+
+That is 1.4 to 1.6 CPU-seconds a bit in the whole-lane deck, about half the schematic's 3 s a
+bit before the changes above. Magic's unmerged netlist would have made every core four times as
+costly to evaluate.

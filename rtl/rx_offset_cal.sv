@@ -10,7 +10,9 @@
 module rx_offset_cal #(
   parameter int unsigned SettleWords = 4,
   parameter int unsigned VoteWords   = 4,
-  parameter int unsigned CheckCodes  = 3,
+  // Five codes are 2.5 sigma of 2 mV rms input noise at the smallest offset step (1.2 mV), so a
+  // quiet latch passes the vote check whatever the seed.
+  parameter int unsigned CheckCodes  = 5,
   parameter int unsigned Tolerance   = 4
 ) (
   input  logic        clk_i,

@@ -80,3 +80,17 @@ was no longer seen. At ss that edge falls after the stop time, which is why ss c
 A 12 ps step kept the 240 bits but moved the edge by 1.5 ps and the eye by -0.35 %, so the lane
 keeps its 10 ps step. Any change that delays ``clk200`` by 4 ps at tt will take 16 bits off the
 count the same way.
+
+Training flagged noisy at ss on the extracted core
+--------------------------------------------------
+
+In the clean-clone run of commit 700ef86 the training at ss ended in failure with the flag
+``noisy_on``, so ``training_flags`` read 1 there, h1 stayed at code 0 and ``off_on`` at −1. The
+offset calibration checks that the votes three codes either side of the trip point are unanimous
+within four of 64. The model gives the latch input 2 mV rms of noise, and on the extracted core
+the offset step at ss is 1.26 mV, so three codes are only 1.9 sigma and about 2 of 64 votes
+go the wrong way on average. Passing the check is then a matter of the seed, and the earlier
+runs passed by chance. The check distance in ``rx_offset_cal`` (``CheckCodes``) is now five
+codes, 2.5 sigma at the smallest step. With it the model bench at ss ended with no flag
+(``signoff sim signoff/rx.toml model --corner ss``), and the logic bench's 16 cases passed, the
+live data through the short still flagged. The whole ``.ci/run`` has not been rerun since.

@@ -67,8 +67,10 @@ the tracking estimate (``doc/failures/dac.rst`` has the reason).
 The step devices use the unit tail's 0.5 um length so that they follow the replica bias. The h1
 step is 0.48 of a unit and the offset step is 0.16 of a unit at tt. The h1 full scale was set at
 ff (−40 C), where the latch gains most, with a bench clock of 0.6 to 1.0 Vppd. Clocked through
-``ck_buf`` as in the lane, the top code gives 122 mV at ff, which meets the specification's
-120 mV but not the 135 mV we aim for. It cannot simply be widened, because the top code already
+``ck_buf`` as in the lane, the top code gave 122 mV at ff on the schematic with estimated wire
+loads. On the extracted core, with each level measured after a reset 40 mV under it, it gives
+136.8 mV at ff and 171 to 174 mV at ss and ss_lowr (``.ci/run`` of commit 700ef86), over the
+135 mV we aim for, and 120.4 mV at ss and −40 C. It cannot simply be widened, because the top code already
 draws 0.99 of the latch tail at ss (``doc/failures/dac.rst``). The offset step was set at ss_lowr
 to about 1.5 mV with a 0.6 Vppd clock. Through ``ck_buf`` it is 1.14 to 1.26 mV, which leaves the
 trim residual near 0.6 mV and a range of at least ±35 mV.
