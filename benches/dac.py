@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sim import spice, stimulus
+from sim.decks import FLOORS
 from sim.corners import CORNERS, CornerError, header
 from sim.measure import MeasureError, crossings, sample
 
@@ -377,9 +378,10 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
             volts = [(t, vdd * level) for t, level in points]
             lines += [f"vcode_{pin} {pin}_src 0 {_pwl(volts)}", f"rcode_{pin} {pin}_src {pin} {CODE_OHMS}"]
 
-    # Gear and the lane's tolerance floors: with the trapezoidal rule the first step fails
-    # ("timestep too small") at ss and -40 C, and with Gear alone at ss.
-    lines += [".option method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50", ".control", "save " + " ".join(SIGNALS),
+    # Gear and the lane's tolerance floors, without KLU, which stops these decks at their
+    # first step: with the trapezoidal rule that step fails ("timestep too small") at ss and
+    # -40 C, and with Gear alone at ss.
+    lines += [f".option {FLOORS}", ".control", "save " + " ".join(SIGNALS),
               f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", "write clocked.raw", ".endc", ".end"]
     windows = [(config, hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:])
                for config, start, levels in plan]
@@ -403,13 +405,13 @@ def _run(deck, folder, header_text):
 def measured_only(record):
     """The measured levels of a (levels, decisions, held) record that alternates reset and level.
 
-    A reset 40 mV under a level near the threshold has a history of its own and would blur the fit.
+    A reset under a level near the threshold has a history of its own and would blur the fit.
     """
     levels, decisions, held = (np.asarray(part) for part in record)
     if not levels.size == decisions.size == held.size or levels.size % 2:
         raise DacError("record does not alternate reset and measured cycles")
     if not np.allclose(levels[1::2] - levels[0::2], RESET_BELOW):
-        raise DacError("reset cycles are not 40 mV under their levels")
+        raise DacError(f"reset cycles are not {RESET_BELOW * 1e3:g} mV under their levels")
     return levels[1::2], decisions[1::2], held[1::2]
 
 

@@ -81,7 +81,8 @@ def includes(netlist):
 # Gear with a 0.1 nA and 10 uV floor: with the default tolerances the lane's first step
 # after the operating point fails with "timestep too small". KLU gives the same waveforms as
 # the default sparse solver and factors the whole lane's 8000 equations five times faster.
-OPTIONS = "method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50 klu"
+FLOORS = "method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50"
+OPTIONS = FLOORS + " klu"
 
 
 def control(saves, stop, step=10e-12, raw="run.raw", options=OPTIONS):
