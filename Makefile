@@ -49,6 +49,8 @@ build/sizing/%.log: $(VENV)/done
 	mv $@.part $@
 
 layout:
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
+		{ echo "layout: PDK_ROOT does not hold sky130A; point it at the folder that does"; exit 1; }
 	rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
