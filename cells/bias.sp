@@ -12,7 +12,7 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.3
 xtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica OTA
-* lvt, 25 uA each at a 0.5 V input level
+* lvt, 25 uA each at a 0.585 V input level
 * The pair bulk goes to vdd, not to ptail. Body effect lifts VSG by about 0.1 V, which keeps
 * the pair saturated with its drains near vbn at ss.
 xinrep nd rep ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -24,14 +24,17 @@ xloaddiode nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 p
 xloadout vbn nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * replica tail and load
-* 2 tail units, 100 uA at tt
+* 2 tail units, 101 uA at tt with the drain at 0.585 V
 xrep rep vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 13 kOhm, 1.3 V at 100 uA, replica drain at 0.5 V
-xrrep vdd rep sky130_fd_pr__res_generic_po w=1 l=254.6
+* 12.0 kOhm, 1.215 V at tt
+* The load is 1.3 % under 0.675 vdd over 100 uA. At 0.585 V the replica draws about 1 % more per
+* unit than a lane tail at 0.5 V, so it carries 101 uA to give the lane tails 50 uA.
+xrrep vdd rep sky130_fd_pr__res_generic_po w=1 l=234.8
 
-* replica reference at 0.278 vdd
-* 26 kOhm
-xrtop vdd ref sky130_fd_pr__res_generic_po w=1 l=509.2
+* replica reference at 0.325 vdd
+* The tap is this high to keep the OTA input pair 50 mV out of triode at ff, 100 C and 1.71 V.
+* 20.8 kOhm
+xrtop vdd ref sky130_fd_pr__res_generic_po w=1 l=406.7
 * 10 kOhm
 xrbot ref vss sky130_fd_pr__res_generic_po w=1 l=195.8
 

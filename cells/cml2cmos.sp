@@ -24,12 +24,13 @@ xamp_n amp_out stage_n tail_amp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.
 xtail_amp tail_amp reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 180 uA sets the slew of amp_out
 
 * output inverters
-* amp_out swings from about 0.3 V to vdd, so the first inverter trips high. Its p/n ratio sets
-* the clock duty cycle, and 1.7/0.42 centres it over the corners.
-xinv1_p buffer_mid amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xinv1_n buffer_mid amp_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on amp_out
-xinv2_p out buffer_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ drives about 30 fF on ck1600
-xinv2_n out buffer_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down for the same 30 fF
+* amp_out swings from about 0.3 V to vdd, so the first inverter trips high. The inverters set the
+* clock duty cycle. They are sized for fast edges, because at ss and -40 C the rising edge of
+* ck1600 is the slow one and slow edges turn that into several points of duty cycle.
+xinv1_p buffer_mid amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ 4 times n, trips high on amp_out
+xinv1_n buffer_mid amp_out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum, edge rate into xinv2
+xinv2_p out buffer_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 2.3 times n, centres the ck1600 duty cycle over the corners
+xinv2_n out buffer_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down about 35 fF on ck1600
 
 * wires
 cw_reference reference vss 3f $ wire estimate

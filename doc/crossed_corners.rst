@@ -305,26 +305,30 @@ Failed or missed
   current of ``bias``, over the tail from ``latch_op``). Even a full share would leave about
   118 mV at -40 C if the threshold grew in proportion. Codes, monotonicity and code 0 still meet
   their rows.
-- **``ck1600`` duty cycle at ss_cold.** It is 42.9 % through ``ck_buf`` against 45 to 55 %. The
-  output inverter of ``cml2cmos`` (2.5/1 um) pulls ``ck1600`` up more slowly than it pulls it
-  down at ss and -40 C. ``ck1600`` rises 138 ps after ``buffer_mid`` falls and falls 99 ps after it
-  rises, where ss at 100 C gives 121 and 123 ps (the same deck with its waveforms written out).
-  The edges are slow (135 ps from 20 to 80 % on the rise), so the imbalance costs 6 points of
-  duty. The converter bench alone, driven from 390 Ohm, stays inside at 45.9 %.
-- **Replica OTA input pair out of saturation at ff_hot_lowv.** ``xinrep`` and ``xinref`` are
-  11 and 6 mV below VDSAT. For a saturated pair, VDS - VDSAT is its input level plus its
-  threshold less its drain level. At ff and 100 C the lvt pmos threshold is at its lowest, and at
-  1.71 V the input (0.278 vdd, 0.475 V) is at its lowest too, while the drains stay near ``vbn``
-  (0.78 V). The loop still regulates, at 14.26 mV/V against 14.11 to 14.28 at the locked corners.
+- **``ck1600`` duty cycle at ss_cold** (mended, see below). It was 42.9 % through ``ck_buf``
+  against 45 to 55 %. The output inverter of ``cml2cmos`` (2.5/1 um) pulled ``ck1600`` up more
+  slowly than it pulled it down at ss and -40 C. ``ck1600`` rose 138 ps after ``buffer_mid`` fell
+  and fell 99 ps after it rose, where ss at 100 C gave 121 and 123 ps (the same deck with its
+  waveforms written out). The edges were slow (135 ps from 20 to 80 % on the rise), so the
+  imbalance cost 6 points of duty. The converter bench alone, driven from 390 Ohm, stayed inside
+  at 45.9 %.
+- **Replica OTA input pair out of saturation at ff_hot_lowv** (mended, see below). ``xinrep``
+  and ``xinref`` were 11 and 6 mV below VDSAT. For a saturated pair, VDS - VDSAT is its input
+  level plus its threshold less its drain level. At ff and 100 C the lvt pmos threshold is at its
+  lowest, and at 1.71 V the input (then 0.278 vdd, 0.475 V) was at its lowest too, while the
+  drains stay near ``vbn`` (0.78 V). The loop still regulated, at 14.26 mV/V against 14.11 to
+  14.28 at the locked corners.
 
 Met with little to spare, or not as the sizing notes state:
 
 - ``cal_short`` is 49.2 Ohm at ss_cold, 0.8 Ohm inside its limit.
 - The offset ends are 26.3 and -25.4 mV at ss_cold and the offset step is 0.82 mV, against about
   35 mV either way and 1.14 to 1.26 mV in the DAC note.
-- The converter bench's clock duty cycle is 45.9 % at ss_cold, 0.9 point inside.
-- ``bias`` reaches 98 % of its unit current 33 ns after the 1 us ramp ends at ss_cold, where the
-  bias note has it before the ramp ends at every locked corner. It settles to its operating point.
+- The converter bench's clock duty cycle was 45.9 % at ss_cold, 0.9 point inside (49.9 % after
+  the mend below).
+- ``bias`` reached 98 % of its unit current 33 ns after the 1 us ramp ends at ss_cold, where the
+  bias note has it before the ramp ends at every locked corner (84 ns after the mend below). It
+  settles to its operating point.
 - ``clkdiv`` takes up to 593 ps from the clock pin to an output edge at ss_cold, 26 ps more than
   at ss, and ``deser_words`` is still error-free with 2.45 ns of hold.
 - The CTLE output common mode is 1.383 V at ff_hot_lowv, 8 mV above the 1.375 V that
@@ -362,6 +366,133 @@ and the ``dac`` bench could not bracket it, so we went back to 10 um. The case s
 [-40]}``), unmet and listed in ``signoff/pending``. The ff_highrc case needs a corner with high R
 and C, which ``at`` cannot give, so it stays a run outside CI.
 
-The ``ck1600`` duty cycle at ss_cold and the bias replica's input pair at ff_hot_lowv are not
-mended. Both blocks still work there (the deserialisers are error-free and the replica
-regulates), and both are listed in ``signoff/pending`` with the mend that a copy showed.
+Mends of the clock converter and the bias replica
+-------------------------------------------------
+
+The ``ck1600`` duty cycle at ss_cold and the replica's input pair at ff_hot_lowv were then mended
+in the cells, at commit 757a773 with uncommitted changes:
+
+- ``cml2cmos``: the output inverters went from 1.7/0.42 and 2.5/1 um to 3.4/0.84 and 4.6/2 um.
+  Faster edges leave less of the slow cold pull-up in the duty cycle, and the second inverter's
+  ratio centres what remains (``doc/failures/clock.rst``).
+- ``bias``: the reference tap went from 0.278 to 0.325 vdd and the replica load from 13 to
+  12.0 kOhm, which keeps the lane's unit current within 0.14 % of its old value at every corner
+  (``doc/failures/bias.rst``).
+
+The crossings were rerun on the schematics in ``cells/`` from a scratch configuration like the
+first one, with ``signoff sim CONFIG BENCH --corner ss_cold,ff_hot_lowv,ff_highrc -j 1``, and the
+locked corners with ``python3 -m sim.spice DECK --corner CORNER``. Before that the two converter
+decks got the real ``ck1600`` pins of ``clkdiv`` and ``deser`` (0.64/1.28 um with their clock
+drivers, where they had 0.42/0.84 um inverters), so the before column here is the old cell on
+the corrected decks and differs a little from the first table. ``cml2cmos_data`` now runs with
+Gear, because with the new inverters the trapezoidal method stops at ff with "timestep too
+small". Its before figures are the trapezoidal ones of the first table and the clock sizing
+note. At tt, where both methods run, they agree within 0.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11 11
+
+   * - Figure, before / after
+     - tt
+     - ss
+     - ff
+     - ss_lowr
+     - ss_cold
+     - ff_hot_lowv
+     - ff_highrc
+   * - ``ck1600`` duty cycle through ``ck_buf`` (%), ``ck_buf_clock``
+     - 50.5 / 51.5
+     - 51.2 / 52.8
+     - 49.8 / 50.8
+     - 47.2 / 49.8
+     - **41.9** / 47.7
+     - 52.1 / 52.0
+     - 51.7 / 52.8
+   * - Converter clock duty cycle, four cases (%), ``cml2cmos_clock``
+     - 50.5-51.7 / 51.3-52.5
+     - 50.6-51.9 / 51.7-52.8
+     - 49.5-50.9 / 50.4-51.8
+     - 47.1-48.0 / 49.3-50.1
+     - 45.2-46.0 / 49.9-50.5
+     - 50.7-52.3 / 50.7-52.3
+     - 51.1-53.0 / 52.1-54.1
+   * - Data delay, rise/fall (ps), ``cml2cmos_data``
+     - 182/192 / 166/179
+     - 250/260 / 221/242
+     - 137/145 / 125/133
+     - 238/231 / 208/210
+     - 245/254 / 217/238
+     - 168/176 / 157/162
+     - 145/162 / 135/152
+   * - Data delay spread over PRBS7 (ps), ``cml2cmos_data``
+     - 14.3 / 16.6
+     - 16.0 / 26.5
+     - 9.7 / 9.3
+     - 12.0 / 6.7
+     - 15.7 / 28.1
+     - 10.1 / 6.9
+     - 20.4 / 20.2
+   * - Unit current at VDS 0.5 V (uA), ``bias_op``
+     - 50.02 / 50.08
+     - 37.85 / 37.90
+     - 64.84 / 64.87
+     - 49.86 / 49.93
+     - 42.77 / 42.85
+     - 52.31 / 52.29
+     - 49.17 / 49.17
+   * - Replica input pair VDS - VDSAT, least of the two (mV), ``bias_op``
+     - 213 / 287
+     - 129 / 201
+     - 263 / 339
+     - 132 / 199
+     - 359 / 430
+     - **-11** / 60
+     - 280 / 359
+   * - OTA tail VDS - VDSAT (mV), ``bias_op``
+     - 256 / 189
+     - 167 / 105
+     - 351 / 278
+     - 165 / 103
+     - 136 / 74
+     - 250 / 191
+     - 352 / 279
+   * - Unit current at 98 % after a 1 us supply ramp (us), ``bias_startup``
+     - 0.986 / 0.986
+     - 0.988 / 0.988
+     - 0.984 / 0.984
+     - 0.988 / 0.988
+     - 1.033 / 1.084
+     - 0.988 / 0.988
+     - 0.984 / 0.984
+
+The before figures of ``bias`` come from the same decks on a copy of the cells at commit
+757a773. Both misses are met. Three figures
+moved the wrong way, and none of them has a limit. The converter bench reaches 54.1 % at
+ff_highrc, 0.9 point inside 55 %. The data converters' rising output is now about 21 ps faster
+than the falling one at ss and ss_cold, which more than doubles the delay spread there. And
+``bias`` at ss_cold now reaches 98 % of its unit current 84 ns after the supply ramp ends, where
+it took 33 ns, because the OTA tail has less headroom there. It still settles to its operating
+point.
+
+The two rows that these cells feed were run after the mends, with the extracted core:
+
+=================================================  ===============  ==============
+Run                                                Before           After
+=================================================  ===============  ==============
+``dac_top`` at ss and -40 C, top h1 code (mV)      120.44           120.44
+``lane`` at tt: errors in compared bits            0 in 240         0 in 240
+``lane`` at tt: speculative eye (mV)               398.0            398.1
+``lane`` at tt: energy (pJ/bit)                    11.40            11.44
+``lane`` at tt: sampling margin even / odd (ps)    288 / 308        266 / 286
+``lane`` at tt: output set-up / hold (ns)          2.58 / 2.36      2.58 / 2.37
+=================================================  ===============  ==============
+
+``dac_top`` ran as ``signoff sim signoff/rx.toml dac_top --corner ss --at temp=-40 -j 1``, before
+and after, on the same extracted core. Both runs end on the same decisions in every pass, so the
+0.14 % more unit current is below the search's 0.38 mV resolution and the row keeps its 0.44 mV.
+``lane`` ran as ``signoff sim signoff/rx.toml lane --corner tt -j 1`` (256 bits sent, 14 CPU
+minutes), and its before column is the README's results of commit 700ef86. The sampling margins
+lost about 22 ps because the clock converter gained some 20 ps more than the data converters,
+and they stay 116 ps over the 150 ps row. Neither the lane nor ``dac`` ran at the other corners
+after the mends.

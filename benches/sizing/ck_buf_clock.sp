@@ -46,18 +46,28 @@ xdac_op op_p op_n op_p op_n cko_p cko_n 0 0 0 0 0 0 0 0 0 0 vdd vbn vdd 0 latch_
 xdac_on om_p om_n om_n om_p cko_p cko_n 0 0 0 0 0 0 0 0 0 0 vdd vbn vdd 0 latch_dac
 
 * clock converter as in the lane
-* Its load is three copies of the ck1600 pin inverter of clkdiv and deser, with the lane route.
+* Its load is the ck1600 pin inverter and clock driver of clkdiv and of both deser, with the
+* lane route. Each driver carries its route but not its flops.
 xc2c cko_n cko_p ck1600 vdd_cmos 0 cml2cmos
 cspine_1600 ck1600 0 15f
-xdiv_pin_n div_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdiv_pin_p div_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xeven_pin_n even_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeven_pin_p even_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xodd_pin_n odd_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xodd_pin_p odd_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiv_pin_n div_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xdiv_pin_p div_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+xdiv_drive_n div_clock div_pin 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdiv_drive_p div_clock div_pin vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xeven_pin_n even_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xeven_pin_p even_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+xeven_drive_n even_clock even_pin 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xeven_drive_p even_clock even_pin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xodd_pin_n odd_pin ck1600 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xodd_pin_p odd_pin ck1600 vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+xodd_drive_n odd_clock odd_pin 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xodd_drive_p odd_clock odd_pin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cw_div_pin div_pin 0 1f
 cw_even_pin even_pin 0 1f
 cw_odd_pin odd_pin 0 1f
+cw_div_clock div_clock 0 8f
+cw_even_clock even_clock 0 12f
+cw_odd_clock odd_clock 0 12f
 
 .control
 set num_threads=1

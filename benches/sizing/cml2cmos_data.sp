@@ -1,6 +1,9 @@
 cml2cmos data input, 1010 then PRBS7 at 1.6 Gb/s
 .include cells/cml2cmos.sp
 
+* Gear: trapezoidal integration stops on a data edge at ff with "timestep too small"
+.option method=gear
+
 .param cm={vdd-0.2} amp=0.2
 vdd vdd 0 {vdd}
 vdd_c vdd_c 0 {vdd}

@@ -19,7 +19,11 @@ cell has no ``vbn`` port.
 
 Every figure below comes from the schematics in ``cells/ck_buf.sp`` and ``cells/cml2cmos.sp``,
 simulated in ngspice with ``python3 -m sim.spice DECK --corner CORNER``. ``vbn`` and ``vck``
-come from ``cells/bias.sp`` with a 100 uA reference.
+come from ``cells/bias.sp`` with a 100 uA reference. The results tables of ``ck_buf_clock.sp`` and
+of the three converter decks were made at commit 757a773 with uncommitted changes (the output
+inverters of ``cml2cmos`` and the replica of ``bias`` as they stand now). The width sweeps and
+``ck_buf_gain.sp`` date from before those changes and were not rerun; neither cell is in their
+signal path except through ``vbn``, which moved by less than 0.2 mV.
 
 Ports
 -----
@@ -104,25 +108,25 @@ Clock buffer results
 ``dfe_core`` with two ``latch_dac`` and the alignment ``cml_latch`` on ``cke``, the odd
 ``dfe_core`` with two ``latch_dac`` and ``cml2cmos`` on ``cko``, all from ``cells/``, and the
 lane's 20 fF spine per net. The data inputs are held near the CTLE common mode, and the DAC codes
-are fixed. The clock converter drives three copies of the ``ck1600`` pin inverter of ``clkdiv``
-and ``deser`` (0.42/0.84 um) and 15 fF, not the whole cells, to keep the run short. Delays run
-from the bench source crossing to the gate crossing and are averaged over six periods from 5 ns.
-The mean differential is taken over eight periods.
+are fixed. The clock converter drives the ``ck1600`` pin inverter (0.64/1.28 um) and clock driver
+of ``clkdiv`` and of each ``deser``, with each driver's route but not its flops, and 15 fF of
+lane route. Delays run from the bench source crossing to the gate crossing and are averaged over
+six periods from 5 ns. The mean differential is taken over eight periods.
 
 ==========================================  ==========  ==========  ==========  ==========
 Figure                                      tt          ss          ff          ss_lowr
 ==========================================  ==========  ==========  ==========  ==========
-Delay to ``cke`` gates, rise/fall (ps)      100/96      124/120     82/77       103/99
-Delay to ``cko`` gates, rise/fall (ps)      93/95       116/118     74/77       96/98
-``cke`` swing (Vppd)                        1.05        0.88        1.18        0.94
-``cko`` swing (Vppd)                        1.10        0.94        1.22        0.98
-``cke``, ``cko`` common mode (V)            1.00        0.95        1.05        0.95
-``cke`` duty cycle (%)                      49.3        49.4        49.3        49.4
-``cko`` duty cycle (%)                      50.4        50.3        50.4        50.2
-Mean differential, ``cke``/``cko`` (mV)     -2.8/-4.4   -2.3/-3.2   -3.2/-5.7   -2.8/-3.8
-Bench crossing to ``ck1600`` rise (ps)      330         431         258         398
-``ck1600`` duty cycle (%)                   50.7        51.2        50.0        47.5
-``ck_buf`` supply (mA)                      4.38        3.28        5.75        4.30
+Delay to ``cke`` gates, rise/fall (ps)      100/95      123/119     81/76       102/99
+Delay to ``cko`` gates, rise/fall (ps)      92/95       115/117     74/76       95/97
+``cke`` swing (Vppd)                        1.06        0.90        1.19        0.95
+``cko`` swing (Vppd)                        1.11        0.95        1.23        0.99
+``cke``, ``cko`` common mode (V)            1.00        0.95        1.06        0.95
+``cke`` duty cycle (%)                      49.3        49.3        49.3        49.4
+``cko`` duty cycle (%)                      50.4        50.3        50.4        50.3
+Mean differential, ``cke``/``cko`` (mV)     -2.9/-4.5   -2.3/-3.3   -2.9/-6.0   -2.8/-3.9
+Bench crossing to ``ck1600`` rise (ps)      298         389         229         352
+``ck1600`` duty cycle (%)                   51.5        52.8        50.8        49.8
+``ck_buf`` supply (mA)                      4.39        3.28        5.75        4.30
 ==========================================  ==========  ==========  ==========  ==========
 
 The gate common mode is ``vck`` itself, which ``bias`` sets to 0.95 V at 1.71 V. ``cke`` is
@@ -168,9 +172,23 @@ um
 
 We take 4 um, which keeps the input near 4 fF. The stage output sits at 1.16 V (1.0 V input)
 and 1.11 V (1.71 V supply, 1.51 V input) at ss_lowr, so the mirror-load pair below it stays
-saturated. The first inverter is 1.7/0.42 um because ``amp_out`` swings from about 0.3 V to
-``vdd``. Its ratio sets the clock duty cycle, and we picked it from trial runs between 1.5 and
-1.8 um at tt, ss and ff. The second inverter (2.5/1 um) drives the ``ck1600`` net.
+saturated.
+
+The two output inverters set the clock duty cycle. The first trips high, because ``amp_out``
+swings from about 0.3 V to ``vdd``, and the second drives the ``ck1600`` net (about 35 fF). At ss
+and -40 C the rising edge of ``ck1600`` is the slow one, and slow edges turn that into several
+points of duty cycle, so both inverters are sized for edge rate rather than for their loads. The
+second inverter's p/n ratio then centres the duty cycle between ss at -40 C (lowest) and ss at
+100 C (highest). ``doc/failures/clock.rst`` has the sizes that were tried.
+
+=================  =============  ===========  =========================================
+Instance           Device         W/L (um)     Reason
+=================  =============  ===========  =========================================
+xinv1_p            pfet_01v8      3.4/0.15     four times n, trips high on ``amp_out``
+xinv1_n            nfet_01v8      0.84/0.15    fast fall of ``buffer_mid`` at ss, -40 C
+xinv2_p            pfet_01v8      4.6/0.15     2.3 times n, centres the duty cycle
+xinv2_n            nfet_01v8      2/0.15       ``ck1600``, about 35 fF
+=================  =============  ===========  =========================================
 
 Converter results
 -----------------
@@ -187,28 +205,39 @@ crossing at the pins to ``out`` at ``vdd``/2.
 ==============================================  ==========  ==========  ==========  ==========
 Figure                                          tt          ss          ff          ss_lowr
 ==============================================  ==========  ==========  ==========  ==========
-Clock delay, 1.0 V, rise/fall (ps)              226/234     302/309     176/179     290/275
-Clock duty cycle, 1.0 V, 0.6 Vppd (%)           51.4        51.2        50.5        47.6
-Clock duty cycle, all four cases (%)            50.7-51.9   50.6-51.8   49.6-51.0   47.4-48.3
-Data delay, rise/fall (ps)                      182/192     250/260     137/145     238/231
-Data delay spread, PRBS7 (ps)                   14.3        16.0        9.7         12.0
-Data duty cycle, 1010 (%)                       50.8        50.8        50.6        49.3
-Input capacitance, 1.0 V/``vdd`` - 0.2 V (fF)   4.3/4.2     4.3/4.2     4.6/4.5     4.3/4.1
+Clock delay, 1.0 V, rise/fall (ps)              195/207     263/277     148/156     246/243
+Clock duty cycle, 1.0 V, 0.6 Vppd (%)           52.0        52.3        51.3        49.5
+Clock duty cycle, all four cases (%)            51.3-52.5   51.7-52.8   50.4-51.8   49.3-50.1
+Data delay, rise/fall (ps)                      166/179     221/242     125/133     208/210
+Data delay spread, PRBS7 (ps)                   16.6        26.5        9.3         6.7
+Data duty cycle, 1010 (%)                       51.0        51.6        50.5        50.1
+Input capacitance, 1.0 V/``vdd`` - 0.2 V (fF)   4.4/4.3     4.4/4.3     4.6/4.5     4.4/4.2
 Input tail margin at 1.0 V input (V)            0.12        0.10        0.15        0.07
-Supply, clock at 1.0 V (uA)                     510         391         656         468
-Supply, data (uA)                               419         305         566         384
+Supply, clock at 1.0 V (uA)                     541         426         687         503
+Supply, data (uA)                               424         310         571         390
 ==============================================  ==========  ==========  ==========  ==========
 
-At tt the three converters draw about 1.35 mA together, within the 1.5 mA of the power plan.
-The clock converter is about 40 ps slower than the data converters because it drives three pins
+At tt the three converters draw about 1.39 mA together, within the 1.5 mA of the power plan.
+The clock converter is about 30 ps slower than the data converters because it drives three pins
 and 25 fF instead of one pin and 10 fF. Its duty cycle stays within 50 +- 5 % in every case, and
-the smallest distance to a limit is 2.6 points at ss_lowr.
+the smallest distance to a limit is 2.2 points at ss.
+
+The fast output inverters cost the data converters some symmetry at ss. There the output rises
+21 ps sooner after its input than it falls, and that difference is most of the 26.5 ps of delay
+spread over PRBS7. What the deserialiser sees of it is in the lane's sampling margins (266 and
+286 ps at tt against the 150 ps row, schematic blocks with the extracted core).
+
+``cml2cmos_data.sp`` runs with Gear integration, because with the default trapezoidal method
+ngspice stops at ff on a data edge at 16.86 ns with "timestep too small". At tt, where both run,
+the two methods agree within 0.1 ps on every delay.
 
 Not run
 -------
 
 Mismatch was not simulated, so the duty cycle figures hold for matched devices only. The clock
-buffer was run with the bench clock at 800 mVppd only, and the whole lane was not run. The loads
-are ``cml_latch``, ``cml_mux``, ``dfe_core`` and ``latch_dac`` as they stand in ``cells/``, so
-the clock figures must be rerun whenever their clock pairs change. The cells are schematics with
-estimated wire loads, and no layout exists.
+buffer was run with the bench clock at 800 mVppd only. The loads are ``cml_latch``, ``cml_mux``,
+``dfe_core`` and ``latch_dac`` as they stand in ``cells/`` (schematics, ``dfe_core`` written
+flat), so the clock figures must be rerun whenever their clock pairs change. ``ck_buf`` and
+``cml2cmos`` are schematics with estimated wire loads and have no layout. The deserialiser decks
+drive ``ck1600`` from an ideal 50 % pulse, so they do not see the converter's duty cycle. Only the
+lane does, through its output set-up and hold at rising ``clk200``.
