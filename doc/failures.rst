@@ -13,3 +13,4 @@ Each entry gives what did not work, its cause and the fix. They are kept by bloc
 .. include:: failures/deser.rst
 .. include:: failures/lane.rst
 .. include:: failures/layout.rst
+.. include:: failures/model.rst

@@ -179,3 +179,170 @@ The model follows the transistors within 0.1 to 2.2 %, which also confirms the b
 reference: the lane's clock then sat at 6276 ps, 15 ps after the peak, where the old pulse
 delay had put it. The worst-case eye lies 27 to 32 mV under the PRBS7 eye, because PRBS7 does not
 contain the worst pattern over 44 cursors.
+
+Statistical eye
+---------------
+
+The peak-distortion eye puts every cursor at its worst sign at once. Besides the main cursor and
+h1 the model counts 42 cursors, so that pattern comes once in :math:`2^{42} \approx 4 \cdot
+10^{12}` bits, and the eye alone says nothing about noise or how rare its edge is. The
+statistical eye in ``model/stateye.py`` gives the distribution of the sample instead, and the
+voltage bathtub and the margin at 1e-12 follow from it.
+
+For a 1 sent after the bit :math:`b_{-1}`, the sample less the threshold in use is
+
+.. math::
+
+   r_1 = c_0 + b_{-1}(c_1 - T) + \sum_{k \ne 0, 1} b_{-k} c_k + o + n ,
+
+and for a 0 the same with :math:`-c_0`. The bits are independent and equally likely to be 1 or
+0, so the sum over the other cursors has the distribution of the convolution of two-point
+distributions at :math:`\pm c_k`. ``stateye.isi_pmf`` builds it on a 10 µV grid, with each
+cursor rounded to the grid (0.21 mV at most over 42 cursors). The noise :math:`n` is Gaussian
+with the rms of the next section and is convolved in, out to 9 sigma. The offset :math:`o` is
+the CTLE's own output offset from the pulse runs, −1.5 to −2.1 nV at the four corners because
+those runs have no mismatch. Decisions before the bit are taken as right, so error propagation
+through the DFE is left out.
+
+Jitter is a Gaussian error of the sampling instant. ``stateye.pulse_eye`` takes the cursors
+from the pulse at 41 phases over ±8 sigma of it and mixes their distributions with Gaussian
+weights, so every pattern moves along its own slope rather than one slope for all.
+
+The upper side of the bathtub is the probability that a 1 falls to or below the decision
+threshold moved by :math:`\Delta`, and the lower side that a 0 rises to or above it. The curve
+drawn is half their sum, the error rate over all bits that a checker counts. The contour at
+1e-12 on each side is where that symbol's own error probability reaches 1e-12, and
+``margin_mv`` is the smaller of the two distances from the threshold in use to the contour, in
+mV differential at the latch inputs. With a single cursor :math:`A` and Gaussian noise
+:math:`\sigma`, a side's error probability at a margin :math:`m` is
+:math:`\tfrac{1}{2}\,\mathrm{erfc}(m / \sigma\sqrt{2})`, so the margin is :math:`A - 7.03\,\sigma`.
+``tests/test_stateye.py`` holds the code to that closed form, to a second cursor, to a threshold
+away from h1, to a timing error on a known slope and to an offset in either direction.
+
+Noise and jitter
+----------------
+
+``benches/noise.py`` finds the noise and the jitter with three ``.noise`` runs at the corner.
+The model bench runs them on ``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER``, so in the sign-off
+the DFE core is the extracted one. They use the default sparse solver, because KLU breaks
+``.noise`` in ngspice 45, and every density is checked for nan and for negative values before
+it is integrated from 1 MHz to 100 GHz. Below 1 MHz the flicker noise would add about 1 % of
+the latch's noise power a decade at tt, and less of the others'.
+
+CTLE noise at the latch inputs
+   The front-end deck of the pulse runs, with the driver at its mean and both DFE halves
+   tracking. Its density at ``cp``–``cn`` carries the driver's 50 Ohm, the channel's losses,
+   the termination, the CTLE and the latch input devices. It is still 0.8 nV/√Hz at 30 GHz at
+   tt, far above what a latch follows, so we weight it by the latch's own tracking response
+   (below), normalised to its gain at 100 MHz, before integrating. This is the band the latch
+   sees.
+
+Latch noise
+   The even half's +h1 latch tracking at the CTLE's output common mode, with the DACs of both
+   speculative latches at the h1 code in use. Its inputs come through two 170 Ohm resistors,
+   the CTLE's output impedance, made noiseless (``noisy=0``). The output density over the whole
+   band, divided by the gain at 100 MHz from the input pins to the outputs, is its input-referred
+   noise. The same run gives the tracking response used above. This counts what lies on the
+   outputs when the clock edge comes and leaves out what the hold pair adds while it
+   regenerates.
+
+Bench clock jitter
+   1 ps rms, stated. The simulated bench clock has none, and this stands for a real source's.
+
+Clock buffer jitter
+   The bench clock held at its crossing, through ``ck_buf`` with every load the lane hangs on
+   it (the DAC bench's clock lines). The noise at ``cke_p``–``cke_n`` divided by the latch
+   clock's slope at its crossings. The slope comes from the clocked DAC runs at the h1 code in
+   use that the model bench has already made, as the smaller of the mean rising and mean falling
+   slopes.
+
+The two noises add in rms, and so do the two jitters. Every figure below is from the model
+bench, ``signoff sim signoff/rx.toml model --corner CORNER`` (run through a configuration that
+adds the budget's four report rows to ``signoff/rx.toml``, commit 68e3987 with uncommitted
+changes, extracted DFE core):
+
+=============================================  =====  =====  =====  =======
+Figure                                         tt     ss     ff     ss_lowr
+=============================================  =====  =====  =====  =======
+CTLE noise at the latch inputs (mV rms)        0.283  0.322  0.244  0.300
+The same, unweighted (mV rms)                  0.456  0.517  0.392  0.480
+Latch gain at 100 MHz                          1.59   1.55   1.63   1.33
+Latch tracking bandwidth, −3 dB (GHz)          2.76   2.16   3.47   2.82
+Latch noise, input-referred (mV rms)           0.371  0.436  0.311  0.474
+**Noise at the latch inputs (mV rms)**         0.467  0.542  0.396  0.561
+Latch clock noise at its crossing (mV rms)     0.837  1.004  0.635  0.772
+Latch clock slope at its crossing (mV/ps)      5.15   3.88   6.43   4.62
+Clock buffer jitter (ps rms)                   0.163  0.259  0.099  0.167
+Bench clock jitter, stated (ps rms)            1      1      1      1
+**Jitter (ps rms)**                            1.013  1.033  1.005  1.014
+=============================================  =====  =====  =====  =======
+
+The latch is the larger noise source at every corner, and the stated bench clock dominates the
+jitter. The three runs and the statistical eye add 4 to 7 CPU-seconds to the model bench, which
+took 285 to 443 CPU-seconds in all at the four corners.
+
+Bathtub and margin
+------------------
+
+.. image:: bathtub.png
+
+The bathtub at each corner is the error rate against the decision threshold's offset from the
+threshold in use, both speculative latches moved together, as the margin scan moves them. A
+positive offset moves the threshold towards the 1s. The figure is made by ``make bathtub-doc``,
+which runs the model bench through ``signoff sim`` at each corner and draws
+``build/bathtub/CORNER.txt``. The one here was drawn from the runs of the table above. ``make bathtub-doc SCAN=points.csv`` draws
+the points of a margin scan over it (columns ``threshold_mv,errors,compared_bits``, threshold
+in mV from the one in use). An error-free step is drawn at the plot's floor as a downward
+triangle, because it is a bound: zero errors in N bits put the rate under 3/N at 95 %
+confidence, and the scan's bit counts cannot reach the model's curve.
+
+The margin at 1e-12 is an estimate from the model, with the noise and jitter above. From the
+same runs, with every corner trained to h1 code 15:
+
+=============================================  =====  =====  =====  =======
+Figure                                         tt     ss     ff     ss_lowr
+=============================================  =====  =====  =====  =======
+Threshold in use (mV)                          54.1   65.1   48.1   65.1
+Speculative eye, peak distortion (mV)          391.0  430.0  311.7  321.7
+Half of it (mV)                                195.5  215.0  155.9  160.9
+**Margin at 1e-12** (mV, ``margin_mv``)        193.8  213.7  153.3  158.1
+Slope of the eye edge (mV/ps)                  1.16   1.05   1.21   1.23
+=============================================  =====  =====  =====  =======
+
+Both sides give the same margin, because the threshold in use is symmetric and the offset is
+a few nanovolts. The margin lies 1.3 to 2.7 mV inside half the peak-distortion eye. Noise at
+7.03 sigma takes 2.8 to 3.9 mV, while the pattern at the peak-distortion edge is rarer than
+1e-12, so the contour of the ISI alone lies a little outside that edge. The row
+``margin_1e12`` (at least 25 mV, stretch) is met with 128 mV to spare at the worst corner.
+
+Voltage and timing budget
+-------------------------
+
+The budget stacks, at each corner, what the statistical eye leaves out against half the
+speculative eye at the h1 code in use (``model.spec_eye_mv``):
+
+- the residual latch offset after trim, the worst of the mismatch samples
+  (``offset.residual_mv``),
+- the CTLE's offset, which calibration does not trim, as 3 sigma of ``offset.ctle_offset_mv``
+  over the mismatch samples,
+- noise at 1e-12, 7.03 times the rms,
+- jitter at 1e-12, 7.03 times the rms times the slope of the eye edge. The slope is the half
+  eye lost when the sampling instant moves 7.03 sigma either way, the larger loss, over that
+  time (``model.slope_mv_per_ps``).
+
+The terms add linearly, which is pessimistic against the statistical eye, where noise and
+jitter add in rms and the offsets are not counted. The timing side takes the jitter at 1e-12
+off both ends of the model's eye width at the code in use (``pda.eye_width``).
+
+Benches share no results, so ``model/budget.py`` reads the figures from the ``values.csv`` that
+a sign-off run leaves and writes the page ``budget.rst``::
+
+   python3 -m model.budget build/signoff/rx/spec/values.csv --output doc/budget.rst
+
+It reads rows, not figures, so the model bench's noise, jitter, slope and eye width and the
+offset bench's CTLE spread need report rows of their own (``model_noise``, ``model_jitter``,
+``model_slope``, ``model_eye_width`` and ``ctle_offset_sigma``, the last with
+``statistic = "sigma"`` over the 30 samples). A run without any of them, or without the offset
+rows at a corner, stops the generator with the missing row named. No sign-off run has had the
+offset rows yet, so the page has not been generated. ``tests/test_budget.py``
+checks the arithmetic on ``tests/cases/stateye_values.csv``.

@@ -51,8 +51,17 @@ def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "clocked", clocked)
     monkeypatch.setattr(lane.frontend, "symbol_response", lambda *args, **kwargs: pulse)
     monkeypatch.setattr("tb.train.find_codes", lambda params, folder: codes)
+    noise = {"ctle_noise": 0.3e-3, "ctle_noise_unweighted": 0.45e-3, "latch_noise": 0.4e-3,
+             "latch_gain": 1.6, "latch_bandwidth": 2.8e9, "latch_input_cm": 1.46,
+             "clock_noise": 0.8e-3, "clock_slope": 5e9, "bench_jitter": 1e-12,
+             "ck_buf_jitter": 0.16e-12, "noise_rms": 0.5e-3, "jitter_rms": 1.01e-12}
+    monkeypatch.setattr(lane.noise, "run", lambda *args, **kwargs: noise)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells: the simulations are stubbed\n")
 
-    result = lane.run_model("", "cells.spice", str(tmp_path), 1.8, "tt")
+    result = lane.run_model("", str(netlist), str(tmp_path), 1.8, "tt")
     assert calls[0].count("reference") == 1
     assert calls[1:] == [["in_use"]]
     assert result["threshold"] == pytest.approx(0.049)
+    assert result["figures"]["noise_rms_mv"] == pytest.approx(0.5)
+    assert result["figures"]["margin_mv"] > 25
