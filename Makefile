@@ -86,3 +86,35 @@ rtl:
 
 logic: $(VENV)/done
 	$(PY) -m benches.logic
+
+.PHONY: scan
+
+# transistor margin scan: specified and stressed swings, three lane runs side by side
+scan: $(VENV)/done
+	$(PY) -m benches.scan --corner $(CORNER) --jobs 3
+
+.PHONY: trace-doc
+
+# one training run on the model at tt, every code change recorded
+trace-doc: $(VENV)/done
+	$(PY) -m tb.trace --corner tt --seed 1 --output doc/training_trace.png
+
+.PHONY: bathtub-doc
+
+# The model's bathtub at every corner, from the model bench on the extracted core (make extract
+# first); SCAN=points.csv draws margin-scan points over it. Delete build/bathtub to rerun.
+BATHTUBS := $(foreach corner,$(CORNERS),build/bathtub/$(corner).txt)
+
+bathtub-doc: $(BATHTUBS)
+	$(PY) -m model.bathtub $(BATHTUBS) $(if $(SCAN),--scan $(SCAN)) --output doc/bathtub.png
+
+build/bathtub/%.txt: $(VENV)/done
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/rx.toml model --corner $*
+	@mkdir -p build/bathtub
+	cp build/signoff/rx.sim.model/spec/model/$*/bathtub.txt $@
+
+.PHONY: flow
+
+# rx_ctrl through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) -m flow.run

@@ -12,8 +12,8 @@ import numpy as np
 from sim import measure, spice, stimulus
 from sim.decks import (DRIVER_COMMON, channel_lines, control, includes, lane_lines,
                        local_netlist, supplies)
-from benches import dac, frontend
-from model import pda
+from benches import dac, frontend, noise
+from model import margin, pda, stateye
 from sim.corners import CORNERS, CornerError, header
 
 ROOT = spice.ROOT
@@ -60,8 +60,9 @@ def clock_deck(netlist, stop=3.5e-9):
     return deck, clock
 
 
-def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False):
-    data = stimulus.nrz(bits, lead=LEAD, common=DRIVER_COMMON)
+def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False,
+              swing=stimulus.SWING):
+    data = stimulus.nrz(bits, lead=LEAD, common=DRIVER_COMMON, swing=swing)
     if start_on_one:
         data.differential[:2] = data.differential[2]
     stop = LEAD + len(bits) * UI + 8.5e-9
@@ -330,6 +331,24 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     }
     for name in ("off_ep", "off_en", "off_op", "off_on"):
         figures[f"{name}_code"] = codes[name]
+
+    # The clocked runs of the code in use already carry the latch clock, so its slope is read
+    # from them.
+    stage("noise at the latch inputs, of the latch and of the latch clock")
+    found_noise = noise.run(netlist, header_text, os.path.join(folder, "noise"), codes["h1"],
+                            os.path.join(folder, "dac_code"), jobs=2)
+    found_eye, eye = stateye.figures(pulse, phase, threshold, found_noise["noise_rms"],
+                                     found_noise["jitter_rms"], offset=pulse.baseline)
+    stateye.write_bathtub(os.path.join(folder, "bathtub.txt"), eye, stateye.command_line(
+        "python3 -m benches.lane --model-only", netlist), corner, threshold, phase)
+    figures.update(found_eye)
+    for name in ("noise_rms", "ctle_noise", "ctle_noise_unweighted", "latch_noise", "clock_noise"):
+        figures[f"{name}_mv"] = 1e3 * found_noise[name]
+    for name in ("jitter_rms", "ck_buf_jitter", "bench_jitter"):
+        figures[f"{name}_ps"] = 1e12 * found_noise[name]
+    figures.update(latch_gain=found_noise["latch_gain"],
+                   latch_bandwidth_ghz=1e-9 * found_noise["latch_bandwidth"],
+                   clock_slope_mv_per_ps=1e-9 * found_noise["clock_slope"])
     worst = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": worst, "figures": figures}
@@ -350,12 +369,19 @@ def termination_pulse(netlist, folder, header_text, start=1e-9, stop=40e-9):
     return wave["time"] - start, wave["v(padp)"] - wave["v(padn)"]
 
 
-def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, bit_count=BIT_COUNT):
-    found = run_model(header_text, netlist, folder, vdd, corner)
+def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, bit_count=BIT_COUNT,
+             offset_delta=0, swing=stimulus.SWING, model=None):
+    """The model, then the whole transistor lane with the codes it found.
+
+    `offset_delta` moves all four offset codes together (clamped at the code ends), `swing`
+    sets the driver, and `model` is an earlier `run_model` result to reuse.
+    """
+    found = model if model is not None else run_model(header_text, netlist, folder, vdd, corner)
     figures = {f"model_{name}": value for name, value in found["figures"].items()}
 
     stage("termination reference and clock delay")
     term_time, term_pulse = termination_pulse(netlist, os.path.join(folder, "termination"), header_text)
+    term_pulse = term_pulse * (swing / stimulus.SWING)
     delay = clock_delay(netlist, os.path.join(folder, "clock"), header_text)
 
     # the even latch clock's rising crossing falls on the model's best phase of even bits
@@ -363,10 +389,14 @@ def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, b
     clock_start = (LEAD + phase - delay) % PERIOD
     bits = stimulus.prbs7(bit_count) + found["patterns"][0] + found["patterns"][1]
     codes = found["codes"]
-    offsets = {name: codes[name] for name in ("off_ep", "off_en", "off_op", "off_on")}
-    deck, data, _ = lane_deck(netlist, bits, clock_start, codes["h1"], offsets, start_on_one)
+    trimmed = {name: codes[name] for name in ("off_ep", "off_en", "off_op", "off_on")}
+    offsets, saturated = margin.shift_codes(trimmed, offset_delta)
+    deck, data, _ = lane_deck(netlist, bits, clock_start, codes["h1"], offsets, start_on_one,
+                              swing)
     lane_folder = os.path.join(folder, "lane")
-    stage(f"transistor lane: {len(bits)} bits, h1 code {codes['h1']}")
+    stage(f"transistor lane: {len(bits)} bits at {1e3 * swing:.0f} mVppd, h1 code {codes['h1']}, "
+          f"offset codes {' '.join(f'{value:+d}' for value in offsets.values())} "
+          f"(delta {offset_delta:+d}, saturated {', '.join(saturated) or 'none'})")
     simulate(deck, lane_folder, header_text)
     wave = spice.read_raw(os.path.join(lane_folder, "run.raw"))
 
@@ -378,6 +408,7 @@ def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, b
     figures.update(evaluate(wave, data, context, vdd))
     model_eye = found["figures"]["spec_eye_mv"]
     figures["eye_error_pct"] = 100 * abs(model_eye - figures["spec_eye_mv"]) / figures["spec_eye_mv"]
+    figures.update(offset_delta=offset_delta, offset_saturated=len(saturated))
     figures.update(h1_code=codes["h1"], h1_threshold_mv=1e3 * found["threshold"],
                    clock_delay_ps=1e12 * delay, clock_start_ps=1e12 * clock_start)
     return figures
@@ -390,6 +421,10 @@ def main(argv=None):
                         help="stop after the model: pulse, DAC thresholds, training and the model's eye")
     parser.add_argument("--bits", type=int, default=BIT_COUNT, help="PRBS7 bits sent")
     parser.add_argument("--record", help="write the received words to this file")
+    parser.add_argument("--offset-delta", type=int, default=0,
+                        help="move all four trained offset codes by this many codes")
+    parser.add_argument("--swing", type=float, default=stimulus.SWING,
+                        help="driver swing, V peak-to-peak differential at a matched load")
     parser.add_argument("--start-on-one", action="store_true",
                         help="start the driver on a 1 (known-answer case for the mean check)")
     args = parser.parse_args(argv)
@@ -420,7 +455,8 @@ def main(argv=None):
         if args.model_only:
             figures = run_model(header_text, netlist, folder, vdd, corner)["figures"]
         else:
-            figures = run_lane(header_text, netlist, folder, vdd, corner, args.start_on_one, args.bits)
+            figures = run_lane(header_text, netlist, folder, vdd, corner, args.start_on_one, args.bits,
+                               args.offset_delta, args.swing)
     except Exception as error:  # every failure of a stage voids the run
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -8,9 +8,10 @@ import sys
 import time
 from pathlib import Path
 
-from model import pda
+from model import margin, pda
 from model.link import H1_CODES, LATCHES
 from model.pulse import read as read_pulse
+from sim.stimulus import prbs
 from tb import rtl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,8 @@ DAC = {
     "ss_lowr": {"h1_top_mv": 164.3, "offset_step_mv": 1.26},
 }
 
+# driver swing of the corner pulses, V peak-to-peak differential
+SWING_V = 0.8
 # Gaussian noise at the latch inputs in every case, rms
 NOISE_V = 0.001
 MIDDLE_CODE = 15
@@ -58,11 +61,15 @@ def h1_thresholds(corner):
     return [top * code / (H1_CODES - 1) for code in range(H1_CODES)]
 
 
-def lane(corner, leak_v=0.0, **changes):
-    """Lane parameters at a corner; `leak_v` is the data through the short at the main cursor."""
+def lane(corner, leak_v=0.0, swing_v=SWING_V, **changes):
+    """Lane parameters at a corner; `leak_v` is the data through the short at the main cursor.
+
+    `swing_v` scales the corner's pulse to another driver swing.
+    """
     found = front_end(corner)
     params = {
-        "cursors_v": list(found["cursors_v"]), "main": found["main"],
+        "cursors_v": [value * swing_v / SWING_V for value in found["cursors_v"]],
+        "main": found["main"],
         "h1_thresholds_v": h1_thresholds(corner),
         "offset_step_v": 1e-3 * DAC[corner]["offset_step_mv"],
         "latch_offsets_v": {name: 0.0 for name in LATCHES},
@@ -255,6 +262,140 @@ def describe_reset(result):
     return f"{len(result['unknown'])} of {len(result['outputs'])} outputs unknown {result['unknown']}"
 
 
+# Margin scans in mission. At the specified swing the eye is far wider than the offset DAC
+# reaches, so every step is error-free and the result is a bound; -40 to +40 also drives every
+# code into its ends. The stressed lane has the tt pulse scaled to a 100 mVppd driver and 6 mV
+# of CTLE offset, which the short does not trim, so both edges fall inside the reach and differ.
+SCAN_FULL = (-40, 40, 4)
+SCAN_STRESSED = (-30, 30, 2)
+SCAN_ABORT_AFTER = 3
+STRESSED_SWING = 0.10
+STRESSED_CTLE_OFFSET_V = 0.006
+# The last error-free step lies at most one stride and the noise's pull-in (about 3.5 sigma
+# over 2048 bits) inside the noise-free edge of the sequence, and never beyond it.
+EDGE_INSIDE_MV = 7.0
+EDGE_BEYOND_MV = 1.0
+
+
+def predicted_band(params, codes, h1_code, order=7):
+    """Noise-free edges (upper, lower) of the lane's PRBS in mV, at the codes the logic chose."""
+    step = params["offset_step_v"]
+    trims = {name: params["latch_offsets_v"][name] + codes[f"off_{name}"] * step
+             for name in LATCHES}
+    bits = prbs(order, 3 * ((1 << order) - 1))
+    upper, lower = margin.sequence_edges(params["cursors_v"], params["main"], bits,
+                                         params["h1_thresholds_v"][h1_code], trims,
+                                         params["ctle_offset_v"])
+    return 1e3 * upper, 1e3 * lower
+
+
+def scan_log(name, result, folder, corner):
+    """The host's margin-scan log of the case and its reduction."""
+    trimmed = {latch: result["before"]["codes"][f"off_{latch}"] for latch in LATCHES}
+    steps = [margin.Step(step["delta"], step["errors"], 32 * step["words"],
+                         tuple(step["saturated"])) for step in result["steps"]]
+    path = Path(folder) / name / "margin.log"
+    generator = f"python3 -m benches.logic {name} (commit {margin.revision()}, model)"
+    margin.write_log(path, corner, DAC[corner]["offset_step_mv"], trimmed, steps, generator)
+    return path, margin.reduce(margin.read_log(path))
+
+
+def judge_scan_common(result, scan, aborted=None):
+    problems = []
+    deltas = margin.scan_deltas(*scan)
+    if aborted is not None:
+        deltas = deltas[:aborted + 1]
+    if result["state"] != "mission":
+        return [f"ended in {result['state']} before the scan"]
+    if result["scan_state"] != ("done" if aborted is None else "aborted"):
+        problems.append(f"scan {result['scan_state']}")
+    seen = [step["delta"] for step in result["steps"]]
+    if seen != deltas:
+        problems.append(f"deltas {seen}, not {deltas}")
+    unlocked_clean = [step["delta"] for step in result["steps"]
+                      if not step["locked"] and step["errors"] == 0]
+    if unlocked_clean:
+        problems.append(f"steps {unlocked_clean} out of lock with no errors")
+    if any(step["words"] * 32 != 2048 for step in result["steps"]):
+        problems.append("a step did not count 2048 bits")
+    before = result["before"]["codes"]
+    if result["after_scan"]["codes"] != before:
+        problems.append(f"codes {result['after_scan']['codes']} after the scan, not {before}")
+    expected = {tuple(before[f"off_{latch}"] for latch in LATCHES)}
+    for delta in deltas:
+        shifted, _ = margin.shift_codes(before, delta)
+        expected.add(tuple(shifted[f"off_{latch}"] for latch in LATCHES))
+    seen_codes = {tuple(codes) for codes in result["mission_codes"]}
+    if seen_codes != expected:
+        problems.append(f"lane codes in mission {sorted(seen_codes)}, expected {sorted(expected)}")
+    after = result["after"]
+    if after["state"] != "mission" or after["errors"] != 0 or not after["locked"]:
+        problems.append(f"after the scan: {after['state']}, {after['errors']} errors, "
+                        f"locked {after['locked']}")
+    if raised(after["flags"]):
+        problems.append(f"flags {raised(after['flags'])}")
+    idle = result["idle_step"]
+    if idle["busy"] or idle["done"]:
+        problems.append("scan still busy or done after its enable was cleared")
+    return problems
+
+
+def judge_scan_full(result, found):
+    problems = judge_scan_common(result, SCAN_FULL)
+    if problems:
+        return problems
+    errored = [step["delta"] for step in result["steps"] if step["errors"]]
+    if errored:
+        problems.append(f"errors at deltas {errored}")
+    band = found["margin"]
+    if band.upper_edge or band.lower_edge:
+        problems.append(f"an edge reported: {band.describe()}")
+    trimmed = result["before"]["codes"]
+    reach = min(min(31 - code, code + 32) for code in trimmed.values())
+    if not band.bound_mv >= reach * found["offset_step_mv"] - 1e-9:
+        problems.append(f"bound {band.bound_mv:.1f} mV short of the reach of {reach} codes")
+    return problems
+
+
+def judge_scan_stressed(result, found):
+    problems = judge_scan_common(result, SCAN_STRESSED)
+    if problems:
+        return problems
+    band = found["margin"]
+    if not (band.upper_edge and band.lower_edge):
+        return [f"no edge on both sides: {band.describe()}"]
+    upper, lower = found["predicted_mv"]
+    for name, measured, noise_free in (("upper", band.upper_mv, upper),
+                                       ("lower", -band.lower_mv, -lower)):
+        if not noise_free - EDGE_INSIDE_MV <= measured <= noise_free + EDGE_BEYOND_MV:
+            problems.append(f"{name} edge {measured:.1f} mV against {noise_free:.1f} mV "
+                            f"noise-free")
+    return problems
+
+
+def judge_scan_aborted(result, found):
+    return judge_scan_common(result, SCAN_FULL, aborted=SCAN_ABORT_AFTER)
+
+
+def describe_scan(result, found=None):
+    if "margin" not in (found or {}):
+        text = f"{result['state']}, scan {result['scan_state']}, {len(result['steps'])} steps"
+        if "after" in result:
+            after = result["after"]
+            text += (f", codes after {' '.join(str(code) for code in after['codes'].values())}, "
+                     f"{after['errors']} mission errors after the scan")
+        return text
+    errored = sum(1 for step in result["steps"] if step["errors"])
+    text = (f"{len(result['steps'])} steps of 2048 bits, {errored} errored, "
+            f"{found['margin'].describe()}")
+    if "predicted_mv" in found:
+        upper, lower = found["predicted_mv"]
+        text += f"; noise-free PRBS7 edges {upper:+.1f} and {lower:+.1f} mV"
+    after = result["after"]
+    return (f"{text}; codes restored, {after['errors']} mission errors after the scan "
+            f"(log {found['log']})")
+
+
 # The start-up runs at every corner. The other cases check sequencing, flags or the checker,
 # which the pulse hardly moves, so each runs at one corner: tt unless noted.
 # name: (top, cocotb test, corner of the lane, settings, judge, description)
@@ -268,10 +409,10 @@ CASES = {
                   {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0,
                             "h1_thresholds_v": WINDOW_THRESHOLDS_V}},
                   judge_h1_window, describe),
-    # ff has the widest offset range (about +-49 mV), so +80 mV is out of range at every corner
+    # +80 mV is beyond the offset range at every corner, whose widest is about +-40 mV
     "cal_out_of_range": ("tb_top", "startup", "ff", {"lane": {"ep": 0.080}}, judge_out_of_range,
                          describe),
-    # ff has the largest offset step, so the 3-code noise test is at its least sensitive
+    # data through the short must make the vote check flag the latches
     "cal_live_data": ("tb_top", "startup", "ff", {"lane": {"leak_v": 0.030},
                                                   "host_initial": "prbs7"},
                       judge_live_data, describe),
@@ -286,6 +427,21 @@ CASES = {
     "stuck_zero": ("tb_top", "startup", "tt", {"lane": {}, "host_mode": "zero"}, judge_stuck,
                    describe),
     "loopback": ("tb_top", "loopback", "tt", {"lane": {}}, judge_loopback, describe_loopback),
+    "margin_scan_tt": ("tb_top", "margin_scan", "tt",
+                       {"lane": {}, "scan": SCAN_FULL,
+                        "steps": len(margin.scan_deltas(*SCAN_FULL))},
+                       judge_scan_full, describe_scan),
+    "margin_scan_stressed": ("tb_top", "margin_scan", "tt",
+                             {"lane": {"swing_v": STRESSED_SWING,
+                                       "ctle_offset_v": STRESSED_CTLE_OFFSET_V},
+                              "scan": SCAN_STRESSED,
+                              "steps": len(margin.scan_deltas(*SCAN_STRESSED))},
+                             judge_scan_stressed, describe_scan),
+    # the host clears the enable bit after reading the fourth step
+    "margin_scan_abort": ("tb_top", "margin_scan", "tt",
+                          {"lane": {}, "scan": SCAN_FULL, "abort_after": SCAN_ABORT_AFTER,
+                           "steps": len(margin.scan_deltas(*SCAN_FULL))},
+                          judge_scan_aborted, describe_scan),
     "replay_lane_words": ("tb_replay", "replay", None, {}, judge_replay, describe_replay),
     "reset_unknowns": ("tb_top", "reset_outputs", None, {}, None, describe_reset),
 }
@@ -303,6 +459,9 @@ def setting(name):
     if "lane" not in config:
         return "no lane model"
     cursors = "constructed cursors" if "cursors_v" in config["lane"] else f"{corner} pulse"
+    if "swing_v" in config["lane"]:
+        cursors = (f"stressed: {corner} pulse at {1e3 * config['lane']['swing_v']:.0f} mVppd, "
+                   f"{1e3 * config['lane']['ctle_offset_v']:.0f} mV CTLE offset")
     dac = "constructed DAC" if "h1_thresholds_v" in config["lane"] else f"{corner} DAC"
     return f"{cursors}, {dac}, {1e3 * NOISE_V:.1f} mV rms noise"
 
@@ -325,6 +484,17 @@ def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
     result = json.loads(path.read_text())
     if judge is None:
         problems = [f"unknown outputs {result['unknown']}"] if result["unknown"] else []
+    elif test == "margin_scan":
+        found = {"offset_step_mv": DAC[corner]["offset_step_mv"]}
+        if result["steps"] and result["scan_state"] == "done":
+            try:
+                found["log"], found["margin"] = scan_log(name, result, folder, corner)
+            except margin.MarginError as error:
+                return result, [f"scan log: {error}"], f"[{setting(name)}] {text(result)}"
+            found["predicted_mv"] = predicted_band(config["lane"], result["before"]["codes"],
+                                                   result["before"]["h1"])
+        problems = judge(result, found)
+        return result, problems, f"[{setting(name)}] {text(result, found)}"
     else:
         problems = judge(result)
     return result, problems, f"[{setting(name)}] {text(result)}"

@@ -76,11 +76,21 @@ Offset   Name      Type  Fields
 0x10     H1        ro    [4:0] h1 in use, [12:8] first and [20:16] last code of the chosen
                          error-free run
 0x14     ERRORS    ro    checker error count, saturating at 2^32 − 1
-0x18     MARGIN    --    kept free for the margin-scan control, reads 0
+0x18     MARGIN    rw    margin scan: [0] enable, [1] next (toggled by the host after it has read
+                         a step), [14:8] first delta, [22:16] last delta (both 7-bit two's
+                         complement, −64 to +63), [27:24] stride (0 reads as 1)
+0x1c     STEP      ro    [6:0] index of the step held, [8] ready, [9] busy, [10] done, [11]
+                         checker locked at the end of the step, [15:12] saturated (ep, en, op,
+                         on), [22:16] delta of the step held
+0x20     STEP_ERR  ro    [15:0] errors counted in the step held, saturating at 65535, [31:16]
+                         words counted a step (64)
 =======  ========  ====  =======================================================================
 
 Clearing the run bit returns the sequencer to idle from any state, and setting it again starts a
-new training and clears the flags. The trained codes stay on the lane until the next calibration.
+new training and clears the flags. The trained codes stay on the lane until the next calibration,
+except during a step of a margin scan. CODES shows the codes on the lane ports. MARGIN crosses to
+the data domain as one snapshot through its own ``rx_cdc_bus``, and STEP and STEP_ERR come back
+through another, so a step's fields are always read together.
 
 Sequencer
 ---------
@@ -120,7 +130,7 @@ trim in the next 4 words and calls the majority.
    and left at the end of the range that its decisions point to.
 2. A binary search over −32 to 31 (6 steps) finds the two neighbouring codes between which the
    majority changes. We keep the one whose vote is nearer an even split.
-3. Codes 3 below and 3 above the result must give at most 4 ones and at least 60 ones of 64.
+3. Codes 5 below and 5 above the result must give at most 4 ones and at least 60 ones of 64.
    Otherwise the latch is flagged noisy, because that is what data leaking through the short
    looks like (design review, R9).
 
@@ -139,6 +149,26 @@ checker is locked at the end, so a code at which the checker never locked counts
 down. When all 32 codes are error-free, which is the case at the specified channel, the result is
 code 15. When no code is error-free the search flags it, h1 goes back to 0 and the sequencer
 stops.
+
+Margin scan
+-----------
+
+``rx_margin_scan`` runs in mission when the MARGIN enable bit is set. It moves all four offset
+codes together by a signed delta from their trimmed values, clamped at −32 and +31, and it steps
+the delta from the first to the last value at the stride, never past the last. Each step restarts
+the checker, waits 8 words, and counts errors over the next 64 words (2048 bits). It then holds
+the step's delta, its error count, the checker's lock at the end and the latches whose code was
+clamped, puts the trimmed codes back on the lane and raises ``ready``. The host reads STEP and
+STEP_ERR and toggles the next bit, and the next step starts. After the last step the trimmed
+codes stay on the lane for 8 words, the checker is restarted and the error count cleared, and
+STEP shows ``done`` until the enable bit is cleared. Clearing the enable bit during a scan ends it
+the same way. Leaving mission ends it at once.
+
+A word out of lock adds 32 errors, so a step at which the checker lost lock always counts
+errors (design review, R7). Mission errors do not count during the scan and count again from the
+checker's first lock after it. The codes to the lane now pass through one more register, in
+``rx_margin_scan``, which the calibration's 4-word settling covers. The host's log and its
+reduction are described in the Margin scan document.
 
 PRBS checker and generator
 --------------------------
@@ -169,7 +199,7 @@ Synthesis
 
 ``make rtl`` reads the RTL with ``read_slang``, runs ``synth -top rx_ctrl``, fails on any latch
 or on a problem that ``check -assert`` finds, and writes the netlist, a JSON copy and the
-statistics to ``build/rtl/``. The generic netlist has 3040 cells, 668 of them flip-flops, and no
+statistics to ``build/rtl/``. The generic netlist has 4109 cells, 926 of them flip-flops, and no
 latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
 flip-flops inside ABC: "The network is combinational" comes from its ``scorr`` step, because
 Yosys hands ABC the logic between flip-flops only.
@@ -197,25 +227,26 @@ that made the results table.
 Corner   Phase     Main    h1      h1 per code   Offset step   Worst-case eye, code
          (ps)      (mV)    (mV)    (mV)          (mV)          (mV)
 =======  ========  ======  ======  ============  ============  ======================
-tt       6245.8    265.6   27.2    5.03          1.42          166.2 at 31
-ss       6260.7    309.9   49.9    5.16          1.32          221.9 at 31
-ff       6230.2    216.0   18.9    4.91          1.55          89.9 at 31
-ss_lowr  6245.6    223.8   30.0    5.50          1.46          93.3 at 31
+tt       6245.8    265.6   27.2    4.48          1.14          200.4 at 31
+ss       6260.7    309.9   49.9    5.19          1.23          219.9 at 31
+ff       6230.2    216.0   18.9    3.95          1.15          149.9 at 31
+ss_lowr  6245.6    223.8   30.0    5.30          1.26          105.7 at 31
 =======  ========  ======  ======  ============  ============  ======================
 
 The phase is counted from the bit boundary. The last column is the smallest peak-distortion eye
 over the 32 h1 codes. It is far above the noise at every corner, so every code is error-free and
 the search must return code 15. The start-up runs at all four corners. PRBS15 runs at ss, whose
 pulse has the longest tail, because its long runs reach further into it. The two calibration
-failures run at ff, which has the widest offset range (about ±49 mV) and the largest step, so
-+80 mV is out of range at every corner and the 3-code noise test is at its least sensitive. The
-other cases check sequencing, flags and the checker, which the pulse hardly moves, and run at
-tt. ``h1_window`` uses constructed cursors instead of a pulse (main 150 mV, h1 100 mV, a 50 mV
+failures run at ff. +80 mV is beyond the offset range at every corner, whose widest is about
+±40 mV at ss_lowr. The other cases check sequencing, flags and the checker, which the pulse
+hardly moves, and run at tt. ``h1_window`` uses constructed cursors instead of a pulse (main 150 mV, h1 100 mV, a 50 mV
 pre-cursor and a 50 mV h2) on the tt DAC. They are error-free for thresholds of 50 to 150 mV,
 which is codes 11 to 29. Code 10 sits 0.3 mV inside the eye, so the noise makes it err.
 
-The results below are from ``python -m benches.logic`` (model on the schematic corner pulses
-and clocked DAC figures, seed 1, 88 CPU-seconds for the 16 cases).
+The results below are from ``signoff sim signoff/rx.toml logic``, which runs
+``python3 -m benches.logic`` (model on the schematic corner pulses and clocked DAC figures, seed
+1, 122 CPU-seconds for the 19 cases, commit 1654d83 with uncommitted changes). The margin-scan
+cases are described in the Margin scan document.
 
 =====================  ========  ====================================================  ========
 Case                   Lane      What it shows                                         Result
@@ -242,6 +273,16 @@ stuck_zero             tt        host stuck at zero after calibration: no lock, 
                                  code
 loopback               tt        the generator locks the checker in PRBS7 and PRBS15,  pass
                                  the idle lane does not
+margin_scan_tt         tt        margin scan in mission, deltas −40 to +40 by 4 (21    pass
+                                 steps of 2048 bits): every step error-free, so
+                                 "error-free over ±35.3 mV" (a bound), clamped codes
+                                 named, codes restored, 0 mission errors after
+margin_scan_stressed   tt, 100   the tt pulse scaled to a 100 mVppd driver with 6 mV   pass
+                       mVppd     of CTLE offset, −30 to +30 by 2: upper edge +27.4
+                                 mV and lower edge −13.7 mV, against +29.9 and −16.7
+                                 mV noise-free for PRBS7
+margin_scan_abort      tt        enable bit cleared after the fourth step: the scan    pass
+                                 ends, codes restored, 0 mission errors after
 replay_lane_words      none      words of a transistor lane run through the gearbox    pass
                                  and checker: 23 ``clk200`` cycles, 8 words checked
                                  in lock, 0 errors

@@ -1,14 +1,16 @@
 `timescale 1ns / 1ps
 
-// Receiver logic: gearbox, PRBS checker and generator, offset calibration, h1 search and
-// start-up sequencer on the lane's clk200, with the register block and watchdog on pclk.
+// Receiver logic: gearbox, PRBS checker and generator, offset calibration, h1 search,
+// start-up sequencer and margin scan on the lane's clk200, with the register block and
+// watchdog on pclk.
 // The data clock domain is reset from prst_n through its own synchroniser, so it stays in
 // reset while clk200 is absent, and nothing here resets the lane's clock divider.
 module rx_ctrl #(
   parameter int unsigned BiasWords          = 256,
   parameter int unsigned CalTimeoutWords    = 2048,
   parameter int unsigned HostTimeoutWords   = 8192,
-  parameter int unsigned SearchTimeoutWords = 2048
+  parameter int unsigned SearchTimeoutWords = 2048,
+  parameter int unsigned ScanWords          = 64
 ) (
   // host register bus
   input  logic        pclk,
@@ -72,11 +74,14 @@ module rx_ctrl #(
   assign chk_word = loopback ? gen_word : lane_word;
 
   // checker
-  logic        chk_valid, chk_locked, chk_restart, search_restart;
+  logic        chk_valid, chk_locked, chk_restart, chk_clear, chk_count_en, search_restart;
   logic        mission, mission_restart, mission_count, search_run;
+  logic        scan_restart, scan_clear, scan_count;
   logic [31:0] chk_count;
 
-  assign chk_restart = search_restart || mission_restart;
+  assign chk_restart  = search_restart || mission_restart || scan_restart;
+  assign chk_clear    = mission_restart || scan_clear;
+  assign chk_count_en = search_run || mission_count || scan_count;
 
   rx_prbs_chk u_prbs_chk (
     .clk_i         (clk200),
@@ -85,8 +90,8 @@ module rx_ctrl #(
     .valid_i       (word_valid),
     .data_i        (chk_word),
     .restart_i     (chk_restart),
-    .count_clear_i (mission_restart),
-    .count_en_i    (search_run || mission_count),
+    .count_clear_i (chk_clear),
+    .count_en_i    (chk_count_en),
     .valid_o       (chk_valid),
     .locked_o      (chk_locked),
     .err_count_o   (chk_count)
@@ -99,6 +104,7 @@ module rx_ctrl #(
   logic        search_done, h1_none;
   logic [4:0]  search_h1, h1_first, h1_last;
   logic [2:0]  state, timeout;
+  logic        scan_busy;
 
   rx_offset_cal u_offset_cal (
     .clk_i        (clk200),
@@ -143,6 +149,7 @@ module rx_ctrl #(
     .search_done_i     (search_done),
     .search_fail_i     (h1_none),
     .chk_locked_i      (chk_locked),
+    .scan_busy_i       (scan_busy),
     .state_o           (state),
     .cal_run_o         (cal_run),
     .search_run_o      (search_run),
@@ -165,40 +172,91 @@ module rx_ctrl #(
     end
   end
 
-  assign off_ep = codes[5:0];
-  assign off_en = codes[11:6];
-  assign off_op = codes[17:12];
-  assign off_on = codes[23:18];
+  // margin scan, which hands the trimmed codes through when idle
+  logic        scan_enable, scan_next, scan_done, scan_ready, scan_locked;
+  logic [6:0]  scan_first, scan_last, scan_index, scan_delta;
+  logic [3:0]  scan_stride, scan_saturated;
+  logic [15:0] scan_errors;
+  logic [23:0] lane_codes;
+
+  rx_margin_scan #(
+    .CountWords (ScanWords)
+  ) u_margin_scan (
+    .clk_i          (clk200),
+    .rst_ni         (rst_data_n),
+    .mission_i      (mission),
+    .enable_i       (scan_enable),
+    .next_i         (scan_next),
+    .first_i        (scan_first),
+    .last_i         (scan_last),
+    .stride_i       (scan_stride),
+    .trimmed_i      (codes),
+    .chk_valid_i    (chk_valid),
+    .chk_locked_i   (chk_locked),
+    .chk_count_i    (chk_count),
+    .chk_restart_o  (scan_restart),
+    .chk_clear_o    (scan_clear),
+    .chk_count_en_o (scan_count),
+    .codes_o        (lane_codes),
+    .busy_o         (scan_busy),
+    .done_o         (scan_done),
+    .ready_o        (scan_ready),
+    .index_o        (scan_index),
+    .delta_o        (scan_delta),
+    .saturated_o    (scan_saturated),
+    .errors_o       (scan_errors),
+    .locked_o       (scan_locked)
+  );
+
+  assign off_ep = lane_codes[5:0];
+  assign off_en = lane_codes[11:6];
+  assign off_op = lane_codes[17:12];
+  assign off_on = lane_codes[23:18];
   assign h1     = h1_q;
 
   // registers
-  rx_regs u_regs (
-    .clk_i        (pclk),
-    .rst_ni       (prst_n),
-    .psel_i       (psel),
-    .penable_i    (penable),
-    .pwrite_i     (pwrite),
-    .paddr_i      (paddr),
-    .pwdata_i     (pwdata),
-    .prdata_o     (prdata),
-    .pready_o     (pready),
-    .pslverr_o    (pslverr),
-    .clk_data_i   (clk200),
-    .rst_data_ni  (rst_data_n),
-    .run_o        (run),
-    .prbs15_o     (prbs15),
-    .host_ready_o (host_ready),
-    .loopback_o   (loopback),
-    .state_i      (state),
-    .locked_i     (chk_locked),
-    .flags_i      ({h1_none, noisy, range_fail, timeout}),
-    .codes_i      (codes),
-    .h1_i         (h1_q),
-    .h1_first_i   (h1_first),
-    .h1_last_i    (h1_last),
-    .errors_i     (chk_count),
-    .done_o       (done),
-    .irq_o        (irq)
+  rx_regs #(
+    .ScanWords (ScanWords)
+  ) u_regs (
+    .clk_i            (pclk),
+    .rst_ni           (prst_n),
+    .psel_i           (psel),
+    .penable_i        (penable),
+    .pwrite_i         (pwrite),
+    .paddr_i          (paddr),
+    .pwdata_i         (pwdata),
+    .prdata_o         (prdata),
+    .pready_o         (pready),
+    .pslverr_o        (pslverr),
+    .clk_data_i       (clk200),
+    .rst_data_ni      (rst_data_n),
+    .run_o            (run),
+    .prbs15_o         (prbs15),
+    .host_ready_o     (host_ready),
+    .loopback_o       (loopback),
+    .state_i          (state),
+    .locked_i         (chk_locked),
+    .flags_i          ({h1_none, noisy, range_fail, timeout}),
+    .codes_i          (lane_codes),
+    .h1_i             (h1_q),
+    .h1_first_i       (h1_first),
+    .h1_last_i        (h1_last),
+    .errors_i         (chk_count),
+    .scan_enable_o    (scan_enable),
+    .scan_next_o      (scan_next),
+    .scan_first_o     (scan_first),
+    .scan_last_o      (scan_last),
+    .scan_stride_o    (scan_stride),
+    .scan_busy_i      (scan_busy),
+    .scan_done_i      (scan_done),
+    .scan_ready_i     (scan_ready),
+    .scan_index_i     (scan_index),
+    .scan_delta_i     (scan_delta),
+    .scan_saturated_i (scan_saturated),
+    .scan_errors_i    (scan_errors),
+    .scan_locked_i    (scan_locked),
+    .done_o           (done),
+    .irq_o            (irq)
   );
 
 endmodule

@@ -5,6 +5,7 @@
 // Each training state counts words and stops in Failed with its own flag when it runs past
 // its time-out, and a flag raised by the calibration or the search stops it too. Clearing
 // the run bit returns it to Idle from any state; the lane's clock divider is never touched.
+// Mission errors count from the first lock, and again from the first lock after a margin scan.
 module rx_sequencer #(
   parameter int unsigned BiasWords          = 256,
   parameter int unsigned CalTimeoutWords    = 2048,
@@ -21,6 +22,7 @@ module rx_sequencer #(
   input  logic       search_done_i,
   input  logic       search_fail_i,
   input  logic       chk_locked_i,
+  input  logic       scan_busy_i,
   output logic [2:0] state_o,
   output logic       cal_run_o,
   output logic       search_run_o,
@@ -118,7 +120,9 @@ module rx_sequencer #(
 
       Mission: begin
         // count errors from the first lock at the chosen code
-        if (chk_locked_i) begin
+        if (scan_busy_i) begin
+          counting_d = 1'b0;
+        end else if (chk_locked_i) begin
           counting_d = 1'b1;
         end
       end

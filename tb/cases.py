@@ -19,6 +19,7 @@ PCLK_NS = 20
 CLK200_NS = 5
 CK1600_NS = 0.625
 POLL_NS = 1000
+SCAN_POLL_NS = 200
 
 
 def settings():
@@ -58,6 +59,7 @@ class LaneDriver:
         self.pipe = deque([(0, 0)] * latency)
         self.states = []
         self.locked_in = set()
+        self.mission_codes = set()
         self.cycles = 0
         self.history = []
 
@@ -80,6 +82,8 @@ class LaneDriver:
                 self.states.append((round(time_us, 3), state, codes))
             if int(locked_signal.value):
                 self.locked_in.add(state)
+            if state == "mission":
+                self.mission_codes.add(tuple(codes[f"off_{name}"] for name in LATCHES))
 
 
 async def reset(dut, clock="bench"):
@@ -130,10 +134,8 @@ async def wait_for(bus, states, deadline_us):
         await Timer(POLL_NS, unit="ns")
 
 
-@cocotb.test()
-async def startup(dut):
-    """Start-up to mission; the host starts sending when the sequencer waits for it."""
-    config = settings()
+async def start_up(dut, config):
+    """Reset, training and the host's PRBS, up to mission or a stop; returns the pieces."""
     lane = Lane.from_params(config["lane"], seed=config.get("seed", 1))
     host = Host(config.get("host_initial", "idle"))
     clock = config.get("clock", "bench")
@@ -154,6 +156,15 @@ async def startup(dut):
         host.start(config.get("host_mode", "prbs7"))
         await bus.write(regs.CONTROL, control | regs.HOST_READY)
     state = await wait_for(bus, ("failed", "mission"), deadline_us)
+    return bus, driver, state
+
+
+@cocotb.test()
+async def startup(dut):
+    """Start-up to mission; the host starts sending when the sequencer waits for it."""
+    config = settings()
+    clock = config.get("clock", "bench")
+    bus, driver, state = await start_up(dut, config)
 
     if state == "mission":
         await Timer(config.get("mission_us", 2) * 1000, unit="ns")
@@ -175,6 +186,66 @@ async def startup(dut):
         result["clk200_edges_in_logic_reset"] = edges
         result["reset_state"] = (await snapshot(bus))["state"]
 
+    save(result)
+
+
+async def read_step(bus):
+    return regs.step_of(await bus.read(regs.STEP), await bus.read(regs.STEP_ERRORS))
+
+
+async def wait_step(bus, condition, deadline_us):
+    while True:
+        step = await read_step(bus)
+        if condition(step) or cocotb.utils.get_sim_time(unit="ns") > deadline_us * 1000:
+            return step
+        await Timer(SCAN_POLL_NS, unit="ns")
+
+
+@cocotb.test()
+async def margin_scan(dut):
+    """Start-up, then the host runs a margin scan in mission and reads every step."""
+    config = settings()
+    bus, driver, state = await start_up(dut, config)
+    result = {"steps": [], "scan_state": "not started"}
+    if state == "mission":
+        await Timer(config.get("mission_us", 2) * 1000, unit="ns")
+        result["before"] = await snapshot(bus)
+        first, last, stride = config["scan"]
+        deadline_us = cocotb.utils.get_sim_time(unit="ns") / 1000 + config.get("scan_us", 400)
+        next_bit = 0
+        await bus.write(regs.MARGIN, regs.margin_control(first, last, stride))
+        for index in range(config["steps"]):
+            step = await wait_step(bus, lambda step: step["ready"] and step["index"] == index,
+                                   deadline_us)
+            if not (step["ready"] and step["index"] == index):
+                result["scan_state"] = f"step {index} never ready"
+                break
+            result["steps"].append(step)
+            if index == config.get("abort_after"):
+                await bus.write(regs.MARGIN, regs.margin_control(first, last, stride,
+                                                                  enable=False))
+                step = await wait_step(bus, lambda step: not step["busy"], deadline_us)
+                result["scan_state"] = "aborted" if not step["busy"] else "still busy"
+                break
+            next_bit ^= 1
+            await bus.write(regs.MARGIN, regs.margin_control(first, last, stride,
+                                                              next_bit=next_bit))
+        else:
+            step = await wait_step(bus, lambda step: step["done"], deadline_us)
+            result["scan_state"] = "done" if step["done"] else "never done"
+            result["steps_after_last"] = step["index"] + 1
+        result["after_scan"] = await snapshot(bus)
+        await Timer(config.get("after_us", 2) * 1000, unit="ns")
+        await bus.write(regs.MARGIN, regs.margin_control(first, last, stride, enable=False,
+                                                          next_bit=next_bit))
+        await Timer(1000, unit="ns")
+        result["after"] = await snapshot(bus)
+        result["idle_step"] = await read_step(bus)
+    else:
+        result["before"] = await snapshot(bus)
+    result["state"] = state
+    result["states"] = driver.states
+    result["mission_codes"] = sorted(driver.mission_codes)
     save(result)
 
 

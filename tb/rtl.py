@@ -6,7 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 MODULES = ("rx_sync", "rx_reset_sync", "rx_cdc_bus", "rx_gearbox", "rx_prbs_gen", "rx_prbs_chk",
-           "rx_offset_cal", "rx_h1_search", "rx_sequencer", "rx_watchdog", "rx_regs", "rx_ctrl")
+           "rx_offset_cal", "rx_h1_search", "rx_margin_scan", "rx_sequencer", "rx_watchdog",
+           "rx_regs", "rx_ctrl")
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in MODULES]
 BENCH_TOPS = {"tb_top": ROOT / "tb" / "tb_top.sv", "tb_replay": ROOT / "tb" / "tb_replay.sv"}
 
