@@ -68,7 +68,8 @@ First review
      - high
      - Lock needs a non-zero state and a run of matching words; stuck or unbalanced words count
        as errors.
-     - Comes with the logic and the margin scan.
+     - ``rx_prbs_chk`` unit tests; the margin scan counts a word out of lock as 32 errors, and
+       the logic bench refuses a scan step out of lock with no errors (``benches/logic.py``).
    * - R8
      - A source behind a 100 nF coupling capacitor that starts on a bit shifts the whole run by
        half the swing.
@@ -241,19 +242,24 @@ Review of the steps after the lane
      - The statistical eye and budget go with the margin scan; the crossed corners and the
        lane's cost go with the layout of the DFE core.
      - ``doc/crossed_corners.rst`` (each block's shortest bench at three crossings, and the
-       ``h1_range_cold`` row); ``doc/lane_cost.rst``; ``signoff/pending`` rows
-       ``statistical_eye`` and ``margin_scan``.
+       ``h1_range_cold`` row); ``doc/lane_cost.rst``; ``doc/model.rst`` (statistical eye,
+       noise and jitter, bathtub, budget); ``doc/margin_scan.rst``.
    * - S2
      - 120 offset samples at about 2 CPU-minutes each would fill CI, and a fault aimed at the
        offset or lane rows reruns them all.
      - Under 30 CPU-seconds a sample with the four latches in the same transients; faults aim
        at short benches.
-     - ``fault_circuit_model`` aims at ``model_eye``; the offset bench comes later.
+     - ``fault_circuit_model`` aims at ``model_eye`` and ``fault_circuit`` at ``return_loss``
+       (the ``term`` bench); the offset bench's CPU time per sample is in
+       ``doc/offset_bench.rst``.
    * - S3
      - The offset DAC reaches about 45 mV against a half eye of about 200 mV, so a margin scan
        would report the DAC's ends.
      - A lower bound is reported, and the model's bathtub gives the margin.
-     - Comes with the margin scan.
+     - Logic bench case ``margin_scan_tt`` (error-free over +-35.3 mV, reported as a bound) and
+       ``make scan`` at tt (error-free over +-32.8 mV in transistors); ``tests/test_margin.py``
+       (the reduction never reports the DAC's ends as edges); ``doc/bathtub.png`` carries the
+       scan's points.
    * - S4
      - The latch output RC (66 and 85 ps against 50 ps) was left pending into the layout,
        which freezes the latch.
@@ -269,4 +275,5 @@ Review of the steps after the lane
        source.
      - The offset bench prints the CTLE offset with the short open; the budget table comes with
        the statistical eye.
-     - Comes with the offset bench and the statistical eye.
+     - ``benches/offset.py`` prints ``ctle_offset_mv`` for each sample; ``model/budget.py`` and
+       ``tests/test_budget.py``; the table is ``doc/budget.rst``.

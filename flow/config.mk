@@ -1,0 +1,33 @@
+# rx_ctrl on sky130hd
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME = rx_ctrl
+export PLATFORM    = sky130hd
+
+# SystemVerilog through the slang front end of the flow's Yosys, files as listed for make rtl
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(filter rtl/%.sv,$(shell grep '^read_slang' $(PROJECT_DIR)/rtl/synth.ys)))
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# The platform's adder map gives ripple chains of fa cells. Without it ABC builds the adders
+# for delay, and OpenROAD may swap them for faster architectures during repair.
+export ADDER_MAP_FILE :=
+export SWAP_ARITH_OPERATORS  = 1
+export OPENROAD_HIERARCHICAL = 1
+
+# slow and fast ends of the specification's supply and temperature
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export TNS_END_PERCENT  = 100
+
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.1
+
+# worst slack at each corner, beside the finish report
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -1,0 +1,49 @@
+current_design rx_ctrl
+
+# clocks
+set clk200_period 5.0
+set pclk_period 20.0
+
+create_clock -name clk200 -period $clk200_period [get_ports clk200]
+create_clock -name pclk -period $pclk_period [get_ports pclk]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+set_timing_derate -early 0.95 -cell_delay -net_delay
+set_timing_derate -late 1.05 -cell_delay -net_delay
+
+# drivers and loads
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Deserialiser outputs against rising clk200 from the lane bench (python3 -m benches.lane, transistor
+# lane), CI run of commit 757a773 at tt, ss, ff and ss_lowr. output_setup_ns spans 2.4879 (ss) to
+# 2.6302 (ff), and output_hold_ns 2.3343 (ff) to 2.4297 (ss). The smallest of each binds.
+set lane_setup_ns 2.4879
+set lane_hold_ns 2.3343
+set lane_inputs [get_ports {d_even[*] d_odd[*]}]
+set_input_delay -clock clk200 -max [expr {$clk200_period - $lane_setup_ns}] $lane_inputs
+set_input_delay -clock clk200 -min $lane_hold_ns $lane_inputs
+
+# other ports, 20 % of the period outside
+set lane_outputs [get_ports {off_ep[*] off_en[*] off_op[*] off_on[*] h1[*] cal calb}]
+set_output_delay -clock clk200 -max [expr {0.2 * $clk200_period}] $lane_outputs
+set_output_delay -clock clk200 -min 0 $lane_outputs
+
+set host_inputs [get_ports {prst_n psel penable pwrite paddr[*] pwdata[*]}]
+set host_outputs [get_ports {prdata[*] pready pslverr done irq}]
+set_input_delay -clock pclk -max [expr {0.2 * $pclk_period}] $host_inputs
+set_input_delay -clock pclk -min 0 $host_inputs
+set_output_delay -clock pclk -max [expr {0.2 * $pclk_period}] $host_outputs
+set_output_delay -clock pclk -min 0 $host_outputs
+
+# Every path between pclk and clk200 goes through a two-flop synchroniser or a toggle
+# handshake, so the crossings keep only a bound of one clk200 period on their data path. This
+# holds each handshake's data bus well inside the two synchroniser cycles of its request.
+set_max_delay $clk200_period -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks clk200]
+set_max_delay $clk200_period -ignore_clock_latency -from [get_clocks clk200] -to [get_clocks pclk]
+set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk200]
+set_false_path -hold -from [get_clocks clk200] -to [get_clocks pclk]
+
+# prst_n resets the data domain at once and rx_reset_sync retimes its release to clk200
+set_false_path -from [get_ports prst_n] -to [get_clocks clk200]
