@@ -47,6 +47,20 @@ FINE_LEVELS = 12
 FINE_SPAN = 0.6
 RESOLUTION = 0.4e-3
 MAX_PASSES = 6
+# The model stage's search starts where the code is expected to put the threshold. These bounds
+# hold every threshold found on the schematic and the extracted core over the corners and
+# crossings, with margin: the DAC-off latch and code 0 at 0.5 to 6.5 mV, the top h1 code at
+# 106 to 208 mV and the offset ends at 24 to 48 mV either side.
+EXPECTED_ZERO = (-6e-3, 14e-3)
+EXPECTED_H1_STEP = (2e-3, 7e-3)
+EXPECTED_OFFSET_STEP = (0.6e-3, 1.8e-3)
+# Between the ends the h1 thresholds bow below the straight line through them. The dac bench at
+# the crossings put every code at 0.59 to 1.07 of that line above code 0, and code 15 at 0.73 to
+# 0.78.
+BOW = (0.5, 1.0)
+BOW_MARGIN = 3e-3
+FIRST_SPACING = 25e-3
+FIRST_LEVELS = (5, COARSE_LEVELS)
 FAR_FROM_THRESHOLD = 10e-3
 SEGMENTS_PER_DECK = 8
 WORKERS = 2
@@ -121,6 +135,80 @@ def wide_window(config):
     if config.latch == "minus":
         low, high = -high, -low
     return tuple(np.linspace(low, high, COARSE_LEVELS))
+
+
+def _spread(low, high):
+    count = int(np.clip(np.ceil((high - low) / FIRST_SPACING) + 1, *FIRST_LEVELS))
+    return tuple(np.linspace(low, high, count))
+
+
+def expected_window(config):
+    """First levels over every threshold that the config's codes can give at a corner."""
+    low, high = EXPECTED_ZERO
+    if config.dac == "on":
+        h1 = np.array(EXPECTED_H1_STEP) * config.h1
+        if config.latch == "minus":
+            h1 = -h1[::-1]
+        offset = -np.array(EXPECTED_OFFSET_STEP) * config.offset
+        low += h1[0] + offset.min()
+        high += h1[1] + offset.max()
+    return _spread(low - config.input_offset, high - config.input_offset)
+
+
+def window_from_ends(zero, top, code):
+    """First levels for an h1 code from the thresholds of code 0 and the top code."""
+    line = (top - zero) * code / H1_TOP
+    ends = (zero + BOW[0] * line, zero + BOW[1] * line)
+    return _spread(min(ends) - BOW_MARGIN, max(ends) + BOW_MARGIN)
+
+
+class Search:
+    """Level placement of a clocked search and the options of its decks.
+
+    The dac bench's own search (BENCH) starts from the wide window and spreads twelve levels a
+    pass over 1.2 brackets. The model stage's (QUICK) starts from the expected window and falls
+    back on the wide one when that holds no threshold. Each later pass puts a few levels inside
+    the bracket, and the last one as many as the resolution needs and the bracket's ends again.
+    Its decks keep their configs in place until all of them are found, because the top h1
+    code's threshold moves by up to 2 mV with the codes before it in the deck.
+    """
+
+    def __init__(self, first_window=wide_window, fine_levels=FINE_LEVELS, passes=MAX_PASSES,
+                 inside=False, keep_decks=False, closing_cycles=0, options=FLOORS):
+        self.first_window = first_window
+        self.fine_levels = fine_levels
+        self.passes = passes
+        self.inside = inside
+        self.keep_decks = keep_decks
+        self.closing_cycles = closing_cycles
+        self.options = options
+
+    def next_window(self, result, resolution=RESOLUTION):
+        """Levels of the next pass around a threshold found to within its bracket."""
+        centre, bracket = result
+        if not self.inside:
+            return tuple(np.linspace(centre - FINE_SPAN * bracket, centre + FINE_SPAN * bracket,
+                                     self.fine_levels))
+        low, high = centre - bracket / 2, centre + bracket / 2
+        needed = max(1, int(np.ceil(bracket / resolution - 1e-9)) - 1)
+
+        # A pass that can close the bracket with up to two levels more does so, since another
+        # pass would cost its settling cycles and a deck. It also measures the bracket's ends
+        # again, so a stray decision at either end shows up as a disagreement.
+        if needed <= self.fine_levels + 2:
+            return tuple(np.linspace(low, high, needed + 2))
+        return tuple(np.linspace(low, high, self.fine_levels + 2)[1:-1])
+
+
+# Floors ten times those of FLOORS and reltol 2e-3 take 4 to 12 % of the Newton iterations off
+# the clocked decks, and no decision at 0.1 mV steps around the code ends moved at tt or ss.
+QUICK_OPTIONS = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14 itl4=50"
+BENCH = Search()
+# Four levels inside the bracket shrink it fivefold a pass. A segment's last level is followed by
+# one more reset, so the next segment's codes change while no decision that is read is held (at
+# ss the change flipped the decision of the top level of a window).
+QUICK = Search(expected_window, fine_levels=4, passes=8, inside=True, keep_decks=True,
+               closing_cycles=1, options=QUICK_OPTIONS)
 
 
 # threshold finding
@@ -302,13 +390,14 @@ def lane_clock_lines(stop, inputs=("dp", "dn")):
     return lines
 
 
-def schedule(segments):
+def schedule(segments, closing=0):
     """Cycle plan of one transient: per segment its codes, first cycle and input levels.
 
     Every measured level follows a reset cycle RESET_BELOW under it, so each decision has the
     same history in every pass of the search, whatever the window. The latch remembers how far
     below the threshold its last input was, and near the top h1 code at ss that memory is tens
     of millivolts, so a reset tied to the window let the coarse and fine passes disagree.
+    closing adds that many resets under the last level at the end of each segment.
     """
     plan = []
     cycle = 0
@@ -316,6 +405,7 @@ def schedule(segments):
         cycles = [float(np.min(levels)) - RESET_BELOW] * SETTLE_CYCLES
         for level in levels:
             cycles += [float(level) - RESET_BELOW, float(level)]
+        cycles += [float(levels[-1]) - RESET_BELOW] * closing
         plan.append((config, cycle, cycles))
         cycle += len(cycles)
     return plan, cycle
@@ -325,8 +415,8 @@ def hold_start(cycle):
     return CLOCK_DELAY + EDGE / 2 + cycle * PERIOD + PERIOD / 2
 
 
-def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
-    plan, cycles = schedule(segments)
+def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS, closing=0):
+    plan, cycles = schedule(segments, closing)
     stop = hold_start(cycles) + PERIOD / 2
     lines = ["dac clocked thresholds", f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
@@ -381,9 +471,9 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac):
     # Gear and the lane's tolerance floors, without KLU, which stops these decks at their
     # first step: with the trapezoidal rule that step fails ("timestep too small") at ss and
     # -40 C, and with Gear alone at ss.
-    lines += [f".option {FLOORS}", ".control", "save " + " ".join(SIGNALS),
+    lines += [f".option {options}", ".control", "save " + " ".join(SIGNALS),
               f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", "write clocked.raw", ".endc", ".end"]
-    windows = [(config, hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:])
+    windows = [(config, hold_start(start + SETTLE_CYCLES), levels[SETTLE_CYCLES:len(levels) - closing])
                for config, start, levels in plan]
     return "\n".join(lines) + "\n", windows
 
@@ -415,10 +505,11 @@ def measured_only(record):
     return levels[1::2], decisions[1::2], held[1::2]
 
 
-def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, dac):
+def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, dac, options=FLOORS,
+                 closing=0):
     """One transient over the segments; returns the decision records in segment order and the
     smallest peak-to-peak latch clock over the measured cycles."""
-    deck, windows = clocked_deck(netlist_path, netlist_text, segments, vdd, dac)
+    deck, windows = clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options, closing)
     _run(deck, folder, header_text)
     waves = spice.read_raw(os.path.join(folder, "clocked.raw"))
     missing = [name for name in ["time"] + SIGNALS if name not in waves]
@@ -444,16 +535,27 @@ def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments,
 
 def next_window(result):
     """Levels of the next pass around a threshold found to within its bracket."""
-    centre, bracket = result
-    return tuple(np.linspace(centre - FINE_SPAN * bracket, centre + FINE_SPAN * bracket, FINE_LEVELS))
+    return BENCH.next_window(result)
 
 
-def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION):
-    """Clocked passes over the configs until each threshold is bracketed to the resolution."""
+def _closes(levels, resolution):
+    steps = np.diff(np.sort(np.asarray(levels, dtype=float)))
+    return steps.size > 0 and steps.max() <= resolution * (1 + 1e-9)
+
+
+def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BENCH):
+    """Clocked passes over the configs until each threshold is bracketed to the resolution.
+
+    An inside search places its levels by every decision since its last closing pass. A pass
+    whose levels are spaced within the resolution stands on its own, as every pass of the
+    bench's search does, so a threshold that moved with the deck's context between passes is
+    looked for again rather than taken from older decisions.
+    """
     results = {config.name: None for config in chosen}
     records = {config.name: [] for config in chosen}
+    since = dict.fromkeys(results, 0)
     pending = list(chosen)
-    for attempt in range(MAX_PASSES):
+    for attempt in range(search.passes):
         if not pending:
             break
         outcome = run_pass(pending, windows)
@@ -462,7 +564,13 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION):
             name = config.name
             levels, decisions, held = outcome[name]
             records[name].append((levels, decisions, held))
-            found = threshold(levels, decisions)
+            if search.inside and _closes(levels, resolution):
+                since[name] = len(records[name]) - 1
+            if search.inside:
+                found = threshold(*(np.concatenate([record[part] for record in records[name][since[name]:]])
+                                    for part in range(2)))
+            else:
+                found = threshold(levels, decisions)
             low, high = min(windows[name]), max(windows[name])
             verdict = "one-sided" if found is None else f"{found[0] * 1e3:.3f} {found[1] * 1e3:.3f}"
             summary.write(f"{name} pass {attempt} window {low * 1e3:.3f} {high * 1e3:.3f} "
@@ -470,19 +578,27 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION):
             if found is not None:
                 results[name] = found
                 if found[1] > resolution:
-                    windows[name] = next_window(found)
+                    windows[name] = search.next_window(found, resolution)
                     still.append(config)
                 continue
 
-            # one decision only: look further to the side it points to
+            # one decision only: look further to the side it points to, after an expected window
+            # in the wide one
             results[name] = None
+            if search.first_window is not wide_window and attempt == 0:
+                windows[name] = wide_window(config)
+                still.append(config)
+                continue
             span = high - low
             if decisions[0] == 1:
                 low, high = low - 2 * span, low + span / 8
             else:
                 low, high = high - span / 8, high + 2 * span
+            count = COARSE_LEVELS
+            if search.inside:
+                count = int(np.clip(np.ceil((high - low) / resolution) + 1, FIRST_LEVELS[0], COARSE_LEVELS))
             if max(abs(low), abs(high)) < 0.5:
-                windows[name] = tuple(np.linspace(low, high, COARSE_LEVELS))
+                windows[name] = tuple(np.linspace(low, high, count))
                 still.append(config)
             else:
                 _warn(f"{name}: one decision only, gave up before {low * 1e3:.0f} to {high * 1e3:.0f} mV")
@@ -491,20 +607,27 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION):
         if results[config.name] is not None:
             _warn(f"{config.name}: bracket still {results[config.name][1] * 1e3:.2f} mV")
         else:
-            _warn(f"{config.name}: no threshold after {MAX_PASSES} passes")
+            _warn(f"{config.name}: no threshold after {search.passes} passes")
         results[config.name] = None
     return results, records
 
 
 class Runner:
-    """Runs each pass as a few decks at once, grouped by the +h1 latch's DAC state."""
+    """Runs each pass as a few decks at once, grouped by the +h1 latch's DAC state.
 
-    def __init__(self, netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
+    With a search that keeps its decks, a config already found holds its place in later passes
+    with one level 40 mV under its last window, and that decision is not returned.
+    """
+
+    def __init__(self, netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS,
+                 search=BENCH):
         self.args = (netlist_path, netlist_text, header_text, vdd)
         self.folder = folder
         self.workers = workers
+        self.search = search
         self.passes = itertools.count(1)
         self.clock_vppd = []
+        self.groups = None
 
     def decks(self, pending):
         groups = []
@@ -519,16 +642,30 @@ class Runner:
 
     def __call__(self, pending, windows):
         stage = next(self.passes)
+        names = {config.name for config in pending}
+        groups = self.decks(pending)
+        if self.search.keep_decks:
+            self.groups = self.groups or groups
+            groups = [(group, kind) for group, kind in self.groups
+                      if any(config.name in names for config in group)]
+
+        def levels(config):
+            if config.name in names:
+                return windows[config.name]
+            return (min(windows[config.name]) - RESET_BELOW,)
+
         outcome = {}
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             jobs = [(group, pool.submit(clocked_pass, *self.args,
                                         os.path.join(self.folder, f"run{stage}_{index}"),
-                                        [(config, windows[config.name]) for config in group], kind))
-                    for index, (group, kind) in enumerate(self.decks(pending))]
+                                        [(config, levels(config)) for config in group], kind,
+                                        self.search.options, self.search.closing_cycles))
+                    for index, (group, kind) in enumerate(groups)]
             for group, job in jobs:
                 records, clock_vppd = job.result()
                 self.clock_vppd.append(clock_vppd)
-                outcome.update({config.name: record for config, record in zip(group, records)})
+                outcome.update({config.name: record for config, record in zip(group, records)
+                                if config.name in names})
         return outcome
 
 
@@ -542,31 +679,40 @@ def _as_config(entry):
 
 
 def clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs,
-                       windows=None, resolution=RESOLUTION, workers=WORKERS):
+                       windows=None, resolution=RESOLUTION, workers=WORKERS, search=BENCH):
     """Clocked thresholds through the lane's clock path, in differential volts at the latch input.
 
     configs holds Config objects or (name, h1, offset[, dac[, latch]]) tuples. Each threshold is
     absolute (subtract that of Config("reference", dac="off") for the DAC's share) and
     bracketed to the resolution, or DacError is raised. windows may give first input levels by
-    name; the default is a wide window on the side the latch's h1 moves it to.
+    name; the default is the search's first window, for BENCH a wide window on the side the
+    latch's h1 moves it to.
     """
     chosen = [_as_config(entry) for entry in configs]
     names = [config.name for config in chosen]
     if not chosen or len(set(names)) != len(names):
         raise DacError("configurations missing or with repeated names")
     os.makedirs(folder, exist_ok=True)
-    start = {config.name: wide_window(config) for config in chosen}
+    start = {config.name: search.first_window(config) for config in chosen}
     for name, levels in (windows or {}).items():
         if name not in start:
             raise DacError(f"window for {name}, which is not among the configurations")
         start[name] = tuple(levels)
-    runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers)
+    runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers, search)
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
-        results, _ = resolve(chosen, start, runner, summary, resolution)
+        results, _ = resolve(chosen, start, runner, summary, resolution, search)
     failed = [name for name, found in results.items() if found is None]
     if failed:
         raise DacError(f"no threshold to {resolution * 1e3:.2f} mV for {', '.join(failed)}")
     return {name: found[0] for name, found in results.items()}
+
+
+def model_thresholds(netlist_path, header_text, vdd, folder, configs, windows=None, workers=WORKERS):
+    """clocked_thresholds with the model stage's quicker search, to the same resolution."""
+    with open(netlist_path) as handle:
+        netlist_text = handle.read()
+    return clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs, windows,
+                              workers=workers, search=QUICK)
 
 
 def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):

@@ -24,6 +24,10 @@ LEAD = 1e-9
 FLIP = 24
 ARRIVAL = 6.6e-9
 TAIL = 26e-9
+# The model stage reads 40 post-cursors (pda.POST) from a phase up to a UI past the peak, and the
+# peak lies 6.2 to 6.3 ns after the bit boundary at every corner, so 14 ns past ARRIVAL holds
+# them with 1.5 ns to spare. A sample beyond the stored span raises PulseError.
+CURSOR_TAIL = 14e-9
 STEP = 2e-12
 # the tail is smooth, so the file keeps every fifth point from 2 ns after the peak on
 FINE_SPAN = 2e-9
@@ -52,10 +56,10 @@ def boundary():
     return LEAD + FLIP * UI
 
 
-def deck(netlist, bits, swing):
+def deck(netlist, bits, swing, tail=TAIL):
     data = driver(bits, swing)
     high, low = SPEC_CLOCK
-    stop = boundary() + ARRIVAL + TAIL
+    stop = boundary() + ARRIVAL + tail
     # DFE clocks held in the tracking state, so the latch inputs load the CTLE as they do while
     # sampling and nothing switches
     return (
@@ -76,15 +80,15 @@ def deck(netlist, bits, swing):
     ), stop
 
 
-def run_pair(netlist, folder, header_text, swing=stimulus.SWING, jobs=1):
+def run_pair(netlist, folder, header_text, swing=stimulus.SWING, jobs=1, tail=TAIL):
     """The latch-input differential of both runs on one uniform grid: (time, with a 1, with a 0)."""
-    count = FLIP + int(np.ceil((ARRIVAL + TAIL) / UI)) + 2
+    count = FLIP + int(np.ceil((ARRIVAL + tail) / UI)) + 2
     bits = background(count)
     runs = {}
     for name, value in (("one", 1), ("zero", 0)):
         sent = list(bits)
         sent[FLIP] = value
-        text, stop = deck(netlist, sent, swing)
+        text, stop = deck(netlist, sent, swing, tail)
         runs[name] = (spice.prepare(text, os.path.join(folder, name), header_text=header_text),
                       os.path.join(folder, name))
 
@@ -101,9 +105,12 @@ def run_pair(netlist, folder, header_text, swing=stimulus.SWING, jobs=1):
     return grid, waves["one"], waves["zero"]
 
 
-def symbol_response(netlist, folder, header_text, corner="", swing=stimulus.SWING, jobs=1):
-    """Pulse at the latch inputs per +-1 symbol of the lane's swing, from the bit boundary."""
-    time, one, zero = run_pair(netlist, folder, header_text, swing, jobs)
+def symbol_response(netlist, folder, header_text, corner="", swing=stimulus.SWING, jobs=1, tail=TAIL):
+    """Pulse at the latch inputs per +-1 symbol of the lane's swing, from the bit boundary.
+
+    The runs go on `tail` past ARRIVAL.
+    """
+    time, one, zero = run_pair(netlist, folder, header_text, swing, jobs, tail)
 
     quiet = (time >= QUIET[0]) & (time <= QUIET[1])
     if np.ptp(one[quiet]) > QUIET_FLATNESS:

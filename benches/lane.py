@@ -274,7 +274,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
     stage("front-end pulse at the lane's signal level")
     pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text,
-                                     corner=corner, jobs=2)
+                                     corner=corner, jobs=2, tail=frontend.CURSOR_TAIL)
     # training sees the cursors at the best phase for the ideal threshold
     cursors, main = pulse.cursors(pda.best_phase(pulse), pda.PRE, pda.POST)
 
@@ -282,7 +282,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     ends = [dac.Config("reference", dac="off"), dac.Config("h1_0", h1=0),
             dac.Config(f"h1_{H1_CODES - 1}", h1=H1_CODES - 1),
             dac.Config("offset_min", offset=dac.OFFSET_MIN), dac.Config("offset_max", offset=dac.OFFSET_MAX)]
-    found = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
+    found = dac.model_thresholds(netlist, header_text, vdd, os.path.join(folder, "dac_ends"), ends)
     reference = found["reference"]
     # code 0 sits within the bench's resolution of the DAC-off reference, either side of it
     zero = max(0.0, found["h1_0"] - reference)
@@ -308,8 +308,9 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     # The DAC-off reference deck of the first call would run again unchanged, so its threshold
     # is reused.
     stage(f"clocked threshold of h1 code {codes['h1']}")
-    in_use = clocked(netlist, header_text, vdd, os.path.join(folder, "dac_code"),
-                     [dac.Config("in_use", h1=codes["h1"])])
+    in_use = dac.model_thresholds(
+        netlist, header_text, vdd, os.path.join(folder, "dac_code"), [dac.Config("in_use", h1=codes["h1"])],
+        {"in_use": dac.window_from_ends(found["h1_0"], found[f"h1_{H1_CODES - 1}"], codes["h1"])})
     threshold = in_use["in_use"] - reference
 
     # the lane samples at the best phase for the threshold in use

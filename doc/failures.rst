@@ -9,6 +9,7 @@ Each entry gives what did not work, its cause and the fix. They are kept by bloc
 .. include:: failures/ctle.rst
 .. include:: failures/cml.rst
 .. include:: failures/dac.rst
+.. include:: failures/model_cost.rst
 .. include:: failures/clock.rst
 .. include:: failures/deser.rst
 .. include:: failures/lane.rst

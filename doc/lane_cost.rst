@@ -193,3 +193,173 @@ Whole bench                 892     861     908     816
 That is 1.4 to 1.6 CPU-seconds a bit in the whole-lane deck, about half the schematic's 3 s a
 bit before the changes above. Magic's unmerged netlist would have made every core four times as
 costly to evaluate.
+
+Model stage
+-----------
+
+The model stage (``run_model``) runs twelve times in a CI run: in the ``model`` and ``lane``
+benches and in the ``fault_circuit_model`` fault, each at four corners. It makes the front-end
+pulse from two transistor runs, finds the clocked DAC thresholds at the code ends, trains the
+logic in Icarus, finds the clocked threshold of the trained h1 code, and runs the noise decks.
+Two changes took 42 to 49 % of its CPU time off.
+
+The pulse runs now stop 14 ns after ``ARRIVAL`` (``frontend.CURSOR_TAIL``) in place of 26 ns.
+The model reads 40 post-cursors from a phase at most a UI past the peak, and the peak lies 6.2 to
+6.3 ns after the bit boundary at every corner, so the shorter runs still hold every cursor with
+1.5 ns to spare. A cursor beyond the stored span raises ``PulseError``. The ``frontend`` bench
+itself keeps the 26 ns tail for the tail study in ``doc/model.rst``. The 2 ps step stays, because
+a longer one moved the pulse in time (see the table of what was left out below).
+
+The clocked thresholds of the model stage now come from ``dac.model_thresholds``, which runs the
+search ``dac.QUICK`` in place of the ``dac`` bench's own search (``dac.BENCH``). The bench's
+search starts each config on a 480 mV window of 16 levels and then spreads 12 levels over 1.2
+brackets a pass, so every threshold takes 40 levels in three passes. The quick search works as
+follows.
+
+* Its first window covers every threshold that the config's codes can give: the DAC-off latch
+  and code 0 within -6 to 14 mV, 2 to 7 mV a h1 code and 0.6 to 1.8 mV an offset code, with
+  levels about 25 mV apart (5 to 16 of them). These bounds hold every threshold found on the
+  schematic and the extracted core at the corners and crossings. The code in use starts between
+  half and all of the straight line through the thresholds of codes 0 and 31, 3 mV wider on each
+  side (``dac.window_from_ends``). The thresholds bow below that line, and the ``dac`` bench at
+  the crossings put every code at 0.59 to 1.07 of it and code 15 at 0.73 to 0.78.
+* When the first window holds no threshold, the next pass takes the bench's wide window, and
+  beyond that it widens as the bench's search does. A threshold that is not bracketed to 0.4 mV
+  within eight passes still raises ``DacError``.
+* Each later pass puts four levels inside the bracket, and the bracket is read from every
+  decision since the last closing pass. The pass that can close the bracket to 0.4 mV with at
+  most six inner levels does so, and it measures the bracket's ends again. That pass stands on
+  its own, as every pass of the bench's search does, so a threshold that moved between passes is
+  looked for again.
+* A deck keeps its configs in their places, in the bench's order, until all of them are found. A
+  config already found holds its place with one level 40 mV under its last window.
+* Each segment ends with one more reset under its last level, so the next segment's codes change
+  while no decision that is read is held.
+* The decks run with ``reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14`` and Gear, which takes 4
+  to 12 % of the Newton iterations off. On the deck of the four DAC-on ends, decisions at 0.1 mV
+  steps around each threshold came out the same as with the bench's options at tt and ss.
+
+The ``dac`` and ``dac_top`` benches keep their own search and options, and their figures do not
+change. We checked this with a script rather than a bench run. The first-pass decks of
+``measure_all`` came out identical in text with the old and the new ``benches/dac.py``, and the
+windows of every pass of ``resolve`` against an ideal comparator at 40 known thresholds came out
+identical, with the decisions in either order.
+
+CPU time of the model stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is commit 763d523, after is the same commit with uncommitted changes. Each run called
+``run_model`` from a scratch script, with ``sim.corners.header(corner)`` and a netlist of the
+leaf cells that takes ``build/pex/dfe_core.spice`` for ``dfe_core``, as the sign-off writes it
+(``make extract`` first). That is the code path of ``python3 -m benches.lane --model-only`` on
+the extracted core. The CPU seconds are those of the bench's progress lines, with two
+simulators at a time. The runs went one after another on a machine shared with other
+simulations (a load of 5 to 9 on 8 cores), so we ran tt twice. The timepoints do not depend on
+the load.
+
+=================================  ======  ======  ======  ======  ======  ======
+CPU seconds (extracted core)       tt old  tt new  tt old  tt new  ss old  ss new
+=================================  ======  ======  ======  ======  ======  ======
+front-end pulse (two runs)         79      66      99      61      93      63
+clocked DAC thresholds, code ends  227     108     236     104     202     107
+training in Icarus                 6       6       6       6       7       5
+clocked threshold of the h1 code   50      28      47      24      54      27
+noise decks                        6       6       5       5       6       5
+whole model stage                  368     213     393     201     362     207
+new over old                               0.58            0.51            0.57
+=================================  ======  ======  ======  ======  ======  ======
+
+=========================  =========  =========  =========  =========
+Timepoints (decks)         tt old     tt new     ss old     ss new
+=========================  =========  =========  =========  =========
+front-end pulse, two runs  41880 (2)  29636 (2)  41878 (2)  29634 (2)
+DAC ends                   36314 (6)  17938 (7)  35460 (6)  20268 (8)
+h1 code in use             7513 (3)   3658 (3)   7344 (3)   3658 (3)
+=========================  =========  =========  =========  =========
+
+The pulse takes 0.71 of its timepoints and the clocked decks 0.49 to 0.57. Each clocked deck
+also costs about 2.8 CPU seconds to read its netlist and find its operating point, which is why
+the clocked stages fell a little less than their timepoints. At ss the DAC ends took one pass
+more, because the threshold of offset code 31 moved by 0.8 mV between the first pass and the
+later ones (``doc/failures/model_cost.rst``).
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same runs printed these figures (the second tt pair printed the same figures as the first).
+The largest change of a figure the lane uses is +0.45 % (``h1_step_mv`` at ss), and the trained
+codes did not change.
+
+========================  =======  =======  =======  =======  =======  =======
+Figure                    tt old   tt new   change   ss old   ss new   change
+========================  =======  =======  =======  =======  =======  =======
+spec_eye_mv               391.040  391.364  +0.08 %  430.004  430.419  +0.10 %
+h1_threshold_mv           54.088   53.926   -0.30 %  65.143   64.935   -0.32 %
+h1_step_mv                4.8293   4.8280   -0.03 %  5.5237   5.5484   +0.45 %
+offset_step_mv            1.2226   1.2220   -0.05 %  1.2599   1.2609   +0.08 %
+sample_phase_ps           6200.48  6200.48  0        6239.44  6239.44  0
+eye_width_ps              270.538  270.535  -0.00 %  252.189  252.182  -0.00 %
+main_mv                   246.179  246.179  0        300.313  300.313  0
+h1_mv                     53.482   53.482   0        64.640   64.640   0
+ctle_offset_mv            -1.8e-6  -1.8e-6  0        -2.1e-6  -2.1e-6  0
+margin_mv                 193.825  193.664  -0.08 %  213.690  213.489  -0.09 %
+h1_code                   15       15                15       15
+off_ep, en, op, on codes  0 0 0 0  0 0 0 0           0 0 0 0  0 0 0 0
+training_flags            0        0                 0        0
+jitter_loss_mv            8.267    8.591    +3.9 %   7.615    8.029    +5.4 %
+slope_mv_per_ps           1.1600   1.2054   +3.9 %   1.0480   1.1051   +5.4 %
+clock_slope_mv_per_ps     5.1495   5.1583   +0.17 %  3.8772   3.8835   +0.16 %
+========================  =======  =======  =======  =======  =======  =======
+
+The pulse figures (``main_mv``, ``h1_mv``, the ideal eye and the phases) did not move at all,
+because the shorter runs compute the same waveform up to their stop. The rest follow the
+thresholds, which moved within the 0.4 mV resolution of both searches.
+
+================  =======  =======  =======  =======
+Threshold (mV)    tt old   tt new   ss old   ss new
+================  =======  =======  =======  =======
+reference         0.894    0.833    6.289    6.167
+h1_0              0.513    0.500    6.289    6.500
+h1_31             150.601  150.500  177.523  178.500
+offset_min        39.876   40.210   46.858   46.926
+offset_max        -37.146  -36.775  -32.513  -32.512
+in use (code 15)  54.982   54.759   71.431   71.102
+================  =======  =======  =======  =======
+
+The top code at ss moved by 1 mV. The old search's last pass decided 1 at 177.71 mV and 0 at
+178.10 mV, the top level of its window, in whose hold the next segment's codes change
+(``doc/failures/model_cost.rst``). The new search, with a reset after the top level, found 0 at
+178.33 mV and 1 at 178.67 mV. ``jitter_loss_mv`` and the
+slope derived from it moved by 4 to 5 %, and the margin by 0.1 %. That loss is the eye lost over
+about 7 ps either side of a phase that sits on the kink of the eye, so it follows small moves
+of the threshold. ``h1_mv`` is read at the sample phase, where the h1 cursor falls by 0.68 mV a
+picosecond at tt, and the phase scan steps by 1 ps. A first version of the quick search moved
+the tt threshold by 0.24 mV, which moved the phase by one step and ``h1_mv`` by 1.3 % with no
+change of the pulse, so any change of the search can move that figure by a step.
+
+The new search also ran at ff and ss_lowr without a failure. At ss_lowr every figure listed
+above came within 0.4 % of a ``signoff sim signoff/rx.toml model --corner ss_lowr`` run of the
+same tree before the change. With ``tests/faults/fault_circuit_model.patch`` applied, the model
+stage at tt ended with a 34.4 mV eye, under the 50 mV that the fault must show.
+
+What was tried and left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+======================================  =====================================================
+Change                                  Result
+======================================  =====================================================
+pulse step 4 ps                         timepoints halved, but the peak moved by 0.8 ps and
+                                        ``h1_mv`` by +1.0 % at tt
+pulse step 3 ps                         no change at tt, but at ss the peak moved by 0.7 ps,
+                                        ``h1_mv`` by +0.8 % and the margin by -0.46 %
+pulse with 12 bits before the flip      13 % fewer timepoints, ``h1_mv`` +0.16 % and the slope
+                                        +2 % at tt, and a different stimulus from the one
+                                        described in ``doc/model.rst``
+pulse with the looser options           3 % less CPU, not worth a difference from the lane
+clocked decks at a 20 ps maximum step   decisions at the top h1 code and both offset ends
+                                        all one way, 20 % fewer timepoints
+clocked decks with the lane's options   14 % fewer iterations at tt, but ``vntol=1e-3`` is
+                                        2.5 times the 0.4 mV resolution
+search that drops found configs         the top code, measured alone in its deck, came out
+                                        2.2 mV low at tt, ``h1_step_mv`` -1.2 %
+======================================  =====================================================

@@ -426,3 +426,255 @@ def test_measured_only_keeps_the_levels_after_their_resets(order):
 def test_measured_only_refuses_a_record_that_does_not_alternate(record):
     with pytest.raises(DacError):
         dac.measured_only(record)
+
+
+# the model stage's quicker search
+
+SEEN = {"reference": (0.5e-3, 6.5e-3), "h1_31": (106e-3, 208e-3), "offset_min": (24e-3, 48e-3),
+        "offset_max": (-48e-3, -24e-3)}
+ENDS = {"reference": dac.Config("reference", dac="off"), "h1_31": dac.Config("h1_31", h1=31),
+        "offset_min": dac.Config("offset_min", offset=-32), "offset_max": dac.Config("offset_max", offset=31)}
+
+
+@pytest.mark.parametrize("name", sorted(SEEN))
+def test_expected_window_holds_every_threshold_seen(name):
+    levels = dac.expected_window(ENDS[name])
+    assert min(levels) < SEEN[name][0] and max(levels) > SEEN[name][1]
+    # narrower than the wide window, and under twice the span seen plus the zero-code band
+    assert max(levels) - min(levels) < 2 * (SEEN[name][1] - SEEN[name][0]) + 0.02
+    assert dac.FIRST_LEVELS[0] <= len(levels) <= dac.FIRST_LEVELS[1]
+    assert np.all(np.diff(levels) > 0)
+
+
+def test_expected_window_follows_the_latch_and_the_input_offset():
+    plus = dac.expected_window(dac.Config("plus", h1=31))
+    minus = dac.expected_window(dac.Config("minus", h1=31, latch="minus"))
+    assert max(minus) < -0.04 < 0.04 < min(plus)
+    # the offset code moves both latches the same way
+    low = dac.expected_window(dac.Config("low", offset=-32, latch="minus"))
+    assert min(low) > 0
+    plain = dac.expected_window(dac.Config("plain"))
+    shifted = dac.expected_window(dac.Config("shifted", input_offset=0.02))
+    assert np.allclose(np.array(shifted), np.array(plain) - 0.02)
+
+
+# bows of the dac bench at the crossings, relative to the line from code 0 to code 31
+@pytest.mark.parametrize("code, bow", [(1, 1.07), (3, 0.59), (4, 0.586), (15, 0.73), (15, 0.78),
+                                       (29, 0.97), (31, 1.0)])
+def test_window_from_ends_holds_the_bowed_code(code, bow):
+    zero, top = 0.9e-3, 150.6e-3
+    line = (top - zero) * code / dac.H1_TOP
+    levels = dac.window_from_ends(zero, top, code)
+    assert min(levels) < zero + bow * line < max(levels)
+    # a code at 0.4 of its line or at twice it lies outside
+    assert not min(levels) < zero + 0.4 * line - dac.BOW_MARGIN < max(levels)
+    assert max(levels) < zero + 2 * line + 2e-3
+
+
+def test_window_from_ends_at_code_zero_stays_near_it():
+    levels = dac.window_from_ends(2.0e-3, 150e-3, 0)
+    assert min(levels) == pytest.approx(2.0e-3 - dac.BOW_MARGIN)
+    assert max(levels) == pytest.approx(2.0e-3 + dac.BOW_MARGIN)
+
+
+@pytest.mark.parametrize("bracket, inner, closes", [(5e-3, 4, False), (2.9e-3, 4, False), (2.5e-3, 6, True),
+                                                    (1.0e-3, 2, True), (0.5e-3, 1, True)])
+def test_quick_search_puts_just_enough_levels_inside_the_bracket(bracket, inner, closes):
+    levels = np.array(dac.QUICK.next_window((0.05, bracket), dac.RESOLUTION))
+    low, high = 0.05 - bracket / 2, 0.05 + bracket / 2
+    assert np.sum((levels > low + 1e-12) & (levels < high - 1e-12)) == inner
+    steps = np.diff(np.unique(np.concatenate([[low, high], levels])))
+    assert np.allclose(steps, bracket / (inner + 1))
+    assert (steps.max() <= dac.RESOLUTION) == closes
+    # the pass that closes the bracket measures its ends again
+    assert levels.size == inner + (2 if closes else 0)
+    if closes:
+        assert levels.min() == pytest.approx(low) and levels.max() == pytest.approx(high)
+    # the bench's own search spreads twelve levels over 1.2 brackets
+    bench = dac.BENCH.next_window((0.05, bracket))
+    assert len(bench) == dac.FINE_LEVELS
+    assert max(bench) - min(bench) == pytest.approx(2 * dac.FINE_SPAN * bracket)
+    assert dac.next_window((0.05, bracket)) == bench
+
+
+QUICK_TRUTH = {"reference": 3.1e-3, "h1_0": 0.7e-3, "h1_31": 171.3e-3, "offset_min": 44.2e-3,
+               "offset_max": -29.9e-3}
+
+
+def quick_configs():
+    return [dac.Config("reference", dac="off"), dac.Config("h1_0"), dac.Config("h1_31", h1=31),
+            dac.Config("offset_min", offset=-32), dac.Config("offset_max", offset=31)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quick_resolve_known_answer(order, tmp_path):
+    chosen = quick_configs()
+    run_pass, calls = comparator(QUICK_TRUTH, order)
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, records = dac.resolve(chosen, {c.name: dac.expected_window(c) for c in chosen},
+                                       run_pass, summary, search=dac.QUICK)
+    for name, value in QUICK_TRUTH.items():
+        centre, bracket = results[name]
+        assert bracket <= dac.RESOLUTION
+        assert abs(centre - value) <= bracket / 2 + 1e-12
+    # fewer levels than the bench's search, which takes 40 a threshold
+    for name in QUICK_TRUTH:
+        assert sum(len(levels) for levels, _, _ in records[name]) <= 22
+    assert len(calls) <= 5
+
+
+@pytest.mark.parametrize("truth", [0.25, -0.12])
+def test_quick_resolve_falls_back_on_the_wide_window(truth, tmp_path):
+    config = dac.Config("h1_0")
+    run_pass, calls = comparator({"h1_0": truth})
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, records = dac.resolve([config], {"h1_0": dac.expected_window(config)}, run_pass,
+                                       summary, search=dac.QUICK)
+    centre, bracket = results["h1_0"]
+    assert bracket <= dac.RESOLUTION and abs(centre - truth) <= bracket / 2 + 1e-12
+    assert tuple(records["h1_0"][1][0]) == dac.wide_window(config)
+
+
+def test_quick_resolve_gives_up_out_of_reach(tmp_path):
+    config = dac.Config("stuck")
+    run_pass, _ = comparator({"stuck": 5.0})
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, _ = dac.resolve([config], {"stuck": dac.expected_window(config)}, run_pass, summary,
+                                 search=dac.QUICK)
+    assert results["stuck"] is None
+
+
+@pytest.mark.parametrize("pass_with_stray", [1, 2])
+def test_quick_resolve_outvotes_a_stray_decision(pass_with_stray, tmp_path):
+    """A wrong decision at the top of one pass, as a code change in the hold gave, is outvoted."""
+    truth = 0.1713
+    config = dac.Config("h1_31", h1=31)
+    calls = []
+
+    def run_pass(pending, windows):
+        levels = np.asarray(windows["h1_31"])
+        calls.append(levels)
+        decisions = (levels > truth).astype(int)
+        if len(calls) == pass_with_stray:
+            decisions[-1] = 0
+        return {"h1_31": (levels, decisions, np.where(decisions, 0.4, -0.4))}
+
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, _ = dac.resolve([config], {"h1_31": dac.expected_window(config)}, run_pass, summary,
+                                 search=dac.QUICK)
+    centre, bracket = results["h1_31"]
+    assert bracket <= dac.RESOLUTION and abs(centre - truth) <= bracket / 2 + 1e-12
+
+
+@pytest.mark.parametrize("shift", [0.8e-3, -0.8e-3, 3e-3])
+def test_quick_resolve_follows_a_threshold_that_moved_after_its_first_pass(shift, tmp_path):
+    """As offset_max at ss, whose threshold moved by 0.8 mV with the codes before it in the deck."""
+    first, later = -33.6e-3, -33.6e-3 + shift
+    config = dac.Config("offset_max", offset=31)
+    calls = []
+
+    def run_pass(pending, windows):
+        levels = np.asarray(windows["offset_max"])
+        calls.append(levels)
+        decisions = (levels > (first if len(calls) == 1 else later)).astype(int)
+        return {"offset_max": (levels, decisions, np.where(decisions, 0.4, -0.4))}
+
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, records = dac.resolve([config], {"offset_max": dac.expected_window(config)}, run_pass,
+                                       summary, search=dac.QUICK)
+    centre, bracket = results["offset_max"]
+    assert bracket <= dac.RESOLUTION and abs(centre - later) <= bracket / 2 + 1e-12
+    # the answer comes from one pass that brackets it on its own
+    levels, decisions, _ = records["offset_max"][-1]
+    assert dac.threshold(levels, decisions) == (centre, bracket)
+
+
+def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
+    asked = []
+
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+        asked.append(([config.name for config, _ in segments], [levels for _, levels in segments],
+                      kind, options, closing))
+        return [(np.asarray(levels), np.zeros(len(levels), dtype=int), np.zeros(len(levels)))
+                for _, levels in segments], 1.0
+
+    monkeypatch.setattr(dac, "clocked_pass", fake_pass)
+    chosen = quick_configs()
+    windows = {config.name: (0.001 * index, 0.001 * index + 0.002) for index, config in enumerate(chosen)}
+    runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, dac.QUICK)
+    runner(chosen, windows)
+    first = {kind: names for names, _, kind, _, _ in asked}
+    assert first["on"] == ["offset_min", "h1_0", "h1_31", "offset_max"]
+    assert first["off"] == ["reference"]
+    asked.clear()
+    outcome = runner([chosen[2]], windows)
+    # only the deck of the pending config runs, with the others in their places
+    assert len(asked) == 1
+    names, levels, kind, options, closing = asked[0]
+    assert names == first["on"] and kind == "on"
+    assert options == dac.QUICK_OPTIONS and closing == 1
+    assert levels[2] == windows["h1_31"]
+    assert levels[1] == pytest.approx((windows["h1_0"][0] - dac.RESET_BELOW,))
+    assert list(outcome) == ["h1_31"]
+
+    # the bench's runner runs the pending configs only
+    asked.clear()
+    dac.Runner("n", "", "", 1.8, str(tmp_path), 1)([chosen[2]], windows)
+    assert [names for names, _, _, _, _ in asked] == [["h1_31"]]
+    assert asked[0][3] == dac.FLOORS and asked[0][4] == 0
+
+
+def test_model_thresholds_fail_loudly_without_a_bracket(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    asked = {}
+
+    def fake_runner_call(self, pending, windows):
+        asked["options"] = self.search.options
+        return {c.name: (np.asarray(windows[c.name]), np.zeros(len(windows[c.name]), dtype=int),
+                         -0.4 * np.ones(len(windows[c.name]))) for c in pending}
+
+    monkeypatch.setattr(dac.Runner, "__call__", fake_runner_call)
+    with pytest.raises(DacError):
+        dac.model_thresholds(str(netlist), "", 1.8, str(tmp_path / "run"), [dac.Config("h1_31", h1=31)])
+    assert asked["options"] == dac.QUICK_OPTIONS
+
+
+def test_model_thresholds_known_answer_in_both_orders(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for order in (1, -1):
+        run_pass, _ = comparator(QUICK_TRUTH, order)
+        monkeypatch.setattr(dac.Runner, "__call__", lambda self, pending, windows: run_pass(pending, windows))
+        found = dac.model_thresholds(str(netlist), "", 1.8, str(tmp_path / f"run{order}"), quick_configs())
+        for name, value in QUICK_TRUTH.items():
+            assert found[name] == pytest.approx(value, abs=dac.RESOLUTION / 2)
+
+
+def test_closing_reset_keeps_code_changes_off_the_measured_levels():
+    deck, windows = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on", closing=1)
+    plan, cycles = dac.schedule(SEGMENTS, closing=1)
+    code_four = pwl_points(deck, "vcode_h1_4")
+    for (config, first, levels), (segment, asked), (_, start, planned) in zip(windows, SEGMENTS, plan):
+        assert list(levels[1::2]) == list(asked)
+        # one reset under the last level closes each segment
+        assert planned[-1] == pytest.approx(asked[-1] - dac.RESET_BELOW)
+        assert len(planned) == dac.SETTLE_CYCLES + 2 * len(asked) + 1
+        # no code pin moves between the hold of a measured level and its read
+        last_hold = first + dac.PERIOD * (len(levels) - 1)
+        inside = (code_four[0] > last_hold - dac.PERIOD / 4) & (code_four[0] < last_hold + dac.PERIOD / 2)
+        assert not inside.any()
+    # without it the next segment's codes change in the hold of the last measured level
+    plain, plain_windows = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on")
+    code_four = pwl_points(plain, "vcode_h1_4")
+    config, first, levels = plain_windows[1]
+    last_hold = first + dac.PERIOD * (len(levels) - 1)
+    assert ((code_four[0] > last_hold) & (code_four[0] < last_hold + dac.PERIOD / 2)).any()
+
+
+def test_deck_takes_the_options_given():
+    quick, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on", options=dac.QUICK_OPTIONS)
+    bench, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on")
+    assert f".option {dac.QUICK_OPTIONS}" in quick.splitlines()
+    assert f".option {dac.FLOORS}" in bench.splitlines()
+    assert "method=gear" in dac.QUICK_OPTIONS.split() and "klu" not in dac.QUICK_OPTIONS.split()

@@ -85,3 +85,41 @@ def test_latch_inputs_moving_before_the_data_fail(monkeypatch):
     monkeypatch.setattr(frontend, "run_pair", lambda *args: synthetic(stimulus.SWING, wander=1e6))
     with pytest.raises(frontend.FrontEndError):
         frontend.symbol_response("cells.spice", "unused", "", "tt")
+
+
+def test_deck_stops_at_the_tail_asked_for():
+    one, _ = driver_pair()
+    text, stop = frontend.deck("cells.spice", one.bits, stimulus.SWING, frontend.CURSOR_TAIL)
+    assert stop == pytest.approx(frontend.boundary() + frontend.ARRIVAL + frontend.CURSOR_TAIL)
+    assert frontend.CURSOR_TAIL < frontend.TAIL
+    assert text.count("tran 2e-12 ") == 1
+
+
+def short_runs(peak_delay):
+    """Runs that end where the model stage's stop them, with the pulse peak at peak_delay."""
+    stop = frontend.boundary() + frontend.ARRIVAL + frontend.CURSOR_TAIL
+    time = np.arange(0.0, stop, frontend.STEP)
+    relative = time - frontend.boundary()
+    pulse = 0.250 * np.clip(1 - np.abs(relative - peak_delay) / 300e-12, 0, None)
+    pulse += 0.004 * np.exp(-np.clip(relative - peak_delay, 0, None) / 3e-9) * (relative > peak_delay)
+    return time, pulse, -pulse
+
+
+def test_cursor_tail_holds_the_model_cursors(monkeypatch):
+    from model import pda
+    monkeypatch.setattr(frontend, "run_pair", lambda *args: short_runs(6.3e-9))
+    pulse = frontend.symbol_response("cells.spice", "unused", "", "tt", tail=frontend.CURSOR_TAIL)
+    latest = pda.default_phases(pulse)[-1]
+    cursors, main = pulse.cursors(latest, pda.PRE, pda.POST)
+    assert cursors.size == pda.PRE + pda.POST + 1
+    assert pda.best_phase(pulse) == pytest.approx(6.3e-9, abs=UI / 4)
+
+
+def test_cursors_past_a_short_tail_fail(monkeypatch):
+    from model import pda
+    from model.pulse import PulseError
+    # a peak 1.6 ns later than any corner's puts the last cursors beyond the stored span
+    monkeypatch.setattr(frontend, "run_pair", lambda *args: short_runs(7.9e-9))
+    pulse = frontend.symbol_response("cells.spice", "unused", "", "tt", tail=frontend.CURSOR_TAIL)
+    with pytest.raises(PulseError):
+        pda.best_phase(pulse)

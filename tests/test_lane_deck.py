@@ -41,15 +41,19 @@ def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
     found = {"reference": 1.0e-3, "h1_0": 1.2e-3, "h1_31": 0.140, "offset_min": 0.037,
              "offset_max": -0.034, "in_use": 0.050}
     calls = []
+    first_windows = []
 
-    def clocked(netlist, header_text, vdd, folder, configs):
+    def thresholds(netlist, header_text, vdd, folder, configs, windows=None):
         calls.append([config.name for config in configs])
+        first_windows.append(windows)
         return {config.name: found[config.name] for config in configs}
 
     codes = {"h1": 15, "off_ep": 0, "off_en": 0, "off_op": 0, "off_on": 0, "flags": {}}
     pulse = triangles((2e-9, 0.200, 150e-12), (2e-9 + stimulus.UI, 0.050, 150e-12))
-    monkeypatch.setattr(lane, "clocked", clocked)
-    monkeypatch.setattr(lane.frontend, "symbol_response", lambda *args, **kwargs: pulse)
+    monkeypatch.setattr(lane.dac, "model_thresholds", thresholds)
+    pulse_calls = []
+    monkeypatch.setattr(lane.frontend, "symbol_response",
+                        lambda *args, **kwargs: pulse_calls.append(kwargs) or pulse)
     monkeypatch.setattr("tb.train.find_codes", lambda params, folder: codes)
     noise = {"ctle_noise": 0.3e-3, "ctle_noise_unweighted": 0.45e-3, "latch_noise": 0.4e-3,
              "latch_gain": 1.6, "latch_bandwidth": 2.8e9, "latch_input_cm": 1.46,
@@ -60,8 +64,14 @@ def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
     netlist.write_text("* no cells: the simulations are stubbed\n")
 
     result = lane.run_model("", str(netlist), str(tmp_path), 1.8, "tt")
+    # the pulse runs only as long as the cursors the model reads
+    assert pulse_calls[0]["tail"] == frontend.CURSOR_TAIL
     assert calls[0].count("reference") == 1
     assert calls[1:] == [["in_use"]]
+    # the code in use starts between the bowed and the straight line through the code ends
+    assert first_windows[0] is None
+    assert min(first_windows[1]["in_use"]) < 1.2e-3 + 0.5 * (0.140 - 1.2e-3) * 15 / 31
+    assert max(first_windows[1]["in_use"]) > 1.2e-3 + (0.140 - 1.2e-3) * 15 / 31
     assert result["threshold"] == pytest.approx(0.049)
     assert result["figures"]["noise_rms_mv"] == pytest.approx(0.5)
     assert result["figures"]["margin_mv"] > 25
