@@ -10,6 +10,7 @@ Each entry gives what did not work, its cause and the fix. They are kept by bloc
 .. include:: failures/cml.rst
 .. include:: failures/dac.rst
 .. include:: failures/model_cost.rst
+.. include:: failures/offset.rst
 .. include:: failures/clock.rst
 .. include:: failures/deser.rst
 .. include:: failures/lane.rst

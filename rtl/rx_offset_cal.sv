@@ -33,6 +33,8 @@ module rx_offset_cal #(
 
   localparam logic signed [6:0] CodeMin = -7'sd32;
   localparam logic signed [6:0] CodeMax = 7'sd31;
+  // signed, so that the clamps below compare signed codes
+  localparam logic signed [6:0] Check   = 7'(CheckCodes);
 
   typedef enum logic [2:0] {
     Idle,
@@ -85,7 +87,7 @@ module rx_offset_cal #(
   logic              decides_one, low_one, high_one;
 
   assign decides_one = ones_q > VoteWidth'(Half);
-  assign check_high  = (result_q + 7'(CheckCodes) > CodeMax) ? CodeMax : result_q + 7'(CheckCodes);
+  assign check_high  = (result_q + Check > CodeMax) ? CodeMax : result_q + Check;
 
   always_comb begin
     state_d     = state_q;
@@ -196,7 +198,7 @@ module rx_offset_cal #(
                          low_d : high_d;
               result_d = picked;
               step_d   = StepCheckLow;
-              code_d   = (picked - 7'(CheckCodes) < CodeMin) ? CodeMin : picked - 7'(CheckCodes);
+              code_d   = (picked - Check < CodeMin) ? CodeMin : picked - Check;
             end else begin
               code_d = midpoint(low_d, high_d);
             end

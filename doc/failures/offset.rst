@@ -1,0 +1,92 @@
+Offset bench failures
+=====================
+
+Trimmed latches miss the residual row at every corner
+-----------------------------------------------------
+
+The full run of the bench (30 samples at each corner, Offset bench document, section Results)
+left 15 latches in 13 of the 120 samples above 10 mV, at tt, ss and ff. Eleven of them end at code
+−1 or −2 after an untrimmed threshold within 9 mV of zero. At code −1 the sign cell (32 steps on
+``qp``) and all five magnitude cells (31 steps on ``qn``) are on, so the DAC sinks 63 steps,
+491 uA at tt, from a latch whose tail carries 780 uA, while code 0 sinks nothing. Under mismatch
+the two large banks differ, and the threshold jumps between codes 0 and −1 by a median of 7.4 mV
+and up to 16.9 mV (op in ff sample 16 goes from −0.86 to 16.05 mV). A latch whose trip point lies
+in the jump ends at −1, because the search keeps the lower code with unanimous votes. At ss the
+latch also remembers its last decision by 2.8 to 3.7 mV (0.2 to 1.4 mV at tt), so the code where
+the decision flips with the short closed depends on the decision before it. The other four
+misses are all at ss, where that memory is largest.
+
+Not fixed here, because the fix is in a cell. We propose that ``latch_dac`` steer the five
+magnitude cells to ``qp`` or ``qn`` by the sign bit, with the magnitude bits inverted for a
+negative code (one's complement), so that the summed current follows the magnitude (at most
+31 steps) and codes −1 and 0 both sink none. The step between them is then zero, which the
+search tolerates, and the two sides never draw on banks of 32 and 31 cells at once. A shorter
+latch output time constant at ss (the pending ``latch_output_rc`` item) would cut the memory.
+The mismatch of every multi-cell device is also overstated, because the cells give their cell
+count as ``m`` and the kit scales mismatch by ``mult`` (Offset bench document, section Findings):
+with ``mult`` set, ten tt samples of the schematic gave a worst residual of 5.08 mV instead of
+10.88 mV.
+
+CTLE offset is larger than the trim range
+-----------------------------------------
+
+The CTLE's own output offset under mismatch has a sigma of 20 to 22 mV at every corner and
+reached 42.6 mV at ff, against an offset DAC range of about ±35 mV. The short hides it from the
+trim by design, so all of it stays in the voltage budget. With ``mult`` set beside ``m`` the
+sigma at tt falls from 21.5 to 12.7 mV over ten samples. It is not addressed here.
+
+Latch input read at the hold edge was not monotonic
+---------------------------------------------------
+
+The first staircases took the latch input as cp − cn averaged over the quarter period before
+each hold edge. The four latches kick their inputs by a few millivolts within every cycle, by an
+amount that follows their decisions, so the level fell by 0.7 mV at the step where two latches
+flipped, and a threshold came out between two levels that were not in order. The level of a
+decision is now the CTLE's line through the period means of cp − cn against the pad
+differential, fitted in each staircase and read at the pad level of the hold edge.
+
+Transient operating point parked the pads at the driver's common mode
+---------------------------------------------------------------------
+
+With the converters replaced by their input capacitance, a converter output was left as a
+floating node. Every operating-point method failed on a singular matrix, and ngspice fell back
+to a transient ramp that put the pads at 0.9 V instead of 1.25 V and the CTLE outputs near
+1.5 V, and the deck still ran to the end. The node is gone, and a run now fails on a singular
+matrix or on "source stepping failed".
+
+First staircase level above the thresholds at ff
+------------------------------------------------
+
+The first staircase places its levels from the CTLE offset at the operating point. The clocked
+mean of cp − cn sits 1 to 2 mV above it, so at ff the first counted level was already above
+three thresholds, each latch's window was moved two window widths down, and the sample took 100
+cycles and 47 CPU-seconds. The window now starts 1.5 mV lower, and a latch that decides 1 at its
+first counted level moves down by six levels.
+
+Odd decisions read before the odd half left hold at ss
+------------------------------------------------------
+
+Pauses came 5 ps after each nominal even hold edge, which the bench clock places with a 100 ps
+clock path. At ss the path is about 120 ps, so the odd half had not left hold when the
+transient paused and every ss sample failed. Changes now come 100 ps into a hold phase and
+pauses 50 ps after the nominal edge, which covers the clock path from ff to ss with 40 ps to
+spare on either side.
+
+Altered PWL repeated its first point
+------------------------------------
+
+The first ``alter`` of a code source, sent before the transient starts, repeated the point at
+time 0, and ngspice warned of non-increasing PWL time points but went on. The first alter now
+gives each point once, and that warning fails a run.
+
+Check codes of the offset calibration
+-------------------------------------
+
+``rx_offset_cal`` clamped its two check codes to the range with ``picked - 7'(CheckCodes) <
+CodeMin`` and ``result_q + 7'(CheckCodes) > CodeMax``. The cast made the sums unsigned, so a pick
+of +5 or more was checked at −32 instead of five codes below it, and a pick of −6 or less at +31
+instead of five codes above it. The trimmed codes did not change, but those checks no longer
+looked near the trip point on one side. The RTL replay of the offset bench found it, by comparing
+the code of every vote with the bench's search. The check distance is now a signed localparam
+(``Check``), so the clamps compare signed codes, and ``tests/test_offset_replay.py`` holds the
+check codes to the search.

@@ -1,0 +1,245 @@
+Offset bench
+============
+
+``benches/offset.py`` trims the four speculative latches the way ``rx_offset_cal`` does, through
+the CTLE short, and then measures what is left of each latch's offset. It is the command bench
+``offset`` of ``signoff/rx.toml`` and gives the figures of three locked rows, each judged over
+30 fixed-seed mismatch samples at tt, ss, ff and ss_lowr:
+
+====================  ========================  ======================================
+Row                   Figure                    Limit
+====================  ========================  ======================================
+offset_residual       ``offset.residual_mv``    at most 10 mV, every sample
+offset_out_of_range   ``offset.out_of_range``   at most 0, every sample
+offset_untrimmed      ``offset.untrimmed_mv``   reported
+====================  ========================  ======================================
+
+Sign-off runs the command once for each corner and sample, with kit mismatch on in
+``$SIGNOFF_HEADER`` and the sample's seed. Outside sign-off, ``python3 -m benches.offset --corner
+CORNER --seed N`` writes the same header with ``sim/corners.py`` and takes the cells from
+``cells/``, so ``dfe_core`` is then the schematic rather than the extraction, and
+``--no-mismatch`` turns the kit's mismatch off.
+
+Circuit
+-------
+
+One deck holds everything that touches the latch inputs, clocks and outputs in ``rx_lane``, wired
+as there (``tests/test_offset.py`` compares the lines of both cores, the four DACs and the
+alignment latch with ``cells/rx_lane.sp``).
+
+=====================  ==============================================  ============================
+Part                   As in the bench                                 Why
+=====================  ==============================================  ============================
+Driver                 PWL EMF per side at 0.9 V, 50 Ohm, 100 nF to    The lane's coupling, so the
+                       the pads, 60 ps edges                           pads sit at ``vcm``
+Front end              ``pad_esd`` on both pads, ``term`` to ``vcm``,  The lane's data path
+                       ``ctle``, ``cal_short`` across ``cp cn``
+Clock                  Bench clock 1.6 GHz, 800 mVppd, 50 Ohm and      As ``benches/dac.py`` clocks
+                       100 nF a side, 30 ps edges, into ``ck_buf``     its latches
+Latches                Two ``dfe_core`` (even and odd) with their      The four speculative
+                       four ``latch_dac``, −h1 DACs with the h1 pins   latches and their DACs;
+                       crossed, selects from the other half            h1 at code 0
+Loads                  Alignment ``cml_latch`` on ``od``; the three    The next stages; a converter
+                       ``cml2cmos`` as 4.5 fF on ``ed``, ``oa`` and    is its input capacitance at
+                       ``cko``                                         1.6 GHz (4.1 to 4.6 fF)
+Routes                 The lane's wire estimates (30 fF on ``cp cn``,  As in ``rx_lane``
+                       20 fF on each latch clock, 10 fF on the
+                       selects and pads)
+Bias and codes         ``bias`` on 100 uA; each code bit a PWL         CMOS levels through
+                       source at 0 or ``vdd`` through 1 kOhm; ``cal``  resistors, as
+                       and ``calb`` the same way                       ``sim/decks.py`` drives them
+=====================  ==============================================  ============================
+
+Only the converters are replaced, by the input capacitance that the clock and converter note
+(Clock buffer and CML-to-CMOS converters, its table of converter figures) gives at 1.6 GHz. The
+speculative latches, which the bench measures, do not drive them, and as transistors they would
+only add CPU time.
+
+Method
+------
+
+A sample is one ngspice process started in pipe mode (``ngspice -p``). The bench sends it a
+transient that pauses every cycle or two, reads the waveforms so far, and alters the PWL sources
+of the codes, the short and the driver before it resumes. The sample therefore keeps its
+mismatch from start to end, and the search can follow its own decisions. The deck runs with Gear
+integration, the lane's current and voltage floors and KLU (the options of ``sim/decks.py``) at
+a 10 ps maximum step. Any ngspice error, a singular matrix, a failed source stepping or a PWL
+warning stops the run with an error.
+
+Decisions are read as in the DAC bench: the sign of the latch output 20 ps before the latch
+leaves hold, at the hold edges found in the simulated latch clocks. Codes and levels change
+100 ps into the hold phase before the decision they are meant for.
+
+**Trim search.** With the short closed and the driver at zero, all four latches are searched
+in the same transient with the rules of ``rx_offset_cal`` (its Offset calibration section in the
+logic notes): code −32 and then +31, out of range unless they decide 0 and 1, the binary search
+with an arithmetic-shift midpoint, and the pick of the code whose vote is nearer an even split,
+which with unanimous votes is the lower one. The search is ``TrimSearch`` in the bench, and the
+RTL replay below holds it to the RTL. In a noise-free transient every vote is unanimous, so one
+decision stands for the 64 of the RTL. The first three codes depend on no decision and go in on
+the first three cycles. After that each code holds for two cycles: the first decision after the
+change is the vote, and the second is compared with it. A step whose two decisions differ is
+counted as ``split_steps``. The search ends after 14 cycles. The two check codes five either
+side of the pick are not run: they change no code, and in a noise-free run a latch five codes
+from its trip point decides the same way every time.
+
+**Thresholds.** With the short open, a rising staircase of driver levels, one a cycle, finds the
+input at which each latch's decision flips. A latch's first 1 follows its own 0 one step lower,
+which is the history that the DAC bench gives every level with its reset 40 mV below. A latch counts from three levels below its window, and the first two decisions
+after a jump are not counted, because the CTLE overshoots a step. The threshold is the cut
+between the last 0 and the first of two 1s (``benches.dac.threshold``). The residual staircase
+starts 1.5 mV under the input that the closed short left at the latches and rises in 0.5 mV
+steps for 3 mV, then in 1 mV steps. The untrimmed staircase, at code 0 on all four latches, rises
+in 3 mV steps through windows placed from each latch's trimmed code, and skips the gaps between
+them. A latch whose threshold lies below its window moves down by six steps. A threshold is
+known to within half its step, which the run log (``offset.txt``) gives with every threshold.
+
+**Input level.** The latches kick their inputs by a few mV within each cycle, and by how much
+depends on their decisions, so cp − cn at one instant does not rise steadily with the driver.
+The level of a decision is therefore the CTLE's line through the means of cp − cn over whole
+periods against the pad differential, fitted in each staircase and read at the pad level of the
+decision's hold edge.
+
+**CTLE offset.** ``ctle_offset_mv`` is cp − cn at the operating point, with the short open, the
+driver at zero and the clock at its crossing. The trim cannot see it.
+
+Offsets are differential at the latch inputs, in mV, and positive when the latch needs cp above
+cn to decide 1. A higher code favours a 1 and lowers the threshold.
+
+=======================  ==================================================================
+Figure                   Meaning
+=======================  ==================================================================
+``residual_mv``          Largest threshold magnitude of the four latches at their trimmed codes
+``untrimmed_mv``         Largest threshold magnitude at code 0
+``out_of_range``         Latches whose ends did not decide 0 and 1
+``ctle_offset_mv``       CTLE output offset, signed
+``code_LATCH``           Trimmed code of ep, en, op and on
+``residual_LATCH_mv``    Threshold of each latch at its trimmed code
+``untrimmed_LATCH_mv``   Threshold of each latch at code 0
+``cal_input_mv``         Mean cp − cn over the search, with the short closed
+``split_steps``          Search steps whose two decisions differed
+``cycles``               Clock cycles simulated, and ``search_cycles``, ``residual_cycles``,
+                         ``untrimmed_cycles`` by phase
+``cpu_s``                CPU seconds of the bench and its ngspice process
+=======================  ==================================================================
+
+``--diagnose`` adds, for each latch at its trimmed code, the threshold after a 1 (a falling
+staircase) and the memory (half the difference from the threshold after a 0), the threshold with
+the other half held at −32 and at +31, and the threshold with the short closed, taken through the
+short with the driver's input reduced about tenfold. None of these is a row.
+
+RTL replay
+----------
+
+``tests/cases/offset_trips_tt.txt`` holds, for each latch, the lowest code that decided 1 with
+the short closed and the code that the bench ended with, from one bench run (its first line gives
+the command and commit). ``tests/test_offset_replay.py`` builds ``rx_offset_cal`` in Icarus
+through ``tb/rtl.py`` and runs ``tb/offset_replay.py``. That cocotb test feeds the calibration
+with words from four noise-free latches that decide 1 from their trip codes, picked by the muxes
+as in the lane (the +h1 latch after a 1 of the other half), and reads the codes, flags and the
+code of every vote. The test holds the RTL's final codes equal to ``TrimSearch`` on the same trip
+codes and to the recorded codes. It also replays trip codes at both edges of the range and a
+latch out of range at each end. A latch that cannot follow the other half's forcing code also
+spoils one trim of that half, as the logic notes describe, so each of those cases flags two
+latches.
+
+A last case compares the code of every RTL vote, the two check codes included, with the codes
+that ``TrimSearch`` visits. It found the check codes clamped with an unsigned compare (Offset
+bench failures, section Check codes of the offset calibration).
+
+Results
+-------
+
+Every figure in this section comes from
+
+.. code-block:: sh
+
+   signoff sim signoff/rx.toml offset --corner tt,ss,ff,ss_lowr --samples 30 -j 3 --out build/offset/final30b
+
+at commit 3cbed6c with uncommitted changes (this bench, its tests and this document). Sign-off
+extracted ``dfe_core`` from ``build/layout/dfe_core.mag`` for the run and found it equal to the
+schematic in LVS, so both cores are the extracted layout and every other cell is its schematic.
+This is not a sign-off. Samples 1 to 30 use seeds 1 to 30.
+
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+Corner     Samples  Worst      Worst residual    Samples   Out of    CTLE offset  CTLE offset  CPU per
+                    untrimmed  (mV, sample)      over      range     sigma (mV)   worst (mV)   sample, mean
+                    (mV)                         10 mV                                         and most (s)
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+tt         30       27.3       12.65 (16)        2         0         21.2         41.1         25.5, 36.2
+ss         30       30.2       14.26 (28)        8         0         20.3         39.4         28.2, 39.8
+ff         30       27.9       16.05 (16)        3         0         22.2         42.6         28.5, 36.6
+ss_lowr    30       30.9       9.63 (21)         0         0         19.7         38.8         27.1, 35.4
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+
+``offset_out_of_range`` is met: no latch of the 120 samples was out of range, and the widest
+untrimmed threshold, 30.9 mV, lies inside the DAC's reach of 35 to 40 mV (Latch DAC note, section
+Clocked thresholds). ``offset_residual`` is missed in 13 of the 120 samples, by up to 6.05 mV (see
+Findings). Above 3 mV over the input of the closed short the residual staircase takes 1 mV steps,
+so a residual near the limit is known to ±0.5 mV. The search split 6, 26, 6 and 10 of its steps
+(the two decisions at a code differed) at tt, ss, ff and ss_lowr.
+
+Mismatch is on in these runs. The trimmed codes run from −26 to +27 and the untrimmed thresholds
+of the 480 latches have a sigma of 12.9 mV. With it off, on the same extracted netlist at tt
+(``SIGNOFF_HEADER`` written by ``sim.corners.header("tt", mismatch=False)``, ``SIGNOFF_NETLIST``
+and ``SIGNOFF_DIR`` set by hand to that run's ``tt_sample_1/cells.spice`` and a scratch folder,
+then ``python3 -m benches.offset``), the two latches of each half agree to the microvolt, the CTLE
+offset is 0.000 mV, and all four latches trim to code −1. That leaves 3.00 mV on the even latches
+and 2.52 mV on the odd ones, whose thresholds at code 0 are −0.14 and −0.12 mV (3 mV steps).
+
+Findings
+--------
+
+**Residual row missed.** Fifteen latches in 13 samples end above 10 mV. Eleven of them end at
+code −1 or −2, next to the sign change, after an untrimmed threshold within 9 mV of zero, and the
+other four (codes 0, 0, −17 and −18) are at ss. The worst at each corner:
+
+==========================  =====  ===========  ============  ==============
+Sample                      Latch  Code         Code 0 (mV)   Residual (mV)
+==========================  =====  ===========  ============  ==============
+tt 16                       op     −1           1.24          12.65
+ss 28                       on     −1           7.11          14.26
+ff 16                       op     −1           −0.86         16.05
+ss_lowr 21                  ep     −17          −16.08        9.63
+==========================  =====  ===========  ============  ==============
+
+The trimmed codes crowd next to the sign change: 53 latches end at −2, 59 at −1, 16 at 0 and none
+at +1, against 11 at −3 and 22 at +2. Code −1 turns on the sign cell (32 steps, on ``qp``) and all
+five magnitude cells (31 steps, on ``qn``), so the latch carries 63 steps of DAC current, 491 uA
+at tt against its 780 uA tail, where code 0 carries none. Between codes 0 and −1 the threshold of
+the 59 latches at −1 jumps by a median of 7.4 mV and up to 16.9 mV (about 3 mV with mismatch off),
+and a latch whose trip point lies inside the jump ends at −1 whatever its size, because the search
+keeps the lower code. Offset bench failures, section Trimmed latches miss the residual row at
+every corner, proposes a DAC that steers the magnitude cells by the sign.
+
+At ss the latch also remembers its last decision. ``--diagnose`` on ss sample 28 of the run above
+(its header and netlist passed as in the mismatch check) gives a memory of 2.78 to 3.72 mV, half
+the difference between the thresholds after a 0 and after a 1, against 0.17 to 1.42 mV on tt
+sample 16. The search meets each code after the decision of the code before, so near the trip
+point it can end up to twice that away from where a latch that always followed a 0 would. The
+other half's decision moves a threshold by 0.02 to 1.5 mV (other half held at −32 against +31),
+and the closed short moves it by at most 0.96 mV, so neither explains the misses.
+
+**Mismatch of multi-cell devices.** The kit scales each device's mismatch by
+1/sqrt(w·l·mult), and ``mult`` defaults to 1. The cells and the extracted core give the number of
+cells as ``m=N``, which ngspice applies to the devices but not to that formula, so a DAC bank of
+32 cells, a CTLE tail of 40 units or the core's merged fingers get the mismatch of one cell. A
+copy of the leaf cells with ``mult=N`` added beside each of their 45 ``m=N`` kit instances, run at tt
+with seeds 1 to 10 (``SIGNOFF_HEADER`` from ``sim.corners.header("tt", seed, mismatch=True)``,
+``SIGNOFF_NETLIST`` the edited copy, then ``python3 -m benches.offset``), gave a worst residual of
+5.08 mV against 10.88 mV for the same seeds without ``mult``, and a CTLE offset sigma of 12.7 mV
+against 21.5 mV. The row results above use the netlists as the project writes them.
+
+**CTLE offset.** Its sigma of 20 to 22 mV and worst of 42.6 mV exceed the DAC range, and the
+short hides all of it from the trim, so the voltage budget carries it whole.
+
+Cost
+----
+
+A sample simulates 49 to 56 cycles on average (search 14, residual 16 to 25, untrimmed 16 to
+20), at 0.5 to 0.6 CPU-seconds a cycle on the extracted core. The CPU times in the results table
+were taken with three samples side by side on a machine whose load average stayed near 5. The
+mean is under 30 s at every corner, but 29 of the 120 samples went over it (3 at tt, 10 at ss,
+10 at ff, 6 at ss_lowr), up to 39.8 s. tt sample 1 alone took 18.8 CPU-seconds for 42 cycles,
+of which the bench's own Python takes about 1 s. KLU took a tenth off the CPU time and left
+every threshold of four samples (tt 1, ss 28, ff 16, ss_lowr 21) unchanged to the microvolt.
