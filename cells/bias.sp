@@ -3,7 +3,7 @@
 
 * reference mirror
 * 2 tail units take the 100 uA reference
-xrefdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrefdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1 unit, 50 uA
 xsink pbias iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * lvt, VSG about 0.74 V at 50 uA
@@ -25,7 +25,7 @@ xloadout vbn nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd
 
 * replica tail and load
 * 2 tail units, 101 uA at tt with the drain at 0.585 V
-xrep rep vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep rep vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 12.0 kOhm, 1.215 V at tt
 * The load is 1.3 % under 0.675 vdd over 100 uA. At 0.585 V the replica draws about 1 % more per
 * unit than a lane tail at 0.5 V, so it carries 101 uA to give the lane tails 50 uA.
@@ -48,9 +48,9 @@ xrgnd vck vss sky130_fd_pr__res_generic_po w=1 l=391.4
 
 * decoupling
 * 10 pF, dominant loop pole with the 3.4 pF of lane tails
-xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2 mult=2
 * 10 pF, 10 Ohm at 1.6 GHz
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2 mult=2
 * 5 pF, 20 Ohm at 1.6 GHz
 xcvck vck vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

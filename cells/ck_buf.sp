@@ -15,21 +15,21 @@ xrecv_load_p vdd stage_p sky130_fd_pr__res_generic_po w=1 l=19.59 $ 1 kOhm, 0.6 
 xrecv_load_n vdd stage_n sky130_fd_pr__res_generic_po w=1 l=19.59 $ matches xrecv_load_p
 xrecv_p stage_n ckp tail_recv vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gain 2.0 at ss_lowr
 xrecv_n stage_p ckn tail_recv vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xrecv_p
-xrecv_tail tail_recv vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12 units, 600 uA
+xrecv_tail tail_recv vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12 units, 600 uA
 
 * even driver
 xeven_load_p vdd even_p sky130_fd_pr__res_generic_po w=4 l=31.83 $ 390 Ohm, 0.7 V swing at 1.8 mA
 xeven_load_n vdd even_n sky130_fd_pr__res_generic_po w=4 l=31.83 $ matches xeven_load_p
 xeven_p even_n stage_p tail_even vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gain 1.8 at ss_lowr
 xeven_n even_p stage_n tail_even vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xeven_p
-xeven_tail tail_even vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 36 units, 1.8 mA
+xeven_tail tail_even vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 mult=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 36 units, 1.8 mA
 
 * odd driver
 xodd_load_p vdd odd_p sky130_fd_pr__res_generic_po w=4 l=31.83 $ as xeven_load_p
 xodd_load_n vdd odd_n sky130_fd_pr__res_generic_po w=4 l=31.83 $ as xeven_load_n
 xodd_p odd_n stage_p tail_odd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xeven_p
 xodd_n odd_p stage_n tail_odd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xeven_n
-xodd_tail tail_odd vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xeven_tail
+xodd_tail tail_odd vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=36 mult=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xeven_tail
 
 * coupling onto vck
 * The met3 bottom plate (c1) goes on the driver side, where its parasitic only loads a 390 Ohm node.

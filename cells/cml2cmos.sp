@@ -14,14 +14,14 @@ xload_p load_top stage_p sky130_fd_pr__res_generic_po w=0.5 l=23.0 $ 2.5 kOhm, 0
 xload_n load_top stage_n sky130_fd_pr__res_generic_po w=0.5 l=23.0 $ matches xload_p
 xin_p stage_n ip tail_stage vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain 1.9 at ss_lowr, 4 fF input
 xin_n stage_p in tail_stage vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xin_p
-xtail_stage tail_stage reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 reference units, 180 uA at tt
+xtail_stage tail_stage reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 reference units, 180 uA at tt
 
 * differential to single ended
 xmirror_in mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSG 1.0 V at 90 uA, drains near 0.8 V
 xmirror_out amp_out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmirror_in
 xamp_p mirror stage_p tail_amp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the input pair
 xamp_n amp_out stage_n tail_amp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xamp_p
-xtail_amp tail_amp reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 180 uA sets the slew of amp_out
+xtail_amp tail_amp reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 180 uA sets the slew of amp_out
 
 * output inverters
 * amp_out swings from about 0.3 V to vdd, so the first inverter trips high. The inverters set the

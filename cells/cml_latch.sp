@@ -18,7 +18,7 @@ xcp sample ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 
 xcn hold ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xcp
 
 * tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 units, 780 uA at tt
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 units, 780 uA at tt
 
 * wires
 cw_qp qp vss 6f $ wire estimate

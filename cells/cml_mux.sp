@@ -28,7 +28,7 @@ xsa asrc spl tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd
 xsb bsrc snl tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xsa
 
 * tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 units, 800 uA at tt
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 units, 800 uA at tt
 
 * wires
 cw_yp yp vss 6f $ wire estimate

@@ -4,14 +4,14 @@
 * h1 cells, sunk from hp
 xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=1 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ h1 step: 0.48 unit, 24 uA at tt, top code 152 mV at ff
 xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.30 V at ss_lowr
-xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=2 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 2 cells
-xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
-xh2t th2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=4 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 4 cells
-xh2s sh h1_2 th2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 4 cells
-xh3t th3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=8 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 8 cells
-xh3s sh h1_3 th3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 8 cells
-xh4t th4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=16 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 16 cells
-xh4s sh h1_4 th4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 16 cells
+xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=2 mult=2 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 2 cells
+xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
+xh2t th2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=4 mult=4 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 4 cells
+xh2s sh h1_2 th2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 4 cells
+xh3t th3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=8 mult=8 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 8 cells
+xh3s sh h1_3 th3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 8 cells
+xh4t th4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=16 mult=16 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 16 cells
+xh4s sh h1_4 th4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 mult=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 16 cells
 
 * h1 clock pair
 xhcp hp ckp sh vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ up to 890 uA at ff, 99 % switched by 0.6 Vppd
@@ -30,18 +30,18 @@ xsn_bleed sn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 * offset cells, bits 0 to 4 sunk from qn
 xo0t to0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset step: 7.8 uA at tt, 1.46 mV at ss_lowr
 xo0s sp off_0 to0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xo1t to1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 cells
-xo1s sp off_1 to1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 cells
-xo2t to2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 cells
-xo2s sp off_2 to2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 cells
-xo3t to3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 cells
-xo3s sp off_3 to3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 cells
-xo4t to4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 cells
-xo4s sp off_4 to4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 cells
+xo1t to1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 cells
+xo1s sp off_1 to1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 cells
+xo2t to2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 cells
+xo2s sp off_2 to2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 cells
+xo3t to3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 cells
+xo3s sp off_3 to3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 cells
+xo4t to4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 cells
+xo4s sp off_4 to4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 cells
 
 * sign cell, weight -32 sunk from qp
-xo5t to5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 cells
-xo5s sn off_5 to5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 32 cells
+xo5t to5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 cells
+xo5s sn off_5 to5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 32 cells
 
 * offset clock pairs
 xpcp qn ckp sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 320 uA at ff, tail VDS 0.32 V at ss_lowr

@@ -172,6 +172,26 @@ ff         30       27.9       16.05 (16)        3         0         22.2       
 ss_lowr    30       30.9       9.63 (21)         0         0         19.7         38.8         27.1, 35.4
 =========  =======  =========  ================  ========  ========  ===========  ===========  ===========
 
+These samples ran with the cells as they were then, whose multi-cell devices had ``m=N`` but no
+``mult=N`` (Findings, Mismatch of multi-cell devices). With ``mult=N`` on every such device of the
+leaf cells and of the merged extraction, the same run (``--out build/lead/offset_mult``, ``-j 5``,
+at commit 23eb7ee with uncommitted changes, which are that edit) gives:
+
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+Corner     Samples  Worst      Worst residual    Samples   Out of    CTLE offset  CTLE offset  CPU per
+                    untrimmed  (mV, sample)      over      range     sigma (mV)   worst (mV)   sample, mean
+                    (mV)                         10 mV                                         and most (s)
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+tt         30       22.1       6.41 (18)         0         0         11.0         21.6         26.0, 32.8
+ss         30       25.8       13.29 (7)         2         0         10.5         20.7         28.3, 36.1
+ff         30       20.2       6.88 (18)         0         0         11.4         22.4         23.9, 31.6
+ss_lowr    30       25.4       10.64 (7)         1         0         10.4         20.5         25.3, 33.9
+=========  =======  =========  ================  ========  ========  ===========  ===========  ===========
+
+The row is still missed at ss and ss_lowr, in 3 of the 120 samples and by up to 3.29 mV, which
+is the code 0 to −1 jump and the latch's memory at ss described below. The run had five samples
+side by side on a machine whose load stayed near 8.
+
 ``offset_out_of_range`` is met: no latch of the 120 samples was out of range, and the widest
 untrimmed threshold, 30.9 mV, lies inside the DAC's reach of 35 to 40 mV (Latch DAC note, section
 Clocked thresholds). ``offset_residual`` is missed in 13 of the 120 samples, by up to 6.05 mV (see

@@ -4,7 +4,8 @@
 Magic extracts every finger as its own transistor, which makes the core four times the work for
 ngspice. Fingers with the same terminals, model, w and l are one device: the merged instance
 keeps the fingers' mean junction areas and perimeters with m=N, so its areas sum to theirs, and
-every capacitor and resistor is kept as extracted.
+every capacitor and resistor is kept as extracted. It also gets mult=N: the kit scales a device's
+mismatch by 1/sqrt(w*l*mult), and m=N alone would give N fingers the mismatch of one.
 """
 
 import argparse
@@ -87,7 +88,7 @@ def merge(text):
         means = {item: sum(finger[item] for finger in fingers) / len(fingers) for item in JUNCTION}
         junctions = " ".join(f"{item}={means[item]:.6g}" for item in JUNCTION)
         devices.append(f"{name} {drain} {gate} {source} {bulk} {model} {junctions} "
-                       f"w={width:g} l={length:g} m={len(fingers)}")
+                       f"w={width:g} l={length:g} m={len(fingers)} mult={len(fingers)}")
 
     ends = [i for i, line in enumerate(kept) if line.lower().startswith(".ends")]
     if not ends:

@@ -24,6 +24,8 @@ def test_parallel_fingers_become_one_instance_with_their_total_area():
     values = fields(only)
     assert only[:6] == ["X0", "a", "b", "c", "vss", "sky130_fd_pr__nfet_01v8"]
     assert values["m"] == "2"
+    # the kit's mismatch reads mult, so the two fingers average as two devices would
+    assert values["mult"] == "2"
     assert float(values["ad"]) * 2 == pytest.approx(3)
     assert float(values["as"]) * 2 == pytest.approx(4)
     assert float(values["pd"]) * 2 == pytest.approx(10)

@@ -27,11 +27,20 @@ count as ``m`` and the kit scales mismatch by ``mult`` (Offset bench document, s
 with ``mult`` set, ten tt samples of the schematic gave a worst residual of 5.08 mV instead of
 10.88 mV.
 
+The row has had two recorded attempts. The first is the run above, worst 16.05 mV at ff. In the
+second, every multi-cell device of the leaf cells got ``mult=N`` beside ``m=N``, and
+``layout/merge.py`` gives the merged fingers of the extraction the same, so that the kit's
+mismatch averages over the cells as it would over the drawn devices. The 120 samples then gave a
+worst residual of 13.29 mV (ss sample 7), with 2 samples over 10 mV at ss and 1 at ss_lowr, and
+none at tt or ff (Offset bench document, section Results). The one's-complement DAC above is the
+third attempt, not made yet, so the row stays in ``signoff/pending``.
+
 CTLE offset is larger than the trim range
 -----------------------------------------
 
-The CTLE's own output offset under mismatch has a sigma of 20 to 22 mV at every corner and
-reached 42.6 mV at ff, against an offset DAC range of about ±35 mV. The short hides it from the
+The CTLE's own output offset under mismatch had a sigma of 20 to 22 mV at every corner and
+reached 42.6 mV at ff, against an offset DAC range of about ±35 mV. With ``mult`` set it is 10.4
+to 11.4 mV, worst 22.4 mV. The short hides it from the
 trim by design, so all of it stays in the voltage budget. With ``mult`` set beside ``m`` the
 sigma at tt falls from 21.5 to 12.7 mV over ten samples. It is not addressed here.
 
