@@ -9,20 +9,37 @@ synthesisable SystemVerilog, one module a file.
 Clocks and reset
 ----------------
 
-The logic has two clock domains. The data domain runs on the lane's ``clk200`` and holds the
-gearbox, the checker and generator, the offset calibration, the h1 search and the sequencer. The
-register block and the watchdog run on ``pclk``, which keeps running when the lane does not.
+The logic has three clocks. The lane's ``clk200`` clocks the gearbox's input flops and a
+divide-by-two, whose output, through one clock buffer, is the 100 MHz word clock. The word clock
+runs everything that works on words: the checker and generator, the offset calibration, the h1
+search, the sequencer, the margin scan, the data side of the register crossings and the
+watchdog's beat. The register block runs on ``pclk``, which keeps running when the lane does not.
+Every word register loads on every word clock edge, and the word-valid enables are driven by the
+gearbox's valid, which is set from the first word after reset on.
 
-Words come at 100 MHz, but we do not divide ``clk200`` to make a word clock. The gearbox raises a
-one-cycle strobe every second ``clk200`` cycle, and every word register is enabled by it. This
-keeps one clock tree in the data domain, so the OpenROAD flow needs one clock and no generated
-clock, and the gearbox-to-word path is an ordinary single-clock path. The word logic has two
-``clk200`` cycles per word, and the checker is pipelined so that each stage also fits in one.
+The gearbox samples the first pair of a word on the ``clk200`` edge where the word clock rises
+and the second pair on the edge where it falls. On that second edge it also moves the first pair
+to a holding register, so the word clock samples two registers that change only on the
+``clk200`` edges between its own. The transfer is an ordinary synchronous path between related
+clocks with one ``clk200`` cycle of set-up, and its hold is checked against the next ``clk200``
+edge (Logic through the OpenROAD flow, Clocks). Because the registers never change on a word
+clock edge, the zero-delay simulation samples the same words as the hardware. The gearbox keeps
+its own copy of the divider's phase, so the divider drives only the clock buffer.
 
-``prst_n`` resets the register block directly and the data domain through ``rx_reset_sync``, so
-the data domain enters reset at once and leaves it on the second ``clk200`` edge after release.
-With no ``clk200`` it stays in reset, and its outputs still have known values. Nothing in the
-logic drives the lane's ``por_b``, so a logic reset never stops ``clk200`` (design review, R6).
+``prst_n`` resets the register block directly, and each data clock through its own
+``rx_reset_sync``. The ``clk200`` domain, the divider among it, leaves reset on the second
+``clk200`` edge after release. The word clock stays low while the divider is in reset, so the
+word clock's synchroniser sees its first edge only after ``prst_n`` has risen, and the word
+domain leaves reset on the second word clock edge. Both enter reset at once. With no ``clk200``
+both stay in reset, and the outputs still have known values. Nothing in the logic drives the
+lane's ``por_b``, so a logic reset never stops ``clk200`` (design review, R6).
+
+The word clock adds delay to the training loops. A code now passes through word registers
+instead of ``clk200`` registers on its way to the lane, and the gearbox holds a word one
+``clk200`` cycle longer. The offset calibration's loop is 3 ``clk200`` cycles longer than with
+a word strobe and the h1 and margin-scan loops 2 cycles, so ``rx_ctrl`` sets the calibration's
+settling to 6 words (from 4) and that of the h1 search and the margin scan to 9 (from 8). With
+the old settling, the startup cases flagged every latch noisy and ``h1_window`` lost code 11.
 
 The lane hands ``d_even`` and ``d_odd`` near the falling edge of ``clk200`` and the gearbox
 samples them on the rising edge (design review, C3). In serial order a cycle is ``d_odd[0]``,
@@ -113,8 +130,8 @@ Code   State        Leaves when                       Time-out (words)       Tim
 
 The host must hold its data at electrical idle until calibration ends, then start PRBS and set
 the host bit. The sequencer waits for that bit before the search, so early codes never count
-the host's silence as errors (design review, C4). In the bench, calibration takes 3.2 us and
-the search 13.1 us. In mission the error count is cleared, the checker is restarted, and
+the host's silence as errors (design review, C4). In the bench, calibration takes 4.4 us and
+the search 13.8 us. In mission the error count is cleared, the checker is restarted, and
 errors count from its first lock at the chosen code.
 
 Offset calibration
@@ -123,7 +140,7 @@ Offset calibration
 ``rx_offset_cal`` trims ep, en, op and on in that order with ``cal`` set and h1 at 0. To make a
 half's mux select the latch under trim, the other half's latches are set to full scale: +31 to
 trim a +h1 latch (the previous bit is then always 1) and −32 to trim a −h1 latch. Each
-measurement waits 4 words for the lane to settle, then takes the 64 decisions of the half under
+measurement waits 6 words for the lane to settle, then takes the 64 decisions of the half under
 trim in the next 4 words and calls the majority.
 
 1. Code −32 must decide 0 and code +31 must decide 1. Otherwise the latch is flagged out of range
@@ -134,7 +151,8 @@ trim in the next 4 words and calls the majority.
    Otherwise the latch is flagged noisy, because that is what data leaking through the short
    looks like (design review, R9).
 
-One measurement takes 8 words, so a latch takes 10 and the whole calibration 320 words. A latch
+One measurement takes 11 words (the decision takes one), so a latch takes 10 measurements (110
+words) and the whole calibration 440 words. A latch
 far out of range can also spoil the trim of the other half: with +80 mV on ep, forcing the even
 half to −32 no longer holds its decision at 0, so the odd mux does not stay on ``on`` and ``on``
 is flagged noisy as well. Both flags are correct, and the sequencer stops.
@@ -142,10 +160,11 @@ is flagged noisy as well. Both flags are correct, and the sequencer stops.
 h1 search
 ---------
 
-``rx_h1_search`` sets each h1 code from 0 to 31, restarts the checker, lets 8 words pass, and
+``rx_h1_search`` sets each h1 code from 0 to 31, restarts the checker, lets 9 words pass, and
 then counts errors over 32 words. A code is error-free when the count did not move and the
 checker is locked at the end, so a code at which the checker never locked counts as errored
-(design review, R7). The result is the centre of the longest run of error-free codes, rounded
+(design review, R7). Both are taken on the last counted word, because the checker counts the
+next word in the same cycle. The result is the centre of the longest run of error-free codes, rounded
 down. When all 32 codes are error-free, which is the case at the specified channel, the result is
 code 15. When no code is error-free the search flags it, h1 goes back to 0 and the sequencer
 stops.
@@ -156,18 +175,18 @@ Margin scan
 ``rx_margin_scan`` runs in mission when the MARGIN enable bit is set. It moves all four offset
 codes together by a signed delta from their trimmed values, clamped at −32 and +31, and it steps
 the delta from the first to the last value at the stride, never past the last. Each step restarts
-the checker, waits 8 words, and counts errors over the next 64 words (2048 bits). It then holds
-the step's delta, its error count, the checker's lock at the end and the latches whose code was
-clamped, puts the trimmed codes back on the lane and raises ``ready``. The host reads STEP and
+the checker, waits 9 words, and counts errors over the next 64 words (2048 bits). On the last
+counted word it holds the step's delta, its error count, the checker's lock and the latches whose
+code was clamped, puts the trimmed codes back on the lane and raises ``ready``. The host reads STEP and
 STEP_ERR and toggles the next bit, and the next step starts. After the last step the trimmed
-codes stay on the lane for 8 words, the checker is restarted and the error count cleared, and
+codes stay on the lane for 9 words, the checker is restarted and the error count cleared, and
 STEP shows ``done`` until the enable bit is cleared. Clearing the enable bit during a scan ends it
 the same way. Leaving mission ends it at once.
 
 A word out of lock adds 32 errors, so a step at which the checker lost lock always counts
 errors (design review, R7). Mission errors do not count during the scan and count again from the
-checker's first lock after it. The codes to the lane now pass through one more register, in
-``rx_margin_scan``, which the calibration's 4-word settling covers. The host's log and its
+checker's first lock after it. The codes to the lane pass through one more register, in
+``rx_margin_scan``, which the calibration's settling covers. The host's log and its
 reduction are described in the Margin scan document.
 
 PRBS checker and generator
@@ -188,18 +207,19 @@ worst 1024-bit window of PRBS15 holds 42 % ones, inside the limit.
 Watchdog
 --------
 
-``rx_watchdog`` divides ``clk200`` by 128 into a beat, brings the beat into ``pclk`` through a
-synchroniser, and counts its transitions over 1024 ``pclk`` cycles. Fewer than 8 transitions in a
-window flag ``clk200`` as missing (design review, R6). At 50 MHz a window is 20.5 us and holds 64
-transitions. ``pclk`` must be faster than 6.25 MHz, so that no beat transition is missed, and
-slower than about 200 MHz, where a window holds 16 transitions, twice the threshold.
+``rx_watchdog`` divides the word clock by 64 (``clk200`` by 128) into a beat, brings the beat
+into ``pclk`` through a synchroniser, and counts its transitions over 1024 ``pclk`` cycles. Fewer
+than 8 transitions in a window flag ``clk200`` as missing (design review, R6). At 50 MHz a window
+is 20.5 us and holds 64 transitions. ``pclk`` must be faster than 6.25 MHz, so that no beat
+transition is missed, and slower than about 200 MHz, where a window holds 16 transitions, twice
+the threshold.
 
 Synthesis
 ---------
 
 ``make rtl`` reads the RTL with ``read_slang``, runs ``synth -top rx_ctrl``, fails on any latch
 or on a problem that ``check -assert`` finds, and writes the netlist, a JSON copy and the
-statistics to ``build/rtl/``. The generic netlist has 4109 cells, 926 of them flip-flops, and no
+statistics to ``build/rtl/``. The generic netlist has 4134 cells, 946 of them flip-flops, and no
 latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
 flip-flops inside ABC: "The network is combinational" comes from its ``scorr`` step, because
 Yosys hands ABC the logic between flip-flops only.
@@ -245,7 +265,8 @@ which is codes 11 to 29. Code 10 sits 0.3 mV inside the eye, so the noise makes 
 
 The results below are from ``signoff sim signoff/rx.toml logic``, which runs
 ``python3 -m benches.logic`` (model on the schematic corner pulses and clocked DAC figures, seed
-1, 122 CPU-seconds for the 19 cases, commit 1654d83 with uncommitted changes). The margin-scan
+1, 103 CPU-seconds for the 19 cases, commit 3cbed6c with uncommitted changes, among them the
+word clock). The margin-scan
 cases are described in the Margin scan document.
 
 =====================  ========  ====================================================  ========
@@ -278,13 +299,14 @@ margin_scan_tt         tt        margin scan in mission, deltas −40 to +40 by 
                                  "error-free over ±35.3 mV" (a bound), clamped codes
                                  named, codes restored, 0 mission errors after
 margin_scan_stressed   tt, 100   the tt pulse scaled to a 100 mVppd driver with 6 mV   pass
-                       mVppd     of CTLE offset, −30 to +30 by 2: upper edge +27.4
-                                 mV and lower edge −13.7 mV, against +29.9 and −16.7
-                                 mV noise-free for PRBS7
+                       mVppd     of CTLE offset, −30 to +30 by 2: upper edge +25.1
+                                 mV (errors at +27.4) and lower edge −13.7 mV (errors
+                                 at −16.0), against +29.9 and −16.7 mV noise-free for
+                                 PRBS7
 margin_scan_abort      tt        enable bit cleared after the fourth step: the scan    pass
                                  ends, codes restored, 0 mission errors after
 replay_lane_words      none      words of a transistor lane run through the gearbox    pass
-                                 and checker: 23 ``clk200`` cycles, 8 words checked
+                                 and checker: 23 ``clk200`` cycles, 7 words checked
                                  in lock, 0 errors
 reset_unknowns         none      outputs x or z in reset before any clock or after     0 of 12
                                  release

@@ -10,6 +10,10 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/,$(filter rtl/%.sv,$(shell grep '^read_slang' $(PROJECT_DIR)/rtl/synth.ys)))
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
+# the word clock's buffer is a sky130hd cell here, and no repair may remove it
+export VERILOG_DEFINES = -D RX_SKY130HD
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_word_clock.tcl
+
 # The platform's adder map gives ripple chains of fa cells. Without it ABC builds the adders
 # for delay, and OpenROAD may swap them for faster architectures during repair.
 export ADDER_MAP_FILE :=
@@ -25,6 +29,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100
+
+# met1 is left mostly to pin access, because the detailed router met most of its shorts there
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.1

@@ -5,6 +5,11 @@ set clk200_period 5.0
 set pclk_period 20.0
 
 create_clock -name clk200 -period $clk200_period [get_ports clk200]
+
+# The word clock is clk200 divided by two in rx_ctrl. It is defined on the buffer after the
+# divider, because a generated clock on the divider's own output stops the clock tree builder.
+create_generated_clock -name clk_word -source [get_ports clk200] -divide_by 2 \
+  [get_pins u_word_clk_buf/X]
 create_clock -name pclk -period $pclk_period [get_ports pclk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -26,9 +31,10 @@ set_input_delay -clock clk200 -max [expr {$clk200_period - $lane_setup_ns}] $lan
 set_input_delay -clock clk200 -min $lane_hold_ns $lane_inputs
 
 # other ports, 20 % of the period outside
+set word_period [expr {2 * $clk200_period}]
 set lane_outputs [get_ports {off_ep[*] off_en[*] off_op[*] off_on[*] h1[*] cal calb}]
-set_output_delay -clock clk200 -max [expr {0.2 * $clk200_period}] $lane_outputs
-set_output_delay -clock clk200 -min 0 $lane_outputs
+set_output_delay -clock clk_word -max [expr {0.2 * $word_period}] $lane_outputs
+set_output_delay -clock clk_word -min 0 $lane_outputs
 
 set host_inputs [get_ports {prst_n psel penable pwrite paddr[*] pwdata[*]}]
 set host_outputs [get_ports {prdata[*] pready pslverr done irq}]
@@ -37,13 +43,20 @@ set_input_delay -clock pclk -min 0 $host_inputs
 set_output_delay -clock pclk -max [expr {0.2 * $pclk_period}] $host_outputs
 set_output_delay -clock pclk -min 0 $host_outputs
 
-# Every path between pclk and clk200 goes through a two-flop synchroniser or a toggle
+# The only clk200 paths into the word clock end on the gearbox's word register. Its sources
+# load only on the clk200 edges between two word clock edges, so new data arrives one clk200
+# cycle after the word clock edge that captured the old. Set-up keeps its single clk200 cycle,
+# and hold is checked against that next clk200 edge.
+set_multicycle_path -hold -start 1 -from [get_clocks clk200] -to [get_clocks clk_word]
+
+# Every path between pclk and the data clocks goes through a two-flop synchroniser or a toggle
 # handshake, so the crossings keep only a bound of one clk200 period on their data path. This
 # holds each handshake's data bus well inside the two synchroniser cycles of its request.
-set_max_delay $clk200_period -ignore_clock_latency -from [get_clocks pclk] -to [get_clocks clk200]
-set_max_delay $clk200_period -ignore_clock_latency -from [get_clocks clk200] -to [get_clocks pclk]
-set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk200]
-set_false_path -hold -from [get_clocks clk200] -to [get_clocks pclk]
+set data_clocks [get_clocks {clk200 clk_word}]
+set_max_delay $clk200_period -ignore_clock_latency -from [get_clocks pclk] -to $data_clocks
+set_max_delay $clk200_period -ignore_clock_latency -from $data_clocks -to [get_clocks pclk]
+set_false_path -hold -from [get_clocks pclk] -to $data_clocks
+set_false_path -hold -from $data_clocks -to [get_clocks pclk]
 
-# prst_n resets the data domain at once and rx_reset_sync retimes its release to clk200
-set_false_path -from [get_ports prst_n] -to [get_clocks clk200]
+# prst_n resets both data clock domains at once, and rx_reset_sync retimes each release
+set_false_path -from [get_ports prst_n] -to $data_clocks

@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
-// Receiver logic: gearbox, PRBS checker and generator, offset calibration, h1 search,
-// start-up sequencer and margin scan on the lane's clk200, with the register block and
-// watchdog on pclk.
-// The data clock domain is reset from prst_n through its own synchroniser, so it stays in
-// reset while clk200 is absent, and nothing here resets the lane's clock divider.
+// Receiver logic: the gearbox's input flops and a divide-by-two on the lane's clk200, and the
+// word logic (PRBS checker and generator, offset calibration, h1 search, start-up sequencer and
+// margin scan) on the 100 MHz word clock, with the register block and watchdog on pclk.
+// Each data clock has its own reset synchroniser from prst_n. The word clock stops low while
+// clk200's domain is in reset, so its synchroniser is released only after prst_n has settled,
+// and both domains stay in reset while clk200 is absent. Nothing here resets the lane's clock
+// divider.
 module rx_ctrl #(
   parameter int unsigned BiasWords          = 256,
   parameter int unsigned CalTimeoutWords    = 2048,
@@ -41,12 +43,40 @@ module rx_ctrl #(
   output logic        irq
 );
 
-  logic rst_data_n;
+  logic rst_data_n, rst_word_n;
 
   rx_reset_sync u_reset_sync (
     .clk_i  (clk200),
     .rst_ni (prst_n),
     .rst_no (rst_data_n)
+  );
+
+  // word clock, clk200 divided by two
+  logic word_phase_q, clk_word;
+
+  always_ff @(posedge clk200 or negedge rst_data_n) begin
+    if (!rst_data_n) begin
+      word_phase_q <= 1'b0;
+    end else begin
+      word_phase_q <= ~word_phase_q;
+    end
+  end
+
+  // The flow defines the word clock on this buffer's output. A generated clock on the
+  // divider's own output stops the clock tree builder, and synthesis keeps a library cell.
+`ifdef RX_SKY130HD
+  sky130_fd_sc_hd__clkbuf_4 u_word_clk_buf (
+    .A (word_phase_q),
+    .X (clk_word)
+  );
+`else
+  assign clk_word = word_phase_q;
+`endif
+
+  rx_reset_sync u_word_reset_sync (
+    .clk_i  (clk_word),
+    .rst_ni (prst_n),
+    .rst_no (rst_word_n)
   );
 
   // words
@@ -57,6 +87,8 @@ module rx_ctrl #(
   rx_gearbox u_gearbox (
     .clk_i        (clk200),
     .rst_ni       (rst_data_n),
+    .clk_word_i   (clk_word),
+    .rst_word_ni  (rst_word_n),
     .d_even_i     (d_even),
     .d_odd_i      (d_odd),
     .word_valid_o (word_valid),
@@ -64,8 +96,8 @@ module rx_ctrl #(
   );
 
   rx_prbs_gen u_prbs_gen (
-    .clk_i     (clk200),
-    .rst_ni    (rst_data_n),
+    .clk_i     (clk_word),
+    .rst_ni    (rst_word_n),
     .prbs15_i  (prbs15),
     .advance_i (word_valid),
     .data_o    (gen_word)
@@ -84,8 +116,8 @@ module rx_ctrl #(
   assign chk_count_en = search_run || mission_count || scan_count;
 
   rx_prbs_chk u_prbs_chk (
-    .clk_i         (clk200),
-    .rst_ni        (rst_data_n),
+    .clk_i         (clk_word),
+    .rst_ni        (rst_word_n),
     .prbs15_i      (prbs15),
     .valid_i       (word_valid),
     .data_i        (chk_word),
@@ -106,9 +138,13 @@ module rx_ctrl #(
   logic [2:0]  state, timeout;
   logic        scan_busy;
 
-  rx_offset_cal u_offset_cal (
-    .clk_i        (clk200),
-    .rst_ni       (rst_data_n),
+  // A code reaches the lane through two word registers and its decisions come back through the
+  // gearbox, so a code needs 6 words to settle.
+  rx_offset_cal #(
+    .SettleWords (6)
+  ) u_offset_cal (
+    .clk_i        (clk_word),
+    .rst_ni       (rst_word_n),
     .run_i        (cal_run),
     .word_valid_i (word_valid),
     .word_i       (lane_word),
@@ -118,9 +154,12 @@ module rx_ctrl #(
     .noisy_o      (noisy)
   );
 
-  rx_h1_search u_h1_search (
-    .clk_i         (clk200),
-    .rst_ni        (rst_data_n),
+  // 9 words cover the loop through the lane and the gearbox, and the checker's restart
+  rx_h1_search #(
+    .SettleWords (9)
+  ) u_h1_search (
+    .clk_i         (clk_word),
+    .rst_ni        (rst_word_n),
     .run_i         (search_run),
     .chk_valid_i   (chk_valid),
     .chk_locked_i  (chk_locked),
@@ -139,8 +178,8 @@ module rx_ctrl #(
     .HostTimeoutWords   (HostTimeoutWords),
     .SearchTimeoutWords (SearchTimeoutWords)
   ) u_sequencer (
-    .clk_i             (clk200),
-    .rst_ni            (rst_data_n),
+    .clk_i             (clk_word),
+    .rst_ni            (rst_word_n),
     .word_valid_i      (word_valid),
     .run_i             (run),
     .host_ready_i      (host_ready),
@@ -164,8 +203,8 @@ module rx_ctrl #(
   // codes to the lane, h1 held at 0 outside the search and mission
   logic [4:0] h1_q;
 
-  always_ff @(posedge clk200 or negedge rst_data_n) begin
-    if (!rst_data_n) begin
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
       h1_q <= '0;
     end else begin
       h1_q <= (search_run || mission) ? search_h1 : '0;
@@ -180,10 +219,11 @@ module rx_ctrl #(
   logic [23:0] lane_codes;
 
   rx_margin_scan #(
-    .CountWords (ScanWords)
+    .SettleWords (9),
+    .CountWords  (ScanWords)
   ) u_margin_scan (
-    .clk_i          (clk200),
-    .rst_ni         (rst_data_n),
+    .clk_i          (clk_word),
+    .rst_ni         (rst_word_n),
     .mission_i      (mission),
     .enable_i       (scan_enable),
     .next_i         (scan_next),
@@ -228,8 +268,8 @@ module rx_ctrl #(
     .prdata_o         (prdata),
     .pready_o         (pready),
     .pslverr_o        (pslverr),
-    .clk_data_i       (clk200),
-    .rst_data_ni      (rst_data_n),
+    .clk_data_i       (clk_word),
+    .rst_data_ni      (rst_word_n),
     .run_o            (run),
     .prbs15_o         (prbs15),
     .host_ready_o     (host_ready),

@@ -41,7 +41,7 @@ module rx_h1_search #(
   logic [31:0]           base_q, base_d;
   logic [5:0]            run_length_q, run_length_d, best_length_q, best_length_d;
   logic [4:0]            run_start_q, run_start_d, best_start_q, best_start_d;
-  logic                  none_q, none_d, run_q, restart;
+  logic                  none_q, none_d, clean_q, clean_d, run_q, restart;
   logic [5:0]            new_length;
   logic [4:0]            centre;
 
@@ -56,6 +56,7 @@ module rx_h1_search #(
     best_length_d = best_length_q;
     best_start_d  = best_start_q;
     none_d        = none_q;
+    clean_d       = clean_q;
     restart       = 1'b0;
     new_length    = '0;
     centre        = '0;
@@ -95,6 +96,8 @@ module rx_h1_search #(
       Count: begin
         if (chk_valid_i) begin
           if (count_q == CountWidth'(CountWords - 1)) begin
+            // the checker counts the next word in this cycle, so the code is judged now
+            clean_d = (chk_count_i == base_q) && chk_locked_i;
             state_d = Judge;
           end else begin
             count_d = count_q + 1'b1;
@@ -103,8 +106,7 @@ module rx_h1_search #(
       end
 
       Judge: begin
-        // one cycle after the last counted strobe, so the count has settled
-        if (chk_count_i == base_q && chk_locked_i) begin
+        if (clean_q) begin
           new_length   = run_length_q + 1'b1;
           run_length_d = new_length;
           if (run_length_q == '0) begin
@@ -155,6 +157,7 @@ module rx_h1_search #(
       best_length_q <= '0;
       best_start_q  <= '0;
       none_q        <= 1'b0;
+      clean_q       <= 1'b0;
       run_q         <= 1'b0;
     end else begin
       state_q       <= state_d;
@@ -167,6 +170,7 @@ module rx_h1_search #(
       best_length_q <= best_length_d;
       best_start_q  <= best_start_d;
       none_q        <= none_d;
+      clean_q       <= clean_d;
       run_q         <= run_i;
     end
   end

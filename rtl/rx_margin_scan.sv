@@ -80,14 +80,17 @@ module rx_margin_scan #(
   // next delta, and whether this step was the last
   logic              ascending, last_step;
   logic [3:0]        stride;
-  logic signed [7:0] next_delta;
+  logic signed [7:0] up_delta, down_delta, next_delta;
   logic [31:0]       difference;
 
+  // both directions in parallel, so the direction only selects
   assign ascending  = signed'(last_i) >= signed'(first_i);
   assign stride     = (stride_i == '0) ? 4'd1 : stride_i;
-  assign next_delta = ascending ? 8'(delta_q) + 8'(stride) : 8'(delta_q) - 8'(stride);
-  assign last_step  = ascending ? (next_delta > 8'(signed'(last_i))) :
-                                  (next_delta < 8'(signed'(last_i)));
+  assign up_delta   = 8'(delta_q) + 8'(stride);
+  assign down_delta = 8'(delta_q) - 8'(stride);
+  assign next_delta = ascending ? up_delta : down_delta;
+  assign last_step  = ascending ? (up_delta > 8'(signed'(last_i))) :
+                                  (down_delta < 8'(signed'(last_i)));
   assign difference = chk_count_i - base_q;
 
   always_comb begin
@@ -138,7 +141,12 @@ module rx_margin_scan #(
       Count: begin
         if (chk_valid_i) begin
           if (count_q == CountWidth'(CountWords - 1)) begin
-            state_d = Judge;
+            // the checker counts the next word in this cycle, so the step is held now
+            held_delta_d     = delta_q;
+            held_saturated_d = saturated;
+            held_errors_d    = (difference > 32'hffff) ? 16'hffff : difference[15:0];
+            held_locked_d    = chk_locked_i;
+            state_d          = Judge;
           end else begin
             count_d = count_q + 1'b1;
           end
@@ -146,13 +154,8 @@ module rx_margin_scan #(
       end
 
       Judge: begin
-        // one cycle after the last counted strobe, so the count has settled
-        held_delta_d     = delta_q;
-        held_saturated_d = saturated;
-        held_errors_d    = (difference > 32'hffff) ? 16'hffff : difference[15:0];
-        held_locked_d    = chk_locked_i;
-        ready_d          = 1'b1;
-        state_d          = Ready;
+        ready_d = 1'b1;
+        state_d = Ready;
       end
 
       Ready: begin

@@ -1,12 +1,12 @@
 `timescale 1ns / 1ps
 
-// Missing data clock detector. A beat that toggles every BeatCycles edges of clk200 is
-// synchronised into pclk, and its transitions are counted over a window of WindowCycles pclk
-// cycles; fewer than MinBeats transitions in a window flags the data clock as missing. The
-// beat must toggle slower than half the pclk rate, so pclk must be faster than
-// 2 x 200 MHz / BeatCycles (6.25 MHz with the default).
+// Missing data clock detector. A beat that toggles every BeatCycles edges of the word clock
+// (clk200 divided by two) is synchronised into pclk, and its transitions are counted over a
+// window of WindowCycles pclk cycles; fewer than MinBeats transitions in a window flags the
+// data clock as missing. The beat must toggle slower than half the pclk rate, so pclk must be
+// faster than 2 x 100 MHz / BeatCycles (6.25 MHz with the default).
 module rx_watchdog #(
-  parameter int unsigned BeatCycles   = 64,
+  parameter int unsigned BeatCycles   = 32,
   parameter int unsigned WindowCycles = 1024,
   parameter int unsigned MinBeats     = 8
 ) (

@@ -338,20 +338,22 @@ async def replay(dut):
     await FallingEdge(dut.clk200)
     dut.rst_n.value = 1
 
-    # A word whose second half is the last recorded pair reaches the checker two edges after
-    # that pair is sampled, so the checker is held from the third edge on, which keeps the
-    # padding out of the count.
-    # a word counts once the checker was already locked before it
+    # A word whose second half is the last recorded pair reaches the checker three edges after
+    # that pair is sampled. When the last pair is a first half instead, its word holds padding
+    # and would reach the checker four edges after it. Holding the checker from the fourth edge
+    # keeps every word with padding out of the count in either alignment.
+    # a word counts once the checker was already locked before it, and is read once, in the
+    # clk200 cycle after its word clock edge
     checked = 0
     was_locked = 0
-    padding = [(0, 0)] * 2
-    for index, (odd, even) in enumerate(pairs + padding + [(0, 0)] * 8):
+    padding = [(0, 0)] * 3
+    for index, (odd, even) in enumerate(pairs + padding + [(0, 0)] * 12):
         await FallingEdge(dut.clk200)
         if index == len(pairs) + len(padding):
             dut.hold.value = 1
         dut.d_odd.value = odd
         dut.d_even.value = even
-        if int(dut.valid.value):
+        if int(dut.clk_word.value) and int(dut.valid.value):
             locked = int(dut.locked.value)
             checked += locked and was_locked
             was_locked = locked

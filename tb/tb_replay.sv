@@ -14,11 +14,34 @@ module tb_replay (
   output logic [31:0] word
 );
 
-  logic word_valid;
+  // word clock and its reset, as in rx_ctrl
+  logic rst_data_n, rst_word_n, clk_word, word_valid;
+
+  rx_reset_sync u_reset_sync (
+    .clk_i  (clk200),
+    .rst_ni (rst_n),
+    .rst_no (rst_data_n)
+  );
+
+  always_ff @(posedge clk200 or negedge rst_data_n) begin
+    if (!rst_data_n) begin
+      clk_word <= 1'b0;
+    end else begin
+      clk_word <= ~clk_word;
+    end
+  end
+
+  rx_reset_sync u_word_reset_sync (
+    .clk_i  (clk_word),
+    .rst_ni (rst_n),
+    .rst_no (rst_word_n)
+  );
 
   rx_gearbox u_gearbox (
     .clk_i        (clk200),
-    .rst_ni       (rst_n),
+    .rst_ni       (rst_data_n),
+    .clk_word_i   (clk_word),
+    .rst_word_ni  (rst_word_n),
     .d_even_i     (d_even),
     .d_odd_i      (d_odd),
     .word_valid_o (word_valid),
@@ -26,8 +49,8 @@ module tb_replay (
   );
 
   rx_prbs_chk u_prbs_chk (
-    .clk_i         (clk200),
-    .rst_ni        (rst_n),
+    .clk_i         (clk_word),
+    .rst_ni        (rst_word_n),
     .prbs15_i      (prbs15),
     .valid_i       (word_valid && !hold),
     .data_i        (word),

@@ -28,6 +28,23 @@ in every cycle or in the cycle right after the registers that feed them (the gea
 the checker's previous stage), so every one of these paths has a single ``clk200`` cycle and no
 multicycle exception is true for them.
 
-This is not fixed yet. Either the stages are split further, or every stage is enabled on the same
-strobe phase so that each has the two cycles of a word, with a multicycle constraint of 2 that
-the project then proves.
+The word logic now runs on a 100 MHz word clock divided from ``clk200`` inside ``rx_ctrl``
+(Receiver logic, Clocks and reset), so every word register has 10 ns. Two more changes were
+needed once it did. The margin scan's code registers still missed by 0.48 ns at the slow corner
+after global routing, on a path from the scan's first and last deltas through the direction
+compare, the next delta, the last-step compare and the next state to the code mux. The scan now
+computes both next deltas and both last-step compares in parallel, and the direction only
+selects between them. The gearbox's transfer from ``clk200`` to the word clock missed hold by
+2.0 ns at the fast corner, which the repair could not mend (Logic through the OpenROAD flow,
+Clocks). The transfer's sources load only between word clock edges, so the hold check now uses
+the next ``clk200`` edge. The results are in Logic through the OpenROAD flow, Results.
+
+Calibration too short for the longer loop
+-----------------------------------------
+
+With the word clock, the codes reach the lane through word registers instead of ``clk200``
+registers and the gearbox holds a word one ``clk200`` cycle longer. With the old settling of 4
+words, the logic bench's start-up cases flagged all four latches noisy, because the votes still
+held decisions made at the previous code, and ``h1_window`` lost code 11 with the h1 search's 8
+words. ``rx_ctrl`` now sets the calibration's settling to 6 words and that of the h1 search and
+the margin scan to 9, and the bench passes (Receiver logic, Testbench).
