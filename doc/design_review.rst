@@ -125,7 +125,9 @@ Second review
      - The deserialiser outputs change at the ``ck1600`` edge nearest the falling ``clk200``
        edge, and the logic samples them on the rising edge.
      - ``benches/sizing/deser_*.sp`` print the time from output change to rising ``clk200``.
-       Output delays measured on the lane go into the flow's constraints when the flow exists.
+       The lane's ``output_setup_ns`` and ``output_hold_ns`` over the corners set the input
+       delays of ``d_even`` and ``d_odd`` in ``flow/constraint.sdc`` (``doc/flow.rst``), and the
+       routed logic meets set-up and hold there at the slow and fast corners.
    * - C4
      - The h1 search starts before the host sends PRBS, so early codes count as errors and the
        chosen code is off by several steps.

@@ -65,12 +65,33 @@ def corners_of(values):
     return [corner for corner in CORNERS if corner in present] + sorted(present - set(CORNERS))
 
 
+def at_corner(values, row, corner):
+    """A row's figure at one corner, or None.
+
+    A row judged over mismatch samples is written once a sample ("tt sample 7"), and one with a
+    statistic once a corner ("tt, sigma of 30 samples"). The worst sample, by magnitude, stands
+    for the corner.
+    """
+    if (row, corner) in values:
+        return values[(row, corner)]
+    statistic = [value for (name, where), value in values.items()
+                 if name == row and where.startswith(f"{corner}, ")]
+    if len(statistic) == 1:
+        return statistic[0]
+    if len(statistic) > 1:
+        raise BudgetError(f"{row} has {len(statistic)} statistics at {corner}")
+    samples = [value for (name, where), value in values.items()
+               if name == row and where.startswith(f"{corner} sample ")]
+    return max(samples, key=abs) if samples else None
+
+
 def inputs(values, corner):
     """The figures of one corner by their short names; any that is missing raises BudgetError."""
     found, missing = {}, []
     for key, (row, figure, _) in ROWS.items():
-        if (row, corner) in values:
-            found[key] = values[(row, corner)]
+        value = at_corner(values, row, corner)
+        if value is not None:
+            found[key] = value
         else:
             missing.append(f"{row} ({figure})")
     if missing:
