@@ -28,71 +28,92 @@ of lowest gm*R.
 ## Results
 
 The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit
-700ef86 on 2026-12-20. `dfe_core`, both halves' speculative latches, mux and retiming latch, is
+0092bfa on 2026-12-20. `dfe_core`, both halves' speculative latches, mux and retiming latch, is
 simulated from its extracted layout (capacitance only, `doc/layout.rst`) in every bench that
 uses it: the rows marked extracted core. Every other block is its schematic with estimated wire
-loads. A figure marked model comes from the peak-distortion model on a front-end pulse simulated
-at the same corner. The lane figures come from one transistor run of the whole lane per corner:
-PRBS7 and the model's two worst-case patterns through driver, channel and pads (256 bits sent,
-224 or 240 compared after start-up), with the offset and h1 codes that the logic found in Icarus
-on the model. A run of this length proves that the lane carries data at each corner. It proves
-no low error rate, and ngspice adds no device noise in transient.
+loads. A figure marked model comes from the peak-distortion model, or from its statistical eye,
+on a front-end pulse simulated at the same corner. The lane figures come from one transistor run
+of the whole lane per corner: PRBS7 and the model's two worst-case patterns through driver,
+channel and pads (256 bits sent, 224 or 240 compared after start-up), with the offset and h1
+codes that the logic found in Icarus on the model. A run of this length proves that the lane
+carries data at each corner. It proves no low error rate, and ngspice adds no device noise in
+transient. The offset rows come from 30 fixed-seed mismatch samples at each corner on a block
+bench (`doc/offset_bench.rst`). The datasheet (`doc/datasheet.rst`) gives the same results with
+the budget, the margins and what was not run.
 
 | Figure | Limit | tt | ss | ff | ss_lowr |
 |---|---|---|---|---|---|
 | PRBS7 errors in compared bits (lane, extracted core) | 0 in at least 127 | 0 in 240 | 0 in 224 | 0 in 224 | 0 in 224 |
-| Speculative eye at the latch inputs, mV (lane, extracted core) | at least 50 | 398.0 | 357.7 | 321.9 | 329.4 |
-| Speculative eye, mV (model, peak distortion) | at least 50 | 390.9 | 353.0 | 311.7 | 321.6 |
-| Model against lane on the eye, % (lane, extracted core) | at most 20 | 1.8 | 1.3 | 3.2 | 2.3 |
-| Model eye at the ideal h1 threshold, mV (model) |  | 423.0 | 440.5 | 356.1 | 373.6 |
-| h1 code from training / its clocked threshold, mV (model) |  | 15 / 54.1 | 0 / 0.0 | 15 / 48.1 | 15 / 65.1 |
-| h1 cursor at the sampling phase, mV (model) |  | 53.5 | 38.3 | 48.1 | 64.8 |
-| Offset codes from training, ep en op on (model) |  | 0 0 0 0 | 0 0 0 -1 | 0 0 0 0 | 0 0 0 0 |
+| Speculative eye at the latch inputs, mV (lane, extracted core) | at least 50 | 398.4 | 442.6 | 322.4 | 329.0 |
+| Speculative eye, mV (model, peak distortion) | at least 50 | 391.4 | 430.4 | 312.3 | 321.3 |
+| Model against lane on the eye, % (lane, extracted core) | at most 20 | 1.8 | 2.8 | 3.1 | 2.4 |
+| Model eye at the ideal h1 threshold, mV (model) |  | 423.1 | 440.6 | 356.1 | 373.7 |
+| Margin at 1e-12, mV (model, an estimate) | at least 25 (stretch) | 193.7 | 213.5 | 154.3 | 158.4 |
+| Noise at the latch inputs, mV rms / jitter, ps rms (model's assumption) |  | 0.47 / 1.01 | 0.54 / 1.03 | 0.40 / 1.00 | 0.56 / 1.01 |
+| Eye width at the threshold in use, ps (model) |  | 271 | 252 | 279 | 282 |
+| h1 code from training / its clocked threshold, mV (model) |  | 15 / 53.9 | 15 / 64.9 | 15 / 47.9 | 15 / 65.4 |
+| h1 cursor at the sampling phase, mV (model) |  | 53.5 | 64.6 | 47.5 | 64.8 |
+| Offset codes from training, ep en op on (model) |  | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| Training flags (model, logic in Icarus) | 0 | 0 | 0 | 0 | 0 |
 | Decisions where the two latches of a half disagree, even / odd (lane, extracted core) |  | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Energy per bit, pJ (lane, extracted core, clock buffers and bias included) | at most 22 at tt (15 stretch) | 11.40 | 7.83 | 15.49 | 10.49 |
-| Shortest ck1600 edge to data transition, even / odd, ps (lane, extracted core) | at least 150 | 288 / 308 | 267 / 294 | 299 / 304 | 284 / 294 |
-| Deserialiser output change to rising clk200, set-up / hold, ns (lane, extracted core) |  | 2.58 / 2.36 | 2.49 / 2.43 | 2.63 / 2.33 | 2.50 / 2.42 |
-| Termination mean against its expected response, mV (lane) | bench check: within 10 | -0.22 | -0.28 | -0.16 | -0.19 |
+| Energy per bit, pJ (lane, extracted core, clock buffers and bias included) | at most 22 at tt (15 stretch) | 11.44 | 8.29 | 15.52 | 10.54 |
+| Shortest ck1600 edge to data transition, even / odd, ps (lane, extracted core) | at least 150 | 266 / 286 | 243 / 271 | 279 / 296 | 266 / 289 |
+| Deserialiser output change to rising clk200, set-up / hold, ns (lane, extracted core) |  | 2.58 / 2.37 | 2.48 / 2.44 | 2.62 / 2.34 | 2.49 / 2.43 |
 | Differential return loss to 1.6 GHz, dB (`term`) | at least 10 | 22.3 | 17.0 | 19.0 | 22.1 |
-| CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.98 | 8.38 | 7.96 |
-| h1 threshold at code 31, mV (`dac`, extracted core) | at least 120 | 149.7 | 171.2 | 136.8 | 173.6 |
+| CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.99 | 8.38 | 7.96 |
+| h1 threshold at code 31, mV (`dac`, extracted core) | at least 120 | 149.7 | 172.1 | 137.2 | 173.6 |
 | h1 threshold at code 0, mV (`dac`, extracted core) | at most 1.9 | 0.4 | 0.4 | 0.0 | 0.0 |
 | h1 codes with both decisions / non-increasing steps (`dac`, extracted core) | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 |
 | Offset step, mV (`dac`, extracted core) |  | 1.22 | 1.26 | 1.30 | 1.32 |
-| Loop errors in compared bits / loop delay, ps (`loop`, extracted core) | 0 / at most 250 | 0 in 140 / 140 | 0 in 140 / 216 | 0 in 140 / 96 | 0 in 140 / 182 |
+| Residual latch offset after trim, worst of 30 samples, mV (`offset`, extracted core) | at most 10 | 6.4 | 13.3 | 6.9 | 10.6 |
+| Latches out of trim range, worst sample (`offset`) | 0 | 0 | 0 | 0 | 0 |
+| Latch offset before trim, worst of 30 samples, mV (`offset`) | reported | 22.1 | 25.8 | 20.2 | 25.4 |
+| CTLE offset sigma over 30 samples, mV (`offset`) |  | 11.0 | 10.5 | 11.4 | 10.4 |
+| Loop errors in compared bits / loop delay, ps (`loop`, extracted core) | 0 / at most 250 | 0 in 140 / 140 | 0 in 140 / 216 | 0 in 140 / 96 | 0 in 140 / 181 |
 | Core alone: errors in compared decisions (`core`, extracted core) | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 |
 
 The compared bits include those of the two appended patterns (28 bits each). The drawn core
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and is 77.3 by 74.6 um
-(`signoff run signoff/dfe_core.toml`). The logic's cocotb bench (`logic`, no corner, 16 cases
-around the bit-level model with 1 mV rms of Gaussian noise) ends with 0 failures, the
-out-of-range offset flagged, and 0 of 12 outputs unknown after reset.
+(`signoff run signoff/dfe_core.toml`, `SIGNOFF PASS`). The logic's cocotb bench (`logic`, no
+corner, 19 cases around the bit-level model with 1 mV rms of Gaussian noise, three of them margin
+scans) ends with 0 failures, the out-of-range offset flagged, and 0 of 12 outputs unknown after
+reset. The logic through the stock OpenROAD flow for sky130hd (`flow`, 5700 cells, 57699 um²)
+routes with 0 violations, and its worst slack over the slow and fast corners with a 5 % derate is
+0.53 ns for set-up and 0.09 ns for hold (`doc/flow.rst`). The top h1 code at ss and −40 C gives
+120.4 mV (row `h1_range_cold`).
 
 At the specified channel every h1 code is error-free, so training picks the middle code, 15. Its
-threshold lies within 0.3 mV of the h1 cursor at the sampling phase that the model picks for it,
+threshold lies within 0.5 mV of the h1 cursor at the sampling phase that the model picks for it,
 and the eye at the ideal threshold is given beside it. The two latches of a half then agree on
 every decision, so the lane does not exercise the select path. The loop bench does, with 130 mV
 of h1 at code 28, and so does the core bench, at a 50 mV speculative eye around each latch's own
 threshold at code 16 (`doc/core_bench.rst`). The `dac` bench resolves a threshold to 0.4 mV, so
 0.0 at code 0 means below that.
 
-Each block's shortest bench was also run once at the crossings of the specification's ranges that
-the locked corners miss (`doc/crossed_corners.rst`). At ss and −40 C the top h1 code gives
-120.4 mV on the extracted core (row `h1_range_cold`), 0.4 mV over the limit.
+The margin at 1e-12 is an estimate from the model's statistical eye, with the noise and jitter in
+the table (CTLE and latch noise from `.noise` at the corner, 1 ps rms stated for the bench clock
+plus the clock buffer's). It leaves out the latch and CTLE offsets, which the budget takes off
+(`doc/budget.rst`). The transistor margin scan at tt (`make scan`, schematic core, 240 bits a
+step) is error-free over ±32.8 mV, the reach of the offset DAC, and a stressed case at 120 mVppd
+finds edges at +13.1 and −19.7 mV (`doc/margin_scan.rst`).
 
-In that run the training at ss ended with one flag, `noisy_on`, so the row `training_flags`
-failed there and `.ci/run` was not green (`doc/failures/lane.rst`). The offset calibration's
-vote check now looks five codes either side of the trip point instead of three. With that, the
-model bench at ss trains with no flag and the logic bench passes, but the whole `.ci/run` has
-not been rerun. The table's ss model and lane
-figures come from that run: the failed training left h1 at code 0 and `off_on` at −1, and the
-lane still decided every bit there, without h1.
+`offset_residual` is not met: 3 of the 120 samples end over 10 mV, at ss and ss_lowr, the worst
+at 13.3 mV, after two recorded attempts (`doc/failures/offset.rst`). The offset DAC jumps by up
+to 17 mV between codes 0 and −1, and the latch remembers its last decision by up to 3.7 mV at ss.
+The `ck1600` duty cycle and the bias replica's input pair, which missed at the crossed corners,
+are mended (`doc/crossed_corners.rst`).
 
-A clean-clone `.ci/run` took 27.5 minutes and 187 CPU-minutes on eight cores.
+A clean-clone `.ci/run` took 57 minutes and about 288 CPU-minutes on eight cores, against the
+aim of 30 minutes. The offset bench (about 50 CPU-minutes for its 120 samples) and the OpenROAD
+flow (42 CPU-minutes, and the last 30 minutes of the run on two threads) are most of the
+increase. In that run the faults `fault_logic` and `fault_circuit_model` did not apply, because
+their patches had not followed the word-clock gearbox and the `cal_short` cell. Both patches are
+made again in d0f918d. On a copy with each patch applied, `signoff sim` gave 15 failed cases
+for `logic_failures` and a model eye of 34.4 mV at tt and 33.5 mV at ss for `model_eye`, so both
+rows fail as they must, but the whole `.ci/run` was not rerun after that.
 
 Rows that are not met yet, and every part of the specification not built yet, are listed with
-their reasons in `signoff/pending`. The statistical eye (`margin_1e12`), the offset trim rows,
-the flow and the margin scan are not built yet.
+their reasons in `signoff/pending`.
 
 ## Setting up
 
@@ -109,7 +130,11 @@ sign-off simulates, and `make layout-doc` plots it. `make model` runs the model 
 Yosys and fails on a latch, `make logic` runs the logic's cocotb cases, `make sizing` runs every
 sizing deck at the four corners, `make loop` runs the two-half DFE loop bench, `make eye` plots
 the eye of the last `make lane` run, `make channel` regenerates the channel subcircuit and its
-plot, and `make signoff` runs the sign-off. `make lane`, `make model` and `make loop` build their
+plot, and `make signoff` runs the sign-off. `make flow` takes `rx_ctrl` through the stock
+OpenROAD flow for sky130hd (about 50 CPU-minutes on two threads), `make scan CORNER=tt` runs the
+transistor margin scan (about 2 CPU-hours, three lane runs side by side), `make bathtub-doc`
+plots the model's bathtubs (`SCAN=doc/margin_scan_tt.csv` draws the scan's points over them),
+and `make trace-doc` plots one training run on the model. `make lane`, `make model` and `make loop` build their
 netlists from `cells/`, so they simulate the core's schematic; `signoff sim signoff/rx.toml lane
 --corner tt` runs the lane on the extracted core. A wrong corner name or a missing `PDK_ROOT`
 stops a run with one line.
@@ -147,11 +172,12 @@ The logic is in `rtl/`, one module a file, and its cocotb bench is in `tb/` (`do
 
 | Module | Contents |
 |---|---|
-| `rx_ctrl` | the top: register block on `pclk`, data domain on `clk200` |
-| `rx_gearbox` | 2 x 8 bits at 200 MHz to a 32-bit word with a strobe every second `clk200` cycle, odd half first |
+| `rx_ctrl` | the top: register block on `pclk`, the gearbox's input on `clk200`, word logic on the 100 MHz word clock divided from it |
+| `rx_gearbox` | 2 x 8 bits at 200 MHz to a 32-bit word at 100 MHz, odd half first |
 | `rx_prbs_gen`, `rx_prbs_chk` | PRBS7 and PRBS15, 32 bits a word; the checker locks only on a non-zero, balanced stream |
 | `rx_offset_cal` | per-latch offset trim through the CTLE short, with range and vote checks |
 | `rx_h1_search` | h1 sweep over 32 codes, centre of the longest error-free run |
+| `rx_margin_scan` | steps the four offset codes together in mission while the checker counts errors |
 | `rx_sequencer` | bias wait, calibration, wait for the host's PRBS, h1 search, mission, each with a time-out |
 | `rx_regs`, `rx_watchdog` | registers on `pclk`, and a watchdog that flags a missing `clk200` |
 | `rx_sync`, `rx_reset_sync`, `rx_cdc_bus` | synchronisers, reset synchroniser and the handshake for multi-bit fields |
@@ -161,55 +187,10 @@ scikit-rf reference), `pulse.py` (the symbol response at the latch inputs), `pda
 (peak-distortion eye, worst-case patterns and phase scan) and `link.py` (the bit-level lane that
 the logic is trained on).
 
-## Lane ports
+## Ports and registers
 
-| Port | Direction | Description |
-|---|---|---|
-| `padp`, `padn` | in | host signal from the channel |
-| `ckp`, `ckn` | in | 1.6 GHz clock, driven through 50 Ohm per side and 100 nF |
-| `iref` | in | 100 uA reference current into the lane |
-| `por_b` | in | power-on reset, active low, resets `clkdiv` only |
-| `cal`, `calb` | in | shorts the CTLE outputs for offset calibration |
-| `off_ep`, `off_en`, `off_op`, `off_on` [5:0] | in | offset codes, two's complement, for the even +h1, even -h1, odd +h1 and odd -h1 latches; a higher code favours a 1 |
-| `h1` [4:0] | in | h1 code, common to the four latches |
-| `d_even`, `d_odd` [7:0] | out | deserialised bits, bit 0 earliest; they change near the falling edge of `clk200` |
-| `clk200` | out | data clock for the logic |
-| `vdd`, `vss` | supply | 1.8 V +- 5 % |
-
-The serial order is `d_odd[0], d_even[0], d_odd[1], d_even[1]` and so on, because the alignment
-latch on the odd half lets both halves change after the same clock edge, one bit apart.
-
-## Logic ports (`rx_ctrl`)
-
-| Port | Direction | Description |
-|---|---|---|
-| `pclk` | in | register clock from the host, 6.25 to 200 MHz |
-| `prst_n` | in | reset, active low, for the whole logic (never reaches the lane's `por_b`) |
-| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB-style register bus |
-| `prdata[31:0]`, `pready`, `pslverr` | out | read data; no wait states and no errors |
-| `clk200` | in | data clock from the lane |
-| `d_even[7:0]`, `d_odd[7:0]` | in | decisions from the lane, sampled on rising `clk200` |
-| `off_ep`, `off_en`, `off_op`, `off_on` [5:0] | out | offset codes to the lane |
-| `h1[4:0]` | out | h1 code to the lane |
-| `cal`, `calb` | out | CTLE short and its complement |
-| `done`, `irq` | out | in mission; any flag or a missing `clk200` |
-
-## Registers
-
-| Offset | Name | Type | Fields |
-|---|---|---|---|
-| 0x00 | CONTROL | rw | [0] run, [1] PRBS15 (else PRBS7), [2] host sends PRBS, [3] loopback |
-| 0x04 | STATUS | ro | [2:0] state, [4] done, [5] failed, [6] checker locked, [8] `clk200` missing |
-| 0x08 | FLAGS | ro | [0] calibration time-out, [1] host time-out, [2] search time-out, [7:4] out of range (ep, en, op, on), [11:8] noisy (ep, en, op, on), [12] no error-free h1 code, [16] `clk200` missing |
-| 0x0c | CODES | ro | [5:0] `off_ep`, [13:8] `off_en`, [21:16] `off_op`, [29:24] `off_on` |
-| 0x10 | H1 | ro | [4:0] h1 in use, [12:8] first and [20:16] last code of the chosen error-free run |
-| 0x14 | ERRORS | ro | checker error count, saturating |
-| 0x18 | MARGIN | | reserved for the margin scan, reads 0 |
-
-The host holds its data at electrical idle until calibration ends, then starts PRBS and sets
-CONTROL[2]; the sequencer waits for that bit before the h1 search. At the specified channel every
-h1 code is error-free, so the search returns the middle code, 15. The model and the lane state
-the eye at that code beside the eye at the ideal threshold.
+The lane's and the logic's ports, the register map, the operating conditions and the results at
+every corner are in the datasheet, `doc/datasheet.rst`.
 
 ## Departures from the plan
 
@@ -219,8 +200,10 @@ the eye at that code beside the eye at the ideal threshold.
 - The replica holds I*R to a fixed fraction of the supply, so the CTLE output common mode is
   1.39 V at 1.71 V but 1.46 V at tt and 1.54 V at ff. The latches were checked over that range.
 - `cml_mux` level-shifts its select inside the cell, so that the lower pair switches fully.
-- The 100 MHz word clock is a strobe on `clk200` rather than a divided clock, so the logic has
-  one clock tree in its data domain.
+- The 100 MHz word clock is divided from `clk200` inside `rx_ctrl` and leaves the divider
+  through a PDK clock buffer, which the RTL instantiates when the flow defines `RX_SKY130HD`
+  (a plain assignment otherwise), because the flow's clock tree builder cannot start a generated
+  clock on a flop's own output (`doc/flow.rst`).
 
 ## How the lane and model benches work
 
@@ -264,11 +247,20 @@ No behavioural stand-ins are used in the lane: it is closed directly on the tran
 
 ## Documents
 
+- `doc/datasheet.rst`: what the IP is, its ports and registers, operating conditions, results at
+  every corner with their run and source, budget, margins, training, layout, and what is not met
+  or not run.
 - `doc/sizing.rst`: sizing tables of every block, with the deck that made each figure.
 - `doc/design_review.rst`: the review findings, their fixes and the tests that cover them.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/logic.rst`: the logic, its registers, training sequence and testbench cases.
-- `doc/model.rst`: the link model, its pulse and peak-distortion analysis.
+- `doc/model.rst`: the link model, its pulse, peak-distortion analysis, statistical eye, noise
+  and jitter, bathtub (`doc/bathtub.png`, `make bathtub-doc`) and budget method;
+  `doc/budget.rst` is the budget table of the last sign-off run (`python3 -m model.budget`).
+- `doc/offset_bench.rst`: the offset trim bench under mismatch, its RTL replay and its results.
+- `doc/margin_scan.rst`: the margin scan in the logic, its reduction, and the transistor scan.
+- `doc/flow.rst`: the logic through the stock OpenROAD flow, its clocks, constraints and results.
+- `doc/training_trace.png`: one training run on the model at tt (`make trace-doc`).
 - `doc/layout.rst`: the DFE core's layout, its rows, its extracted wire loads against the
   schematic's estimates, and the loop delay on the extraction; `doc/dfe_core_layout.png` is its
   plot (`make layout-doc`).
