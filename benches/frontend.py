@@ -56,15 +56,15 @@ def boundary():
     return LEAD + FLIP * UI
 
 
-def deck(netlist, bits, swing, tail=TAIL):
-    data = driver(bits, swing)
+def circuit_lines():
+    """Pads, termination, CTLE, short and bias, loaded by both DFE halves, behind the channel.
+
+    The DFE clocks are held in the tracking state, so the latch inputs load the CTLE as they do
+    while sampling and nothing switches.
+    """
     high, low = SPEC_CLOCK
-    stop = boundary() + ARRIVAL + tail
-    # DFE clocks held in the tracking state, so the latch inputs load the CTLE as they do while
-    # sampling and nothing switches
     return (
-        "front-end symbol response\n" + includes(netlist) + supplies() + channel_lines(data)
-        + "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
+        "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
         + "xterm padp padn vcm term\n"
         + "xctle padp padn cp cn vbn vdd 0 ctle\n"
         + "xcal cp cn 0 high vdd 0 cal_short\n"
@@ -76,7 +76,15 @@ def deck(netlist, bits, swing, tail=TAIL):
         + "rsel_p sel_p high 1k\nrsel_n sel_n 0 1k\n"
         + "cw_padp padp 0 10f\ncw_padn padn 0 10f\n"
         + "cw_cp cp 0 30f\ncw_cn cn 0 30f\n"
-        + control(["v(cp)", "v(cn)"], stop, step=STEP)
+    )
+
+
+def deck(netlist, bits, swing, tail=TAIL):
+    data = driver(bits, swing)
+    stop = boundary() + ARRIVAL + tail
+    return (
+        "front-end symbol response\n" + includes(netlist) + supplies() + channel_lines(data)
+        + circuit_lines() + control(["v(cp)", "v(cn)"], stop, step=STEP)
     ), stop
 
 

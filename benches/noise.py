@@ -74,22 +74,9 @@ def front_end_deck(netlist):
     in the tracking state as there.
     """
     data = stimulus.nrz([1], lead=1e-9, common=DRIVER_COMMON)
-    high, low = frontend.SPEC_CLOCK
     return (
         "front-end noise at the latch inputs\n" + includes(netlist) + supplies() + channel_lines(data)
-        + "xpad_p padp vdd 0 pad_esd\nxpad_n padn vdd 0 pad_esd\n"
-        + "xterm padp padn vcm term\n"
-        + "xctle padp padn cp cn vbn vdd 0 ctle\n"
-        + "xcal cp cn 0 high vdd 0 cal_short\n"
-        + "xbias iref vbn vcm vck vdd 0 bias\n"
-        + f"vckh ckh_src 0 {high}\nvckl ckl_src 0 {low}\n"
-        + "rckh ckh_src ckh 50\nrckl ckl_src ckl 50\n"
-        + "xeven cp cn ckl ckh sel_p sel_n ed_p ed_n ep_p ep_n em_p em_n vbn vdd 0 dfe_core\n"
-        + "xodd cp cn ckl ckh sel_p sel_n od_p od_n op_p op_n om_p om_n vbn vdd 0 dfe_core\n"
-        + "rsel_p sel_p high 1k\nrsel_n sel_n 0 1k\n"
-        + "cw_padp padp 0 10f\ncw_padn padn 0 10f\n"
-        + "cw_cp cp 0 30f\ncw_cn cn 0 30f\n"
-        + _control("v(cp,cn)", extra=["print v(cp) v(cn) > op.txt"])
+        + frontend.circuit_lines() + _control("v(cp,cn)", extra=["print v(cp) v(cn) > op.txt"])
     )
 
 
