@@ -94,3 +94,15 @@ runs passed by chance. The check distance in ``rx_offset_cal`` (``CheckCodes``) 
 codes, 2.5 sigma at the smallest step. With it the model bench at ss ended with no flag
 (``signoff sim signoff/rx.toml model --corner ss``), and the logic bench's 16 cases passed, the
 live data through the short still flagged. The whole ``.ci/run`` has not been rerun since.
+
+Fault patches that no longer applied
+------------------------------------
+
+In the clean-clone run of commit 0092bfa the faults ``fault_logic`` and ``fault_circuit_model``
+ended in an error, because their patches no longer applied. The gearbox had been rewritten for
+the word clock, and ``cal_short`` had gained ``mult`` on its devices, so the lines that each
+patch changes were no longer there. A patch is made against the file as it stands, so a change
+to a file that a fault patches must come with the patch made again. Both are made again in
+d0f918d, and on copies with each applied, ``signoff sim`` gave 15 failed cases for
+``logic_failures`` and a model eye of 34.4 mV at tt and 33.5 mV at ss for ``model_eye``. The
+whole ``.ci/run`` has not been rerun since.
