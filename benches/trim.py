@@ -163,3 +163,47 @@ def trips_of(latch):
         trip = CODE_MIN if latch.result == CODE_MIN else CODE_MAX + 1
         return trip, trip
     return tuple(high for _, high in latch.passes)
+
+
+# recorded cases
+
+LATCHES = ("ep", "en", "op", "on")
+
+
+def write_trips(path, searches, command):
+    """Each latch's trip codes after a 0 and after a 1 and the code the bench ended with."""
+    with open(path, "w") as handle:
+        handle.write(f"# written by: {command}\n")
+        handle.write("# latch, lowest offset code that decided 1 with the short closed after a 0 and after a 1, "
+                     "code the bench ended with\n")
+        for latch in LATCHES:
+            after_zero, after_one = trips_of(searches[latch])
+            handle.write(f"{latch} {after_zero} {after_one} {searches[latch].result}\n")
+    return path
+
+
+def read_trips(path):
+    """{latch: (after_zero, after_one, code)} from a file that write_trips wrote."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise TrimError(f"no trip case at {path} ({error.strerror})") from None
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        try:
+            latch, codes = fields[0], [int(field) for field in fields[1:]]
+        except (IndexError, ValueError):
+            raise TrimError(f"{path}:{number}: expected a latch and three codes, got {line!r}") from None
+        if len(codes) != 3 or latch not in LATCHES or latch in found:
+            raise TrimError(f"{path}:{number}: unexpected or repeated line {line!r}")
+        if not (all(CODE_MIN <= trip <= CODE_MAX + 1 for trip in codes[:2]) and CODE_MIN <= codes[2] <= CODE_MAX):
+            raise TrimError(f"{path}:{number}: code out of range in {line!r}")
+        found[latch] = tuple(codes)
+    if set(found) != set(LATCHES):
+        raise TrimError(f"{path}: latches missing: {', '.join(sorted(set(LATCHES) - set(found)))}")
+    return found
