@@ -1,6 +1,7 @@
 """The offset bench: trim search of the four speculative latches through the CTLE short, and their offsets under mismatch."""
 
 import argparse
+import copy
 import os
 import queue
 import re
@@ -13,6 +14,7 @@ import time
 import numpy as np
 
 from benches import dac
+from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSearch, trips_of, write_trips
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
 from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, OPTIONS, code_bits, local_netlist
@@ -21,16 +23,9 @@ from sim.measure import MeasureError, crossings, sample
 LATCHES = ("ep", "en", "op", "on")
 HALVES = {"ep": "even", "en": "even", "op": "odd", "on": "odd"}
 OUTPUTS = {"ep": ("ep_p", "ep_n"), "en": ("em_p", "em_n"), "op": ("op_p", "op_n"), "on": ("om_p", "om_n")}
-CODE_MIN = dac.OFFSET_MIN
-CODE_MAX = dac.OFFSET_MAX
 OFFSET_BITS = dac.OFFSET_BITS
 H1_BITS = dac.H1_BITS
 CELLS = ["pad_esd", "term", "ctle", "cal_short", "dfe_core", "cml_latch", "latch_dac", "ck_buf", "bias"]
-
-# rx_offset_cal defaults: 4 vote words of 16 decisions of the half under trim
-VOTES = 4 * 16
-CHECK_CODES = 5
-TOLERANCE = 4
 
 # timing, as the dac bench clocks the latches
 PERIOD = dac.PERIOD
@@ -46,15 +41,16 @@ MAX_CYCLES = 200
 COMMAND_TIMEOUT = 900
 
 # staircases
-# latch input over the pad differential: the CTLE's DC gain, refitted in every staircase
-PAD_GAIN_GUESS = 0.8
+# latch input over half the driver EMF, 0.8 at tt and 1.0 at ss, refitted in every staircase
+DRIVE_GAIN_GUESS = 0.9
+DRIVE_SPAN = 8e-3
 RESOLUTION = 0.5e-3
 RESIDUAL_BELOW = 1.5e-3
 RESIDUAL_ABOVE = 10e-3
-# above this much over the shorted input the residual staircase takes double steps
-RESIDUAL_FINE = 3e-3
-LEAD_LEVELS = 3
+LEAD_LEVELS = 2
 SETTLE_LEVELS = 2
+# away from any expected threshold a staircase takes steps of this many resolutions
+COARSE_STEPS = 2
 UNTRIMMED_RESOLUTION = 3e-3
 UNTRIMMED_LEAD = 2
 UNTRIMMED_SETTLE = 1
@@ -63,8 +59,10 @@ MAX_LADDER_LEVELS = 120
 MOVE_LEVELS = 6
 # Window placement only: a threshold outside its window costs levels, not accuracy.
 SHORT_LOSS = 0.1
-STEP_GUESS = 0.9e-3
-SIGN_STEP_GUESS = 2.4e-3
+# DAC step a code: 0.9 mV for the two's complement DAC, 1.2 to 1.3 mV for the one's complement one
+STEP_RANGE = (0.8e-3, 1.4e-3)
+STEP_GUESS = 1.1e-3
+EXPECTED_MARGIN = 1e-3
 
 # loads
 SOURCE_OHMS = dac.SOURCE_OHMS
@@ -84,132 +82,34 @@ class OffsetError(RuntimeError):
     pass
 
 
-# trim search, as rx_offset_cal runs it
-
-def midpoint(low, high):
-    return (low + high) >> 1
-
-
-class TrimSearch:
-    """One latch's trim search with the rules of rx_offset_cal.
-
-    code is the code to measure next, and update(ones) takes the number of ones among VOTES
-    decisions at it. The search is done after both ends (out of range) or after the binary
-    search and, with checks, the two codes CHECK_CODES either side of the pick.
-    """
-
-    def __init__(self, checks=True, votes=VOTES):
-        self.checks = checks
-        self.votes = votes
-        self.half = votes // 2
-        self.step = "low"
-        self.code = CODE_MIN
-        self.low = self.high = None
-        self.ones_low = self.ones_high = None
-        self.result = None
-        self.out_of_range = False
-        self.noisy = False
-        self.visited = []
-
-    @property
-    def done(self):
-        return self.step == "done"
-
-    def update(self, ones):
-        if self.done:
-            raise OffsetError("the search is over")
-        if isinstance(ones, bool) or not isinstance(ones, (int, np.integer)) or not 0 <= ones <= self.votes:
-            raise OffsetError(f"vote of {ones!r} ones out of {self.votes}")
-        ones = int(ones)
-        self.visited.append((self.code, ones))
-        one = ones > self.half
-
-        if self.step == "low":
-            self.ones_low = ones
-            self.step, self.code = "high", CODE_MAX
-        elif self.step == "high":
-            self.ones_high = ones
-            low_one = self.ones_low > self.half
-            if not low_one and one:
-                self.low, self.high = CODE_MIN, CODE_MAX
-                self.step, self.code = "search", midpoint(CODE_MIN, CODE_MAX)
-            else:
-                self.out_of_range = True
-                self.result = CODE_MIN if low_one and one else CODE_MAX if not (low_one or one) else 0
-                self.step = "done"
-        elif self.step == "search":
-            if one:
-                self.high, self.ones_high = self.code, ones
-            else:
-                self.low, self.ones_low = self.code, ones
-            if self.high - self.low == 1:
-                # the code whose vote is nearer an even split; a tie keeps the low code
-                near_low = self.half - self.ones_low <= self.ones_high - self.half
-                self.result = self.low if near_low else self.high
-                if self.checks:
-                    self.step, self.code = "check_low", max(self.result - CHECK_CODES, CODE_MIN)
-                else:
-                    self.step = "done"
-            else:
-                self.code = midpoint(self.low, self.high)
-        elif self.step == "check_low":
-            self.noisy |= ones > TOLERANCE
-            self.step, self.code = "check_high", min(self.result + CHECK_CODES, CODE_MAX)
-        else:
-            self.noisy |= ones < self.votes - TOLERANCE
-            self.step = "done"
-
-
-def search(vote, checks=True):
-    """One latch's search against vote(code) -> ones; returns the finished TrimSearch."""
-    latch = TrimSearch(checks=checks)
-    while not latch.done:
-        latch.update(vote(latch.code))
-    return latch
-
-
-def trip_vote(trip):
-    """Unanimous votes of a noise-free latch that decides 1 from code trip upward."""
-    return lambda code: VOTES if code >= trip else 0
-
-
-def trip_of(latch):
-    """The trip code a finished search without split votes implies: the lowest code that decides 1."""
-    if not latch.done or any(0 < ones < latch.votes for _, ones in latch.visited):
-        raise OffsetError("a trip code needs a finished search with unanimous votes")
-    if latch.out_of_range:
-        if latch.result == 0:
-            raise OffsetError("the ends decided the wrong way round, which no trip code gives")
-        return CODE_MIN if latch.result == CODE_MIN else CODE_MAX + 1
-    return latch.high
-
-
 # staircase
 
 class Ladder:
     """A rising staircase of latch input levels, one a cycle, through each latch's window.
 
     A latch counts its decisions from `lead` levels below its window. The staircase rises by the
-    resolution while some latch counts, by twice the resolution above coarse_from, and otherwise
-    jumps to the lowest window still open.
-    The first `settle` decisions after a jump are not counted, because the CTLE overshoots a
-    step, and the first counted decision must be a 0. A latch is resolved when two 1s in a row
-    follow a 0. A latch whose first counted decision is a 1 gets a window below the old one,
-    which the staircase steps down to once no other latch counts.
+    resolution where some counting latch expects its threshold (its fine range, by default
+    everywhere), by COARSE_STEPS resolutions elsewhere, and otherwise jumps to the lowest window
+    still open. The first `settle` decisions after a jump are not counted, because the CTLE
+    overshoots a step, and the first counted decision must be a 0. A latch is resolved when two
+    1s in a row follow a 0. A latch whose first counted decision is a 1 gets a window below the
+    old one, which the staircase steps down to once no other latch counts. With `first` the
+    staircase continues one already at that level, so it starts there with nothing to settle.
     """
 
     def __init__(self, windows, resolution, lead=LEAD_LEVELS, settle=SETTLE_LEVELS,
-                 max_levels=MAX_LADDER_LEVELS, coarse_from=np.inf):
+                 max_levels=MAX_LADDER_LEVELS, fine=None, first=None):
         self.resolution = resolution
-        self.coarse_from = coarse_from
         self.lead = lead
         self.settle = settle
         self.max_levels = max_levels
+        self.first = first
         self.windows = {}
         for latch, (low, high) in windows.items():
             if not high > low:
                 raise OffsetError(f"{latch}: empty window {low * 1e3:.3f} to {high * 1e3:.3f} mV")
             self.windows[latch] = (low, high)
+        self.fine = {latch: (fine or {}).get(latch, (-np.inf, np.inf)) for latch in windows}
         self.levels = []
         self.counting = {}
         self.counted = {latch: [] for latch in windows}
@@ -223,6 +123,14 @@ class Ladder:
     def active(self):
         return set(self.counting)
 
+    def _step(self, level):
+        coarse = COARSE_STEPS * self.resolution
+        for latch in self.counting:
+            low, high = self.fine[latch]
+            if low <= level + coarse and high >= level:
+                return self.resolution
+        return coarse
+
     def next_level(self):
         """The level of the next cycle, or None when every latch is resolved."""
         waiting = [latch for latch in self.windows if latch not in self.resolved]
@@ -233,26 +141,27 @@ class Ladder:
                               f"{self.max_levels} levels")
         index = len(self.levels)
         if self.counting:
-            step = self.resolution if self.levels[-1] < self.coarse_from else 2 * self.resolution
-            level = self.levels[-1] + step
+            level = self.levels[-1] + self._step(self.levels[-1])
             for latch in waiting:
-                if latch not in self.counting and latch not in self.moved and self.start(latch) <= level:
+                if latch not in self.counting and latch not in self.moved and self.start(latch) <= level + self.resolution / 2:
                     self.counting[latch] = index
         else:
-            level = min(self.start(latch) for latch in waiting)
+            jump = self.first is None or self.levels
+            level = min(self.start(latch) for latch in waiting) if jump else self.first
             self.moved.clear()
             for latch in waiting:
                 self.counted[latch] = []
                 if self.start(latch) <= level + self.resolution / 2:
-                    self.counting[latch] = index + self.settle
+                    self.counting[latch] = index + (self.settle if jump else 0)
         self.levels.append(level)
         return level
 
     def steady(self, index):
-        """Whether the level of that index ends a rising run of `lead` steps."""
-        if index < self.lead:
+        """Whether the level of that index ends two rising steps of at most a coarse step."""
+        if index < 2:
             return False
-        return bool(np.allclose(np.diff(self.levels[index - self.lead:index + 1]), self.resolution))
+        steps = np.diff(self.levels[index - 2:index + 1])
+        return bool(np.all((steps > 0) & (steps <= COARSE_STEPS * self.resolution * (1 + 1e-6))))
 
     def observe(self, index, latch, decision, level):
         """The decision of a latch at the level committed at that index, and the level as
@@ -265,6 +174,7 @@ class Ladder:
         if decisions[0] == 1:
             low, _ = self.windows[latch]
             self.windows[latch] = (low - MOVE_LEVELS * self.resolution, low + self.resolution)
+            self.fine[latch] = self.windows[latch]
             del self.counting[latch]
             self.moved.add(latch)
             counted.clear()
@@ -285,16 +195,44 @@ def fit_line(x, y):
     return float(gain), float(offset)
 
 
-def untrimmed_windows(codes, residual):
-    """Where the code-0 thresholds should lie, from the trimmed codes and their thresholds.
+# where the thresholds should lie
 
-    The threshold falls by about a step a code, and a negative code adds the jump of the sign
-    bit, where the summed current goes from none to 63 steps.
+def dac_steps(low, high):
+    """DAC steps from code low up to code high, none between -1 and 0 as in a one's complement
+    DAC; negative when high is below low."""
+    if high < low:
+        return -dac_steps(high, low)
+    return high - low - (1 if low < 0 <= high else 0)
+
+
+def expected_thresholds(search, shorted):
+    """Where a latch's thresholds after a 0 and after a 1 should lie at its trimmed code.
+
+    A trip code k, the lowest code that decided 1 after that history at the shorted input, puts
+    the threshold at the trimmed code between k - 1 and k codes of DAC steps above that input.
+    The margin covers the short and the other half, which move a threshold by about 1 mV. A
+    latch out of range gives the residual staircase's default window.
     """
+    if search.out_of_range:
+        window = (shorted - RESIDUAL_BELOW, shorted + RESIDUAL_ABOVE)
+        return window, window
+    code = search.result
+    found = []
+    for trip in trips_of(search):
+        low = min(dac_steps(code, trip - 1) * step for step in STEP_RANGE)
+        high = max(dac_steps(code, trip) * step for step in STEP_RANGE)
+        found.append((shorted + low - EXPECTED_MARGIN, shorted + high + EXPECTED_MARGIN))
+    return tuple(found)
+
+
+def untrimmed_windows(codes, residual):
+    """Where the code-0 thresholds should lie, from the trimmed codes and their thresholds after
+    a 0. The threshold falls by a step a code, with no step between codes -1 and 0."""
     windows = {}
     for latch, code in codes.items():
-        centre = residual[latch] + code * STEP_GUESS - (SIGN_STEP_GUESS if code < 0 else 0.0)
-        half = 2e-3 + 0.25 * abs(code) * STEP_GUESS
+        steps = dac_steps(0, code)
+        centre = residual[latch] + steps * STEP_GUESS
+        half = 2e-3 + 0.25 * abs(steps) * STEP_GUESS
         windows[latch] = (centre - half, centre + half)
     return windows
 
@@ -312,21 +250,24 @@ def worst(values):
     return name, abs(values[name])
 
 
-def figures_from(searches, residual, untrimmed, ctle_offset):
+def figures_from(searches, after_zero, after_one, untrimmed, ctle_offset):
     """Figures of one sample: thresholds and offsets in volts in, mV out."""
     missing = [latch for latch in LATCHES if latch not in searches or not searches[latch].done]
     if missing:
         raise OffsetError(f"no finished search for {', '.join(missing)}")
     if ctle_offset is None or not np.isfinite(ctle_offset):
         raise OffsetError("CTLE offset not measured")
+    residual = {(latch, "after_zero"): after_zero.get(latch) for latch in LATCHES}
+    residual.update({(latch, "after_one"): after_one.get(latch) for latch in LATCHES})
     out = {
-        "residual_mv": 1e3 * worst({latch: residual.get(latch) for latch in LATCHES})[1],
+        "residual_mv": 1e3 * worst(residual)[1],
         "untrimmed_mv": 1e3 * worst({latch: untrimmed.get(latch) for latch in LATCHES})[1],
         "out_of_range": sum(searches[latch].out_of_range for latch in LATCHES),
         "ctle_offset_mv": 1e3 * ctle_offset,
     }
     out.update({f"code_{latch}": searches[latch].result for latch in LATCHES})
-    out.update({f"residual_{latch}_mv": 1e3 * residual[latch] for latch in LATCHES})
+    out.update({f"residual_after_zero_{latch}_mv": 1e3 * after_zero[latch] for latch in LATCHES})
+    out.update({f"residual_after_one_{latch}_mv": 1e3 * after_one[latch] for latch in LATCHES})
     out.update({f"untrimmed_{latch}_mv": 1e3 * untrimmed[latch] for latch in LATCHES})
     return out
 
@@ -481,6 +422,15 @@ class Session:
             raise OffsetError("ngspice: " + "; ".join(fatal[:5]))
         return answer
 
+    def cpu(self):
+        """CPU seconds so far of the running ngspice, from its /proc entry."""
+        try:
+            with open(f"/proc/{self.process.pid}/stat") as handle:
+                fields = handle.read().rsplit(")", 1)[1].split()
+        except OSError as error:
+            raise OffsetError(f"no CPU time of ngspice: {error}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         try:
             self.process.stdin.write("quit\n")
@@ -556,6 +506,11 @@ class Sample:
             raise OffsetError(f"the transient stopped at {waves['time'][-1]:.4e} s, before {self.now:.4e} s")
         return waves
 
+    def cpu(self):
+        """CPU seconds so far of this process and of its ngspice."""
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        return own.ru_utime + own.ru_stime + self.session.cpu()
+
     def close(self):
         return self.session.close()
 
@@ -612,79 +567,102 @@ def pad_levels(waves, times):
 
 # phases
 
+def expected_preset(search):
+    """The preset of the vote after the one pending at search.code, or None if the search ends
+    either way; after either decision if they agree, else after a 0."""
+    presets = []
+    for ones in (0, VOTES):
+        after = copy.deepcopy(search)
+        after.update(ones)
+        presets.append(after.preset)
+    return presets[0] if presets[0] is not None else presets[1]
+
+
+def next_step(search, planned):
+    """What a latch does in the cycle after the planned one, as (kind, code).
+
+    A vote needs the cycle before it at the search's preset. The decision of a cycle is read
+    after the next one has begun, so while a vote is pending the preset after it is guessed,
+    and a wrong guess costs one more preset cycle.
+    """
+    if search.done:
+        return "hold", search.result
+    if planned == ("preset", search.preset):
+        return "vote", search.code
+    if planned[0] == "vote":
+        preset = expected_preset(search)
+        return ("preset", preset) if preset is not None else ("hold", planned[1])
+    return "preset", search.preset
+
+
 def run_search(bench, log):
     """The four trim searches in the same transient with the short closed.
 
-    The first three codes (-32, +31 and the first midpoint) depend on no decision, so they go
-    in on the first three cycles. After that each code holds for two cycles: the first decision
-    after the change is the vote, and the second is compared with it. Returns the searches, the
-    first free cycle, the mean latch input while the short was closed, and the split steps.
+    The range votes at -32 and +31 take the first two cycles. After them every vote is one
+    cycle at the search's preset followed by one at its code, and the vote is the decision of
+    that second cycle. In a noise-free transient that decision is the same every time, so it
+    stands for the VOTES decisions of the RTL. Returns the searches, the first free cycle, the
+    mean latch input while the short was closed and the cycles of each kind.
     """
     searches = {latch: TrimSearch(checks=False) for latch in LATCHES}
-    first = midpoint(CODE_MIN, CODE_MAX)
-    plan = {latch: {0: ("vote", CODE_MIN), 1: ("vote", CODE_MAX), 2: ("vote", first)} for latch in LATCHES}
+    plan = {latch: {0: ("vote", CODE_MIN), 1: ("vote", CODE_MAX), 2: ("preset", PRESETS[0])} for latch in LATCHES}
     for latch in LATCHES:
         bench.set_code(latch, CODE_MAX, 1)
-        bench.set_code(latch, first, 2)
+        bench.set_code(latch, PRESETS[0], 2)
     bench.set_cal(True, CHANGE_DELAY)
-    votes = {latch: {} for latch in LATCHES}
     shorted = []
-    splits = []
     cycle = 0
     while True:
         bench.run_until(even_hold(cycle + 1) + PAUSE_AFTER)
         waves = bench.waves()
         for latch in LATCHES:
-            kind, code = plan[latch].get(cycle, (None, None))
+            kind, code = plan[latch][cycle]
             hold, decision, _ = clocked_decisions(waves, latch, [cycle])
             if cycle >= 2:
                 shorted.append(period_means(waves, "v(cp)", "v(cn)", hold)[0])
             search = searches[latch]
-            if kind == "vote" and not search.done and search.code == code:
-                votes[latch][code] = int(decision[0])
+            if kind == "vote":
+                if search.done or search.code != code:
+                    raise OffsetError(f"{latch}: vote at code {code} out of step with the search")
+                log.write(f"search {latch} cycle {cycle} code {code} preset {search.preset} "
+                          f"decision {decision[0]}\n")
                 search.update(VOTES * int(decision[0]))
-                log.write(f"search {latch} cycle {cycle} code {code} decision {decision[0]}\n")
-            elif kind == "check" and votes[latch].get(code) != decision[0]:
-                splits.append((latch, code))
-                log.write(f"split {latch} cycle {cycle} code {code} decisions "
-                          f"{votes[latch].get(code)}{decision[0]}\n")
 
         if all(search.done for search in searches.values()):
-            return searches, cycle + 2, float(np.mean(shorted)), splits
+            kinds = [kind for steps in plan.values() for kind, _ in steps.values()]
+            return searches, cycle + 2, float(np.mean(shorted)), {kind: kinds.count(kind) for kind in set(kinds)}
         for latch, search in searches.items():
-            if cycle + 2 in plan[latch]:
-                continue
-            if search.done:
-                plan[latch][cycle + 2] = (None, search.result)
-            elif plan[latch].get(cycle + 1, (None,))[0] == "vote":
-                plan[latch][cycle + 2] = ("check", plan[latch][cycle + 1][1])
-            else:
-                plan[latch][cycle + 2] = ("vote", search.code)
-            bench.set_code(latch, plan[latch][cycle + 2][1], cycle + 2)
+            if cycle + 2 not in plan[latch]:
+                plan[latch][cycle + 2] = next_step(search, plan[latch][cycle + 1])
+                bench.set_code(latch, plan[latch][cycle + 2][1], cycle + 2)
         cycle += 1
 
 
-def run_ladder(bench, codes, windows, start, resolution, line, log, label, lead=LEAD_LEVELS,
-               settle=SETTLE_LEVELS, falling=False, closed=False, coarse_from=np.inf):
-    """Thresholds of the latches in windows with the given codes and the short open, or closed.
+def climb(bench, codes, windows, start, resolution, drive, lead=LEAD_LEVELS, settle=SETTLE_LEVELS,
+          falling=False, closed=False, fine=None, first=None):
+    """A staircase through the windows with the given codes and the short open, or closed.
 
     The staircase rises, so each counted decision follows a 0, or with falling it comes down
     and each follows a 1. With the short closed the driver still moves the latch input, by
-    about a tenth as much.
-
-    line is (gain, offset) of the latch input over the pad differential, which places the
-    levels and is fitted again at the end. The level of a decision is that line at the pad
-    level of its hold edge. The latches kick their inputs by a few mV within each cycle, by an
-    amount that follows their decisions, so the line goes through the means of cp - cn over
-    whole periods. Returns the thresholds, the next free cycle and the new line.
+    about a tenth as much. drive is (gain, offset) of the latch input over half the driver
+    EMF, which places the levels. fine and first are as in Ladder, in the units of windows.
+    Returns the pad levels and decisions of each latch, the means of the pad differential and
+    of the latch input over the periods of its steady levels with half the EMF of each, the
+    next free cycle and the last level.
     """
     sign = -1 if falling else 1
-    ladder = Ladder({latch: (-high, -low) if falling else (low, high) for latch, (low, high) in windows.items()},
-                    resolution, lead, settle, coarse_from=np.inf if falling else coarse_from)
+
+    def facing(window):
+        return (-window[1], -window[0]) if falling else window
+
+    ladder = Ladder({latch: facing(window) for latch, window in windows.items()}, resolution, lead, settle,
+                    fine=fine and {latch: facing(window) for latch, window in fine.items()},
+                    first=None if first is None else sign * first)
     for latch, code in codes.items():
         bench.set_code(latch, code, start)
     bench.set_cal(closed, even_hold(start - 1) + CHANGE_DELAY)
     committed = {}
+    emf = {}
     steady = []
     cycle = start
     while True:
@@ -692,8 +670,8 @@ def run_ladder(bench, codes, windows, start, resolution, line, log, label, lead=
         if level is None:
             break
         index = len(ladder.levels) - 1
-        # the pad is half the driver EMF behind its 50 Ohm source and the termination
-        bench.set_emf(2 * (sign * level - line[1]) / line[0], cycle)
+        emf[cycle] = 2 * (sign * level - drive[1]) / drive[0]
+        bench.set_emf(emf[cycle], cycle)
         committed[cycle] = index
         if ladder.steady(index):
             steady.append(cycle)
@@ -706,22 +684,25 @@ def run_ladder(bench, codes, windows, start, resolution, line, log, label, lead=
             target = committed.get(cycle - 1 if HALVES[latch] == "even" else cycle)
             if target is not None:
                 holds, decision, _ = clocked_decisions(waves, latch, [cycle - 1])
-                if falling:
-                    ladder.observe(target, latch, 1 - decision[0], -pad_levels(waves, holds)[0])
-                else:
-                    ladder.observe(target, latch, decision[0], pad_levels(waves, holds)[0])
+                ladder.observe(target, latch, decision[0] ^ falling, sign * pad_levels(waves, holds)[0])
         cycle += 1
 
-    if len(steady) >= 3:
+    points = (np.zeros(0), np.zeros(0), np.zeros(0))
+    if steady:
         holds = hold_edges(waves, "even", steady)
-        line = fit_line(period_means(waves, "v(padp)", "v(padn)", holds),
-                        period_means(waves, "v(cp)", "v(cn)", holds))
+        points = (period_means(waves, "v(padp)", "v(padn)", holds), period_means(waves, "v(cp)", "v(cn)", holds),
+                  np.array([emf[cycle] / 2 for cycle in steady]))
+    records = {latch: [(sign * pad, decision ^ falling) for pad, decision in counted]
+               for latch, counted in ladder.resolved.items()}
+    return records, points, cycle, sign * ladder.levels[-1]
+
+
+def thresholds_from(records, line, codes, log, label):
+    """Each latch's threshold from its pad levels and decisions, read through line."""
     found = {}
-    for latch, counted in sorted(ladder.resolved.items()):
+    for latch, counted in sorted(records.items()):
         pads, decisions = zip(*counted)
-        levels = line[1] + line[0] * sign * np.asarray(pads)
-        if falling:
-            decisions = tuple(1 - value for value in decisions)
+        levels = line[1] + line[0] * np.asarray(pads)
         try:
             centre, bracket = dac.threshold(levels, decisions)
         except (dac.DacError, TypeError) as error:
@@ -730,55 +711,105 @@ def run_ladder(bench, codes, windows, start, resolution, line, log, label, lead=
         log.write(f"{label} {latch} code {codes[latch]} threshold {centre * 1e3:.3f} mV bracket "
                   f"{bracket * 1e3:.3f} mV decisions {''.join(map(str, decisions))} levels "
                   f"{' '.join(f'{value * 1e3:.2f}' for value in levels)}\n")
-    return found, cycle, line
+    return found
+
+
+def refit(line, points, drive=False):
+    """The line of the latch input over the pad differential, or with drive over half the
+    driver EMF, through the steady levels of a staircase, or line if they are too few.
+
+    A drive line over less than DRIVE_SPAN of input keeps the gain of the old one and moves
+    only its offset, because the latch kicks scatter the gain of a short fit.
+    """
+    pads, inputs, half_emf = points
+    if pads.size < 3:
+        return line
+    if not drive:
+        return fit_line(pads, inputs)
+    if np.ptp(inputs) >= DRIVE_SPAN:
+        return fit_line(half_emf, inputs)
+    return line[0], float(np.mean(inputs - line[0] * half_emf))
+
+
+def run_ladder(bench, codes, windows, start, resolution, drive, log, label, **options):
+    """Thresholds of one staircase (see climb), read through the line fitted to it; returns the
+    thresholds, the next free cycle, the new drive line and the last level."""
+    records, points, cycle, last = climb(bench, codes, windows, start, resolution, drive, **options)
+    line = refit(None, points)
+    if line is None:
+        raise OffsetError(f"{label}: too few steady levels to read the latch input")
+    log.write(f"{label} line gain {line[0]:.4f} offset {line[1] * 1e3:.3f} mV\n")
+    return thresholds_from(records, line, codes, log, label), cycle, refit(drive, points, drive=True), last
 
 
 def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
     """Search, residual and untrimmed thresholds of one sample; returns a dict of results.
 
-    With diagnose, the trimmed thresholds are also taken after a 1 (a falling staircase), with
-    the short closed, and with the other half held at each end of its range, none of which the
-    figures need.
+    With diagnose, the trimmed thresholds are also taken with the short closed and with the
+    other half held at each end of its range, none of which the figures need.
     """
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "offset.txt"), "w") as log:
         bench = Sample(netlist_path, header_text, vdd, folder, 3 * MAX_CYCLES if diagnose else MAX_CYCLES)
         try:
-            searches, cycle, shorted, splits = run_search(bench, log)
+            searches, cycle, shorted, search_kinds = run_search(bench, log)
             # the operating point, before the short closes, with the driver at zero
             waves = bench.waves()
             ctle_offset = float((waves["v(cp)"] - waves["v(cn)"])[0])
-            line = (PAD_GAIN_GUESS, ctle_offset)
+            drive = (DRIVE_GAIN_GUESS, ctle_offset)
             codes = {latch: searches[latch].result for latch in LATCHES}
-            windows = dict.fromkeys(LATCHES, (shorted - RESIDUAL_BELOW, shorted + RESIDUAL_ABOVE))
-            search_cycles = cycle
-            residual, cycle, line = run_ladder(bench, codes, windows, cycle, RESOLUTION, line, log,
-                                               "residual", coarse_from=shorted + RESIDUAL_FINE)
-            residual_cycles = cycle - search_cycles
-            untrimmed, cycle, line = run_ladder(bench, dict.fromkeys(LATCHES, 0),
-                                                untrimmed_windows(codes, residual), cycle,
-                                                UNTRIMMED_RESOLUTION, line, log, "untrimmed",
-                                                UNTRIMMED_LEAD, UNTRIMMED_SETTLE)
-            log.write(f"line gain {line[0]:.4f} offset {line[1] * 1e3:.3f} mV, {cycle} cycles, "
+            try:
+                expected = {latch: expected_thresholds(searches[latch], shorted) for latch in LATCHES}
+            except TrimError as error:
+                raise OffsetError(str(error)) from None
+            phases = {"search": cycle}
+            phase_cpu = {"search": bench.cpu()}
+
+            # after a 0 on the way up, then after a 1 on the way down from where it ended
+            windows = {latch: expected[latch][0] for latch in LATCHES}
+            rising, rising_points, cycle, top = climb(bench, codes, windows, cycle, RESOLUTION, drive, fine=windows)
+            phases["after_zero"] = cycle - sum(phases.values())
+            phase_cpu["after_zero"] = bench.cpu() - sum(phase_cpu.values())
+            drive = refit(drive, rising_points, drive=True)
+            windows = {latch: (expected[latch][1][0], top) for latch in LATCHES}
+            fine = {latch: expected[latch][1] for latch in LATCHES}
+            falling, falling_points, cycle, _ = climb(bench, codes, windows, cycle, RESOLUTION, drive, lead=0,
+                                                      settle=0, falling=True, fine=fine, first=top - RESOLUTION)
+            phases["after_one"] = cycle - sum(phases.values())
+            phase_cpu["after_one"] = bench.cpu() - sum(phase_cpu.values())
+            drive = refit(drive, falling_points, drive=True)
+            thresholds = {}
+            for label, records, points in (("after a 0", rising, rising_points), ("after a 1", falling, falling_points)):
+                line = refit(None, points)
+                if line is None:
+                    raise OffsetError(f"{label}: too few steady levels to read the latch input")
+                log.write(f"{label} line gain {line[0]:.4f} offset {line[1] * 1e3:.3f} mV\n")
+                thresholds[label] = thresholds_from(records, line, codes, log, label)
+            after_zero, after_one = thresholds["after a 0"], thresholds["after a 1"]
+
+            untrimmed, cycle, drive, _ = run_ladder(bench, dict.fromkeys(LATCHES, 0),
+                                                    untrimmed_windows(codes, after_zero), cycle,
+                                                    UNTRIMMED_RESOLUTION, drive, log, "untrimmed",
+                                                    lead=UNTRIMMED_LEAD, settle=UNTRIMMED_SETTLE)
+            phases["untrimmed"] = cycle - sum(phases.values())
+            phase_cpu["untrimmed"] = bench.cpu() - sum(phase_cpu.values())
+            log.write(f"drive gain {drive[0]:.4f} offset {drive[1] * 1e3:.3f} mV, {cycle} cycles, "
                       f"short closed at {shorted * 1e3:.3f} mV\n")
-            found = {"searches": searches, "residual": residual, "untrimmed": untrimmed,
-                     "ctle_offset": ctle_offset, "shorted": shorted, "splits": splits, "cycles": cycle,
-                     "phase_cycles": (search_cycles, residual_cycles, cycle - search_cycles - residual_cycles)}
+            found = {"searches": searches, "after_zero": after_zero, "after_one": after_one,
+                     "untrimmed": untrimmed, "ctle_offset": ctle_offset, "shorted": shorted,
+                     "cycles": cycle, "phases": phases, "phase_cpu": phase_cpu, "search_kinds": search_kinds}
             if diagnose:
-                windows = {latch: (residual[latch] - 8e-3, residual[latch] + RESOLUTION) for latch in LATCHES}
-                found["after_one"], cycle, line = run_ladder(bench, codes, windows, cycle, RESOLUTION, line,
-                                                             log, "after a 1", falling=True)
                 windows = dict.fromkeys(LATCHES, (shorted - 4e-3, shorted + 4e-3))
-                found["closed"], cycle, _ = run_ladder(bench, codes, windows, cycle, RESOLUTION,
-                                                       (PAD_GAIN_GUESS * SHORT_LOSS, shorted), log,
-                                                       "short closed", closed=True)
+                found["closed"], cycle, _, _ = run_ladder(bench, codes, windows, cycle, RESOLUTION,
+                                                          (DRIVE_GAIN_GUESS * SHORT_LOSS, shorted), log,
+                                                          "short closed", closed=True)
                 for half, other in (("even", ("op", "on")), ("odd", ("ep", "en"))):
                     measured = [latch for latch in LATCHES if HALVES[latch] == half]
-                    windows = {latch: (residual[latch] - 5e-3, residual[latch] + 5e-3) for latch in measured}
+                    windows = {latch: (after_zero[latch] - 5e-3, after_zero[latch] + 5e-3) for latch in measured}
                     for end in (CODE_MIN, CODE_MAX):
                         held = dict(codes, **dict.fromkeys(other, end))
-                        thresholds, cycle, line = run_ladder(bench, held, windows, cycle, RESOLUTION, line,
-                                                             log, f"other half at {end}")
+                        thresholds, cycle, drive, _ = run_ladder(bench, held, windows, cycle, RESOLUTION, drive,
+                                                                 log, f"other half at {end}")
                         for latch, value in thresholds.items():
                             found.setdefault(f"other_{'low' if end == CODE_MIN else 'high'}", {})[latch] = value
         finally:
@@ -787,41 +818,6 @@ def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
 
 
 # recorded cases
-
-def write_trips(path, searches, command):
-    """The trip code of each latch and the code the bench ended with, for the RTL replay."""
-    with open(path, "w") as handle:
-        handle.write(f"# written by: {command}\n")
-        handle.write("# latch, lowest offset code that decided 1 with the short closed, code the bench ended with\n")
-        for latch in LATCHES:
-            handle.write(f"{latch} {trip_of(searches[latch])} {searches[latch].result}\n")
-    return path
-
-
-def read_trips(path):
-    """{latch: (trip, code)} from a file that write_trips wrote."""
-    if not os.path.isfile(path):
-        raise OffsetError(f"no trip case at {path}")
-    found = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            try:
-                latch, trip, code = fields[0], int(fields[1]), int(fields[2])
-            except (IndexError, ValueError):
-                raise OffsetError(f"{path}:{number}: expected a latch and two codes, got {line!r}") from None
-            if len(fields) != 3 or latch not in LATCHES or latch in found:
-                raise OffsetError(f"{path}:{number}: unexpected or repeated line {line!r}")
-            if not (CODE_MIN <= trip <= CODE_MAX + 1 and CODE_MIN <= code <= CODE_MAX):
-                raise OffsetError(f"{path}:{number}: code out of range in {line!r}")
-            found[latch] = (trip, code)
-    if set(found) != set(LATCHES):
-        raise OffsetError(f"{path}: latches missing: {', '.join(sorted(set(LATCHES) - set(found)))}")
-    return found
-
 
 def recorder(argv, view):
     """The command line, commit and netlist of this run, to head a recorded case."""
@@ -850,7 +846,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder of a local run (default build/run/offset/CORNER_SEED)")
     parser.add_argument("--record", help="write the trip codes to this file for the RTL replay")
     parser.add_argument("--diagnose", action="store_true",
-                        help="also take the trimmed thresholds after a 1 and with the other half at each end")
+                        help="also take the trimmed thresholds with the short closed and with the other half at each end")
     args = parser.parse_args(argv)
     if (args.dir or args.no_mismatch) and not args.corner:
         print("--dir and --no-mismatch are for local runs with --corner", file=sys.stderr)
@@ -890,7 +886,8 @@ def main(argv=None):
 
     try:
         found = measure_sample(netlist_path, header_text, float(match.group(1)), folder, args.diagnose)
-        figures = figures_from(found["searches"], found["residual"], found["untrimmed"], found["ctle_offset"])
+        figures = figures_from(found["searches"], found["after_zero"], found["after_one"], found["untrimmed"],
+                               found["ctle_offset"])
         if args.record:
             write_trips(args.record, found["searches"], recorder(argv, view))
     except (OffsetError, MeasureError, spice.SpiceError, OSError) as error:
@@ -898,14 +895,16 @@ def main(argv=None):
         return 1
 
     figures["cal_input_mv"] = 1e3 * found["shorted"]
-    figures["split_steps"] = len(found["splits"])
     figures["cycles"] = found["cycles"]
-    figures["search_cycles"], figures["residual_cycles"], figures["untrimmed_cycles"] = found["phase_cycles"]
+    for phase, count in found["phases"].items():
+        figures[f"{phase}_cycles"] = count
+    for phase, seconds in found["phase_cpu"].items():
+        figures[f"{phase}_cpu_s"] = seconds
+    figures["preset_cycles"] = found["search_kinds"].get("preset", 0)
     if args.diagnose:
         for latch in LATCHES:
-            rise, fall = found["residual"][latch], found["after_one"][latch]
+            rise, fall = found["after_zero"][latch], found["after_one"][latch]
             low, high = found["other_low"][latch], found["other_high"][latch]
-            figures[f"after_one_{latch}_mv"] = 1e3 * fall
             figures[f"memory_{latch}_mv"] = 1e3 * (rise - fall) / 2
             figures[f"centre_{latch}_mv"] = 1e3 * (rise + fall) / 2
             figures[f"other_low_{latch}_mv"] = 1e3 * low

@@ -71,34 +71,58 @@ leaves hold, at the hold edges found in the simulated latch clocks. Codes and le
 100 ps into the hold phase before the decision they are meant for.
 
 **Trim search.** With the short closed and the driver at zero, all four latches are searched
-in the same transient with the rules of ``rx_offset_cal`` (its Offset calibration section in the
-logic notes): code −32 and then +31, out of range unless they decide 0 and 1, the binary search
-with an arithmetic-shift midpoint, and the pick of the code whose vote is nearer an even split,
-which with unanimous votes is the lower one. The search is ``TrimSearch`` in the bench, and the
-RTL replay below holds it to the RTL. In a noise-free transient every vote is unanimous, so one
-decision stands for the 64 of the RTL. The first three codes depend on no decision and go in on
-the first three cycles. After that each code holds for two cycles: the first decision after the
-change is the vote, and the second is compared with it. A step whose two decisions differ is
-counted as ``split_steps``. The search ends after 14 cycles. The two check codes five either
-side of the pick are not run: they change no code, and in a noise-free run a latch five codes
-from its trip point decides the same way every time.
+in the same transient with ``TrimSearch`` of ``benches/trim.py``, the search of ``rx_offset_cal``
+(its Offset calibration section in the logic notes), which the RTL replay below holds to the
+RTL. Codes −32 and +31 go in on the first two cycles, and a latch is out of range unless they
+decide 0 and 1. Then the binary search runs twice, with an arithmetic-shift midpoint, once with
+every vote after a preset to −32 (so after a 0) and once after a preset to +31 (after a 1), and
+the trimmed code is the rounded mean of the two picks. In the bench every vote is one cycle at
+the preset followed by one cycle at the vote's code, and the vote is the decision of that second
+cycle. After a preset the decision is the same every time in a noise-free transient, so one
+decision stands for the 64 of the RTL and no vote is repeated. A decision is read only after the
+next cycle has begun, so the preset after a pending vote is guessed. The guess is wrong only when
+the vote can end the first pass or not (a trip code near −32), and then one more preset cycle
+follows. The two check codes five either side of the result are not run: they change no code,
+and in a noise-free run a latch five codes from its trip point decides the same way every time.
+A search takes 27 cycles, of which 24 are presets and votes.
 
-**Thresholds.** With the short open, a rising staircase of driver levels, one a cycle, finds the
-input at which each latch's decision flips. A latch's first 1 follows its own 0 one step lower,
-which is the history that the DAC bench gives every level with its reset 40 mV below. A latch counts from three levels below its window, and the first two decisions
-after a jump are not counted, because the CTLE overshoots a step. The threshold is the cut
-between the last 0 and the first of two 1s (``benches.dac.threshold``). The residual staircase
-starts 1.5 mV under the input that the closed short left at the latches and rises in 0.5 mV
-steps for 3 mV, then in 1 mV steps. The untrimmed staircase, at code 0 on all four latches, rises
-in 3 mV steps through windows placed from each latch's trimmed code, and skips the gaps between
-them. A latch whose threshold lies below its window moves down by six steps. A threshold is
-known to within half its step, which the run log (``offset.txt``) gives with every threshold.
+**Thresholds.** With the short open, staircases of driver levels, one a cycle, find the input at
+which each latch's decision flips. The threshold after a 0 comes from a rising staircase, in
+which a latch's first 1 follows its own 0 one step lower, the history that the DAC bench gives
+every level with its reset 40 mV below. The threshold after a 1 comes from a falling staircase
+that starts one step under the level where the rising one ended, with every latch at 1, and in
+which a latch's first 0 follows its own 1 one step higher. The threshold is the cut between the
+last 0 and the first of two 1s, or the last 1 and the first of two 0s
+(``benches.dac.threshold``). It is known to within half its step, which the run log
+(``offset.txt``) gives with every threshold.
+
+The trip codes of the search say where each threshold should lie. A latch that first decided 1
+at code k with the closed short's input has its threshold at the trimmed code between k − 1 and
+k codes of DAC steps above that input. The bench counts no step between codes −1 and 0, as in
+the one's complement ``latch_dac``, takes a step of 0.8 to 1.4 mV a code, which covers both that
+DAC (1.2 to 1.3 mV) and the two's complement one (0.9 mV), and adds 1 mV either side for the short
+and the other half. Inside these expected ranges the staircases step by 0.5 mV, and elsewhere by
+1 mV. A threshold outside its range, as next to the sign jump of the two's complement DAC, is then
+known to ±0.5 mV rather than ±0.25 mV. The rising staircase starts two steps under the lowest
+expected range, and its first two decisions after the jump from the search are not counted,
+because the CTLE overshoots a step. The falling one continues from the rising one and needs
+neither.
+
+The untrimmed staircase, at code 0 on all four latches, rises in 3 mV steps through windows
+placed from each latch's trimmed code and its threshold after a 0 (1.1 mV a code, no step
+between −1 and 0), and skips the gaps between them. A latch whose threshold lies below its
+window, as with the jump of the two's complement DAC, moves down by six steps. Two levels lead
+each window and one settles after a jump.
 
 **Input level.** The latches kick their inputs by a few mV within each cycle, and by how much
 depends on their decisions, so cp − cn at one instant does not rise steadily with the driver.
 The level of a decision is therefore the CTLE's line through the means of cp − cn over whole
 periods against the pad differential, fitted in each staircase and read at the pad level of the
-decision's hold edge.
+decision's hold edge. The rising and the falling staircase each have their own line, because the
+mean kick of latches mostly at 1 is not that of latches mostly at 0. The levels are placed with a
+second line, of the latch input over half the driver EMF, which starts at a gain of 0.9 and the
+CTLE offset and is refitted after each staircase (its offset only, unless the staircase spanned
+8 mV).
 
 **CTLE offset.** ``ctle_offset_mv`` is cp − cn at the operating point, with the short open, the
 driver at zero and the clock at its crossing. The trim cannot see it.
@@ -106,27 +130,31 @@ driver at zero and the clock at its crossing. The trim cannot see it.
 Offsets are differential at the latch inputs, in mV, and positive when the latch needs cp above
 cn to decide 1. A higher code favours a 1 and lowers the threshold.
 
-=======================  ==================================================================
-Figure                   Meaning
-=======================  ==================================================================
-``residual_mv``          Largest threshold magnitude of the four latches at their trimmed codes
-``untrimmed_mv``         Largest threshold magnitude at code 0
-``out_of_range``         Latches whose ends did not decide 0 and 1
-``ctle_offset_mv``       CTLE output offset, signed
-``code_LATCH``           Trimmed code of ep, en, op and on
-``residual_LATCH_mv``    Threshold of each latch at its trimmed code
-``untrimmed_LATCH_mv``   Threshold of each latch at code 0
-``cal_input_mv``         Mean cp − cn over the search, with the short closed
-``split_steps``          Search steps whose two decisions differed
-``cycles``               Clock cycles simulated, and ``search_cycles``, ``residual_cycles``,
-                         ``untrimmed_cycles`` by phase
-``cpu_s``                CPU seconds of the bench and its ngspice process
-=======================  ==================================================================
+=================================  ==========================================================
+Figure                             Meaning
+=================================  ==========================================================
+``residual_mv``                    Largest magnitude of the eight thresholds at the trimmed
+                                   codes, after a 0 and after a 1
+``untrimmed_mv``                   Largest threshold magnitude at code 0
+``out_of_range``                   Latches whose ends did not decide 0 and 1
+``ctle_offset_mv``                 CTLE output offset, signed
+``code_LATCH``                     Trimmed code of ep, en, op and on
+``residual_after_zero_LATCH_mv``   Threshold of each latch at its trimmed code after a 0
+``residual_after_one_LATCH_mv``    Threshold of each latch at its trimmed code after a 1
+``untrimmed_LATCH_mv``             Threshold of each latch at code 0
+``cal_input_mv``                   Mean cp − cn over the search, with the short closed
+``cycles``                         Clock cycles simulated, and ``search_cycles``,
+                                   ``after_zero_cycles``, ``after_one_cycles``,
+                                   ``untrimmed_cycles`` by phase
+``preset_cycles``                  Preset cycles of the four searches together
+``cpu_s``                          CPU seconds of the bench and its ngspice process, and
+                                   ``PHASE_cpu_s`` by phase (the search's includes the start)
+=================================  ==========================================================
 
-``--diagnose`` adds, for each latch at its trimmed code, the threshold after a 1 (a falling
-staircase) and the memory (half the difference from the threshold after a 0), the threshold with
-the other half held at −32 and at +31, and the threshold with the short closed, taken through the
-short with the driver's input reduced about tenfold. None of these is a row.
+``--diagnose`` adds, for each latch at its trimmed code, the memory and the centre (half the
+difference and the mean of the thresholds after a 0 and after a 1), the threshold with the other
+half held at −32 and at +31, and the threshold with the short closed, taken through the short
+with the driver's input reduced about tenfold. None of these is a row.
 
 RTL replay
 ----------

@@ -3,18 +3,69 @@ import re
 import numpy as np
 import pytest
 
-from benches import offset
+from benches import offset, trim
 from benches.offset import OffsetError
 from sim.spice import ROOT
 
 LOW, HIGH = offset.CODE_MIN, offset.CODE_MAX
 
 
-def codes_of(latch):
-    return [code for code, _ in latch.visited]
+# search schedule, against a noise-free latch with memory
+
+class Bench:
+    """The codes a latch gets cycle by cycle from run_search's planning, with the decision of
+    each cycle known two cycles later, as in the transient."""
+
+    def __init__(self, after_zero, after_one):
+        self.latch = trim.MemoryLatch(after_zero, after_one)
+
+    def run(self):
+        search = trim.TrimSearch(checks=False)
+        plan = {0: ("vote", LOW), 1: ("vote", HIGH), 2: ("preset", trim.PRESETS[0])}
+        cycle = 0
+        while True:
+            kind, code = plan[cycle]
+            decision = self.latch.decide(code)
+            if kind == "vote":
+                search.update(trim.VOTES * decision)
+            if search.done:
+                return search, plan, cycle + 2
+            if cycle + 2 not in plan:
+                plan[cycle + 2] = offset.next_step(search, plan[cycle + 1])
+            cycle += 1
 
 
-# search, against the rules of rx_offset_cal
+@pytest.mark.parametrize("after_zero, after_one", [(12, 12), (12, 3), (-4, -9), (LOW + 2, LOW + 1), (0, -1),
+                                                   (HIGH, HIGH - 6), (LOW - 3, LOW - 3), (HIGH + 2, HIGH + 2)])
+def test_schedule_ends_as_the_search_with_presets(after_zero, after_one):
+    found, plan, cycles = Bench(after_zero, after_one).run()
+    wanted = trim.search(trim.trip_vote(after_zero, after_one), checks=False)
+    assert (found.result, found.out_of_range, found.visited) == (wanted.result, wanted.out_of_range, wanted.visited)
+    votes = [cycle for cycle, (kind, _) in sorted(plan.items()) if kind == "vote"]
+    assert votes[:2] == [0, 1]
+    for cycle in votes[2:]:
+        assert plan[cycle - 1][0] == "preset"
+    if not found.out_of_range:
+        assert trim.trips_of(found) == (max(after_zero, LOW), max(after_one, LOW))
+        assert cycles <= 2 + 2 * 12 + 2
+
+
+def test_schedule_votes_after_the_preset_of_each_pass():
+    _, plan, _ = Bench(12, 3).run()
+    kinds = [plan[cycle] for cycle in sorted(plan)]
+    presets = [code for kind, code in kinds if kind == "preset"]
+    assert presets[0] == LOW and presets[-1] == HIGH
+    assert presets == sorted(presets)
+
+
+def test_a_wrong_preset_guess_costs_one_cycle():
+    # the first pass's vote at -31 may end it or not, and a 1 there ends it
+    _, plan, _ = Bench(LOW + 1, LOW + 1).run()
+    kinds = [kind for _, (kind, _) in sorted(plan.items())]
+    assert " ".join(kinds).count("preset preset vote") == 1
+    _, plan, _ = Bench(LOW + 2, LOW + 2).run()
+    assert "preset preset" not in " ".join(kind for _, (kind, _) in sorted(plan.items()))
+
 
 def test_rtl_parameters_are_the_searchs():
     text = open(f"{ROOT}/rtl/rx_offset_cal.sv").read()
@@ -22,138 +73,83 @@ def test_rtl_parameters_are_the_searchs():
     def parameter(name):
         return int(re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text).group(1))
 
-    assert offset.VOTES == 16 * parameter("VoteWords")
-    assert offset.CHECK_CODES == parameter("CheckCodes")
-    assert offset.TOLERANCE == parameter("Tolerance")
+    assert trim.VOTES == 16 * parameter("VoteWords")
+    assert trim.CHECK_CODES == parameter("CheckCodes")
+    assert trim.TOLERANCE == parameter("Tolerance")
     assert re.search(r"CodeMin\s*=\s*-7'sd32", text) and re.search(r"CodeMax\s*=\s*7'sd31", text)
+    assert (offset.CODE_MIN, offset.CODE_MAX) == (trim.CODE_MIN, trim.CODE_MAX) == (LOW, HIGH)
 
 
-def test_known_trip_code_walks_the_rtl_steps():
-    latch = offset.search(offset.trip_vote(12))
-    assert latch.visited == [(-32, 0), (31, 64), (-1, 0), (15, 64), (7, 0), (11, 0), (13, 64), (12, 64),
-                             (6, 0), (16, 64)]
-    assert latch.result == 11
-    assert not latch.out_of_range and not latch.noisy
+# where the thresholds should lie
+
+def test_dac_steps_skip_the_sign_change():
+    assert offset.dac_steps(3, 7) == 4
+    assert offset.dac_steps(-3, 2) == 4
+    assert offset.dac_steps(2, -3) == -4
+    assert offset.dac_steps(-1, 0) == 0
+    assert offset.dac_steps(LOW, HIGH) == 62
 
 
-@pytest.mark.parametrize("trip", range(LOW + 1, HIGH + 1))
-def test_unanimous_votes_keep_the_highest_code_that_decides_0(trip):
-    latch = offset.search(offset.trip_vote(trip), checks=False)
-    assert latch.result == trip - 1
-    assert not latch.out_of_range
-    assert 2 + 5 <= len(latch.visited) <= 2 + 6
-    assert offset.trip_of(latch) == trip
+@pytest.mark.parametrize("after_zero, after_one", [(12, 3), (-4, -9), (5, 5), (0, -1)])
+def test_expected_thresholds_hold_a_latch_with_a_one_complement_dac(after_zero, after_one):
+    shorted, step = 1.5e-3, 1.25e-3
+
+    def threshold(code, trip):
+        # a latch with the DAC of that step that trips at exactly `trip` with the shorted input
+        return shorted + (offset.dac_steps(code, trip) - 0.4) * step
+
+    found = trim.search(trim.trip_vote(after_zero, after_one), checks=False)
+    rising, falling = offset.expected_thresholds(found, shorted)
+    assert rising[0] < threshold(found.result, after_zero) < rising[1]
+    assert falling[0] < threshold(found.result, after_one) < falling[1]
+    assert rising[1] - rising[0] < 8e-3
 
 
-def test_both_ends_are_measured_first_and_at_the_ends():
-    latch = offset.search(offset.trip_vote(3))
-    assert codes_of(latch)[:2] == [LOW, HIGH]
-    assert codes_of(latch)[-2:] == [2 - offset.CHECK_CODES, 2 + offset.CHECK_CODES]
-    near_top = offset.search(offset.trip_vote(HIGH))
-    assert near_top.result == HIGH - 1 and codes_of(near_top)[-1] == HIGH
-    near_bottom = offset.search(offset.trip_vote(LOW + 1))
-    assert near_bottom.result == LOW and codes_of(near_bottom)[-2] == LOW
-
-
-def test_a_latch_that_always_decides_1_is_out_of_range_low():
-    latch = offset.search(offset.trip_vote(LOW - 8))
-    assert latch.out_of_range and latch.result == LOW
-    assert codes_of(latch) == [LOW, HIGH]
-    assert offset.trip_of(latch) == LOW
-
-
-def test_a_latch_that_never_decides_1_is_out_of_range_high():
-    latch = offset.search(offset.trip_vote(HIGH + 8))
-    assert latch.out_of_range and latch.result == HIGH
-    assert offset.trip_of(latch) == HIGH + 1
-
-
-def test_ends_the_wrong_way_round_are_out_of_range_at_zero():
-    latch = offset.search(lambda code: offset.VOTES if code == LOW else 0)
-    assert latch.out_of_range and latch.result == 0
-    with pytest.raises(OffsetError):
-        offset.trip_of(latch)
-
-
-def votes_around(trip, below, above):
-    """Votes with ones `below` just under the trip and `above` from it, unanimous elsewhere."""
-    def vote(code):
-        if code == trip - 1:
-            return below
-        if code == trip:
-            return above
-        return offset.VOTES if code > trip else 0
-    return vote
-
-
-@pytest.mark.parametrize("below, above, expected", [
-    (30, 40, 9),     # 2 from an even split below, 8 above
-    (10, 33, 10),    # 22 below, 1 above
-    (28, 36, 9),     # 4 either side: a tie keeps the low code
-    (32, 64, 9),     # exactly half decides 0
-])
-def test_pick_nearer_an_even_split(below, above, expected):
-    latch = offset.search(votes_around(10, below, above), checks=False)
-    assert latch.result == expected
-
-
-def test_a_vote_of_exactly_half_decides_0():
-    latch = offset.search(lambda code: offset.VOTES // 2, checks=False)
-    assert latch.out_of_range and latch.result == HIGH
-
-
-def test_noisy_check_codes_flag_the_latch():
-    def vote(code):
-        if code == 11 - offset.CHECK_CODES:
-            return offset.TOLERANCE + 1
-        return offset.VOTES if code >= 12 else 0
-    latch = offset.search(vote)
-    assert latch.result == 11 and latch.noisy
-    assert not offset.search(offset.trip_vote(12)).noisy
-
-
-@pytest.mark.parametrize("ones", [-1, offset.VOTES + 1, True, 2.5, None])
-def test_a_garbled_vote_fails(ones):
-    latch = offset.TrimSearch()
-    with pytest.raises(OffsetError):
-        latch.update(ones)
-
-
-def test_no_vote_after_the_end():
-    latch = offset.search(offset.trip_vote(5))
-    with pytest.raises(OffsetError):
-        latch.update(0)
-
-
-def test_split_votes_give_no_trip_code():
-    latch = offset.search(votes_around(10, 30, 40), checks=False)
-    with pytest.raises(OffsetError):
-        offset.trip_of(latch)
+def test_expected_thresholds_of_a_latch_out_of_range_are_the_default_window():
+    found = trim.search(trim.trip_vote(HIGH + 4), checks=False)
+    window = (1e-3 - offset.RESIDUAL_BELOW, 1e-3 + offset.RESIDUAL_ABOVE)
+    assert offset.expected_thresholds(found, 1e-3) == (window, window)
 
 
 # figures
 
-RESIDUAL = {"ep": 2.0e-3, "en": -7.0e-3, "op": 3.0e-3, "on": 1.0e-3}
+AFTER_ZERO = {"ep": 2.0e-3, "en": -1.0e-3, "op": 3.0e-3, "on": 1.0e-3}
+AFTER_ONE = {"ep": -1.5e-3, "en": -7.0e-3, "op": 0.5e-3, "on": -2.0e-3}
 UNTRIMMED = {"ep": 12.0e-3, "en": -4.0e-3, "op": -21.0e-3, "on": 6.0e-3}
 
 
 def searches(trips):
-    return {latch: offset.search(offset.trip_vote(trip), checks=False) for latch, trip in trips.items()}
+    return {latch: trim.search(trim.trip_vote(trip), checks=False) for latch, trip in trips.items()}
 
 
 def test_figures_known_answer():
-    found = offset.figures_from(searches({"ep": 12, "en": -5, "op": 40, "on": 0}), RESIDUAL, UNTRIMMED, -3.5e-3)
+    found = offset.figures_from(searches({"ep": 12, "en": -5, "op": 40, "on": 0}), AFTER_ZERO, AFTER_ONE,
+                                UNTRIMMED, -3.5e-3)
     assert found["residual_mv"] == pytest.approx(7.0)
     assert found["untrimmed_mv"] == pytest.approx(21.0)
     assert found["out_of_range"] == 1
     assert found["ctle_offset_mv"] == pytest.approx(-3.5)
     assert (found["code_ep"], found["code_en"], found["code_op"], found["code_on"]) == (11, -6, HIGH, -1)
-    assert found["residual_en_mv"] == pytest.approx(-7.0)
+    assert found["residual_after_zero_en_mv"] == pytest.approx(-1.0)
+    assert found["residual_after_one_en_mv"] == pytest.approx(-7.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_residual_is_the_worst_of_both_thresholds_in_both_orders(swap):
+    rising, falling = dict(AFTER_ZERO), dict(AFTER_ONE)
+    rising["op"], falling["en"] = 9.0e-3, -1.0e-3
+    if swap:
+        rising, falling = falling, rising
+    found = offset.figures_from(searches(dict.fromkeys(offset.LATCHES, 3)), rising, falling, UNTRIMMED, 0.0)
+    assert found["residual_mv"] == pytest.approx(9.0)
+    rising["op"] = -12.0e-3
+    found = offset.figures_from(searches(dict.fromkeys(offset.LATCHES, 3)), rising, falling, UNTRIMMED, 0.0)
+    assert found["residual_mv"] == pytest.approx(12.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_is_picked_in_both_orders(order):
-    for values in (RESIDUAL, UNTRIMMED):
+    for values in (AFTER_ZERO, AFTER_ONE, UNTRIMMED):
         items = list(values.items())[::order]
         assert offset.worst(dict(items)) == offset.worst(values)
     assert offset.worst({"a": 1.0, "b": -2.0}) == ("b", 2.0)
@@ -162,34 +158,35 @@ def test_worst_is_picked_in_both_orders(order):
 
 
 @pytest.mark.parametrize("damage", [
-    lambda residual, untrimmed: residual.pop("op"),
-    lambda residual, untrimmed: residual.update(op=None),
-    lambda residual, untrimmed: residual.update(op=float("nan")),
-    lambda residual, untrimmed: untrimmed.update(on=float("inf")),
-    lambda residual, untrimmed: untrimmed.pop("ep"),
+    lambda rising, falling, untrimmed: rising.pop("op"),
+    lambda rising, falling, untrimmed: falling.pop("en"),
+    lambda rising, falling, untrimmed: rising.update(op=None),
+    lambda rising, falling, untrimmed: falling.update(op=float("nan")),
+    lambda rising, falling, untrimmed: untrimmed.update(on=float("inf")),
+    lambda rising, falling, untrimmed: untrimmed.pop("ep"),
 ])
 def test_a_missing_or_garbled_measurement_fails(damage):
-    residual, untrimmed = dict(RESIDUAL), dict(UNTRIMMED)
-    damage(residual, untrimmed)
+    rising, falling, untrimmed = dict(AFTER_ZERO), dict(AFTER_ONE), dict(UNTRIMMED)
+    damage(rising, falling, untrimmed)
     with pytest.raises((OffsetError, KeyError)):
-        offset.figures_from(searches(dict.fromkeys(offset.LATCHES, 3)), residual, untrimmed, 0.0)
+        offset.figures_from(searches(dict.fromkeys(offset.LATCHES, 3)), rising, falling, untrimmed, 0.0)
 
 
 def test_a_missing_search_or_ctle_offset_fails():
     found = searches(dict.fromkeys(offset.LATCHES, 3))
     with pytest.raises(OffsetError):
-        offset.figures_from(found, RESIDUAL, UNTRIMMED, float("nan"))
+        offset.figures_from(found, AFTER_ZERO, AFTER_ONE, UNTRIMMED, float("nan"))
     found.pop("on")
     with pytest.raises(OffsetError):
-        offset.figures_from(found, RESIDUAL, UNTRIMMED, 0.0)
+        offset.figures_from(found, AFTER_ZERO, AFTER_ONE, UNTRIMMED, 0.0)
 
 
 # staircase
 
 def climb(windows, thresholds, resolution=0.5e-3, delay=1, lead=offset.LEAD_LEVELS, settle=offset.SETTLE_LEVELS,
-          coarse_from=np.inf):
+          fine=None, first=None):
     """A ladder around noise-free latches, each decision arriving `delay` levels late."""
-    ladder = offset.Ladder(windows, resolution, lead, settle, coarse_from=coarse_from)
+    ladder = offset.Ladder(windows, resolution, lead, settle, fine=fine, first=first)
     pending = []
     while True:
         level = ladder.next_level()
@@ -252,12 +249,21 @@ def test_ladder_refuses_an_empty_window():
         offset.Ladder({"ep": (2e-3, 2e-3)}, 0.5e-3)
 
 
-def test_untrimmed_windows_hold_the_code_times_the_step_and_the_sign_jump():
-    windows = offset.untrimmed_windows({"ep": 10, "en": -10, "op": 0}, dict.fromkeys(("ep", "en", "op"), 2e-3))
-    assert windows["ep"][0] < 2e-3 + 10 * offset.STEP_GUESS < windows["ep"][1]
-    centre = 2e-3 - 10 * offset.STEP_GUESS - offset.SIGN_STEP_GUESS
-    assert windows["en"][0] < centre < windows["en"][1] < 0
-    assert windows["op"][0] < 2e-3 < windows["op"][1]
+def test_untrimmed_windows_hold_the_code_times_the_step():
+    windows = offset.untrimmed_windows({"ep": 10, "en": -10, "op": 0, "on": -1}, dict.fromkeys(offset.LATCHES, 2e-3))
+    assert windows["ep"][0] < 2e-3 + 10 * 1.25e-3 < windows["ep"][1]
+    assert windows["en"][0] < 2e-3 - 9 * 1.25e-3 < windows["en"][1] < 0
+    for latch in ("op", "on"):
+        assert windows[latch][0] < 2e-3 < windows[latch][1]
+
+
+def test_ladder_finds_a_threshold_below_an_untrimmed_window_of_the_twos_complement_dac():
+    # code -6 with a 9 mV jump at the sign change: the window misses the threshold by the jump
+    windows = offset.untrimmed_windows({"ep": -6}, {"ep": 1e-3})
+    threshold = 1e-3 - 5 * 0.9e-3 - 9e-3
+    found, _ = climb(windows, {"ep": threshold}, resolution=3e-3, lead=offset.UNTRIMMED_LEAD,
+                     settle=offset.UNTRIMMED_SETTLE)
+    assert found["ep"] == pytest.approx(threshold, abs=1.5e-3)
 
 
 def test_fit_line_known_answer_and_garbled_input():
@@ -304,34 +310,6 @@ def test_code_bits_are_twos_complement():
     assert offset.bit_levels(31, 1.0) == [1.0] * 5 + [0.0]
 
 
-# recorded cases
-
-def test_trips_round_trip(tmp_path):
-    found = searches({"ep": 12, "en": -4, "op": LOW - 3, "on": HIGH + 3})
-    path = offset.write_trips(tmp_path / "trips.txt", found, "a test")
-    assert offset.read_trips(path) == {"ep": (12, 11), "en": (-4, -5), "op": (LOW, LOW), "on": (HIGH + 1, HIGH)}
-
-
-@pytest.mark.parametrize("text", [
-    "ep 12 11\nen 3 2\nop 1 0\n",
-    "ep 12 11\nen 3 2\nop 1 0\non 1 0\non 1 0\n",
-    "ep 12\nen 3 2\nop 1 0\non 1 0\n",
-    "ep twelve 11\nen 3 2\nop 1 0\non 1 0\n",
-    "ep 12 11\nen 3 2\nop 1 0\nxx 1 0\n",
-    "ep 40 11\nen 3 2\nop 1 0\non 1 0\n",
-])
-def test_garbled_trips_fail(tmp_path, text):
-    path = tmp_path / "trips.txt"
-    path.write_text(text)
-    with pytest.raises(OffsetError):
-        offset.read_trips(path)
-
-
-def test_missing_trips_fail(tmp_path):
-    with pytest.raises(OffsetError):
-        offset.read_trips(tmp_path / "absent.txt")
-
-
 @pytest.mark.parametrize("line, fatal", [
     ("Error: no such vector v(xx)", True),
     ("Warning : voltage source vcal has non-increasing PWL time points.", True),
@@ -346,13 +324,66 @@ def test_ngspice_lines_that_void_a_run(line, fatal):
     assert bool(offset.FATAL.search(line)) == fatal
 
 
-def test_ladder_takes_double_steps_above_its_fine_range():
-    ladder = offset.Ladder({"ep": (0.0, 10e-3)}, 0.5e-3, coarse_from=2e-3)
+def test_ladder_takes_double_steps_outside_the_fine_ranges():
+    ladder = offset.Ladder({"ep": (0.0, 10e-3)}, 0.5e-3, fine={"ep": (4e-3, 6e-3)})
     levels = []
     while len(levels) < 12:
         levels.append(ladder.next_level())
     steps = np.diff(levels)
-    assert np.allclose(steps[np.asarray(levels[:-1]) < 2e-3 - 1e-9], 0.5e-3)
-    assert np.allclose(steps[np.asarray(levels[:-1]) >= 2e-3 - 1e-9], 1e-3)
-    found, _ = climb({"ep": (0.0, 10e-3)}, {"ep": 6.3e-3}, coarse_from=2e-3)
-    assert found["ep"] == pytest.approx(6.3e-3, abs=0.5e-3)
+    assert np.allclose(steps[np.asarray(levels[:-1]) < 3e-3 - 1e-9], 1e-3)
+    inside = (np.asarray(levels[:-1]) >= 3e-3 - 1e-9) & (np.asarray(levels[1:]) <= 6e-3 + 1e-9)
+    assert inside.any() and np.allclose(steps[inside], 0.5e-3)
+    found, _ = climb({"ep": (0.0, 10e-3)}, {"ep": 5.3e-3}, fine={"ep": (4e-3, 6e-3)})
+    assert found["ep"] == pytest.approx(5.3e-3, abs=0.25e-3)
+    found, _ = climb({"ep": (0.0, 10e-3)}, {"ep": 8.3e-3}, fine={"ep": (4e-3, 6e-3)})
+    assert found["ep"] == pytest.approx(8.3e-3, abs=0.5e-3)
+
+
+def test_falling_ladder_continues_without_settling():
+    # a falling staircase is a rising one of the negated levels and decisions
+    thresholds = {"ep": 2.2e-3, "en": -1.3e-3}
+    negated = {latch: -value for latch, value in thresholds.items()}
+    top = 5e-3
+    windows = {latch: (-top, 3e-3) for latch in thresholds}
+    found, ladder = climb(windows, negated, lead=0, settle=0, first=-(top - 0.5e-3))
+    assert ladder.levels[0] == pytest.approx(-(top - 0.5e-3))
+    assert np.all(np.diff(ladder.levels) > 0)
+    for latch, value in thresholds.items():
+        assert -found[latch] == pytest.approx(value, abs=0.25e-3)
+        assert ladder.resolved[latch][0][1] == 0
+
+
+# recorded cases
+
+def test_trips_round_trip(tmp_path):
+    found = {"ep": trim.search(trim.trip_vote(12, 9), checks=False), "en": trim.search(trim.trip_vote(-4), checks=False),
+             "op": trim.search(trim.trip_vote(LOW - 3), checks=False), "on": trim.search(trim.trip_vote(HIGH + 3), checks=False)}
+    path = trim.write_trips(tmp_path / "trips.txt", found, "a test")
+    assert trim.read_trips(path) == {"ep": (12, 9, 10), "en": (-4, -4, -5), "op": (LOW, LOW, LOW),
+                                     "on": (HIGH + 1, HIGH + 1, HIGH)}
+
+
+@pytest.mark.parametrize("text", [
+    "ep 12 11 11\nen 3 3 2\nop 1 1 0\n",
+    "ep 12 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\non 1 1 0\n",
+    "ep 12 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
+    "ep twelve 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
+    "ep 12 11 11\nen 3 3 2\nop 1 1 0\nxx 1 1 0\n",
+    "ep 40 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
+])
+def test_garbled_trips_fail(tmp_path, text):
+    path = tmp_path / "trips.txt"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.read_trips(path)
+
+
+def test_missing_trips_fail(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.read_trips(tmp_path / "absent.txt")
+
+
+def test_recorded_case_is_a_search_with_presets():
+    recorded = trim.read_trips(f"{ROOT}/tests/cases/offset_trips_tt.txt")
+    for after_zero, after_one, code in recorded.values():
+        assert trim.search(trim.trip_vote(after_zero, after_one), checks=False).result == code
