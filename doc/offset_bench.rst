@@ -160,16 +160,20 @@ RTL replay
 ----------
 
 ``tests/cases/offset_trips_tt.txt`` holds, for each latch, the lowest code that decided 1 with
-the short closed and the code that the bench ended with, from one bench run (its first line gives
-the command and commit). ``tests/test_offset_replay.py`` builds ``rx_offset_cal`` in Icarus
-through ``tb/rtl.py`` and runs ``tb/offset_replay.py``. That cocotb test feeds the calibration
-with words from four noise-free latches that decide 1 from their trip codes, picked by the muxes
-as in the lane (the +h1 latch after a 1 of the other half), and reads the codes, flags and the
-code of every vote. The test holds the RTL's final codes equal to ``TrimSearch`` on the same trip
-codes and to the recorded codes. It also replays trip codes at both edges of the range and a
-latch out of range at each end. A latch that cannot follow the other half's forcing code also
-spoils one trim of that half, as the logic notes describe, so each of those cases flags two
-latches.
+the short closed after a 0 and after a 1, and the code that the bench ended with, from one bench
+run (``trim.write_trips``, its first line gives the command and commit).
+``tests/test_offset_replay.py`` builds ``rx_offset_cal`` in Icarus through ``tb/rtl.py`` and runs
+``tb/offset_replay.py``. That cocotb test feeds the calibration with words from four noise-free
+latches that decide 1 from their trip codes, picked by the muxes as in the lane (the +h1 latch
+after a 1 of the other half), and reads the codes, flags and the code of every vote. The test
+holds the RTL's final codes equal to ``TrimSearch`` on the same trip codes and to the recorded
+codes. It also replays trip codes at both edges of the range and a latch out of range at each
+end. A latch that cannot follow the other half's forcing code also spoils one trim of that half,
+as the logic notes describe, so each of those cases flags two latches.
+
+The cocotb latches have no memory and get the trip codes after a 0, and the RTL does not yet run
+the two preset passes of ``TrimSearch``, so the recorded case and the comparison of visited codes
+below fail at present.
 
 A last case compares the code of every RTL vote, the two check codes included, with the codes
 that ``TrimSearch`` visits. It found the check codes clamped with an unsigned compare (Offset
@@ -178,7 +182,10 @@ bench failures, section Check codes of the offset calibration).
 Results
 -------
 
-Every figure in this section comes from
+The tables of this section come from the earlier bench, whose search compared two decisions at
+each code instead of presetting the latch, and which took only the threshold after a 0. They
+stay for comparison until a full run of the present bench with the one's complement DAC replaces
+them. Every figure in them comes from
 
 .. code-block:: sh
 
@@ -284,10 +291,43 @@ short hides all of it from the trim, so the voltage budget carries it whole.
 Cost
 ----
 
-A sample simulates 49 to 56 cycles on average (search 14, residual 16 to 25, untrimmed 16 to
-20), at 0.5 to 0.6 CPU-seconds a cycle on the extracted core. The CPU times in the results table
-were taken with three samples side by side on a machine whose load average stayed near 5. The
-mean is under 30 s at every corner, but 29 of the 120 samples went over it (3 at tt, 10 at ss,
-10 at ff, 6 at ss_lowr), up to 39.8 s. tt sample 1 alone took 18.8 CPU-seconds for 42 cycles,
-of which the bench's own Python takes about 1 s. KLU took a tenth off the CPU time and left
-every threshold of four samples (tt 1, ss 28, ff 16, ss_lowr 21) unchanged to the microvolt.
+The figures below come from
+
+.. code-block:: sh
+
+   signoff sim signoff/rx.toml offset --corner ss --samples 4 -j 2 --out build/offset/ss4
+   signoff sim signoff/rx.toml offset --corner tt --samples 4 -j 2 --out build/offset/tt4
+
+with the bench of commit c1e0f33 (both ran just before that commit, which changed only this
+document after them), on the extracted ``dfe_core`` and the two's complement ``latch_dac``, with two samples side
+by side on a machine shared with other simulations. They are CPU seconds of the bench and its
+ngspice, mean and most of four samples:
+
+=========  ===========  ===========  ===========  ===========  ===========
+Corner     Search       After a 0    After a 1    Untrimmed    Sample
+=========  ===========  ===========  ===========  ===========  ===========
+ss cycles  27, 27       9.2, 12      13.0, 14     11.0, 13     60.2, 62
+ss CPU s   12.7, 13.7   3.6, 5.2     4.2, 5.3     3.5, 4.1     24.1, 25.3
+tt cycles  27, 27       13.2, 19     11.0, 17     16.0, 20     67.2, 79
+tt CPU s   12.4, 15.0   4.4, 6.8     4.0, 6.7     4.9, 6.9     25.8, 29.8
+=========  ===========  ===========  ===========  ===========  ===========
+
+The search's CPU time includes the start of ngspice and its operating point, and its cycles
+cost more than the staircases' because 24 code bits change in every one. ss sample 7 took 70
+cycles and 24.1 CPU-seconds (the bench run by hand on the same extracted netlist, with
+``SIGNOFF_HEADER`` from ``sim.corners.header("ss", 7, mismatch=True)``). The earlier bench took
+42 to 56 cycles, 14 of them in its search.
+
+What keeps the sample near 25 s despite the 13 more search cycles: the staircases step by 1 mV
+away from the thresholds that the trip codes predict, the falling staircase continues from the
+top of the rising one with no lead or settling levels, the rising one leads by two levels where
+it had three, and the levels are placed with a line of the latch input over the driver EMF, so a
+0.5 mV step is near 0.5 mV rather than the 0.6 mV of the earlier bench. The slowest samples
+(tt 2 and 4) lost 6 to 8 cycles to a latch whose first counted decision was already a 1 and whose
+window moved down, once in the rising residual staircase and once in the untrimmed one, where a
+negative code meets the sign jump of the two's complement DAC.
+
+The looser tolerances of the DAC bench's quick search (``reltol=2e-3 abstol=1e-9 vntol=1e-4
+chgtol=1e-14``, Lane simulation cost, section CPU time of the model stage) moved no threshold of
+ss sample 7 by more than 7 uV but saved only 3 % of its CPU time, so the deck keeps the options
+of ``sim/decks.py``.
