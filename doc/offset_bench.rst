@@ -71,34 +71,58 @@ leaves hold, at the hold edges found in the simulated latch clocks. Codes and le
 100 ps into the hold phase before the decision they are meant for.
 
 **Trim search.** With the short closed and the driver at zero, all four latches are searched
-in the same transient with the rules of ``rx_offset_cal`` (its Offset calibration section in the
-logic notes): code −32 and then +31, out of range unless they decide 0 and 1, the binary search
-with an arithmetic-shift midpoint, and the pick of the code whose vote is nearer an even split,
-which with unanimous votes is the lower one. The search is ``TrimSearch`` in the bench, and the
-RTL replay below holds it to the RTL. In a noise-free transient every vote is unanimous, so one
-decision stands for the 64 of the RTL. The first three codes depend on no decision and go in on
-the first three cycles. After that each code holds for two cycles: the first decision after the
-change is the vote, and the second is compared with it. A step whose two decisions differ is
-counted as ``split_steps``. The search ends after 14 cycles. The two check codes five either
-side of the pick are not run: they change no code, and in a noise-free run a latch five codes
-from its trip point decides the same way every time.
+in the same transient with ``TrimSearch`` of ``benches/trim.py``, the search of ``rx_offset_cal``
+(its Offset calibration section in the logic notes), which the RTL replay below holds to the
+RTL. Codes −32 and +31 go in on the first two cycles, and a latch is out of range unless they
+decide 0 and 1. Then the binary search runs twice, with an arithmetic-shift midpoint, once with
+every vote after a preset to −32 (so after a 0) and once after a preset to +31 (after a 1), and
+the trimmed code is the rounded mean of the two picks. In the bench every vote is one cycle at
+the preset followed by one cycle at the vote's code, and the vote is the decision of that second
+cycle. After a preset the decision is the same every time in a noise-free transient, so one
+decision stands for the 64 of the RTL and no vote is repeated. A decision is read only after the
+next cycle has begun, so the preset after a pending vote is guessed. The guess is wrong only when
+the vote can end the first pass or not (a trip code near −32), and then one more preset cycle
+follows. The two check codes five either side of the result are not run: they change no code,
+and in a noise-free run a latch five codes from its trip point decides the same way every time.
+A search takes 27 cycles, of which 24 are presets and votes.
 
-**Thresholds.** With the short open, a rising staircase of driver levels, one a cycle, finds the
-input at which each latch's decision flips. A latch's first 1 follows its own 0 one step lower,
-which is the history that the DAC bench gives every level with its reset 40 mV below. A latch counts from three levels below its window, and the first two decisions
-after a jump are not counted, because the CTLE overshoots a step. The threshold is the cut
-between the last 0 and the first of two 1s (``benches.dac.threshold``). The residual staircase
-starts 1.5 mV under the input that the closed short left at the latches and rises in 0.5 mV
-steps for 3 mV, then in 1 mV steps. The untrimmed staircase, at code 0 on all four latches, rises
-in 3 mV steps through windows placed from each latch's trimmed code, and skips the gaps between
-them. A latch whose threshold lies below its window moves down by six steps. A threshold is
-known to within half its step, which the run log (``offset.txt``) gives with every threshold.
+**Thresholds.** With the short open, staircases of driver levels, one a cycle, find the input at
+which each latch's decision flips. The threshold after a 0 comes from a rising staircase, in
+which a latch's first 1 follows its own 0 one step lower, the history that the DAC bench gives
+every level with its reset 40 mV below. The threshold after a 1 comes from a falling staircase
+that starts one step under the level where the rising one ended, with every latch at 1, and in
+which a latch's first 0 follows its own 1 one step higher. The threshold is the cut between the
+last 0 and the first of two 1s, or the last 1 and the first of two 0s
+(``benches.dac.threshold``). It is known to within half its step, which the run log
+(``offset.txt``) gives with every threshold.
+
+The trip codes of the search say where each threshold should lie. A latch that first decided 1
+at code k with the closed short's input has its threshold at the trimmed code between k − 1 and
+k codes of DAC steps above that input. The bench counts no step between codes −1 and 0, as in
+the one's complement ``latch_dac``, takes a step of 0.8 to 1.4 mV a code, which covers both that
+DAC (1.2 to 1.3 mV) and the two's complement one (0.9 mV), and adds 1 mV either side for the short
+and the other half. Inside these expected ranges the staircases step by 0.5 mV, and elsewhere by
+1 mV. A threshold outside its range, as next to the sign jump of the two's complement DAC, is then
+known to ±0.5 mV rather than ±0.25 mV. The rising staircase starts two steps under the lowest
+expected range, and its first two decisions after the jump from the search are not counted,
+because the CTLE overshoots a step. The falling one continues from the rising one and needs
+neither.
+
+The untrimmed staircase, at code 0 on all four latches, rises in 3 mV steps through windows
+placed from each latch's trimmed code and its threshold after a 0 (1.1 mV a code, no step
+between −1 and 0), and skips the gaps between them. A latch whose threshold lies below its
+window, as with the jump of the two's complement DAC, moves down by six steps. Two levels lead
+each window and one settles after a jump.
 
 **Input level.** The latches kick their inputs by a few mV within each cycle, and by how much
 depends on their decisions, so cp − cn at one instant does not rise steadily with the driver.
 The level of a decision is therefore the CTLE's line through the means of cp − cn over whole
 periods against the pad differential, fitted in each staircase and read at the pad level of the
-decision's hold edge.
+decision's hold edge. The rising and the falling staircase each have their own line, because the
+mean kick of latches mostly at 1 is not that of latches mostly at 0. The levels are placed with a
+second line, of the latch input over half the driver EMF, which starts at a gain of 0.9 and the
+CTLE offset and is refitted after each staircase (its offset only, unless the staircase spanned
+8 mV).
 
 **CTLE offset.** ``ctle_offset_mv`` is cp − cn at the operating point, with the short open, the
 driver at zero and the clock at its crossing. The trim cannot see it.
@@ -106,42 +130,50 @@ driver at zero and the clock at its crossing. The trim cannot see it.
 Offsets are differential at the latch inputs, in mV, and positive when the latch needs cp above
 cn to decide 1. A higher code favours a 1 and lowers the threshold.
 
-=======================  ==================================================================
-Figure                   Meaning
-=======================  ==================================================================
-``residual_mv``          Largest threshold magnitude of the four latches at their trimmed codes
-``untrimmed_mv``         Largest threshold magnitude at code 0
-``out_of_range``         Latches whose ends did not decide 0 and 1
-``ctle_offset_mv``       CTLE output offset, signed
-``code_LATCH``           Trimmed code of ep, en, op and on
-``residual_LATCH_mv``    Threshold of each latch at its trimmed code
-``untrimmed_LATCH_mv``   Threshold of each latch at code 0
-``cal_input_mv``         Mean cp − cn over the search, with the short closed
-``split_steps``          Search steps whose two decisions differed
-``cycles``               Clock cycles simulated, and ``search_cycles``, ``residual_cycles``,
-                         ``untrimmed_cycles`` by phase
-``cpu_s``                CPU seconds of the bench and its ngspice process
-=======================  ==================================================================
+=================================  ==========================================================
+Figure                             Meaning
+=================================  ==========================================================
+``residual_mv``                    Largest magnitude of the eight thresholds at the trimmed
+                                   codes, after a 0 and after a 1
+``untrimmed_mv``                   Largest threshold magnitude at code 0
+``out_of_range``                   Latches whose ends did not decide 0 and 1
+``ctle_offset_mv``                 CTLE output offset, signed
+``code_LATCH``                     Trimmed code of ep, en, op and on
+``residual_after_zero_LATCH_mv``   Threshold of each latch at its trimmed code after a 0
+``residual_after_one_LATCH_mv``    Threshold of each latch at its trimmed code after a 1
+``untrimmed_LATCH_mv``             Threshold of each latch at code 0
+``cal_input_mv``                   Mean cp − cn over the search, with the short closed
+``cycles``                         Clock cycles simulated, and ``search_cycles``,
+                                   ``after_zero_cycles``, ``after_one_cycles``,
+                                   ``untrimmed_cycles`` by phase
+``preset_cycles``                  Preset cycles of the four searches together
+``cpu_s``                          CPU seconds of the bench and its ngspice process, and
+                                   ``PHASE_cpu_s`` by phase (the search's includes the start)
+=================================  ==========================================================
 
-``--diagnose`` adds, for each latch at its trimmed code, the threshold after a 1 (a falling
-staircase) and the memory (half the difference from the threshold after a 0), the threshold with
-the other half held at −32 and at +31, and the threshold with the short closed, taken through the
-short with the driver's input reduced about tenfold. None of these is a row.
+``--diagnose`` adds, for each latch at its trimmed code, the memory and the centre (half the
+difference and the mean of the thresholds after a 0 and after a 1), the threshold with the other
+half held at −32 and at +31, and the threshold with the short closed, taken through the short
+with the driver's input reduced about tenfold. None of these is a row.
 
 RTL replay
 ----------
 
 ``tests/cases/offset_trips_tt.txt`` holds, for each latch, the lowest code that decided 1 with
-the short closed and the code that the bench ended with, from one bench run (its first line gives
-the command and commit). ``tests/test_offset_replay.py`` builds ``rx_offset_cal`` in Icarus
-through ``tb/rtl.py`` and runs ``tb/offset_replay.py``. That cocotb test feeds the calibration
-with words from four noise-free latches that decide 1 from their trip codes, picked by the muxes
-as in the lane (the +h1 latch after a 1 of the other half), and reads the codes, flags and the
-code of every vote. The test holds the RTL's final codes equal to ``TrimSearch`` on the same trip
-codes and to the recorded codes. It also replays trip codes at both edges of the range and a
-latch out of range at each end. A latch that cannot follow the other half's forcing code also
-spoils one trim of that half, as the logic notes describe, so each of those cases flags two
-latches.
+the short closed after a 0 and after a 1, and the code that the bench ended with, from one bench
+run (``trim.write_trips``, its first line gives the command and commit).
+``tests/test_offset_replay.py`` builds ``rx_offset_cal`` in Icarus through ``tb/rtl.py`` and runs
+``tb/offset_replay.py``. That cocotb test feeds the calibration with words from four noise-free
+latches that decide 1 from their trip codes, picked by the muxes as in the lane (the +h1 latch
+after a 1 of the other half), and reads the codes, flags and the code of every vote. The test
+holds the RTL's final codes equal to ``TrimSearch`` on the same trip codes and to the recorded
+codes. It also replays trip codes at both edges of the range and a latch out of range at each
+end. A latch that cannot follow the other half's forcing code also spoils one trim of that half,
+as the logic notes describe, so each of those cases flags two latches.
+
+The cocotb latches have no memory and get the trip codes after a 0, and the RTL does not yet run
+the two preset passes of ``TrimSearch``, so the recorded case and the comparison of visited codes
+below fail at present.
 
 A last case compares the code of every RTL vote, the two check codes included, with the codes
 that ``TrimSearch`` visits. It found the check codes clamped with an unsigned compare (Offset
@@ -150,7 +182,10 @@ bench failures, section Check codes of the offset calibration).
 Results
 -------
 
-Every figure in this section comes from
+The tables of this section come from the earlier bench, whose search compared two decisions at
+each code instead of presetting the latch, and which took only the threshold after a 0. They
+stay for comparison until a full run of the present bench with the one's complement DAC replaces
+them. Every figure in them comes from
 
 .. code-block:: sh
 
@@ -256,10 +291,43 @@ short hides all of it from the trim, so the voltage budget carries it whole.
 Cost
 ----
 
-A sample simulates 49 to 56 cycles on average (search 14, residual 16 to 25, untrimmed 16 to
-20), at 0.5 to 0.6 CPU-seconds a cycle on the extracted core. The CPU times in the results table
-were taken with three samples side by side on a machine whose load average stayed near 5. The
-mean is under 30 s at every corner, but 29 of the 120 samples went over it (3 at tt, 10 at ss,
-10 at ff, 6 at ss_lowr), up to 39.8 s. tt sample 1 alone took 18.8 CPU-seconds for 42 cycles,
-of which the bench's own Python takes about 1 s. KLU took a tenth off the CPU time and left
-every threshold of four samples (tt 1, ss 28, ff 16, ss_lowr 21) unchanged to the microvolt.
+The figures below come from
+
+.. code-block:: sh
+
+   signoff sim signoff/rx.toml offset --corner ss --samples 4 -j 2 --out build/offset/ss4
+   signoff sim signoff/rx.toml offset --corner tt --samples 4 -j 2 --out build/offset/tt4
+
+with the bench of commit c1e0f33 (both ran just before that commit, which changed only this
+document after them), on the extracted ``dfe_core`` and the two's complement ``latch_dac``, with two samples side
+by side on a machine shared with other simulations. They are CPU seconds of the bench and its
+ngspice, mean and most of four samples:
+
+=========  ===========  ===========  ===========  ===========  ===========
+Corner     Search       After a 0    After a 1    Untrimmed    Sample
+=========  ===========  ===========  ===========  ===========  ===========
+ss cycles  27, 27       9.2, 12      13.0, 14     11.0, 13     60.2, 62
+ss CPU s   12.7, 13.7   3.6, 5.2     4.2, 5.3     3.5, 4.1     24.1, 25.3
+tt cycles  27, 27       13.2, 19     11.0, 17     16.0, 20     67.2, 79
+tt CPU s   12.4, 15.0   4.4, 6.8     4.0, 6.7     4.9, 6.9     25.8, 29.8
+=========  ===========  ===========  ===========  ===========  ===========
+
+The search's CPU time includes the start of ngspice and its operating point, and its cycles
+cost more than the staircases' because 24 code bits change in every one. ss sample 7 took 70
+cycles and 24.1 CPU-seconds (the bench run by hand on the same extracted netlist, with
+``SIGNOFF_HEADER`` from ``sim.corners.header("ss", 7, mismatch=True)``). The earlier bench took
+42 to 56 cycles, 14 of them in its search.
+
+What keeps the sample near 25 s despite the 13 more search cycles: the staircases step by 1 mV
+away from the thresholds that the trip codes predict, the falling staircase continues from the
+top of the rising one with no lead or settling levels, the rising one leads by two levels where
+it had three, and the levels are placed with a line of the latch input over the driver EMF, so a
+0.5 mV step is near 0.5 mV rather than the 0.6 mV of the earlier bench. The slowest samples
+(tt 2 and 4) lost 6 to 8 cycles to a latch whose first counted decision was already a 1 and whose
+window moved down, once in the rising residual staircase and once in the untrimmed one, where a
+negative code meets the sign jump of the two's complement DAC.
+
+The looser tolerances of the DAC bench's quick search (``reltol=2e-3 abstol=1e-9 vntol=1e-4
+chgtol=1e-14``, Lane simulation cost, section CPU time of the model stage) moved no threshold of
+ss sample 7 by more than 7 uV but saved only 3 % of its CPU time, so the deck keeps the options
+of ``sim/decks.py``.
