@@ -133,10 +133,14 @@ class MemoryLatch:
         return self.last
 
     def vote(self, code, preset=None, votes=VOTES):
-        """Unanimous votes at code, after one decision at preset when there is one."""
+        """Ones among `votes` decisions at code, after one decision at preset when there is one.
+
+        Each decision follows the one before it, so a latch whose trip after a 1 lies above its
+        trip after a 0 alternates between the two and splits the vote.
+        """
         if preset is not None:
             self.decide(preset)
-        return votes * self.decide(code)
+        return sum(self.decide(code) for _ in range(votes))
 
 
 def search(vote, checks=True):
