@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 
-// Offset trim of the four speculative latches (ep, en, op, on) through the CTLE short, one
-// latch at a time. The other half's two latches are driven to full scale so that their
-// decisions, and with them this half's mux select, never change: +31 to select a +h1 latch,
-// -32 to select a -h1 latch. Both ends of the code range are measured first and must decide 0
-// at -32 and 1 at +31, or the latch is flagged out of range. A binary search on majority
-// votes then finds the trip point, and the votes a few codes either side of it must be near
-// unanimous, or the latch is flagged as noisy (data leaking through the short).
+// Offset trim of the four speculative latches (ep, en, op, on) through the CTLE short, one latch
+// at a time, with the other half's latches at full scale so that this half's mux keeps selecting
+// the latch under trim. Codes -32 and +31 must decide 0 and 1, or the latch is flagged out of
+// range. Because the latch remembers its last decision, every later vote follows a preset word
+// that leaves it at 0 (-32) or at 1 (+31): a binary search on majority votes runs once after
+// each, and the trim is the rounded mean of the two picks. Votes five codes either side, each
+// after the preset that favours the wrong answer, must be near unanimous, or the latch is
+// flagged noisy (data leaking through the short).
 module rx_offset_cal #(
+  parameter int unsigned PresetWords = 1,
   parameter int unsigned SettleWords = 4,
   parameter int unsigned VoteWords   = 4,
   // Five codes are 2.5 sigma of 2 mV rms input noise at the smallest offset step (1.2 mV), so a
@@ -29,15 +31,17 @@ module rx_offset_cal #(
   localparam int unsigned Votes      = VoteWords * 16;
   localparam int unsigned Half       = Votes / 2;
   localparam int unsigned VoteWidth  = $clog2(Votes + 1);
-  localparam int unsigned CountWidth = $clog2(SettleWords + VoteWords + 1);
+  localparam int unsigned CountWidth = $clog2(PresetWords + SettleWords + VoteWords + 1);
 
   localparam logic signed [6:0] CodeMin = -7'sd32;
   localparam logic signed [6:0] CodeMax = 7'sd31;
   // signed, so that the clamps below compare signed codes
   localparam logic signed [6:0] Check   = 7'(CheckCodes);
+  localparam logic signed [6:0] Start   = (CodeMin + CodeMax) >>> 1;
 
   typedef enum logic [2:0] {
     Idle,
+    Preset,
     Settle,
     Vote,
     Decide,
@@ -57,6 +61,8 @@ module rx_offset_cal #(
   logic [1:0]             latch_q, latch_d;
   logic signed [6:0]      code_q, code_d, low_q, low_d, high_q, high_d, result_q, result_d;
   logic [VoteWidth-1:0]   ones_q, ones_d, ones_low_q, ones_low_d, ones_high_q, ones_high_d;
+  logic [VoteWidth-1:0]   ones_min_q, ones_min_d, ones_max_q, ones_max_d;
+  logic                   pass_q, pass_d;
   logic [CountWidth-1:0]  count_q, count_d;
   logic [3:0]             range_q, range_d, noisy_q, noisy_d;
   logic [23:0]            trimmed_q, trimmed_d, codes_q, codes_d;
@@ -82,9 +88,31 @@ module rx_offset_cal #(
     return total >>> 1;
   endfunction
 
+  // the sum of two codes plus one stays within 7 bits
+  function automatic logic signed [6:0] rounded_mean(logic signed [6:0] first,
+                                                     logic signed [6:0] second);
+    logic signed [6:0] total;
+    total = first + second + 7'sd1;
+    return total >>> 1;
+  endfunction
+
+  // words of the state
+  logic [CountWidth-1:0] words;
+  logic                  last_word;
+
+  always_comb begin
+    unique case (state_q)
+      Preset:  words = CountWidth'(PresetWords);
+      Settle:  words = CountWidth'(SettleWords);
+      default: words = CountWidth'(VoteWords);
+    endcase
+  end
+
+  assign last_word = word_valid_i && (count_q == words - 1'b1);
+
   // search
-  logic signed [6:0] check_high, picked;
-  logic              decides_one, low_one, high_one;
+  logic signed [6:0] check_high, picked, mean;
+  logic              decides_one, low_one, high_one, start_pass;
 
   assign decides_one = ones_q > VoteWidth'(Half);
   assign check_high  = (result_q + Check > CodeMax) ? CodeMax : result_q + Check;
@@ -100,6 +128,9 @@ module rx_offset_cal #(
     ones_d      = ones_q;
     ones_low_d  = ones_low_q;
     ones_high_d = ones_high_q;
+    ones_min_d  = ones_min_q;
+    ones_max_d  = ones_max_q;
+    pass_d      = pass_q;
     count_d     = count_q;
     range_d     = range_q;
     noisy_d     = noisy_q;
@@ -107,6 +138,12 @@ module rx_offset_cal #(
     low_one     = 1'b0;
     high_one    = 1'b0;
     picked      = '0;
+    mean        = '0;
+    start_pass  = 1'b0;
+
+    if (word_valid_i && (state_q == Preset || state_q == Settle || state_q == Vote)) begin
+      count_d = last_word ? '0 : count_q + 1'b1;
+    end
 
     unique case (state_q)
       Idle: begin
@@ -122,27 +159,25 @@ module rx_offset_cal #(
         end
       end
 
+      Preset: begin
+        if (last_word) begin
+          state_d = Settle;
+        end
+      end
+
       Settle: begin
-        if (word_valid_i) begin
-          if (count_q == CountWidth'(SettleWords - 1)) begin
-            state_d = Vote;
-            count_d = '0;
-            ones_d  = '0;
-          end else begin
-            count_d = count_q + 1'b1;
-          end
+        if (last_word) begin
+          state_d = Vote;
+          ones_d  = '0;
         end
       end
 
       Vote: begin
         if (word_valid_i) begin
           ones_d = ones_q + VoteWidth'(half_ones);
-          if (count_q == CountWidth'(VoteWords - 1)) begin
-            state_d = Decide;
-            count_d = '0;
-          end else begin
-            count_d = count_q + 1'b1;
-          end
+        end
+        if (last_word) begin
+          state_d = Decide;
         end
       end
 
@@ -150,20 +185,20 @@ module rx_offset_cal #(
         state_d = Settle;
         unique case (step_q)
           StepLow: begin
-            ones_low_d = ones_q;
+            ones_min_d = ones_q;
             step_d     = StepHigh;
             code_d     = CodeMax;
           end
 
           StepHigh: begin
-            ones_high_d = ones_q;
-            low_one     = ones_low_q > VoteWidth'(Half);
-            high_one    = decides_one;
+            ones_max_d = ones_q;
+            low_one    = ones_min_q > VoteWidth'(Half);
+            high_one   = decides_one;
             if (!low_one && high_one) begin
-              low_d  = CodeMin;
-              high_d = CodeMax;
-              step_d = StepSearch;
-              code_d = midpoint(CodeMin, CodeMax);
+              state_d    = Preset;
+              step_d     = StepSearch;
+              pass_d     = 1'b0;
+              start_pass = 1'b1;
             end else begin
               range_d[latch_q] = 1'b1;
               if (low_one && high_one) begin
@@ -185,6 +220,7 @@ module rx_offset_cal #(
           end
 
           StepSearch: begin
+            state_d = Preset;
             if (decides_one) begin
               high_d      = code_q;
               ones_high_d = ones_q;
@@ -194,11 +230,18 @@ module rx_offset_cal #(
             end
             if (high_d - low_d == 7'sd1) begin
               // the code whose vote is nearer an even split
-              picked   = (VoteWidth'(Half) - ones_low_d <= ones_high_d - VoteWidth'(Half)) ?
-                         low_d : high_d;
-              result_d = picked;
-              step_d   = StepCheckLow;
-              code_d   = (picked - Check < CodeMin) ? CodeMin : picked - Check;
+              picked = (VoteWidth'(Half) - ones_low_d <= ones_high_d - VoteWidth'(Half)) ?
+                       low_d : high_d;
+              if (!pass_q) begin
+                result_d   = picked;
+                pass_d     = 1'b1;
+                start_pass = 1'b1;
+              end else begin
+                mean     = rounded_mean(result_q, picked);
+                result_d = mean;
+                step_d   = StepCheckLow;
+                code_d   = (mean - Check < CodeMin) ? CodeMin : mean - Check;
+              end
             end else begin
               code_d = midpoint(low_d, high_d);
             end
@@ -208,8 +251,9 @@ module rx_offset_cal #(
             if (ones_q > VoteWidth'(Tolerance)) begin
               noisy_d[latch_q] = 1'b1;
             end
-            step_d = StepCheckHigh;
-            code_d = check_high;
+            state_d = Preset;
+            step_d  = StepCheckHigh;
+            code_d  = check_high;
           end
 
           default: begin
@@ -233,25 +277,40 @@ module rx_offset_cal #(
       end
     endcase
 
+    // each search starts from the votes at -32 and +31
+    if (start_pass) begin
+      low_d       = CodeMin;
+      high_d      = CodeMax;
+      ones_low_d  = ones_min_q;
+      ones_high_d = ones_max_d;
+      code_d      = Start;
+    end
+
     if (!run_i) begin
       state_d = Idle;
     end
   end
 
   // codes to the lane: the latch under trim, the other half forced, the rest trimmed
-  logic [5:0] force_code;
+  logic [5:0] force_code, preset_code;
+  logic       preset_one;
 
-  assign force_code = latch_q[0] ? 6'b100000 : 6'b011111;
+  assign force_code = latch_q[0] ? CodeMin[5:0] : CodeMax[5:0];
+
+  // The preset goes out with the next state, so that codes_o holds it for exactly the words
+  // that the Preset state counts whether or not a word arrives in every cycle.
+  assign preset_one  = (step_d == StepCheckLow) || (step_d == StepSearch && pass_d);
+  assign preset_code = preset_one ? CodeMax[5:0] : CodeMin[5:0];
 
   always_comb begin
     codes_d = trimmed_q;
-    if (state_q == Settle || state_q == Vote || state_q == Decide) begin
+    if (state_q == Preset || state_q == Settle || state_q == Vote || state_q == Decide) begin
       for (int j = 0; j < 4; j++) begin
         if (j[1] != latch_q[1]) begin
           codes_d[j*6 +: 6] = force_code;
         end
       end
-      codes_d[latch_q*6 +: 6] = code_q[5:0];
+      codes_d[latch_q*6 +: 6] = (state_d == Preset) ? preset_code : code_q[5:0];
     end
   end
 
@@ -267,6 +326,9 @@ module rx_offset_cal #(
       ones_q      <= '0;
       ones_low_q  <= '0;
       ones_high_q <= '0;
+      ones_min_q  <= '0;
+      ones_max_q  <= '0;
+      pass_q      <= 1'b0;
       count_q     <= '0;
       range_q     <= '0;
       noisy_q     <= '0;
@@ -284,6 +346,9 @@ module rx_offset_cal #(
       ones_q      <= ones_d;
       ones_low_q  <= ones_low_d;
       ones_high_q <= ones_high_d;
+      ones_min_q  <= ones_min_d;
+      ones_max_q  <= ones_max_d;
+      pass_q      <= pass_d;
       count_q     <= count_d;
       range_q     <= range_d;
       noisy_q     <= noisy_d;

@@ -1,4 +1,4 @@
-"""cocotb test of rx_offset_cal around four noise-free latches that trip at recorded codes."""
+"""cocotb test of rx_offset_cal around four noise-free latches that remember their last decision."""
 
 import json
 import os
@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 LATCHES = ("ep", "en", "op", "on")
 CLK200_NS = 5
-STATES = {0: "idle", 1: "settle", 2: "vote", 3: "decide", 4: "done"}
+STATES = {0: "idle", 1: "preset", 2: "settle", 3: "vote", 4: "decide", 5: "done"}
 
 
 def signed(code):
@@ -20,22 +20,30 @@ def signed(code):
 class Latches:
     """The lane's four speculative latches at their codes, as the muxes pick them.
 
-    A latch decides 1 from its trip code upward. Each half's mux takes the +h1 latch after a 1
-    of the other half and the -h1 latch after a 0, and the odd half carries the earlier bit.
+    Each latch decides at every bit of its half, 1 from its trip code after a 0 or from its trip
+    code after a 1 upward, whichever its own last decision selects. Each half's mux takes the
+    +h1 latch after a 1 of the other half and the -h1 latch after a 0, and the odd half carries
+    the earlier bit.
     """
 
     def __init__(self, trips):
-        self.trips = trips
+        self.trips = {latch: tuple(trips[latch]) for latch in LATCHES}
+        self.last = dict.fromkeys(LATCHES, 0)
         self.even = 0
 
     def decide(self, latch, code):
-        return int(code >= self.trips[latch])
+        self.last[latch] = int(code >= self.trips[latch][self.last[latch]])
+        return self.last[latch]
+
+    def half(self, plus, minus, codes, previous):
+        decisions = {latch: self.decide(latch, codes[latch]) for latch in (plus, minus)}
+        return decisions[plus if previous else minus]
 
     def word(self, codes):
         bits = 0
         for k in range(16):
-            odd = self.decide("op" if self.even else "on", codes["op" if self.even else "on"])
-            self.even = self.decide("ep" if odd else "en", codes["ep" if odd else "en"])
+            odd = self.half("op", "on", codes, self.even)
+            self.even = self.half("ep", "en", codes, odd)
             bits |= odd << (2 * k) | self.even << (2 * k + 1)
         return bits
 
@@ -46,7 +54,8 @@ def codes_of(value):
 
 @cocotb.test()
 async def trim_recorded_trips(dut):
-    """Calibrates once and reports the codes, flags and the codes each vote was taken at."""
+    """Calibrates once and reports the codes, the flags, and for every vote its code, the codes
+    of the preset words before it and the codes of its settling words."""
     trips = json.loads(os.environ["OFFSET_TRIPS"])
     lane = Latches(trips)
     Clock(dut.clk_i, CLK200_NS, unit="ns", impl="gpi").start()
@@ -62,7 +71,10 @@ async def trim_recorded_trips(dut):
 
     # a word every second clk200 cycle, as the gearbox gives them
     visited = {latch: [] for latch in LATCHES}
-    last = None
+    presets = {latch: [] for latch in LATCHES}
+    settling = {latch: [] for latch in LATCHES}
+    preset_words, settle_words = [], set()
+    voting = False
     for cycle in range(20000):
         await FallingEdge(dut.clk_i)
         if int(dut.done_o.value):
@@ -70,12 +82,20 @@ async def trim_recorded_trips(dut):
         codes = codes_of(dut.codes_o.value.to_unsigned())
         state = STATES.get(dut.state_q.value.to_unsigned(), "unknown")
         latch = LATCHES[dut.latch_q.value.to_unsigned()]
-        if state == "vote" and (latch, codes[latch]) != last:
-            visited[latch].append(codes[latch])
-            last = (latch, codes[latch])
-        elif state != "vote":
-            last = None
         valid = cycle % 2
+
+        # words taken before every vote
+        if state == "preset" and valid:
+            preset_words.append(codes[latch])
+        if state == "settle" and valid:
+            settle_words.add(codes[latch])
+        if state == "vote" and not voting:
+            visited[latch].append(codes[latch])
+            presets[latch].append(preset_words)
+            settling[latch].append(sorted(settle_words))
+            preset_words, settle_words = [], set()
+        voting = state == "vote"
+
         dut.word_valid_i.value = valid
         dut.word_i.value = lane.word(codes) if valid else 0
     else:
@@ -91,5 +111,7 @@ async def trim_recorded_trips(dut):
         "noisy": [latch for index, latch in enumerate(LATCHES)
                   if (dut.noisy_o.value.to_unsigned() >> index) & 1],
         "visited": visited,
+        "presets": presets,
+        "settling": settling,
     }
     Path(os.environ["LOGIC_RESULT"]).write_text(json.dumps(result, indent=1) + "\n")
