@@ -38,6 +38,8 @@ module rx_offset_cal #(
   // signed, so that the clamps below compare signed codes
   localparam logic signed [6:0] Check   = 7'(CheckCodes);
   localparam logic signed [6:0] Start   = (CodeMin + CodeMax) >>> 1;
+  // (result + pick + 1) / 2 - Check is (result + pick - BelowMean) / 2
+  localparam logic signed [7:0] BelowMean = 2 * Check - 1;
 
   typedef enum logic [2:0] {
     Idle,
@@ -110,12 +112,31 @@ module rx_offset_cal #(
 
   assign last_word = word_valid_i && (count_q == words - 1'b1);
 
-  // search
-  logic signed [6:0] check_high, picked, mean;
-  logic              decides_one, low_one, high_one, start_pass;
+  // search step
+  logic signed [6:0]  low_next, high_next, picked, check_low, check_high;
+  logic signed [7:0]  below_sum, below;
+  logic [VoteWidth:0] sum_below, sum_above;
+  logic               decides_one, near_low, last_step, low_one, high_one, start_pass;
 
+  // The vote's code replaces one end of the interval. The end test and the pick are taken from
+  // the registers for both outcomes, and the vote only selects, to keep the path to code_q short.
   assign decides_one = ones_q > VoteWidth'(Half);
-  assign check_high  = (result_q + Check > CodeMax) ? CodeMax : result_q + Check;
+  assign low_next    = decides_one ? low_q : code_q;
+  assign high_next   = decides_one ? code_q : high_q;
+  assign last_step   = decides_one ? (code_q - low_q == 7'sd1) : (high_q - code_q == 7'sd1);
+
+  // nearer an even split: Half - low ones <= high ones - Half
+  assign sum_below = ones_low_q + ones_q;
+  assign sum_above = ones_q + ones_high_q;
+  assign near_low  = decides_one ? (sum_below >= (VoteWidth + 1)'(Votes)) :
+                                   (sum_above >= (VoteWidth + 1)'(Votes));
+  assign picked    = near_low ? low_next : high_next;
+
+  // check codes; the lower one is taken from both picks in one 8-bit sum
+  assign below_sum  = result_q + picked - BelowMean;
+  assign below      = below_sum >>> 1;
+  assign check_low  = (below < CodeMin) ? CodeMin : below[6:0];
+  assign check_high = (result_q + Check > CodeMax) ? CodeMax : result_q + Check;
 
   always_comb begin
     state_d     = state_q;
@@ -137,8 +158,6 @@ module rx_offset_cal #(
     trimmed_d   = trimmed_q;
     low_one     = 1'b0;
     high_one    = 1'b0;
-    picked      = '0;
-    mean        = '0;
     start_pass  = 1'b0;
 
     if (word_valid_i && (state_q == Preset || state_q == Settle || state_q == Vote)) begin
@@ -221,29 +240,23 @@ module rx_offset_cal #(
 
           StepSearch: begin
             state_d = Preset;
+            low_d   = low_next;
+            high_d  = high_next;
             if (decides_one) begin
-              high_d      = code_q;
               ones_high_d = ones_q;
             end else begin
-              low_d      = code_q;
               ones_low_d = ones_q;
             end
-            if (high_d - low_d == 7'sd1) begin
-              // the code whose vote is nearer an even split
-              picked = (VoteWidth'(Half) - ones_low_d <= ones_high_d - VoteWidth'(Half)) ?
-                       low_d : high_d;
-              if (!pass_q) begin
-                result_d   = picked;
-                pass_d     = 1'b1;
-                start_pass = 1'b1;
-              end else begin
-                mean     = rounded_mean(result_q, picked);
-                result_d = mean;
-                step_d   = StepCheckLow;
-                code_d   = (mean - Check < CodeMin) ? CodeMin : mean - Check;
-              end
+            if (!last_step) begin
+              code_d = midpoint(low_next, high_next);
+            end else if (!pass_q) begin
+              result_d   = picked;
+              pass_d     = 1'b1;
+              start_pass = 1'b1;
             end else begin
-              code_d = midpoint(low_d, high_d);
+              result_d = rounded_mean(result_q, picked);
+              step_d   = StepCheckLow;
+              code_d   = check_low;
             end
           end
 
