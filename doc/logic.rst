@@ -130,32 +130,67 @@ Code   State        Leaves when                       Time-out (words)       Tim
 
 The host must hold its data at electrical idle until calibration ends, then start PRBS and set
 the host bit. The sequencer waits for that bit before the search, so early codes never count
-the host's silence as errors (design review, C4). In the bench, calibration takes 4.4 us and
-the search 13.8 us. In mission the error count is cleared, the checker is restarted, and
-errors count from its first lock at the chosen code.
+the host's silence as errors (design review, C4). In the logic bench (``signoff sim
+signoff/rx.toml logic`` on commit e3f1c9e, lane model), calibration takes 7.6 us and the search
+13.8 us. In mission the error count is cleared, the checker is restarted, and errors count from
+its first lock at the chosen code.
 
 Offset calibration
 ------------------
 
 ``rx_offset_cal`` trims ep, en, op and on in that order with ``cal`` set and h1 at 0. To make a
 half's mux select the latch under trim, the other half's latches are set to full scale: +31 to
-trim a +h1 latch (the previous bit is then always 1) and −32 to trim a −h1 latch. Each
-measurement waits 6 words for the lane to settle, then takes the 64 decisions of the half under
-trim in the next 4 words and calls the majority.
+trim a +h1 latch (the previous bit is then always 1) and −32 to trim a −h1 latch. A vote waits 6
+words for the lane to settle, then takes the 64 decisions of the half under trim in the next 4
+words and calls the majority.
 
-1. Code −32 must decide 0 and code +31 must decide 1. Otherwise the latch is flagged out of range
-   and left at the end of the range that its decisions point to.
-2. A binary search over −32 to 31 (6 steps) finds the two neighbouring codes between which the
-   majority changes. We keep the one whose vote is nearer an even split.
-3. Codes 5 below and 5 above the result must give at most 4 ones and at least 60 ones of 64.
-   Otherwise the latch is flagged noisy, because that is what data leaking through the short
-   looks like (design review, R9).
+A latch remembers its last decision. At ss its threshold with the short closed is up to 3.7 mV
+(about three codes) lower after a 1 than after a 0 (Offset bench failures, section Trimmed
+latches miss the residual row), so a search that votes straight after the previous vote ends on
+whichever side the previous code left the latch. Every vote after the two range votes is therefore preceded
+by one preset word, at −32 to leave the latch at 0 or at +31 to leave it at 1. Its decisions come
+back during the settling words and are discarded. The search runs once after each preset, and the
+trim lies between the two.
 
-One measurement takes 11 words (the decision takes one), so a latch takes 10 measurements (110
-words) and the whole calibration 440 words. A latch
-far out of range can also spoil the trim of the other half: with +80 mV on ep, forcing the even
-half to −32 no longer holds its decision at 0, so the odd mux does not stay on ``on`` and ``on``
-is flagged noisy as well. Both flags are correct, and the sequencer stops.
+1. Code −32 must decide 0 and code +31 must decide 1, both voted without a preset. Otherwise the
+   latch is flagged out of range and left at the end of the range that its decisions point to.
+2. A binary search over −32 to 31 (5 or 6 votes), each vote after a preset to −32, finds the two
+   neighbouring codes between which the majority changes. The range votes stand as its votes at
+   −32 and +31. We keep the code whose vote is nearer an even split, the lower one on a tie.
+3. The same search after a preset to +31.
+4. The trim is the mean of the two picks with halves rounded up, ``(a + b + 1) >>> 1``.
+5. The code 5 below the trim, after a preset to +31, must give at most 4 ones of 64, and the code
+   5 above, after a preset to −32, at least 60. Each check follows the preset that pulls the latch
+   towards the wrong answer. Otherwise the latch is flagged noisy, because that is what data
+   leaking through the short looks like (design review, R9).
+
+For example, a latch that decides 1 from code 12 after a 0 and from code 9 after a 1 picks 11 in
+the first search and 8 in the second, is trimmed to 10, and is checked at 5 and 15. Without
+memory both searches pick the same code.
+
+The preset goes out on ``codes_o`` for ``PresetWords`` words (1) and the vote code follows at
+once, so the latch's last decision before the vote is at the preset whatever the loop's latency.
+A vote without a preset takes 11 words (the decision takes one) and a vote with one 12. A latch
+takes 2 range votes, 10 to 12 search votes and 2 checks, at most 190 words, and the whole
+calibration at most 760 words (7.6 us at 100 MHz), against 440 words before the presets. That is
+well inside the sequencer's calibration time-out of 2048 words. In the logic bench's start-up
+cases every search takes 6 votes, and the sequencer stays in calibration for 762 words, one more
+at each end for the hand-over.
+
+The end test, the near-split test and the lower check code are formed from the registers for both
+outcomes of the vote, which only selects among them, so the path from ``ones_q`` to ``code_q``
+stays short. ``python3 -m flow.run --cores 2`` on commit e3f1c9e (the flow's static timing of its
+own extracted layout) gave 0.42 ns of set-up slack at the slow corner, still on the margin scan's
+path, 0.12 ns of hold slack at the fast corner, no routing violation and 5803 cells.
+
+``benches/trim.py`` holds the reference search. The lane model of the logic bench has no memory,
+so there both searches agree. ``tests/test_offset_replay.py`` therefore runs the RTL against four
+noise-free latches that decide one by one from their own last decision, with a trip code after a
+0 and one after a 1, and compares the codes, flags, vote codes and presets with the reference.
+
+A latch far out of range can also spoil the trim of the other half: with +80 mV on ep, forcing
+the even half to −32 no longer holds its decision at 0, so the odd mux does not stay on ``on``
+and ``on`` is flagged noisy as well. Both flags are correct, and the sequencer stops.
 
 h1 search
 ---------
@@ -219,8 +254,8 @@ Synthesis
 
 ``make rtl`` reads the RTL with ``read_slang``, runs ``synth -top rx_ctrl``, fails on any latch
 or on a problem that ``check -assert`` finds, and writes the netlist, a JSON copy and the
-statistics to ``build/rtl/``. The generic netlist has 4134 cells, 946 of them flip-flops, and no
-latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
+statistics to ``build/rtl/``. On commit e3f1c9e the generic netlist has 4378 cells, 962 of them
+flip-flops, and no latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
 flip-flops inside ABC: "The network is combinational" comes from its ``scorr`` step, because
 Yosys hands ABC the logic between flip-flops only.
 

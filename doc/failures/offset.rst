@@ -99,3 +99,26 @@ looked near the trip point on one side. The RTL replay of the offset bench found
 the code of every vote with the bench's search. The check distance is now a signed localparam
 (``Check``), so the clamps compare signed codes, and ``tests/test_offset_replay.py`` holds the
 check codes to the search.
+
+Trim search followed the latch's last decision
+----------------------------------------------
+
+``rx_offset_cal`` voted each code straight after the previous vote, while the latch still held
+that vote's decision. At ss the latch's threshold is up to 3.7 mV lower after a 1 than after a 0,
+so after the +31 range vote every latch voted 1 at −1 and the search ended on the threshold seen
+after a 1. The trimmed ep latch at ss without mismatch was then worse (5.72 mV) than untrimmed
+(4.82 mV, design review, T1). Every vote after the range votes now follows one preset word at −32 or +31, the binary
+search runs once after each, and the trim is the rounded mean of the two picks (Receiver logic,
+section Offset calibration). ``benches/trim.py`` is the reference for both the bench and the RTL,
+and the RTL replay compares them on latches that remember their last decision.
+
+Longer search path to the vote code
+-----------------------------------
+
+The first RTL of the preset search (commit 3263e1e) chained the vote's majority, the end test on
+the updated interval, the pick, the rounded mean and the lower check code in series before
+``code_q``. After placement the flow gave that path −0.87 ns of set-up slack at the slow corner,
+and the run was stopped there. The end test, the near-split test and the lower check code are now
+formed from the registers for both outcomes of the vote, which only selects among them, and the
+mean and the check code come from one 8-bit sum. The flow then closes (Receiver logic, section
+Offset calibration).
