@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from model.link import offset_steps
 from sim import spice, stimulus
 from sim.decks import FLOORS
 from sim.corners import CORNERS, CornerError, header
@@ -69,6 +70,10 @@ OFFSET_BITS = 6
 H1_TOP = 2 ** H1_BITS - 1
 OFFSET_MIN = -2 ** (OFFSET_BITS - 1)
 OFFSET_MAX = 2 ** (OFFSET_BITS - 1) - 1
+OFFSET_SPAN_STEPS = offset_steps(OFFSET_MAX) - offset_steps(OFFSET_MIN)
+# codes either side of -1 and 0, which sink nothing alike
+NEAR_ZERO = {-2: "offset_minus_two", -1: "offset_minus_one", 0: "h1_0", 1: "offset_plus_one",
+             2: "offset_plus_two"}
 CELLS = ["dfe_core", "cml_latch", "latch_dac", "bias", "ck_buf", "cml2cmos"]
 OUTPUTS = {"plus": ("l1p", "l1n"), "minus": ("l2p", "l2n")}
 SIGNALS = ["v(dp)", "v(dn)", "v(cke_p)", "v(cke_n)", "v(l1p)", "v(l1n)", "v(l2p)", "v(l2n)"]
@@ -103,7 +108,10 @@ class Config:
         self.input_offset = input_offset
 
     def bits(self):
-        """Code pin levels as 0/1, two's complement offset with off_5 as the sign."""
+        """Code pin levels as 0/1, two's complement offset with off_5 as the sign.
+
+        The cell decodes the pins to one's complement steps (see offset_steps).
+        """
         word = self.offset & (2 ** OFFSET_BITS - 1)
         levels = {f"off_{k}": (word >> k) & 1 for k in range(OFFSET_BITS)}
         levels.update({f"h1_{k}": (self.h1 >> k) & 1 for k in range(H1_BITS)})
@@ -126,7 +134,7 @@ def configs():
     found = [Config("reference", dac="off"), Config("bare", dac="none")]
     found += [Config(f"h1_{code}", h1=code) for code in range(H1_TOP + 1)]
     found += [Config("offset_min", offset=OFFSET_MIN), Config("offset_max", offset=OFFSET_MAX)]
-    found += [Config("offset_minus_one", offset=-1), Config("offset_plus_one", offset=1)]
+    found += [Config(name, offset=code) for code, name in NEAR_ZERO.items() if code]
     return found
 
 
@@ -149,7 +157,7 @@ def expected_window(config):
         h1 = np.array(EXPECTED_H1_STEP) * config.h1
         if config.latch == "minus":
             h1 = -h1[::-1]
-        offset = -np.array(EXPECTED_OFFSET_STEP) * config.offset
+        offset = -np.array(EXPECTED_OFFSET_STEP) * offset_steps(config.offset)
         low += h1[0] + offset.min()
         high += h1[1] + offset.max()
     return _spread(low - config.input_offset, high - config.input_offset)
@@ -722,8 +730,7 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WO
     runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers)
 
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
-        anchors = ["reference", "bare", "h1_0", f"h1_{H1_TOP}", "offset_min", "offset_max",
-                   "offset_minus_one", "offset_plus_one"]
+        anchors = ["reference", "bare", f"h1_{H1_TOP}", "offset_min", "offset_max", *NEAR_ZERO.values()]
         results, records = resolve([chosen[name] for name in anchors],
                                    {name: wide_window(chosen[name]) for name in anchors},
                                    runner, summary)
@@ -753,6 +760,38 @@ def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKE
     return {"h1_top_mv": (found[top] - found["reference"]) * 1e3}
 
 
+def code_label(code):
+    """m2, m1, 0, p1, p2 for codes -2 to +2 in figure names."""
+    return f"{'m' if code < 0 else 'p' if code > 0 else ''}{abs(code)}"
+
+
+def near_zero_figures(thresholds, reference):
+    """Thresholds at codes -2 to +2 over the DAC-off reference, and the steps between them, in mV.
+
+    Codes -1 and 0 both sink nothing, so their step is reported on its own and left out of the
+    smallest step. A missing threshold leaves out only the figures that need it.
+    """
+    figures = {}
+    if reference is None:
+        return figures
+    for code, value in thresholds.items():
+        if value is not None:
+            figures[f"offset_code_{code_label(code)}_mv"] = (value - reference) * 1e3
+
+    def fall(high, low):
+        if thresholds.get(high) is None or thresholds.get(low) is None:
+            return None
+        return (thresholds[high] - thresholds[low]) * 1e3
+
+    steps = [fall(-2, -1), fall(0, 1), fall(1, 2)]
+    if None not in steps:
+        figures["offset_step_near_zero_min_mv"] = min(steps)
+    zero_step = fall(-1, 0)
+    if zero_step is not None:
+        figures["offset_step_zero_mv"] = zero_step
+    return figures
+
+
 def figures_from(results, records):
     def centre(name):
         return None if results[name] is None else results[name][0]
@@ -764,12 +803,8 @@ def figures_from(results, records):
             figures[f"{name}_mv"] = (centre(name) - reference) * 1e3
     if "offset_min_mv" in figures and "offset_max_mv" in figures:
         span = figures["offset_min_mv"] - figures["offset_max_mv"]
-        figures["offset_step_mv"] = span / (OFFSET_MAX - OFFSET_MIN)
-
-    # codes -1 and +1 sit either side of the sign change, where the summed current jumps
-    zero, below, above = centre("h1_0"), centre("offset_minus_one"), centre("offset_plus_one")
-    if None not in (zero, below, above):
-        figures["offset_sign_step_min_mv"] = min(below - zero, zero - above) * 1e3
+        figures["offset_step_mv"] = span / OFFSET_SPAN_STEPS
+    figures.update(near_zero_figures({code: centre(name) for code, name in NEAR_ZERO.items()}, reference))
 
     # both follow a 0 decision, so this is the decision memory that the DAC's load adds
     if centre("bare") is not None and reference is not None:
@@ -791,8 +826,9 @@ def figures_from(results, records):
 
 REQUIRED = ["h1_top_mv", "h1_zero_mv", "h1_codes", "h1_nonmonotonic", "h1_step_min_mv",
             "h1_step_max_mv", "offset_min_mv", "offset_max_mv", "offset_step_mv",
-            "offset_sign_step_min_mv", "held_one_mv", "held_zero_mv", "held_off_mv", "dac_memory_mv",
-            "latch_clock_vppd"]
+            *(f"offset_code_{code_label(code)}_mv" for code in NEAR_ZERO),
+            "offset_step_near_zero_min_mv", "offset_step_zero_mv", "held_one_mv", "held_zero_mv",
+            "held_off_mv", "dac_memory_mv", "latch_clock_vppd"]
 
 
 def local_files(corner, folder):

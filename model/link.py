@@ -35,6 +35,16 @@ def signed_code(raw):
     return raw - 64 if raw >= 32 else raw
 
 
+def offset_steps(code):
+    """DAC steps toward a 1 at an offset code. The DAC is one's complement, so a negative code
+    gives one step fewer than its value and codes -1 and 0 both give none."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise LinkError(f"offset code {code!r} is not an integer")
+    if not OFFSET_MIN <= code <= OFFSET_MAX:
+        raise LinkError(f"offset code {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
+    return int(code) + 1 if code < 0 else int(code)
+
+
 def raw_code(code):
     """An offset code from -32 to 31 as its 6-bit two's complement."""
     code = int(code)
@@ -104,7 +114,8 @@ class Lane:
     The latch input for a bit is the sum of cursors times symbols, plus the CTLE offset and
     Gaussian noise of `noise_v` rms. With `cal` set the short removes the CTLE offset and
     leaves `short_leak` times the data part. A latch decides 1 when its input, its own
-    offset and its code times `offset_step_v`, less its h1 threshold, is above zero.
+    offset and its code's DAC steps times `offset_step_v`, less its h1 threshold, is
+    above zero.
     """
 
     def __init__(self, cursors_v, main, h1_thresholds_v, offset_step_v, latch_offsets_v=None,
@@ -181,7 +192,7 @@ class Lane:
             code = int(codes[f"off_{name}"])
             if not OFFSET_MIN <= code <= OFFSET_MAX:
                 raise LinkError(f"off_{name} {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
-            trims[name] = self.latch_offsets[name] + code * self.offset_step
+            trims[name] = self.latch_offsets[name] + offset_steps(code) * self.offset_step
 
         bits = []
         for index, value in enumerate(inputs):
