@@ -287,7 +287,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     # code 0 sits within the bench's resolution of the DAC-off reference, either side of it
     zero = max(0.0, found["h1_0"] - reference)
     table = h1_table(zero, found[f"h1_{H1_CODES - 1}"] - reference)
-    offset_step = (found["offset_min"] - found["offset_max"]) / (dac.OFFSET_MAX - dac.OFFSET_MIN)
+    offset_step = (found["offset_min"] - found["offset_max"]) / dac.OFFSET_SPAN_STEPS
     if not (table[-1] > table[0] and offset_step > 0):
         raise LaneError("clocked DAC thresholds do not rise with the h1 code or fall with the offset code")
 

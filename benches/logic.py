@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from model import margin, pda
-from model.link import H1_CODES, LATCHES
+from model.link import H1_CODES, LATCHES, OFFSET_MAX, OFFSET_MIN, latch_trims_v, offset_steps
 from model.pulse import read as read_pulse
 from sim.stimulus import prbs
 from tb import rtl
@@ -95,7 +95,7 @@ def describe_lane(corner):
             f"main {1e3 * cursors[main]:.1f} mV, h1 {1e3 * cursors[main + 1]:.1f} mV, "
             f"{main} pre- and {len(cursors) - main - 1} post-cursors, "
             f"h1 {dac['h1_top_mv'] / (H1_CODES - 1):.2f} mV a code, "
-            f"offset {dac['offset_step_mv']:.2f} mV a code, "
+            f"offset {dac['offset_step_mv']:.2f} mV a DAC step, "
             f"worst-case eye {1e3 * min(eyes):.1f} mV at h1 code {narrowest}")
 
 
@@ -279,9 +279,7 @@ EDGE_BEYOND_MV = 1.0
 
 def predicted_band(params, codes, h1_code, order=7):
     """Noise-free edges (upper, lower) of the lane's PRBS in mV, at the codes the logic chose."""
-    step = params["offset_step_v"]
-    trims = {name: params["latch_offsets_v"][name] + codes[f"off_{name}"] * step
-             for name in LATCHES}
+    trims = latch_trims_v(codes, params["offset_step_v"], params["latch_offsets_v"])
     bits = prbs(order, 3 * ((1 << order) - 1))
     upper, lower = margin.sequence_edges(params["cursors_v"], params["main"], bits,
                                          params["h1_thresholds_v"][h1_code], trims,
@@ -351,9 +349,10 @@ def judge_scan_full(result, found):
     if band.upper_edge or band.lower_edge:
         problems.append(f"an edge reported: {band.describe()}")
     trimmed = result["before"]["codes"]
-    reach = min(min(31 - code, code + 32) for code in trimmed.values())
+    low, high = offset_steps(OFFSET_MIN), offset_steps(OFFSET_MAX)
+    reach = min(min(high - offset_steps(code), offset_steps(code) - low) for code in trimmed.values())
     if not band.bound_mv >= reach * found["offset_step_mv"] - 1e-9:
-        problems.append(f"bound {band.bound_mv:.1f} mV short of the reach of {reach} codes")
+        problems.append(f"bound {band.bound_mv:.1f} mV short of the reach of {reach} DAC steps")
     return problems
 
 

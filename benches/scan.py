@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from benches import dac, lane
 from model import margin, pda
+from model.link import latch_trims_v
 from sim import stimulus
 from sim.corners import CORNERS, CornerError, header
 from sim.decks import local_netlist
@@ -82,8 +83,7 @@ def predicted_edges(found, bit_count, scale=1.0):
     """Noise-free edges (upper, lower) in mV of the bits the lane sends, from the model."""
     cursors, main = found["pulse"].cursors(found["phase"], pda.PRE, pda.POST)
     bits = stimulus.prbs7(bit_count) + found["patterns"][0] + found["patterns"][1]
-    step = 1e-3 * found["figures"]["offset_step_mv"]
-    trims = {name: found["codes"][f"off_{name}"] * step for name in ("ep", "en", "op", "on")}
+    trims = latch_trims_v(found["codes"], 1e-3 * found["figures"]["offset_step_mv"])
     upper, lower = margin.sequence_edges([value * scale for value in cursors], main, bits,
                                          found["threshold"], trims)
     return 1e3 * upper, 1e3 * lower

@@ -45,6 +45,23 @@ def offset_steps(code):
     return int(code) + 1 if code < 0 else int(code)
 
 
+def latch_trims_v(codes, offset_step_v, latch_offsets_v=None):
+    """Each latch's threshold shift toward a 1, its own offset and its code's DAC steps, in V.
+
+    `codes` holds `off_ep`, `off_en`, `off_op` and `off_on`.
+    """
+    offsets = latch_offsets_v or {}
+    trims = {}
+    for name in LATCHES:
+        code = codes[f"off_{name}"]
+        try:
+            steps = offset_steps(code)
+        except LinkError as error:
+            raise LinkError(f"off_{name}: {error}") from None
+        trims[name] = offsets.get(name, 0.0) + steps * offset_step_v
+    return trims
+
+
 def raw_code(code):
     """An offset code from -32 to 31 as its 6-bit two's complement."""
     code = int(code)
@@ -187,12 +204,7 @@ class Lane:
         if not 0 <= h1_code < H1_CODES:
             raise LinkError(f"h1 code {h1_code!r} is outside 0 to {H1_CODES - 1}")
         threshold = self.h1_thresholds[h1_code]
-        trims = {}
-        for name in LATCHES:
-            code = int(codes[f"off_{name}"])
-            if not OFFSET_MIN <= code <= OFFSET_MAX:
-                raise LinkError(f"off_{name} {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
-            trims[name] = self.latch_offsets[name] + offset_steps(code) * self.offset_step
+        trims = latch_trims_v(codes, self.offset_step, self.latch_offsets)
 
         bits = []
         for index, value in enumerate(inputs):

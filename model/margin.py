@@ -9,12 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from model.link import LATCHES, OFFSET_MAX, OFFSET_MIN
+from model.link import LATCHES, OFFSET_MAX, OFFSET_MIN, offset_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 DELTA_MIN = -64
 DELTA_MAX = 63
-HEADER_KEYS = ("corner", "offset_step_mv", "trimmed", "steps")
+HEADER_KEYS = ("corner", "offset_step_mv", "offset_dac", "trimmed", "steps")
+# DAC steps of an offset code for each offset DAC a log can name. Logs recorded before the DAC
+# became one's complement name the two's-complement DAC, whose steps equal the code.
+DAC_STEPS = {"ones_complement": offset_steps, "twos_complement": int}
+OFFSET_DAC = "ones_complement"
 STEP_LINE = re.compile(r"step (-?\d+) errors (\d+) bits (\d+) saturated (none|[a-z,]+)")
 CSV_HEADER = "threshold_mv,errors,compared_bits"
 
@@ -35,6 +39,7 @@ class Step:
 class ScanLog:
     corner: str
     offset_step_mv: float
+    offset_dac: str
     trimmed: dict
     steps: list
     comments: list
@@ -114,16 +119,21 @@ def shift_codes(codes, delta):
     return shifted, tuple(saturated)
 
 
-def reached_shift(trimmed, delta):
-    """Shift of the latch that moved least at this delta, in codes with the delta's sign."""
+def reached_shift(trimmed, delta, offset_dac):
+    """Shift of the latch that moved least at this delta, in DAC steps with the delta's sign.
+
+    On the one's-complement DAC codes -1 and 0 sink the same current, so a code that crosses
+    between them moves one step less than the delta.
+    """
+    steps = DAC_STEPS[offset_dac]
     shifted, _ = shift_codes(trimmed, delta)
-    moves = [shifted[name] - int(trimmed[name]) for name in LATCHES]
+    moves = [steps(shifted[name]) - steps(int(trimmed[name])) for name in LATCHES]
     return min(moves, key=abs)
 
 
-def threshold_mv(trimmed, delta, offset_step_mv):
+def threshold_mv(log, delta):
     """Threshold shift of a step; a higher code favours a 1, so it lowers the threshold."""
-    return -reached_shift(trimmed, delta) * offset_step_mv
+    return -reached_shift(log.trimmed, delta, log.offset_dac) * log.offset_step_mv
 
 
 def sequence_edges(cursors, main, bits, h1_threshold, trims, ctle_offset=0.0):
@@ -179,6 +189,7 @@ def write_log(path, corner, offset_step_mv, trimmed, steps, generator):
     lines = [f"# margin scan log written by {generator}",
              f"# corner: {corner}",
              f"# offset_step_mv: {offset_step_mv:.4g}",
+             f"# offset_dac: {OFFSET_DAC}",
              "# trimmed: " + " ".join(f"{name} {int(trimmed[name])}" for name in LATCHES),
              f"# steps: {len(steps)}"]
     for step in steps:
@@ -202,6 +213,10 @@ def _header_value(key, text, where):
         if not value > 0 or value != value or value == float("inf"):
             raise MarginError(f"{where}: offset step {text!r} must be positive")
         return value
+    if key == "offset_dac":
+        if text not in DAC_STEPS:
+            raise MarginError(f"{where}: offset DAC {text!r} is not one of {', '.join(DAC_STEPS)}")
+        return text
     if key == "steps":
         if not re.fullmatch(r"\d+", text) or int(text) < 1:
             raise MarginError(f"{where}: step count {text!r} is not a positive integer")
@@ -268,7 +283,8 @@ def read_log(path):
         if step.saturated != expected:
             raise MarginError(f"{path}: step {step.delta} lists saturated "
                               f"{list(step.saturated)}, the trimmed codes give {list(expected)}")
-    return ScanLog(header["corner"], header["offset_step_mv"], header["trimmed"], steps, comments)
+    return ScanLog(header["corner"], header["offset_step_mv"], header["offset_dac"], header["trimmed"],
+                   steps, comments)
 
 
 def reduce(log):
@@ -284,7 +300,7 @@ def reduce(log):
     centre = deltas.index(0)
 
     def threshold(step):
-        return threshold_mv(log.trimmed, step.delta, log.offset_step_mv)
+        return threshold_mv(log, step.delta)
 
     if ordered[centre].errors:
         return Margin(0.0, 0.0, True, True, threshold(ordered[centre]),
@@ -313,7 +329,7 @@ def write_csv(path, log, generator):
     """Scan points for the bathtub plot, by threshold shift."""
     # The logic's count can exceed the compared bits, because a word out of lock counts 32 and a
     # failed density window another 32, so a rate is capped at one error a bit.
-    rows = sorted(((threshold_mv(log.trimmed, step.delta, log.offset_step_mv),
+    rows = sorted(((threshold_mv(log, step.delta),
                     min(step.errors, step.bits), step.bits) for step in log.steps))
     lines = [f"# {generator}", CSV_HEADER]
     lines += [f"{threshold:.3f},{errors},{bits}" for threshold, errors, bits in rows]
@@ -332,7 +348,7 @@ def main(argv=None):
     except MarginError as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1
-    print(f"margin: {log.corner}, {len(log.steps)} steps of {log.offset_step_mv:g} mV a code: "
+    print(f"margin: {log.corner}, {len(log.steps)} steps of {log.offset_step_mv:g} mV a DAC step: "
           f"{margin.describe()}")
     if args.csv:
         write_csv(args.csv, log, f"python3 -m model.margin {args.log} --csv {args.csv} "

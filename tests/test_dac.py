@@ -678,3 +678,54 @@ def test_deck_takes_the_options_given():
     assert f".option {dac.QUICK_OPTIONS}" in quick.splitlines()
     assert f".option {dac.FLOORS}" in bench.splitlines()
     assert "method=gear" in dac.QUICK_OPTIONS.split() and "klu" not in dac.QUICK_OPTIONS.split()
+
+
+# offset figures of the one's-complement DAC
+
+NEAR = {-2: 3.0e-3, -1: 1.8e-3, 0: 1.7e-3, 1: 0.6e-3, 2: -0.6e-3}
+
+
+def test_near_zero_figures_known_answer():
+    found = dac.near_zero_figures(NEAR, 0.5e-3)
+    expected = {"offset_code_m2_mv": 2.5, "offset_code_m1_mv": 1.3, "offset_code_0_mv": 1.2,
+                "offset_code_p1_mv": 0.1, "offset_code_p2_mv": -1.1,
+                "offset_step_near_zero_min_mv": 1.1, "offset_step_zero_mv": 0.1}
+    assert found == pytest.approx(expected)
+
+
+def test_near_zero_smallest_step_in_both_orders_and_never_the_zero_step():
+    low_below = {**NEAR, -2: 2.4e-3}
+    assert dac.near_zero_figures(low_below, 0.0)["offset_step_near_zero_min_mv"] == pytest.approx(0.6)
+    low_above = {**NEAR, 2: 0.3e-3}
+    assert dac.near_zero_figures(low_above, 0.0)["offset_step_near_zero_min_mv"] == pytest.approx(0.3)
+    # a large step between -1 and 0, as the two's-complement DAC gave, shows only as the zero step
+    jump = {**NEAR, -1: 9.0e-3, -2: 10.2e-3}
+    found = dac.near_zero_figures(jump, 0.0)
+    assert found["offset_step_zero_mv"] == pytest.approx(7.3)
+    assert found["offset_step_near_zero_min_mv"] == pytest.approx(1.1)
+
+
+def test_near_zero_figures_leave_out_what_is_missing():
+    found = dac.near_zero_figures({**NEAR, -1: None}, 0.0)
+    assert "offset_code_m1_mv" not in found and "offset_step_zero_mv" not in found
+    assert "offset_step_near_zero_min_mv" not in found
+    assert found["offset_code_p2_mv"] == pytest.approx(-0.6)
+    assert dac.near_zero_figures(NEAR, None) == {}
+
+
+def test_offset_step_spans_62_dac_steps():
+    assert dac.OFFSET_SPAN_STEPS == 62
+    centres = {config.name: 0.0 for config in dac.configs()}
+    centres.update({"offset_min": 31 * 1.2e-3, "offset_max": -31 * 1.2e-3})
+    centres.update({name: -dac.offset_steps(code) * 1.2e-3 for code, name in dac.NEAR_ZERO.items()})
+    centres.update({f"h1_{code}": code * 4e-3 for code in range(dac.H1_TOP + 1)})
+    results = {name: (value, 0.4e-3) for name, value in centres.items()}
+    record = (np.array([-0.05, 0.05]), np.array([0, 1]), np.array([-0.3, 0.3]))
+    records = {name: [record] for name in centres}
+    figures = dac.figures_from(results, records)
+    assert figures["offset_step_mv"] == pytest.approx(1.2)
+    assert figures["offset_min_mv"] == pytest.approx(37.2) and figures["offset_max_mv"] == pytest.approx(-37.2)
+    assert figures["offset_code_m2_mv"] == pytest.approx(1.2)
+    assert figures["offset_step_zero_mv"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["offset_step_near_zero_min_mv"] == pytest.approx(1.2)
+    assert not set(dac.REQUIRED) - set(figures) - {"latch_clock_vppd"}

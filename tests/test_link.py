@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.link import (SYNTHETIC_TT, Host, Lane, LinkError, join_halves, raw_code, signed_code,
-                        split_halves)
+from model.link import (SYNTHETIC_TT, Host, Lane, LinkError, join_halves, latch_trims_v, raw_code,
+                        signed_code, split_halves)
 from sim.stimulus import prbs
 
 ZERO_CODES = {"off_ep": 0, "off_en": 0, "off_op": 0, "off_on": 0, "h1": 0}
@@ -90,6 +90,28 @@ def test_offset_code_sign_favours_one():
     assert (even, odd) == (0xFF, 0xFF)
     even, odd = lane.step(dict(forced, off_ep=6), host, cal=True)
     assert even == 0x00
+
+
+def test_negative_codes_are_ones_complement():
+    # ep at +2.0 mV trips between -2 (one step, 1.45 mV, down) and -3 (two steps)
+    lane = Lane([0.267], 0, thresholds(), STEP, latch_offsets_v={"ep": 0.002})
+    host = Host("idle")
+    forced = {"off_ep": 0, "off_en": 0, "off_op": 31, "off_on": 31, "h1": 0}
+    decisions = {}
+    for code in (-1, -2, -3):
+        even, _ = lane.step(dict(forced, off_ep=code), host, cal=True)
+        decisions[code] = even
+    assert decisions == {-1: 0xFF, -2: 0xFF, -3: 0x00}
+
+
+def test_latch_trims_known_answers():
+    codes = {"off_ep": -32, "off_en": -1, "off_op": 0, "off_on": 31}
+    trims = latch_trims_v(codes, 0.001, {"en": 0.0005})
+    assert trims == pytest.approx({"ep": -0.031, "en": 0.0005, "op": 0.0, "on": 0.031})
+    with pytest.raises(LinkError, match="off_en"):
+        latch_trims_v(dict(codes, off_en=-33), 0.001)
+    with pytest.raises(LinkError, match="off_op"):
+        latch_trims_v(dict(codes, off_op=1.5), 0.001)
 
 
 def test_cal_removes_ctle_offset_and_leaves_the_leak():

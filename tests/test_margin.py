@@ -24,8 +24,9 @@ def reduced(tmp_path, steps, trimmed=ZERO):
     return margin.reduce(margin.read_log(written(tmp_path, steps, trimmed)))
 
 
-# Errors at thresholds of +10 mV and above (deltas -8 and below) and at -7.5 mV and below
-# (deltas 6 and above): the band runs from -5.0 to +7.5 mV.
+# Errors at thresholds of +8.75 mV and above (deltas -8 and below) and at -7.5 mV and below
+# (deltas 6 and above): the band runs from -5.0 to +6.25 mV. Codes -1 and 0 sink the same
+# current, so from code 0 a negative delta moves one DAC step less than its size.
 UNEQUAL = list(range(-10, 11, 2))
 UNEQUAL_ERRORED = (-10, -8, 6, 8, 10)
 
@@ -33,16 +34,16 @@ UNEQUAL_ERRORED = (-10, -8, 6, 8, 10)
 def test_unequal_edges_known_answer(tmp_path):
     result = reduced(tmp_path, steps_for(UNEQUAL, UNEQUAL_ERRORED))
     assert result.open_at_trim and result.upper_edge and result.lower_edge
-    assert result.upper_mv == pytest.approx(7.5)
+    assert result.upper_mv == pytest.approx(6.25)
     assert result.lower_mv == pytest.approx(-5.0)
-    assert result.upper_failing_mv == pytest.approx(10.0)
+    assert result.upper_failing_mv == pytest.approx(8.75)
     assert result.lower_failing_mv == pytest.approx(-7.5)
 
 
 def test_unequal_edges_mirrored(tmp_path):
     mirrored = [-delta for delta in UNEQUAL_ERRORED]
     result = reduced(tmp_path, steps_for(UNEQUAL, mirrored))
-    assert result.upper_mv == pytest.approx(5.0)
+    assert result.upper_mv == pytest.approx(3.75)
     assert result.lower_mv == pytest.approx(-7.5)
 
 
@@ -57,9 +58,9 @@ def test_both_scan_orders_give_the_same_edges(tmp_path):
 def test_all_error_free_is_a_lower_bound(tmp_path):
     result = reduced(tmp_path, steps_for(range(-24, 25, 4)))
     assert not result.upper_edge and not result.lower_edge
-    assert result.upper_mv == pytest.approx(30.0) and result.lower_mv == pytest.approx(-30.0)
-    assert result.bound_mv == pytest.approx(30.0)
-    assert "error-free over +-30.0 mV" in result.describe()
+    assert result.upper_mv == pytest.approx(28.75) and result.lower_mv == pytest.approx(-30.0)
+    assert result.bound_mv == pytest.approx(28.75)
+    assert "error-free over +-28.8 mV" in result.describe()
     assert "lower bound" in result.describe()
 
 
@@ -69,7 +70,7 @@ def test_the_dac_end_is_never_an_edge_or_the_reach(tmp_path):
     result = reduced(tmp_path, steps_for([-40, -20, 0, 20, 30, 40]), trimmed)
     assert not result.upper_edge and not result.lower_edge
     assert result.lower_mv == pytest.approx(-29 * STEP_MV)
-    # op trimmed at -1 reaches 31 codes down
+    # every latch reaches 31 DAC steps down, op from -1 as en from 0
     assert result.upper_mv == pytest.approx(31 * STEP_MV)
     assert result.bound_mv == pytest.approx(29 * STEP_MV)
 
@@ -77,7 +78,7 @@ def test_the_dac_end_is_never_an_edge_or_the_reach(tmp_path):
 def test_error_free_steps_beyond_an_error_band_do_not_widen(tmp_path):
     result = reduced(tmp_path, steps_for(range(-10, 11, 2), errored=(6, -4)))
     assert result.lower_edge and result.lower_mv == pytest.approx(-4 * STEP_MV)
-    assert result.upper_edge and result.upper_mv == pytest.approx(2 * STEP_MV)
+    assert result.upper_edge and result.upper_mv == pytest.approx(1 * STEP_MV)
 
 
 def test_a_step_errored_at_the_trimmed_codes_has_no_band(tmp_path):
@@ -152,8 +153,9 @@ def test_csv_has_the_generator_and_the_threshold_sign(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# made by")
     assert lines[1] == margin.CSV_HEADER
-    # a higher code favours a 1, so delta +4 is the threshold 5 mV down
-    assert lines[2:] == ["-5.000,37,2048", "0.000,0,2048", "5.000,0,2048"]
+    # a higher code favours a 1, so delta +4 is the threshold 5 mV down, and delta -4 takes
+    # code 0 to -4, three DAC steps up
+    assert lines[2:] == ["-5.000,37,2048", "0.000,0,2048", "3.750,0,2048"]
 
 
 def test_scan_deltas_follow_the_logic():
@@ -212,7 +214,8 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_the_logic_bench_stressed_log_in_both_orders(tmp_path):
-    # written by the logic bench's stressed case: errors from delta -26 down and +14 up
+    # written by the logic bench's stressed case on the two's-complement DAC: errors from delta
+    # -26 down and +14 up
     path = CASES / "margin_stressed_model.log"
     result = margin.reduce(margin.read_log(path))
     assert result.upper_edge and result.lower_edge
@@ -231,6 +234,29 @@ def test_csv_caps_errors_at_the_compared_bits(tmp_path):
     log = margin.read_log(written(tmp_path, steps))
     lines = margin.write_csv(tmp_path / "scan.csv", log, "test").read_text().splitlines()
     assert lines[2] == "-2.500,2048,2048"
+
+
+def test_a_delta_across_minus_one_and_zero_moves_no_step(tmp_path):
+    log = margin.read_log(written(tmp_path, steps_for([-2, -1, 0, 1])))
+    assert [margin.threshold_mv(log, delta) for delta in (-2, -1, 0, 1)] == \
+        pytest.approx([STEP_MV, 0.0, 0.0, -STEP_MV])
+    # a latch at -1 moves no step at delta +1, and the band follows the latch that moved least
+    trimmed = {"ep": -1, "en": 5, "op": 5, "on": 5}
+    log = margin.read_log(written(tmp_path, steps_for([0, 1, 2]), trimmed))
+    assert [margin.threshold_mv(log, delta) for delta in (0, 1, 2)] == pytest.approx([0.0, 0.0, -STEP_MV])
+
+
+def test_the_offset_dac_of_a_log_sets_its_steps(tmp_path):
+    path = written(tmp_path, steps_for([-4, 0, 4]))
+    ones = margin.read_log(path)
+    assert ones.offset_dac == "ones_complement"
+    path.write_text(path.read_text().replace("ones_complement", "twos_complement"))
+    twos = margin.read_log(path)
+    assert margin.threshold_mv(ones, -4) == pytest.approx(3 * STEP_MV)
+    assert margin.threshold_mv(twos, -4) == pytest.approx(4 * STEP_MV)
+    path.write_text(path.read_text().replace("twos_complement", "sign_magnitude"))
+    with pytest.raises(MarginError, match="offset DAC"):
+        margin.read_log(path)
 
 
 def test_the_transistor_logs_reduce_to_their_recorded_results():

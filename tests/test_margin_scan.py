@@ -62,8 +62,10 @@ def test_scan_writes_the_log_and_points_and_reduces(tmp_path, monkeypatch, capsy
     assert log.trimmed == {"ep": 1, "en": 0, "op": -1, "on": 2}
     assert log.steps[0].bits == 240
     band = margin.reduce(log)
-    assert band.upper_mv == pytest.approx(20 * 1.14) and band.upper_edge
-    assert band.lower_mv == pytest.approx(-12 * 1.14) and band.lower_edge
+    # Delta -20 moves ep, en and on 19 DAC steps, since crossing from 0 to -1 moves none, and
+    # delta +12 moves op at -1 only 11.
+    assert band.upper_mv == pytest.approx(19 * 1.14) and band.upper_edge
+    assert band.lower_mv == pytest.approx(-11 * 1.14) and band.lower_edge
     lines = (tmp_path / "margin_specified.csv").read_text().splitlines()
     assert lines[0].startswith("# python3 -m benches.scan") and "commit" in lines[0]
     assert lines[1] == margin.CSV_HEADER and len(lines) == 8

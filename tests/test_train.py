@@ -4,6 +4,7 @@ import pytest
 
 from benches import logic
 from tb import rtl
+from model.link import offset_steps
 from tb.train import TrainingError, find_codes
 
 STEP = 1e-3 * logic.DAC["tt"]["offset_step_mv"]
@@ -31,7 +32,7 @@ def test_each_latch_gets_its_own_trim(tmp_path):
     found = find_codes(params(**offsets), str(tmp_path))
     assert found["state"] == "mission"
     for name, offset in offsets.items():
-        assert abs(found[f"off_{name}"] - (-offset / STEP)) <= 1.0, (name, found)
+        assert abs(offset_steps(found[f"off_{name}"]) - (-offset / STEP)) <= 1.0, (name, found)
 
 
 def test_garbled_parameters_raise(tmp_path):

@@ -10,11 +10,11 @@ vsense rbot 0 0
 fref vdd vbn vsense 1
 xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* top h1 code and offset -1, every clock pair carrying current
+* top h1 code and offset +31; no offset code draws on both offset clock pairs
 vhigh high 0 {vdd}
 vdac_p dac_ckp 0 dc 1.0 ac 1
 vdac_n dac_ckn 0 1.0
-xdac dq dq dq dq dac_ckp dac_ckn high high high high high high high high high high high vbn vdd 0 latch_dac
+xdac dq dq dq dq dac_ckp dac_ckn high high high high high 0 high high high high high vbn vdd 0 latch_dac
 vdq dq 0 1.5
 
 * latch for comparison
