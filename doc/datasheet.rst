@@ -99,7 +99,8 @@ Lane (``rx_lane``)
    * - ``off_ep``, ``off_en``, ``off_op``, ``off_on`` [5:0]
      - in
      - offset codes, two's complement, for the even +h1, even -h1, odd +h1 and odd -h1 latches;
-       a higher code favours a 1
+       a higher code favours a 1. ``latch_dac`` decodes them to one's complement, so codes −1
+       and 0 give the same threshold and the reach is ±31 steps
    * - ``h1`` [4:0]
      - in
      - h1 code, common to the four latches
@@ -523,11 +524,12 @@ Every unmet row and every part not yet built is listed in ``signoff/pending`` wi
      - Best figure and state
    * - ``offset_residual``
      - at most 10 mV in every mismatch sample
-     - 13.29 mV at ss (sample 7), 3 of 120 samples over 10 mV (2 at ss, 1 at ss_lowr), none at tt or ff. Two recorded attempts (``doc/failures/offset.rst``). The offset DAC steps its
-       threshold by up to 17 mV between codes 0 and -1, where the sign cell and all five
-       magnitude cells turn on together, and at ss the latch remembers its last decision by up
+     - 13.29 mV at ss (sample 7), 3 of 120 samples over 10 mV (2 at ss, 1 at ss_lowr), none at tt or ff. Two recorded attempts (``doc/failures/offset.rst``). In those runs the offset DAC
+       stepped its threshold by up to 17 mV between codes 0 and -1, where the sign cell and
+       all five magnitude cells turned on together, and at ss the latch remembers its last decision by up
        to 3.7 mV. A one's-complement ``latch_dac``, whose current follows the code's magnitude,
-       is the third attempt and is not made yet.
+       is the third attempt. It is in the cell since commit 06e323c, and the offset bench has
+       not been run on it yet.
    * - Latch output time constant (plan target, not a row)
      - 50 ps at ss_lowr
      - 61.5 ps for the speculative latch and 64.9 ps for the retiming latch, after three

@@ -61,7 +61,7 @@ Port                                    Dir    Description
 ``clk200``                              in     data clock from the lane
 ``d_even[7:0]``, ``d_odd[7:0]``         in     decisions from the lane, bit 0 earliest
 ``off_ep``, ``off_en``, ``off_op``,     out    offset codes, two's complement, a higher code
-``off_on`` [5:0]                               favours a 1
+``off_on`` [5:0]                               favours a 1 (the DAC counts −1 and 0 alike)
 ``h1[4:0]``                             out    h1 code, 0 outside the search and mission
 ``cal``, ``calb``                       out    CTLE short and its complement, each from its
                                                own flop
@@ -174,7 +174,9 @@ Margin scan
 
 ``rx_margin_scan`` runs in mission when the MARGIN enable bit is set. It moves all four offset
 codes together by a signed delta from their trimmed values, clamped at −32 and +31, and it steps
-the delta from the first to the last value at the stride, never past the last. Each step restarts
+the delta from the first to the last value at the stride, never past the last. Because the offset
+DAC is one's complement, a delta that takes a code across −1 and 0 moves that latch one DAC step
+less, and the host's reduction counts DAC steps (Margin scan document, section Threshold and sign). Each step restarts
 the checker, waits 9 words, and counts errors over the next 64 words (2048 bits). On the last
 counted word it holds the step's delta, its error count, the checker's lock and the latches whose
 code was clamped, puts the trimmed codes back on the lane and raises ``ready``. The host reads STEP and

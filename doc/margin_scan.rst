@@ -8,7 +8,7 @@ step and writes it to a log. ``model/margin.py`` reduces the log to the error-fr
 trimmed threshold. The same log comes from the logic bench on the model and from ``make scan`` on
 the transistor lane.
 
-The offset DAC reaches about ±35 mV at tt (1.09 to 1.14 mV a code, clocked), while the half eye
+The offset DAC reaches about ±35 mV at tt (31 steps of 1.09 to 1.14 mV either way, clocked), while the half eye
 at the specified channel and swing is about 200 mV. At the specified swing the scan therefore
 finds no edge, and it reports a lower bound instead. The model's statistical eye
 and its bathtub (Model document) give the margin itself. To show that the scan finds real edges,
@@ -36,11 +36,14 @@ never reads as error-free (design review, R7).
 Threshold and sign
 ------------------
 
-A higher offset code favours a 1, so a delta of +d codes lowers the threshold by d times the
-offset step. The reduction and the CSV give every step as a threshold shift in mV from the trimmed
+A higher offset code favours a 1, so a delta of +d codes lowers the threshold by d DAC steps
+times the offset step. The offset DAC is one's complement (Latch DAC document, section Operation),
+so a code c ≥ 0 is c steps, a code c < 0 is c + 1 steps, and codes −1 and 0 give the same
+threshold. A delta that takes a code across them moves it one step less than its size, and at
+delta −1 a latch trimmed to 0 does not move at all. The reduction and the CSV give every step as a threshold shift in mV from the trimmed
 threshold, through the clocked offset step at the corner. When a latch's code was held at an end,
 the step counts at the shift of the latch that moved least, so a clamped code never widens the
-band. For example, with ep trimmed at +2 and a step of 1.14 mV, delta +30 moves ep by 29 codes only
+band. For example, with ep trimmed at +2 and a step of 1.14 mV, delta +30 moves ep by 29 steps only
 and the step stands at −33.1 mV, not −34.2 mV.
 
 Log
@@ -53,13 +56,18 @@ lines. The first comment line names the command and commit that wrote the log.
 Line                                            Meaning
 ==============================================  ==================================================
 ``# corner: tt``                                corner of the lane
-``# offset_step_mv: 1.14``                      clocked offset step, mV a code
+``# offset_step_mv: 1.14``                      clocked offset step, mV a DAC step
+``# offset_dac: ones_complement``               how codes map to DAC steps (below)
 ``# trimmed: ep 0 en 1 op -1 on 0``             trimmed codes on the lane before the scan
 ``# steps: 21``                                 number of step lines that follow
 ``step -40 errors 0 bits 2048 saturated ep``    one step in the order run: delta, errors, compared
                                                 bits, and the latches held at a code end (``none``
                                                 if none)
 ==============================================  ==================================================
+
+Logs of scans on the two's-complement DAC, before commit 06e323c, say ``twos_complement``, and
+each of their codes is as many steps as its value. The three logs kept in ``tests/cases`` are of
+that kind.
 
 ``read_log`` refuses a missing file, a missing or repeated header line, a step line in any other
 form, a delta outside −64 to +63, a step with no compared bits, a delta given twice, a saturated
@@ -107,7 +115,9 @@ margin_scan_abort      tt pulse, 800 mVppd    enable cleared after step 4   code
 =====================  =====================  ============================  ==========================
 
 In ``margin_scan_tt`` the steps at +32 and beyond hold every code at +31, and those at −36 and
-−40 hold them at −32, so the reach is 31 codes down (−35.3 mV) and 32 codes up (+36.5 mV). The
+−40 hold them at −32, so the reach is 31 codes down (−35.3 mV) and 32 codes up (+36.5 mV). These
+scans ran on the two's-complement DAC. On the one's-complement DAC a latch trimmed to 0 reaches 31
+steps either way, and the logic bench has not been run on it yet. The
 CTLE offset of the stressed case is not trimmed by the short, so it moves the band up by about its
 own size and makes the two edges unequal. Its last error-free steps lie 2.5 and 3.0 mV inside the
 noise-free edges, which is what 1 mV of noise over 2048 bits pulls in. The stressed log is kept as

@@ -164,3 +164,15 @@ within 2 ps of its start at ss and −40 C. With Gear alone it stopped the same 
 ss on the extracted core, on a code source's branch. The deck now uses Gear with the lane's
 tolerance floors (``abstol=1e-10 vntol=1e-5 chgtol=1e-15``), as ``sim/decks.py`` does, and runs
 at every corner and crossing.
+
+Offset decode more than doubled the clocked deck's CPU time
+-----------------------------------------------------------
+
+The one's-complement decode (six inverters and ten NOR2 gates a DAC, with a second switch on
+every offset cell) takes each ``latch_dac`` from 34 to 89 instances. A dac deck holds five DACs,
+so one clocked deck of the bench (the eight DAC-on settings of the first pass, tt, extracted
+core) went from 90.7 to 206.1 CPU-seconds at the same 22,600 time points, and the whole bench at
+tt took 2790 CPU-seconds. Every bench that holds DACs (lane, model, offset, scan) pays in
+proportion. Not fixed. A decode with fewer devices (a transmission gate and a pull-down for each
+output instead of a NOR2) would take off about a fifth of the added instances, and fewer DACs in
+the dac bench's deck (the odd core's two hold code 0) would take off more.

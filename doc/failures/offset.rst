@@ -33,7 +33,9 @@ second, every multi-cell device of the leaf cells got ``mult=N`` beside ``m=N``,
 mismatch averages over the cells as it would over the drawn devices. The 120 samples then gave a
 worst residual of 13.29 mV (ss sample 7), with 2 samples over 10 mV at ss and 1 at ss_lowr, and
 none at tt or ff (Offset bench document, section Results). The one's-complement DAC above is the
-third attempt, not made yet, so the row stays in ``signoff/pending``.
+third attempt. It is in ``latch_dac`` since commit 06e323c (Latch DAC document, section
+Operation), and the ``dac`` bench at tt on the extracted core gives codes −1 and 0 the same
+threshold. The offset bench has not been run on it yet, so the row stays in ``signoff/pending``.
 
 CTLE offset is larger than the trim range
 -----------------------------------------

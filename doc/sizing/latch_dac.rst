@@ -39,13 +39,36 @@ the latch while it holds (review finding R2).
 There are three summing nodes:
 
 * ``sh`` collects the h1 bits and feeds ``hp``.
-* ``sp`` collects offset bits 0 to 4 and feeds ``qn``, which favours a 1.
-* ``sn`` collects the sign bit, worth 32 steps, and feeds ``qp``.
+* ``sp`` feeds ``qn``, which favours a 1.
+* ``sn`` feeds ``qp``, which favours a 0.
 
-Two's complement then needs no decoder. Code −1, for example, sinks 32 steps from ``qp`` and 31
-from ``qn``, one step net toward a 0. The price is that codes just below zero draw up to 63 steps
-of current, which lowers the output common mode by about 0.13 V (491 uA on 515 Ohm, split between
-the outputs) at code −1. The clocked steps either side of code 0 are checked below.
+The offset DAC is one's complement. Offset bit k has 2^k step cells, and each cell has one switch
+to ``sp`` and one to ``sn``. A small static decode on ``vdd`` (an inverter on each code bit and two
+NOR2 gates a bit) turns the group on toward ``sp`` when ``off_5`` is low and bit k is set, and
+toward ``sn`` when ``off_5`` is high and bit k is clear. The two's-complement code c from the logic
+then gives c steps toward a 1 for c ≥ 0 and −c − 1 steps toward a 0 for c < 0:
+
+====  ================  ===========  ===========  =====
+Code  ``off_5..off_0``  Cells on sp  Cells on sn  Steps
+====  ================  ===========  ===========  =====
++31   011111            31           0            +31
++2    000010            2            0            +2
++1    000001            1            0            +1
+0     000000            0            0            0
+−1    111111            0            0            0
+−2    111110            0            1            −1
+−32   100000            0            31           −31
+====  ================  ===========  ===========  =====
+
+Codes 0 and −1 both sink nothing, so their step is zero by design, and the range is ±31 steps.
+The summed current follows the magnitude and never exceeds 31 steps, and ``sp`` and ``sn`` carry
+the same switch load (31 switches each). The logic is unchanged, since the threshold still never
+rises with the code.
+
+Before commit 06e323c the DAC was two's complement without a decode: bits 0 to 4 sank from
+``sp`` alone and a 32-cell sign group from ``sn``. Code −1 then sank 63 steps (491 uA at tt, a
+0.13 V drop of the output common mode), and under mismatch the two large groups made the
+threshold jump by up to 17 mV between codes 0 and −1 (``doc/failures/offset.rst``).
 
 The h1 clock pair is 24 um wide and its drain hangs on ``hp`` alone. A copy of the pair hangs on
 ``hn`` so both outputs get the same clock feedthrough and junction load. The two offset pairs are
@@ -82,11 +105,24 @@ xh0t..xh4t         nfet_01v8         2.75/0.5    h1 step, 24 uA at tt, m = 1 to 
 xh0s..xh4s         nfet_01v8         0.84/0.15   switch, 0.05 V drop at full scale
 xhcp, xhcn         nfet_01v8_lvt     24/0.15     up to 890 uA at ff, 99 % switched at 0.6 Vppd
 xhbp, xhbn         nfet_01v8_lvt     24/0.15     replica of xhcp/xhcn on ``hn``, bleed only
-xo0t..xo4t, xo5t   nfet_01v8         1/0.5       offset step, 7.8 uA at tt, m = 1 to 32
-xo0s..xo5s         nfet_01v8         0.42/0.15   switch
+xo0t..xo4t         nfet_01v8         1/0.5       offset step, 7.8 uA at tt, m = 1 to 16
+xo0p..xo4p         nfet_01v8         0.42/0.15   switch to ``sp``, as before the decode
+xo0n..xo4n         nfet_01v8         0.42/0.15   switch to ``sn``, same load as on ``sp``
+xsip, xi0p..xi4p   pfet_01v8         0.84/0.15   decode inverters, p twice n
+xsin, xi0n..xi4n   nfet_01v8         0.42/0.15   minimum
+xp0a..xn4b         pfet_01v8         0.84/0.15   NOR2 series pairs, as wide as the inverter's
+xp0c..xn4d         nfet_01v8         0.42/0.15   minimum
 xpcp..xncn         nfet_01v8_lvt     8/0.15      up to 320 uA at ff
 xsh_bleed..        nfet_01v8         0.42/1      2.7 uA at tt on sh, sb, sp and sn
 =================  ================  ==========  ================================================
+
+The decode is left at the minimum size, because the codes are static between votes.
+``benches/sizing/dac_decode.sp`` steps ``off_5`` through 200 Ohm with 60 ps edges, as the dac
+bench drives its codes, with the magnitude bits clear (code 0 to −32 and back). ``gn4``, the
+slowest decode output with 16 switch gates on it, follows within 0.25 ns at tt and 0.33 ns at ss
+and ss_lowr (rising, 0.17 to 0.28 ns falling), and the offset current reaches 90 % of its value
+at 2.9 ns within 0.36 ns at every corner. The dac bench gives a code two clock cycles (1.25 ns)
+before its first counted decision.
 
 Currents and headroom
 ---------------------
@@ -114,9 +150,12 @@ h1 pair margin, 0.6 Vppd (mV)  655      642      648      649
 h1 current in hold (uA)        1.3      3.8      0.2      6.6
 Offset step (uA)               7.8      5.7      10.4     7.6
 Offset +31 (uA)                233      169      314      224
-Offset −32 (uA)                −241     −174     −324     −231
+Offset −32, 31 steps (uA)      −233     −169     −314     −224
 Offset tail VDS (V)            0.38     0.35     0.42     0.32
 =============================  =======  =======  =======  =======
+
+The offset rows were run again on the one's-complement cell of commit 06e323c. Code −32 is now
+31 steps, so the two ends are equal and opposite. Before, it drew 32 steps (−241 uA at tt).
 
 The full scale is 29.5 to 30.4 steps instead of 31, because the tails lose a little current as the
 summing node drops at high codes. Every step cell of a bit sees the same drain node, so this
@@ -151,7 +190,9 @@ odd pair clocks a second core with its two DACs and the clock ``cml2cmos``, with
 The measured latch is the even +h1 latch, its input is driven through 50 Ohm per side at
 1.375 V, and its mux input is selected. The odd core sits at a static 0. Thresholds are found
 from clocked decisions, each one following a reset 40 mV below the window's centre, and are
-given relative to the same latch with its DAC tails off.
+given relative to the same latch with its DAC tails off. The table below is from the schematic
+with the two's-complement DAC, before commit 06e323c. Its offset step spans 63 steps, and its
+smallest step at code 0 is the smaller of −1 to 0 and 0 to +1.
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss       ff       ss_lowr
@@ -178,14 +219,57 @@ The search stops at a 0.4 mV bracket, so 0.0 at code 0 means below that. The hel
 smallest differential read 20 ps before the clock leaves hold, over decisions at least 10 mV from
 the threshold. At ss the top code takes 50 to 75 mV off it, and more than 250 mV is left. The h1
 curve is not uniform: the steps grow toward the top as the sample pair runs out of linear range
-and the DAC current nears the latch tail. The smallest offset step either side of code 0 (codes −1 to 0 and 0 to +1) shows that the
-sign change, where the summed current jumps from 0 to 63 steps, keeps the threshold falling.
+and the DAC current nears the latch tail. On the two's-complement DAC the smallest step either
+side of code 0 showed that the sign change, where the summed current jumped from 0 to 63 steps,
+kept the threshold falling.
 With the 0.6 Vppd bench clock used before, the same cell gave 156.0, 159.9, 152.3 and
 170.5 mV at the top code and offset steps of 1.32 to 1.55 mV. The faster, larger clock from
 ``ck_buf`` cuts the DAC off sooner, most of all at ff (``doc/failures/dac.rst``).
 
-The bench runs two ngspice jobs at a time by default (``--jobs``), so a corner takes about 10
-minutes of wall time.
+The bench runs two ngspice jobs at a time by default (``--jobs``), so a corner took about 10
+minutes of wall time on the schematic.
+
+The one's-complement DAC was measured at tt with ``signoff sim signoff/rx.toml dac --corner tt``
+at commit 06e323c, on the extracted DFE core with the schematic ``latch_dac``, ``cml_latch``,
+``bias``, ``ck_buf`` and ``cml2cmos``. The bench now also measures codes −2, −1, +1 and +2 (code 0
+is h1 code 0), takes the offset step over the 62 steps between the ends, and reports the
+smallest step from −2 to −1, 0 to +1 and +1 to +2 apart from the step from −1 to 0, which is zero
+by design.
+
+==========================================  ===========  ====================================
+Figure                                      tt           Bench figure
+==========================================  ===========  ====================================
+Offset −32, 31 steps toward a 0 (mV)        37.78        ``offset_min_mv``
+Offset −2 (mV)                              1.14         ``offset_code_m2_mv``
+Offset −1 (mV)                              −0.38        ``offset_code_m1_mv``
+Offset 0 (mV)                               −0.38        ``offset_code_0_mv``
+Offset +1 (mV)                              −1.41        ``offset_code_p1_mv``
+Offset +2 (mV)                              −2.55        ``offset_code_p2_mv``
+Offset +31 (mV)                             −38.42       ``offset_max_mv``
+Offset step over 62 steps (mV)              1.229        ``offset_step_mv``
+Smallest single step near zero (mV)         1.03         ``offset_step_near_zero_min_mv``
+Step from −1 to 0 (mV)                      0.00         ``offset_step_zero_mv``
+h1 at code 31 (mV)                          149.71       ``h1_top_mv``
+h1 at code 0 (mV)                           0.38         ``h1_zero_mv``
+Codes with both decisions, non-rising       32, 0        ``h1_codes``, ``h1_nonmonotonic``
+Smallest and largest h1 step (mV)           2.82, 9.15   ``h1_step_min_mv``, ``h1_step_max_mv``
+Held swing at code 31, 1 and 0 (mV)         355, 374     ``held_one_mv``, ``held_zero_mv``
+Held swing, DAC off (mV)                    377          ``held_off_mv``
+Memory added by the DAC (mV)                1.41         ``dac_memory_mv``
+Latch clock, least (Vppd)                   0.97         ``latch_clock_vppd``
+CPU time (s)                                2790         ``/usr/bin/time -v``, user
+==========================================  ===========  ====================================
+
+Codes −1 and 0 gave the same threshold, because the DAC draws the same current at both. The
+single steps near zero are 1.52, 1.03 and 1.14 mV, each within 0.4 mV (the half brackets of its
+two thresholds) of the 1.23 mV mean. The h1 figures equal those of the two's-complement cell on the
+extracted core (149.7 and 0.4 mV at tt in the README results, from the run of commit 0092bfa),
+whose offset step was 1.22 mV over 63 steps. The run took 27.3 minutes of wall time with two
+ngspice jobs on a shared machine. The decode more than doubles the CPU time of every deck that
+holds DACs, because it adds 55 instances to the 34 of each DAC and the lane and the dac bench
+hold four or five DACs. One clocked deck of the bench (the eight DAC-on settings of the first
+pass, at tt on the extracted core) took 90.7 CPU-seconds with the two's-complement cell and
+206.1 with the decode, at the same 22,600 time points (``doc/failures/dac.rst``).
 
 Thresholds for other benches
 ----------------------------
@@ -210,17 +294,20 @@ offset. In the lane it acts like a small post-cursor two bits back. Through ``ck
 threshold also moves with how far below it the previous input was, by tens of millivolts at the
 top code (``doc/failures/dac.rst``, reset level), which is why the bench fixes that distance.
 
-``benches/sizing/dac_clock_load.sp`` gives the clock input capacitance of one DAC at the top
-codes, from an AC run at 1.6 GHz, beside one latch.
+``benches/sizing/dac_clock_load.sp`` gives the clock input capacitance of one DAC at h1 code 31
+and offset code +31, from an AC run at 1.6 GHz, beside one latch. No offset code draws on both
+offset clock pairs any more. With the two's-complement DAC at code −1, where both did, the DAC
+gave 55.8, 54.8, 57.6 and 55.1 fF at the crossing and 42.4, 43.6, 41.5 and 43.7 fF while
+tracking.
 
 =========================  =======  =======  =======  =======
 Figure (fF on ``ckp``)     tt       ss       ff       ss_lowr
 =========================  =======  =======  =======  =======
-DAC at the clock crossing  55.8     54.8     57.6     55.1
-DAC while tracking         42.4     43.6     41.5     43.7
+DAC at the clock crossing  56.2     55.2     57.9     55.5
+DAC while tracking         45.4     46.3     44.2     46.4
 Latch at the crossing      33.1     32.4     34.4     32.9
 Latch while tracking       21.4     24.2     19.8     26.2
 =========================  =======  =======  =======  =======
 
-The h1 current at a code k is k steps (24 uA each at tt), and the offset current is the sum of
-the set bits. At mid-scale h1 and a small positive offset a DAC draws about 0.4 mA at tt.
+The h1 current at a code k is k steps (24 uA each at tt), and the offset current at a code c is
+c steps for c ≥ 0 and −c − 1 steps for c < 0. At mid-scale h1 and a small positive offset a DAC draws about 0.4 mA at tt.

@@ -98,8 +98,10 @@ step) is error-free over ±32.8 mV, the reach of the offset DAC, and a stressed 
 finds edges at +13.1 and −19.7 mV (`doc/margin_scan.rst`).
 
 `offset_residual` is not met: 3 of the 120 samples end over 10 mV, at ss and ss_lowr, the worst
-at 13.3 mV, after two recorded attempts (`doc/failures/offset.rst`). The offset DAC jumps by up
-to 17 mV between codes 0 and −1, and the latch remembers its last decision by up to 3.7 mV at ss.
+at 13.3 mV, after two recorded attempts (`doc/failures/offset.rst`). In those runs the offset DAC
+jumped by up to 17 mV between codes 0 and −1, and the latch remembers its last decision by up to
+3.7 mV at ss. The DAC is now one's complement, so codes 0 and −1 both sink no current, and the
+offset bench has not been run on it yet.
 The `ck1600` duty cycle and the bias replica's input pair, which missed at the crossed corners,
 are mended (`doc/crossed_corners.rst`).
 
@@ -159,7 +161,7 @@ for the alignment latch and the block benches.
 | `cal_short` | transmission gate across the CTLE outputs, at most 50 Ohm |
 | `cml_latch` | CML latch, used as speculative, retiming and alignment latch |
 | `cml_mux` | symmetric source-coupled 2:1 mux with a level-shifted select |
-| `latch_dac` | clocked current DAC, 6-bit signed offset on `qp qn`, 5-bit h1 on `hp hn` |
+| `latch_dac` | clocked current DAC, 6-bit one's-complement offset (±31 steps) on `qp qn`, 5-bit h1 on `hp hn` |
 | `dfe_core` | one half: two speculative latches, mux, retiming latch, written flat and drawn |
 | `ck_buf` | clock termination, receiver and two AC-coupled latch clock drivers |
 | `cml2cmos` | CML to CMOS converter for both data halves and the clock |
