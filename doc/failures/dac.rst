@@ -173,6 +173,7 @@ every offset cell) takes each ``latch_dac`` from 34 to 89 instances. A dac deck 
 so one clocked deck of the bench (the eight DAC-on settings of the first pass, tt, extracted
 core) went from 90.7 to 206.1 CPU-seconds at the same 22,600 time points, and the whole bench at
 tt took 2790 CPU-seconds. Every bench that holds DACs (lane, model, offset, scan) pays in
-proportion. Not fixed. A decode with fewer devices (a transmission gate and a pull-down for each
+proportion: the model bench's clocked DAC ends at tt took 198 CPU-seconds, against 104 to 108 on
+the two's-complement cell (Lane cost document, section CPU time of the model stage). Not fixed. A decode with fewer devices (a transmission gate and a pull-down for each
 output instead of a NOR2) would take off about a fifth of the added instances, and fewer DACs in
 the dac bench's deck (the odd core's two hold code 0) would take off more.

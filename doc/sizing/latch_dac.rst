@@ -271,6 +271,11 @@ hold four or five DACs. One clocked deck of the bench (the eight DAC-on settings
 pass, at tt on the extracted core) took 90.7 CPU-seconds with the two's-complement cell and
 206.1 with the decode, at the same 22,600 time points (``doc/failures/dac.rst``).
 
+Training on the model with the new mapping ran as ``signoff sim signoff/rx.toml model --corner
+tt`` at commit 9a9511a (extracted core). Its clocked ends gave an offset step of 1.2185 mV over 62
+steps, and the logic in Icarus trained to offset codes 0, 0, −1 and −1 (ep, en, op, on) and h1
+code 15 with no flag. The model eye was 391.4 mV and the margin at 1e-12 193.7 mV.
+
 Thresholds for other benches
 ----------------------------
 
