@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model.link import offset_steps
+from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.decks import FLOORS
 from sim.corners import CORNERS, CornerError, header
@@ -108,11 +108,8 @@ class Config:
         self.input_offset = input_offset
 
     def bits(self):
-        """Code pin levels as 0/1, two's complement offset with off_5 as the sign.
-
-        The cell decodes the pins to one's complement steps (see offset_steps).
-        """
-        word = self.offset & (2 ** OFFSET_BITS - 1)
+        """Code pin levels as 0/1: the offset as sign and magnitude pins (offset_pins), h1 binary."""
+        word = offset_pins(self.offset)
         levels = {f"off_{k}": (word >> k) & 1 for k in range(OFFSET_BITS)}
         levels.update({f"h1_{k}": (self.h1 >> k) & 1 for k in range(H1_BITS)})
         return levels

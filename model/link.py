@@ -70,6 +70,21 @@ def raw_code(code):
     return code & 0x3F
 
 
+def offset_pins(code):
+    """The 6-bit word on a DAC's offset pins for a code: the sign on bit 5, and on bits 0 to 4 the
+    magnitude cells to turn on, which for a negative code are its bits inverted."""
+    raw = raw_code(code)
+    return raw ^ 0x1F if raw & 0x20 else raw
+
+
+def pin_code(raw):
+    """The offset code that a word on a DAC's offset pins stands for; offset_pins inverted."""
+    raw = int(raw)
+    if not 0 <= raw < 64:
+        raise LinkError(f"offset pins {raw!r} are not a 6-bit value")
+    return signed_code(raw ^ 0x1F if raw & 0x20 else raw)
+
+
 def split_halves(bits):
     """16 decisions in serial order to (d_even, d_odd); the odd half carries the earlier bit."""
     d_even = 0

@@ -248,10 +248,16 @@ module rx_ctrl #(
     .locked_o       (scan_locked)
   );
 
-  assign off_ep = lane_codes[5:0];
-  assign off_en = lane_codes[11:6];
-  assign off_op = lane_codes[17:12];
-  assign off_on = lane_codes[23:18];
+  // The offset DACs take sign and magnitude, and a negative code turns on the cells of its
+  // inverted bits (one's complement), so -1 and 0 both sink no offset current.
+  function automatic logic [5:0] dac_pins(logic [5:0] code);
+    return {code[5], code[4:0] ^ {5{code[5]}}};
+  endfunction
+
+  assign off_ep = dac_pins(lane_codes[5:0]);
+  assign off_en = dac_pins(lane_codes[11:6]);
+  assign off_op = dac_pins(lane_codes[17:12]);
+  assign off_on = dac_pins(lane_codes[23:18]);
   assign h1     = h1_q;
 
   // registers

@@ -2,6 +2,7 @@
 
 import os
 
+from model.link import offset_pins
 from sim.spice import ROOT
 
 # leaf cells of the lane, as listed in the sign-off configuration
@@ -54,7 +55,7 @@ def lane_lines(clock, offsets, h1_code, cal=False):
     lines = [clock.source_lines("clk", "ck_src_p", "ck_src_n", reference="0").rstrip()]
     lines += ["cck_p ck_src_p ckp 100n", "cck_n ck_src_n ckn 100n"]
     for name in ("off_ep", "off_en", "off_op", "off_on"):
-        lines += code_bits(name, offsets[name], 6)
+        lines += code_bits(name, offset_pins(offsets[name]), 6)
     lines += code_bits("h1", h1_code, 5)
     lines += [
         f"rcal cal {'high' if cal else '0'} {CODE_RESISTANCE:g}",

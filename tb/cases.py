@@ -10,7 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.link import LATCHES, Host, Lane, signed_code
+from model.link import LATCHES, Host, Lane, pin_code
 from tb import bus as regs
 from tb.lane_words import read_lane_words
 
@@ -39,7 +39,7 @@ class CodeReader:
         self.cal = ctrl.cal
 
     def read(self):
-        codes = {name: signed_code(handle.value.to_unsigned()) for name, handle in self.offsets}
+        codes = {name: pin_code(handle.value.to_unsigned()) for name, handle in self.offsets}
         codes["h1"] = self.h1.value.to_unsigned()
         return codes, bool(int(self.cal.value))
 

@@ -162,11 +162,12 @@ def test_held_swing_keeps_away_from_threshold():
 
 
 def test_code_bits():
-    assert dac.Config("low", offset=-32).bits()["off_5"] == 1
-    assert sum(dac.Config("low", offset=-32).bits()[f"off_{k}"] for k in range(5)) == 0
+    # sign and magnitude: a negative code turns on the cells of its inverted bits
+    assert [dac.Config("low", offset=-32).bits()[f"off_{k}"] for k in range(6)] == [1] * 6
     high = dac.Config("high", offset=31).bits()
     assert [high[f"off_{k}"] for k in range(6)] == [1, 1, 1, 1, 1, 0]
-    assert [dac.Config("minus one", offset=-1).bits()[f"off_{k}"] for k in range(6)] == [1] * 6
+    assert [dac.Config("minus one", offset=-1).bits()[f"off_{k}"] for k in range(6)] == [0] * 5 + [1]
+    assert [dac.Config("minus two", offset=-2).bits()[f"off_{k}"] for k in range(6)] == [1] + [0] * 4 + [1]
     h1 = dac.Config("h1", h1=5).bits()
     assert [h1[f"h1_{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
 
@@ -271,8 +272,8 @@ def test_deck_input_offset_sits_behind_the_measured_node():
 
 
 def test_config_pins_follow_the_measured_latch():
-    plus = dac.Config("plus", h1=5, offset=-1).pins()
-    minus = dac.Config("minus", h1=5, offset=-1, latch="minus").pins()
+    plus = dac.Config("plus", h1=5, offset=-32).pins()
+    minus = dac.Config("minus", h1=5, offset=-32, latch="minus").pins()
     assert [plus[f"off1_{k}"] for k in range(6)] == [1] * 6
     assert [plus[f"off2_{k}"] for k in range(6)] == [0] * 6
     assert [minus[f"off2_{k}"] for k in range(6)] == [1] * 6

@@ -195,3 +195,15 @@ def test_code_conversions():
         signed_code(64)
     with pytest.raises(LinkError):
         raw_code(-33)
+
+
+def test_offset_pins_carry_sign_and_inverted_magnitude():
+    from model.link import offset_pins, pin_code
+
+    known = {0: 0b000000, 1: 0b000001, 31: 0b011111, -1: 0b100000, -2: 0b100001, -32: 0b111111}
+    assert {code: offset_pins(code) for code in known} == known
+    assert [pin_code(offset_pins(code)) for code in range(-32, 32)] == list(range(-32, 32))
+    with pytest.raises(LinkError):
+        offset_pins(32)
+    with pytest.raises(LinkError):
+        pin_code(64)

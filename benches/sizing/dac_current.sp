@@ -115,16 +115,31 @@ alter vo4 dc = $hi
 op
 let offset_max_ua = (i(vqp) - i(vqn)) * 1e6
 echo "offset_max_ua = $&offset_max_ua"
-let offset_tail_vds = v(xdac.to0)
+let offset_tail_vds = v(xdac.to4)
 echo "offset_tail_vds = $&offset_tail_vds"
+let offset_tail_margin_mv = 1000 * (@m.xdac.xo4t.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xo4t.msky130_fd_pr__nfet_01v8[vdsat])
+echo "offset_tail_margin_mv = $&offset_tail_margin_mv"
+let offset_switch_drop = v(xdac.so) - v(xdac.to4)
+echo "offset_switch_drop = $&offset_switch_drop"
+let offset_sign_drop = v(xdac.sp) - v(xdac.so)
+echo "offset_sign_drop = $&offset_sign_drop"
+
+* code -32 is the sign with every magnitude pin set
+alter vo5 dc = $hi
+op
+let offset_min_ua = (i(vqp) - i(vqn)) * 1e6
+echo "offset_min_ua = $&offset_min_ua"
+let offset_min_tail_margin_mv = 1000 * (@m.xdac.xo4t.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xo4t.msky130_fd_pr__nfet_01v8[vdsat])
+echo "offset_min_tail_margin_mv = $&offset_min_tail_margin_mv"
+
+* code -1: the sign alone, no cell on
 alter vo0 dc = 0
 alter vo1 dc = 0
 alter vo2 dc = 0
 alter vo3 dc = 0
 alter vo4 dc = 0
-alter vo5 dc = $hi
 op
-let offset_min_ua = (i(vqp) - i(vqn)) * 1e6
-echo "offset_min_ua = $&offset_min_ua"
+let offset_minus_one_ua = (i(vqp) - i(vqn)) * 1e6
+echo "offset_minus_one_ua = $&offset_minus_one_ua"
 .endc
 .end
