@@ -27,21 +27,25 @@ xsb_bleed sb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 xsp_bleed sp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsh_bleed
 xsn_bleed sn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches xsp_bleed, so qp gets the same current as qn
 
-* offset cells, bits 0 to 4 sunk from qn
+* offset cells, summed on so
+* The pins carry sign and magnitude: rx_ctrl inverts the magnitude bits of a negative code, so
+* codes 0 and -1 both leave every cell off and the summed current follows the magnitude.
 xo0t to0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset step: 7.8 uA at tt, 1.46 mV at ss_lowr
-xo0s sp off_0 to0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xo0s so off_0 to0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xo1t to1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 cells
-xo1s sp off_1 to1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 cells
+xo1s so off_1 to1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 cells
 xo2t to2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 cells
-xo2s sp off_2 to2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 cells
+xo2s so off_2 to2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 4 cells
 xo3t to3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 cells
-xo3s sp off_3 to3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 cells
+xo3s so off_3 to3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 cells
 xo4t to4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 cells
-xo4s sp off_4 to4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 cells
+xo4s so off_4 to4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 16 cells
 
-* sign cell, weight -32 sunk from qp
-xo5t to5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 cells
-xo5s sn off_5 to5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 32 cells
+* sign steering, so to the qn side for a code >= 0 and to the qp side below
+xsgi off_5_n off_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, the sign is static
+xsgj off_5_n off_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ p twice n
+xsgp sp off_5_n so vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 um for 31 units, 15 uA/um, under the unit switch's 19 uA/um
+xsgn sn off_5 so vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsgp, so sp and sn see the same drain
 
 * offset clock pairs
 xpcp qn ckp sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 320 uA at ff, tail VDS 0.32 V at ss_lowr
@@ -64,7 +68,8 @@ cw_to1 to1 vss 1f $ wire estimate
 cw_to2 to2 vss 1f $ wire estimate
 cw_to3 to3 vss 2f $ wire estimate
 cw_to4 to4 vss 2f $ wire estimate
-cw_to5 to5 vss 3f $ wire estimate
+cw_so so vss 4f $ wire estimate, five switches to the sign pair
+cw_off_5_n off_5_n vss 1f $ wire estimate
 cw_qp qp vss 2f $ wire estimate
 cw_qn qn vss 2f $ wire estimate
 cw_hp hp vss 2f $ wire estimate

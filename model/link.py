@@ -35,12 +35,54 @@ def signed_code(raw):
     return raw - 64 if raw >= 32 else raw
 
 
+def offset_steps(code):
+    """DAC steps toward a 1 at an offset code. The DAC is one's complement, so a negative code
+    gives one step fewer than its value and codes -1 and 0 both give none."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise LinkError(f"offset code {code!r} is not an integer")
+    if not OFFSET_MIN <= code <= OFFSET_MAX:
+        raise LinkError(f"offset code {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
+    return int(code) + 1 if code < 0 else int(code)
+
+
+def latch_trims_v(codes, offset_step_v, latch_offsets_v=None):
+    """Each latch's threshold shift toward a 1, its own offset and its code's DAC steps, in V.
+
+    `codes` holds `off_ep`, `off_en`, `off_op` and `off_on`.
+    """
+    offsets = latch_offsets_v or {}
+    trims = {}
+    for name in LATCHES:
+        code = codes[f"off_{name}"]
+        try:
+            steps = offset_steps(code)
+        except LinkError as error:
+            raise LinkError(f"off_{name}: {error}") from None
+        trims[name] = offsets.get(name, 0.0) + steps * offset_step_v
+    return trims
+
+
 def raw_code(code):
     """An offset code from -32 to 31 as its 6-bit two's complement."""
     code = int(code)
     if not OFFSET_MIN <= code <= OFFSET_MAX:
         raise LinkError(f"offset code {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
     return code & 0x3F
+
+
+def offset_pins(code):
+    """The 6-bit word on a DAC's offset pins for a code: the sign on bit 5, and on bits 0 to 4 the
+    magnitude cells to turn on, which for a negative code are its bits inverted."""
+    raw = raw_code(code)
+    return raw ^ 0x1F if raw & 0x20 else raw
+
+
+def pin_code(raw):
+    """The offset code that a word on a DAC's offset pins stands for; offset_pins inverted."""
+    raw = int(raw)
+    if not 0 <= raw < 64:
+        raise LinkError(f"offset pins {raw!r} are not a 6-bit value")
+    return signed_code(raw ^ 0x1F if raw & 0x20 else raw)
 
 
 def split_halves(bits):
@@ -104,7 +146,8 @@ class Lane:
     The latch input for a bit is the sum of cursors times symbols, plus the CTLE offset and
     Gaussian noise of `noise_v` rms. With `cal` set the short removes the CTLE offset and
     leaves `short_leak` times the data part. A latch decides 1 when its input, its own
-    offset and its code times `offset_step_v`, less its h1 threshold, is above zero.
+    offset and its code's DAC steps times `offset_step_v`, less its h1 threshold, is
+    above zero.
     """
 
     def __init__(self, cursors_v, main, h1_thresholds_v, offset_step_v, latch_offsets_v=None,
@@ -176,12 +219,7 @@ class Lane:
         if not 0 <= h1_code < H1_CODES:
             raise LinkError(f"h1 code {h1_code!r} is outside 0 to {H1_CODES - 1}")
         threshold = self.h1_thresholds[h1_code]
-        trims = {}
-        for name in LATCHES:
-            code = int(codes[f"off_{name}"])
-            if not OFFSET_MIN <= code <= OFFSET_MAX:
-                raise LinkError(f"off_{name} {code!r} is outside {OFFSET_MIN} to {OFFSET_MAX}")
-            trims[name] = self.latch_offsets[name] + code * self.offset_step
+        trims = latch_trims_v(codes, self.offset_step, self.latch_offsets)
 
         bits = []
         for index, value in enumerate(inputs):
