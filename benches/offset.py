@@ -15,6 +15,7 @@ import numpy as np
 
 from benches import dac
 from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSearch, trips_of, write_trips
+from model.link import offset_pins
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
 from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, OPTIONS, code_bits, local_netlist
@@ -283,7 +284,8 @@ def odd_hold(cycle):
 
 
 def bit_levels(code, vdd):
-    word = code & (2 ** OFFSET_BITS - 1)
+    """Pin levels of an offset code: sign and magnitude, as rx_ctrl drives the DACs."""
+    word = offset_pins(code)
     return [vdd * ((word >> bit) & 1) for bit in range(OFFSET_BITS)]
 
 

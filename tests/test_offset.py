@@ -305,8 +305,9 @@ def test_the_halves_are_wired_as_in_the_lane():
 
 
 def test_code_bits_are_twos_complement():
-    assert offset.bit_levels(-1, 1.8) == [1.8] * 6
-    assert offset.bit_levels(-32, 1.8) == [0.0] * 5 + [1.8]
+    assert offset.bit_levels(-1, 1.8) == [0.0] * 5 + [1.8]
+    assert offset.bit_levels(-2, 1.8) == [1.8] + [0.0] * 4 + [1.8]
+    assert offset.bit_levels(-32, 1.8) == [1.8] * 6
     assert offset.bit_levels(31, 1.0) == [1.0] * 5 + [0.0]
 
 
