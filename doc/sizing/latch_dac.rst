@@ -42,28 +42,35 @@ There are three summing nodes:
 * ``sp`` feeds ``qn``, which favours a 1.
 * ``sn`` feeds ``qp``, which favours a 0.
 
-The offset DAC is one's complement. Offset bit k has 2^k step cells, and each cell has one switch
-to ``sp`` and one to ``sn``. A small static decode on ``vdd`` (an inverter on each code bit and two
-NOR2 gates a bit) turns the group on toward ``sp`` when ``off_5`` is low and bit k is set, and
-toward ``sn`` when ``off_5`` is high and bit k is clear. The two's-complement code c from the logic
+The offset DAC is one's complement. Offset bit k has 2^k step cells whose switches all drain to
+one node, ``so``, and a wide switch pair steers ``so`` to ``sp`` when ``off_5`` is low and to
+``sn`` when it is high. The pins carry sign and magnitude: ``rx_ctrl`` inverts the magnitude bits
+of a negative code before they leave the logic (``dac_pins`` in ``rtl/rx_ctrl.sv``, and
+``offset_pins`` in ``model/link.py`` for the benches). The two's-complement code c of the logic
 then gives c steps toward a 1 for c ≥ 0 and −c − 1 steps toward a 0 for c < 0:
 
-====  ================  ===========  ===========  =====
-Code  ``off_5..off_0``  Cells on sp  Cells on sn  Steps
-====  ================  ===========  ===========  =====
-+31   011111            31           0            +31
-+2    000010            2            0            +2
-+1    000001            1            0            +1
-0     000000            0            0            0
-−1    111111            0            0            0
-−2    111110            0            1            −1
-−32   100000            0            31           −31
-====  ================  ===========  ===========  =====
+====  ============  ================  =====
+Code  Logic code    ``off_5..off_0``  Steps
+====  ============  ================  =====
++31   011111        011111            +31
++2    000010        000010            +2
++1    000001        000001            +1
+0     000000        000000            0
+−1    111111        100000            0
+−2    111110        100001            −1
+−32   100000        111111            −31
+====  ============  ================  =====
 
 Codes 0 and −1 both sink nothing, so their step is zero by design, and the range is ±31 steps.
 The summed current follows the magnitude and never exceeds 31 steps, and ``sp`` and ``sn`` carry
-the same switch load (31 switches each). The logic is unchanged, since the threshold still never
-rises with the code.
+the same switch load. The search logic is unchanged, since the threshold still never rises with
+the code.
+
+A first version (commit 06e323c) kept the pins two's complement and decoded them in the cell with
+six inverters and ten NOR2 gates, and a switch to each side on every cell. It worked, but the 55
+extra devices a DAC doubled the CPU time of every deck that holds DACs (``doc/failures/dac.rst``),
+so the inversion moved into the logic, where it costs five XOR gates a latch. The cell now has
+two devices more than the two's-complement DAC had.
 
 Before commit 06e323c the DAC was two's complement without a decode: bits 0 to 4 sank from
 ``sp`` alone and a 32-cell sign group from ``sn``. Code −1 then sank 63 steps (491 uA at tt, a
@@ -106,23 +113,14 @@ xh0s..xh4s         nfet_01v8         0.84/0.15   switch, 0.05 V drop at full sca
 xhcp, xhcn         nfet_01v8_lvt     24/0.15     up to 890 uA at ff, 99 % switched at 0.6 Vppd
 xhbp, xhbn         nfet_01v8_lvt     24/0.15     replica of xhcp/xhcn on ``hn``, bleed only
 xo0t..xo4t         nfet_01v8         1/0.5       offset step, 7.8 uA at tt, m = 1 to 16
-xo0p..xo4p         nfet_01v8         0.42/0.15   switch to ``sp``, as before the decode
-xo0n..xo4n         nfet_01v8         0.42/0.15   switch to ``sn``, same load as on ``sp``
-xsip, xi0p..xi4p   pfet_01v8         0.84/0.15   decode inverters, p twice n
-xsin, xi0n..xi4n   nfet_01v8         0.42/0.15   minimum
-xp0a..xn4b         pfet_01v8         0.84/0.15   NOR2 series pairs, as wide as the inverter's
-xp0c..xn4d         nfet_01v8         0.42/0.15   minimum
+xo0s..xo4s         nfet_01v8         0.42/0.15   bit switch to ``so``, m = 1 to 16
+xsgp, xsgn         nfet_01v8         1/0.15      sign pair, m = 16, 15 uA/um at 31 steps
+xsgi, xsgj         n/pfet_01v8       0.42, 0.84  sign inverter, minimum, p twice n
 xpcp..xncn         nfet_01v8_lvt     8/0.15      up to 320 uA at ff
 xsh_bleed..        nfet_01v8         0.42/1      2.7 uA at tt on sh, sb, sp and sn
 =================  ================  ==========  ================================================
 
-The decode is left at the minimum size, because the codes are static between votes.
-``benches/sizing/dac_decode.sp`` steps ``off_5`` through 200 Ohm with 60 ps edges, as the dac
-bench drives its codes, with the magnitude bits clear (code 0 to −32 and back). ``gn4``, the
-slowest decode output with 16 switch gates on it, follows within 0.25 ns at tt and 0.33 ns at ss
-and ss_lowr (rising, 0.17 to 0.28 ns falling), and the offset current reaches 90 % of its value
-at 2.9 ns within 0.36 ns at every corner. The dac bench gives a code two clock cycles (1.25 ns)
-before its first counted decision.
+The sign inverter is left at the minimum size, because the codes are static between votes.
 
 Currents and headroom
 ---------------------
@@ -149,13 +147,20 @@ h1 tail margin, 0.9 Vppd (mV)  244      193      317      133
 h1 pair margin, 0.6 Vppd (mV)  655      642      648      649
 h1 current in hold (uA)        1.3      3.8      0.2      6.6
 Offset step (uA)               7.8      5.7      10.4     7.6
-Offset +31 (uA)                233      169      314      224
-Offset −32, 31 steps (uA)      −233     −169     −314     −224
-Offset tail VDS (V)            0.38     0.35     0.42     0.32
+Offset +31 (uA)                232      168      313      222
+Offset −32, 31 steps (uA)      −232     −168     −313     −222
+Offset −1 (uA)                 0.00     0.00     0.00     0.00
+Offset tail VDS, +31 (V)       0.36     0.34     0.41     0.30
+Offset switch drop, bit 4 (V)  0.025    0.031    0.022    0.039
+Offset sign pair drop (V)      0.018    0.020    0.016    0.026
+Offset tail margin, ±31 (mV)   200      158      268      97
 =============================  =======  =======  =======  =======
 
-The offset rows were run again on the one's-complement cell of commit 06e323c. Code −32 is now
-31 steps, so the two ends are equal and opposite. Before, it drew 32 steps (−241 uA at tt).
+The offset rows were run again on the sign-and-magnitude cell (``dac_current.sp``, this
+commit's deck). Code −32 is now 31 steps, so the two ends are equal and opposite, and code −1
+sinks nothing. Before, −32 drew 32 steps (−241 uA at tt) and −1 drew 63. The sign pair adds
+18 to 26 mV in series with the bit switches, and the tail of bit 4 keeps 97 mV over VDSAT at
+ss_lowr.
 
 The full scale is 29.5 to 30.4 steps instead of 31, because the tails lose a little current as the
 summing node drops at high codes. Every step cell of a bit sees the same drain node, so this
