@@ -174,6 +174,11 @@ so one clocked deck of the bench (the eight DAC-on settings of the first pass, t
 core) went from 90.7 to 206.1 CPU-seconds at the same 22,600 time points, and the whole bench at
 tt took 2790 CPU-seconds. Every bench that holds DACs (lane, model, offset, scan) pays in
 proportion: the model bench's clocked DAC ends at tt took 198 CPU-seconds, against 104 to 108 on
-the two's-complement cell (Lane cost document, section CPU time of the model stage). Not fixed. A decode with fewer devices (a transmission gate and a pull-down for each
-output instead of a NOR2) would take off about a fifth of the added instances, and fewer DACs in
-the dac bench's deck (the odd core's two hold code 0) would take off more.
+the two's-complement cell (Lane cost document, section CPU time of the model stage). A first
+full offset run on that cell spent 59 CPU-seconds a sample at tt and 76 at ss, over twice the
+bench's 30-second aim.
+
+Fixed by moving the inversion out of the cell. ``rx_ctrl`` now drives the pins as sign and
+magnitude (a negative code's magnitude bits inverted), the five bit switches drain to one node,
+and a single switch pair steers that node to ``sp`` or ``sn`` by the sign. The cell has 36
+instances, two more than the two's-complement DAC, and the same mapping from code to steps.
