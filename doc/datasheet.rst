@@ -98,9 +98,11 @@ Lane (``rx_lane``)
      - short the CTLE outputs for offset calibration
    * - ``off_ep``, ``off_en``, ``off_op``, ``off_on`` [5:0]
      - in
-     - offset codes, two's complement, for the even +h1, even -h1, odd +h1 and odd -h1 latches;
-       a higher code favours a 1. ``latch_dac`` decodes them to one's complement, so codes −1
-       and 0 give the same threshold and the reach is ±31 steps
+     - offset pins of the even +h1, even -h1, odd +h1 and odd -h1 latches: bit 5 the sign,
+       bits 0 to 4 the magnitude cells to turn on. ``rx_ctrl`` drives a two's-complement code c
+       as c for c ≥ 0 and with bits 0 to 4 inverted below, so the DAC is one's complement,
+       codes −1 and 0 give the same threshold, a higher code favours a 1, and the reach is ±31
+       steps
    * - ``h1`` [4:0]
      - in
      - h1 code, common to the four latches
