@@ -33,6 +33,11 @@ export TNS_END_PERCENT  = 100
 # met1 is left mostly to pin access, because the detailed router met most of its shorts there
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# The global routing stage runs pin access and saves it, and the detailed router takes it from
+# there instead of running it again. The arguments are the flow's own defaults otherwise.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_access.tcl
+
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.1
 

@@ -19,6 +19,8 @@ STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 MARKER = ".flow_run"
+REPORTS = Path("reports") / PLATFORM / DESIGN / "base"
+LOGS = Path("logs") / PLATFORM / DESIGN / "base"
 
 # The corner report has four digits and the finish report two
 AGREEMENT_NS = 0.006
@@ -145,6 +147,51 @@ def clean(work):
     (work / MARKER).write_text("made by python3 -m flow.run\n")
 
 
+def read_step_time(text):
+    """Wall and CPU seconds (user and system) of one step, from the last timing line of its log."""
+    found = re.findall(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ", text,
+                       re.MULTILINE)
+    if not found:
+        raise ReportError("step log has no elapsed time")
+    elapsed, user, system = found[-1]
+    fields = elapsed.split(":")
+    try:
+        if not 2 <= len(fields) <= 3:
+            raise ValueError
+        wall = sum(float(field) * 60 ** power for power, field in enumerate(reversed(fields)))
+        cpu = float(user) + float(system)
+    except ValueError:
+        raise ReportError(f"step log's time unreadable: {found[-1]!r}") from None
+    if not (math.isfinite(wall) and math.isfinite(cpu)):
+        raise ReportError(f"step log's time unreadable: {found[-1]!r}")
+    return wall, cpu
+
+
+def step_times(logs):
+    """{step: (wall, CPU seconds)} of every numbered step log of a run, in flow order."""
+    paths = sorted(path for path in logs.glob("[0-9]_*.log") if not path.name.endswith(".tmp.log"))
+    if not paths:
+        raise ReportError(f"{logs} holds no step log")
+    times = {}
+    for path in paths:
+        try:
+            times[path.stem] = read_step_time(path.read_text(errors="replace"))
+        except ReportError as error:
+            raise ReportError(f"{path.name}: {error}") from None
+    return times
+
+
+def default_cores():
+    """NUM_CORES from FLOW_CORES, or up to four of the processors this process may use."""
+    if os.environ.get("FLOW_CORES"):
+        text = os.environ["FLOW_CORES"]
+        if not text.isdigit() or int(text) < 1:
+            raise ReportError(f"FLOW_CORES is not a count of processors: {text!r}")
+        return int(text)
+    available = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    return max(1, min(4, available or 1))
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -167,8 +214,8 @@ def run_stage(stage, flow_home, work, cores):
 
 
 def figures(work):
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    reports = work / REPORTS
+    logs = work / LOGS
 
     slack = read_corner_slack(read(reports / "6_corner_slack.rpt"))
     stated = read_finish_worst(read(reports / "6_finish.rpt"))
@@ -200,7 +247,8 @@ def main(argv=None):
     default = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") \
         else ROOT / "build" / "flow"
     parser.add_argument("--work", type=Path, default=default, help="the flow's WORK_HOME")
-    parser.add_argument("--cores", type=int, default=2, help="NUM_CORES for OpenROAD")
+    parser.add_argument("--cores", type=int,
+                        help="NUM_CORES for OpenROAD (default FLOW_CORES, else up to 4)")
     parser.add_argument("--report-only", action="store_true",
                         help="read the reports of a finished run in --work without running")
     args = parser.parse_args(argv)
@@ -213,9 +261,17 @@ def main(argv=None):
                 raise ReportError("FLOW_HOME does not name the OpenROAD flow's folder")
             if not os.environ.get("PDK_ROOT"):
                 raise ReportError("PDK_ROOT is not set")
+            cores = default_cores() if args.cores is None else args.cores
+            if cores < 1:
+                raise ReportError(f"--cores {cores} is not a count of processors")
             clean(work)
+            print(f"flow: NUM_CORES={cores}", flush=True)
+            start = time.monotonic()
             for stage in STAGES:
-                run_stage(stage, Path(flow_home), work, args.cores)
+                run_stage(stage, Path(flow_home), work, cores)
+            wall = time.monotonic() - start
+            for step, (step_wall, step_cpu) in step_times(work / LOGS).items():
+                print(f"flow: step {step}, {step_wall:.0f} s wall, {step_cpu:.0f} CPU-s")
         result = figures(work)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -225,6 +281,7 @@ def main(argv=None):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if not args.report_only:
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        print(f"wall_minutes = {wall / 60:.2f}")
     return 0
 
 

@@ -171,3 +171,70 @@ def test_foreign_work_folder_is_kept(tmp_path):
     with pytest.raises(ReportError):
         run.clean(tmp_path)
     assert (tmp_path / "notes.txt").read_text() == "keep"
+
+
+# The last lines of the global placement log of the baseline run in doc/flow.rst, Cost
+STEP_LOG = CASES / "flow_place_gp.log"
+
+
+def test_step_time_known_answer():
+    wall, cpu = run.read_step_time(STEP_LOG.read_text())
+    assert wall == pytest.approx(37.25)
+    assert cpu == pytest.approx(52.74 + 5.51)
+
+
+def test_step_time_takes_the_last_line_and_hours():
+    text = ("Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 0.00 (100%). Peak\n"
+            "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 7000.25 sys 12.75 (190%). Peak\n")
+    assert run.read_step_time(text) == (pytest.approx(3723.5), pytest.approx(7013.0))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Log                        Elapsed/s Peak Memory/MB\n",
+    "Elapsed time: 37.25[h:]min:sec. CPU time: user 52.74 sys 5.51 (156%).\n",
+    "Elapsed time: 0:3x.25[h:]min:sec. CPU time: user 52.74 sys 5.51 (156%).\n",
+    "Elapsed time: 0:37.25[h:]min:sec. CPU time: user nan sys 5.51 (156%).\n",
+    "Elapsed time: 0:37.25[h:]min:sec. CPU time: user 52.74 (156%).\n",
+])
+def test_garbled_step_time_fails(text):
+    with pytest.raises(ReportError):
+        run.read_step_time(text)
+
+
+def test_step_times_of_a_log_folder(tmp_path):
+    line = "Elapsed time: 0:{:05.2f}[h:]min:sec. CPU time: user {} sys 0.50 (100%). Peak\n"
+    (tmp_path / "5_1_grt.log").write_text(line.format(20, 40))
+    (tmp_path / "2_1_floorplan.log").write_text(line.format(10, 12))
+    (tmp_path / "5_2_route.tmp.log").write_text("[INFO DRT-0195] Start 0th optimization iteration.\n")
+    (tmp_path / "5_1_grt.json").write_text("{}")
+    times = run.step_times(tmp_path)
+    assert list(times) == ["2_1_floorplan", "5_1_grt"]
+    assert times["5_1_grt"] == (pytest.approx(20.0), pytest.approx(40.5))
+
+
+def test_step_log_without_time_fails(tmp_path):
+    (tmp_path / "5_2_route.log").write_text("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(ReportError, match="5_2_route.log"):
+        run.step_times(tmp_path)
+
+
+def test_no_step_log_fails(tmp_path):
+    with pytest.raises(ReportError):
+        run.step_times(tmp_path)
+
+
+def test_cores_from_the_environment_or_the_machine(monkeypatch):
+    monkeypatch.setenv("FLOW_CORES", "3")
+    assert run.default_cores() == 3
+    monkeypatch.delenv("FLOW_CORES")
+    for available, cores in ((1, 1), (2, 2), (8, 4)):
+        monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid, n=available: set(range(n)))
+        assert run.default_cores() == cores
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1"])
+def test_bad_core_count_fails(monkeypatch, text):
+    monkeypatch.setenv("FLOW_CORES", text)
+    with pytest.raises(ReportError):
+        run.default_cores()
