@@ -28,6 +28,11 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# One free site beside every cell keeps the pins of neighbours apart, so pin access treats each
+# cell on its own and the detailed router meets fewer met1 shorts
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT  = 100
 
 # met1 is left mostly to pin access, because the detailed router met most of its shorts there
