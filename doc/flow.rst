@@ -122,13 +122,21 @@ Setting                                     Reason
                                             the platform's ripple chains
 ``SWAP_ARITH_OPERATORS = 1``                OpenROAD may swap an adder for a faster
                                             architecture (needs ``OPENROAD_HIERARCHICAL``)
-``CORE_UTILIZATION = 40``                   room for repair buffers and routing
+``CORE_UTILIZATION = 40``                   room for repair buffers and routing (a
+                                            60 % core routed no cheaper, see Cost)
+``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1``  one free site beside every cell, so pin
+and ``..._DETAIL_PLACEMENT = 1``            access treats each cell alone and the
+                                            detailed router meets fewer met1 shorts
 ``TNS_END_PERCENT = 100``                   repair works on every violating endpoint
 ``POST_FINAL_REPORT_TCL``                   writes the worst slack at each corner
 ``VERILOG_DEFINES = -D RX_SKY130HD``        the word clock's buffer as a library cell
 ``PRE_FLOORPLAN_TCL``                       keeps that buffer through repair
 ``FASTROUTE_TCL``: met1 adjustment 0.6      met1 left mostly to pin access, where the
                                             detailed router met most of its shorts
+``DETAILED_ROUTE_ARGS``: the flow's         the detailed router takes the pin access that
+defaults and ``-no_pin_access``             the global routing stage saved
+``PRE_DETAIL_ROUTE_TCL``                    runs pin access again if the antenna repair
+                                            after detailed routing adds a diode
 ==========================================  =============================================
 
 Synthesis maps onto the platform's typical library. The libraries of the two corners come from
@@ -140,10 +148,14 @@ Running it
 
 ``python3 -m flow.run`` empties its work folder and runs the flow's stages ``synth``,
 ``floorplan``, ``place``, ``cts``, ``route`` and ``finish`` one after another, each as
-``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=2 STAGE``
-(``--cores`` sets another count). It prints a
-line as each stage starts and ends, with its wall and CPU time, and keeps each stage's output in
-the work folder. The work folder is ``build/flow/``, or ``$SIGNOFF_DIR/flow`` when ``signoff``
+``make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=N STAGE``.
+``N`` is ``--cores`` if given, else ``$FLOW_CORES``, else the number of processors the process
+may use, at most 4, so the flow takes both cores of a two-core CI machine and four of a larger
+one. It prints a line as each stage starts and ends, with its wall and CPU time, and keeps each
+stage's output in the work folder. After the last stage it prints the wall and CPU time of every
+step from the last line of the step's log (``flow: step 5_2_route, ...``) and, after the
+figures, ``cpu_minutes`` (user and system time of every process of the run) and
+``wall_minutes``. A step log without its time line ends the script like a missing report. The work folder is ``build/flow/``, or ``$SIGNOFF_DIR/flow`` when ``signoff``
 runs it. Because the folder is emptied first, a figure can only come from this run. A folder
 that holds files but was not made by the script is left alone, and the script stops.
 
@@ -169,8 +181,7 @@ Figure                  Read from
 corners, so the script also reads its ``worst slack max`` and the hold paths of its
 ``report_checks -path_delay min`` and stops if either differs from the corner report by more
 than the rounding of its two digits. It also prints the slack of each corner
-(``setup_slack_slow_ns`` and so on) and ``cpu_minutes``, the CPU time of every process of the
-run. A stage that fails, a missing report, a missing corner or check, or a line that cannot be
+(``setup_slack_slow_ns`` and so on). A stage that fails, a missing report, a missing corner or check, or a line that cannot be
 read ends the script with exit status 1 and no figures. ``--report-only`` reads the reports of a
 finished work folder without running the flow. ``tests/test_flow_reports.py`` checks the readers
 on excerpts of a real run in ``tests/cases/flow_*``.
@@ -178,57 +189,114 @@ on excerpts of a real run in ``tests/cases/flow_*``.
 Results
 -------
 
-The figures below are from ``python3 -m flow.run --cores 4`` on commit 3cbed6c with uncommitted
-changes, among them the word clock in ``rtl/`` and ``flow/`` itself. They are the flow's static
-timing of its own extracted layout with the derate above. The run was made before the
-watchdog's beat was shortened from 64 to 32 word clock cycles (one counter bit fewer, to keep
-its ``pclk`` range), and the flow has not been run again since.
+The figures below are from ``python3 -m flow.run --work build/flow-g`` on commit 0507251, which
+took ``NUM_CORES=4`` from the machine. They are the flow's static timing of its own extracted
+layout with the derate above.
 
 ======================  =====================  =====================
 Figure                  slow (ss, 100 C,       fast (ff, -40 C,
                         1.60 V)                1.95 V)
 ======================  =====================  =====================
-Set-up slack            0.2637 ns              2.1496 ns
-Hold slack              0.2472 ns              0.1021 ns
+Set-up slack            0.4224 ns              2.1216 ns
+Hold slack              0.2542 ns              0.0860 ns
 ======================  =====================  =====================
 
-``setup_slack_ns`` is 0.2637, ``hold_slack_ns`` is 0.1021 and ``route_violations`` is 0 (no
-violation left by the detailed router and no antenna violation after its repair, which added
-one diode). The layout has 5511 cells other than fillers and taps, 57356 um² of them, and its
-core is 49 % full (from 40 % at the floorplan). Of the cells, 947 are flops, 475 are buffers
-added by timing repair (72 of them for hold after the clock tree) and 204 are clock buffers and
-inverters.
+``setup_slack_ns`` is 0.4224, ``hold_slack_ns`` is 0.0860 and ``route_violations`` is 0 (no
+violation left by the detailed router after its fifth iteration, and no antenna violation, so
+the repair after detailed routing added nothing). The layout has 5763 cells other than fillers
+and taps, 58322 um² of them, in a die of 354 um by 354 um, and its core is 49 % full. The run
+took 23.95 CPU-minutes and 10.75 minutes of wall time.
 
-The worst set-up path at the slow corner is in the word clock domain, from the margin scan's
-control out of its crossing to the scan's code registers (0.26 ns). The lane inputs have 1.49
-ns of set-up slack at the slow corner, and the crossings and the ``pclk`` domain pass with 2.9
-ns or more. The gearbox's transfer into the word clock has set-up to spare, and the worst hold
-slack is on a removal check at the fast corner.
+Cost
+----
 
-The run took 52.4 CPU-minutes and 19.5 minutes of wall time with ``NUM_CORES=4``, down from
-95.3 CPU-minutes before the word clock but still far from the 15 CPU-minutes we aim at for CI:
+CI runs the flow last and alone, so its CPU time and wall time decide how long CI takes. Every
+run below was made on the shared eight-core machine with other work beside it (a load of up to
+11 during runs F and G), so wall times are only a guide, and the CPU time of one layout varied by
+3 CPU-minutes between runs F and G.
 
-===========  ==========  ===========
-Stage        Wall        CPU
-===========  ==========  ===========
-synth        42 s        43 s
-floorplan    32 s        37 s
-place        100 s       155 s
-cts          40 s        57 s
-route        894 s       2781 s
-finish       63 s        68 s
-===========  ==========  ===========
+=====  =====================================  ========  =========================================
+Run    Command                                Commit    Settings
+=====  =====================================  ========  =========================================
+base   ``python3 -m flow.run --work           ba503a1   as committed then
+       build/flow-base --cores 2``
+D      ``python3 -m flow.run --work           cfa9905   detailed router on the pin access saved
+       build/flow-d --cores 2``                         by global routing
+G      ``python3 -m flow.run --work           0507251   as D, every cell padded by one site,
+       build/flow-g`` (4 cores)                         the committed settings
+F      as G, on a make file that includes     cfa9905   the same settings as G
+       ``flow/config.mk``, ``--cores 4``
+C      as F, ``--cores 2``                    cfa9905   as D, ``CORE_UTILIZATION = 60`` and
+                                                        ``PLACE_DENSITY = 0.70``
+A      as F, ``--cores 1``                    ba503a1   ``CORE_UTILIZATION = 60``,
+                                                        ``PLACE_DENSITY = 0.70``, stopped
+B      as F, ``--cores 1``                    ba503a1   as A with the platform's
+                                                        ``FASTROUTE_TCL``, stopped
+=====  =====================================  ========  =========================================
 
-Timing repair is now light (65 s of wall time after global routing) and the detailed router
-reaches no violation after 7 iterations. Most of the route stage is the routers' pin access, which
-is run three times: before global routing (about 7 CPU-minutes), at the start of detailed
-routing (7.9 CPU-minutes), and again after the antenna repair inserts its diode (7.6
-CPU-minutes). The detailed routing iterations take about 16.6 CPU-minutes. Leaving met1 mostly
-to pin access (``FASTROUTE_TCL``) brought the router's violations after its first two
-iterations from 2788 and 1173 to 1980 and 611, against a run of the same netlist with the
-platform's layer adjustment that was stopped during detailed routing. Cutting the pin access
-further (for example by skipping the repair after detailed routing when no antenna violation is
-left) is not done, and 15 CPU-minutes is not reached.
+Run C's stages up to clock tree synthesis ran before commit cfa9905 was made, with the same
+settings for those stages. Runs A and B were stopped during detailed routing.
+
+=====  =====  ========  =====  ===========  ===========  =========  =========  ====  =====  =====
+Run    Cells  Area um²  Util.  Set-up slow  Set-up fast  Hold slow  Hold fast  Viol  CPU    Wall
+                               ns           ns           ns         ns               min    min
+=====  =====  ========  =====  ===========  ===========  =========  =========  ====  =====  =====
+base   5700   57699.08  49 %   0.5315       2.1282       0.2248     0.0902     0     35.13  20.93
+D      5700   57699.08  49 %   0.5315       2.1282       0.2248     0.0902     0     26.96  17.41
+G      5763   58322.18  49 %   0.4224       2.1216       0.2542     0.0860     0     23.95  10.75
+F      5763   58322.18  49 %   0.4224       2.1216       0.2542     0.0860     0     20.86  9.07
+C      5645   57366.27  72 %   0.5130       2.1357       0.3429     0.1304     0     39.76  24.59
+=====  =====  ========  =====  ===========  ===========  =========  =========  ====  =====  =====
+
+The wall time of run base is that of ``/usr/bin/time`` around the script, which did not yet
+print its own. The time of each stage, wall and CPU, in seconds:
+
+===========  ===========  ===========  ===========  ===========
+Stage        base         D            G            F
+===========  ===========  ===========  ===========  ===========
+synth        44 / 43      39 / 40      29 / 29      49 / 48
+floorplan    27 / 31      28 / 32      22 / 24      39 / 41
+place        86 / 117     73 / 102     136 / 221    87 / 139
+cts          34 / 47      28 / 41      31 / 43      27 / 44
+route        1011 / 1809  826 / 1344   382 / 1069   305 / 934
+finish       53 / 60      51 / 59      45 / 51      37 / 46
+===========  ===========  ===========  ===========  ===========
+
+Routing was three quarters of the CPU time, and the logs show where it went. The routers' pin
+access took about 6.2 CPU-minutes on 7300 instances (tap cells included), whatever the density,
+and the stock flow ran it twice, once before global routing and again at the start of detailed
+routing. The global routing stage saves its access points in the database (every one of the
+19748 connected pins of run base's ``5_1_grt.odb`` has one, the repair buffers included), so the
+detailed router now takes them with ``-no_pin_access``. Run D then started from the same 2104
+violations and ended after the same four iterations as run base, with the same layout, and its
+route stage was 7.75 CPU-minutes cheaper. When the antenna repair after detailed routing
+inserts a diode, the router's next pass needs access points for it, and
+``flow/route_access.tcl`` runs pin access once more first. Run C met that case (one diode) and
+closed with no violation.
+
+Pin access works on clusters of abutting cells, and at 40 % most cells abut a neighbour (3608
+clusters). With one free site beside every cell, each cell is a cluster of its own (5741), and
+pin access takes 2.1 to 2.6 CPU-minutes. The detailed router's iteration 0 also meets fewer
+violations (1673 instead of 2104, mainly met1 shorts and spacing at pin access) and the passes
+after it fewer still (313 and 209 instead of 645 and 588). It needs five iterations instead of
+four, but they cost 11 to 12 CPU-minutes on four threads, against 14.3 on two for run base. The
+core is 49 % full as before, with 63 more cells from timing repair. Set-up slack at the slow corner
+fell from 0.53 ns to 0.42 ns, and hold at the fast corner from 0.090 ns to 0.086 ns.
+
+A denser core does not help. At 60 % (run C, die 290 um by 290 um) iteration 0 met fewer
+violations (1696) but the router needed five iterations (15.2 CPU-minutes on two threads), and
+an antenna violation cost another pin access and pass. The met1 adjustment is not
+over-cautious. With the platform's 0.2 on met1 (run B) iteration 0 left 2918 violations and took
+8.2 CPU-minutes on one thread, against 1696 and 5.5 CPU-minutes with 0.6 (run A). Capping the
+router's iterations would save nothing, because it already stops when no violation is left.
+
+Of the rest, synthesis (Yosys, 20 to 30 s), global placement (1 to 2 CPU-minutes), the clock
+tree (40 CPU-s), timing repair after global routing (under 40 s) and the finish stage's
+extraction and reports (about 1 CPU-minute) are each small, and the rows need all of them.
+The flow now costs about 21 to 24 CPU-minutes on four threads, against 35 for run base on two.
+Threads add some CPU time of their own (pin access took 2.1 CPU-minutes in run F, 2.6 in G), so
+on a two-core CI machine we expect about the same CPU time and about 15 minutes of wall time,
+but this was not measured.
 
 What was not run
 ----------------
@@ -238,4 +306,6 @@ the flow's KLayout DRC was not run. The routed layout was checked by the detaile
 its antenna check only. The flow does not time the typical corner, and the layout with the
 word clock was not timed at it by hand. ``signoff`` does not time this layout itself, because the receiver's
 configuration judges no Liberty, and ``signoff sim signoff/rx.toml flow`` was not run on this
-version. No gate-level simulation of the routed netlist was run.
+version. No gate-level simulation of the routed netlist was run. The second pin access after an
+antenna diode ran only in run C (Cost), not on the committed floorplan. No run was made on a
+two-core machine, so the CI times are estimates from the runs with ``--cores 2`` here.
