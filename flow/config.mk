@@ -28,10 +28,20 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# One free site beside every cell keeps the pins of neighbours apart, so pin access treats each
+# cell on its own and the detailed router meets fewer met1 shorts
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT  = 100
 
 # met1 is left mostly to pin access, because the detailed router met most of its shorts there
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# The global routing stage runs pin access and saves it, and the detailed router takes it from
+# there instead of running it again. The arguments are the flow's own defaults otherwise.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/route_access.tcl
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.1
