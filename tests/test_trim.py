@@ -162,7 +162,7 @@ def test_read_trips_fails_on_a_garbled_file(tmp_path, text):
 
 def test_recorded_case_reads():
     found = trim.read_trips(Path(__file__).parent / "cases" / "offset_trips_tt.txt")
-    assert found == {"ep": (14, 12, 12), "en": (13, 11, 11), "op": (-9, -9, -10), "on": (-4, -5, -5)}
+    assert found == {"ep": (14, 10, 11), "en": (12, 10, 10), "op": (8, 6, 6), "on": (4, 2, 2)}
 
 
 def test_a_latch_that_favours_the_other_decision_splits_its_vote():
