@@ -182,10 +182,53 @@ bench failures, section Check codes of the offset calibration).
 Results
 -------
 
-The tables of this section come from the earlier bench, whose search compared two decisions at
-each code instead of presetting the latch, and which took only the threshold after a 0. They
-stay for comparison until a full run of the present bench with the one's complement DAC replaces
-them. Every figure in them comes from
+Every figure of the first table comes from
+
+.. code-block:: sh
+
+   signoff sim signoff/rx.toml offset --corner tt,ss,ff,ss_lowr --samples 30 -j 5 --out build/offset/full
+
+at commit 0b02365, with the sign-and-magnitude ``latch_dac`` and the preset search. Sign-off
+extracted ``dfe_core`` for the run, so both cores are the extracted layout and every other cell
+is its schematic. This is not a sign-off. Samples 1 to 30 use seeds 1 to 30. Each sample is one
+transient, and its decisions are noise-free, so the residual is the trim's own error plus the
+latch's memory and the DAC's step, not a statistical estimate.
+
+=========  =======  =========  ================  ==========  ==========  ========  ===========  ===========  ============
+Corner     Samples  Worst      Worst residual    Worst       Worst       Out of    CTLE offset  CTLE offset  CPU per
+                    untrimmed  (mV, sample)      after a 0   after a 1   range     sigma (mV)   worst (mV)   sample, mean
+                    (mV)                         (mV)        (mV)                                            and most (s)
+=========  =======  =========  ================  ==========  ==========  ========  ===========  ===========  ============
+tt         30       19.8       4.72 (7)          4.72        3.12        0         10.8         21.6         20.0, 27.6
+ss         30       20.9       7.40 (7)          7.40        5.47        0         10.3         20.7         30.4, 42.9
+ff         30       20.5       3.50 (21)         3.50        3.38        0         11.2         22.4         37.3, 47.1
+ss_lowr    30       22.6       5.46 (7)          5.46        4.29        0         10.2         20.5         37.2, 47.5
+=========  =======  =========  ================  ==========  ==========  ========  ===========  ===========  ============
+
+``offset_residual`` is met at every corner: the worst of the 960 thresholds (four latches, after
+a 0 and after a 1, 120 samples) is 7.40 mV, on the ep latch of ss sample 7, whose threshold is
++7.40 mV after a 0 and −1.28 mV after a 1 at code +5. ``offset_out_of_range`` is met, with trimmed
+codes from −22 to +17. The latch's memory (half the difference of its two thresholds at the trimmed
+code) has a median of 0.96, 3.06, 0.38 and 1.01 mV at tt, ss, ff and ss_lowr, and reaches 4.65 mV
+at ss, which is why the search presets the latch and why both thresholds are judged.
+
+Note that seed N is not the same draw of mismatch as before the DAC changed. The kit draws each
+device's mismatch in netlist order, and the cell now has a different number of devices, so ss
+sample 7 is a different circuit from the one that gave 13.29 mV.
+
+The CPU times were taken with five samples side by side while other benches and the OpenROAD
+flow ran, at a load of 8 to 12 on eight cores, and they rose from tt (the first corner run, at
+the lowest load) to ff and ss_lowr. A tt sample alone takes about 25 CPU-seconds (seed 1,
+schematic core, below). The search takes 27 cycles in every sample, 12 of them presets, the
+staircases after a 0 and after a 1 take 13 to 17 and 10 to 13 cycles on average, and the
+untrimmed staircase 11 to 13.
+
+Earlier results
+~~~~~~~~~~~~~~~
+
+The tables below come from the earlier bench, whose search compared two decisions at each code
+instead of presetting the latch and which took only the threshold after a 0, on the
+two's-complement DAC. Every figure in them comes from
 
 .. code-block:: sh
 

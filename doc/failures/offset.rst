@@ -32,10 +32,8 @@ second, every multi-cell device of the leaf cells got ``mult=N`` beside ``m=N``,
 ``layout/merge.py`` gives the merged fingers of the extraction the same, so that the kit's
 mismatch averages over the cells as it would over the drawn devices. The 120 samples then gave a
 worst residual of 13.29 mV (ss sample 7), with 2 samples over 10 mV at ss and 1 at ss_lowr, and
-none at tt or ff (Offset bench document, section Results). The one's-complement DAC above is the
-third attempt. It is in ``latch_dac`` since commit 06e323c (Latch DAC document, section
-Operation), and the ``dac`` bench at tt on the extracted core gives codes −1 and 0 the same
-threshold. The offset bench has not been run on it yet, so the row stays in ``signoff/pending``.
+none at tt or ff (Offset bench document, section Results). The one's-complement DAC above, with the
+preset search below, is the third attempt, and it meets the row (section Third attempt).
 
 CTLE offset is larger than the trim range
 -----------------------------------------
@@ -124,3 +122,20 @@ and the run was stopped there. The end test, the near-split test and the lower c
 formed from the registers for both outcomes of the vote, which only selects among them, and the
 mean and the check code come from one 8-bit sum. The flow then closes (Receiver logic, section
 Offset calibration).
+
+Third attempt: preset search and a one's-complement DAC
+-------------------------------------------------------
+
+The third attempt followed the two faults above. ``rx_offset_cal`` and the bench now preset the
+latch before every vote and search once after a 0 and once after a 1, keeping the rounded mean
+of the two picks, and ``latch_dac`` is one's complement, so codes 0 and −1 both sink nothing.
+The bench judges the larger of the thresholds after a 0 and after a 1. The 120 samples then gave
+a worst residual of 7.40 mV (ss sample 7, ep latch, +7.40 mV after a 0 and −1.28 mV after a 1),
+and 5.46, 4.72 and 3.50 mV at ss_lowr, tt and ff (Offset bench document, section Results). The
+row is met and left ``signoff/pending``.
+
+The first one's-complement cell decoded the two's-complement pins inside the DAC, and it doubled
+the CPU time of every deck holding DACs (``doc/failures/dac.rst``). It was replaced by sign and
+magnitude pins, with the inversion in ``rx_ctrl``, before the run above. A partial run on the
+decoding cell (30 samples at tt and 16 at ss) gave 3.93 and 6.49 mV at most, at 59 and 76
+CPU-seconds a sample.
