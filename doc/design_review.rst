@@ -279,3 +279,44 @@ Review of the steps after the lane
        the statistical eye.
      - ``benches/offset.py`` prints ``ctle_offset_mv`` for each sample; ``model/budget.py`` and
        ``tests/test_budget.py``; the table is ``doc/budget.rst``.
+
+Review of the third landing
+---------------------------
+
+The landing that built the logic, the model, the layout, the flow, the offset bench and the
+margin scan was read as a design review. Rows T1 and T2 are closed by the offset trim's third
+attempt. The other rows (T3 to T11) are carried by later work and are not yet listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The trim search voted while the latch still held its last decision, so after the +31
+       range vote it ended on the threshold seen after a 1. At ss without mismatch the trimmed
+       ep latch was worse (5.72 mV) than untrimmed (4.82 mV).
+     - high
+     - Every search and check vote follows one preset word at −32 or +31. The binary search runs
+       once after a 0 and once after a 1, and the trim is the rounded mean of the two picks
+       (``rtl/rx_offset_cal.sv``, ``benches/trim.py``). The residual is the larger of the
+       thresholds after a 0 and after a 1.
+     - Offset bench at every corner, both thresholds printed for each latch: worst 7.40 mV over
+       120 samples (``doc/offset_bench.rst``, Results); ``tests/test_offset_replay.py`` replays
+       the preset sequence through the RTL on latches that remember their last decision, against
+       ``benches/trim.py``; ``tests/test_trim.py``.
+   * - T2
+     - Code −1 sank 63 units and code 0 none, so under mismatch the threshold jumped by up to
+       17 mV between them.
+     - medium
+     - One's complement: the pins carry sign and magnitude, ``rx_ctrl`` inverts a negative
+       code's magnitude bits, and one switch pair steers the summed magnitude current to ``qp``
+       or ``qn``, so codes 0 and −1 sink nothing (``cells/latch_dac.sp``).
+     - ``dac`` bench thresholds at codes −2 to +2 (``offset_code_*_mv``, equal at −1 and 0 to
+       the bench's 0.4 mV resolution at tt); ``benches/sizing/dac_current.sp`` at four corners;
+       ``tests/test_latch_dac_code.py`` (cell currents at seven codes) and
+       ``tests/test_link.py`` (pin mapping); the offset bench.
