@@ -233,7 +233,7 @@ binary searches of the offset trim and the h1 sweep.
 Results
 =======
 
-The table comes from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 0092bfa. Each
+The table comes from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 08e5018. Each
 row names its source: the whole lane in transistors (one run a corner, 256 bits sent, 224 or 240
 compared after start-up), the model, or a block bench. ``dfe_core`` is its extracted layout in
 every bench that uses it, and every other block is its schematic with estimated wire loads. The
@@ -258,21 +258,21 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 0 in 224
    * - Speculative eye at the latch inputs, mV (lane, extracted core)
      - at least 50
-     - 398.4
-     - 442.6
-     - 322.4
+     - 398.1
+     - 442.8
+     - 321.8
      - 329.0
    * - Speculative eye, mV (model, peak distortion)
      - at least 50
-     - 391.4
-     - 430.4
-     - 312.3
+     - 391.1
+     - 430.6
+     - 311.6
      - 321.3
    * - Model against lane on the eye, % (lane, extracted core)
      - at most 20
      - 1.8
-     - 2.8
-     - 3.1
+     - 2.7
+     - 3.2
      - 2.4
    * - Model eye at the ideal h1 threshold, mV (model)
      - 
@@ -282,9 +282,9 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 373.7
    * - Margin at 1e-12, mV (model, an estimate)
      - at least 25 (stretch)
-     - 193.7
-     - 213.5
-     - 154.3
+     - 193.8
+     - 213.4
+     - 153.4
      - 158.4
    * - Noise at the latch inputs, mV rms / jitter, ps rms (model's assumption)
      - 
@@ -300,15 +300,15 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 282
    * - h1 code from training / its clocked threshold, mV (model)
      - 
-     - 15 / 53.9
-     - 15 / 64.9
-     - 15 / 47.9
+     - 15 / 54.0
+     - 15 / 64.8
+     - 15 / 48.2
      - 15 / 65.4
    * - h1 cursor at the sampling phase, mV (model)
      - 
      - 53.5
      - 64.6
-     - 47.5
+     - 48.1
      - 64.8
    * - Offset codes from training, ep en op on (model)
      - 
@@ -360,14 +360,14 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 7.96
    * - h1 threshold at code 31, mV (``dac``, extracted core)
      - at least 120
-     - 149.7
-     - 172.1
+     - 150.1
+     - 172.4
      - 137.2
      - 173.6
    * - h1 threshold at code 0, mV (``dac``, extracted core)
      - at most 1.9
      - 0.4
-     - 0.4
+     - 0.0
      - 0.0
      - 0.0
    * - h1 codes with both decisions / non-increasing steps (``dac``, extracted core)
@@ -376,18 +376,24 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 32 / 0
      - 32 / 0
      - 32 / 0
-   * - Offset step, mV (``dac``, extracted core)
+   * - Offset step over the 62 steps from −32 to +31, mV (``dac``, extracted core)
      - 
-     - 1.22
-     - 1.26
+     - 1.21
+     - 1.27
+     - 1.17
      - 1.30
-     - 1.32
-   * - Residual latch offset after trim, worst of 30 samples, mV (``offset``, extracted core)
+   * - Offset threshold at codes −2, −1, 0, +1, +2, mV (``dac``, extracted core)
+     - 
+     - 1.5, 0.0, 0.4, −1.4, −2.5
+     - 1.6, 0.4, 0.0, −1.1, −2.7
+     - 1.4, 0.0, 0.0, −1.5, −2.7
+     - 1.5, 0.0, 0.0, −1.3, −2.9
+   * - Residual latch offset after trim, worst of 30 samples after a 0 or a 1, mV (``offset``, extracted core)
      - at most 10
-     - 6.4
-     - 13.3
-     - 6.9
-     - 10.6
+     - 4.7
+     - 7.4
+     - 3.5
+     - 5.5
    * - Latches out of trim range, worst sample (``offset``)
      - 0
      - 0
@@ -396,10 +402,10 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 0
    * - Latch offset before trim, worst of 30 samples, mV (``offset``)
      - reported
-     - 22.1
-     - 25.8
-     - 20.2
-     - 25.4
+     - 19.8
+     - 20.9
+     - 20.5
+     - 22.6
    * - CTLE offset sigma over 30 samples, mV (``offset``)
      - 
      - 11.0
@@ -411,7 +417,7 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 0 in 140 / 140
      - 0 in 140 / 216
      - 0 in 140 / 96
-     - 0 in 140 / 181
+     - 0 in 140 / 182
    * - Core alone: errors in compared decisions (``core``, extracted core)
      - 0 in at least 127
      - 0 in 128
@@ -424,10 +430,10 @@ The logic (``rx_ctrl``) through the stock OpenROAD flow for sky130hd, in the sam
 ==========================================  ==========  ==============
 Figure                                      Limit       Result
 ==========================================  ==========  ==============
-Worst set-up slack, slow and fast corners   at least 0  0.53 ns
-Worst hold slack, slow and fast corners     at least 0  0.09 ns
+Worst set-up slack, slow and fast corners   at least 0  0.195 ns
+Worst hold slack, slow and fast corners     at least 0  0.122 ns
 Routing and antenna violations              0           0
-Cells, area                                             5700, 57699 um²
+Cells, area                                             5932, 59911 um²
 ==========================================  ==========  ==============
 
 The slow corner is the PDK's ss library at 100 C and 1.60 V, the slowest at or below the supply's
@@ -516,6 +522,8 @@ Not met
 =======
 
 Every unmet row and every part not yet built is listed in ``signoff/pending`` with its reason.
+Every row of the specification is met in the run above. ``offset_residual`` was met on its third
+recorded attempt (7.40 mV at ss, ``doc/failures/offset.rst``). One target of the plan is not:
 
 .. list-table::
    :header-rows: 1
@@ -524,14 +532,6 @@ Every unmet row and every part not yet built is listed in ``signoff/pending`` wi
    * - Row or target
      - Limit
      - Best figure and state
-   * - ``offset_residual``
-     - at most 10 mV in every mismatch sample
-     - 13.29 mV at ss (sample 7), 3 of 120 samples over 10 mV (2 at ss, 1 at ss_lowr), none at tt or ff. Two recorded attempts (``doc/failures/offset.rst``). In those runs the offset DAC
-       stepped its threshold by up to 17 mV between codes 0 and -1, where the sign cell and
-       all five magnitude cells turned on together, and at ss the latch remembers its last decision by up
-       to 3.7 mV. A one's-complement ``latch_dac``, whose current follows the code's magnitude,
-       is the third attempt. It is in the cell since commit 06e323c, and the offset bench has
-       not been run on it yet.
    * - Latch output time constant (plan target, not a row)
      - 50 ps at ss_lowr
      - 61.5 ps for the speculative latch and 64.9 ps for the retiming latch, after three

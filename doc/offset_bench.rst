@@ -199,10 +199,10 @@ Corner     Samples  Worst      Worst residual    Worst       Worst       Out of 
                     untrimmed  (mV, sample)      after a 0   after a 1   range     sigma (mV)   worst (mV)   sample, mean
                     (mV)                         (mV)        (mV)                                            and most (s)
 =========  =======  =========  ================  ==========  ==========  ========  ===========  ===========  ============
-tt         30       19.8       4.72 (7)          4.72        3.12        0         10.8         21.6         20.0, 27.6
-ss         30       20.9       7.40 (7)          7.40        5.47        0         10.3         20.7         30.4, 42.9
-ff         30       20.5       3.50 (21)         3.50        3.38        0         11.2         22.4         37.3, 47.1
-ss_lowr    30       22.6       5.46 (7)          5.46        4.29        0         10.2         20.5         37.2, 47.5
+tt         30       19.8       4.72 (7)          4.72        3.12        0         11.0         21.6         20.0, 27.6
+ss         30       20.9       7.40 (7)          7.40        5.47        0         10.5         20.7         30.4, 42.9
+ff         30       20.5       3.50 (21)         3.50        3.38        0         11.4         22.4         37.3, 47.1
+ss_lowr    30       22.6       5.46 (7)          5.46        4.29        0         10.4         20.5         37.2, 47.5
 =========  =======  =========  ================  ==========  ==========  ========  ===========  ===========  ============
 
 ``offset_residual`` is met at every corner: the worst of the 960 thresholds (four latches, after

@@ -28,31 +28,32 @@ of lowest gm*R.
 ## Results
 
 The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit
-0092bfa on 2026-12-20. `dfe_core`, both halves' speculative latches, mux and retiming latch, is
-simulated from its extracted layout (capacitance only, `doc/layout.rst`) in every bench that
-uses it: the rows marked extracted core. Every other block is its schematic with estimated wire
-loads. A figure marked model comes from the peak-distortion model, or from its statistical eye,
-on a front-end pulse simulated at the same corner. The lane figures come from one transistor run
-of the whole lane per corner: PRBS7 and the model's two worst-case patterns through driver,
-channel and pads (256 bits sent, 224 or 240 compared after start-up), with the offset and h1
-codes that the logic found in Icarus on the model. A run of this length proves that the lane
-carries data at each corner. It proves no low error rate, and ngspice adds no device noise in
-transient. The offset rows come from 30 fixed-seed mismatch samples at each corner on a block
-bench (`doc/offset_bench.rst`). The datasheet (`doc/datasheet.rst`) gives the same results with
-the budget, the margins and what was not run.
+08e5018 on 2026-12-20, which ended `SIGNOFF PASS` for both configurations. `dfe_core`, both
+halves' speculative latches, mux and retiming latch, is simulated from its extracted layout
+(capacitance only, `doc/layout.rst`) in every bench that uses it: the rows marked extracted core.
+Every other block is its schematic with estimated wire loads. A figure marked model comes from
+the peak-distortion model, or from its statistical eye, on a front-end pulse simulated at the
+same corner. The lane figures come from one transistor run of the whole lane per corner: PRBS7
+and the model's two worst-case patterns through driver, channel and pads (256 bits sent, 224 or
+240 compared after start-up), with the offset and h1 codes that the logic found in Icarus on the
+model. A run of this length proves that the lane carries data at each corner. It proves no low
+error rate, and ngspice adds no device noise in transient. The offset rows come from 30
+fixed-seed mismatch samples at each corner on a block bench (`doc/offset_bench.rst`). The
+datasheet (`doc/datasheet.rst`) gives the same results with the budget, the margins and what was
+not run.
 
 | Figure | Limit | tt | ss | ff | ss_lowr |
 |---|---|---|---|---|---|
 | PRBS7 errors in compared bits (lane, extracted core) | 0 in at least 127 | 0 in 240 | 0 in 224 | 0 in 224 | 0 in 224 |
-| Speculative eye at the latch inputs, mV (lane, extracted core) | at least 50 | 398.4 | 442.6 | 322.4 | 329.0 |
-| Speculative eye, mV (model, peak distortion) | at least 50 | 391.4 | 430.4 | 312.3 | 321.3 |
-| Model against lane on the eye, % (lane, extracted core) | at most 20 | 1.8 | 2.8 | 3.1 | 2.4 |
+| Speculative eye at the latch inputs, mV (lane, extracted core) | at least 50 | 398.1 | 442.8 | 321.8 | 329.0 |
+| Speculative eye, mV (model, peak distortion) | at least 50 | 391.1 | 430.6 | 311.6 | 321.3 |
+| Model against lane on the eye, % (lane, extracted core) | at most 20 | 1.8 | 2.7 | 3.2 | 2.4 |
 | Model eye at the ideal h1 threshold, mV (model) |  | 423.1 | 440.6 | 356.1 | 373.7 |
-| Margin at 1e-12, mV (model, an estimate) | at least 25 (stretch) | 193.7 | 213.5 | 154.3 | 158.4 |
+| Margin at 1e-12, mV (model, an estimate) | at least 25 (stretch) | 193.8 | 213.4 | 153.4 | 158.4 |
 | Noise at the latch inputs, mV rms / jitter, ps rms (model's assumption) |  | 0.47 / 1.01 | 0.54 / 1.03 | 0.40 / 1.00 | 0.56 / 1.01 |
 | Eye width at the threshold in use, ps (model) |  | 271 | 252 | 279 | 282 |
-| h1 code from training / its clocked threshold, mV (model) |  | 15 / 53.9 | 15 / 64.9 | 15 / 47.9 | 15 / 65.4 |
-| h1 cursor at the sampling phase, mV (model) |  | 53.5 | 64.6 | 47.5 | 64.8 |
+| h1 code from training / its clocked threshold, mV (model) |  | 15 / 54.0 | 15 / 64.8 | 15 / 48.2 | 15 / 65.4 |
+| h1 cursor at the sampling phase, mV (model) |  | 53.5 | 64.6 | 48.1 | 64.8 |
 | Offset codes from training, ep en op on (model) |  | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
 | Training flags (model, logic in Icarus) | 0 | 0 | 0 | 0 | 0 |
 | Decisions where the two latches of a half disagree, even / odd (lane, extracted core) |  | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -61,15 +62,16 @@ the budget, the margins and what was not run.
 | Deserialiser output change to rising clk200, set-up / hold, ns (lane, extracted core) |  | 2.58 / 2.37 | 2.48 / 2.44 | 2.62 / 2.34 | 2.49 / 2.43 |
 | Differential return loss to 1.6 GHz, dB (`term`) | at least 10 | 22.3 | 17.0 | 19.0 | 22.1 |
 | CTLE boost at 1.6 GHz over DC, dB (`ctle`) | at least 6 | 8.91 | 8.99 | 8.38 | 7.96 |
-| h1 threshold at code 31, mV (`dac`, extracted core) | at least 120 | 149.7 | 172.1 | 137.2 | 173.6 |
-| h1 threshold at code 0, mV (`dac`, extracted core) | at most 1.9 | 0.4 | 0.4 | 0.0 | 0.0 |
+| h1 threshold at code 31, mV (`dac`, extracted core) | at least 120 | 150.1 | 172.4 | 137.2 | 173.6 |
+| h1 threshold at code 0, mV (`dac`, extracted core) | at most 1.9 | 0.4 | 0.0 | 0.0 | 0.0 |
 | h1 codes with both decisions / non-increasing steps (`dac`, extracted core) | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 | 32 / 0 |
-| Offset step, mV (`dac`, extracted core) |  | 1.22 | 1.26 | 1.30 | 1.32 |
-| Residual latch offset after trim, worst of 30 samples, mV (`offset`, extracted core) | at most 10 | 6.4 | 13.3 | 6.9 | 10.6 |
+| Offset step over the 62 steps from −32 to +31, mV (`dac`, extracted core) |  | 1.21 | 1.27 | 1.17 | 1.30 |
+| Offset threshold at codes −2, −1, 0, +1, +2, mV (`dac`, extracted core) |  | 1.5, 0.0, 0.4, −1.4, −2.5 | 1.6, 0.4, 0.0, −1.1, −2.7 | 1.4, 0.0, 0.0, −1.5, −2.7 | 1.5, 0.0, 0.0, −1.3, −2.9 |
+| Residual latch offset after trim, worst of 30 samples after a 0 or a 1, mV (`offset`, extracted core) | at most 10 | 4.7 | 7.4 | 3.5 | 5.5 |
 | Latches out of trim range, worst sample (`offset`) | 0 | 0 | 0 | 0 | 0 |
-| Latch offset before trim, worst of 30 samples, mV (`offset`) | reported | 22.1 | 25.8 | 20.2 | 25.4 |
+| Latch offset before trim, worst of 30 samples, mV (`offset`) | reported | 19.8 | 20.9 | 20.5 | 22.6 |
 | CTLE offset sigma over 30 samples, mV (`offset`) |  | 11.0 | 10.5 | 11.4 | 10.4 |
-| Loop errors in compared bits / loop delay, ps (`loop`, extracted core) | 0 / at most 250 | 0 in 140 / 140 | 0 in 140 / 216 | 0 in 140 / 96 | 0 in 140 / 181 |
+| Loop errors in compared bits / loop delay, ps (`loop`, extracted core) | 0 / at most 250 | 0 in 140 / 140 | 0 in 140 / 216 | 0 in 140 / 96 | 0 in 140 / 182 |
 | Core alone: errors in compared decisions (`core`, extracted core) | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 |
 
 The compared bits include those of the two appended patterns (28 bits each). The drawn core
@@ -77,45 +79,48 @@ passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and is 77.3 
 (`signoff run signoff/dfe_core.toml`, `SIGNOFF PASS`). The logic's cocotb bench (`logic`, no
 corner, 19 cases around the bit-level model with 1 mV rms of Gaussian noise, three of them margin
 scans) ends with 0 failures, the out-of-range offset flagged, and 0 of 12 outputs unknown after
-reset. The logic through the stock OpenROAD flow for sky130hd (`flow`, 5700 cells, 57699 um²)
-routes with 0 violations, and its worst slack over the slow and fast corners with a 5 % derate is
-0.53 ns for set-up and 0.09 ns for hold (`doc/flow.rst`). The top h1 code at ss and −40 C gives
-120.4 mV (row `h1_range_cold`).
+reset. The logic through the stock OpenROAD flow for sky130hd (`flow`, 5932 cells, 59911 um²,
+49 % utilisation) routes with 0 violations, and its worst slack over the slow and fast corners
+with a 5 % derate is 0.195 ns for set-up (slow) and 0.122 ns for hold (fast) (`doc/flow.rst`).
+`make rtl` counts Yosys's generic cells before technology mapping, so its figure is not the
+flow's. The top h1 code at ss and −40 C gives 120.4 mV (row `h1_range_cold`). The three faults
+of `signoff/rx.toml` and the layout fault of `signoff/dfe_core.toml` were each caught.
 
 At the specified channel every h1 code is error-free, so training picks the middle code, 15. Its
-threshold lies within 0.5 mV of the h1 cursor at the sampling phase that the model picks for it,
+threshold lies within 0.6 mV of the h1 cursor at the sampling phase that the model picks for it,
 and the eye at the ideal threshold is given beside it. The two latches of a half then agree on
 every decision, so the lane does not exercise the select path. The loop bench does, with 130 mV
 of h1 at code 28, and so does the core bench, at a 50 mV speculative eye around each latch's own
 threshold at code 16 (`doc/core_bench.rst`). The `dac` bench resolves a threshold to 0.4 mV, so
-0.0 at code 0 means below that.
+0.0 at code 0 means below that, and codes −1 and 0, which sink the same current, read within
+that resolution of each other.
 
 The margin at 1e-12 is an estimate from the model's statistical eye, with the noise and jitter in
 the table (CTLE and latch noise from `.noise` at the corner, 1 ps rms stated for the bench clock
 plus the clock buffer's). It leaves out the latch and CTLE offsets, which the budget takes off
 (`doc/budget.rst`). The transistor margin scan at tt (`make scan`, schematic core, 240 bits a
-step) is error-free over ±32.8 mV, the reach of the offset DAC, and a stressed case at 120 mVppd
-finds edges at +13.1 and −19.7 mV (`doc/margin_scan.rst`).
+step, on the two's-complement offset DAC before its change) is error-free over ±32.8 mV, the
+reach of the offset DAC, and a stressed case at 120 mVppd finds edges at +13.1 and −19.7 mV
+(`doc/margin_scan.rst`). It has not been run again on the present DAC.
 
-`offset_residual` is not met: 3 of the 120 samples end over 10 mV, at ss and ss_lowr, the worst
-at 13.3 mV, after two recorded attempts (`doc/failures/offset.rst`). In those runs the offset DAC
-jumped by up to 17 mV between codes 0 and −1, and the latch remembers its last decision by up to
-3.7 mV at ss. The DAC is now one's complement, so codes 0 and −1 both sink no current, and the
-offset bench has not been run on it yet.
-The `ck1600` duty cycle and the bias replica's input pair, which missed at the crossed corners,
-are mended (`doc/crossed_corners.rst`).
+`offset_residual` is met after its third recorded attempt (`doc/failures/offset.rst`). The trim
+presets the latch before every vote and searches once after a 0 and once after a 1, because the
+latch remembers its last decision by up to 4.7 mV at ss, and the offset DAC is one's complement:
+its pins carry sign and magnitude, so codes 0 and −1 both sink no current. The bench judges the
+larger of each latch's thresholds after a 0 and after a 1. The worst of the 120 samples is
+7.40 mV (ss, sample 7).
 
-A clean-clone `.ci/run` took 57 minutes and about 288 CPU-minutes on eight cores, against the
-aim of 30 minutes. The offset bench (about 50 CPU-minutes for its 120 samples) and the OpenROAD
-flow (42 CPU-minutes, and the last 30 minutes of the run on two threads) are most of the
-increase. In that run the faults `fault_logic` and `fault_circuit_model` did not apply, because
-their patches had not followed the word-clock gearbox and the `cal_short` cell. Both patches are
-made again in d0f918d. On a copy with each patch applied, `signoff sim` gave 15 failed cases
-for `logic_failures` and a model eye of 34.4 mV at tt and 33.5 mV at ss for `model_eye`, so both
-rows fail as they must, but the whole `.ci/run` was not rerun after that.
+This `.ci/run` took 52.4 minutes of wall time and 297.6 CPU-minutes (user plus system, as the
+script prints) on eight cores, against the aim of 30 minutes and of 150 CPU-minutes for a
+two-core machine. From the run's logs the lane bench took 46.7 CPU-minutes at the four corners,
+the 120 offset samples 66.4, the OpenROAD flow 30.7, the model bench 17.2 and its fault's rerun
+about as much. The `dac` bench is the largest item: a run at tt alone, outside CI, took 22.3
+CPU-minutes (1339 s). The flow started about 24 minutes into the specification check, after
+the offset samples, and took 13 minutes.
 
-Rows that are not met yet, and every part of the specification not built yet, are listed with
-their reasons in `signoff/pending`.
+The only open item in `signoff/pending` is the plan's latch output time constant
+(`latch_output_rc`), which stands after three recorded attempts with the loop delay row in its
+place.
 
 ## Setting up
 
