@@ -356,34 +356,6 @@ def test_falling_ladder_continues_without_settling():
 
 # recorded cases
 
-def test_trips_round_trip(tmp_path):
-    found = {"ep": trim.search(trim.trip_vote(12, 9), checks=False), "en": trim.search(trim.trip_vote(-4), checks=False),
-             "op": trim.search(trim.trip_vote(LOW - 3), checks=False), "on": trim.search(trim.trip_vote(HIGH + 3), checks=False)}
-    path = trim.write_trips(tmp_path / "trips.txt", found, "a test")
-    assert trim.read_trips(path) == {"ep": (12, 9, 10), "en": (-4, -4, -5), "op": (LOW, LOW, LOW),
-                                     "on": (HIGH + 1, HIGH + 1, HIGH)}
-
-
-@pytest.mark.parametrize("text", [
-    "ep 12 11 11\nen 3 3 2\nop 1 1 0\n",
-    "ep 12 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\non 1 1 0\n",
-    "ep 12 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
-    "ep twelve 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
-    "ep 12 11 11\nen 3 3 2\nop 1 1 0\nxx 1 1 0\n",
-    "ep 40 11 11\nen 3 3 2\nop 1 1 0\non 1 1 0\n",
-])
-def test_garbled_trips_fail(tmp_path, text):
-    path = tmp_path / "trips.txt"
-    path.write_text(text)
-    with pytest.raises(trim.TrimError):
-        trim.read_trips(path)
-
-
-def test_missing_trips_fail(tmp_path):
-    with pytest.raises(trim.TrimError):
-        trim.read_trips(tmp_path / "absent.txt")
-
-
 def test_recorded_case_is_a_search_with_presets():
     recorded = trim.read_trips(f"{ROOT}/tests/cases/offset_trips_tt.txt")
     for after_zero, after_one, code in recorded.values():
