@@ -166,7 +166,7 @@ for the alignment latch and the block benches.
 | `cal_short` | transmission gate across the CTLE outputs, at most 50 Ohm |
 | `cml_latch` | CML latch, used as speculative, retiming and alignment latch |
 | `cml_mux` | symmetric source-coupled 2:1 mux with a level-shifted select |
-| `latch_dac` | clocked current DAC, 6-bit one's-complement offset (±31 steps) on `qp qn`, 5-bit h1 on `hp hn` |
+| `latch_dac` | clocked current DAC: 6-bit offset on `qp qn` (sign and magnitude pins, one's complement of the logic's code, ±31 steps), 5-bit h1 on `hp hn` |
 | `dfe_core` | one half: two speculative latches, mux, retiming latch, written flat and drawn |
 | `ck_buf` | clock termination, receiver and two AC-coupled latch clock drivers |
 | `cml2cmos` | CML to CMOS converter for both data halves and the clock |
@@ -182,7 +182,7 @@ The logic is in `rtl/`, one module a file, and its cocotb bench is in `tb/` (`do
 | `rx_ctrl` | the top: register block on `pclk`, the gearbox's input on `clk200`, word logic on the 100 MHz word clock divided from it |
 | `rx_gearbox` | 2 x 8 bits at 200 MHz to a 32-bit word at 100 MHz, odd half first |
 | `rx_prbs_gen`, `rx_prbs_chk` | PRBS7 and PRBS15, 32 bits a word; the checker locks only on a non-zero, balanced stream |
-| `rx_offset_cal` | per-latch offset trim through the CTLE short, with range and vote checks |
+| `rx_offset_cal` | per-latch offset trim through the CTLE short: a preset before every vote, a search after a 0 and after a 1, their rounded mean, with range and vote checks |
 | `rx_h1_search` | h1 sweep over 32 codes, centre of the longest error-free run |
 | `rx_margin_scan` | steps the four offset codes together in mission while the checker counts errors |
 | `rx_sequencer` | bias wait, calibration, wait for the host's PRBS, h1 search, mission, each with a time-out |
