@@ -60,8 +60,10 @@ Port                                    Dir    Description
 ``pready``, ``pslverr``                 out    tied to 1 and 0, the bus has no wait states
 ``clk200``                              in     data clock from the lane
 ``d_even[7:0]``, ``d_odd[7:0]``         in     decisions from the lane, bit 0 earliest
-``off_ep``, ``off_en``, ``off_op``,     out    offset codes, two's complement, a higher code
-``off_on`` [5:0]                               favours a 1 (the DAC counts −1 and 0 alike)
+``off_ep``, ``off_en``, ``off_op``,     out    offset pins: the code's sign on bit 5 and its
+``off_on`` [5:0]                               bits 0 to 4 inverted below zero (``dac_pins``),
+                                               so the DAC counts −1 and 0 alike; a higher
+                                               code favours a 1
 ``h1[4:0]``                             out    h1 code, 0 outside the search and mission
 ``cal``, ``calb``                       out    CTLE short and its complement, each from its
                                                own flop
@@ -89,7 +91,7 @@ Offset   Name      Type  Fields
                          [7:4] out of range (ep, en, op, on), [11:8] noisy (ep, en, op, on),
                          [12] no error-free h1 code, [16] ``clk200`` missing
 0x0c     CODES     ro    [5:0] ``off_ep``, [13:8] ``off_en``, [21:16] ``off_op``, [29:24]
-                         ``off_on``
+                         ``off_on``, as two's-complement codes (before ``dac_pins``)
 0x10     H1        ro    [4:0] h1 in use, [12:8] first and [20:16] last code of the chosen
                          error-free run
 0x14     ERRORS    ro    checker error count, saturating at 2^32 − 1
