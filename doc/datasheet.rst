@@ -191,7 +191,7 @@ as one snapshot, so a read never mixes fields of different moments (``doc/logic.
    * - 0x0c
      - CODES
      - ro
-     - [5:0] ``off_ep``, [13:8] ``off_en``, [21:16] ``off_op``, [29:24] ``off_on``, as on the lane
+     - [5:0] ``off_ep``, [13:8] ``off_en``, [21:16] ``off_op``, [29:24] ``off_on``, the two's-complement codes that ``rx_ctrl`` drives to the lane as sign and magnitude
        ports
    * - 0x10
      - H1
