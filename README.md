@@ -118,7 +118,9 @@ about as much. The `dac` bench is the largest item: a run at tt alone, outside C
 CPU-minutes (1339 s). The flow started about 24 minutes into the specification check, after
 the offset samples, and took 13 minutes.
 
-The only open item in `signoff/pending` is the plan's latch output time constant
+The same clone then passed `signoff run signoff/rx.toml --release`, which fails on any open
+item (`doc/release_run.rst`). The only open item in `signoff/pending` is the plan's latch output
+time constant
 (`latch_output_rc`), which stands after three recorded attempts with the loop delay row in its
 place.
 
@@ -267,6 +269,8 @@ No behavioural stand-ins are used in the lane: it is closed directly on the tran
 - `doc/offset_bench.rst`: the offset trim bench under mismatch, its RTL replay and its results.
 - `doc/margin_scan.rst`: the margin scan in the logic, its reduction, and the transistor scan.
 - `doc/flow.rst`: the logic through the stock OpenROAD flow, its clocks, constraints and results.
+- `doc/release_run.rst`: `signoff run signoff/rx.toml --release` on the clean clone of the
+  results' commit, and its verdict.
 - `doc/training_trace.png`: one training run on the model at tt (`make trace-doc`).
 - `doc/layout.rst`: the DFE core's layout, its rows, its extracted wire loads against the
   schematic's estimates, and the loop delay on the extraction; `doc/dfe_core_layout.png` is its
