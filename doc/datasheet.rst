@@ -238,7 +238,8 @@ row names its source: the whole lane in transistors (one run a corner, 256 bits 
 compared after start-up), the model, or a block bench. ``dfe_core`` is its extracted layout in
 every bench that uses it, and every other block is its schematic with estimated wire loads. The
 offset rows come from 30 fixed-seed mismatch samples a corner on the offset bench
-(``doc/offset_bench.rst``).
+(``doc/offset_bench.rst``). The same clone then passed ``signoff run signoff/rx.toml --release``
+(``doc/release_run.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -118,8 +118,8 @@ about as much. The `dac` bench is the largest item: a run at tt alone, outside C
 CPU-minutes (1339 s). The flow started about 24 minutes into the specification check, after
 the offset samples, and took 13 minutes.
 
-The same clone then passed `signoff run signoff/rx.toml --release`, which fails on any open
-item (`doc/release_run.rst`). The only open item in `signoff/pending` is the plan's latch output
+The same clone then passed `signoff run signoff/rx.toml --release`, which fails while any row it
+judges is open (`doc/release_run.rst`). The only open item in `signoff/pending` is the plan's latch output
 time constant
 (`latch_output_rc`), which stands after three recorded attempts with the loop delay row in its
 place.
