@@ -234,52 +234,45 @@ With the 0.6 Vppd bench clock used before, the same cell gave 156.0, 159.9, 152.
 The bench runs two ngspice jobs at a time by default (``--jobs``), so a corner took about 10
 minutes of wall time on the schematic.
 
-The one's-complement DAC was measured at tt with ``signoff sim signoff/rx.toml dac --corner tt``
-at commit 06e323c, on the extracted DFE core with the schematic ``latch_dac``, ``cml_latch``,
-``bias``, ``ck_buf`` and ``cml2cmos``. The bench now also measures codes −2, −1, +1 and +2 (code 0
-is h1 code 0), takes the offset step over the 62 steps between the ends, and reports the
-smallest step from −2 to −1, 0 to +1 and +1 to +2 apart from the step from −1 to 0, which is zero
-by design.
+The sign-and-magnitude DAC was measured by the ``dac`` bench in the sign-off of ``.ci/run`` on a
+clean clone of commit 08e5018, on the extracted DFE core with the schematic ``latch_dac``,
+``cml_latch``, ``bias``, ``ck_buf`` and ``cml2cmos``. The bench measures codes −2, −1, +1 and +2
+besides the ends (code 0 is h1 code 0), takes the offset step over the 62 steps between the ends,
+and reports the smallest step from −2 to −1, 0 to +1 and +1 to +2 apart from the step from −1 to
+0, which is zero by design.
 
-==========================================  ===========  ====================================
-Figure                                      tt           Bench figure
-==========================================  ===========  ====================================
-Offset −32, 31 steps toward a 0 (mV)        37.78        ``offset_min_mv``
-Offset −2 (mV)                              1.14         ``offset_code_m2_mv``
-Offset −1 (mV)                              −0.38        ``offset_code_m1_mv``
-Offset 0 (mV)                               −0.38        ``offset_code_0_mv``
-Offset +1 (mV)                              −1.41        ``offset_code_p1_mv``
-Offset +2 (mV)                              −2.55        ``offset_code_p2_mv``
-Offset +31 (mV)                             −38.42       ``offset_max_mv``
-Offset step over 62 steps (mV)              1.229        ``offset_step_mv``
-Smallest single step near zero (mV)         1.03         ``offset_step_near_zero_min_mv``
-Step from −1 to 0 (mV)                      0.00         ``offset_step_zero_mv``
-h1 at code 31 (mV)                          149.71       ``h1_top_mv``
-h1 at code 0 (mV)                           0.38         ``h1_zero_mv``
-Codes with both decisions, non-rising       32, 0        ``h1_codes``, ``h1_nonmonotonic``
-Smallest and largest h1 step (mV)           2.82, 9.15   ``h1_step_min_mv``, ``h1_step_max_mv``
-Held swing at code 31, 1 and 0 (mV)         355, 374     ``held_one_mv``, ``held_zero_mv``
-Held swing, DAC off (mV)                    377          ``held_off_mv``
-Memory added by the DAC (mV)                1.41         ``dac_memory_mv``
-Latch clock, least (Vppd)                   0.97         ``latch_clock_vppd``
-CPU time (s)                                2790         ``/usr/bin/time -v``, user
-==========================================  ===========  ====================================
+==========================================  ===========  ===========  ===========  ===========
+Figure                                      tt           ss           ff           ss_lowr
+==========================================  ===========  ===========  ===========  ===========
+Offset −32, 31 steps toward a 0 (mV)        37.40        39.74        35.69        40.12
+Offset −2 (mV)                              1.52         1.59         1.41         1.52
+Offset −1 (mV)                              0.00         0.38         0.00         0.00
+Offset 0 (mV)                               0.38         0.00         0.00         0.00
+Offset +1 (mV)                              −1.41        −1.14        −1.52        −1.34
+Offset +2 (mV)                              −2.55        −2.73        −2.67        −2.93
+Offset +31 (mV)                             −37.66       −39.18       −37.01       −40.71
+Offset step over 62 steps (mV)              1.211        1.273        1.173        1.304
+Smallest single step near zero (mV)         1.14         1.14         1.14         1.34
+h1 at code 31 (mV)                          150.09       172.44       137.15       173.58
+h1 at code 0 (mV)                           0.38         0.00         0.00         0.00
+Codes with both decisions, non-rising       32, 0        32, 0        32, 0        32, 0
+Smallest and largest h1 step (mV)           2.82, 9.13   3.62, 10.96  2.28, 8.07   3.33, 9.83
+Held swing at code 31, 1 and 0 (mV)         355, 374     319, 306     372, 399     312, 335
+Held swing, DAC off (mV)                    376          333          402          343
+Memory added by the DAC (mV)                1.03         3.49         0.38         1.79
+Latch clock, least (Vppd)                   0.97         0.83         1.09         0.88
+==========================================  ===========  ===========  ===========  ===========
 
-Codes −1 and 0 gave the same threshold, because the DAC draws the same current at both. The
-single steps near zero are 1.52, 1.03 and 1.14 mV, each within 0.4 mV (the half brackets of its
-two thresholds) of the 1.23 mV mean. The h1 figures equal those of the two's-complement cell on the
-extracted core (149.7 and 0.4 mV at tt in the README results, from the run of commit 0092bfa),
-whose offset step was 1.22 mV over 63 steps. The run took 27.3 minutes of wall time with two
-ngspice jobs on a shared machine. The decode more than doubles the CPU time of every deck that
-holds DACs, because it adds 55 instances to the 34 of each DAC and the lane and the dac bench
-hold four or five DACs. One clocked deck of the bench (the eight DAC-on settings of the first
-pass, at tt on the extracted core) took 90.7 CPU-seconds with the two's-complement cell and
-206.1 with the decode, at the same 22,600 time points (``doc/failures/dac.rst``).
+The figures are offsets from the DAC-off reference, found to 0.4 mV, so codes −1 and 0, which
+draw the same current, read within that of each other. A run of the bench at tt outside CI
+(``signoff sim signoff/rx.toml dac --corner tt`` at commit 0b02365, same cells) took 1339
+CPU-seconds (``/usr/bin/time -v``, user) and 15.7 minutes of wall time with two ngspice jobs on a
+shared machine. The first one's-complement cell, with its decode in the cell, took 2790
+CPU-seconds for the same run at commit 06e323c (``doc/failures/dac.rst``).
 
-Training on the model with the new mapping ran as ``signoff sim signoff/rx.toml model --corner
-tt`` at commit 9a9511a (extracted core). Its clocked ends gave an offset step of 1.2185 mV over 62
-steps, and the logic in Icarus trained to offset codes 0, 0, −1 and −1 (ep, en, op, on) and h1
-code 15 with no flag. The model eye was 391.4 mV and the margin at 1e-12 193.7 mV.
+Training on the model with the sign-and-magnitude pins ran in the same sign-off: the logic in
+Icarus trained to offset codes 0 at every corner and h1 code 15 with no flag, and the model eye is
+391.1 mV at tt (README, Results).
 
 Thresholds for other benches
 ----------------------------
