@@ -189,7 +189,23 @@ on excerpts of a real run in ``tests/cases/flow_*``.
 Results
 -------
 
-The figures below are from ``python3 -m flow.run --work build/flow-g`` on commit 0507251, which
+The sign-off run of ``.ci/run`` on a clean clone of commit 08e5018, whose RTL has the preset
+offset search and the DAC pin mapping, gave these figures from the ``flow`` bench:
+
+======================  =====================  =====================
+Figure                  slow (ss, 100 C,       fast (ff, -40 C,
+                        1.60 V)                1.95 V)
+======================  =====================  =====================
+Set-up slack            0.1952 ns              2.1428 ns
+Hold slack              0.4013 ns              0.1220 ns
+======================  =====================  =====================
+
+``route_violations`` is 0, with no DRC or antenna violation. The layout has 5932 cells, 59911 um²
+of them, and its core is 49 % full. The flow took 30.7 CPU-minutes and 13.2 minutes of wall time
+there, on four threads while other benches ran beside it.
+
+The figures below are from ``python3 -m flow.run --work build/flow-g`` on commit 0507251, with
+the RTL before those two changes, which
 took ``NUM_CORES=4`` from the machine. They are the flow's static timing of its own extracted
 layout with the derate above.
 

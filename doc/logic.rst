@@ -183,7 +183,10 @@ The end test, the near-split test and the lower check code are formed from the r
 outcomes of the vote, which only selects among them, so the path from ``ones_q`` to ``code_q``
 stays short. ``python3 -m flow.run --cores 2`` on commit e3f1c9e (the flow's static timing of its
 own extracted layout) gave 0.42 ns of set-up slack at the slow corner, still on the margin scan's
-path, 0.12 ns of hold slack at the fast corner, no routing violation and 5803 cells.
+path, 0.12 ns of hold slack at the fast corner, no routing violation and 5803 cells. In the
+sign-off of ``.ci/run`` on commit 08e5018, with the flow's cell padding and the DAC pin mapping
+of ``rx_ctrl``, the flow gave 0.195 ns of set-up slack at the slow corner, 0.122 ns of hold slack
+at the fast corner, no routing violation and 5932 cells.
 
 ``benches/trim.py`` holds the reference search. The lane model of the logic bench has no memory,
 so there both searches agree. ``tests/test_offset_replay.py`` therefore runs the RTL against four
@@ -259,7 +262,7 @@ Synthesis
 ``make rtl`` reads the RTL with ``read_slang``, runs ``synth -top rx_ctrl``, fails on any latch
 or on a problem that ``check -assert`` finds, and writes the netlist, a JSON copy and the
 statistics to ``build/rtl/``. On commit e3f1c9e the generic netlist has 4378 cells, 962 of them
-flip-flops, and no latch. It fails on any Yosys warning except one, which ABC prints for every design that has no
+flip-flops, and no latch, and with the DAC pin mapping (commit c3fbdcb) 4372 cells. It fails on any Yosys warning except one, which ABC prints for every design that has no
 flip-flops inside ABC: "The network is combinational" comes from its ``scorr`` step, because
 Yosys hands ABC the logic between flip-flops only.
 
