@@ -115,7 +115,9 @@ script prints) on eight cores, against the aim of 30 minutes and of 150 CPU-minu
 two-core machine. From the run's logs the lane bench took 46.7 CPU-minutes at the four corners,
 the 120 offset samples 66.4, the OpenROAD flow 30.7, the model bench 17.2 and its fault's rerun
 about as much. The `dac` bench is the largest item: a run at tt alone, outside CI, took 22.3
-CPU-minutes (1339 s). The flow started about 24 minutes into the specification check, after
+CPU-minutes (1339 s). A second clean-clone `.ci/run`, of commit 3feca01 (the same circuits, logic
+and benches, with later documents and two duplicate tests removed), was green again with every
+row's figure equal, in 56.4 minutes and 315.7 CPU-minutes. The flow started about 24 minutes into the specification check, after
 the offset samples, and took 13 minutes.
 
 The same clone then passed `signoff run signoff/rx.toml --release`, which fails while any row it
