@@ -15,7 +15,7 @@ import numpy as np
 
 from benches import dac
 from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSearch, trips_of, write_trips
-from model.link import offset_pins
+from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
 from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, OPTIONS, code_bits, local_netlist
@@ -201,9 +201,7 @@ def fit_line(x, y):
 def dac_steps(low, high):
     """DAC steps from code low up to code high, none between -1 and 0 as in a one's complement
     DAC; negative when high is below low."""
-    if high < low:
-        return -dac_steps(high, low)
-    return high - low - (1 if low < 0 <= high else 0)
+    return offset_steps(high) - offset_steps(low)
 
 
 def expected_thresholds(search, shorted):
