@@ -70,11 +70,15 @@ def raw_code(code):
     return code & 0x3F
 
 
+def _invert_negative_magnitude(raw):
+    """Bits 0 to 4 inverted when the sign, bit 5, is set; its own inverse."""
+    return raw ^ 0x1F if raw & 0x20 else raw
+
+
 def offset_pins(code):
     """The 6-bit word on a DAC's offset pins for a code: the sign on bit 5, and on bits 0 to 4 the
     magnitude cells to turn on, which for a negative code are its bits inverted."""
-    raw = raw_code(code)
-    return raw ^ 0x1F if raw & 0x20 else raw
+    return _invert_negative_magnitude(raw_code(code))
 
 
 def pin_code(raw):
@@ -82,7 +86,7 @@ def pin_code(raw):
     raw = int(raw)
     if not 0 <= raw < 64:
         raise LinkError(f"offset pins {raw!r} are not a 6-bit value")
-    return signed_code(raw ^ 0x1F if raw & 0x20 else raw)
+    return signed_code(_invert_negative_magnitude(raw))
 
 
 def split_halves(bits):
