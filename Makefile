@@ -8,9 +8,28 @@ CORNERS := tt ss ff ss_lowr
 SIZING := $(wildcard benches/sizing/*.sp)
 SIZING_RUNS := $(foreach deck,$(SIZING),$(foreach corner,$(CORNERS),build/sizing/$(basename $(notdir $(deck)))/$(corner).log))
 
-.PHONY: all lane model eye eye-doc test sizing loop channel signoff clean layout extract layout-doc
+.PHONY: all help lane model eye eye-doc test sizing loop channel signoff clean layout extract layout-doc
 
 all: test
+
+help:
+	@echo "make test          pytest of the benches, the model and the logic (CORNER is not used)"
+	@echo "make signoff       layout, extraction, then signoff run on both configurations"
+	@echo "make lane          whole lane in transistors at CORNER (default tt), after make extract"
+	@echo "make model         link model at CORNER: pulse, training and the statistical eye"
+	@echo "make eye           the lane's eye at CORNER; make eye-doc draws doc/lane_eye.png"
+	@echo "make loop          the loop bench at every corner"
+	@echo "make sizing        every sizing deck in benches/sizing at every corner"
+	@echo "make channel       the host channel: benches/channel.sp and doc/channel_loss.png"
+	@echo "make layout        the DFE core's layout; make extract adds its extracted netlist"
+	@echo "make layout-doc    doc/dfe_core_layout.png"
+	@echo "make rtl           Yosys synthesis of rx_ctrl, cell count and no latch"
+	@echo "make logic         the logic bench: rx_ctrl in Icarus around the bit-level lane model"
+	@echo "make flow          rx_ctrl through the OpenROAD flow, in build/flow"
+	@echo "make scan          transistor margin scan at CORNER"
+	@echo "make trace-doc     doc/training_trace.png from one training run on the model"
+	@echo "make bathtub-doc   doc/bathtub.png from the model bench at every corner"
+	@echo "make clean         removes build/"
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -37,7 +37,7 @@ set num_threads=1
 ac dec 100 1e6 10e9
 let gain = db(v(outp)-v(outn))
 
-* Keep the measure lines out of the log, so the one figure below is the only name = value line.
+* Keep the measure lines out of the log, so the figures below are the only name = value lines.
 let gain_dc = -999
 let gain_16 = -999
 meas ac gain_dc find gain at=1e6 > /dev/null
@@ -47,6 +47,7 @@ if gain_dc = -999 or gain_16 = -999
 else
   let boost = gain_16 - gain_dc
   echo "boost_db = $&boost"
+  echo "gain_dc_db = $&gain_dc"
 end
 .endc
 .end
