@@ -102,11 +102,15 @@ def run_pair(netlist, folder, header_text, swing=stimulus.SWING, jobs=1, tail=TA
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         list(pool.map(lambda job: spice.run(*job), runs.values()))
+    return read_pair(folder, stop)
 
+
+def read_pair(folder, stop):
+    """Both runs' latch-input differential on one uniform grid up to `stop`."""
     grid = np.arange(0.0, stop, STEP)
     waves = {}
-    for name, (_, run_folder) in runs.items():
-        wave = spice.read_raw(os.path.join(run_folder, "run.raw"))
+    for name in ("one", "zero"):
+        wave = spice.read_raw(os.path.join(folder, name, "run.raw"))
         if wave["time"][-1] < stop:
             raise FrontEndError(f"{name} run ended at {wave['time'][-1]:g} s before {stop:g} s")
         waves[name] = np.interp(grid, wave["time"], wave["v(cp)"] - wave["v(cn)"])
@@ -118,8 +122,15 @@ def symbol_response(netlist, folder, header_text, corner="", swing=stimulus.SWIN
 
     The runs go on `tail` past ARRIVAL.
     """
-    time, one, zero = run_pair(netlist, folder, header_text, swing, jobs, tail)
+    return pulse_of(*run_pair(netlist, folder, header_text, swing, jobs, tail), corner, swing)
 
+
+def stored_response(folder, corner="", swing=stimulus.SWING, tail=TAIL):
+    """The pulse of symbol_response from the runs it left in `folder`."""
+    return pulse_of(*read_pair(folder, boundary() + ARRIVAL + tail), corner, swing)
+
+
+def pulse_of(time, one, zero, corner, swing):
     quiet = (time >= QUIET[0]) & (time <= QUIET[1])
     if np.ptp(one[quiet]) > QUIET_FLATNESS:
         raise FrontEndError(f"latch inputs move by {1e3 * np.ptp(one[quiet]):.2f} mV before the "

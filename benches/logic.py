@@ -8,28 +8,17 @@ import sys
 import time
 from pathlib import Path
 
+from benches import logic_inputs
+from benches.logic_inputs import CORNERS, InputsError
 from model import margin, pda
 from model.link import H1_CODES, LATCHES, OFFSET_MAX, OFFSET_MIN, latch_trims_v, offset_steps
-from model.pulse import read as read_pulse
 from sim.stimulus import prbs
 from tb import rtl
+from tb.lane_words import LaneWordsError, read_lane_words
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILES = ROOT / "tests" / "cases"
 LANE_WORDS = CASE_FILES / "lane_words_tt.txt"
-
-CORNERS = ("tt", "ss", "ff", "ss_lowr")
-
-# Clocked DAC figures of the schematic from the dac bench, latch clock through ck_buf
-# (python3 -m benches.dac --corner CORNER), as given in Latch DAC, section Clocked thresholds:
-# h1 threshold at code 31 and the offset step. The h1 thresholds follow a straight line from
-# 0 mV at code 0.
-DAC = {
-    "tt": {"h1_top_mv": 138.9, "offset_step_mv": 1.14},
-    "ss": {"h1_top_mv": 160.9, "offset_step_mv": 1.23},
-    "ff": {"h1_top_mv": 122.3, "offset_step_mv": 1.15},
-    "ss_lowr": {"h1_top_mv": 164.3, "offset_step_mv": 1.26},
-}
 
 # driver swing of the corner pulses, V peak-to-peak differential
 SWING_V = 0.8
@@ -40,24 +29,23 @@ OFFSET_TOLERANCE = 2
 TRAINING = ("bias", "calibration", "host_wait", "h1_search", "mission")
 
 
-def pulse_file(corner):
-    return CASE_FILES / f"pulse_{corner}.txt"
+def dac(corner):
+    """The corner's sampling phase and clocked DAC figures, from the model bench of a sign-off run."""
+    return logic_inputs.lane_table(logic_inputs.lanes_path(CASE_FILES))[corner]
 
 
 @functools.cache
 def front_end(corner):
-    """Cursors of the corner's schematic pulse at the best phase for the ideal threshold."""
-    pulse = read_pulse(pulse_file(corner))
-    if pulse.corner != corner:
-        raise ValueError(f"{pulse_file(corner)} holds corner {pulse.corner!r}, not {corner!r}")
-    phase = pda.best_phase(pulse)
+    """Cursors of the corner's schematic pulse at the lane's sampling phase in mission."""
+    pulse = logic_inputs.corner_pulse(corner, CASE_FILES)
+    phase = dac(corner)["phase_s"]
     cursors, main = pulse.cursors(phase, pda.PRE, pda.POST)
     return {"cursors_v": [float(value) for value in cursors], "main": int(main),
             "ctle_offset_v": float(pulse.baseline), "phase_s": phase, "source": pulse.source}
 
 
 def h1_thresholds(corner):
-    top = 1e-3 * DAC[corner]["h1_top_mv"]
+    top = 1e-3 * dac(corner)["h1_top_mv"]
     return [top * code / (H1_CODES - 1) for code in range(H1_CODES)]
 
 
@@ -71,7 +59,7 @@ def lane(corner, leak_v=0.0, swing_v=SWING_V, **changes):
         "cursors_v": [value * swing_v / SWING_V for value in found["cursors_v"]],
         "main": found["main"],
         "h1_thresholds_v": h1_thresholds(corner),
-        "offset_step_v": 1e-3 * DAC[corner]["offset_step_mv"],
+        "offset_step_v": 1e-3 * dac(corner)["offset_step_mv"],
         "latch_offsets_v": {name: 0.0 for name in LATCHES},
         "ctle_offset_v": found["ctle_offset_v"], "noise_v": NOISE_V, "short_leak": 0.0,
     }
@@ -88,14 +76,14 @@ def lane(corner, leak_v=0.0, swing_v=SWING_V, **changes):
 def describe_lane(corner):
     found = front_end(corner)
     cursors, main = found["cursors_v"], found["main"]
-    dac = DAC[corner]
+    figures = dac(corner)
     eyes = [pda.spec_eye(cursors, main, threshold) for threshold in h1_thresholds(corner)]
     narrowest = min(range(H1_CODES), key=eyes.__getitem__)
     return (f"lane {corner}: {found['source']}, phase {1e12 * found['phase_s']:.1f} ps, "
             f"main {1e3 * cursors[main]:.1f} mV, h1 {1e3 * cursors[main + 1]:.1f} mV, "
             f"{main} pre- and {len(cursors) - main - 1} post-cursors, "
-            f"h1 {dac['h1_top_mv'] / (H1_CODES - 1):.2f} mV a code, "
-            f"offset {dac['offset_step_mv']:.2f} mV a DAC step, "
+            f"h1 {figures['h1_top_mv'] / (H1_CODES - 1):.2f} mV a code, "
+            f"offset {figures['offset_step_mv']:.2f} mV a DAC step, "
             f"worst-case eye {1e3 * min(eyes):.1f} mV at h1 code {narrowest}")
 
 
@@ -107,7 +95,7 @@ def visited(result):
     return [state for _, state, _ in result["states"]]
 
 
-def judge_mission(result, h1=MIDDLE_CODE):
+def judge_mission(result, h1=MIDDLE_CODE, window=(0, H1_CODES - 1)):
     problems = []
     if result["state"] != "mission":
         problems.append(f"ended in {result['state']}")
@@ -119,6 +107,9 @@ def judge_mission(result, h1=MIDDLE_CODE):
         problems.append(f"flags {raised(result['flags'])}")
     if h1 is not None and result["h1"] != h1:
         problems.append(f"h1 {result['h1']}, not {h1}")
+    if window is not None and (result["h1_first"], result["h1_last"]) != window:
+        problems.append(f"error-free {result['h1_first']} to {result['h1_last']}, not "
+                        f"{window[0]} to {window[1]}")
     offsets = result["codes"]
     if any(abs(code) > OFFSET_TOLERANCE for code in offsets.values()):
         problems.append(f"offset codes {offsets}")
@@ -129,7 +120,7 @@ def judge_mission(result, h1=MIDDLE_CODE):
 
 def describe(result):
     codes = " ".join(str(result["codes"][f"off_{name}"]) for name in LATCHES)
-    if "mission" in visited(result):
+    if result["state"] == "mission" or "mission" in visited(result):
         search = f"h1 {result['h1']} (error-free {result['h1_first']} to {result['h1_last']})"
     elif result["flags"]["h1_none"]:
         search = "no error-free h1 code"
@@ -149,10 +140,87 @@ WINDOW_CODES = (11, 29, 20)
 
 def judge_h1_window(result):
     first, last, centre = WINDOW_CODES
-    problems = judge_mission(result, h1=centre)
-    if (result["h1_first"], result["h1_last"]) != (first, last):
-        problems.append(f"error-free {result['h1_first']} to {result['h1_last']}, "
-                        f"not {first} to {last}")
+    return judge_mission(result, h1=centre, window=(first, last))
+
+
+# The outage saturates the error count. The retrain must find the same range and code as the
+# fresh training, which a search that reads the saturated count would not.
+def judge_run(judge, run):
+    """A judge's findings on one run of several; the start-up cases check the order of states."""
+    run.setdefault("states", [])
+    return [problem for problem in judge(run) if not problem.startswith("states ")]
+
+
+def judge_retrain(result):
+    problems = [f"fresh training: {problem}"
+                for problem in judge_run(judge_h1_window, result["fresh"])]
+    if "retrained" not in result:
+        return problems + ["no retrain"]
+    if result["outage"]["errors"] != SATURATED:
+        problems.append(f"outage left the count at {result['outage']['errors']}, not saturated")
+    if result["count_before_search"] != SATURATED:
+        problems.append(f"count {result['count_before_search']} before the retrain's search, "
+                        f"not saturated")
+    if result.get("count_in_search", SATURATED) >= SATURATED:
+        problems.append("count not cleared when the retrain's search started")
+    problems += [f"retrain: {problem}"
+                 for problem in judge_run(judge_h1_window, result["retrained"])]
+    return problems
+
+
+def describe_retrain(result):
+    if "retrained" not in result:
+        return f"fresh training {describe(result['fresh'])}; no retrain"
+    return (f"fresh training h1 {result['fresh']['h1']} (error-free {result['fresh']['h1_first']} "
+            f"to {result['fresh']['h1_last']}); outage count {result['outage']['errors']}, "
+            f"{result['count_before_search']} before the retrain's search, "
+            f"{result.get('count_in_search', 'not read')} in it; retrain "
+            f"{describe(result['retrained'])}")
+
+
+# Latches at the edge of the offset reach, at tt. `on` needs a code near +31, 0.5 DAC step inside
+# the reach of 31 steps or 0.5 step beyond it. en sits at -10 mV, so that while on is held at
+# +31 for ep's trim and does not always decide 1, the mux's detour through the untrimmed en
+# still gives 0.
+REACH_STEPS = (30.5, 31.5)
+REACH_EN_V = -0.010
+SATURATED = (1 << 32) - 1
+
+
+def reach_lane(steps):
+    """Changes to the tt lane; called when the case runs, once the DAC table has been read."""
+    return {"on": -steps * 1e-3 * dac("tt")["offset_step_mv"], "en": REACH_EN_V}
+
+
+def expected_code(offset_v, step_v):
+    """The code whose DAC steps cancel a latch offset, one's complement below zero."""
+    steps = -offset_v / step_v
+    return round(steps) if steps >= 0 else round(steps) - 1
+
+
+def judge_reach_inside(result):
+    problems = []
+    if result["state"] != "host_wait":
+        problems.append(f"calibration ended in {result['state']}")
+    if raised(result["flags"]):
+        problems.append(f"flags {raised(result['flags'])}")
+    step_v = 1e-3 * dac("tt")["offset_step_mv"]
+    offsets = {"ep": 0.0, "op": 0.0, **reach_lane(REACH_STEPS[0])}
+    for name in LATCHES:
+        code, wanted = result["codes"][f"off_{name}"], expected_code(offsets.get(name, 0.0), step_v)
+        if abs(code - min(wanted, OFFSET_MAX)) > OFFSET_TOLERANCE:
+            problems.append(f"{name} trimmed to {code}, not about {wanted}")
+    return problems
+
+
+def judge_reach_beyond(result):
+    problems = []
+    if result["state"] != "failed":
+        problems.append(f"ended in {result['state']}")
+    if raised(result["flags"]) != ["range_on"]:
+        problems.append(f"flags {raised(result['flags'])}, not range_on alone")
+    if result["codes"]["off_on"] != OFFSET_MAX:
+        problems.append(f"on left at {result['codes']['off_on']}, not {OFFSET_MAX}")
     return problems
 
 
@@ -205,6 +273,36 @@ def judge_late_host(result):
         if waited < 20:
             problems.append(f"host bit came after {waited:.1f} us, not 20 us")
     return problems
+
+
+def cleared_in_bias(run):
+    """A new run must show none of the last run's flags or h1 fields in its bias."""
+    bias = run["in_bias"]
+    fields = {name: bias[name] for name in ("h1", "h1_first", "h1_last") if bias[name]}
+    return ([f"flags {raised(bias['flags'])} in bias"] if raised(bias["flags"]) else []) + \
+           ([f"h1 fields {fields} in bias"] if fields else [])
+
+
+# a mission run, a run with the host stuck at zero, a run in which the host never sends
+RESTART_RUNS = ({}, {"host_mode": "zero"}, {"host_delay_us": None, "deadline_us": 200})
+
+
+def judge_restarts(result):
+    runs = result["runs"]
+    if len(runs) != len(RESTART_RUNS):
+        return [f"{len(runs)} runs, not {len(RESTART_RUNS)}"]
+    problems = []
+    for index, (run, judge) in enumerate(zip(runs, (judge_mission, judge_stuck, judge_host_never))):
+        found = judge_run(judge, run)
+        if index:
+            found += cleared_in_bias(run)
+        problems += [f"run {index + 1}: {problem}" for problem in found]
+    return problems
+
+
+def describe_restarts(result):
+    return "; ".join(f"run {index + 1}: {describe(run)}"
+                     for index, run in enumerate(result["runs"]))
 
 
 def judge_host_never(result):
@@ -294,8 +392,8 @@ def scan_log(name, result, folder, corner):
                          tuple(step["saturated"])) for step in result["steps"]]
     path = Path(folder) / name / "margin.log"
     generator = f"python3 -m benches.logic {name} (commit {margin.revision()}, model)"
-    margin.write_log(path, corner, DAC[corner]["offset_step_mv"], trimmed, steps, generator)
-    return path, margin.reduce(margin.read_log(path))
+    margin.write_log(path, corner, dac(corner)["offset_step_mv"], trimmed, steps, generator)
+    return path, margin.read_log(path)
 
 
 def judge_scan_common(result, scan, aborted=None):
@@ -404,10 +502,11 @@ CASES = {
     # ss has the longest tail, which PRBS15's long runs reach
     "startup_prbs15": ("tb_top", "startup", "ss",
                        {"lane": {}, "prbs": 15, "host_mode": "prbs15"}, judge_mission, describe),
-    "h1_window": ("tb_top", "startup", "tt",
-                  {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0,
-                            "h1_thresholds_v": WINDOW_THRESHOLDS_V}},
-                  judge_h1_window, describe),
+    # the fresh training is the h1 window of the constructed lane
+    "retrain_outage": ("tb_top", "retrain", "tt",
+                       {"lane": {"cursors_v": WINDOW_CURSORS_V, "main": 1, "ctle_offset_v": 0.0,
+                                 "h1_thresholds_v": WINDOW_THRESHOLDS_V}},
+                       judge_retrain, describe_retrain),
     # +80 mV is beyond the offset range at every corner, whose widest is about +-40 mV
     "cal_out_of_range": ("tb_top", "startup", "ff", {"lane": {"ep": 0.080}}, judge_out_of_range,
                          describe),
@@ -415,16 +514,21 @@ CASES = {
     "cal_live_data": ("tb_top", "startup", "ff", {"lane": {"leak_v": 0.030},
                                                   "host_initial": "prbs7"},
                       judge_live_data, describe),
+    "cal_reach_inside": ("tb_top", "startup", "tt",
+                         {"lane": functools.partial(reach_lane, REACH_STEPS[0]),
+                          "calibration_only": True},
+                         judge_reach_inside, describe),
+    "cal_reach_beyond": ("tb_top", "startup", "tt",
+                         {"lane": functools.partial(reach_lane, REACH_STEPS[1]),
+                          "calibration_only": True},
+                         judge_reach_beyond, describe),
     "no_clock": ("tb_top", "no_clock", None, {"wait_us": 50}, judge_no_clock, describe_no_clock),
     "divider_por": ("tb_top", "startup", "tt", {"lane": {}, "clock": "divider"}, judge_divider,
                     describe),
     "late_host": ("tb_top", "startup", "tt", {"lane": {}, "host_delay_us": 20}, judge_late_host,
                   describe),
-    "host_never": ("tb_top", "startup", "tt", {"lane": {}, "host_delay_us": None,
-                                               "deadline_us": 200},
-                   judge_host_never, describe),
-    "stuck_zero": ("tb_top", "startup", "tt", {"lane": {}, "host_mode": "zero"}, judge_stuck,
-                   describe),
+    "restarts": ("tb_top", "restarts", "tt", {"lane": {}, "runs": RESTART_RUNS},
+                 judge_restarts, describe_restarts),
     "loopback": ("tb_top", "loopback", "tt", {"lane": {}}, judge_loopback, describe_loopback),
     "margin_scan_tt": ("tb_top", "margin_scan", "tt",
                        {"lane": {}, "scan": SCAN_FULL,
@@ -450,6 +554,11 @@ class CaseCrash(RuntimeError):
     pass
 
 
+def lane_changes(config):
+    changes = config["lane"]
+    return changes() if callable(changes) else changes
+
+
 def setting(name):
     """What the case's lane is made of, for its result line."""
     _, _, corner, config, _, _ = CASES[name]
@@ -457,22 +566,30 @@ def setting(name):
         return "recorded tt lane words, schematic"
     if "lane" not in config:
         return "no lane model"
-    cursors = "constructed cursors" if "cursors_v" in config["lane"] else f"{corner} pulse"
-    if "swing_v" in config["lane"]:
+    changes = lane_changes(config)
+    cursors = "constructed cursors" if "cursors_v" in changes else f"{corner} pulse"
+    if "latch_offsets_v" not in changes and set(changes) & set(LATCHES):
+        cursors += ", latch offsets " + " ".join(f"{name} {1e3 * changes[name]:+.1f} mV"
+                                                 for name in LATCHES if name in changes)
+    if "swing_v" in changes:
         cursors = (f"stressed: {corner} pulse at {1e3 * config['lane']['swing_v']:.0f} mVppd, "
                    f"{1e3 * config['lane']['ctle_offset_v']:.0f} mV CTLE offset")
-    dac = "constructed DAC" if "h1_thresholds_v" in config["lane"] else f"{corner} DAC"
-    return f"{cursors}, {dac}, {1e3 * NOISE_V:.1f} mV rms noise"
+    figures = "constructed DAC" if "h1_thresholds_v" in changes else f"{corner} DAC"
+    return f"{cursors}, {figures}, {1e3 * NOISE_V:.1f} mV rms noise"
 
 
 def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
     top, test, corner, config, judge, text = CASES[name]
     config = dict(config)
     if "lane" in config:
-        config["lane"] = lane(corner, **config["lane"])
+        config["lane"] = lane(corner, **lane_changes(config))
     if name == "replay_lane_words":
         if not Path(lane_words).is_file():
             return None, [f"{lane_words} is missing"], "not run"
+        try:
+            read_lane_words(lane_words)
+        except LaneWordsError as error:
+            return None, [str(error)], "not run"
         config["words"] = str(lane_words)
     if top not in runners:
         runners[top] = rtl.build(folder, top)
@@ -484,10 +601,13 @@ def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
     if judge is None:
         problems = [f"unknown outputs {result['unknown']}"] if result["unknown"] else []
     elif test == "margin_scan":
-        found = {"offset_step_mv": DAC[corner]["offset_step_mv"]}
+        found = {"offset_step_mv": dac(corner)["offset_step_mv"]}
         if result["steps"] and result["scan_state"] == "done":
             try:
-                found["log"], found["margin"] = scan_log(name, result, folder, corner)
+                found["log"], log = scan_log(name, result, folder, corner)
+                # the reduction works in the log's step, which the log keeps to four digits
+                found["offset_step_mv"] = log.offset_step_mv
+                found["margin"] = margin.reduce(log)
             except margin.MarginError as error:
                 return result, [f"scan log: {error}"], f"[{setting(name)}] {text(result)}"
             found["predicted_mv"] = predicted_band(config["lane"], result["before"]["codes"],
@@ -502,7 +622,19 @@ def run_case(name, folder, runners, seed=1, lane_words=LANE_WORDS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cases", nargs="*", help="cases to run (default: all)")
+    parser.add_argument("--inputs-from", metavar="RUN",
+                        help="write the DAC table and corner pulses from the model bench of the "
+                             "sign-off run in RUN (e.g. build/signoff/rx/spec) and stop")
     arguments = parser.parse_args(argv)
+    if arguments.inputs_from:
+        try:
+            written = logic_inputs.generate(arguments.inputs_from, CASE_FILES)
+        except InputsError as error:
+            print(f"logic: {error}", file=sys.stderr)
+            return 2
+        for path in written:
+            print(f"wrote {os.path.relpath(path, ROOT)}")
+        return 0
     unknown = [name for name in arguments.cases if name not in CASES]
     if unknown:
         parser.error(f"no case {unknown}; cases are {list(CASES)}")
@@ -518,7 +650,7 @@ def main(argv=None):
     start = time.process_time()
 
     names = arguments.cases or list(CASES)
-    print(f"model: schematic pulse of each corner at the best phase for the ideal threshold, "
+    print(f"model: schematic pulse of each corner at the lane's sampling phase in mission, "
           f"schematic clocked DAC figures, {NOISE_V * 1e3:.1f} mV rms Gaussian noise at each "
           f"latch input, seed {seed}")
     try:
@@ -526,8 +658,9 @@ def main(argv=None):
             if any(CASES[name][2] == corner for name in names):
                 print(describe_lane(corner))
     except ValueError as error:
-        print(f"logic: corner pulse unusable: {error}", file=sys.stderr)
+        print(f"logic: inputs unusable: {error}", file=sys.stderr)
         return 2
+    not_run = []
     for name in names:
         try:
             result, problems, text = run_case(name, folder, runners, seed)
@@ -536,6 +669,8 @@ def main(argv=None):
             return 2
         verdict = "pass" if not problems else "FAIL (" + "; ".join(problems) + ")"
         failures += bool(problems)
+        if result is None:
+            not_run.append(name)
         lines.append(f"case {name}: {verdict}: {text}")
         print(lines[-1], flush=True)
         if name == "cal_out_of_range" and not problems:
@@ -545,12 +680,16 @@ def main(argv=None):
 
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
-    print(f"cases run: {len(lines)}, CPU {cpu:.1f} s")
+    print(f"cases run: {len(lines) - len(not_run)} of {len(lines)}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"failures = {failures}")
     if not arguments.cases or "cal_out_of_range" in arguments.cases:
         print(f"cal_fail_flagged = {cal_fail_flagged}")
     if reset_unknown is not None:
         print(f"reset_unknown_outputs = {reset_unknown}")
+    if not_run:
+        print(f"logic: cases that could not run: {', '.join(not_run)}", file=sys.stderr)
+        return 2
     return 0
 
 

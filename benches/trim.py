@@ -34,7 +34,7 @@ class TrimSearch:
     code. After the range votes at -32 and +31 the binary search runs twice, once after a preset
     to 0 and once after a preset to 1, and the result is the rounded mean of the two picks. With
     checks, the code CHECK_CODES below the result is voted after a 1 and the code above it after
-    a 0, and either must be near unanimous.
+    a 0, and either must be near unanimous. A check code outside the range is not voted.
     """
 
     def __init__(self, checks=True, votes=VOTES):
@@ -63,6 +63,10 @@ class TrimSearch:
         self.ones_low, self.ones_high = self.range_ones
         self.preset = PRESETS[len(self.passes)]
         self.step, self.code = "search", midpoint(CODE_MIN, CODE_MAX)
+
+    def _check_high(self):
+        self.step, self.code = "check_high", self.result + CHECK_CODES
+        self.preset = CODE_MIN
 
     def update(self, ones):
         if self.done:
@@ -101,15 +105,19 @@ class TrimSearch:
                 self._start_pass()
                 return
             self.result = rounded_mean(self.passes[0][0], self.passes[1][0])
-            if self.checks:
-                self.step, self.code = "check_low", max(self.result - CHECK_CODES, CODE_MIN)
-                self.preset = CODE_MAX
-            else:
+            if not self.checks:
                 self.step, self.preset = "done", None
+            elif self.result - CHECK_CODES < CODE_MIN:
+                self._check_high()
+            else:
+                self.step, self.code = "check_low", self.result - CHECK_CODES
+                self.preset = CODE_MAX
         elif self.step == "check_low":
             self.noisy |= ones > TOLERANCE
-            self.step, self.code = "check_high", min(self.result + CHECK_CODES, CODE_MAX)
-            self.preset = CODE_MIN
+            if self.result + CHECK_CODES > CODE_MAX:
+                self.step, self.preset = "done", None
+            else:
+                self._check_high()
         else:
             self.noisy |= ones < self.votes - TOLERANCE
             self.step, self.preset = "done", None

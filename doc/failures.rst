@@ -17,4 +17,5 @@ Each entry gives what did not work, its cause and the fix. They are kept by bloc
 .. include:: failures/layout.rst
 .. include:: failures/model.rst
 .. include:: failures/scan.rst
+.. include:: failures/logic.rst
 .. include:: failures/flow.rst

@@ -106,7 +106,9 @@ Offset   Name      Type  Fields
 =======  ========  ====  =======================================================================
 
 Clearing the run bit returns the sequencer to idle from any state, and setting it again starts a
-new training and clears the flags. The trained codes stay on the lane until the next calibration,
+new training. The sequencer's time-outs, the calibration's flags, ``h1_none`` and the H1 fields
+are cleared on the word clock edge where the training starts, so a new run never shows an earlier
+run's result, even in a state that the new run does not reach. The trained codes stay on the lane until the next calibration,
 except during a step of a margin scan. CODES shows the codes on the lane ports. MARGIN crosses to
 the data domain as one snapshot through its own ``rx_cdc_bus``, and STEP and STEP_ERR come back
 through another, so a step's fields are always read together.
@@ -134,7 +136,7 @@ The host must hold its data at electrical idle until calibration ends, then star
 the host bit. The sequencer waits for that bit before the search, so early codes never count
 the host's silence as errors (design review, C4). In the logic bench (``signoff sim
 signoff/rx.toml logic`` on commit e3f1c9e, lane model), calibration takes 7.6 us and the search
-13.8 us. In mission the error count is cleared, the checker is restarted, and errors count from
+13.8 us. The error count is cleared when the h1 search starts. In mission it is cleared again, the checker is restarted, and errors count from
 its first lock at the chosen code.
 
 Offset calibration
@@ -164,7 +166,17 @@ trim lies between the two.
 5. The code 5 below the trim, after a preset to +31, must give at most 4 ones of 64, and the code
    5 above, after a preset to −32, at least 60. Each check follows the preset that pulls the latch
    towards the wrong answer. Otherwise the latch is flagged noisy, because that is what data
-   leaking through the short looks like (design review, R9).
+   leaking through the short looks like (design review, R9). A check code beyond −32 or +31 is
+   not voted, so a trim of −28 to −32 is checked above only and one of +27 to +31 below only.
+   Clamped to the end, such a check would sit within a code or two of the trip and call a quiet
+   latch noisy.
+
+The reach is the range votes' window. A latch is trimmed when code −32 decides 0 and code +31
+decides 1, which holds for latch offsets within 31 DAC steps either way, because the one's
+complement DAC gives 31 steps at −32 as at +31. With the model bench's clocked steps of the sign-off
+run of commit 3feca01 (schematic) that is ±37.2 mV at tt (1.201 mV a step), ±39.4 mV at ss,
+±35.9 mV at ff and ±40.1 mV at ss_lowr. A latch with the trip between two codes near an end is
+trimmed to one of them. Beyond the reach the range vote flags it out of range.
 
 For example, a latch that decides 1 from code 12 after a 0 and from code 9 after a 1 picks 11 in
 the first search and 8 in the second, is trimmed to 10, and is checked at 5 and 15. Without
@@ -274,41 +286,63 @@ through the bit-level lane model (``model/link.py``). At every falling ``clk200`
 the codes and ``cal``, advances the model by 16 bits and drives the decisions, which reach
 ``d_even`` and ``d_odd`` two cycles later, as through a deserialiser. ``pclk`` runs at 50 MHz.
 
-Every case that uses the model names the corner of its lane. The model reads that corner's
-pulse at the latch inputs from ``tests/cases/pulse_CORNER.txt`` (schematic, written by
-``benches.frontend``) and samples it at the best phase for the ideal threshold
-(``model.pda.best_phase``), with 3 pre-cursors and 40 post-cursors as in the peak-distortion
-model. The CTLE offset is the pulse file's baseline, which is below 1 nV in the schematic. The
-h1 threshold of a code lies on a straight line from 0 mV at code 0 to the clocked threshold at
-code 31, and the offset step is the clocked one. Both come from the Latch DAC document, section
-Clocked thresholds (schematic), and sit in one table in the bench. Every latch input gets 1 mV
-rms of Gaussian noise, seeded with the bench seed (1). The lanes below are printed by the run
-that made the results table.
+Every case that uses the model names the corner of its lane. Its inputs are generated from the
+model bench (``python3 -m benches.lane --model-only``) of a sign-off run by
+
+.. code-block:: sh
+
+   python3 -m benches.logic --inputs-from build/signoff/rx/spec
+
+which rebuilds each corner's pulse at the latch inputs from the bench's two pulse runs, checks it
+against the bench's printed best phase (within 0.5 ps) and its main cursor and h1 at the sampling
+phase (within 0.5 mV), and writes ``tests/cases/logic_pulse_CORNER.txt`` and the lane table
+``tests/cases/logic_lanes.txt``. The table holds the sampling phase in mission and the clocked h1
+and offset steps that the bench printed. The first line of every generated file names the run and
+its commit and says that the file is generated. A missing, binary or garbled run or file stops the
+command or the bench with one line.
+
+The model samples the pulse at the lane's phase in mission, with 3 pre-cursors and 40
+post-cursors as in the peak-distortion model. The CTLE offset is the pulse file's baseline, which
+is below 1 nV in the schematic. The h1 threshold of a code lies on a straight line from 0 mV at
+code 0 with the clocked step, and the offset step is the clocked one. Every latch input gets 1 mV
+rms of Gaussian noise, seeded with the bench seed (1). The lanes below are from the sign-off run of
+commit 3feca01 (schematic) and are printed by the run that made the results table.
 
 =======  ========  ======  ======  ============  ============  ======================
 Corner   Phase     Main    h1      h1 per code   Offset step   Worst-case eye, code
          (ps)      (mV)    (mV)    (mV)          (mV)          (mV)
 =======  ========  ======  ======  ============  ============  ======================
-tt       6245.8    265.6   27.2    4.48          1.14          200.4 at 31
-ss       6260.7    309.9   49.9    5.19          1.23          219.9 at 31
-ff       6230.2    216.0   18.9    3.95          1.15          149.9 at 31
-ss_lowr  6245.6    223.8   30.0    5.30          1.26          105.7 at 31
+tt       6200.5    246.2   53.5    4.84          1.20          199.2 at 31
+ss       6239.4    300.3   64.6    5.56          1.27          215.6 at 31
+ff       6166.9    191.0   48.1    4.44          1.16          132.7 at 31
+ss_lowr  6179.2    193.9   64.8    5.61          1.29          104.0 at 31
 =======  ========  ======  ======  ============  ============  ======================
 
 The phase is counted from the bit boundary. The last column is the smallest peak-distortion eye
-over the 32 h1 codes. It is far above the noise at every corner, so every code is error-free and
-the search must return code 15. The start-up runs at all four corners. PRBS15 runs at ss, whose
-pulse has the longest tail, because its long runs reach further into it. The two calibration
-failures run at ff. +80 mV is beyond the offset range at every corner, whose widest is about
-±40 mV at ss_lowr. The other cases check sequencing, flags and the checker, which the pulse
-hardly moves, and run at tt. ``h1_window`` uses constructed cursors instead of a pulse (main 150 mV, h1 100 mV, a 50 mV
-pre-cursor and a 50 mV h2) on the tt DAC. They are error-free for thresholds of 50 to 150 mV,
-which is codes 11 to 29. Code 10 sits 0.3 mV inside the eye, so the noise makes it err.
+over the 32 h1 codes. It is far above the noise at every corner, so every code is error-free, the
+search must return code 15 and the H1 register must give 0 and 31 as the first and last
+error-free codes. The start-up runs at all four corners. PRBS15 runs at ss, whose pulse has the
+longest tail, because its long runs reach further into it. The two calibration failures run at
+ff. +80 mV is beyond the offset range at every corner. The other cases check sequencing, flags and
+the checker, which the pulse hardly moves, and run at tt.
 
-The results below are from ``signoff sim signoff/rx.toml logic``, which runs
-``python3 -m benches.logic`` (model on the schematic corner pulses and clocked DAC figures, seed
-1, 103 CPU-seconds for the 19 cases, commit 3cbed6c with uncommitted changes, among them the
-word clock). The margin-scan
+``retrain_outage`` uses constructed cursors instead of a pulse (main 150 mV, h1 100 mV, a 50 mV
+pre-cursor and a 50 mV h2) on a DAC of 5.03 mV a code. They are error-free for thresholds of 50 to
+150 mV, which is codes 11 to 29. Code 10 sits 0.3 mV inside the eye, so the noise makes it err.
+After the fresh training the host goes quiet in mission. To save 0.67 s of simulated outage the
+case sets the error count 4096 below saturation when the outage starts, and the outage saturates
+it. The run bit is cleared and set again, and the retrain must give the same range and code with
+the count still saturated when its search starts.
+
+The reach cases put ``on`` 30.5 DAC steps (−36.6 mV at tt) and 31.5 steps (−37.8 mV) from zero,
+half a step inside and beyond the reach. ``en`` gets −10 mV, because while ``on`` is held at +31
+for the trim of ``ep`` it decides 1 only about three times in four, and each miss sends the even
+mux to the untrimmed ``en``, which then decides 0 as ``ep`` below its trip would. Both cases stop
+when the calibration ends.
+
+The results below are from ``python3 -m benches.logic`` (model on the generated corner pulses and
+lane table, seed 1, 138.5 CPU-seconds for the 20 cases, against 118.9 for the 19 cases before
+these changes, commit 3feca01's inputs on this branch with uncommitted changes). The margin-scan
 cases are described in the Margin scan document.
 
 =====================  ========  ====================================================  ========
@@ -320,30 +354,36 @@ startup_prbs7_ss       ss        the same at ss                                 
 startup_prbs7_ff       ff        the same at ff                                        pass
 startup_prbs7_ss_lowr  ss_lowr   the same at ss_lowr                                   pass
 startup_prbs15         ss        the same with PRBS15                                  pass
-h1_window              tt DAC    constructed cursors: error-free codes 11 to 29, h1    pass
-                                 20, 0 errors
+retrain_outage         tt DAC    constructed cursors: error-free codes 11 to 29, h1    pass
+                                 20, 0 errors; after an outage that saturates the
+                                 count, the retrain gives 11 to 29 and 20 again
 cal_out_of_range       ff        +80 mV on ep: ep flagged out of range and left at     pass
                                  −32, on flagged noisy, stopped
 cal_live_data          ff        ±30 mV of PRBS7 through the short: all four latches   pass
                                  noisy
+cal_reach_inside       tt        on at −36.6 mV: trimmed to +30, no flag               pass
+cal_reach_beyond       tt        on at −37.8 mV: on alone flagged out of range, left   pass
+                                 at +31
 no_clock               none      no ``clk200``: watchdog flag and ``irq``              pass
 divider_por            tt        ``clk200`` from a divide-by-8 under power-on reset:   pass
                                  mission, and the clock runs on through a logic reset
 late_host              tt        host starts 20 us into ``host_wait``: mission, h1     pass
                                  15, 0 errors
-host_never             tt        host never starts: host time-out                      pass
-stuck_zero             tt        host stuck at zero after calibration: no lock, no h1  pass
-                                 code
+restarts               tt        three runs: mission (0 to 31), then the host stuck    pass
+                                 at zero (no lock in the search, ``h1_none`` alone),
+                                 then the host never sending (``host_timeout``
+                                 alone); each new run shows no flag and no H1 field
+                                 in its bias state
 loopback               tt        the generator locks the checker in PRBS7 and PRBS15,  pass
                                  the idle lane does not
 margin_scan_tt         tt        margin scan in mission, deltas −40 to +40 by 4 (21    pass
                                  steps of 2048 bits): every step error-free, so
-                                 "error-free over ±35.3 mV" (a bound), clamped codes
+                                 "error-free over ±37.2 mV" (a bound), clamped codes
                                  named, codes restored, 0 mission errors after
 margin_scan_stressed   tt, 100   the tt pulse scaled to a 100 mVppd driver with 6 mV   pass
-                       mVppd     of CTLE offset, −30 to +30 by 2: upper edge +25.1
-                                 mV (errors at +27.4) and lower edge −13.7 mV (errors
-                                 at −16.0), against +29.9 and −16.7 mV noise-free for
+                       mVppd     of CTLE offset, −30 to +30 by 2: upper edge +27.6
+                                 mV (errors at +30.0) and lower edge −14.4 mV (errors
+                                 at −16.8), against +30.7 and −17.3 mV noise-free for
                                  PRBS7
 margin_scan_abort      tt        enable bit cleared after the fourth step: the scan    pass
                                  ends, codes restored, 0 mission errors after
@@ -354,9 +394,12 @@ reset_unknowns         none      outputs x or z in reset before any clock or aft
                                  release
 =====================  ========  ====================================================  ========
 
-The bench prints ``failures = 0``, ``cal_fail_flagged = 1`` and ``reset_unknown_outputs = 0``.
-A missing pulse file, or one whose header names another corner, stops the bench before any case
-runs, so no figure is printed.
+In that run ``margin_scan_tt`` first failed its bound check (37.2 mV against 31 steps of
+1.20101 mV), because the log keeps the step to four digits. The judge now compares the bound with
+the reach in the log's own step, and the case passed on its own (``python3 -m benches.logic
+margin_scan_tt``). The bench prints ``failures``, ``cal_fail_flagged``, ``reset_unknown_outputs``
+and its CPU time as ``cpu_s``. It exits with status 2, after the figures, when a case could not run,
+such as the replay without its file, and before any case when an input is missing or garbled.
 
 The replay reads ``tests/cases/lane_words_tt.txt``, one line per rising ``clk200`` edge with two
 hex bytes ``ODD EVEN`` after ``#`` comment lines. The file holds the words of a 400-bit PRBS7 run

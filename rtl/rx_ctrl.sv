@@ -106,13 +106,14 @@ module rx_ctrl #(
   assign chk_word = loopback ? gen_word : lane_word;
 
   // checker
-  logic        chk_valid, chk_locked, chk_restart, chk_clear, chk_count_en, search_restart;
+  logic        chk_valid, chk_locked, chk_restart, chk_clear, chk_count_en;
+  logic        search_restart, search_clear;
   logic        mission, mission_restart, mission_count, search_run;
   logic        scan_restart, scan_clear, scan_count;
   logic [31:0] chk_count;
 
   assign chk_restart  = search_restart || mission_restart || scan_restart;
-  assign chk_clear    = mission_restart || scan_clear;
+  assign chk_clear    = search_clear || mission_restart || scan_clear;
   assign chk_count_en = search_run || mission_count || scan_count;
 
   rx_prbs_chk u_prbs_chk (
@@ -136,6 +137,7 @@ module rx_ctrl #(
   logic        search_done, h1_none;
   logic [4:0]  search_h1, h1_first, h1_last;
   logic [2:0]  state, timeout;
+  logic        train_start;
   logic        scan_busy;
 
   // A code reaches the lane through two word registers and its decisions come back through the
@@ -146,6 +148,7 @@ module rx_ctrl #(
     .clk_i        (clk_word),
     .rst_ni       (rst_word_n),
     .run_i        (cal_run),
+    .clear_i      (train_start),
     .word_valid_i (word_valid),
     .word_i       (lane_word),
     .codes_o      (codes),
@@ -161,10 +164,12 @@ module rx_ctrl #(
     .clk_i         (clk_word),
     .rst_ni        (rst_word_n),
     .run_i         (search_run),
+    .clear_i       (train_start),
     .chk_valid_i   (chk_valid),
     .chk_locked_i  (chk_locked),
     .chk_count_i   (chk_count),
     .chk_restart_o (search_restart),
+    .chk_clear_o   (search_clear),
     .h1_o          (search_h1),
     .done_o        (search_done),
     .none_o        (h1_none),
@@ -190,6 +195,7 @@ module rx_ctrl #(
     .chk_locked_i      (chk_locked),
     .scan_busy_i       (scan_busy),
     .state_o           (state),
+    .start_o           (train_start),
     .cal_run_o         (cal_run),
     .search_run_o      (search_run),
     .mission_o         (mission),

@@ -2,7 +2,8 @@
 
 // Sweep of the h1 code from 0 to 31 with the PRBS checker counting errors at each code. Every
 // code restarts the checker, waits for the lane and the lock to settle, then counts a fixed
-// number of words. A code is error-free when the count did not move and the checker is
+// number of words. The error count is cleared when the search starts, so a count that
+// saturated before it cannot hide errors. A code is error-free when the count did not move and the checker is
 // locked at the end, so a code that never locked counts as errored. The result is the centre
 // of the longest error-free run, rounded down (15 when all 32 codes are error-free), or a
 // flag when there is no error-free code.
@@ -13,10 +14,12 @@ module rx_h1_search #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        run_i,
+  input  logic        clear_i,
   input  logic        chk_valid_i,
   input  logic        chk_locked_i,
   input  logic [31:0] chk_count_i,
   output logic        chk_restart_o,
+  output logic        chk_clear_o,
   output logic [4:0]  h1_o,
   output logic        done_o,
   output logic        none_o,
@@ -41,7 +44,7 @@ module rx_h1_search #(
   logic [31:0]           base_q, base_d;
   logic [5:0]            run_length_q, run_length_d, best_length_q, best_length_d;
   logic [4:0]            run_start_q, run_start_d, best_start_q, best_start_d;
-  logic                  none_q, none_d, clean_q, clean_d, run_q, restart;
+  logic                  none_q, none_d, clean_q, clean_d, run_q, restart, clear;
   logic [5:0]            new_length;
   logic [4:0]            centre;
 
@@ -58,19 +61,16 @@ module rx_h1_search #(
     none_d        = none_q;
     clean_d       = clean_q;
     restart       = 1'b0;
+    clear         = 1'b0;
     new_length    = '0;
     centre        = '0;
 
     unique case (state_q)
       Idle: begin
         if (run_i && !run_q) begin
-          state_d       = Start;
-          code_d        = '0;
-          run_length_d  = '0;
-          run_start_d   = '0;
-          best_length_d = '0;
-          best_start_d  = '0;
-          none_d        = 1'b0;
+          state_d = Start;
+          clear   = 1'b1;
+          code_d  = '0;
         end
       end
 
@@ -143,6 +143,16 @@ module rx_h1_search #(
     if (!run_i) begin
       state_d = Idle;
     end
+
+    // a new search or a new training drops the last result
+    if (clear || clear_i) begin
+      h1_d          = '0;
+      run_length_d  = '0;
+      run_start_d   = '0;
+      best_length_d = '0;
+      best_start_d  = '0;
+      none_d        = 1'b0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -176,6 +186,7 @@ module rx_h1_search #(
   end
 
   assign chk_restart_o = restart;
+  assign chk_clear_o   = clear;
   assign h1_o          = h1_q;
   assign done_o        = (state_q == Done);
   assign none_o        = none_q;

@@ -7,7 +7,7 @@
 // that leaves it at 0 (-32) or at 1 (+31): a binary search on majority votes runs once after
 // each, and the trim is the rounded mean of the two picks. Votes five codes either side, each
 // after the preset that favours the wrong answer, must be near unanimous, or the latch is
-// flagged noisy (data leaking through the short).
+// flagged noisy (data leaking through the short). A check code beyond the range is not voted.
 module rx_offset_cal #(
   parameter int unsigned PresetWords = 1,
   parameter int unsigned SettleWords = 4,
@@ -20,6 +20,7 @@ module rx_offset_cal #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        run_i,
+  input  logic        clear_i,
   input  logic        word_valid_i,
   input  logic [31:0] word_i,
   output logic [23:0] codes_o,
@@ -113,10 +114,11 @@ module rx_offset_cal #(
   assign last_word = word_valid_i && (count_q == words - 1'b1);
 
   // search step
-  logic signed [6:0]  low_next, high_next, picked, check_low, check_high;
+  logic signed [6:0]  low_next, high_next, picked, check_low, check_high, above_low;
   logic signed [7:0]  below_sum, below;
   logic [VoteWidth:0] sum_below, sum_above;
   logic               decides_one, near_low, last_step, low_one, high_one, start_pass;
+  logic               skip_low, skip_high, finish;
 
   // The vote's code replaces one end of the interval. The end test and the pick are taken from
   // the registers for both outcomes, and the vote only selects, to keep the path to code_q short.
@@ -132,11 +134,15 @@ module rx_offset_cal #(
                                    (sum_above >= (VoteWidth + 1)'(Votes));
   assign picked    = near_low ? low_next : high_next;
 
-  // check codes; the lower one is taken from both picks in one 8-bit sum
+  // Check codes. The lower one is taken from both picks in one 8-bit sum. A check code beyond
+  // the range is skipped: clamped, it would sit next to the trip and call a quiet latch noisy.
   assign below_sum  = result_q + picked - BelowMean;
   assign below      = below_sum >>> 1;
-  assign check_low  = (below < CodeMin) ? CodeMin : below[6:0];
-  assign check_high = (result_q + Check > CodeMax) ? CodeMax : result_q + Check;
+  assign skip_low   = below < CodeMin;
+  assign check_low  = below[6:0];
+  assign above_low  = below[6:0] + 2 * Check;
+  assign skip_high  = result_q + Check > CodeMax;
+  assign check_high = result_q + Check;
 
   always_comb begin
     state_d     = state_q;
@@ -159,6 +165,7 @@ module rx_offset_cal #(
     low_one     = 1'b0;
     high_one    = 1'b0;
     start_pass  = 1'b0;
+    finish      = 1'b0;
 
     if (word_valid_i && (state_q == Preset || state_q == Settle || state_q == Vote)) begin
       count_d = last_word ? '0 : count_q + 1'b1;
@@ -227,14 +234,7 @@ module rx_offset_cal #(
               end else begin
                 result_d = '0;
               end
-              trimmed_d[latch_q*6 +: 6] = result_d[5:0];
-              step_d = StepLow;
-              code_d = CodeMin;
-              if (latch_q == 2'd3) begin
-                state_d = Done;
-              end else begin
-                latch_d = latch_q + 1'b1;
-              end
+              finish = 1'b1;
             end
           end
 
@@ -253,6 +253,11 @@ module rx_offset_cal #(
               result_d   = picked;
               pass_d     = 1'b1;
               start_pass = 1'b1;
+            end else if (skip_low) begin
+              // a trim this low is at least 23 codes below the top, so the upper check is voted
+              result_d = rounded_mean(result_q, picked);
+              step_d   = StepCheckHigh;
+              code_d   = above_low;
             end else begin
               result_d = rounded_mean(result_q, picked);
               step_d   = StepCheckLow;
@@ -264,23 +269,20 @@ module rx_offset_cal #(
             if (ones_q > VoteWidth'(Tolerance)) begin
               noisy_d[latch_q] = 1'b1;
             end
-            state_d = Preset;
-            step_d  = StepCheckHigh;
-            code_d  = check_high;
+            if (skip_high) begin
+              finish = 1'b1;
+            end else begin
+              state_d = Preset;
+              step_d  = StepCheckHigh;
+              code_d  = check_high;
+            end
           end
 
           default: begin
             if (ones_q < VoteWidth'(Votes - Tolerance)) begin
               noisy_d[latch_q] = 1'b1;
             end
-            trimmed_d[latch_q*6 +: 6] = result_q[5:0];
-            step_d = StepLow;
-            code_d = CodeMin;
-            if (latch_q == 2'd3) begin
-              state_d = Done;
-            end else begin
-              latch_d = latch_q + 1'b1;
-            end
+            finish = 1'b1;
           end
         endcase
       end
@@ -289,6 +291,19 @@ module rx_offset_cal #(
         // Done holds the trimmed codes until the next run
       end
     endcase
+
+    // the latch is done: its code stays on the lane and the next latch starts
+    if (finish) begin
+      trimmed_d[latch_q*6 +: 6] = result_d[5:0];
+      state_d                   = Settle;
+      step_d                    = StepLow;
+      code_d                    = CodeMin;
+      if (latch_q == 2'd3) begin
+        state_d = Done;
+      end else begin
+        latch_d = latch_q + 1'b1;
+      end
+    end
 
     // each search starts from the votes at -32 and +31
     if (start_pass) begin
@@ -301,6 +316,12 @@ module rx_offset_cal #(
 
     if (!run_i) begin
       state_d = Idle;
+    end
+
+    // a new training drops the last run's flags
+    if (clear_i) begin
+      range_d = '0;
+      noisy_d = '0;
     end
   end
 

@@ -24,6 +24,7 @@ module rx_sequencer #(
   input  logic       chk_locked_i,
   input  logic       scan_busy_i,
   output logic [2:0] state_o,
+  output logic       start_o,
   output logic       cal_run_o,
   output logic       search_run_o,
   output logic       mission_o,
@@ -161,6 +162,7 @@ module rx_sequencer #(
   end
 
   assign state_o           = state_q;
+  assign start_o           = (state_q == Idle) && run_i;
   assign cal_run_o         = (state_q == Cal);
   assign search_run_o      = (state_q == Search);
   assign mission_o         = (state_q == Mission);

@@ -138,25 +138,40 @@ async def start_up(dut, config):
     """Reset, training and the host's PRBS, up to mission or a stop; returns the pieces."""
     lane = Lane.from_params(config["lane"], seed=config.get("seed", 1))
     host = Host(config.get("host_initial", "idle"))
-    clock = config.get("clock", "bench")
-    deadline_us = config.get("deadline_us", 300)
-
-    await reset(dut, clock)
+    await reset(dut, config.get("clock", "bench"))
     driver = LaneDriver(dut, lane, host)
     cocotb.start_soon(driver.run())
     bus = regs.Bus(dut)
+    state = await train(bus, host, config)
+    return bus, driver, state
 
+
+async def train(bus, host, config, run=None):
+    """One training from idle with the host in `config`; returns the state it ends in."""
     control = regs.RUN | (regs.PRBS15 if config.get("prbs") == 15 else 0)
+    deadline_us = cocotb.utils.get_sim_time(unit="ns") / 1000 + config.get("deadline_us", 300)
     await bus.write(regs.CONTROL, control)
+    if run is not None:
+        # what the host reads in bias, before this run can have raised a flag of its own
+        await wait_for(bus, ("bias",), deadline_us)
+        run["in_bias"] = await snapshot(bus)
     state = await wait_for(bus, ("host_wait", "failed", "mission"), deadline_us)
+    if config.get("calibration_only"):
+        return state
 
     host_delay_us = config.get("host_delay_us", 0)
     if state == "host_wait" and host_delay_us is not None:
         await Timer(host_delay_us * 1000 + 1, unit="ns")
         host.start(config.get("host_mode", "prbs7"))
         await bus.write(regs.CONTROL, control | regs.HOST_READY)
-    state = await wait_for(bus, ("failed", "mission"), deadline_us)
-    return bus, driver, state
+    return await wait_for(bus, ("failed", "mission"), deadline_us)
+
+
+async def stop(bus, host):
+    """The host goes quiet and clears the run bit, so the sequencer returns to idle."""
+    host.start("idle")
+    await bus.write(regs.CONTROL, 0)
+    await wait_for(bus, ("idle",), cocotb.utils.get_sim_time(unit="ns") / 1000 + 10)
 
 
 @cocotb.test()
@@ -186,6 +201,80 @@ async def startup(dut):
         result["clk200_edges_in_logic_reset"] = edges
         result["reset_state"] = (await snapshot(bus))["state"]
 
+    save(result)
+
+
+@cocotb.test()
+async def restarts(dut):
+    """Trainings one after another from idle, each with its own host; every run's flags and h1
+    fields are read in its bias and at its end."""
+    config = settings()
+    lane = Lane.from_params(config["lane"], seed=config.get("seed", 1))
+    host = Host("idle")
+    await reset(dut)
+    driver = LaneDriver(dut, lane, host)
+    cocotb.start_soon(driver.run())
+    bus = regs.Bus(dut)
+    runs = []
+    for index, changes in enumerate(config["runs"]):
+        if index:
+            await stop(bus, host)
+        driver.locked_in.clear()
+        run = {}
+        state = await train(bus, host, {**config, **changes}, run)
+        if state == "mission":
+            await Timer(1000, unit="ns")
+        run.update(await snapshot(bus))
+        run["state"] = state
+        run["locked_in"] = sorted(driver.locked_in)
+        runs.append(run)
+    save({"runs": runs, "states": driver.states})
+
+
+# The checker's count is put this far below saturation when the host stops, so that the outage
+# saturates it within a few hundred words instead of the 2^26 words it takes from zero.
+OUTAGE_HEADROOM = 1 << 12
+SATURATED = (1 << 32) - 1
+
+
+@cocotb.test()
+async def retrain(dut):
+    """Training to mission, a host outage that saturates the error count, then a new training."""
+    config = settings()
+    bus, driver, state = await start_up(dut, config)
+    result = {"fresh": await snapshot(bus)}
+    result["fresh"]["state"] = state
+    if state == "mission":
+        host = driver.host
+        host.start("idle")
+        await Timer(500, unit="ns")
+        driver.ctrl.u_prbs_chk.count_q.value = SATURATED - OUTAGE_HEADROOM
+        deadline_us = cocotb.utils.get_sim_time(unit="ns") / 1000 + 50
+        while (await bus.read(regs.ERRORS)) != SATURATED:
+            if cocotb.utils.get_sim_time(unit="ns") > deadline_us * 1000:
+                break
+            await Timer(POLL_NS, unit="ns")
+        result["outage"] = await snapshot(bus)
+        await stop(bus, host)
+
+        run = {}
+        control = regs.RUN | regs.HOST_READY
+        state = await train(bus, host, {**config, "calibration_only": True}, run)
+        result["retrain_in_bias"] = run["in_bias"]
+        result["count_before_search"] = await bus.read(regs.ERRORS)
+        if state == "host_wait":
+            host.start("prbs7")
+            await bus.write(regs.CONTROL, control)
+            deadline_us = cocotb.utils.get_sim_time(unit="ns") / 1000 + 100
+            if await wait_for(bus, ("h1_search",), deadline_us) == "h1_search":
+                result["count_in_search"] = await bus.read(regs.ERRORS)
+            state = await wait_for(bus, ("failed", "mission"),
+                                   cocotb.utils.get_sim_time(unit="ns") / 1000 + 100)
+        if state == "mission":
+            await Timer(1000, unit="ns")
+        result["retrained"] = await snapshot(bus)
+        result["retrained"]["state"] = state
+    result["states"] = driver.states
     save(result)
 
 

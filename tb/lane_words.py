@@ -12,8 +12,12 @@ def read_lane_words(path):
     path = Path(path)
     if not path.is_file():
         raise LaneWordsError(f"no lane words file at {path}")
+    try:
+        lines = path.read_bytes().decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise LaneWordsError(f"{path} is not a text file") from None
     pairs = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue

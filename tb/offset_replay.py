@@ -61,6 +61,7 @@ async def trim_recorded_trips(dut):
     Clock(dut.clk_i, CLK200_NS, unit="ns", impl="gpi").start()
     dut.rst_ni.value = 0
     dut.run_i.value = 0
+    dut.clear_i.value = 0
     dut.word_valid_i.value = 0
     dut.word_i.value = 0
     await Timer(3 * CLK200_NS, unit="ns")

@@ -86,6 +86,8 @@ def test_a_latch_that_always_decides_1_is_flagged_with_the_trim_it_spoils(built)
     {"ep": -31, "en": 31, "op": 0, "on": 1},
     {"ep": 17, "en": -9, "op": -16, "on": 8},
     {"ep": (-29, -31), "en": (31, 28), "op": (1, -1), "on": (-27, -31)},
+    # trims of -27 and 26 vote both checks, -28 and 27 skip the one beyond the end
+    {"ep": -26, "en": 27, "op": -27, "on": 28},
 ])
 def test_edge_trips_end_where_the_search_ends(built, trips):
     name = "edges_" + "_".join(str(trip) for trip in trips.values()).replace("-", "m")

@@ -54,11 +54,44 @@ def test_range_ends_are_voted_first_and_without_a_preset():
     bottom = trim.search(trim.trip_vote(LOW + 1))
     assert codes_of(bottom)[:2] == [LOW, HIGH] and bottom.presets[:2] == [None, None]
     assert bottom.picks == (LOW, LOW) and bottom.result == LOW
-    assert codes_of(bottom)[-2:] == [LOW, LOW + trim.CHECK_CODES]
     top = trim.search(trim.trip_vote(HIGH))
     assert top.picks == (HIGH - 1, HIGH - 1) and top.result == HIGH - 1
-    assert codes_of(top)[-2:] == [HIGH - 1 - trim.CHECK_CODES, HIGH]
     assert not bottom.noisy and not top.noisy
+
+
+def check_votes(vote):
+    """(code, preset) of the check votes, those after the search's own."""
+    searched = len(trim.search(vote, checks=False).visited)
+    latch = trim.search(vote)
+    return [(code, preset) for (code, _), preset in zip(latch.visited[searched:], latch.presets[searched:])]
+
+
+def test_a_check_code_beyond_an_end_is_skipped():
+    # trims at -32 and +30 would check at -37 and +35, so only the other side is voted
+    assert check_votes(trim.trip_vote(LOW + 1)) == [(LOW + trim.CHECK_CODES, LOW)]
+    assert check_votes(trim.trip_vote(HIGH)) == [(HIGH - 1 - trim.CHECK_CODES, HIGH)]
+    # the last trims that still vote both checks
+    assert check_votes(trim.trip_vote(LOW + 6)) == [(LOW, HIGH), (LOW + 10, LOW)]
+    assert check_votes(trim.trip_vote(HIGH - 4)) == [(HIGH - 10, HIGH), (HIGH, LOW)]
+
+
+def test_a_quiet_latch_next_to_an_end_is_not_noisy():
+    # The trip lies between -32 and -31, so noise splits the votes at -32 while every other
+    # code decides 1. A check clamped to -32 would have called this latch noisy.
+    def vote(code, preset=None):
+        return 20 if code == LOW else VOTES
+
+    latch = trim.search(vote)
+    assert not latch.out_of_range and not latch.noisy and latch.result == LOW
+    assert check_votes(vote) == [(LOW + trim.CHECK_CODES, LOW)]
+
+
+@pytest.mark.parametrize("trip", range(LOW + 1, HIGH + 1))
+def test_every_check_code_lies_in_the_range(trip):
+    latch = trim.search(trim.trip_vote(trip))
+    checks = [code for code, _ in check_votes(trim.trip_vote(trip))]
+    assert 1 <= len(checks) <= 2 and not latch.noisy and not latch.out_of_range
+    assert all(LOW <= code <= HIGH and abs(code - latch.result) == trim.CHECK_CODES for code in checks)
 
 
 @pytest.mark.parametrize("trip", range(LOW + 1, HIGH + 1))
