@@ -340,10 +340,13 @@ for the trim of ``ep`` it decides 1 only about three times in four, and each mis
 mux to the untrimmed ``en``, which then decides 0 as ``ep`` below its trip would. Both cases stop
 when the calibration ends.
 
-The results below are from ``python3 -m benches.logic`` (model on the generated corner pulses and
-lane table, seed 1, 138.5 CPU-seconds for the 20 cases, against 118.9 for the 19 cases before
-these changes, commit 3feca01's inputs on this branch with uncommitted changes). The margin-scan
-cases are described in the Margin scan document.
+The results below are from ``signoff sim signoff/rx.toml logic``, which runs ``python3 -m
+benches.logic`` (model on the generated corner pulses and lane table, seed 1, commit 90ed707). It
+took 145 CPU-seconds for the 20 cases (``cpu_s``). Before these cases were added, on the inputs of
+the earlier runs, ``python3 -m benches.logic`` took 118.9 CPU-seconds for 19 cases. The
+margin-scan cases are described in the Margin scan document. The ``retrain_outage``, ``restarts``
+and ``cal_reach_inside`` cases fail on the logic of commit f3d0fb0 (count not cleared in the
+search, ``h1_last`` 31 and ``h1_none`` shown in a new run's bias, ``noisy_on``).
 
 =====================  ========  ====================================================  ========
 Case                   Lane      What it shows                                         Result
@@ -394,10 +397,9 @@ reset_unknowns         none      outputs x or z in reset before any clock or aft
                                  release
 =====================  ========  ====================================================  ========
 
-In that run ``margin_scan_tt`` first failed its bound check (37.2 mV against 31 steps of
+With the new inputs ``margin_scan_tt`` first failed its bound check (37.2 mV against 31 steps of
 1.20101 mV), because the log keeps the step to four digits. The judge now compares the bound with
-the reach in the log's own step, and the case passed on its own (``python3 -m benches.logic
-margin_scan_tt``). The bench prints ``failures``, ``cal_fail_flagged``, ``reset_unknown_outputs``
+the reach in the log's own step. The bench prints ``failures``, ``cal_fail_flagged``, ``reset_unknown_outputs``
 and its CPU time as ``cpu_s``. It exits with status 2, after the figures, when a case could not run,
 such as the replay without its file, and before any case when an input is missing or garbled.
 

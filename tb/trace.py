@@ -116,7 +116,7 @@ def plot(result, path, caption):
 
 
 def main(argv=None):
-    from benches import logic
+    from benches import logic, logic_inputs
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=logic.CORNERS)
@@ -133,7 +133,7 @@ def main(argv=None):
         print(f"trace: ended in {result['state']} with {len(result['changes'])} records, "
               f"h1 {result['h1']}, errors {result['errors']}", flush=True)
         caption = (f"rx_ctrl in Icarus on the bit-level lane model (model, not transistors)\n"
-                   f"{args.corner}: {Path(logic.pulse_file(args.corner)).name} and the DAC figures "
+                   f"{args.corner}: {logic_inputs.pulse_path(args.corner).name} and the DAC figures "
                    f"of the logic bench, seed {args.seed}\n"
                    f"commit {commit}, made by python3 -m tb.trace")
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)

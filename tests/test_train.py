@@ -7,7 +7,7 @@ from tb import rtl
 from model.link import offset_steps
 from tb.train import TrainingError, find_codes
 
-STEP = 1e-3 * logic.DAC["tt"]["offset_step_mv"]
+STEP = 1e-3 * logic.dac("tt")["offset_step_mv"]
 
 
 def params(**offsets):
