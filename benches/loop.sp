@@ -278,6 +278,9 @@ cw_dop dop 0 10f $ wire estimate
 cw_don don 0 10f $ wire estimate
 cw_clockout clockout 0 15f $ wire estimate, to both deserialisers
 
+* KLU factors this deck's matrix several times faster than the default solver
+.option klu
+
 .control
 set num_threads=1
 * expected begin
@@ -289,7 +292,7 @@ let nbits = 150
 let fewest = 127
 let tstop = start + (nbits + 2) * ui
 set stop = "$&tstop"
-tran 1p $stop 0 2p
+tran 1p $stop 0 5p
 
 * waveforms on a 1 ps grid
 let bench_clock = v(bckp) - v(bckn)
