@@ -4,6 +4,7 @@ import argparse
 import itertools
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,7 +12,7 @@ import numpy as np
 
 from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
-from sim.decks import FLOORS
+from sim.decks import FLOORS, FRONT_END_WIRES_FF, front_end_lines
 from sim.corners import CORNERS, CornerError, header
 from sim.measure import MeasureError, crossings, sample
 
@@ -26,6 +27,11 @@ CLOCK_COMMON = 0.9
 COUPLING = 100e-9
 SPINE = 20e-15
 INPUT_CM = 1.375
+# Latch input over half the driver EMF, 0.8 at tt to 1.0 at ss, and the CTLE's overshoot on
+# the 40 mV step from a reset, which puts a level about 9 mV over its settled value at the
+# sampling instant at tt. They place a config's first levels until a pass has measured it.
+# The driver is DC coupled, so its levels do not droop through the lane's 10 us coupling.
+DRIVE_GUESS = (0.9, 9e-3)
 SOURCE_OHMS = 50
 CODE_OHMS = 200
 SELECT_OHMS = 500
@@ -38,10 +44,8 @@ STEP = 10e-12
 SETTLE_CYCLES = 2
 RESET_BELOW = 40e-3
 COARSE_LEVELS = 16
-COARSE_HALF = 12e-3
 ANCHOR_LOW = -0.16
 ANCHOR_HIGH = 0.32
-INTERIOR_SPREAD = 0.15
 FINE_LEVELS = 12
 # The next window spans 0.6 brackets either side of the centre, which holds the threshold with
 # margin and shrinks the bracket ninefold a pass.
@@ -61,8 +65,20 @@ EXPECTED_OFFSET_STEP = (0.6e-3, 1.8e-3)
 BOW = (0.5, 1.0)
 BOW_MARGIN = 3e-3
 FIRST_SPACING = 25e-3
+# Between measured codes the steps grow with the code, so the chord over the neighbours bounds
+# a code from above and the neighbouring chords, extended, from below. The margin covers the
+# steps at the binary carries, which need not follow that.
+BETWEEN_MARGIN = 1e-3
+BETWEEN_SPACING = 1.6e-3
+BETWEEN_LEVELS = 8
+# The bench's closing pass spans its bracket and a margin either side at less than the
+# resolution, because a level read at the latch input lands up to 0.3 mV from where it was put.
+CLOSING_MARGIN = 0.25e-3
+CLOSING_SPACING = 0.8
 FIRST_LEVELS = (5, COARSE_LEVELS)
 FAR_FROM_THRESHOLD = 10e-3
+# a config's line of levels read over levels asked takes a new slope only over this span
+LINE_SPAN = 4e-3
 SEGMENTS_PER_DECK = 8
 WORKERS = 2
 H1_BITS = 5
@@ -71,12 +87,15 @@ H1_TOP = 2 ** H1_BITS - 1
 OFFSET_MIN = -2 ** (OFFSET_BITS - 1)
 OFFSET_MAX = 2 ** (OFFSET_BITS - 1) - 1
 OFFSET_SPAN_STEPS = offset_steps(OFFSET_MAX) - offset_steps(OFFSET_MIN)
+# h1 codes measured after the ends, a round at a time, each between codes already found
+ROUNDS = ((16,), (8, 24), (4, 12, 20, 28), tuple(range(2, H1_TOP, 4)), tuple(range(1, H1_TOP, 2)))
 # codes either side of -1 and 0, which sink nothing alike
 NEAR_ZERO = {-2: "offset_minus_two", -1: "offset_minus_one", 0: "h1_0", 1: "offset_plus_one",
              2: "offset_plus_two"}
-CELLS = ["dfe_core", "cml_latch", "latch_dac", "bias", "ck_buf", "cml2cmos"]
+CELLS = ["pad_esd", "term", "ctle", "cal_short", "dfe_core", "cml_latch", "latch_dac", "bias", "ck_buf",
+         "cml2cmos"]
 OUTPUTS = {"plus": ("l1p", "l1n"), "minus": ("l2p", "l2n")}
-SIGNALS = ["v(dp)", "v(dn)", "v(cke_p)", "v(cke_n)", "v(l1p)", "v(l1n)", "v(l2p)", "v(l2n)"]
+SIGNALS = ["v(cp)", "v(cn)", "v(cke_p)", "v(cke_n)", "v(l1p)", "v(l1n)", "v(l2p)", "v(l2n)"]
 
 
 class DacError(RuntimeError):
@@ -167,6 +186,40 @@ def window_from_ends(zero, top, code):
     return _spread(min(ends) - BOW_MARGIN, max(ends) + BOW_MARGIN)
 
 
+def window_between(found, code):
+    """First levels for an h1 code from the thresholds found at other codes (a dict by code).
+
+    The levels span the chord over the nearest codes found either side and the extensions of
+    the chords beyond them, with BETWEEN_MARGIN more each side, BETWEEN_SPACING apart and at
+    most BETWEEN_LEVELS of them. A span that a closing pass can cover takes that pass's spacing
+    at once.
+    """
+    known = sorted(code_ for code_, value in found.items() if value is not None)
+    below = [k for k in known if k < code]
+    above = [k for k in known if k > code]
+    if not below or not above:
+        raise DacError(f"h1 code {code} is not between two codes found")
+    low_code, high_code = below[-1], above[0]
+    low, high = found[low_code], found[high_code]
+    if not high > low:
+        raise DacError(f"thresholds of h1 codes {low_code} and {high_code} do not rise")
+    chord = low + (high - low) * (code - low_code) / (high_code - low_code)
+    floors = [low]
+    if len(below) > 1:
+        slope = (low - found[below[-2]]) / (low_code - below[-2])
+        floors.append(low + slope * (code - low_code))
+    if len(above) > 1:
+        slope = (found[above[1]] - high) / (above[1] - high_code)
+        floors.append(high - slope * (high_code - code))
+    start, stop = min(max(floors), chord) - BETWEEN_MARGIN, chord + BETWEEN_MARGIN
+    closing = RESOLUTION * CLOSING_SPACING
+    if (stop - start) / closing <= FINE_LEVELS + 1:
+        count = int(np.ceil((stop - start) / closing - 1e-9)) + 1
+    else:
+        count = min(int(np.ceil((stop - start) / BETWEEN_SPACING - 1e-9)) + 1, BETWEEN_LEVELS)
+    return tuple(np.linspace(start, stop, count))
+
+
 class Search:
     """Level placement of a clocked search and the options of its decks.
 
@@ -179,8 +232,12 @@ class Search:
     """
 
     def __init__(self, first_window=wide_window, fine_levels=FINE_LEVELS, passes=MAX_PASSES,
-                 inside=False, keep_decks=False, closing_cycles=0, options=FLOORS):
+                 inside=False, keep_decks=False, closing_cycles=0, options=FLOORS, closing_margin=0.0,
+                 closing_spacing=1.0, last_pass_ends=False):
         self.first_window = first_window
+        self.closing_margin = closing_margin
+        self.closing_spacing = closing_spacing
+        self.last_pass_ends = last_pass_ends
         self.fine_levels = fine_levels
         self.passes = passes
         self.inside = inside
@@ -195,20 +252,25 @@ class Search:
             return tuple(np.linspace(centre - FINE_SPAN * bracket, centre + FINE_SPAN * bracket,
                                      self.fine_levels))
         low, high = centre - bracket / 2, centre + bracket / 2
-        needed = max(1, int(np.ceil(bracket / resolution - 1e-9)) - 1)
+        margin = self.closing_margin
+        needed = max(1, int(np.ceil((bracket + 2 * margin) / (resolution * self.closing_spacing) - 1e-9)) - 1)
 
         # A pass that can close the bracket with up to two levels more does so, since another
         # pass would cost its settling cycles and a deck. It also measures the bracket's ends
         # again, so a stray decision at either end shows up as a disagreement.
         if needed <= self.fine_levels + 2:
-            return tuple(np.linspace(low, high, needed + 2))
+            return tuple(np.linspace(low - margin, high + margin, needed + 2))
         return tuple(np.linspace(low, high, self.fine_levels + 2)[1:-1])
 
 
 # Floors ten times those of FLOORS and reltol 2e-3 take 4 to 12 % of the Newton iterations off
 # the clocked decks, and no decision at 0.1 mV steps around the code ends moved at tt or ss.
 QUICK_OPTIONS = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14 itl4=50"
-BENCH = Search()
+# The bench's own search starts each code from the thresholds around it, puts four levels inside
+# a bracket a pass, and takes a threshold only from a pass that brackets it on its own.
+BENCH = Search(expected_window, fine_levels=4, passes=8, inside=True, keep_decks=True, closing_cycles=1,
+               options=QUICK_OPTIONS, closing_margin=CLOSING_MARGIN, closing_spacing=CLOSING_SPACING,
+               last_pass_ends=True)
 # Four levels inside the bracket shrink it fivefold a pass. A segment's last level is followed by
 # one more reset, so the next segment's codes change while no decision that is read is held (at
 # ss the change flipped the decision of the top level of a window).
@@ -255,14 +317,15 @@ def threshold(levels, decisions):
 
 
 def decisions_from_waves(time, ckp, ckn, qp, qn, dp, dn, windows):
-    """Clocked decisions at the programmed input levels.
+    """Clocked decisions and the latch input levels they were taken at.
 
-    ckp and ckn are the clock pins of the latch itself. windows is a list of
-    (first_hold_start, levels) for consecutive cycles; for each level the decision is the sign
-    of qp - qn just before the clock leaves hold. Returns, per window, (levels, decisions,
-    held) with held the differential output read for each decision. A decision close to the
-    threshold may still be regenerating when it is read; its sign is kept, and the held swing
-    away from the threshold is reported on its own.
+    ckp and ckn are the clock pins of the latch itself, dp and dn its inputs. windows is a list
+    of (first_hold_start, levels) for consecutive cycles, with the levels as programmed; each
+    level is read from dp - dn at the clock crossing that starts its hold, and the decision is
+    the sign of qp - qn just before the clock leaves hold. Returns, per window, (levels read,
+    decisions, held) with held the differential output read for each decision. A decision close
+    to the threshold may still be regenerating when it is read; its sign is kept, and the held
+    swing away from the threshold is reported on its own.
     """
     clock = np.asarray(ckp, dtype=float) - np.asarray(ckn, dtype=float)
     data = np.asarray(dp, dtype=float) - np.asarray(dn, dtype=float)
@@ -278,12 +341,26 @@ def decisions_from_waves(time, ckp, ckn, qp, qn, dp, dn, windows):
         expected = first + PERIOD * np.arange(levels.size)
         hold = _nearest(holds, expected, "hold")
         track = _nearest(tracks, expected + PERIOD / 2, "track")
-        settled = sample(time, data, hold - PERIOD / 8)
-        if np.max(np.abs(settled - levels)) > 1e-3:
-            raise DacError("latch input differs from the programmed level (wiring or sign)")
+        read = sample(time, data, hold)
+        follows(levels, read)
         held = sample(time, output, track - READ_BEFORE_EDGE)
-        results.append((levels, (held > 0).astype(int), held))
+        results.append((read, (held > 0).astype(int), held))
     return results
+
+
+def follows(programmed, read):
+    """Fails unless the levels read rise with those programmed, at a slope within a factor of 2.
+
+    The CTLE's gain, tail and offset move every level a little, but a swapped or missing input
+    or a wrong gain shows here.
+    """
+    programmed = np.asarray(programmed, dtype=float)
+    read = np.asarray(read, dtype=float)
+    if programmed.shape != read.shape or np.ptp(programmed) <= 0 or not np.all(np.isfinite(read)):
+        raise DacError("latch input levels missing or not varied")
+    slope = np.polyfit(programmed, read, 1)[0]
+    if not 0.5 < slope < 2:
+        raise DacError(f"latch input moves {slope:.2f} times the programmed level (wiring or sign)")
 
 
 def _nearest(edges, expected, name):
@@ -352,12 +429,12 @@ def _pins(prefix, count):
     return " ".join(f"{prefix}_{k}" for k in range(count))
 
 
-def lane_clock_lines(stop, inputs=("dp", "dn")):
+def lane_clock_lines(stop, inputs=("dp", "dn"), odd_inputs=None):
     """Bench clock, ck_buf and everything the lane hangs on its two output pairs.
 
     The even dfe_core carries the measured latches. The odd core, the four DACs, the alignment
-    latch and the clock cml2cmos are wired as in rx_lane. The odd core's input is held at a
-    static 0 so that its latches decide without going metastable.
+    latch and the clock cml2cmos are wired as in rx_lane. The odd core takes odd_inputs, or
+    without them a static 0 so that its latches decide without going metastable.
     """
     first_rise = (hold_start(0) - CLOCK_PATH) % PERIOD
     cycles = int(np.ceil((stop - first_rise) / PERIOD)) + 1
@@ -380,12 +457,16 @@ def lane_clock_lines(stop, inputs=("dp", "dn")):
     ]
 
     # odd half and the other clock loads
+    if odd_inputs is None:
+        odd_inputs = ("odd_p", "odd_n")
+        lines += [
+            f"vodd_p odd_src_p 0 {INPUT_CM + LOAD_INPUT / 2}",
+            f"vodd_n odd_src_n 0 {INPUT_CM - LOAD_INPUT / 2}",
+            f"rodd_p odd_src_p odd_p {LOAD_OHMS}",
+            f"rodd_n odd_src_n odd_n {LOAD_OHMS}",
+        ]
     lines += [
-        f"vodd_p odd_src_p 0 {INPUT_CM + LOAD_INPUT / 2}",
-        f"vodd_n odd_src_n 0 {INPUT_CM - LOAD_INPUT / 2}",
-        f"rodd_p odd_src_p odd_p {LOAD_OHMS}",
-        f"rodd_n odd_src_n odd_n {LOAD_OHMS}",
-        "xodd odd_p odd_n cko_n cko_p ed_p ed_n od_p od_n o1p o1n o2p o2n vbn vdd 0 dfe_core",
+        f"xodd {odd_inputs[0]} {odd_inputs[1]} cko_n cko_p ed_p ed_n od_p od_n o1p o1n o2p o2n vbn vdd 0 dfe_core",
         f"xdac_o1 o1p o1n o1p o1n cko_p cko_n {zero} {h1} vbn vdd 0 latch_dac",
         f"xdac_o2 o2p o2n o2n o2p cko_p cko_n {zero} {h1} vbn vdd 0 latch_dac",
         "xalign od_p od_n cke_p cke_n oa_p oa_n vbn vdd 0 cml_latch",
@@ -420,13 +501,20 @@ def hold_start(cycle):
     return CLOCK_DELAY + EDGE / 2 + cycle * PERIOD + PERIOD / 2
 
 
-def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS, closing=0):
+def emf(level, drive):
+    """Driver EMF, differential, that puts a level on the latch input by the drive line."""
+    gain, offset = drive
+    return 2 * (np.asarray(level, dtype=float) - offset) / gain
+
+
+def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS, closing=0, drive=DRIVE_GUESS):
+    """The clocked deck of one pass; levels are at the latch input and drive maps them to the driver."""
     plan, cycles = schedule(segments, closing)
     stop = hold_start(cycles) + PERIOD / 2
     lines = ["dac clocked thresholds", f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
     shifted = any(config.input_offset != 0 for config, _ in segments)
-    lines += lane_clock_lines(stop, ("dpc", "dnc") if shifted else ("dp", "dn"))
+    lines += lane_clock_lines(stop, ("cpc", "cnc") if shifted else ("cp", "cn"), ("cp", "cn"))
 
     # +h1 latch's DAC; an off DAC has its tails grounded
     if dac != "none":
@@ -435,8 +523,7 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS,
 
     # input staircase, one level a cycle, changed during the hold phase before it
     first_level = plan[0][2][0]
-    positive = [(0.0, INPUT_CM + first_level / 2)]
-    negative = [(0.0, INPUT_CM - first_level / 2)]
+    driver = [(0.0, float(emf(first_level, drive)))]
     first_pins = plan[0][0].pins()
     pin_points = {pin: [(0.0, level)] for pin, level in first_pins.items()}
     offsets = [(0.0, plan[0][0].input_offset)]
@@ -454,15 +541,17 @@ def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS,
         for index, level in enumerate(levels):
             change = hold_start(start + index - 1) + LEVEL_DELAY
             if level != previous:
-                for points, sign in ((positive, 1), (negative, -1)):
-                    points += [(change, INPUT_CM + sign * previous / 2),
-                               (change + LEVEL_EDGE, INPUT_CM + sign * level / 2)]
+                driver += [(change, float(emf(previous, drive))), (change + LEVEL_EDGE, float(emf(level, drive)))]
                 previous = level
-    lines += [f"vdata_p dp_src 0 {_pwl(positive)}", f"vdata_n dn_src 0 {_pwl(negative)}",
-              f"rdata_p dp_src dp {SOURCE_OHMS}", f"rdata_n dn_src dn {SOURCE_OHMS}"]
+
+    # driver at the pads with the short open, as in mission mode
+    lines += front_end_lines(_pwl([(t, v / 2) for t, v in driver]), _pwl([(t, -v / 2) for t, v in driver]),
+                             "0", "{vdd}", reference="vcm", coupled=False)
+    lines += [f"cw_{net} {net} 0 {farads}f $ wire estimate, as in rx_lane"
+              for net, farads in FRONT_END_WIRES_FF.items()]
     if shifted:
         half = _pwl([(t, v / 2) for t, v in offsets])
-        lines += [f"voffset_p dpc dp {half}", f"voffset_n dn dnc {half}"]
+        lines += [f"voffset_p cpc cp {half}", f"voffset_n cn cnc {half}"]
 
     # codes at CMOS levels, the select at the retiming latch's levels
     for pin, points in pin_points.items():
@@ -497,15 +586,17 @@ def _run(deck, folder, header_text):
         raise DacError(str(error)) from error
 
 
-def measured_only(record):
-    """The measured levels of a (levels, decisions, held) record that alternates reset and level.
+def measured_only(record, programmed=None):
+    """The measured cycles of a (levels, decisions, held) record that alternates reset and level.
 
+    programmed gives the levels as put on the deck when those of the record were read.
     A reset under a level near the threshold has a history of its own and would blur the fit.
     """
     levels, decisions, held = (np.asarray(part) for part in record)
-    if not levels.size == decisions.size == held.size or levels.size % 2:
+    programmed = levels if programmed is None else np.asarray(programmed)
+    if not programmed.size == levels.size == decisions.size == held.size or levels.size % 2:
         raise DacError("record does not alternate reset and measured cycles")
-    if not np.allclose(levels[1::2] - levels[0::2], RESET_BELOW):
+    if not np.allclose(programmed[1::2] - programmed[0::2], RESET_BELOW):
         raise DacError(f"reset cycles are not {RESET_BELOW * 1e3:g} mV under their levels")
     return levels[1::2], decisions[1::2], held[1::2]
 
@@ -524,9 +615,9 @@ def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments,
     records = []
     for config, first, levels in windows:
         qp, qn = OUTPUTS[config.latch]
-        records += [measured_only(record) for record in decisions_from_waves(
+        records += [measured_only(record, levels) for record in decisions_from_waves(
             time, waves["v(cke_n)"], waves["v(cke_p)"], waves[f"v({qp})"], waves[f"v({qn})"],
-            waves["v(dp)"], waves["v(dn)"], [(first, levels)])]
+            waves["v(cp)"], waves["v(cn)"], [(first, levels)])]
     clock = waves["v(cke_n)"] - waves["v(cke_p)"]
     start = windows[0][1] - PERIOD
     swings = []
@@ -569,13 +660,23 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BE
             name = config.name
             levels, decisions, held = outcome[name]
             records[name].append((levels, decisions, held))
-            if search.inside and _closes(levels, resolution):
+            # The bench's search keeps older decisions for placing the next pass when a closing
+            # pass misses the threshold, since its levels read only a little off those asked.
+            if search.inside and _closes(levels, resolution) and not (
+                    search.last_pass_ends and threshold(levels, decisions) is None):
                 since[name] = len(records[name]) - 1
             if search.inside:
                 found = threshold(*(np.concatenate([record[part] for record in records[name][since[name]:]])
                                     for part in range(2)))
             else:
                 found = threshold(levels, decisions)
+            if search.last_pass_ends and found is not None and found[1] <= resolution:
+                # taken only when this pass brackets it on its own
+                alone = threshold(levels, decisions)
+                if alone is not None and alone[1] <= resolution:
+                    found = alone
+                else:
+                    found = (found[0], found[1] + resolution)
             low, high = min(windows[name]), max(windows[name])
             verdict = "one-sided" if found is None else f"{found[0] * 1e3:.3f} {found[1] * 1e3:.3f}"
             summary.write(f"{name} pass {attempt} window {low * 1e3:.3f} {high * 1e3:.3f} "
@@ -617,33 +718,81 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BE
     return results, records
 
 
+def child_cpu():
+    """User and system seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def expected_centre(config):
+    """Rough threshold of a config, for putting neighbours next to each other in a deck."""
+    sign = -1 if config.latch == "minus" else 1
+    h1 = np.mean(EXPECTED_H1_STEP) * config.h1 if config.dac == "on" else 0.0
+    return sign * h1 - np.mean(EXPECTED_OFFSET_STEP) * offset_steps(config.offset)
+
+
 class Runner:
     """Runs each pass as a few decks at once, grouped by the +h1 latch's DAC state.
 
-    With a search that keeps its decks, a config already found holds its place in later passes
-    with one level 40 mV under its last window, and that decision is not returned.
+    Within a deck the configs follow their expected thresholds, so that the CTLE's tail after
+    a segment is small. With a search that keeps its decks, a config already found holds its
+    place in later passes with one level 40 mV under its last window, and that decision is not
+    returned.
+
+    Windows are at the latch input. Each config keeps a line from the levels it asked for to
+    those read in its last pass (the CTLE's gain, tail and offset), through which its next
+    levels are asked for; a config not yet run takes the line of the one run nearest to it.
     """
 
     def __init__(self, netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS,
-                 search=BENCH):
+                 search=BENCH, lines=None, label="run"):
         self.args = (netlist_path, netlist_text, header_text, vdd)
         self.folder = folder
         self.workers = workers
         self.search = search
+        self.label = label
         self.passes = itertools.count(1)
         self.clock_vppd = []
         self.groups = None
+        self.lines = {} if lines is None else lines
+        self.cycles = 0
+        self.cpu_s = 0.0
 
     def decks(self, pending):
         groups = []
         for kind in ("on", "off", "none"):
             chosen = [config for config in pending if config.dac == kind]
-            chosen.sort(key=lambda c: (c.latch, c.offset, c.h1))
+            chosen.sort(key=lambda c: (c.latch, expected_centre(c), c.offset, c.h1))
             if not chosen:
                 continue
             count = -(-len(chosen) // SEGMENTS_PER_DECK)
             groups += [(list(part), kind) for part in np.array_split(np.array(chosen, dtype=object), count)]
         return groups
+
+    def line(self, name, near):
+        if name in self.lines:
+            return self.lines[name]
+        if not self.lines:
+            return (1.0, 0.0)
+        nearest = min(self.lines.values(), key=lambda line: abs(line[2] - near))
+        return nearest
+
+    def asked(self, name, targets):
+        """Levels to ask for so that those read land on the targets."""
+        slope, shift = self.line(name, float(np.mean(targets)))[:2]
+        if (slope, shift) == (1.0, 0.0):
+            return tuple(targets)
+        return tuple(float(value) for value in (np.asarray(targets, dtype=float) - shift) / slope)
+
+    def learn(self, name, asked, read):
+        asked = np.asarray(asked, dtype=float)
+        read = np.asarray(read, dtype=float)
+        slope = self.line(name, float(np.mean(read)))[0]
+        if asked.size >= 3 and np.ptp(asked) >= LINE_SPAN:
+            slope = float(np.clip(np.polyfit(asked, read, 1)[0], 0.5, 2.0))
+        shift = float(np.mean(read - slope * asked))
+        self.lines[name] = (slope, shift, float(np.mean(read)))
 
     def __call__(self, pending, windows):
         stage = next(self.passes)
@@ -656,21 +805,33 @@ class Runner:
 
         def levels(config):
             if config.name in names:
-                return windows[config.name]
-            return (min(windows[config.name]) - RESET_BELOW,)
+                return self.asked(config.name, windows[config.name])
+            return (self.asked(config.name, (min(windows[config.name]),))[0] - RESET_BELOW,)
 
+        before = child_cpu()
         outcome = {}
+        cycles = 0
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            jobs = [(group, pool.submit(clocked_pass, *self.args,
-                                        os.path.join(self.folder, f"run{stage}_{index}"),
-                                        [(config, levels(config)) for config in group], kind,
-                                        self.search.options, self.search.closing_cycles))
-                    for index, (group, kind) in enumerate(groups)]
-            for group, job in jobs:
+            jobs = []
+            for index, (group, kind) in enumerate(groups):
+                segments = [(config, levels(config)) for config in group]
+                cycles += schedule(segments, self.search.closing_cycles)[1]
+                jobs.append((segments, pool.submit(clocked_pass, *self.args,
+                                                   os.path.join(self.folder, f"{self.label}{stage}_{index}"),
+                                                   segments, kind, self.search.options,
+                                                   self.search.closing_cycles)))
+            for segments, job in jobs:
                 records, clock_vppd = job.result()
                 self.clock_vppd.append(clock_vppd)
-                outcome.update({config.name: record for config, record in zip(group, records)
-                                if config.name in names})
+                for (config, asked), record in zip(segments, records):
+                    if config.name in names:
+                        outcome[config.name] = record
+                        self.learn(config.name, asked, record[0])
+        spent = child_cpu() - before
+        self.cycles += cycles
+        self.cpu_s += spent
+        print(f"dac: {self.label.rstrip('_')} pass {stage}, {len(pending)} configs in {len(groups)} decks, "
+              f"{cycles} cycles, {spent:.0f} CPU s", file=sys.stderr, flush=True)
         return outcome
 
 
@@ -684,14 +845,15 @@ def _as_config(entry):
 
 
 def clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs,
-                       windows=None, resolution=RESOLUTION, workers=WORKERS, search=BENCH):
-    """Clocked thresholds through the lane's clock path, in differential volts at the latch input.
+                       windows=None, resolution=RESOLUTION, workers=WORKERS, search=BENCH, cost=None):
+    """Clocked thresholds through the lane's front end and clock path, in differential volts at
+    the latch input (the CTLE outputs).
 
     configs holds Config objects or (name, h1, offset[, dac[, latch]]) tuples. Each threshold is
     absolute (subtract that of Config("reference", dac="off") for the DAC's share) and
     bracketed to the resolution, or DacError is raised. windows may give first input levels by
-    name; the default is the search's first window, for BENCH a wide window on the side the
-    latch's h1 moves it to.
+    name; the default is the search's first window, which holds every threshold the config's
+    codes gave over the corners. A dict given as cost gets the cycles and CPU seconds spent.
     """
     chosen = [_as_config(entry) for entry in configs]
     names = [config.name for config in chosen]
@@ -706,6 +868,8 @@ def clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, con
     runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers, search)
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
         results, _ = resolve(chosen, start, runner, summary, resolution, search)
+    if cost is not None:
+        cost.update(cycles=runner.cycles, cpu_s=runner.cpu_s)
     failed = [name for name, found in results.items() if found is None]
     if failed:
         raise DacError(f"no threshold to {resolution * 1e3:.2f} mV for {', '.join(failed)}")
@@ -721,40 +885,52 @@ def model_thresholds(netlist_path, header_text, vdd, folder, configs, windows=No
 
 
 def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
-    """Thresholds of every config: the code ends first, then the codes between them."""
+    """Thresholds of every config: the code ends first, then the h1 codes between them a round at
+    a time. Returns the results, records, least latch clock and the cycles and CPU seconds."""
     chosen = {config.name: config for config in configs()}
     os.makedirs(folder, exist_ok=True)
-    runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers)
+    lines = {}
+    spent = {"cycles": 0, "cpu_s": 0.0}
+    runners = []
+
+    def run(names, windows, label):
+        runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers, BENCH, lines, label)
+        runners.append(runner)
+        found = resolve([chosen[name] for name in names], windows, runner, summary)
+        spent["cycles"] += runner.cycles
+        spent["cpu_s"] += runner.cpu_s
+        return found
 
     with open(os.path.join(folder, "thresholds.txt"), "w") as summary:
-        anchors = ["reference", "bare", f"h1_{H1_TOP}", "offset_min", "offset_max", *NEAR_ZERO.values()]
-        results, records = resolve([chosen[name] for name in anchors],
-                                   {name: wide_window(chosen[name]) for name in anchors},
-                                   runner, summary)
-
-        # codes between the ends start from a straight line through them
-        interior = [chosen[f"h1_{code}"] for code in range(1, H1_TOP)]
-        bottom, top = results["h1_0"], results[f"h1_{H1_TOP}"]
-        windows = {}
-        for config in interior:
-            if bottom is None or top is None:
-                windows[config.name] = wide_window(config)
-                continue
-            centre = bottom[0] + (top[0] - bottom[0]) * config.h1 / H1_TOP
-            half = max(COARSE_HALF, INTERIOR_SPREAD * abs(top[0] - bottom[0]))
-            windows[config.name] = tuple(np.linspace(centre - half, centre + half, COARSE_LEVELS))
-        more, more_records = resolve(interior, windows, runner, summary)
-    results.update(more)
-    records.update(more_records)
-    return results, records, min(runner.clock_vppd)
+        anchors = ["reference", "bare", "h1_0", f"h1_{H1_TOP}", "offset_min", "offset_max",
+                   *(name for name in NEAR_ZERO.values() if name != "h1_0")]
+        windows = {name: expected_window(chosen[name]) for name in anchors}
+        # the held swing with the DAC off needs decisions well away on both sides
+        windows["reference"] = _spread(EXPECTED_ZERO[0] - FAR_FROM_THRESHOLD, EXPECTED_ZERO[1] + FAR_FROM_THRESHOLD)
+        results, records = run(anchors, windows, "ends")
+        for index, codes in enumerate(ROUNDS, start=1):
+            found = {code: results[f"h1_{code}"][0] for code in range(H1_TOP + 1)
+                     if results.get(f"h1_{code}") is not None}
+            windows = {}
+            for code in codes:
+                try:
+                    windows[f"h1_{code}"] = window_between(found, code)
+                except DacError:
+                    windows[f"h1_{code}"] = wide_window(chosen[f"h1_{code}"])
+            more, more_records = run(list(windows), windows, f"round{index}_")
+            results.update(more)
+            records.update(more_records)
+    return results, records, min(vppd for runner in runners for vppd in runner.clock_vppd), spent
 
 
 def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
     """The top h1 code over the DAC-off reference, for the range row at a crossed corner."""
     top = f"h1_{H1_TOP}"
+    cost = {}
     found = clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder,
-                               [Config("reference", dac="off"), Config(top, h1=H1_TOP)], workers=workers)
-    return {"h1_top_mv": (found[top] - found["reference"]) * 1e3}
+                               [Config("reference", dac="off"), Config(top, h1=H1_TOP)], workers=workers,
+                               cost=cost)
+    return {"h1_top_mv": (found[top] - found["reference"]) * 1e3, **cost}
 
 
 def code_label(code):
@@ -890,17 +1066,19 @@ def main(argv=None):
         vdd = float(match.group(1))
         if args.top_only:
             figures = top_only(netlist_path, netlist_text, header_text, vdd, folder, max(1, args.jobs))
-            required = ["h1_top_mv"]
+            required = ["h1_top_mv", "cycles", "cpu_s"]
         else:
-            results, records, clock_vppd = measure_all(netlist_path, netlist_text, header_text, vdd,
-                                                       folder, max(1, args.jobs))
+            results, records, clock_vppd, spent = measure_all(netlist_path, netlist_text, header_text, vdd,
+                                                              folder, max(1, args.jobs))
             figures = figures_from(results, records)
             figures["latch_clock_vppd"] = clock_vppd
-            required = REQUIRED
+            figures.update(spent)
+            required = REQUIRED + ["cycles", "cpu_s"]
     except (DacError, MeasureError, spice.SpiceError) as error:
         print(error, file=sys.stderr)
         return 1
 
+    figures["cpu_s"] = child_cpu()
     for name in required:
         if name in figures:
             value = figures[name]

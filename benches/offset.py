@@ -18,7 +18,8 @@ from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSear
 from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
-from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, OPTIONS, code_bits, local_netlist
+from sim.decks import (CODE_RESISTANCE, DRIVER_COMMON, FRONT_END_WIRES_FF, OPTIONS, code_bits,
+                        front_end_lines, local_netlist)
 from sim.measure import MeasureError, crossings, sample
 
 LATCHES = ("ep", "en", "op", "on")
@@ -70,7 +71,7 @@ SOURCE_OHMS = dac.SOURCE_OHMS
 COUPLING = dac.COUPLING
 # cml2cmos input at 1.6 GHz, 4.1 to 4.6 fF over the corners
 CONVERTER_INPUT = 4.5e-15
-WIRES_FF = {"padp": 10, "padn": 10, "cp": 30, "cn": 30, "cke_p": 20, "cke_n": 20, "cko_p": 20,
+WIRES_FF = {**FRONT_END_WIRES_FF, "cke_p": 20, "cke_n": 20, "cko_p": 20,
             "cko_n": 20, "ed_p": 10, "ed_n": 10, "od_p": 10, "od_n": 10}
 
 SIGNALS = ["v(cp)", "v(cn)", "v(padp)", "v(padn)", "v(cke_p)", "v(cke_n)", "v(cko_p)", "v(cko_n)"]
@@ -328,17 +329,9 @@ def deck_lines(netlist_path, sources, stop):
              "vdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "iiref vdd iref dc 100u",
              "xbias iref vbn vcm vck vdd 0 bias"]
 
-    # bench driver through the lane's coupling
-    lines += [f"vdata_p data_p_emf 0 {sources['data_p'].pwl()}",
-              f"vdata_n data_n_emf 0 {sources['data_n'].pwl()}",
-              f"rdata_p data_p_emf data_p {SOURCE_OHMS}", f"rdata_n data_n_emf data_n {SOURCE_OHMS}",
-              "cac_p data_p padp 100n", "cac_n data_n padn 100n"]
-
-    # front end and short
-    lines += ["xpad_p padp vdd 0 pad_esd", "xpad_n padn vdd 0 pad_esd", "xterm padp padn vcm term",
-              "xctle padp padn cp cn vbn vdd 0 ctle", "xcal cp cn cal calb vdd 0 cal_short",
-              f"vcal cal_drive 0 {sources['cal'].pwl()}", f"rcal cal_drive cal {CODE_RESISTANCE:g}",
-              f"vcalb calb_drive 0 {sources['calb'].pwl()}", f"rcalb calb_drive calb {CODE_RESISTANCE:g}"]
+    # bench driver through the lane's coupling, front end and short
+    lines += front_end_lines(sources["data_p"].pwl(), sources["data_n"].pwl(), sources["cal"].pwl(),
+                             sources["calb"].pwl())
 
     # clock
     lines += [clock.source_lines("clock", "clock_p", "clock_n", resistance=SOURCE_OHMS).rstrip(),

@@ -12,6 +12,9 @@ PARENTS = ["cells/rx_lane.sp"]
 CHANNEL = "benches/channel.sp"
 DRIVER_COMMON = 0.9
 CODE_RESISTANCE = 1e3
+DRIVER_OHMS = 50
+# lane routes of the front end, as in rx_lane
+FRONT_END_WIRES_FF = {"padp": 10, "padn": 10, "cp": 30, "cn": 30}
 OUTPUT_LOAD = 5e-15
 POR_RELEASE = 2e-9
 # A stop time on a round number can meet a channel line breakpoint, and ngspice then aborts on
@@ -38,6 +41,26 @@ def channel_lines(data):
         + "cac_p ch_p padp 100n\n"
         + "cac_n ch_n padn 100n\n"
     )
+
+
+def front_end_lines(data_p, data_n, cal, calb, reference="0", coupled=True):
+    """Bench driver, 50 Ohm a side, onto the pads, termination, CTLE and short of rx_lane.
+
+    The arguments are the values of the driver and short sources. With coupled the driver goes
+    through the lane's 100 nF; without it the driver is referred to the node given, so that
+    at the termination's centre tap it adds no common-mode current.
+    """
+    lines = [f"vdata_p data_p_emf {reference} {data_p}", f"vdata_n data_n_emf {reference} {data_n}"]
+    if coupled:
+        lines += [f"rdata_p data_p_emf data_p {DRIVER_OHMS}", f"rdata_n data_n_emf data_n {DRIVER_OHMS}",
+                  "cac_p data_p padp 100n", "cac_n data_n padn 100n"]
+    else:
+        lines += [f"rdata_p data_p_emf padp {DRIVER_OHMS}", f"rdata_n data_n_emf padn {DRIVER_OHMS}"]
+    lines += ["xpad_p padp vdd 0 pad_esd", "xpad_n padn vdd 0 pad_esd", "xterm padp padn vcm term",
+              "xctle padp padn cp cn vbn vdd 0 ctle", "xcal cp cn cal calb vdd 0 cal_short",
+              f"vcal cal_drive 0 {cal}", f"rcal cal_drive cal {CODE_RESISTANCE:g}",
+              f"vcalb calb_drive 0 {calb}", f"rcalb calb_drive calb {CODE_RESISTANCE:g}"]
+    return lines
 
 
 def code_bits(name, value, width):

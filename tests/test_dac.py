@@ -84,7 +84,7 @@ def test_decisions_from_waves_known_answer():
     levels = np.linspace(-6e-3, 6e-3, 13)
     signals, windows = waves(levels, 1.5e-3)
     (found_levels, decisions, held), = dac.decisions_from_waves(*signals, windows)
-    assert np.array_equal(found_levels, levels)
+    assert np.allclose(found_levels, levels, rtol=0, atol=1e-12)
     assert np.array_equal(decisions, (levels > 1.5e-3).astype(int))
     assert np.allclose(np.abs(held), 0.4)
     assert dac.threshold(found_levels, decisions)[0] == pytest.approx(1.5e-3, abs=0.5e-3)
@@ -195,14 +195,83 @@ def test_deck_programs_each_level_before_its_sample():
     for (config, first, levels), (segment, asked) in zip(windows, SEGMENTS):
         assert config is segment
         instants = first + dac.PERIOD * np.arange(len(levels)) - dac.PERIOD / 8
+        # the driver, referred to the termination's centre tap, gives each level by the drive line
         differential = np.interp(instants, *positive) - np.interp(instants, *negative)
-        assert np.allclose(differential, levels, atol=1e-9)
+        gain, offset = dac.DRIVE_GUESS
+        assert np.allclose(gain * differential / 2 + offset, levels, atol=1e-6)
         assert np.allclose(np.interp(instants, *code_four), 1.8 * (config.h1 >> 4))
         # the offset code reaches the DAC of the measured latch only
         assert np.allclose(np.interp(instants, *sign_plus), 1.8 * (config.latch == "plus" and config.offset < 0))
         assert np.allclose(np.interp(instants, *sign_minus), 1.8 * (config.latch == "minus" and config.offset < 0))
         assert list(levels[1::2]) == list(asked)
         assert np.allclose(np.asarray(levels[1::2]) - np.asarray(levels[0::2]), dac.RESET_BELOW)
+
+
+def test_deck_drives_the_latch_through_the_lane_front_end_with_the_short_open():
+    deck, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on")
+    by_name = {w[0]: w for w in instances(deck)}
+    assert by_name["xterm"][1:] == ["padp", "padn", "vcm", "term"]
+    assert by_name["xctle"][1:5] == ["padp", "padn", "cp", "cn"]
+    assert by_name["xcal"][1:5] == ["cp", "cn", "cal", "calb"]
+    assert by_name["xeven"][1:3] == ["cp", "cn"] and by_name["xodd"][1:3] == ["cp", "cn"]
+    assert re.search(r"^vcal cal_drive 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^vcalb cal_drive 0 \{vdd\}$".replace("cal_drive", "calb_drive"), deck, re.MULTILINE)
+    assert re.search(r"^rdata_p data_p_emf padp 50$", deck, re.MULTILINE)
+    assert re.search(r"^vdata_p data_p_emf vcm PWL\($", deck, re.MULTILINE)
+    assert "vodd_p" not in deck
+
+
+@pytest.mark.parametrize("gain, offset", [(0.8, 3e-3), (1.3, -9e-3)])
+def test_decisions_from_waves_read_the_level_at_the_latch_input(gain, offset):
+    """Decisions follow the level at the latch input, whatever the CTLE made of the level asked."""
+    asked = np.linspace(-6e-3, 6e-3, 13)
+    seen = gain * asked + offset
+    signals, _ = waves(seen, -1.5e-3)
+    (read, decisions, _), = dac.decisions_from_waves(*signals, [(dac.hold_start(0), asked)])
+    assert np.allclose(read, seen, atol=1e-12)
+    assert dac.threshold(read, decisions)[0] == pytest.approx(-1.5e-3, abs=gain * 1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.4, 2.5, -1.0])
+def test_decisions_from_waves_fail_on_a_wrong_input_gain(gain):
+    asked = np.linspace(-6e-3, 6e-3, 13)
+    signals, _ = waves(gain * asked, 0.0)
+    with pytest.raises(DacError):
+        dac.decisions_from_waves(*signals, [(dac.hold_start(0), asked)])
+
+
+def convex(code):
+    return 1e-3 * (3.0 * code + 0.1 * code ** 2)
+
+
+@pytest.mark.parametrize("known", [(0, 8, 16, 31), (31, 16, 8, 0)])
+@pytest.mark.parametrize("code", [1, 4, 12, 20, 30])
+def test_window_between_holds_a_code_whose_steps_grow(known, code):
+    found = {k: convex(k) for k in known}
+    levels = np.array(dac.window_between(found, code))
+    assert levels.min() < convex(code) < levels.max()
+    assert np.all(np.diff(levels) > 0)
+    # tighter than the line through the ends
+    assert levels.max() - levels.min() < convex(31) * code / 31 + 2 * dac.BETWEEN_MARGIN
+
+
+def test_window_between_neighbours_one_code_apart_closes_at_once():
+    found = {k: convex(k) for k in (0, 2, 4, 6)}
+    levels = np.array(dac.window_between(found, 3))
+    assert np.diff(levels).max() <= dac.CLOSING_SPACING * dac.RESOLUTION + 1e-12
+    assert levels.min() < convex(3) < levels.max()
+
+
+@pytest.mark.parametrize("found, code", [
+    ({0: 0.0, 8: 0.03}, 9),
+    ({8: 0.03, 16: 0.07}, 4),
+    ({0: 0.01, 8: 0.01}, 4),
+    ({0: 0.03, 8: 0.01}, 4),
+    ({0: 0.0, 8: None}, 4),
+])
+def test_window_between_needs_rising_codes_either_side(found, code):
+    with pytest.raises(DacError):
+        dac.window_between(found, code)
 
 
 def instances(deck):
@@ -259,16 +328,17 @@ def test_deck_input_offset_sits_behind_the_measured_node():
     segments = [(dac.Config("plain"), (0.0, 0.002)),
                 (dac.Config("shifted", input_offset=0.02), (-0.02, -0.018))]
     deck, windows = dac.clocked_deck("/tmp/netlist.sp", "", segments, 1.8, "on")
-    assert {w[0]: w for w in instances(deck)}["xeven"][1:3] == ["dpc", "dnc"]
+    assert {w[0]: w for w in instances(deck)}["xeven"][1:3] == ["cpc", "cnc"]
+    assert {w[0]: w for w in instances(deck)}["xodd"][1:3] == ["cp", "cn"]
     plus = pwl_points(deck, "voffset_p")
     minus = pwl_points(deck, "voffset_n")
     for (config, first, levels) in windows:
         instants = first + dac.PERIOD * np.arange(len(levels)) - dac.PERIOD / 8
-        # dpc - dnc = dp - dn + plus + minus
+        # cpc - cnc = cp - cn + plus + minus
         assert np.allclose(np.interp(instants, *plus) + np.interp(instants, *minus), config.input_offset)
     plain, _ = dac.clocked_deck("/tmp/netlist.sp", "", segments[:1], 1.8, "on")
     assert "voffset" not in plain
-    assert {w[0]: w for w in instances(plain)}["xeven"][1:3] == ["dp", "dn"]
+    assert {w[0]: w for w in instances(plain)}["xeven"][1:3] == ["cp", "cn"]
 
 
 def test_config_pins_follow_the_measured_latch():
@@ -382,14 +452,16 @@ def test_top_only_known_answer_in_both_orders(order, monkeypatch):
     levels = {"reference": 0.0021, "h1_31": 0.1304}
     asked = []
 
-    def fake(netlist_path, netlist_text, header_text, vdd, folder, configs, workers=2):
+    def fake(netlist_path, netlist_text, header_text, vdd, folder, configs, workers=2, cost=None):
         asked.extend(config.name for config in configs)
+        cost.update(cycles=10, cpu_s=5.0)
         return {name: levels[name] for name in order}
 
     monkeypatch.setattr(dac, "clocked_thresholds", fake)
     figures = dac.top_only("n", "", "", 1.8, "f")
     assert sorted(asked) == ["h1_31", "reference"]
     assert figures["h1_top_mv"] == pytest.approx(128.3)
+    assert (figures["cycles"], figures["cpu_s"]) == (10, 5.0)
 
 
 def test_top_only_passes_a_failed_search_on(monkeypatch):
@@ -491,11 +563,15 @@ def test_quick_search_puts_just_enough_levels_inside_the_bracket(bracket, inner,
     assert levels.size == inner + (2 if closes else 0)
     if closes:
         assert levels.min() == pytest.approx(low) and levels.max() == pytest.approx(high)
-    # the bench's own search spreads twelve levels over 1.2 brackets
-    bench = dac.BENCH.next_window((0.05, bracket))
-    assert len(bench) == dac.FINE_LEVELS
-    assert max(bench) - min(bench) == pytest.approx(2 * dac.FINE_SPAN * bracket)
-    assert dac.next_window((0.05, bracket)) == bench
+    # the bench's own search closes over a margin either side, below the resolution
+    bench = np.array(dac.BENCH.next_window((0.05, bracket)))
+    assert dac.next_window((0.05, bracket)) == tuple(bench)
+    if bench.min() < low:
+        assert bench.min() == pytest.approx(low - dac.CLOSING_MARGIN)
+        assert bench.max() == pytest.approx(high + dac.CLOSING_MARGIN)
+        assert np.diff(bench).max() <= dac.CLOSING_SPACING * dac.RESOLUTION + 1e-12
+    else:
+        assert len(bench) == 4 and low < bench.min() and bench.max() < high
 
 
 QUICK_TRUTH = {"reference": 3.1e-3, "h1_0": 0.7e-3, "h1_31": 171.3e-3, "offset_min": 44.2e-3,
@@ -605,7 +681,8 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, dac.QUICK)
     runner(chosen, windows)
     first = {kind: names for names, _, kind, _, _ in asked}
-    assert first["on"] == ["offset_min", "h1_0", "h1_31", "offset_max"]
+    # neighbours by their expected thresholds
+    assert first["on"] == ["offset_max", "h1_0", "offset_min", "h1_31"]
     assert first["off"] == ["reference"]
     asked.clear()
     outcome = runner([chosen[2]], windows)
@@ -614,15 +691,15 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     names, levels, kind, options, closing = asked[0]
     assert names == first["on"] and kind == "on"
     assert options == dac.QUICK_OPTIONS and closing == 1
-    assert levels[2] == windows["h1_31"]
+    assert levels[3] == windows["h1_31"]
     assert levels[1] == pytest.approx((windows["h1_0"][0] - dac.RESET_BELOW,))
     assert list(outcome) == ["h1_31"]
 
-    # the bench's runner runs the pending configs only
+    # the bench's runner takes its own options and closing reset
     asked.clear()
     dac.Runner("n", "", "", 1.8, str(tmp_path), 1)([chosen[2]], windows)
     assert [names for names, _, _, _, _ in asked] == [["h1_31"]]
-    assert asked[0][3] == dac.FLOORS and asked[0][4] == 0
+    assert asked[0][3] == dac.BENCH.options and asked[0][4] == dac.BENCH.closing_cycles
 
 
 def test_model_thresholds_fail_loudly_without_a_bracket(monkeypatch, tmp_path):
@@ -730,3 +807,31 @@ def test_offset_step_spans_62_dac_steps():
     assert figures["offset_step_zero_mv"] == pytest.approx(0.0, abs=1e-12)
     assert figures["offset_step_near_zero_min_mv"] == pytest.approx(1.2)
     assert not set(dac.REQUIRED) - set(figures) - {"latch_clock_vppd"}
+
+
+@pytest.mark.parametrize("gain, offset", [(0.8, 5e-3), (1.2, -4e-3)])
+def test_runner_asks_through_the_line_it_read(gain, offset, monkeypatch, tmp_path):
+    """After one pass the levels read land on the window, and a new config takes its neighbour's line."""
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+        return [(gain * np.asarray(levels) + offset, np.zeros(len(levels), dtype=int), np.zeros(len(levels)))
+                for _, levels in segments], 1.0
+
+    monkeypatch.setattr(dac, "clocked_pass", fake_pass)
+    runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1)
+    wide = {"h1_31": tuple(np.linspace(0.05, 0.2, 6))}
+    first = runner([dac.Config("h1_31", h1=31)], wide)
+    assert np.allclose(first["h1_31"][0], gain * np.asarray(wide["h1_31"]) + offset)
+    narrow = {"h1_31": (0.1301, 0.1305, 0.1309), "h1_30": (0.1201, 0.1205)}
+    second = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, lines=runner.lines)(
+        [dac.Config("h1_31", h1=31), dac.Config("h1_30", h1=30)], narrow)
+    for name in narrow:
+        assert np.allclose(second[name][0], narrow[name], atol=1e-9)
+
+
+def test_runner_refuses_a_read_that_falls_with_the_level(monkeypatch, tmp_path):
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+        raise DacError("latch input moves -1.00 times the programmed level (wiring or sign)")
+
+    monkeypatch.setattr(dac, "clocked_pass", fake_pass)
+    with pytest.raises(DacError):
+        dac.Runner("n", "", "", 1.8, str(tmp_path), 1)([dac.Config("h1_31", h1=31)], {"h1_31": (0.1, 0.2)})

@@ -182,3 +182,29 @@ Fixed by moving the inversion out of the cell. ``rx_ctrl`` now drives the pins a
 magnitude (a negative code's magnitude bits inverted), the five bit switches drain to one node,
 and a single switch pair steers that node to ``sp`` or ``sn`` by the sign. The cell has 36
 instances, two more than the two's-complement DAC, and the same mapping from code to steps.
+
+Reference first window missed through the CTLE
+----------------------------------------------
+
+With the latch driven through ``ctle``, the first bench run put the DAC-off reference's first
+levels (−6 to 14 mV asked) at 3 to 22 mV at the latch input. The CTLE's peaking puts a level
+that follows its 40 mV reset about 9 mV over its settled value at the sampling instant, so every
+decision was a 1 and the search fell back on the 480 mV window. The driver's first line now
+includes that 9 mV, and each config asks for its later levels through the line it read.
+
+Closing pass missed the threshold by its read offset
+----------------------------------------------------
+
+Levels read at the latch input landed up to 0.3 mV from where they were asked. A closing pass
+that spanned its bracket exactly then read all 0s, stood on its own, and dropped the older
+decisions, so the search widened to a 3 mV window and took four passes more. A closing pass
+now spans 0.25 mV more on each side at 0.8 of the resolution, and a one-sided closing pass keeps
+the older decisions for placing the next one.
+
+Held swing with the DAC off not measured
+----------------------------------------
+
+The first run of the bench with tight first windows at tt ended without ``held_off_mv``. The
+reference's window (−6 to 14 mV) left no decision 10 mV below its threshold, which the figure
+needs. That window now reaches 10 mV further on each side.
+

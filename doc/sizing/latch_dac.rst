@@ -274,6 +274,74 @@ Training on the model with the sign-and-magnitude pins ran in the same sign-off:
 Icarus trained to offset codes 0 at every corner and h1 code 15 with no flag, and the model eye is
 391.1 mV at tt (README, Results).
 
+Drive through the front end
+---------------------------
+
+The ``dac`` bench now feeds the measured latch as the lane does. A driver of 50 Ohm per side
+goes onto the pads, ``pad_esd`` and ``term``, and ``ctle`` drives ``cp`` and ``cn`` with
+``cal_short`` open on them. Both ``dfe_core`` instances sit on ``cp``/``cn``, with the lane's
+wire estimates on the pads and the CTLE outputs. The latch therefore sees the CTLE's 170 Ohm
+loads and its output common mode (about 1.46 V at tt) instead of a 1.375 V source.
+The driver is referred to the termination's centre tap ``vcm`` and is DC coupled. Through the
+lane's 100 nF and the 100 Ohm around it, a level would droop by about 1 % in 100 ns, which is
+0.3 mV over one segment at the top code and close to the 0.4 mV resolution.
+
+Every level is read from ``v(cp) - v(cn)`` at the clock crossing that starts its hold, and the
+thresholds are given in those units. The CTLE's peaking puts a level that follows its 40 mV
+reset about 9 mV over its settled value at the sampling instant (at tt), and its tail after
+a segment moves the next segment's levels by up to 9 mV. Because each level is read where the
+latch samples it, none of that enters a threshold. It only places the levels, so each config
+keeps a line from the levels it asked for to those read in its last pass, and the next pass
+asks through it. A record whose read levels do not rise with those asked, at a slope within a
+factor of 2, fails the run.
+
+The search works at the latch input as follows.
+
+* The code ends, the DAC-off reference, the bare latch and the four offset codes around zero
+  start from the expected windows of the model stage's search (``dac.expected_window``). The
+  reference's window reaches 10 mV further on each side for the held swing with the DAC off.
+* The other h1 codes follow in five rounds (16, then 8 and 24, then 4, 12, 20 and 28, then the
+  other even codes, then the odd ones). A code starts between the chord over its nearest found
+  neighbours, which bounds it from above because the steps grow with the code, and the
+  neighbouring chords extended, which bound it from below, with 1 mV more on each side
+  (``dac.window_between``). A window that a closing pass can cover is one at once.
+* Each pass puts four levels inside a bracket, and a pass that can close it spans the bracket
+  and 0.25 mV more on each side at 0.32 mV. A threshold is taken only from a pass that
+  brackets it to 0.4 mV on its own, so both ends are measured in the last pass.
+* Every level still follows a reset cycle 40 mV under it, and the decks keep their configs in
+  place until all of them are found. The decks run with the options of the model stage's
+  search (``QUICK_OPTIONS``).
+
+``signoff sim signoff/rx.toml dac --corner tt`` on the extracted core (commit of this section,
+with the CTLE drive) gave the figures below, beside the sign-off of 08e5018.
+
+==========================================  ===========  ===========
+Figure at tt                                08e5018      CTLE drive
+==========================================  ===========  ===========
+h1 at code 31 (mV)                          150.09       151.03
+h1 at code 0 (mV)                           0.38         0.37
+Codes with both decisions, non-rising       32, 0        32, 0
+Smallest and largest h1 step (mV)           2.82, 9.13   2.72, 8.95
+Offset −32 and +31 (mV)                     37.40, −37.66  37.37, −39.11
+Offset step over 62 steps (mV)              1.211        1.234
+Held swing at code 31, 1 and 0 (mV)         355, 374     388, 381
+Memory added by the DAC (mV)                1.03         1.10
+Latch clock, least (Vppd)                   0.97         1.01
+Simulated cycles                            about 2600   1469
+CPU time (s)                                1339         685
+==========================================  ===========  ===========
+
+``signoff sim signoff/rx.toml dac_top`` (ss, −40 C, extracted core) gave 120.85 mV at the top
+code against 120.44 mV in the sign-off of 08e5018, in 95 cycles and 57 CPU seconds, so the
+h1 DAC was left as it is. The CPU time of 08e5018 is from a run outside CI, as stated above. The CTLE-drive run did not
+report ``held_off_mv``, because the reference's tight first window left no decision 10 mV
+below its threshold. The reference's window was widened for it afterwards, and that run has not
+been repeated. The ss, ff and ss_lowr corners of the new bench were not run.
+
+The bench prints ``cycles`` and ``cpu_s`` (user and system time of the bench and its ngspice
+runs) and a progress line a pass on stderr with that pass's cycles and CPU seconds. At tt the
+ends took 460 of the 1469 cycles and 206 of the CPU seconds.
+
 Thresholds for other benches
 ----------------------------
 
