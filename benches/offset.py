@@ -742,6 +742,20 @@ def run_ladder(bench, codes, windows, start, resolution, drive, log, label, **op
     return thresholds_from(records, line, codes, log, label), cycle, refit(drive, points, drive=True), last
 
 
+def stage_line(phase, cycles, cpu_s):
+    """Progress line of a finished phase, with the CPU seconds that phase took."""
+    if cycles < 1 or not cpu_s >= 0:
+        raise OffsetError(f"{phase}: {cycles} cycles and {cpu_s} CPU s is no phase")
+    return f"offset: {phase.replace('_', ' ')} took {cycles} cycles and {cpu_s:.1f} CPU s"
+
+
+def end_phase(bench, phase, cycle, phases, phase_cpu):
+    """Book the cycles and CPU time of a phase that ends at cycle, and report it."""
+    phases[phase] = cycle - sum(phases.values())
+    phase_cpu[phase] = bench.cpu() - sum(phase_cpu.values())
+    print(stage_line(phase, phases[phase], phase_cpu[phase]), file=sys.stderr, flush=True)
+
+
 def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
     """Search, residual and untrimmed thresholds of one sample; returns a dict of results.
 
@@ -762,21 +776,19 @@ def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
                 expected = {latch: expected_thresholds(searches[latch], shorted) for latch in LATCHES}
             except TrimError as error:
                 raise OffsetError(str(error)) from None
-            phases = {"search": cycle}
-            phase_cpu = {"search": bench.cpu()}
+            phases, phase_cpu = {}, {}
+            end_phase(bench, "search", cycle, phases, phase_cpu)
 
             # after a 0 on the way up, then after a 1 on the way down from where it ended
             windows = {latch: expected[latch][0] for latch in LATCHES}
             rising, rising_points, cycle, top = climb(bench, codes, windows, cycle, RESOLUTION, drive, fine=windows)
-            phases["after_zero"] = cycle - sum(phases.values())
-            phase_cpu["after_zero"] = bench.cpu() - sum(phase_cpu.values())
+            end_phase(bench, "after_zero", cycle, phases, phase_cpu)
             drive = refit(drive, rising_points, drive=True)
             windows = {latch: (expected[latch][1][0], top) for latch in LATCHES}
             fine = {latch: expected[latch][1] for latch in LATCHES}
             falling, falling_points, cycle, _ = climb(bench, codes, windows, cycle, RESOLUTION, drive, lead=0,
                                                       settle=0, falling=True, fine=fine, first=top - RESOLUTION)
-            phases["after_one"] = cycle - sum(phases.values())
-            phase_cpu["after_one"] = bench.cpu() - sum(phase_cpu.values())
+            end_phase(bench, "after_one", cycle, phases, phase_cpu)
             drive = refit(drive, falling_points, drive=True)
             thresholds = {}
             for label, records, points in (("after a 0", rising, rising_points), ("after a 1", falling, falling_points)):
@@ -791,8 +803,7 @@ def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
                                                     untrimmed_windows(codes, after_zero), cycle,
                                                     UNTRIMMED_RESOLUTION, drive, log, "untrimmed",
                                                     lead=UNTRIMMED_LEAD, settle=UNTRIMMED_SETTLE)
-            phases["untrimmed"] = cycle - sum(phases.values())
-            phase_cpu["untrimmed"] = bench.cpu() - sum(phase_cpu.values())
+            end_phase(bench, "untrimmed", cycle, phases, phase_cpu)
             log.write(f"drive gain {drive[0]:.4f} offset {drive[1] * 1e3:.3f} mV, {cycle} cycles, "
                       f"short closed at {shorted * 1e3:.3f} mV\n")
             found = {"searches": searches, "after_zero": after_zero, "after_one": after_one,

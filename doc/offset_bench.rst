@@ -334,43 +334,106 @@ short hides all of it from the trim, so the voltage budget carries it whole.
 Cost
 ----
 
-The figures below come from
+A sample costs about 0.4 to 0.6 CPU-seconds a clock cycle, and it runs 49 to 91 cycles. The
+table gives the CPU seconds and cycles of each phase, mean and most over 30 samples, from the
+``cpu_s``, ``PHASE_cpu_s`` and ``PHASE_cycles`` figures that the clean-clone ``.ci/run`` of commit
+3feca01 printed (``build/signoff/rx/spec/offset/*/command.log``, extracted ``dfe_core``, five
+samples side by side). The 120 samples took 73.4 CPU-minutes together.
+
+=============  ===========  ===========  ===========  ===========  ===========
+Corner         Search       After a 0    After a 1    Untrimmed    Sample
+=============  ===========  ===========  ===========  ===========  ===========
+tt cycles      27, 27       15.2, 28     10.4, 22     11.5, 17     64.1, 91
+tt CPU s       15.9, 19     6.9, 13      4.7, 9       5.3, 8       32.8, 42
+ss cycles      27, 27       17.3, 37     13.2, 26     11.1, 17     68.5, 90
+ss CPU s       16.3, 19     8.2, 18      6.2, 12      5.3, 9       36.2, 47
+ff CPU s       18.9, 22     7.0, 10      5.3, 7       6.3, 10      37.6, 46
+ss_lowr CPU s  18.5, 20     8.3, 16      6.5, 12      6.8, 10      40.2, 51
+=============  ===========  ===========  ===========  ===========  ===========
+
+The search's CPU time includes the start of ngspice, its netlist and its operating point.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+At commit f3d0fb0 we ran ss sample 7 of that CI run again with its own header and netlist (``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST`` and a scratch ``SIGNOFF_DIR``, then ``python3 -m benches.offset``), once
+under ``cProfile`` and once with the CPU time of ngspice booked to each command kind. It gave the
+CI run's figures to the microvolt and took 32.7 CPU-seconds alone on the machine.
+
+==================================  ==============================================
+Part                                CPU seconds (ss sample 7, 73 cycles)
+==================================  ==============================================
+Reading the netlist                 1.3
+Operating point, first cycle        1.8
+Transient, 71 resumes               31.9 (0.44 a cycle)
+Writing the waves, 73 times         1.4
+Python (reads, fits, search)        below 1
+==================================  ==============================================
+
+The second run took 37.5 CPU-seconds, so the machine's load moves a sample by 15 %. The deck
+has 281 MOSFETs, 144 of them in the four ``latch_dac``, and 1481 equations. A batch copy of it
+with a fixed 20-cycle stimulus took 74.5 timepoints and 218 Newton iterations a cycle, and 68 %
+of its analysis time went to evaluating the devices. Two thirds of the timepoints sit at the
+10 ps maximum step, and the rest follow the breakpoints of the clock and code edges.
+
+The search cannot get shorter. Its 27 cycles are the two range votes, twelve votes each after
+its own preset and the cycle in which the last decision is read, and no vote is repeated.
+With the deck as it is, those 27 cycles cost 11 to 13 CPU-seconds and the start 3, so a
+sample of 15 CPU-seconds would need a cheaper cycle, not only fewer staircase levels.
+
+What was tried
+~~~~~~~~~~~~~~
+
+Each change ran at commit f3d0fb0 on tt sample 1 and ss sample 7 of the CI run, with their own header and netlist,
+from a scratch script that sets the bench's constants before ``benches.offset.main``.
+
+======================================  ========================================================
+Change                                  Result
+======================================  ========================================================
+maximum step 20 ps                      a third fewer timepoints. ss sample 7 kept every code
+                                        and decision, but on tt sample 1 three search votes
+                                        flipped and ep and en trimmed to −16 and −11 in place
+                                        of −17 and −12
+maximum step 15 ps                      a fifth fewer timepoints, 29.5 against 32.3 CPU-seconds
+                                        at another load. tt sample
+                                        1 kept its codes, but ep's last vote after a 1 flipped
+maximum step 12.5 ps                    13 % fewer timepoints, no clear saving of CPU time, the
+                                        same search votes, and the thresholds of ep and en after
+                                        a 0 one step (0.47 mV) higher
+lead of one level, rising and           the untrimmed staircase took 19 and 20 cycles in place
+untrimmed staircases                    of 11 and 12, because a window started above its
+                                        threshold and moved down
+======================================  ========================================================
+
+The search's votes at the trip codes are decided by fractions of a millivolt, and the preset
+before each vote switches most of the DAC's current, whose settling the step size changes. Any
+change of the transient's numerics can therefore flip a vote somewhere in 120 samples, so the
+deck, its step and its options are left as they are. The staircases share that transient, and
+ngspice keeps the maximum step of a transient from start to end.
+
+The looser tolerances of the DAC bench's quick search (``reltol=2e-3 abstol=1e-9 vntol=1e-4
+chgtol=1e-14``, Lane simulation cost, section CPU time of the model stage) moved no threshold of
+ss sample 7 by more than 7 uV but saved only 3 % of its CPU time.
+
+Progress lines
+~~~~~~~~~~~~~~
+
+The bench prints a line to standard error at the end of each phase, with the cycles and the CPU
+seconds of that phase, for example ``offset: after zero took 17 cycles and 9.4 CPU s``.
+``COMMAND_TIMEOUT`` (900 s for one ngspice command, which is one or two cycles) and the bench's
+5 minutes in ``signoff/rx.toml`` stay backstops, at six times the slowest sample of the CI run.
+
+With the progress lines added and nothing else changed,
 
 .. code-block:: sh
 
    signoff sim signoff/rx.toml offset --corner ss --samples 4 -j 2 --out build/offset/ss4
    signoff sim signoff/rx.toml offset --corner tt --samples 4 -j 2 --out build/offset/tt4
 
-with the bench of commit c1e0f33 (both ran just before that commit, which changed only this
-document after them), on the extracted ``dfe_core`` and the two's complement ``latch_dac``, with two samples side
-by side on a machine shared with other simulations. They are CPU seconds of the bench and its
-ngspice, mean and most of four samples:
-
-=========  ===========  ===========  ===========  ===========  ===========
-Corner     Search       After a 0    After a 1    Untrimmed    Sample
-=========  ===========  ===========  ===========  ===========  ===========
-ss cycles  27, 27       9.2, 12      13.0, 14     11.0, 13     60.2, 62
-ss CPU s   12.7, 13.7   3.6, 5.2     4.2, 5.3     3.5, 4.1     24.1, 25.3
-tt cycles  27, 27       13.2, 19     11.0, 17     16.0, 20     67.2, 79
-tt CPU s   12.4, 15.0   4.4, 6.8     4.0, 6.7     4.9, 6.9     25.8, 29.8
-=========  ===========  ===========  ===========  ===========  ===========
-
-The search's CPU time includes the start of ngspice and its operating point, and its cycles
-cost more than the staircases' because 24 code bits change in every one. ss sample 7 took 70
-cycles and 24.1 CPU-seconds (the bench run by hand on the same extracted netlist, with
-``SIGNOFF_HEADER`` from ``sim.corners.header("ss", 7, mismatch=True)``). The earlier bench took
-42 to 56 cycles, 14 of them in its search.
-
-What keeps the sample near 25 s despite the 13 more search cycles: the staircases step by 1 mV
-away from the thresholds that the trip codes predict, the falling staircase continues from the
-top of the rising one with no lead or settling levels, the rising one leads by two levels where
-it had three, and the levels are placed with a line of the latch input over the driver EMF, so a
-0.5 mV step is near 0.5 mV rather than the 0.6 mV of the earlier bench. The slowest samples
-(tt 2 and 4) lost 6 to 8 cycles to a latch whose first counted decision was already a 1 and whose
-window moved down, once in the rising residual staircase and once in the untrimmed one, where a
-negative code meets the sign jump of the two's complement DAC.
-
-The looser tolerances of the DAC bench's quick search (``reltol=2e-3 abstol=1e-9 vntol=1e-4
-chgtol=1e-14``, Lane simulation cost, section CPU time of the model stage) moved no threshold of
-ss sample 7 by more than 7 uV but saved only 3 % of its CPU time, so the deck keeps the options
-of ``sim/decks.py``.
+(commit f3d0fb0 with the progress lines uncommitted) printed every
+figure of the CI run for ss and tt samples 1 to 4 exactly, and so did ss sample 7 run by hand on
+the CI run's header and netlist (residual 7.401 mV). The samples took the CI run's cycles, 61.2
+and 64 (ss, mean and most) and 60.2 and 68 (tt), and 34.7 and 36.0 and 35.9 and 39.7
+CPU-seconds on a machine shared with other simulations, where the CI run had taken 26.1 and
+34.2 and 33.2 and 37.2 for the same samples. The cost per sample is therefore unchanged.

@@ -360,3 +360,14 @@ def test_recorded_case_is_a_search_with_presets():
     recorded = trim.read_trips(f"{ROOT}/tests/cases/offset_trips_tt.txt")
     for after_zero, after_one, code in recorded.values():
         assert trim.search(trim.trip_vote(after_zero, after_one), checks=False).result == code
+
+
+def test_stage_line_names_the_phase_its_cycles_and_cpu():
+    assert offset.stage_line("after_zero", 17, 9.412) == "offset: after zero took 17 cycles and 9.4 CPU s"
+    assert offset.stage_line("search", 27, 0.0).endswith("27 cycles and 0.0 CPU s")
+
+
+@pytest.mark.parametrize("cycles, cpu_s", [(0, 5.0), (12, -1.0), (12, float("nan"))])
+def test_stage_line_refuses_an_empty_or_garbled_phase(cycles, cpu_s):
+    with pytest.raises(OffsetError):
+        offset.stage_line("untrimmed", cycles, cpu_s)
