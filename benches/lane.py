@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice, stimulus
-from sim.decks import (DRIVER_COMMON, channel_lines, control, includes, lane_lines,
+from sim.decks import (DRIVER_COMMON, LANE_OPTIONS, channel_lines, control, includes, lane_lines,
                        local_netlist, supplies)
 from benches import dac, frontend, noise
 from model import margin, pda, stateye
@@ -36,10 +36,6 @@ TRAINING_NOISE = 2e-3
 # Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
-# The whole lane runs with looser Newton and charge tolerances than the model's decks, which
-# takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and the eye,
-# sampling margins, output timing and energy moved by less than 0.1 % at tt and ss.
-LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14 itl4=50 klu"
 
 
 class LaneError(RuntimeError):

@@ -18,7 +18,7 @@ from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSear
 from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
-from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, OPTIONS, code_bits, local_netlist
+from sim.decks import CODE_RESISTANCE, DRIVER_COMMON, LANE_OPTIONS, code_bits, local_netlist
 from sim.measure import MeasureError, crossings, sample
 
 LATCHES = ("ep", "en", "op", "on")
@@ -35,6 +35,7 @@ PERIOD = dac.PERIOD
 CHANGE_DELAY = 100e-12
 CHANGE_EDGE = dac.LEVEL_EDGE
 READ_BEFORE_EDGE = dac.READ_BEFORE_EDGE
+# Longer steps moved thresholds at unchanged codes by up to 1.5 mV (Offset bench, section Cost).
 STEP = dac.STEP
 # A pause comes after the last read of a cycle and before the changes for the next one.
 PAUSE_AFTER = 50e-12
@@ -367,9 +368,9 @@ def deck_lines(netlist_path, sources, stop):
             lines += [f"v{name} {name} 0 {sources[name].pwl()}",
                       f"r{name} {name} off_{latch}_{bit} {CODE_RESISTANCE:g}"]
     lines += code_bits("h1", 0, H1_BITS)
-    # Gear, the lane's floors and KLU, which gave the same thresholds to the microvolt at tt, ss,
-    # ff and ss_lowr and took a tenth off the CPU time
-    lines += [f".option {OPTIONS}", ".end"]
+    # Gear, KLU and the lane's tolerances, which kept every code and moved no threshold by more
+    # than 0.07 mV
+    lines += [f".option {LANE_OPTIONS}", ".end"]
     return lines
 
 

@@ -62,8 +62,8 @@ A sample is one ngspice process started in pipe mode (``ngspice -p``). The bench
 transient that pauses every cycle or two, reads the waveforms so far, and alters the PWL sources
 of the codes, the short and the driver before it resumes. The sample therefore keeps its
 mismatch from start to end, and the search can follow its own decisions. The deck runs with Gear
-integration, the lane's current and voltage floors and KLU (the options of ``sim/decks.py``) at
-a 10 ps maximum step. Any ngspice error, a singular matrix, a failed source stepping or a PWL
+integration, KLU and the whole lane's tolerances (``LANE_OPTIONS`` of ``sim/decks.py``) at a
+10 ps maximum step. Any ngspice error, a singular matrix, a failed source stepping or a PWL
 warning stops the run with an error.
 
 Decisions are read as in the DAC bench: the sign of the latch output 20 ps before the latch
@@ -409,12 +409,119 @@ untrimmed staircases                    of 11 and 12, because a window started a
 The search's votes at the trip codes are decided by fractions of a millivolt, and the preset
 before each vote switches most of the DAC's current, whose settling the step size changes. Any
 change of the transient's numerics can therefore flip a vote somewhere in 120 samples, so the
-deck, its step and its options are left as they are. The staircases share that transient, and
+deck, its step and its options were left as they were. The staircases share that transient, and
 ngspice keeps the maximum step of a transient from start to end.
 
 The looser tolerances of the DAC bench's quick search (``reltol=2e-3 abstol=1e-9 vntol=1e-4
 chgtol=1e-14``, Lane simulation cost, section CPU time of the model stage) moved no threshold of
 ss sample 7 by more than 7 uV but saved only 3 % of its CPU time.
+
+Numerics judged by accuracy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bit-equal codes are the wrong test of a change of numerics: a vote at a trip code is decided by a
+fraction of a millivolt, and a trim one code away is an equally good trim. We therefore judged
+each change by how far it moves the thresholds from a run at half the step. A scratch script
+(not in the repository) sets ``STEP`` and the options of ``benches.offset`` and, on the CI run's
+header and netlist of one sample, holds the four latches at the CI run's trimmed codes with the
+short open and runs the bench's rising and falling staircases (``climb``) about the CI run's
+thresholds at a finer step, so that each threshold is known to ±0.1 or ±0.05 mV. On tt sample 2
+the step is fine everywhere, because a first set with fine windows about the CI run's thresholds
+took two thresholds at 1 mV steps and is not used. The reference
+is a 5 ps maximum step with the options the bench had (``FLOORS`` and KLU). A change passes when
+no threshold lies further from the reference than the 10 ps deck's plus 0.25 mV.
+
+The 10 ps deck lies within 9 uV of the reference on every threshold but one, which is one step
+of the finer staircase (0.11 mV) off. The table gives the worst of the eight thresholds (four
+latches, after a 0 and after a 1) of each change against the reference, in uV, with the mean
+timepoints a cycle. "Lane" is ``LANE_OPTIONS`` (``reltol=2e-3 abstol=1e-8 vntol=1e-3
+chgtol=1e-14``), the other rows keep the old options.
+
+=========================  ===========  ===========  ===========  ===========  ====================
+Change                     ss 7,        ss 7,        tt 2,        Timepoints   At fixed codes
+                           0.2 mV (uV)  0.1 mV (uV)  0.1 mV (uV)  a cycle
+=========================  ===========  ===========  ===========  ===========  ====================
+5 ps (reference)           0            0            0            140
+10 ps (the old deck)       1            112          9            77 to 78
+10 ps, lane                24                        9            77 to 78     passes
+10 ps, ``bypass=1``        none                                   77           fails
+10 ps, lane, ``bypass=1``  1961                                   78           fails
+12.5 ps                                              98           65           passes
+15 ps                      222                       183          57 to 61     passes
+15 ps, lane                             109                       57           passes
+15 ps, lane, ``bypass=1``  2042                                   57           fails
+20 ps                      223                       264          45 to 51     fails at tt 2
+20 ps, lane                220          222                       45           passes at ss 7
+20 ps, lane, ``bypass=1``  692                                    46           fails
+25 ps, lane                             334                       43           fails
+30 ps, lane                             554                       37           fails
+=========================  ===========  ===========  ===========  ===========  ====================
+
+The thresholds of the 5 ps reference are, after a 0 and after a 1 in the order ep, en, op, on,
+6.744, 6.294, 4.067, 4.292 and −0.790, −1.179, −0.028, 0.360 mV on ss sample 7 (codes 5, 2, 2,
+−8, 0.2 mV steps), and 1.817, 1.570, 2.598, 2.516 and −0.089, −0.374, 0.753, 0.667 mV on tt
+sample 2 (codes 11, 11, 5, 4, 0.1 mV steps everywhere). They differ from the CI run's because
+the latches have not been through the search first and the staircases step more finely.
+``bypass=1`` skips the evaluation of devices whose terminals have not moved. It moves the
+thresholds by up to 2 mV, and alone it gave ep and en of ss sample 7 no threshold within 120
+levels.
+
+Then the whole bench ran, by hand on the CI run's header and netlist of each sample as for ss
+sample 7 above, with ``by_hand.py`` (a scratch script that sets ``STEP`` and the options before
+``benches.offset.main``). A change passes when, against the CI run, every trimmed code is within
+±1, every threshold within about one staircase step (0.5 mV) plus what a code's change brings,
+every untrimmed threshold within its 3 mV step, and no latch is out of range. The same bench at a
+5 ps step reproduced the CI run on ss samples 1, 4 and 7 and tt samples 2 and 4: every code equal
+and 38 of the 40 thresholds within 0.01 mV, the other two one step (0.51 mV) off.
+
+=====================  ============================================================================
+Change                 Bench against the CI run
+=====================  ============================================================================
+20 ps, lane            12 samples: ss 1 to 4 and 7, tt 1 to 4, ss_lowr 1 to 3. Nine codes moved by
+                       one, none out of range. Thresholds at an unchanged code moved by up to
+                       1.47 mV (op and on after a 1 on tt sample 4, where the 5 ps bench is within
+                       0.01 mV of the CI run), and by up to 2.37 mV where the code moved. Fails
+15 ps, lane or old     tt 4 and ss 4: every code equal, but op and on after a 1 of tt 4 moved by
+options                1.00 and 0.91 mV (old options 1.02 and 1.45 mV). Fails
+12.5 ps, lane          the same 12 samples. One code moved by one (en of ss 1), none out of range.
+                       en after a 0 of tt 2 moved by 1.18 mV at an unchanged code, against the 5 ps
+                       bench as much as against the CI run, and op of ss 2 by 1.74 mV after one
+                       code's change. Fails
+10 ps, lane            12 samples as above: every code and every out-of-range count equal, every
+                       threshold within 0.07 mV, one untrimmed threshold one step (3.2 mV) off.
+                       Passes
+=====================  ============================================================================
+
+Every run of this section was made at commit f378f47 with this change uncommitted, on the CI
+run's extracted ``dfe_core`` netlists and headers, at a load of about 8. The 20 ps and the final
+10 ps sets ran through sign-off with the bench's constants edited
+(``signoff sim signoff/rx.toml offset --corner ss --samples 4 -j 2``, then ``--corner tt
+--samples 4`` and ``--corner ss_lowr --samples 3``, which wrote the same netlists and headers as
+the CI run) and ss sample 7 by hand. The 5, 12.5 and 15 ps sets ran with ``by_hand.py``.
+
+The longer steps pass at fixed codes but not through the whole bench, because the bench turns a
+shift of a few tenths of a millivolt into a whole staircase step. A latch whose threshold lies
+near a level of its staircase flips one level earlier or later, the falling staircase then stops
+at another level, and its line of latch input against pad level, fitted through five to eight
+levels, changes gain (0.77 against 0.93 on tt sample 4). The 10 ps step is the longest that keeps
+the bench's figures.
+
+The bench now runs at 10 ps with ``LANE_OPTIONS``. Side by side on ss sample 7 and tt sample 2
+(``rusage all`` at the end of the run) they took 14 % and 15 % fewer Newton iterations (14969
+against 16979 and 14098 against 16620), 3 % and 2 % fewer timepoints and 7.5 % and 8.8 % less
+CPU time (30.7 against 33.2 and 29.2 against 32.1 CPU-seconds) than the old options. The 12
+samples above took 30.4 CPU-seconds a sample on average and 38.3 at most at a load of about 8,
+where the CI run had taken 32.0 and 41.9 for the same samples, so we expect the 120 samples to
+take about 68 CPU-minutes in place of 73.4. That misses the 30 CPU-seconds a sample that CI
+needs, and a cheaper cycle at the same accuracy was not found. Device bypass, the only option
+that cuts the device evaluation, moves the thresholds by millivolts, and the step cannot grow.
+
+The search's 27 cycles and the start leave the staircases as the rest of the lever. A replay of
+the CI run's logs through ``expected_thresholds`` (a scratch script) puts 114 of its 960
+thresholds more than 0.3 mV outside their fine ranges, where they are taken at 1 mV steps.
+Narrowing ``STEP_RANGE`` from 0.8 to 1.4 mV a code to 1.0 to 1.4 mV would save about one level
+in eight of those ranges but leave 179 thresholds outside, so it was not done.
+
 
 Progress lines
 ~~~~~~~~~~~~~~

@@ -84,6 +84,10 @@ def includes(netlist):
 # the default sparse solver and factors the whole lane's 8000 equations five times faster.
 FLOORS = "method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15 itl4=50"
 OPTIONS = FLOORS + " klu"
+# The long decks (whole lane, offset bench) run with looser Newton and charge tolerances than the
+# model's decks, which takes a sixth of the iterations off. In the lane the eye, sampling margins,
+# output timing and energy moved by less than 0.1 % at tt and ss.
+LANE_OPTIONS = "method=gear reltol=2e-3 abstol=1e-8 vntol=1e-3 chgtol=1e-14 itl4=50 klu"
 
 
 def control(saves, stop, step=10e-12, raw="run.raw", options=OPTIONS):

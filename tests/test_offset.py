@@ -5,6 +5,7 @@ import pytest
 
 from benches import offset, trim
 from benches.offset import OffsetError
+from sim.decks import LANE_OPTIONS
 from sim.spice import ROOT
 
 LOW, HIGH = offset.CODE_MIN, offset.CODE_MAX
@@ -290,10 +291,13 @@ def test_source_alter_holds_the_present_value_and_keeps_later_changes():
         source.change(2.5e-9, 1.8)
 
 
+def deck_sources():
+    return {name: offset.Source(name, 0.0) for name in ["data_p", "data_n", "cal", "calb"]
+            + [f"bit_{latch}_{bit}" for latch in offset.LATCHES for bit in range(6)]}
+
+
 def test_the_halves_are_wired_as_in_the_lane():
-    sources = {name: offset.Source(name, 0.0) for name in ["data_p", "data_n", "cal", "calb"]
-               + [f"bit_{latch}_{bit}" for latch in offset.LATCHES for bit in range(6)]}
-    deck = "\n".join(offset.deck_lines("cells.spice", sources, 1e-9))
+    deck = "\n".join(offset.deck_lines("cells.spice", deck_sources(), 1e-9))
     lane = open(f"{ROOT}/cells/rx_lane.sp").read().replace("\n+", "")
     for name in ("xeven", "xodd", "xdac_ep", "xdac_en", "xdac_op", "xdac_on", "xalign"):
         wanted = re.search(rf"^{name} .*$", lane, re.MULTILINE).group(0).split()
@@ -302,6 +306,36 @@ def test_the_halves_are_wired_as_in_the_lane():
         assert found == wanted, name
     for net in ("ed_p", "ed_n", "oa_p", "oa_n", "cko_p", "cko_n", "cp", "cn"):
         assert re.search(rf"^c\w+ {net} 0 ", deck, re.MULTILINE), net
+
+
+def test_deck_runs_with_the_lane_tolerances_and_no_bypass():
+    options = [line for line in offset.deck_lines("cells.spice", deck_sources(), 1e-9) if line.startswith(".option")]
+    assert options == [f".option {LANE_OPTIONS}"]
+    assert "reltol=2e-3" in options[0] and "method=gear" in options[0] and "bypass" not in options[0]
+
+
+class Commands:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+
+
+def test_transient_starts_once_at_the_bench_step_and_then_resumes():
+    bench = offset.Sample.__new__(offset.Sample)
+    bench.sources = {"cal": offset.Source("cal", 0.0)}
+    bench.now, bench.started, bench.stop, bench.max_cycles = 0.0, False, 10e-9, 10
+    bench.session = Commands()
+    bench.run_until(1e-9)
+    bench.sources["cal"].change(1.5e-9, 1.8)
+    bench.run_until(2e-9)
+    first, second = bench.session.sent
+    assert re.search(r"^tran 1\.000e-11 1\.000000e-08 0 1\.000e-11$", first, re.MULTILINE)
+    assert "resume" not in first
+    assert "tran" not in second and second.endswith("resume") and "alter @vcal[pwl]" in second
+    with pytest.raises(OffsetError):
+        bench.run_until(11e-9)
 
 
 def test_code_bits_are_twos_complement():
