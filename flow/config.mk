@@ -26,8 +26,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.68
 
 # One free site beside every cell keeps the pins of neighbours apart, so pin access treats each
 # cell on its own and the detailed router meets fewer met1 shorts
@@ -37,6 +37,7 @@ export TNS_END_PERCENT  = 100
 
 # met1 is left mostly to pin access, because the detailed router met most of its shorts there
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
 
 # The global routing stage runs pin access and saves it, and the detailed router takes it from
 # there instead of running it again. The arguments are the flow's own defaults otherwise.
