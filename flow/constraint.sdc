@@ -1,5 +1,11 @@
 current_design rx_ctrl
 
+# Deserialiser output timing against rising clk200, the least output_setup_ns (ss) and the least
+# output_hold_ns (ff) that python3 -m benches.lane printed at tt, ss, ff and ss_lowr in the
+# clean-clone CI run of commit 3feca01 (schematic transistor lane)
+set lane_setup_ns 2.47802
+set lane_hold_ns 2.34098
+
 # clocks
 set clk200_period 5.0
 set pclk_period 20.0
@@ -21,11 +27,7 @@ set_timing_derate -late 1.05 -cell_delay -net_delay
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# Deserialiser outputs against rising clk200 from the lane bench (python3 -m benches.lane, transistor
-# lane), CI run of commit 757a773 at tt, ss, ff and ss_lowr. output_setup_ns spans 2.4879 (ss) to
-# 2.6302 (ff), and output_hold_ns 2.3343 (ff) to 2.4297 (ss). The smallest of each binds.
-set lane_setup_ns 2.4879
-set lane_hold_ns 2.3343
+# deserialiser outputs into the logic
 set lane_inputs [get_ports {d_even[*] d_odd[*]}]
 set_input_delay -clock clk200 -max [expr {$clk200_period - $lane_setup_ns}] $lane_inputs
 set_input_delay -clock clk200 -min $lane_hold_ns $lane_inputs

@@ -280,7 +280,9 @@ def main(argv=None):
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if not args.report_only:
-        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        cpu = cpu_seconds()
+        print(f"cpu_s = {cpu:.0f}")
+        print(f"cpu_minutes = {cpu / 60:.2f}")
         print(f"wall_minutes = {wall / 60:.2f}")
     return 0
 

@@ -238,3 +238,18 @@ def test_bad_core_count_fails(monkeypatch, text):
     monkeypatch.setenv("FLOW_CORES", text)
     with pytest.raises(ReportError):
         run.default_cores()
+
+
+def test_cpu_time_printed_in_seconds_and_minutes(tmp_path, monkeypatch, capsys):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(run, "run_stage", lambda stage, flow_home, work, cores: None)
+    monkeypatch.setattr(run, "step_times", lambda logs: {})
+    monkeypatch.setattr(run, "figures", lambda work: {})
+    monkeypatch.setattr(run, "cpu_seconds", lambda: 150.0)
+    assert run.main(["--work", str(tmp_path / "work"), "--cores", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["cpu_s"]) == pytest.approx(150.0)
+    assert float(printed["cpu_minutes"]) == pytest.approx(2.5)
