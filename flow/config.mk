@@ -26,6 +26,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# With the padding below the placer finds the core about 65 % full
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.68
 
@@ -37,6 +38,8 @@ export TNS_END_PERCENT  = 100
 
 # met1 is left mostly to pin access, because the detailed router met most of its shorts there
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# antenna repair with a margin before detailed routing, so none is left after it
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
 
 # The global routing stage runs pin access and saves it, and the detailed router takes it from
