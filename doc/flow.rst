@@ -67,23 +67,40 @@ Port constraints
 
 The deserialiser's outputs are timed from the lane bench, which measures them against rising
 ``clk200`` at every corner. ``output_setup_ns`` is the time from an output change to the next
-rising ``clk200`` and ``output_hold_ns`` the time from rising ``clk200`` to the next change. We
-take the smallest of each over the four corners, so the input delay is ``-max`` = 5 ns minus the
-smallest set-up and ``-min`` = the smallest hold.
+rising ``clk200`` and ``output_hold_ns`` the time from rising ``clk200`` to the next change. The
+SDC keeps two named values at its top, ``lane_setup_ns`` and ``lane_hold_ns``, with the run and
+commit they come from in the comment beside them. The input delay of ``d_even`` and ``d_odd`` is
+``-max`` = 5 ns minus ``lane_setup_ns`` and ``-min`` = ``lane_hold_ns``.
+
+The two values are taken by hand from a clean-clone CI run (``.ci/run``). Each of the four
+folders ``build/signoff/rx/spec/lane/CORNER/`` (tt, ss, ff, ss_lowr) holds the log
+``command.log`` of ``python3 -m benches.lane`` at that corner, and near its end the figures
+``output_setup_ns = ...`` and ``output_hold_ns = ...``. ``lane_setup_ns`` is the least of the
+four ``output_setup_ns`` and ``lane_hold_ns`` the least of the four ``output_hold_ns``, each
+copied with all its printed digits, whichever corners they come from. For example::
+
+    grep -h '^output_setup_ns' build/signoff/rx/spec/lane/*/command.log | sort -k3 -g | head -1
+    grep -h '^output_hold_ns' build/signoff/rx/spec/lane/*/command.log | sort -k3 -g | head -1
+
+The figures now in the SDC come from the clean-clone run of commit 3feca01. Its lane bench
+simulated the whole lane in transistors, with the extracted DFE core and the deserialisers and
+other cells from their schematics (240 compared bits at tt, 224 at the other corners, no error):
 
 =======  ==================  ==================
 Corner   output_setup_ns     output_hold_ns
 =======  ==================  ==================
-tt       2.5830              2.3602
-ss       2.4879              2.4297
-ff       2.6302              2.3343
-ss_lowr  2.5018              2.4168
+tt       2.57679             2.36769
+ss       2.47802             2.43918
+ff       2.62371             2.34098
+ss_lowr  2.49166             2.42691
 =======  ==================  ==================
 
-These are the lane bench's own figures (``python3 -m benches.lane``, the whole lane as schematic
-transistors, 240 compared bits at tt and 224 at the other corners) from the CI run of commit
-757a773. The delays count from ``clk200`` at the port, where the lane measures it, so the logic's
-clock tree latency adds to the set-up margin of these inputs and takes from their hold margin.
+Set-up binds at ss and hold at ff, so ``lane_setup_ns`` is 2.47802 and ``lane_hold_ns``
+2.34098. The earlier figures, from the CI run of commit 757a773, were 2.4879 and 2.3343, so the
+set-up budget at ss was 10 ps optimistic. The delays count from ``clk200`` at the port, where the
+lane measures it, so the logic's clock tree latency adds to the set-up margin of these inputs and
+takes from their hold margin. When the circuits change, the two values are taken again in the
+same way from a later clean-clone run, and the comment names that run's commit.
 
 The other ports get the flow's customary budget of 20 % of their clock's period outside the
 block, and 0 ns for hold. The codes, ``cal`` and ``calb`` come from word registers, so their
@@ -93,7 +110,7 @@ drives 10 fF.
 =================================================  ========  ============  ============
 Ports                                              Clock     Delay -max    Delay -min
 =================================================  ========  ============  ============
-``d_even``, ``d_odd`` (in)                         clk200    2.5121 ns     2.3343 ns
+``d_even``, ``d_odd`` (in)                         clk200    2.52198 ns    2.34098 ns
 ``off_ep``, ``off_en``, ``off_op``, ``off_on``,    clk_word  2.0 ns        0 ns
 ``h1``, ``cal``, ``calb`` (out)
 ``prst_n``, ``psel``, ``penable``, ``pwrite``,     pclk      4.0 ns        0 ns
@@ -122,8 +139,8 @@ Setting                                     Reason
                                             the platform's ripple chains
 ``SWAP_ARITH_OPERATORS = 1``                OpenROAD may swap an adder for a faster
                                             architecture (needs ``OPENROAD_HIERARCHICAL``)
-``CORE_UTILIZATION = 40``                   room for repair buffers and routing (a
-                                            60 % core routed no cheaper, see Cost)
+``CORE_UTILIZATION = 45``,                  a 338 um die, which the placer finds 65 %
+``PLACE_DENSITY = 0.68``                    full with the padding below (see Cost)
 ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1``  one free site beside every cell, so pin
 and ``..._DETAIL_PLACEMENT = 1``            access treats each cell alone and the
                                             detailed router meets fewer met1 shorts
@@ -131,8 +148,11 @@ and ``..._DETAIL_PLACEMENT = 1``            access treats each cell alone and th
 ``POST_FINAL_REPORT_TCL``                   writes the worst slack at each corner
 ``VERILOG_DEFINES = -D RX_SKY130HD``        the word clock's buffer as a library cell
 ``PRE_FLOORPLAN_TCL``                       keeps that buffer through repair
-``FASTROUTE_TCL``: met1 adjustment 0.6      met1 left mostly to pin access, where the
+``FASTROUTE_TCL``: met1 adjustment 0.8      met1 left mostly to pin access, where the
                                             detailed router met most of its shorts
+``PRE_GLOBAL_ROUTE_TCL``                    the global router's antenna repair aims 30 %
+                                            below the limit, so that detailed routing
+                                            leaves no antenna violation
 ``DETAILED_ROUTE_ARGS``: the flow's         the detailed router takes the pin access that
 defaults and ``-no_pin_access``             the global routing stage saved
 ``PRE_DETAIL_ROUTE_TCL``                    runs pin access again if the antenna repair
@@ -154,9 +174,9 @@ may use, at most 4, so the flow takes both cores of a two-core CI machine and fo
 one. It prints a line as each stage starts and ends, with its wall and CPU time, and keeps each
 stage's output in the work folder. After the last stage it prints the wall and CPU time of every
 step from the last line of the step's log (``flow: step 5_2_route, ...``) and, after the
-figures, ``cpu_minutes`` (user and system time of every process of the run) and
-``wall_minutes``. A step log without its time line ends the script like a missing report. The work folder is ``build/flow/``, or ``$SIGNOFF_DIR/flow`` when ``signoff``
-runs it. Because the folder is emptied first, a figure can only come from this run. A folder
+figures, ``cpu_s`` and ``cpu_minutes`` (user and system time of every process of the run) and
+``wall_minutes``. A step log without its time line ends the script like a missing report. The
+work folder is ``build/flow/``, or ``$SIGNOFF_DIR/flow`` when ``signoff`` runs it. Because the folder is emptied first, a figure can only come from this run. A folder
 that holds files but was not made by the script is left alone, and the script stops.
 
 The figures are read from the flow's own reports:
@@ -189,69 +209,79 @@ on excerpts of a real run in ``tests/cases/flow_*``.
 Results
 -------
 
-The sign-off run of ``.ci/run`` on a clean clone of commit 08e5018, whose RTL has the preset
-offset search and the DAC pin mapping, gave these figures from the ``flow`` bench:
-
-======================  =====================  =====================
-Figure                  slow (ss, 100 C,       fast (ff, -40 C,
-                        1.60 V)                1.95 V)
-======================  =====================  =====================
-Set-up slack            0.1952 ns              2.1428 ns
-Hold slack              0.4013 ns              0.1220 ns
-======================  =====================  =====================
-
-``route_violations`` is 0, with no DRC or antenna violation. The layout has 5932 cells, 59911 um²
-of them, and its core is 49 % full. The flow took 30.7 CPU-minutes and 13.2 minutes of wall time
-there, on four threads while other benches ran beside it.
-
-The figures below are from ``python3 -m flow.run --work build/flow-g`` on commit 0507251, with
-the RTL before those two changes, which
-took ``NUM_CORES=4`` from the machine. They are the flow's static timing of its own extracted
+The figures below are from ``FLOW_CORES=2 python3 -m flow.run --work build/flow-h`` on commit
+ac540ff (run H in Cost), with the committed settings and the input delays from the run of
+3feca01. The RTL is that of 3feca01. They are the flow's static timing of its own extracted
 layout with the derate above.
 
 ======================  =====================  =====================
 Figure                  slow (ss, 100 C,       fast (ff, -40 C,
                         1.60 V)                1.95 V)
 ======================  =====================  =====================
-Set-up slack            0.4224 ns              2.1216 ns
-Hold slack              0.2542 ns              0.0860 ns
+Set-up slack            0.3350 ns              2.1343 ns
+Hold slack              0.2237 ns              0.0904 ns
 ======================  =====================  =====================
 
-``setup_slack_ns`` is 0.4224, ``hold_slack_ns`` is 0.0860 and ``route_violations`` is 0 (no
-violation left by the detailed router after its fifth iteration, and no antenna violation, so
-the repair after detailed routing added nothing). The layout has 5763 cells other than fillers
-and taps, 58322 um² of them, in a die of 354 um by 354 um, and its core is 49 % full. The run
-took 23.95 CPU-minutes and 10.75 minutes of wall time.
+``route_violations`` is 0, with no DRC or antenna violation. The layout has 5924 cells other than
+fillers and taps, 59478.29 um² of them, in a die of 338 um by 338 um, and its core is 55 % full.
+The run took 25.65 CPU-minutes and 17.02 minutes of wall time on two threads.
+
+The sign-off runs of ``.ci/run`` on clean clones of commits 08e5018 and 3feca01 ran the earlier
+settings (a 40 % core, met1 adjustment 0.6, no antenna margin) with the input delays of the
+lane run of 757a773. Both gave the same layout, with 5932 cells (59911 um², 49 % of the core),
+0 route violations and these slacks:
+
+======================  =====================  =====================
+Figure                  slow                   fast
+======================  =====================  =====================
+Set-up slack            0.1952 ns              2.1428 ns
+Hold slack              0.4013 ns              0.1220 ns
+======================  =====================  =====================
 
 Cost
 ----
 
 CI runs the flow last and alone, so its CPU time and wall time decide how long CI takes. Every
-run below was made on the shared eight-core machine with other work beside it (a load of up to
-11 during runs F and G), so wall times are only a guide, and the CPU time of one layout varied by
-3 CPU-minutes between runs F and G.
+run below was made on the shared eight-core machine with other work beside it, so wall times are
+only a guide, and the CPU time of one layout varies by about 10 % between runs (the two CI runs
+made the same layout in 30.7 and 34.0 CPU-minutes).
 
-=====  =====================================  ========  =========================================
-Run    Command                                Commit    Settings
-=====  =====================================  ========  =========================================
-base   ``python3 -m flow.run --work           ba503a1   as committed then
-       build/flow-base --cores 2``
-D      ``python3 -m flow.run --work           cfa9905   detailed router on the pin access saved
-       build/flow-d --cores 2``                         by global routing
-G      ``python3 -m flow.run --work           0507251   as D, every cell padded by one site,
-       build/flow-g`` (4 cores)                         the committed settings
-F      as G, on a make file that includes     cfa9905   the same settings as G
+=====  ==============================================  ========  ================================
+Run    Command                                         Commit    Settings
+=====  ==============================================  ========  ================================
+base   ``python3 -m flow.run --work build/flow-base    ba503a1   as committed then
+       --cores 2``
+D      ``python3 -m flow.run --work build/flow-d       cfa9905   detailed router on the pin
+       --cores 2``                                               access saved by global routing
+G      ``python3 -m flow.run --work build/flow-g``     0507251   as D, every cell padded by one
+       (4 cores)                                                 site
+F      as G, on a make file that includes              cfa9905   the same settings as G
        ``flow/config.mk``, ``--cores 4``
-C      as F, ``--cores 2``                    cfa9905   as D, ``CORE_UTILIZATION = 60`` and
-                                                        ``PLACE_DENSITY = 0.70``
-A      as F, ``--cores 1``                    ba503a1   ``CORE_UTILIZATION = 60``,
-                                                        ``PLACE_DENSITY = 0.70``, stopped
-B      as F, ``--cores 1``                    ba503a1   as A with the platform's
-                                                        ``FASTROUTE_TCL``, stopped
-=====  =====================================  ========  =========================================
+C      as F, ``--cores 2``                             cfa9905   as D, ``CORE_UTILIZATION = 60``
+                                                                 and ``PLACE_DENSITY = 0.70``
+A      as F, ``--cores 1``                             ba503a1   ``CORE_UTILIZATION = 60``,
+                                                                 ``PLACE_DENSITY = 0.70``,
+                                                                 stopped
+B      as F, ``--cores 1``                             ba503a1   as A with the platform's
+                                                                 ``FASTROUTE_TCL``, stopped
+CI1    ``python3 -m flow.run`` in ``.ci/run`` on a     08e5018   as G
+       clean clone (4 threads)
+CI2    the same                                        3feca01   as G
+P      ``make -C $FLOW_HOME ... NUM_CORES=1            b42401d   met1 adjustment 0.8 and the
+       do-route`` on the placement of CI2                        antenna margin, failed
+R      as P                                            b42401d   the antenna margin alone,
+                                                                 stopped
+Q      ``FLOW_CORES=1 python3 -m flow.run --work       b42401d   45 % core, density 0.68, met1
+       build/flow-q``                                            0.8, antenna margin
+H      ``FLOW_CORES=2 python3 -m flow.run --work       ac540ff   as Q, the committed settings
+       build/flow-h``
+=====  ==============================================  ========  ================================
 
 Run C's stages up to clock tree synthesis ran before commit cfa9905 was made, with the same
-settings for those stages. Runs A and B were stopped during detailed routing.
+settings for those stages. Runs A and B were stopped during detailed routing, and run R after
+it. The SDC of run Q was changed to the input delays of commit 1b71a57 while its synthesis ran,
+so its floorplan stage synthesised the design again with them (about 1 CPU-minute more). The
+SDC of commit ac540ff (run H) differs from the committed one only in a comment.
 
 =====  =====  ========  =====  ===========  ===========  =========  =========  ====  =====  =====
 Run    Cells  Area um²  Util.  Set-up slow  Set-up fast  Hold slow  Hold fast  Viol  CPU    Wall
@@ -262,57 +292,96 @@ D      5700   57699.08  49 %   0.5315       2.1282       0.2248     0.0902     0
 G      5763   58322.18  49 %   0.4224       2.1216       0.2542     0.0860     0     23.95  10.75
 F      5763   58322.18  49 %   0.4224       2.1216       0.2542     0.0860     0     20.86  9.07
 C      5645   57366.27  72 %   0.5130       2.1357       0.3429     0.1304     0     39.76  24.59
+CI1    5932   59911.21  49 %   0.1952       2.1428       0.4013     0.1220     0     30.74  13.17
+CI2    5932   59911.21  49 %   0.1952       2.1428       0.4013     0.1220     0     33.95  14.34
+Q      5924   59478.29  55 %   0.3350       2.1343       0.2237     0.0904     0     27.23  29.58
+H      5924   59478.29  55 %   0.3350       2.1343       0.2237     0.0904     0     25.65  17.02
 =====  =====  ========  =====  ===========  ===========  =========  =========  ====  =====  =====
 
 The wall time of run base is that of ``/usr/bin/time`` around the script, which did not yet
-print its own. The time of each stage, wall and CPU, in seconds:
+print its own. The time of each stage, as printed by the script, in CPU-minutes (the total adds
+the stages' whole seconds, so its last digit can differ from the table above):
 
-===========  ===========  ===========  ===========  ===========
-Stage        base         D            G            F
-===========  ===========  ===========  ===========  ===========
-synth        44 / 43      39 / 40      29 / 29      49 / 48
-floorplan    27 / 31      28 / 32      22 / 24      39 / 41
-place        86 / 117     73 / 102     136 / 221    87 / 139
-cts          34 / 47      28 / 41      31 / 43      27 / 44
-route        1011 / 1809  826 / 1344   382 / 1069   305 / 934
-finish       53 / 60      51 / 59      45 / 51      37 / 46
-===========  ===========  ===========  ===========  ===========
+=====  =====  =========  =====  =====  =====  ======  =====
+Run    synth  floorplan  place  cts    route  finish  total
+=====  =====  =========  =====  =====  =====  ======  =====
+base   0.72   0.52       1.95   0.78   30.15  1.00    35.12
+D      0.67   0.53       1.70   0.68   22.40  0.98    26.97
+G      0.48   0.40       3.68   0.72   17.82  0.85    23.95
+F      0.80   0.68       2.32   0.73   15.57  0.77    20.87
+CI1    0.80   0.68       2.33   0.87   24.85  1.22    30.75
+CI2    0.70   0.60       3.00   1.10   27.53  1.02    33.95
+Q      0.83   1.48       1.83   0.82   21.35  0.93    27.25
+H      0.78   0.83       2.35   1.00   19.63  1.05    25.65
+=====  =====  =========  =====  =====  =====  ======  =====
 
-Routing was three quarters of the CPU time, and the logs show where it went. The routers' pin
-access took about 6.2 CPU-minutes on 7300 instances (tap cells included), whatever the density,
-and the stock flow ran it twice, once before global routing and again at the start of detailed
-routing. The global routing stage saves its access points in the database (every one of the
-19748 connected pins of run base's ``5_1_grt.odb`` has one, the repair buffers included), so the
-detailed router now takes them with ``-no_pin_access``. Run D then started from the same 2104
-violations and ended after the same four iterations as run base, with the same layout, and its
-route stage was 7.75 CPU-minutes cheaper. When the antenna repair after detailed routing
-inserts a diode, the router's next pass needs access points for it, and
-``flow/route_access.tcl`` runs pin access once more first. Run C met that case (one diode) and
-closed with no violation.
+and in minutes of wall time:
 
-Pin access works on clusters of abutting cells, and at 40 % most cells abut a neighbour (3608
-clusters). With one free site beside every cell, each cell is a cluster of its own (5741), and
-pin access takes 2.1 to 2.6 CPU-minutes. The detailed router's iteration 0 also meets fewer
-violations (1673 instead of 2104, mainly met1 shorts and spacing at pin access) and the passes
-after it fewer still (313 and 209 instead of 645 and 588). It needs five iterations instead of
-four, but they cost 11 to 12 CPU-minutes on four threads, against 14.3 on two for run base. The
-core is 49 % full as before, with 63 more cells from timing repair. Set-up slack at the slow corner
-fell from 0.53 ns to 0.42 ns, and hold at the fast corner from 0.090 ns to 0.086 ns.
+=====  =====  =========  =====  =====  =====  ======  =====
+Run    synth  floorplan  place  cts    route  finish  total
+=====  =====  =========  =====  =====  =====  ======  =====
+base   0.73   0.45       1.43   0.57   16.85  0.88    20.92
+D      0.65   0.47       1.22   0.47   13.77  0.85    17.42
+G      0.48   0.37       2.27   0.52   6.37   0.75    10.75
+F      0.82   0.65       1.45   0.45   5.08   0.62    9.07
+CI1    1.00   0.63       1.38   0.55   8.50   1.10    13.17
+CI2    0.75   0.53       2.03   0.80   9.37   0.85    14.33
+Q      1.00   1.82       1.98   0.88   22.95  0.95    29.58
+H      0.97   0.98       2.13   0.92   11.13  0.88    17.02
+=====  =====  =========  =====  =====  =====  ======  =====
 
-A denser core does not help. At 60 % (run C, die 290 um by 290 um) iteration 0 met fewer
-violations (1696) but the router needed five iterations (15.2 CPU-minutes on two threads), and
-an antenna violation cost another pin access and pass. The met1 adjustment is not
-over-cautious. With the platform's 0.2 on met1 (run B) iteration 0 left 2918 violations and took
-8.2 CPU-minutes on one thread, against 1696 and 5.5 CPU-minutes with 0.6 (run A). Capping the
-router's iterations would save nothing, because it already stops when no violation is left.
+Routing is most of the CPU time. In run CI2 the global routing step took 6.8 CPU-minutes, of
+which pin access took 3.3 and the repairs and routing the rest, and the detailed routing step
+20.6. The detailed router's first pass took 13.1 CPU-minutes: iteration 0 met 1538 violations
+(mainly met1 shorts and spacing at pin access) in 4.4 CPU-minutes, and iterations 1 to 3 left
+340, 248 and 38 in 3.7, 3.2 and 1.7, after which the cheap iterations on the guides' tiles ended
+at 0. The antenna check then found two nets over the limit, and the repair added two diodes.
+Pin access ran again for the whole design (3.9 CPU-minutes) and the router made a second pass
+(2.6), so two diodes cost 6.5 CPU-minutes.
 
-Of the rest, synthesis (Yosys, 20 to 30 s), global placement (1 to 2 CPU-minutes), the clock
-tree (40 CPU-s), timing repair after global routing (under 40 s) and the finish stage's
-extraction and reports (about 1 CPU-minute) are each small, and the rows need all of them.
-The flow now costs about 21 to 24 CPU-minutes on four threads, against 35 for run base on two.
-Threads add some CPU time of their own (pin access took 2.1 CPU-minutes in run F, 2.6 in G), so
-on a two-core CI machine we expect about the same CPU time and about 15 minutes of wall time,
-but this was not measured.
+Earlier runs found these figures fixed by the design rather than the settings. The routers' pin
+access works on every instance, and the stock flow ran it twice until run D took the access
+points saved by global routing (7.75 CPU-minutes less). With one free site beside every cell
+(run G) each cell is a cluster of its own, pin access took 2.1 to 2.6 CPU-minutes instead of
+6.2, and the detailed router's iteration 0 met 1673 violations instead of 2104. A 60 % core
+without the padding (run C, 290 um die) met 1696 in iteration 0 but needed five iterations,
+and with the platform's met1 adjustment of 0.2 (run B) iteration 0 left 2918 violations against
+1696 with 0.6 (run A). Capping the router's iterations would save nothing, because it stops when
+no violation is left.
+
+The global router's antenna repair works on its own routes, and the detailed router's wires
+differ, so a net near the limit can end over it. ``flow/antenna_margin.tcl`` makes that repair
+aim 30 % below the limit. It fixes more nets with jumpers (layer changes) and a few with diodes,
+which the detailed router's first pass routes. Alone, on the placement of run CI2 (run R), it
+found 11 nets, added 11 jumpers and 3 diodes, and the detailed router's first pass took 11.9
+CPU-minutes on one thread, but one net still ended over the limit. The repair after detailed
+routing added a diode, and the run was stopped there.
+
+The met1 adjustment of 0.8 keeps more of met1 for pin access. It must be set from the
+floorplan on: set only for global routing on the placement of CI2 (run P), the incremental
+route after timing repair failed with congestion (OpenROAD flow failures). Run Q took it
+from the floorplan, with a core at 45 % instead of 40 % and a placement density of 0.68. The
+die shrank from 358 um to 338 um, the placer found the core 65 % full with the padding (58 % in
+CI2), and the routed wire was 155.6 mm instead of 160.2 mm. The detailed router met 1276
+violations in iteration 0 and left 214, 169 and 12 after iterations 1 to 3 (4.4, 3.7, 3.0 and
+2.1 CPU-minutes), and with the antenna margin no net ended over the limit, so there was no
+second pass. Its global routing stage found 10 nets and added 8 jumpers and 4 diodes. Its route
+stage took 21.4 CPU-minutes against 27.5 in CI2. Set-up slack at the slow corner rose from
+0.195 ns to 0.335 ns and hold slack at the fast corner fell from 0.122 ns to 0.090 ns.
+
+Run H made the same layout as Q, with the same violations at every iteration and the same slacks,
+on two threads. Its route stage took 19.6 CPU-minutes, of which global routing took 6.8 (pin
+access 3.7) and detailed routing 12.6, against 6.8 and 20.6 in CI2. The whole flow took 25.65
+CPU-minutes and 17.0 minutes of wall time, against 33.95 and 14.3 for CI2 on four threads, a
+quarter less CPU time. A two-core CI machine should see about the same CPU time, and the 17
+minutes of run H are the nearest measure we have of its wall time.
+
+Of the rest, synthesis (Yosys, about 40 CPU-s), placement (2 to 4 CPU-minutes), the clock tree
+(about 1 CPU-minute), the timing repair after global routing (67 to 78 s of wall time) and the
+finish stage's extraction and reports (about 1 CPU-minute) are each small, and the rows need all
+of them. The aim of 15 CPU-minutes is not met. Pin access (3.2 to 3.9 CPU-minutes) and the
+detailed router's iterations 0 to 3 (11.7 in run H) alone take more, and no setting tried here
+made either much cheaper.
 
 What was not run
 ----------------
@@ -320,8 +389,9 @@ What was not run
 The flow's ``make lvs`` fails as installed, so the layout was not compared with its netlist, and
 the flow's KLayout DRC was not run. The routed layout was checked by the detailed router and by
 its antenna check only. The flow does not time the typical corner, and the layout with the
-word clock was not timed at it by hand. ``signoff`` does not time this layout itself, because the receiver's
-configuration judges no Liberty, and ``signoff sim signoff/rx.toml flow`` was not run on this
-version. No gate-level simulation of the routed netlist was run. The second pin access after an
-antenna diode ran only in run C (Cost), not on the committed floorplan. No run was made on a
-two-core machine, so the CI times are estimates from the runs with ``--cores 2`` here.
+word clock was not timed at it by hand. ``signoff`` does not time this layout itself, because
+the receiver's configuration judges no Liberty, and ``signoff sim signoff/rx.toml flow`` was not
+run on this version. No gate-level simulation of the routed netlist was run. The second pin
+access after an antenna diode ran in runs C, CI1 and CI2, not on the committed floorplan, where
+no diode was needed. No run was made on a two-core machine, so the CI times are estimates from
+the runs on two threads here, and each setting was tried once, with one seed.

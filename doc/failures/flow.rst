@@ -48,3 +48,18 @@ words, the logic bench's start-up cases flagged all four latches noisy, because 
 held decisions made at the previous code, and ``h1_window`` lost code 11 with the h1 search's 8
 words. ``rx_ctrl`` now sets the calibration's settling to 6 words and that of the h1 search and
 the margin scan to 9, and the bench passes (Receiver logic, Testbench).
+
+Global routing congested after timing repair with met1 kept for pin access
+--------------------------------------------------------------------------
+
+To start the detailed router with fewer met1 violations, we raised the global router's met1
+adjustment from 0.6 to 0.8 and ran the route stage alone on the placement and clock tree of the
+clean-clone CI run of 3feca01 (run P in Logic through the OpenROAD flow, Cost). The first global
+route closed with met1 84 % used and no overflow, but the incremental route after the timing
+repair's buffers and the detailed placement stopped with ``GRT-0116`` (global routing finished
+with congestion), after 6.0 CPU-minutes on one thread. That placement was made with the 0.6
+adjustment, which the flow sets at the floorplan and the placer's routability mode then uses. Run
+Q set 0.8 from the floorplan on, and its global routing closed. We take the cause to be the
+placement made for other routing resources, although Q also had a smaller core. The adjustment
+is therefore set only in ``flow/fastroute.tcl``, which the floorplan reads, and never in a later
+stage alone.

@@ -81,7 +81,11 @@ corner, 19 cases around the bit-level model with 1 mV rms of Gaussian noise, thr
 scans) ends with 0 failures, the out-of-range offset flagged, and 0 of 12 outputs unknown after
 reset. The logic through the stock OpenROAD flow for sky130hd (`flow`, 5932 cells, 59911 um²,
 49 % utilisation) routes with 0 violations, and its worst slack over the slow and fast corners
-with a 5 % derate is 0.195 ns for set-up (slow) and 0.122 ns for hold (fast) (`doc/flow.rst`).
+with a 5 % derate is 0.195 ns for set-up (slow) and 0.122 ns for hold (fast), in the clean-clone
+runs of 08e5018 and 3feca01. The flow's present settings (a smaller core, and antenna repair
+with a margin before detailed routing) and the lane's input delays from the run of 3feca01 give
+5924 cells, 0 violations, 0.335 ns for set-up (slow) and 0.090 ns for hold (fast)
+(`FLOW_CORES=2 python3 -m flow.run` on commit ac540ff, run H in `doc/flow.rst`).
 `make rtl` counts Yosys's generic cells before technology mapping, so its figure is not the
 flow's. The top h1 code at ss and −40 C gives 120.4 mV (row `h1_range_cold`). The three faults
 of `signoff/rx.toml` and the layout fault of `signoff/dfe_core.toml` were each caught.
@@ -142,7 +146,7 @@ Yosys and fails on a latch, `make logic` runs the logic's cocotb cases, `make si
 sizing deck at the four corners, `make loop` runs the two-half DFE loop bench, `make eye` plots
 the eye of the last `make lane` run, `make channel` regenerates the channel subcircuit and its
 plot, and `make signoff` runs the sign-off. `make flow` takes `rx_ctrl` through the stock
-OpenROAD flow for sky130hd (about 24 CPU-minutes and 11 minutes on four threads, commit 0507251), `make scan CORNER=tt` runs the
+OpenROAD flow for sky130hd (25.7 CPU-minutes and 17 minutes on two threads, commit ac540ff), `make scan CORNER=tt` runs the
 transistor margin scan (about 2 CPU-hours, three lane runs side by side), `make bathtub-doc`
 plots the model's bathtubs (`SCAN=doc/margin_scan_tt.csv` draws the scan's points over them),
 and `make trace-doc` plots one training run on the model. `make lane`, `make model` and `make loop` build their
