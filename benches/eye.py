@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice
-from benches.lane import UI
+from benches.lane import BIT_COUNT, TAIL_BITS, UI
 from sim.corners import CORNERS
 
 ROOT = spice.ROOT
@@ -56,7 +56,8 @@ def main(argv=None):
     if args.output is None:
         args.output = os.path.join(ROOT, "build", "lane", args.corner, "lane_eye.png")
     folder = os.path.join(ROOT, "build", "lane", args.corner)
-    title = f"latch inputs, PRBS7 through the channel, schematic, {args.corner}"
+    title = (f"latch inputs, PRBS7 ({BIT_COUNT} + {TAIL_BITS} bits) around the model's "
+             f"worst 1 and 0, schematic, {args.corner}")
     try:
         plot(folder, args.output, title)
     except (OSError, spice.SpiceError, measure.MeasureError) as error:

@@ -3,15 +3,15 @@
 import argparse
 import contextlib
 import os
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from sim import measure, spice, stimulus
-from sim.decks import (DRIVER_COMMON, channel_lines, control, includes, lane_lines,
-                       local_netlist, supplies)
+from sim import measure, spice, stage_cache, stimulus
+from sim.decks import (CHANNEL, DRIVER_COMMON, PARENTS, channel_lines, control, includes,
+                       lane_lines, local_netlist, supplies)
+from model.pulse import Pulse
 from benches import dac, frontend, noise
 from model import margin, pda, stateye
 from sim.corners import CORNERS, CornerError, header
@@ -21,7 +21,15 @@ UI = stimulus.UI
 PERIOD = 2 * UI
 
 LEAD = 1e-9
-BIT_COUNT = 200
+# PRBS7 bits before the worst-case patterns, and after them. Words are counted from the first
+# clk200 edge past LATENCY, whose first bit is bit 11 to 13 of the sequence at the four corners.
+# With 143 bits sent, eight whole words (128 bits) fit for a first bit anywhere from 9 to 15,
+# and the patterns (bits 81 to 136) lie inside them.
+BIT_COUNT = 81
+TAIL_BITS = 6
+# The last compared word leaves the deserialisers 4.0 to 4.4 ns after its last bit reaches the
+# latches, 6.2 ns after it is sent, so the run goes on this long past the last bit.
+WORD_OUT = 10.5e-9
 # Means at the termination and latch clock gates must sit this close to zero before bits count.
 MEAN_LIMIT = 0.010
 # Words are counted from this long after the data reach the latches: one word to fill the
@@ -36,6 +44,10 @@ TRAINING_NOISE = 2e-3
 # Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
 # model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
 PATTERN_POST = 24
+MODEL_CACHE = os.path.join(ROOT, "build", "model_stage")
+# everything the model stage reads besides its netlist and header
+MODEL_SOURCES = ("model", "benches", "sim", "tb", "rtl")
+MODEL_FILES = PARENTS + [CHANNEL]
 # The whole lane runs with looser Newton and charge tolerances than the model's decks, which
 # takes a sixth of its iterations off. Its steps stay at the 10 ps tran step, and the eye,
 # sampling margins, output timing and energy moved by less than 0.1 % at tt and ss.
@@ -60,12 +72,18 @@ def clock_deck(netlist, stop=3.5e-9):
     return deck, clock
 
 
+def lane_bits(patterns, bit_count=BIT_COUNT):
+    """PRBS7, the model's worst-case 1 and 0, and a few more PRBS7 bits."""
+    prbs = stimulus.prbs7(bit_count + TAIL_BITS)
+    return prbs[:bit_count] + list(patterns[0]) + list(patterns[1]) + prbs[bit_count:]
+
+
 def lane_deck(netlist, bits, clock_delay, h1_code, offsets, start_on_one=False,
               swing=stimulus.SWING):
     data = stimulus.nrz(bits, lead=LEAD, common=DRIVER_COMMON, swing=swing)
     if start_on_one:
         data.differential[:2] = data.differential[2]
-    stop = LEAD + len(bits) * UI + 8.5e-9
+    stop = LEAD + len(bits) * UI + WORD_OUT
     cycles = int(np.ceil((stop - clock_delay) / PERIOD)) + 1
     clock = stimulus.clock(cycles, delay=clock_delay, common=DRIVER_COMMON)
     saves = ["v(padp)", "v(padn)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.cke_p)",
@@ -121,8 +139,10 @@ def termination_mean(time, term, expected):
 
 
 def expected_termination(time, bits, pulse_time, pulse):
-    symbols = 2 * np.asarray(bits) - 1
-    return measure.superpose(time, symbols, LEAD + UI * np.arange(len(bits)), pulse_time, pulse)
+    # the driver holds its last bit to the end of the run
+    held = max(0, int(np.ceil((time[-1] - LEAD) / UI)) - len(bits))
+    symbols = 2 * np.asarray(list(bits) + [bits[-1]] * held) - 1
+    return measure.superpose(time, symbols, LEAD + UI * np.arange(symbols.size), pulse_time, pulse)
 
 
 def speculative_decisions(time, wave, holds, tracks, half):
@@ -242,21 +262,27 @@ def write_words(path, odd, even, command):
             handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
 
 
-def child_cpu():
-    """User and system seconds of every finished simulator and Icarus run so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """User and system seconds of this process and of every finished simulator and Icarus run."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
-_stage_cpu = child_cpu()
+_open_stage = None
 
 
-def stage(message):
-    global _stage_cpu
-    now = child_cpu()
-    print(f"lane: {message} [{now - _stage_cpu:.0f} CPU s since the last line, {now:.0f} in all]",
-          file=sys.stderr, flush=True)
-    _stage_cpu = now
+def stage(name=None, detail=""):
+    """End the stage under way with its own CPU time, then start the named one."""
+    global _open_stage
+    now = cpu_seconds()
+    if _open_stage is not None:
+        label, start = _open_stage
+        print(f"lane: {label} took {now - start:.0f} CPU s ({now:.0f} in all)", file=sys.stderr,
+              flush=True)
+    _open_stage = None
+    if name is not None:
+        print(f"lane: {name}{detail}", file=sys.stderr, flush=True)
+        _open_stage = (name, now)
 
 
 def h1_table(zero, top):
@@ -272,13 +298,13 @@ def clocked(netlist, header_text, vdd, folder, configs):
 
 def run_model(header_text, netlist, folder, vdd, corner=""):
     """Front-end pulse, clocked DAC thresholds, training on the model, and the model's eye."""
-    stage("front-end pulse at the lane's signal level")
+    stage("front-end pulse", " at the lane's signal level")
     pulse = frontend.symbol_response(netlist, os.path.join(folder, "pulse"), header_text,
                                      corner=corner, jobs=2, tail=frontend.CURSOR_TAIL)
     # training sees the cursors at the best phase for the ideal threshold
     cursors, main = pulse.cursors(pda.best_phase(pulse), pda.PRE, pda.POST)
 
-    stage("clocked DAC thresholds at the h1 and offset ends")
+    stage("clocked DAC thresholds", " at the h1 and offset ends")
     ends = [dac.Config("reference", dac="off"), dac.Config("h1_0", h1=0),
             dac.Config(f"h1_{H1_CODES - 1}", h1=H1_CODES - 1),
             dac.Config("offset_min", offset=dac.OFFSET_MIN), dac.Config("offset_max", offset=dac.OFFSET_MAX)]
@@ -291,7 +317,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     if not (table[-1] > table[0] and offset_step > 0):
         raise LaneError("clocked DAC thresholds do not rise with the h1 code or fall with the offset code")
 
-    stage("training: the logic in Icarus on the model")
+    stage("training", ": the logic in Icarus on the model")
     from tb import train
     params = {
         "cursors_v": [float(value) for value in cursors], "main": int(main),
@@ -303,11 +329,11 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
         codes = train.find_codes(params, os.path.join(folder, "training"))
     flagged = sorted(name for name, value in codes["flags"].items() if value)
     if flagged:
-        stage(f"training ended flagged: {', '.join(flagged)}")
+        print(f"lane: training ended flagged: {', '.join(flagged)}", file=sys.stderr, flush=True)
 
     # The DAC-off reference deck of the first call would run again unchanged, so its threshold
     # is reused.
-    stage(f"clocked threshold of h1 code {codes['h1']}")
+    stage("clocked threshold of the h1 code in use", f" ({codes['h1']})")
     in_use = dac.model_thresholds(
         netlist, header_text, vdd, os.path.join(folder, "dac_code"), [dac.Config("in_use", h1=codes["h1"])],
         {"in_use": dac.window_from_ends(found["h1_0"], found[f"h1_{H1_CODES - 1}"], codes["h1"])})
@@ -326,6 +352,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
         "sample_phase_ps": 1e12 * phase, "ideal_phase_ps": 1e12 * ideal_phase,
         "eye_width_ps": 1e12 * pda.eye_width(pulse, threshold),
         "h1_code": codes["h1"], "h1_threshold_mv": 1e3 * threshold,
+        "h1_threshold_line_mv": 1e3 * table[codes["h1"]],
         "h1_step_mv": 1e3 * (table[-1] - table[0]) / (H1_CODES - 1),
         "offset_step_mv": 1e3 * offset_step, "ctle_offset_mv": 1e3 * pulse.baseline,
         "training_flags": len(flagged),
@@ -335,7 +362,7 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
 
     # The clocked runs of the code in use already carry the latch clock, so its slope is read
     # from them.
-    stage("noise at the latch inputs, of the latch and of the latch clock")
+    stage("noise", " at the latch inputs, of the latch and of the latch clock")
     found_noise = noise.run(netlist, header_text, os.path.join(folder, "noise"), codes["h1"],
                             os.path.join(folder, "dac_code"), jobs=2)
     found_eye, eye = stateye.figures(pulse, phase, threshold, found_noise["noise_rms"],
@@ -353,6 +380,69 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     worst = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": worst, "figures": figures}
+
+
+def plain(value):
+    """A value with its numpy parts turned into what JSON holds."""
+    if isinstance(value, dict):
+        return {str(name): plain(item) for name, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    if isinstance(value, (float, np.floating)):
+        return float(value)
+    return value
+
+
+def model_record(found, bathtub, folder):
+    pulse = found["pulse"]
+    record = plain({name: found[name] for name in ("phase", "codes", "threshold", "patterns",
+                                                   "figures")})
+    record.update(pulse=plain({"time": pulse.time, "response": pulse.response, "ui": pulse.ui,
+                               "baseline": pulse.baseline, "corner": pulse.corner,
+                               "source": pulse.source}),
+                  bathtub=bathtub, folder=folder)
+    return record
+
+
+def model_from_record(record):
+    found = {name: record[name] for name in ("phase", "codes", "threshold", "figures")}
+    found["patterns"] = tuple(record["patterns"])
+    found["pulse"] = Pulse(**record["pulse"])
+    return found
+
+
+def model_stage(header_text, netlist, folder, vdd, corner=""):
+    """run_model once for each set of inputs: from a stored entry, or run and stored.
+
+    The model and lane benches at one corner share the entry, and whichever starts second waits
+    for the first. The bathtub file goes to each bench's own folder.
+    """
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    key = stage_cache.stage_key(netlist_text, header_text, {"vdd": vdd, "corner": corner}, ROOT,
+                                MODEL_SOURCES, MODEL_FILES)
+
+    def compute():
+        found = run_model(header_text, netlist, folder, vdd, corner)
+        stage()
+        with open(os.path.join(folder, "bathtub.txt")) as handle:
+            bathtub = handle.read()
+        return model_record(found, bathtub, folder)
+
+    def note(message):
+        print(f"lane: model stage: {message}", file=sys.stderr, flush=True)
+
+    note(f"entry {key[:16]} in {MODEL_CACHE}")
+    record, read = stage_cache.cached(MODEL_CACHE, key, compute, note)
+    if read:
+        note(f"read, as run in {record['folder']}")
+        with open(os.path.join(folder, "bathtub.txt"), "w") as handle:
+            handle.write(record["bathtub"])
+    return model_from_record(record)
 
 
 def termination_pulse(netlist, folder, header_text, start=1e-9, stop=40e-9):
@@ -388,14 +478,14 @@ def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, b
     # the even latch clock's rising crossing falls on the model's best phase of even bits
     phase = found["phase"]
     clock_start = (LEAD + phase - delay) % PERIOD
-    bits = stimulus.prbs7(bit_count) + found["patterns"][0] + found["patterns"][1]
+    bits = lane_bits(found["patterns"], bit_count)
     codes = found["codes"]
     trimmed = {name: codes[name] for name in ("off_ep", "off_en", "off_op", "off_on")}
     offsets, saturated = margin.shift_codes(trimmed, offset_delta)
     deck, data, _ = lane_deck(netlist, bits, clock_start, codes["h1"], offsets, start_on_one,
                               swing)
     lane_folder = os.path.join(folder, "lane")
-    stage(f"transistor lane: {len(bits)} bits at {1e3 * swing:.0f} mVppd, h1 code {codes['h1']}, "
+    stage("transistor lane", f": {len(bits)} bits at {1e3 * swing:.0f} mVppd, h1 code {codes['h1']}, "
           f"offset codes {' '.join(f'{value:+d}' for value in offsets.values())} "
           f"(delta {offset_delta:+d}, saturated {', '.join(saturated) or 'none'})")
     simulate(deck, lane_folder, header_text)
@@ -411,6 +501,7 @@ def run_lane(header_text, netlist, folder, vdd, corner="", start_on_one=False, b
     figures["eye_error_pct"] = 100 * abs(model_eye - figures["spec_eye_mv"]) / figures["spec_eye_mv"]
     figures.update(offset_delta=offset_delta, offset_saturated=len(saturated))
     figures.update(h1_code=codes["h1"], h1_threshold_mv=1e3 * found["threshold"],
+                   h1_threshold_line_mv=found["figures"]["h1_threshold_line_mv"],
                    clock_delay_ps=1e12 * delay, clock_start_ps=1e12 * clock_start)
     return figures
 
@@ -420,7 +511,8 @@ def main(argv=None):
     parser.add_argument("--corner", choices=list(CORNERS), help="run outside the sign-off at this corner")
     parser.add_argument("--model-only", action="store_true",
                         help="stop after the model: pulse, DAC thresholds, training and the model's eye")
-    parser.add_argument("--bits", type=int, default=BIT_COUNT, help="PRBS7 bits sent")
+    parser.add_argument("--bits", type=int, default=BIT_COUNT,
+                        help="PRBS7 bits sent before the worst-case patterns")
     parser.add_argument("--record", help="write the received words to this file")
     parser.add_argument("--offset-delta", type=int, default=0,
                         help="move all four trained offset codes by this many codes")
@@ -453,15 +545,17 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
+        found = model_stage(header_text, netlist, folder, vdd, corner)
         if args.model_only:
-            figures = run_model(header_text, netlist, folder, vdd, corner)["figures"]
+            figures = dict(found["figures"])
         else:
             figures = run_lane(header_text, netlist, folder, vdd, corner, args.start_on_one, args.bits,
-                               args.offset_delta, args.swing)
+                               args.offset_delta, args.swing, found)
     except Exception as error:  # every failure of a stage voids the run
         print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    stage("done")
+    stage()
+    figures["cpu_s"] = cpu_seconds()
     odd, even = figures.pop("words", (None, None))
     if args.record and odd is not None:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,

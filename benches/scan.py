@@ -82,7 +82,7 @@ def stressed_model(found, header_text, netlist, folder, vdd, swing):
 def predicted_edges(found, bit_count, scale=1.0):
     """Noise-free edges (upper, lower) in mV of the bits the lane sends, from the model."""
     cursors, main = found["pulse"].cursors(found["phase"], pda.PRE, pda.POST)
-    bits = stimulus.prbs7(bit_count) + found["patterns"][0] + found["patterns"][1]
+    bits = lane.lane_bits(found["patterns"], bit_count)
     trims = latch_trims_v(found["codes"], 1e-3 * found["figures"]["offset_step_mv"])
     upper, lower = margin.sequence_edges([value * scale for value in cursors], main, bits,
                                          found["threshold"], trims)
@@ -94,8 +94,8 @@ def run_step(job):
     header_text, netlist, folder, vdd, corner, found, delta, swing, bit_count = job
     os.makedirs(folder, exist_ok=True)
     start = time.time()
-    # a forked worker inherits the parent's CPU mark, but not its children's time
-    lane._stage_cpu = lane.child_cpu()
+    # a forked worker inherits the parent's open stage, but its own CPU count starts at zero
+    lane._open_stage = None
     with open(os.path.join(folder, "lane.log"), "w") as log, contextlib.redirect_stderr(log):
         figures = lane.run_lane(header_text, netlist, folder, vdd, corner, bit_count=bit_count,
                                 offset_delta=delta, swing=swing, model=found)
@@ -127,7 +127,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=list(CORNERS), default="tt")
     parser.add_argument("--jobs", type=int, default=3, help="lane runs side by side")
-    parser.add_argument("--bits", type=int, default=lane.BIT_COUNT, help="PRBS7 bits a step")
+    parser.add_argument("--bits", type=int, default=200,
+                        help="PRBS7 bits a step before the worst-case patterns")
     parser.add_argument("--cases", nargs="+", choices=("specified", "stressed"),
                         default=["specified", "stressed"])
     parser.add_argument("--folder", help="run folder (default build/scan/CORNER)")
