@@ -75,3 +75,70 @@ def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
     assert result["threshold"] == pytest.approx(0.049)
     assert result["figures"]["noise_rms_mv"] == pytest.approx(0.5)
     assert result["figures"]["margin_mv"] > 25
+
+
+def test_worst_case_patterns_lie_inside_eight_compared_words():
+    one, zero = [1] * 28, [0] * 28
+    bits = lane.lane_bits((one, zero))
+    start = lane.BIT_COUNT
+    assert bits[start:start + 56] == one + zero
+    assert bits[:start] == stimulus.prbs7(start)
+    # the first compared bit was 11 to 13 at the four corners
+    for first in range(9, 16):
+        words = min(8, (len(bits) - first) // 16)
+        assert 16 * words >= 127
+        assert first <= start and start + 56 <= first + 16 * words
+
+
+def test_lane_run_holds_the_last_word_of_a_late_first_bit():
+    bits = lane.lane_bits(([1] * 28, [0] * 28))
+    _, _, stop = lane.lane_deck("cells.spice", bits, 2e-10, 15, OFFSETS)
+    # bit 15 + 127 reaches the latches 6.24 ns after it is sent, and its word 4.34 ns later
+    last_word = lane.LEAD + (15 + 127) * stimulus.UI + 6.24e-9 + 4.34e-9
+    assert last_word < stop < last_word + 1e-9
+
+
+def test_expected_termination_holds_the_last_bit():
+    # the termination sees each symbol 1 ns late and for one UI
+    ui = stimulus.UI
+    pulse_time = np.array([0.0, 1e-9, 1e-9 + 1e-15, 1e-9 + ui, 1e-9 + ui + 1e-15, 10e-9])
+    pulse = np.array([0.0, 0.0, 0.1, 0.1, 0.0, 0.0])
+    time = np.linspace(0.0, lane.LEAD + 20e-9, 20001)
+    expected = lane.expected_termination(time, [1, 0, 0, 1], pulse_time, pulse)
+    middles = lane.LEAD + 1e-9 + ui * (np.arange(8) + 0.5)
+    levels = np.interp(middles, time, expected)
+    assert levels == pytest.approx([0.1, -0.1, -0.1, 0.1, 0.1, 0.1, 0.1, 0.1], abs=1e-9)
+    assert expected[-1] == pytest.approx(0.1)
+
+
+def test_stage_line_gives_the_cpu_time_of_the_stage_it_names(monkeypatch, capsys):
+    readings = iter([10.0, 110.0, 115.0])
+    monkeypatch.setattr(lane, "cpu_seconds", lambda: next(readings))
+    monkeypatch.setattr(lane, "_open_stage", None)
+    lane.stage("front-end pulse")
+    lane.stage("clocked DAC thresholds")
+    lane.stage()
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["lane: front-end pulse",
+                     "lane: front-end pulse took 100 CPU s (110 in all)",
+                     "lane: clocked DAC thresholds",
+                     "lane: clocked DAC thresholds took 5 CPU s (115 in all)"]
+
+
+def test_model_result_comes_back_whole_from_its_record():
+    import json
+
+    pulse = triangles((2e-9, 0.200, 150e-12), (2e-9 + stimulus.UI, 0.050, 150e-12))
+    found = {"pulse": pulse, "phase": np.float64(2.01e-9), "threshold": 0.049,
+             "codes": {"h1": np.int64(15), "off_ep": -3, "flags": {"timeout": np.bool_(False)}},
+             "patterns": ([1, 0] * 14, [0, 1] * 14),
+             "figures": {"spec_eye_mv": np.float64(391.123), "h1_code": np.int64(15)}}
+    record = json.loads(json.dumps(lane.model_record(found, "# bathtub\n", "/run")))
+    again = lane.model_from_record(record)
+    assert np.array_equal(again["pulse"].time, pulse.time)
+    assert np.array_equal(again["pulse"].response, pulse.response)
+    assert again["phase"] == found["phase"] and again["threshold"] == found["threshold"]
+    assert again["codes"] == {"h1": 15, "off_ep": -3, "flags": {"timeout": False}}
+    assert again["patterns"] == found["patterns"]
+    assert again["figures"] == {"spec_eye_mv": 391.123, "h1_code": 15}
+    assert record["bathtub"] == "# bathtub\n"

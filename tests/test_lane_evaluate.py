@@ -32,7 +32,8 @@ def steps(time, changes, levels, start_level):
     return np.interp(time, points_t, points_v)
 
 
-def synthetic(bits, h1_threshold, flipped=(), clock_skew=1e-12, term_error=0.0):
+def synthetic(bits, h1_threshold, flipped=(), clock_skew=1e-12, term_error=0.0,
+              setup=WORD_PERIOD / 2):
     """A lane run with known answers: latch input MAIN*s[k] + H1*s[k-1] at every sampling instant."""
     bits = np.array(bits)
     count = bits.size
@@ -71,8 +72,7 @@ def synthetic(bits, h1_threshold, flipped=(), clock_skew=1e-12, term_error=0.0):
             for edge in range(rising.size):
                 index = 16 * edge + 2 * position + first
                 levels.append(VDD * received[index] if index < count else 0.0)
-            # each word is set up half a word period before its rising edge
-            wave[f"v(d_{half}_{position})"] = steps(time, rising - WORD_PERIOD / 2, levels, 0.0)
+            wave[f"v(d_{half}_{position})"] = steps(time, rising - setup, levels, 0.0)
 
     # first deserialiser stage: data toggle a known time after each ck1600 edge
     ck_rising = 0.3e-9 + PERIOD * np.arange(int(stop / PERIOD) - 1)
@@ -104,9 +104,16 @@ def test_known_errors_eye_energy_and_timing():
     assert figures["energy_pj_per_bit"] == pytest.approx(1e12 * SUPPLY_CURRENT * VDD * UI, rel=1e-3)
     assert figures["sample_margin_even_ps"] == pytest.approx(1e12 * EVEN_DISTANCE, abs=1)
     assert figures["sample_margin_odd_ps"] == pytest.approx(1e12 * ODD_DISTANCE, abs=1)
-    assert figures["output_setup_ns"] == pytest.approx(2.5, abs=0.01)
-    assert figures["output_hold_ns"] == pytest.approx(2.5, abs=0.01)
     assert figures["dfe_decisions_even"] == 0 and figures["dfe_decisions_odd"] == 0
+
+
+@pytest.mark.parametrize("setup", [3.1e-9, 1.9e-9])
+def test_output_setup_and_hold_are_not_swapped(setup):
+    wave, data, context = synthetic(BITS, 0.1, setup=setup)
+    figures = lane.evaluate(wave, data, context, VDD)
+    assert figures["errors"] == 0
+    assert figures["output_setup_ns"] == pytest.approx(1e9 * setup, abs=0.01)
+    assert figures["output_hold_ns"] == pytest.approx(1e9 * (WORD_PERIOD - setup), abs=0.01)
 
 
 def test_threshold_in_use_sets_the_eye_and_the_disagreements():
