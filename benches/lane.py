@@ -24,8 +24,8 @@ LEAD = 1e-9
 # PRBS7 bits before the worst-case patterns, and after them. Words are counted from the first
 # clk200 edge past LATENCY, whose first bit is bit 11 to 13 of the sequence at the four corners.
 # With 143 bits sent, eight whole words (128 bits) fit for a first bit anywhere from 9 to 15,
-# and the patterns (bits 81 to 136) lie inside them.
-BIT_COUNT = 81
+# and the patterns (bits 65 to 136) lie inside them.
+BIT_COUNT = 65
 TAIL_BITS = 6
 # The last compared word leaves the deserialisers 4.0 to 4.4 ns after its last bit reaches the
 # latches, 6.2 ns after it is sent, so the run goes on this long past the last bit.
@@ -41,8 +41,9 @@ READ_BEFORE_TRACK = 20e-12
 H1_CODES = 32
 # stated Gaussian noise at the latch inputs for training on the model, rms
 TRAINING_NOISE = 2e-3
-# Post-cursors covered by the worst-case patterns appended to PRBS7. The 16 beyond, which the
-# model's eye still counts, hold about 2 % of the eye at tt, and covering them would cost 32 bits.
+# Post-cursors covered by the worst-case 0, which follows the worst-case 1. The worst 1 covers
+# all 40 that the model's eye counts. The 16 beyond 24 before the worst 0 are the worst 1's own
+# bits, and they hold about 2 % of the eye at tt.
 PATTERN_POST = 24
 MODEL_CACHE = os.path.join(ROOT, "build", "model_stage")
 # everything the model stage reads besides its netlist and header
@@ -377,7 +378,9 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     figures.update(latch_gain=found_noise["latch_gain"],
                    latch_bandwidth_ghz=1e-9 * found_noise["latch_bandwidth"],
                    clock_slope_mv_per_ps=1e-9 * found_noise["clock_slope"])
-    worst = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
+    worst_one, _ = pda.worst_patterns(cursors, main, threshold)
+    _, worst_zero = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
+    worst = (worst_one, worst_zero)
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": worst, "figures": figures}
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import frontend, lane
+from model import pda
 from model.pulse import Pulse
 from sim import decks, stimulus
 
@@ -75,23 +76,28 @@ def test_model_stage_measures_the_dac_off_reference_once(monkeypatch, tmp_path):
     assert result["threshold"] == pytest.approx(0.049)
     assert result["figures"]["noise_rms_mv"] == pytest.approx(0.5)
     assert result["figures"]["margin_mv"] > 25
+    # the worst 1 covers every post-cursor of the model, the worst 0 after it fewer
+    one, zero = result["patterns"]
+    assert len(one) == 1 + pda.PRE + pda.POST and len(zero) == 1 + pda.PRE + lane.PATTERN_POST
+    assert one[-1 - pda.PRE] == 1 and zero[-1 - pda.PRE] == 0
 
 
 def test_worst_case_patterns_lie_inside_eight_compared_words():
-    one, zero = [1] * 28, [0] * 28
+    one, zero = [1] * (1 + pda.PRE + pda.POST), [0] * (1 + pda.PRE + lane.PATTERN_POST)
     bits = lane.lane_bits((one, zero))
-    start = lane.BIT_COUNT
-    assert bits[start:start + 56] == one + zero
+    start, stop = lane.BIT_COUNT, lane.BIT_COUNT + len(one) + len(zero)
+    assert bits[start:stop] == one + zero
     assert bits[:start] == stimulus.prbs7(start)
     # the first compared bit was 11 to 13 at the four corners
     for first in range(9, 16):
         words = min(8, (len(bits) - first) // 16)
         assert 16 * words >= 127
-        assert first <= start and start + 56 <= first + 16 * words
+        assert first <= start and stop <= first + 16 * words
 
 
 def test_lane_run_holds_the_last_word_of_a_late_first_bit():
-    bits = lane.lane_bits(([1] * 28, [0] * 28))
+    bits = lane.lane_bits(([1] * 44, [0] * 28))
+    assert len(bits) == 143
     _, _, stop = lane.lane_deck("cells.spice", bits, 2e-10, 15, OFFSETS)
     # bit 15 + 127 reaches the latches 6.24 ns after it is sent, and its word 4.34 ns later
     last_word = lane.LEAD + (15 + 127) * stimulus.UI + 6.24e-9 + 4.34e-9
