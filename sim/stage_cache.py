@@ -75,7 +75,7 @@ def load(path, key):
 
 def store(path, key, value):
     """Write an entry in full beside its place, then move it there in one step."""
-    body = json.dumps({"key": key, "value": value}, sort_keys=True).encode()
+    body = json.dumps({"key": key, "value": value}).encode()
     partial = f"{path}.{os.getpid()}.partial"
     with open(partial, "wb") as handle:
         handle.write(hashlib.sha256(body).hexdigest().encode() + b"\n" + body)

@@ -141,3 +141,10 @@ def test_two_processes_started_together_compute_once(tmp_path):
     assert answers[0][0] == answers[1][0]
     with open(counter) as handle:
         assert handle.read() == "computed\n"
+
+
+def test_entry_keeps_the_order_of_its_figures(tmp_path):
+    figures = {"spec_eye_mv": 391.1, "main_mv": 246.2, "cpu_s": 1.0}
+    value, _ = stage_cache.cached(str(tmp_path), "k1", lambda: figures)
+    value, read = stage_cache.cached(str(tmp_path), "k1", lambda: {})
+    assert read and list(value) == list(figures)
