@@ -186,9 +186,7 @@ def main(argv=None):
     except Exception as error:  # a failed stage or step voids the scan
         print(f"scan: {type(error).__name__}: {error}", file=sys.stderr)
         failed = True
-    usage = os.times()
-    print(f"scan: CPU {usage.children_user + usage.children_system + usage.user + usage.system:.0f} s",
-          file=sys.stderr)
+    print(f"cpu_s = {lane.cpu_seconds():.6g}")
     return 1 if failed else 0
 
 

@@ -1,12 +1,16 @@
 Lane bench cost
 ===============
 
-The lane bench (``benches/lane.py``) first runs its model stage: the front-end pulse from two
+The lane bench (``benches/lane.py``) first takes the model stage: the front-end pulse from two
 transistor runs, the clocked DAC thresholds through ``ck_buf``, training in Icarus, the clocked
-threshold of the trained h1 code, the termination reference and the clock delay. It then runs the
-whole transistor lane (``cells/rx_lane.sp``) on 200 PRBS7 bits and the model's two worst-case
-patterns, 256 bits in all. Every figure on this page is from the schematic. CPU times are user
-plus system time of ngspice and Icarus, one thread each.
+threshold of the trained h1 code and the noise decks. The ``model`` bench at the same corner
+shares that stage through a cache under ``build/`` (see the last section). The lane bench then
+finds the termination reference and the clock delay and runs the whole transistor lane
+(``cells/rx_lane.sp``). It sends 143 bits: 65 of PRBS7, the model's worst-case 1 and 0, and 6
+more of PRBS7. Until the last section it sent 200 PRBS7 bits and two 28-bit patterns, 256 bits
+in all, and the sections before it were measured that way. CPU times are user plus system time
+of ngspice and Icarus, one thread each. The first sections are from the schematic, later ones
+say where the DFE core was extracted.
 
 Where the time goes
 -------------------
@@ -49,7 +53,8 @@ already saved only what ``evaluate()`` reads.
 * The second call to ``clocked_thresholds`` measured the DAC-off reference again in a deck equal
   to the first one. Its threshold is now reused, which saves three clocked runs, 40 to 50 CPU
   seconds a corner.
-* Each progress line of the bench gives the CPU time of the stage before it.
+* Each progress line of the bench gave the CPU time of the stage before it. Since the last
+  section a stage prints one line when it starts and one with its own CPU time when it ends.
 
 These were tried on the 64-bit deck, and the longer steps also on the 256-bit deck at tt. They
 were left out.
@@ -197,8 +202,9 @@ costly to evaluate.
 Model stage
 -----------
 
-The model stage (``run_model``) runs twelve times in a CI run: in the ``model`` and ``lane``
-benches and in the ``fault_circuit_model`` fault, each at four corners. It makes the front-end
+The model stage (``run_model``) ran twelve times in a CI run: in the ``model`` and ``lane``
+benches and in the ``fault_circuit_model`` fault, each at four corners. Since the last section
+the two benches share it, so it runs eight times. It makes the front-end
 pulse from two transistor runs, finds the clocked DAC thresholds at the code ends, trains the
 logic in Icarus, finds the clocked threshold of the trained h1 code, and runs the noise decks.
 Two changes took 42 to 49 % of its CPU time off.
@@ -363,3 +369,170 @@ clocked decks with the lane's options   14 % fewer iterations at tt, but ``vntol
 search that drops found configs         the top code, measured alone in its deck, came out
                                         2.2 mV low at tt, ``h1_step_mv`` -1.2 %
 ======================================  =====================================================
+
+One model stage a corner, and a shorter lane
+--------------------------------------------
+
+In the clean-clone CI run of commit 3feca01 the ``model`` bench took about 305 CPU seconds a
+corner and the ``lane`` bench 750, and 305 of the lane's were the same model stage run again.
+Two changes take most of that off. Both benches now share one model stage a corner, and the
+lane sends 143 bits in place of 256.
+
+Shared model stage
+~~~~~~~~~~~~~~~~~~
+
+Both benches ask ``sim/stage_cache.py`` for the model stage's result before they run it. An
+entry is a JSON file in ``build/model_stage/`` of the tree the bench runs from, named by a
+SHA-256 over these inputs:
+
+* the netlist that the bench is given, without its comment lines, because the sign-off names
+  the bench in the netlist's first line and the two benches' netlists differ only there,
+* the corner header,
+* the supply and the corner name,
+* every file under ``model/``, ``benches/``, ``sim/``, ``tb/`` and ``rtl/`` (the channel is
+  ``benches/channel.sp``), and ``cells/rx_lane.sp``.
+
+The PDK files that the header includes, ngspice and Icarus are not in the key. A lock file
+beside the entry (``flock``) is held while the entry is read or computed. The sign-off starts
+both benches of a corner together, so the first computes the stage and the second waits and then
+reads it. The lock is released when its holder ends, also when it dies, and a bench that finds
+no entry then computes it. An entry is written whole to a side file and then moved into place,
+and its first line is the SHA-256 of the rest. An entry that does not match that hash or its key
+is computed again (``tests/test_stage_cache.py`` truncates, edits and empties one). The fault
+runs patch a copy of the project, which has its own ``build/``, and the patched cell changes the
+netlist, so a fault never reads another tree's entry. The bench that reads an entry writes the
+stored bathtub to its own folder and prints where the stage was run, and its own ``cpu_s`` is
+then about 2 seconds.
+
+Shorter lane
+~~~~~~~~~~~~
+
+The lane counts words from the first ``clk200`` edge that comes 10 ns after the data reach the
+latches (``LATENCY``), and it compares whole words of 16 bits that lie inside the sequence sent.
+In the 256-bit runs of the CI the first compared bit was bit 11 at tt, ss and ss_lowr and bit 13
+at ff, and each word left the deserialisers 4.0 to 4.4 ns after its last bit reached the latches.
+The new sequence keeps eight whole words (128 bits, the row asks for 127) for a first compared
+bit anywhere from 9 to 15, and the worst-case patterns lie inside them:
+
+==========  ====================================================================
+Bits        Content
+==========  ====================================================================
+0 to 64     PRBS7
+65 to 108   worst-case 1 over all 40 post-cursors of the model's eye (44 bits)
+109 to 136  worst-case 0 over 24 post-cursors (28 bits, ``PATTERN_POST``)
+137 to 142  PRBS7 again, from where it stopped at bit 64
+==========  ====================================================================
+
+The run stops 10.5 ns after the last bit is sent (``WORD_OUT``), which holds the eighth word of a
+first compared bit at 15, at 56.2 ns in place of 89.5 ns. The mean of the termination is taken
+over the same 127 UI as before, from 11 to 50.7 ns, which now ends after the last bit has been
+sent. The driver holds its last bit to the end of the run, so the expected termination now holds
+it too.
+
+Before, both patterns covered 24 post-cursors, and the 16 bits before the worst 1 were PRBS7. In
+the 256-bit run at tt the smallest sample of the lane was the worst 1's decided bit, with a
+398.1 mV eye. A first try with 81 PRBS7 bits and the same two patterns gave 402.1 mV at tt,
+because other PRBS7 bits came before the worst 1. The worst 1 now covers all 40 post-cursors
+that the model counts, its first 16 bits in place of PRBS7 bits, and the lane's eye at tt is
+393.96 mV, 0.7 % from the model's 391.12 mV. The worst 0 is unchanged, and the 16 bits before
+its 24 are the worst 1's own, as before.
+
+CPU time
+~~~~~~~~
+
+The CI column is the clean-clone ``.ci/run`` of commit 3feca01, whose progress lines printed the
+CPU time of the stage before the one they named, so they are read one line later here. The new
+columns are ``signoff sim signoff/rx.toml model --corner tt`` and ``signoff sim signoff/rx.toml
+lane --corner tt`` started together (commit c6fcd85), and ``signoff sim signoff/rx.toml lane
+--corner ss`` and ``--corner ff`` one after the other (commit 18926e8), all on the extracted DFE
+core. The machine was shared with other simulations (a load of 6 to 8 on 8 cores), so the CI
+and the new runs differ by load as well, and the model stage, which did not change, shows how
+much.
+
+=====================================  =====  =====  =====  =====  =====  =====
+CPU seconds (extracted core)           tt CI  tt     ss CI  ss     ff CI  ff
+=====================================  =====  =====  =====  =====  =====  =====
+front-end pulse (two runs)             103    66     99     71     99     60
+clocked DAC thresholds, code ends      157    113    156    125    146    126
+training in Icarus                     7      7      7      6      6      7
+clocked threshold of the code in use   32     22     52     41     34     27
+noise decks                            6      5      5      6      7      6
+model stage                            305    214    319    251    292    228
+termination reference, clock delay     37     36     29     33     45     43
+whole-lane deck                        405    272    398    224    436    263
+``model`` bench                        304    2.1    319           292
+``lane`` bench                         752    522    751    508    774    534
+=====================================  =====  =====  =====  =====  =====  =====
+
+The model stage of the CI column is the ``model`` bench's, and the ``lane`` bench ran it once
+more (310, 324 and 293 seconds). In the new runs the ``lane`` bench ran it, and at tt the
+``model`` bench waited for it and read it in 2.1 seconds. The ``model`` bench was not run at ss
+and ff. Both benches of a corner now take 510 to 540 CPU seconds in place of 1060 to 1070.
+
+The lane deck alone was also run as a pair: the 256-bit deck of the CI at ss
+(``ngspice -b run.sp`` on a copy of its ``lane/run.sp``) side by side with the lane transient of
+the ss run above. The old deck took 377 CPU seconds and the new one 224, 0.59 of it, for 0.63 of
+the simulated time (56.2 ns in place of 89.5 ns). Half is out of reach with eight compared words,
+because about 19.5 ns of every run pass before the first compared word leaves the deserialisers:
+1 ns of lead, 6.2 ns through the channel, 9 ns to fill a word and pass it out, and 3.2 to 3.5 ns
+of waiting for the next ``clk200`` edge. A later reset release could put an edge just after the
+first whole word and save most of that wait, about 5 % of the deck. We did not try it.
+
+Over the four corners of a CI run the two benches should take about 36 CPU minutes less, an
+estimate from the three corners run here.
+
+Lane figures
+~~~~~~~~~~~~
+
+The same runs printed these lane figures, against the CI's.
+
+======================  =======  =======  =======  =======  =======  =======
+Figure                  tt CI    tt new   ss CI    ss new   ff CI    ff new 
+======================  =======  =======  =======  =======  =======  =======
+errors                  0        0        0        0        0        0
+compared_bits           240      128      224      128      224      128
+eye_samples             252      139      252      139      252      139
+spec_eye_mv             398.14   393.96   442.81   430.49   321.80   314.52
+model_spec_eye_mv       391.12   391.12   430.64   430.64   311.62   311.62
+eye_error_pct           1.761    0.721    2.748    0.036    3.166    0.925
+sample_margin_even_ps   265.78   265.90   243.25   243.33   279.07   279.88
+sample_margin_odd_ps    286.43   286.09   271.21   270.77   295.59   295.93
+output_setup_ns         2.577    2.577    2.478    2.479    2.624    2.624
+output_hold_ns          2.368    2.369    2.439    2.440    2.341    2.343
+energy_pj_per_bit       11.44    11.40    8.286    8.232    15.52    15.47
+dfe_decisions_even      0        0        0        0        0        0
+dfe_decisions_odd       0        0        0        0        0        0
+mean_term_mv            -0.217   -0.119   -0.278   -0.146   -0.160   -0.036
+mean_clock_even_mv      -0.799   -1.343   -1.051   -1.545   -0.568   -1.047
+mean_clock_odd_mv       -0.863   -1.510   -0.956   -1.492   -0.721   -1.353
+h1_code                 15       15       15       15       15       15
+h1_threshold_mv         54.05    54.05    64.82    64.82    48.19    48.19
+h1_threshold_line_mv    -        72.58    -        83.39    -        66.61
+clock_delay_ps          100.64   100.64   124.07   124.07   81.77    81.77
+clock_start_ps          224.83   224.83   240.37   240.37   210.08   210.08
+======================  =======  =======  =======  =======  =======  =======
+
+Every lane row is met at the three corners, as in the CI. ``energy_stretch`` (15 pJ) is missed at
+ff with 15.47 pJ, as it was with 15.52 pJ. The eye fell at every corner, because the worst 1 now
+covers all 40 post-cursors, and the model agrees with the lane to within 1 % in place of 1.8 to
+3.2 %. The energy is the mean over 45 ns of whole words in place of 70 ns and moved by 0.4 to
+0.7 %. The means of the latch clocks are taken over the shorter sequence and moved by up to
+0.7 mV, within the 10 mV of the check. At ff, the corner with the latest first word, the first
+compared bit was bit 13 as in the 256-bit run, and the eighth word left at 54.88 ns, 1.3 ns
+before the stop (read from the run's waveforms, which the tt and ss runs no longer had).
+
+The model bench printed exactly the CI's figures at tt (every one of its 34), and the lane
+bench's ``model_`` figures at ss and ff are the CI's too. The new figure ``h1_threshold_line_mv``
+is in ``doc/model.rst``.
+
+Front-end pulse
+~~~~~~~~~~~~~~~
+
+We found no cut of the front-end pulse that judges no less. Its two runs of 29 ns are set by the
+2 ps step (3 and 4 ps moved the peak, table above), by the 24 bits before the flip (12 moved h1)
+and by the 40 post-cursors that the model's eye counts. The runs hold the last of these, a UI
+past the latest peak, with 1.5 ns to spare. The 16 post-cursors beyond 24 hold about 2 % of the
+eye at tt, so the tail cannot end earlier. Cutting the spare to 0.5 ns would save 3 % of the
+pulse, about 3 CPU seconds a corner, against a ``PulseError`` at a corner with a later peak, and
+we left it. The noise decks (5 to 6 seconds) and training (7) are small, and the clocked DAC
+decks belong to ``benches/dac.py``.

@@ -334,8 +334,8 @@ The terms add linearly, which is pessimistic against the statistical eye, where 
 jitter add in rms and the offsets are not counted. The timing side takes the jitter at 1e-12
 off both ends of the model's eye width at the code in use (``pda.eye_width``).
 
-Benches share no results, so ``model/budget.py`` reads the figures from the ``values.csv`` that
-a sign-off run leaves and writes the page ``budget.rst``::
+``model/budget.py`` reads the figures of every bench from the ``values.csv`` that a sign-off run
+leaves and writes the page ``budget.rst``::
 
    python3 -m model.budget build/signoff/rx/spec/values.csv --output doc/budget.rst
 
@@ -346,3 +346,29 @@ offset bench's CTLE spread need report rows of their own (``model_noise``, ``mod
 rows at a corner, stops the generator with the missing row named. No sign-off run has had the
 offset rows yet, so the page has not been generated. ``tests/test_budget.py``
 checks the arithmetic on ``tests/cases/stateye_values.csv``.
+
+The model stage in the benches
+------------------------------
+
+The ``model`` bench (``python3 -m benches.lane --model-only``) and the ``lane`` bench take the
+same model stage: the pulse, the clocked DAC thresholds at the code ends, training, the clocked
+threshold of the code in use, the noise decks and the figures above. It runs once for each set of
+inputs, and the bench that comes second at a corner reads what the first stored
+(``doc/lane_cost.rst``, last section).
+
+Training takes its h1 thresholds from the straight line through the clocked thresholds of codes
+0 and 31, and the model and the lane take the clocked threshold of the code that training chose.
+Both benches print the two side by side, ``h1_threshold_line_mv`` and ``h1_threshold_mv``. The
+thresholds bow below the line, so training believes each code to be higher than it is:
+
+=========================================  ======  ======  ======
+h1 code 15 (mV)                            tt      ss      ff
+=========================================  ======  ======  ======
+On the line through the clocked ends       72.58   83.39   66.61
+Clocked, used by the model and the lane    54.05   64.82   48.19
+=========================================  ======  ======  ======
+
+These are from ``signoff sim signoff/rx.toml lane --corner CORNER`` on the extracted DFE core
+(commits c6fcd85 at tt and 18926e8 at ss and ff, which differ in the order of the printed
+figures only). At tt the line puts code 15 18.5 mV above its clocked threshold, and the model's
+h1 cursor at the sampling phase (53.5 mV) lies near the clocked one.

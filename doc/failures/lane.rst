@@ -106,3 +106,15 @@ to a file that a fault patches must come with the patch made again. Both are mad
 d0f918d, and on copies with each applied, ``signoff sim`` gave 15 failed cases for
 ``logic_failures`` and a model eye of 34.4 mV at tt and 33.5 mV at ss for ``model_eye``. The
 whole ``.ci/run`` has not been rerun since.
+
+A shorter lane run that judged a larger eye
+-------------------------------------------
+
+The lane's sequence was cut from 256 to 143 bits. A first version sent 81 PRBS7 bits before the
+two 28-bit worst-case patterns, and at tt its eye came out 402.1 mV where the 256-bit run gave
+398.1 mV. In both runs the smallest sample was the worst 1's decided bit. The patterns fix only
+24 post-cursors, so the 16 bits before them, which the model's eye still counts, are whatever
+PRBS7 bits precede them, and the shorter run had kinder ones there. The worst 1 now fixes all 40
+post-cursors, its first 16 bits in place of PRBS7 bits, so no bit count is added. The eye at tt
+is 393.96 mV, below the 256-bit run, and 0.7 % from the model's 391.12 mV
+(``signoff sim signoff/rx.toml lane --corner tt``, commit c6fcd85, extracted DFE core).

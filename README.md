@@ -220,8 +220,9 @@ every corner are in the datasheet, `doc/datasheet.rst`.
 
 `benches/lane.py` is both the `model` bench (with `--model-only`) and the `lane` bench. Under
 `signoff` it builds its decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; with `--corner` it
-writes both itself (`make model`, `make lane`). It prints a line per stage on standard error. At
-one corner it runs:
+writes both itself (`make model`, `make lane`). It prints a line on standard error when a stage
+starts and one with the stage's CPU time when it ends, and its CPU time as `cpu_s`. At one corner
+it runs:
 
 1. the front-end pulse (`benches/frontend.py`): driver, channel, pads, termination and CTLE with
    both DFE halves as load, two PRBS7 runs that differ in one bit, so the symbol response is taken
@@ -232,12 +233,14 @@ one corner it runs:
    thresholds, with 2 mV rms of Gaussian noise at the latch inputs (`tb/train.py`), which returns
    the four offset codes and the h1 code;
 4. the clocked threshold of the h1 code found, and the model's eye at that threshold, at the best
-   sampling phase for it. Here the `model` bench stops and prints `spec_eye_mv`;
+   sampling phase for it. Here the `model` bench stops and prints `spec_eye_mv`. Steps 1 to 4 run
+   once a corner, and the bench that comes second reads them from `build/model_stage/`
+   (`doc/lane_cost.rst`);
 5. the termination's symbol response (passives and pads only) and the delay from the bench clock
    to the latch clocks;
-6. the whole lane in transistors with the trained codes: PRBS7 followed by the model's worst-case
-   1 and worst-case 0 patterns (3 pre-cursors and 24 post-cursors), the even latch clock placed on
-   the model's sampling phase.
+6. the whole lane in transistors with the trained codes: 65 bits of PRBS7, the model's
+   worst-case 1 (3 pre-cursors and 40 post-cursors) and worst-case 0 (3 and 24), and 6 more bits
+   of PRBS7, 143 bits in all, with the even latch clock placed on the model's sampling phase.
 
 Before it counts bits, the script checks that the termination differs from its expected
 waveform (the sum of its symbol response over the bits sent) by less than 10 mV on average, and
