@@ -56,8 +56,8 @@ def main(argv=None):
     if args.output is None:
         args.output = os.path.join(ROOT, "build", "lane", args.corner, "lane_eye.png")
     folder = os.path.join(ROOT, "build", "lane", args.corner)
-    title = (f"latch inputs, PRBS7 ({BIT_COUNT} + {TAIL_BITS} bits) around the model's "
-             f"worst 1 and 0, schematic, {args.corner}")
+    title = (f"latch inputs, schematic, {args.corner}\n{BIT_COUNT} + {TAIL_BITS} bits of PRBS7 "
+             f"around the model's worst 1 and 0")
     try:
         plot(folder, args.output, title)
     except (OSError, spice.SpiceError, measure.MeasureError) as error:
