@@ -286,4 +286,5 @@ No behavioural stand-ins are used in the lane: it is closed directly on the tran
 - `doc/lane_cost.rst`: where the lane bench's CPU time goes, before and after.
 - `doc/channel_loss.png`: the channel's SDD21 and pulse response (`make channel`).
 - `doc/lane_eye.png`: the latch inputs of a tt lane run folded on the even latch clock
-  (`make eye-doc` after `make lane`, schematic; `make eye` writes to `build/`).
+  (`make eye-doc` after `make lane`, schematic, commit 9a89523, 143 bits with the model's
+  worst-case patterns; `make eye` writes to `build/`).
