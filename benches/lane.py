@@ -378,11 +378,15 @@ def run_model(header_text, netlist, folder, vdd, corner=""):
     figures.update(latch_gain=found_noise["latch_gain"],
                    latch_bandwidth_ghz=1e-9 * found_noise["latch_bandwidth"],
                    clock_slope_mv_per_ps=1e-9 * found_noise["clock_slope"])
+    return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
+            "patterns": worst_patterns(cursors, main, threshold), "figures": figures}
+
+
+def worst_patterns(cursors, main, threshold):
+    """The worst-case 1 over every cursor given, and the worst-case 0 over PATTERN_POST."""
     worst_one, _ = pda.worst_patterns(cursors, main, threshold)
     _, worst_zero = pda.worst_patterns(cursors[:main + 1 + PATTERN_POST], main, threshold)
-    worst = (worst_one, worst_zero)
-    return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
-            "patterns": worst, "figures": figures}
+    return worst_one, worst_zero
 
 
 def plain(value):

@@ -74,7 +74,8 @@ def stressed_model(found, header_text, netlist, folder, vdd, swing):
                    sample_phase_ps=1e12 * phase, swing_mv=1e3 * swing)
     for name in ("off_ep", "off_en", "off_op", "off_on"):
         figures[f"{name}_code"] = codes[name]
-    patterns = pda.worst_patterns(cursors[:main + 1 + lane.PATTERN_POST], main, threshold / scale)
+    patterns = lane.worst_patterns(cursors, main, threshold / scale)
+    lane.stage()
     return {"pulse": pulse, "phase": phase, "codes": codes, "threshold": threshold,
             "patterns": patterns, "figures": figures, "scale": scale}
 

@@ -481,6 +481,11 @@ first whole word and save most of that wait, about 5 % of the deck. We did not t
 Over the four corners of a CI run the two benches should take about 36 CPU minutes less, an
 estimate from the three corners run here.
 
+On the schematic, ``make lane CORNER=tt`` (commit 9a89523) took 480 CPU seconds: 190 in the model
+stage, 34 for the termination reference and clock delay, and 256 in the lane deck. It compared
+128 bits with no error, and its eye of 405.8 mV is 0.7 % from the model's 402.8 mV. That run made
+``doc/lane_eye.png``.
+
 Lane figures
 ~~~~~~~~~~~~
 
