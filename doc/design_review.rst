@@ -285,7 +285,8 @@ Review of the third landing
 
 The landing that built the logic, the model, the layout, the flow, the offset bench and the
 margin scan was read as a design review. Rows T1 and T2 are closed by the offset trim's third
-attempt. The other rows (T3 to T11) are carried by later work and are not yet listed here.
+attempt, and the others by the repairs that followed it. T4 belongs to the long-reach mode and is
+open until the CTLE offset trim is built.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +321,80 @@ attempt. The other rows (T3 to T11) are carried by later work and are not yet li
        the bench's 0.4 mV resolution at tt); ``benches/sizing/dac_current.sp`` at four corners;
        ``tests/test_latch_dac_code.py`` (cell currents at seven codes) and
        ``tests/test_link.py`` (pin mapping); the offset bench.
+   * - T3
+     - The latch remembers its last decision by 1.6 to 3.9 mV at ss, because the h1 clock pair and
+       its replica load the latch outputs (output RC 79.3 ps with the DAC against 64.6 ps without).
+     - medium
+     - The trim no longer doubles the memory (T1), and every threshold that matters is taken
+       after a 0 and after a 1. The h1 clock pairs shrink or get a cascode when the DFE core is
+       next revised.
+     - ``latch_output_rc`` in ``signoff/pending`` with its three attempts
+       (``doc/failures/cml.rst``); ``dac`` bench ``dac_memory_mv``; offset bench
+       ``residual_after_zero_*`` and ``residual_after_one_*``.
+   * - T4
+     - The CTLE's own offset (sigma 10.4 to 11.4 mV, worst 22.4 mV) is not trimmed, so 3 sigma
+       comes off every eye in the budget.
+     - low at the specified channel, high for long reach
+     - CTLE offset trim through a second short at the CTLE inputs and a CTLE DAC, built with the
+       long-reach mode (``../shared/architecture.md``, CTLE offset trim).
+     - Open. ``doc/budget.rst`` carries the 3-sigma term until then.
+   * - T5
+     - The ``dac`` bench drove the latch from a 50 Ohm source at a fixed 1.375 V, where the lane's
+       latch sees the CTLE's loads at 1.39 to 1.54 V.
+     - low to medium
+     - The bench drives the pads through ``pad_esd``, ``term``, ``ctle`` and the open
+       ``cal_short`` as in the lane, and reads each level at the latch inputs
+       (``doc/sizing/latch_dac.rst``). The model stage's thresholds come from the same deck.
+     - ``dac`` bench at every corner (``h1_top_mv`` 150.97, 173.65, 137.68 and 174.74 mV at tt,
+       ss, ff and ss_lowr against 120) and ``dac_top`` at ss and −40 C (120.85 mV against 120),
+       so the h1 DAC was not widened; the lane and model print ``h1_threshold_mv`` (clocked) beside
+       ``h1_threshold_line_mv`` (the line training used).
+   * - T6
+     - CI spent 288 CPU-minutes on eight cores, and the lane bench repeated the model bench's
+       whole stage at every corner.
+     - high
+     - One thread for numpy and scipy in every bench process; the model stage runs once per
+       corner (``sim/stage_cache.py``); a 143-bit lane; the ``dac`` bench's tighter search and
+       KLU; the loop deck's solver and step; a smaller core for the flow; the circuit-model fault
+       on the ctle bench; both configurations side by side.
+     - ``doc/ci_cost.rst``, made with ``python3 -m sim.ci_cost`` from a clean-clone ``.ci/run``,
+       and the CPU time that ``.ci/run`` prints.
+   * - T7
+     - The h1 search read an error count that had saturated during a link outage.
+     - medium
+     - ``rx_h1_search`` clears the checker's count when it starts.
+     - Logic bench case ``retrain_outage`` (the same error-free range, 11 to 29, after the outage
+       as in a fresh training; fails on the old logic).
+   * - T8
+     - ``h1_none``, ``h1_first`` and ``h1_last`` survived a new training run.
+     - low to medium
+     - The sequencer pulses a start when training leaves idle, and the calibration and the search
+       clear their flags and results on it.
+     - Logic bench case ``restarts`` (each run shows only its own flag; fails on the old logic).
+   * - T9
+     - A check code clamped at the end of the range flagged an in-range latch as noisy.
+     - low
+     - A check code beyond −32 or +31 is skipped (``rx_offset_cal`` and ``benches/trim.py``);
+       ``doc/logic.rst`` states the reach, 31 steps either way.
+     - Logic bench cases ``cal_reach_inside`` (trims, no flag) and ``cal_reach_beyond`` (out of
+       range on that latch alone); the replay test with an edge case.
+   * - T10
+     - Figures from older runs stood as inputs: the flow's input delays, the logic bench's pulses
+       and DAC table, README slack, and a machine's folder in ``doc/budget.rst``.
+     - low
+     - ``python3 -m benches.logic --inputs-from build/signoff/rx/spec`` writes the logic bench's
+       inputs from a sign-off run and names it; the flow's delays are named values taken from the
+       lane's printed output timing; the budget names its run only.
+     - The generated files' first lines, ``flow/constraint.sdc``, ``doc/flow.rst`` and the
+       README, each naming the clean-clone run they come from.
+   * - T11
+     - A new user met a logic bench that exited 0 after a failed replay, tracebacks on garbled
+       input, no ``make help``, progress lines with the previous stage's CPU time, an eye plot
+       titled PRBS7 over appended patterns, and tests that could not catch set-up and hold swapped
+       or ``h1_first`` and ``h1_last`` wrong.
+     - low
+     - Each mended: the logic bench exits 2 when a case can't run and gives one line on a bad
+       input; ``make help``; start and end lines with each stage's own CPU time; the plot title
+       names the patterns; the README explains the two cell counts.
+     - ``tests/test_logic_bench.py``, ``tests/test_lane_evaluate.py`` (unequal set-up and hold in
+       both orders), the mission case's check of ``h1_first`` 0 and ``h1_last`` 31.

@@ -310,37 +310,41 @@ The search works at the latch input as follows.
   brackets it to 0.4 mV on its own, so both ends are measured in the last pass.
 * Every level still follows a reset cycle 40 mV under it, and the decks keep their configs in
   place until all of them are found. The decks run with the options of the model stage's
-  search (``QUICK_OPTIONS``).
+  search (``QUICK_OPTIONS``), which now include the KLU solver. KLU had stopped the older deck,
+  driven at the latch inputs, at its first step, and it runs through the front end.
 
-``signoff sim signoff/rx.toml dac --corner tt`` on the extracted core (commit of this section,
-with the CTLE drive) gave the figures below, beside the sign-off of 08e5018.
+``signoff sim signoff/rx.toml dac --corner C`` on the extracted core gave the figures below at
+commit 6cea893 (CTLE drive, before KLU), beside the sign-off of 08e5018 at tt. With KLU
+(commit 8041655 and the option) tt and ss were run again, and every printed figure was the same to
+its last digit, in 471 against 669 CPU-seconds at tt and 815 against 1225 at ss.
 
-==========================================  ===========  ===========
-Figure at tt                                08e5018      CTLE drive
-==========================================  ===========  ===========
-h1 at code 31 (mV)                          150.09       151.03
-h1 at code 0 (mV)                           0.38         0.37
-Codes with both decisions, non-rising       32, 0        32, 0
-Smallest and largest h1 step (mV)           2.82, 9.13   2.72, 8.95
-Offset −32 and +31 (mV)                     37.40, −37.66  37.37, −39.11
-Offset step over 62 steps (mV)              1.211        1.234
-Held swing at code 31, 1 and 0 (mV)         355, 374     388, 381
-Memory added by the DAC (mV)                1.03         1.10
-Latch clock, least (Vppd)                   0.97         1.01
-Simulated cycles                            about 2600   1469
-CPU time (s)                                1339         685
-==========================================  ===========  ===========
+==========================================  ===========  ===========  ===========  ===========  ===========
+Figure                                      tt, 08e5018  tt           ss           ff           ss_lowr
+==========================================  ===========  ===========  ===========  ===========  ===========
+h1 at code 31 (mV)                          150.09       150.97       173.65       137.68       174.74
+h1 at code 0 (mV)                           0.38         0.32         0.51         0.09         0.23
+Codes with both decisions, non-rising       32, 0        32, 0        32, 0        32, 0        32, 0
+Smallest and largest h1 step (mV)           2.82, 9.13   2.72, 8.95   3.77, 10.67  2.25, 8.76   3.44, 9.45
+Offset −32 and +31 (mV)                     37.40,       37.31,       40.45,       35.14,       40.35,
+                                            −37.66       −39.17       −41.06       −37.18       −41.66
+Offset step over 62 steps (mV)              1.211        1.234        1.315        1.166        1.323
+Memory added by the DAC (mV)                1.03         1.16         3.19         0.63         1.60
+Latch clock, least (Vppd)                   0.97         1.01         0.84         1.15         0.90
+Simulated cycles                            about 2600   1476         2674         1429         1259
+CPU time without KLU (s)                    1339         669          1225         698          572
+CPU time with KLU (s)                                    471          815
+==========================================  ===========  ===========  ===========  ===========  ===========
 
+At ss the latch's memory (3.2 mV) makes decisions near a threshold disagree between passes, so
+brackets close later and the corner takes almost twice the cycles of the others.
 ``signoff sim signoff/rx.toml dac_top`` (ss, −40 C, extracted core) gave 120.85 mV at the top
-code against 120.44 mV in the sign-off of 08e5018, in 95 cycles and 57 CPU seconds, so the
-h1 DAC was left as it is. The CPU time of 08e5018 is from a run outside CI, as stated above. The CTLE-drive run did not
-report ``held_off_mv``, because the reference's tight first window left no decision 10 mV
-below its threshold. The reference's window was widened for it afterwards, and that run has not
-been repeated. The ss, ff and ss_lowr corners of the new bench were not run.
+code against 120.44 mV in the sign-off of 08e5018, in 95 cycles and 57 CPU-seconds (39 with
+KLU, the same figure), so the h1 DAC was left as it is. The CPU time of 08e5018 is from a run
+outside CI, as stated above.
 
 The bench prints ``cycles`` and ``cpu_s`` (user and system time of the bench and its ngspice
 runs) and a progress line a pass on stderr with that pass's cycles and CPU seconds. At tt the
-ends took 460 of the 1469 cycles and 206 of the CPU seconds.
+ends took 460 of the 1476 cycles.
 
 Thresholds for other benches
 ----------------------------
