@@ -314,8 +314,8 @@ The search works at the latch input as follows.
   driven at the latch inputs, at its first step, and it runs through the front end.
 
 ``signoff sim signoff/rx.toml dac --corner C`` on the extracted core gave the figures below at
-commit 6cea893 (CTLE drive, before KLU), beside the sign-off of 08e5018 at tt. With KLU
-(commit 8041655 and the option) tt and ss were run again, and every printed figure was the same to
+commit 05380fb (CTLE drive, before KLU), beside the sign-off of 08e5018 at tt. With KLU
+(the code of commit 3118469) tt and ss were run again, and every printed figure was the same to
 its last digit, in 471 against 669 CPU-seconds at tt and 815 against 1225 at ss.
 
 ==========================================  ===========  ===========  ===========  ===========  ===========
