@@ -755,7 +755,7 @@ def test_deck_takes_the_options_given():
     bench, _ = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on")
     assert f".option {dac.QUICK_OPTIONS}" in quick.splitlines()
     assert f".option {dac.FLOORS}" in bench.splitlines()
-    assert "method=gear" in dac.QUICK_OPTIONS.split() and "klu" not in dac.QUICK_OPTIONS.split()
+    assert "method=gear" in dac.QUICK_OPTIONS.split() and "klu" in dac.QUICK_OPTIONS.split()
 
 
 # offset figures of the one's-complement DAC
