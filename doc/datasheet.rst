@@ -241,6 +241,8 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
 (``doc/offset_bench.rst``). The same clone then passed ``signoff run signoff/rx.toml --release``
 (``doc/release_run.rst``).
 
+.. results begin
+
 .. list-table::
    :header-rows: 1
    :widths: 40 16 11 11 11 11
@@ -425,6 +427,8 @@ offset rows come from 30 fixed-seed mismatch samples a corner on the offset benc
      - 0 in 128
      - 0 in 128
      - 0 in 128
+
+.. results end
 
 The logic (``rx_ctrl``) through the stock OpenROAD flow for sky130hd, in the same run:
 

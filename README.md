@@ -42,6 +42,7 @@ fixed-seed mismatch samples at each corner on a block bench (`doc/offset_bench.r
 datasheet (`doc/datasheet.rst`) gives the same results with the budget, the margins and what was
 not run.
 
+<!-- results begin -->
 | Figure | Limit | tt | ss | ff | ss_lowr |
 |---|---|---|---|---|---|
 | PRBS7 errors in compared bits (lane, extracted core) | 0 in at least 127 | 0 in 240 | 0 in 224 | 0 in 224 | 0 in 224 |
@@ -73,6 +74,7 @@ not run.
 | CTLE offset sigma over 30 samples, mV (`offset`) |  | 11.0 | 10.5 | 11.4 | 10.4 |
 | Loop errors in compared bits / loop delay, ps (`loop`, extracted core) | 0 / at most 250 | 0 in 140 / 140 | 0 in 140 / 216 | 0 in 140 / 96 | 0 in 140 / 182 |
 | Core alone: errors in compared decisions (`core`, extracted core) | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 |
+<!-- results end -->
 
 The compared bits include those of the two appended patterns (28 bits each). The drawn core
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and is 77.3 by 74.6 um
