@@ -280,8 +280,8 @@ CPU time (s)                     143     160     155     162
 ===============================  ======  ======  ======  =======
 
 The deck runs with the KLU solver and a 5 ps maximum step, in place of the default solver and
-2 ps. With ``signoff sim signoff/rx.toml loop --corner C`` at commit 20cd6c2 (extracted core, the other blocks schematics) took 88 CPU-seconds a corner against 176 to 194,
-and every printed figure stayed within 0.1 ps and 1 mV of the old deck's at all four corners
+2 ps. ``signoff sim signoff/rx.toml loop --corner C`` at commit 20cd6c2 (extracted core, the
+other blocks schematics) then took 88 CPU-seconds a corner against 176 to 194, and every printed figure stayed within 0.1 ps and 1 mV of the old deck's at all four corners
 (loop delay 140.15, 216.29, 95.87 and 181.75 ps against 140.23, 216.38, 95.96 and 181.83 ps).
 
 Two known-answer runs at tt show that the bench catches the faults it is there for. With the
