@@ -234,7 +234,7 @@ Results
 =======
 
 The table comes from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 08e5018. Each
-row names its source: the whole lane in transistors (one run a corner, 256 bits sent, 224 or 240
+row names its source: the whole lane in transistors (one run a corner, 143 bits sent, 128
 compared after start-up), the model, or a block bench. ``dfe_core`` is its extracted layout in
 every bench that uses it, and every other block is its schematic with estimated wire loads. The
 offset rows come from 30 fixed-seed mismatch samples a corner on the offset bench
@@ -546,7 +546,7 @@ recorded attempt (7.40 mV at ss, ``doc/failures/offset.rst``). One target of the
 What was not run
 ================
 
-- Device noise in a transient. The lane runs carry PRBS7 and two worst-case patterns, 256 bits
+- Device noise in a transient. The lane runs carry PRBS7 and two worst-case patterns, 143 bits
   at each corner, so they show that the lane decides data there and prove no error rate. Rates
   and the 1e-12 margin come from the model.
 - Mismatch in the whole lane. Mismatch is run on the offset bench only, 30 fixed-seed samples at

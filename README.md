@@ -34,8 +34,8 @@ halves' speculative latches, mux and retiming latch, is simulated from its extra
 Every other block is its schematic with estimated wire loads. A figure marked model comes from
 the peak-distortion model, or from its statistical eye, on a front-end pulse simulated at the
 same corner. The lane figures come from one transistor run of the whole lane per corner: PRBS7
-and the model's two worst-case patterns through driver, channel and pads (256 bits sent, 224 or
-240 compared after start-up), with the offset and h1 codes that the logic found in Icarus on the
+and the model's two worst-case patterns through driver, channel and pads (143 bits sent, 128
+compared after start-up), with the offset and h1 codes that the logic found in Icarus on the
 model. A run of this length proves that the lane carries data at each corner. It proves no low
 error rate, and ngspice adds no device noise in transient. The offset rows come from 30
 fixed-seed mismatch samples at each corner on a block bench (`doc/offset_bench.rst`). The
@@ -76,7 +76,7 @@ not run.
 | Core alone: errors in compared decisions (`core`, extracted core) | 0 in at least 127 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 |
 <!-- results end -->
 
-The compared bits include those of the two appended patterns (28 bits each). The drawn core
+The compared bits include both worst-case patterns (44 and 28 bits). The drawn core
 passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and is 77.3 by 74.6 um
 (`signoff run signoff/dfe_core.toml`, `SIGNOFF PASS`). The logic's cocotb bench (`logic`, no
 corner, 19 cases around the bit-level model with 1 mV rms of Gaussian noise, three of them margin
