@@ -223,12 +223,11 @@ def window_between(found, code):
 class Search:
     """Level placement of a clocked search and the options of its decks.
 
-    The dac bench's own search (BENCH) starts from the wide window and spreads twelve levels a
-    pass over 1.2 brackets. The model stage's (QUICK) starts from the expected window and falls
-    back on the wide one when that holds no threshold. Each later pass puts a few levels inside
-    the bracket, and the last one as many as the resolution needs and the bracket's ends again.
-    Its decks keep their configs in place until all of them are found, because the top h1
-    code's threshold moves by up to 2 mV with the codes before it in the deck.
+    A search starts from the expected window and falls back on the wide one when that holds no
+    threshold. An inside search puts a few levels inside the bracket each later pass, and the
+    last one as many as the resolution needs and the bracket's ends again, with closing_margin
+    more on each side. Its decks keep their configs in place until all of them are found,
+    because the top h1 code's threshold moves by up to 2 mV with the codes before it in the deck.
     """
 
     def __init__(self, first_window=wide_window, fine_levels=FINE_LEVELS, passes=MAX_PASSES,
@@ -267,16 +266,15 @@ class Search:
 # the clocked decks, and no decision at 0.1 mV steps around the code ends moved at tt or ss.
 # KLU takes another 30 % off, with every figure of the bench unchanged at tt and at ss and -40 C.
 QUICK_OPTIONS = "method=gear reltol=2e-3 abstol=1e-9 vntol=1e-4 chgtol=1e-14 itl4=50 klu"
-# The bench's own search starts each code from the thresholds around it, puts four levels inside
-# a bracket a pass, and takes a threshold only from a pass that brackets it on its own.
+# The search of the bench and of the model stage. The bench starts each h1 code between the
+# code ends from the thresholds around it. Four levels go inside a bracket a pass, and a
+# threshold is taken only from a pass that brackets it on its own. The closing pass reaches past
+# the bracket, because through the CTLE a level read at the latch input can land a few tenths of
+# a millivolt from where it was asked, and a pass that repeats the same levels can then repeat
+# the same decisions.
 BENCH = Search(expected_window, fine_levels=4, passes=8, inside=True, keep_decks=True, closing_cycles=1,
                options=QUICK_OPTIONS, closing_margin=CLOSING_MARGIN, closing_spacing=CLOSING_SPACING,
                last_pass_ends=True)
-# Four levels inside the bracket shrink it fivefold a pass. A segment's last level is followed by
-# one more reset, so the next segment's codes change while no decision that is read is held (at
-# ss the change flipped the decision of the top level of a window).
-QUICK = Search(expected_window, fine_levels=4, passes=8, inside=True, keep_decks=True,
-               closing_cycles=1, options=QUICK_OPTIONS)
 
 
 # threshold finding
@@ -878,11 +876,11 @@ def clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, con
 
 
 def model_thresholds(netlist_path, header_text, vdd, folder, configs, windows=None, workers=WORKERS):
-    """clocked_thresholds with the model stage's quicker search, to the same resolution."""
+    """clocked_thresholds for the model stage, with the netlist read from its file."""
     with open(netlist_path) as handle:
         netlist_text = handle.read()
     return clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder, configs, windows,
-                              workers=workers, search=QUICK)
+                              workers=workers, search=BENCH)
 
 
 def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):

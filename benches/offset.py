@@ -226,6 +226,16 @@ def expected_thresholds(search, shorted):
     return tuple(found)
 
 
+def falling_windows(expected, top):
+    """Windows of the staircase after a 1, which comes down from top, where the rising one ended.
+
+    A window reaches from the expected one's bottom up to top. When top is not above that bottom
+    the window is one resolution tall, and the ladder moves it up from the first decision.
+    """
+    return {latch: (after_one[0], max(top, after_one[0] + RESOLUTION))
+            for latch, (_, after_one) in expected.items()}
+
+
 def untrimmed_windows(codes, residual):
     """Where the code-0 thresholds should lie, from the trimmed codes and their thresholds after
     a 0. The threshold falls by a step a code, with no step between codes -1 and 0."""
@@ -778,7 +788,7 @@ def measure_sample(netlist_path, header_text, vdd, folder, diagnose=False):
             rising, rising_points, cycle, top = climb(bench, codes, windows, cycle, RESOLUTION, drive, fine=windows)
             end_phase(bench, "after_zero", cycle, phases, phase_cpu)
             drive = refit(drive, rising_points, drive=True)
-            windows = {latch: (expected[latch][1][0], top) for latch in LATCHES}
+            windows = falling_windows(expected, top)
             fine = {latch: expected[latch][1] for latch in LATCHES}
             falling, falling_points, cycle, _ = climb(bench, codes, windows, cycle, RESOLUTION, drive, lead=0,
                                                       settle=0, falling=True, fine=fine, first=top - RESOLUTION)

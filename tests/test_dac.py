@@ -9,6 +9,10 @@ from benches.dac import DacError
 STEP = 0.5e-3
 LEVELS = np.arange(-20, 21) * STEP
 
+# an inside search without the bench's closing margin, to test the search machinery alone
+QUICK = dac.Search(dac.expected_window, fine_levels=4, passes=8, inside=True, keep_decks=True,
+                   closing_cycles=1, options=dac.QUICK_OPTIONS)
+
 
 def record(true_threshold, levels=LEVELS):
     return levels, (levels > true_threshold).astype(int)
@@ -553,7 +557,7 @@ def test_window_from_ends_at_code_zero_stays_near_it():
 @pytest.mark.parametrize("bracket, inner, closes", [(5e-3, 4, False), (2.9e-3, 4, False), (2.5e-3, 6, True),
                                                     (1.0e-3, 2, True), (0.5e-3, 1, True)])
 def test_quick_search_puts_just_enough_levels_inside_the_bracket(bracket, inner, closes):
-    levels = np.array(dac.QUICK.next_window((0.05, bracket), dac.RESOLUTION))
+    levels = np.array(QUICK.next_window((0.05, bracket), dac.RESOLUTION))
     low, high = 0.05 - bracket / 2, 0.05 + bracket / 2
     assert np.sum((levels > low + 1e-12) & (levels < high - 1e-12)) == inner
     steps = np.diff(np.unique(np.concatenate([[low, high], levels])))
@@ -589,7 +593,7 @@ def test_quick_resolve_known_answer(order, tmp_path):
     run_pass, calls = comparator(QUICK_TRUTH, order)
     with open(tmp_path / "summary.txt", "w") as summary:
         results, records = dac.resolve(chosen, {c.name: dac.expected_window(c) for c in chosen},
-                                       run_pass, summary, search=dac.QUICK)
+                                       run_pass, summary, search=QUICK)
     for name, value in QUICK_TRUTH.items():
         centre, bracket = results[name]
         assert bracket <= dac.RESOLUTION
@@ -606,7 +610,7 @@ def test_quick_resolve_falls_back_on_the_wide_window(truth, tmp_path):
     run_pass, calls = comparator({"h1_0": truth})
     with open(tmp_path / "summary.txt", "w") as summary:
         results, records = dac.resolve([config], {"h1_0": dac.expected_window(config)}, run_pass,
-                                       summary, search=dac.QUICK)
+                                       summary, search=QUICK)
     centre, bracket = results["h1_0"]
     assert bracket <= dac.RESOLUTION and abs(centre - truth) <= bracket / 2 + 1e-12
     assert tuple(records["h1_0"][1][0]) == dac.wide_window(config)
@@ -617,7 +621,7 @@ def test_quick_resolve_gives_up_out_of_reach(tmp_path):
     run_pass, _ = comparator({"stuck": 5.0})
     with open(tmp_path / "summary.txt", "w") as summary:
         results, _ = dac.resolve([config], {"stuck": dac.expected_window(config)}, run_pass, summary,
-                                 search=dac.QUICK)
+                                 search=QUICK)
     assert results["stuck"] is None
 
 
@@ -638,7 +642,7 @@ def test_quick_resolve_outvotes_a_stray_decision(pass_with_stray, tmp_path):
 
     with open(tmp_path / "summary.txt", "w") as summary:
         results, _ = dac.resolve([config], {"h1_31": dac.expected_window(config)}, run_pass, summary,
-                                 search=dac.QUICK)
+                                 search=QUICK)
     centre, bracket = results["h1_31"]
     assert bracket <= dac.RESOLUTION and abs(centre - truth) <= bracket / 2 + 1e-12
 
@@ -658,7 +662,7 @@ def test_quick_resolve_follows_a_threshold_that_moved_after_its_first_pass(shift
 
     with open(tmp_path / "summary.txt", "w") as summary:
         results, records = dac.resolve([config], {"offset_max": dac.expected_window(config)}, run_pass,
-                                       summary, search=dac.QUICK)
+                                       summary, search=QUICK)
     centre, bracket = results["offset_max"]
     assert bracket <= dac.RESOLUTION and abs(centre - later) <= bracket / 2 + 1e-12
     # the answer comes from one pass that brackets it on its own
@@ -678,7 +682,7 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     monkeypatch.setattr(dac, "clocked_pass", fake_pass)
     chosen = quick_configs()
     windows = {config.name: (0.001 * index, 0.001 * index + 0.002) for index, config in enumerate(chosen)}
-    runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, dac.QUICK)
+    runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, QUICK)
     runner(chosen, windows)
     first = {kind: names for names, _, kind, _, _ in asked}
     # neighbours by their expected thresholds

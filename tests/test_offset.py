@@ -405,3 +405,12 @@ def test_stage_line_names_the_phase_its_cycles_and_cpu():
 def test_stage_line_refuses_an_empty_or_garbled_phase(cycles, cpu_s):
     with pytest.raises(OffsetError):
         offset.stage_line("untrimmed", cycles, cpu_s)
+
+
+def test_falling_windows_reach_from_the_expected_bottom_to_the_top():
+    expected = {"ep": ((1e-3, 4e-3), (-2e-3, 2e-3)), "en": ((0.0, 3e-3), (0.022e-3, 3e-3))}
+    windows = offset.falling_windows(expected, 0.022e-3)
+    assert windows["ep"] == (-2e-3, 0.022e-3)
+    low, high = windows["en"]
+    assert low == 0.022e-3 and high == pytest.approx(0.022e-3 + offset.RESOLUTION)
+    assert offset.falling_windows(expected, 5e-3)["en"] == (0.022e-3, 5e-3)
