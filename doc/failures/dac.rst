@@ -208,3 +208,14 @@ The first run of the bench with tight first windows at tt ended without ``held_o
 reference's window (−6 to 14 mV) left no decision 10 mV below its threshold, which the figure
 needs. That window now reaches 10 mV further on each side.
 
+
+Model stage's search stuck on one window at ss
+----------------------------------------------
+
+The first clean-clone sign-off with the CTLE drive (commit 4003e43) stopped the model and lane
+benches at ss with "no threshold to 0.40 mV for offset_max". The model stage still had its own
+search, whose closing pass spans the bracket exactly. Through the CTLE the read levels of that
+pass lay 0.455 mV apart, so the bracket stayed above the resolution, and the next pass asked for
+the same three levels and got the same decisions until the eight passes ran out. The model stage
+now uses the bench's search, whose closing pass reaches 0.25 mV past the bracket at 0.8 of the
+resolution. The same corner then closed offset_max in four passes at 0.33 mV.

@@ -139,3 +139,14 @@ the CPU time of every deck holding DACs (``doc/failures/dac.rst``). It was repla
 magnitude pins, with the inversion in ``rx_ctrl``, before the run above. A partial run on the
 decoding cell (30 samples at tt and 16 at ss) gave 3.93 and 6.49 mV at most, at 59 and 76
 CPU-seconds a sample.
+
+Empty window for the staircase after a 1
+----------------------------------------
+
+In the same sign-off of commit 4003e43, ff sample 1 stopped with "ep: empty window 0.022 to
+0.022 mV". The staircase after a 1 comes down from the level where the rising staircase ended,
+and its window reached from the expected window's bottom up to that level. At that sample the
+rising staircase ended exactly at the bottom of ep's expected window, so the window had no
+height. The window is now at least one resolution tall (``falling_windows``), and the ladder moves
+it up from its first decision as it does for any window placed too low. The sample then gave
+2.12 mV with the codes of the earlier sign-off.
