@@ -91,6 +91,21 @@ def summarise(rows):
     return lines
 
 
+def by_bench(lines):
+    """One line per config, part and bench, the corners summed."""
+    totals = {}
+    for line in lines:
+        key = (line["config"], line["part"], line["bench"])
+        total = totals.setdefault(key, {"config": key[0], "part": key[1], "bench": key[2], "corner": "all",
+                                        "runs": 0, "printed": 0, "cpu_s": None, "most_s": None})
+        total["runs"] += line["runs"]
+        total["printed"] += line["printed"]
+        if line["cpu_s"] is not None:
+            total["cpu_s"] = (total["cpu_s"] or 0.0) + line["cpu_s"]
+            total["most_s"] = max(total["most_s"] or 0.0, line["most_s"])
+    return list(totals.values())
+
+
 def rst_table(lines):
     header = ("Configuration", "Part", "Bench", "Corner", "Runs", "CPU-s", "Most CPU-s")
     body = []
@@ -117,7 +132,7 @@ def main(argv=None):
     except (CostError, OSError) as error:
         print(f"ci_cost: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(rst_table(lines))
+    sys.stdout.write(rst_table(by_bench(lines)) + "\n" + rst_table(lines))
     total = sum(line["cpu_s"] for line in lines if line["cpu_s"] is not None)
     print(f"\nPrinted by the benches in all: {total:.0f} CPU-s ({total / 60:.1f} CPU-minutes)")
     return 0

@@ -61,3 +61,13 @@ def test_missing_folder_or_log_fails(tmp_path):
     with pytest.raises(ci_cost.CostError):
         ci_cost.collect(str(tmp_path))
     assert ci_cost.main([str(tmp_path)]) == 1
+
+
+def test_benches_are_summed_over_corners(tmp_path):
+    spec = tmp_path / "rx" / "spec"
+    _log(spec / "dac" / "tt", "cpu_s = 470\n")
+    _log(spec / "dac" / "ss", "cpu_s = 815\n")
+    _log(spec / "loop" / "tt", "delay_ps = 140\n", "run.log")
+    totals = {line["bench"]: line for line in ci_cost.by_bench(ci_cost.summarise(ci_cost.collect(str(tmp_path))))}
+    assert totals["dac"]["cpu_s"] == 1285 and totals["dac"]["most_s"] == 815 and totals["dac"]["runs"] == 2
+    assert totals["loop"]["cpu_s"] is None
