@@ -123,8 +123,26 @@ CPU time (s)                   137      134      133      135
 =============================  =======  =======  =======  =======
 
 The CPU time is that of the whole ``signoff sim`` run on one thread, the nine search runs
-included. The transients take at most 5 ps steps. At tt and ff, 2 ps steps moved a threshold by
-at most one search step (0.6 mV) and left the errors at 0, for twice the time.
+included. The transients of that table took at most 5 ps steps. At tt and ff, 2 ps steps moved a
+threshold by at most one search step (0.6 mV) and left the errors at 0, for twice the time.
+
+The deck now takes at most 10 ps steps, as the whole lane does. ``signoff sim
+signoff/dfe_core.toml core --corner CORNER`` on the extracted core at commit 20cd6c2 gave, with
+5 ps and with 10 ps steps:
+
+==============================  =================  =================  =================  =================
+Core bench (extracted)          tt                 ss                 ff                 ss_lowr
+==============================  =================  =================  =================  =================
+Errors in compared decisions    0 in 128, 0 in 128 0 in 128, 0 in 128 0 in 128, 0 in 128 0 in 128, 0 in 128
+Threshold, latch 1 (mV)         62.75, 62.75       75.06, 75.06       59.82, 58.65       80.33, 80.33
+Threshold, latch 2 (mV)         −63.93, −63.93     −76.23, −75.64     −61.00, −61.00     −81.50, −81.50
+Bench clock to core clock (ps)  107.75, 107.95     130.92, 131.03     86.48, 86.67       110.75, 110.81
+CPU time (s)                    133, 73            139, 60            163, 75            148, 76
+==============================  =================  =================  =================  =================
+
+The 10 ps deck moved two thresholds by one and two search steps (0.6 and 1.2 mV), within the
+25 mV that the pattern keeps from the threshold it finds with the same steps, and halved the CPU
+time. The machine was shared with other runs, so the CPU times are within about 15 %.
 
 For comparison, the dac bench, which reads each level after a reset cycle below it, puts
 latch 1 at 55, 66, 47 and 68 mV at code 16.
