@@ -127,7 +127,7 @@ included. The transients of that table took at most 5 ps steps. At tt and ff, 2 
 threshold by at most one search step (0.6 mV) and left the errors at 0, for twice the time.
 
 The deck now takes at most 10 ps steps, as the whole lane does. ``signoff sim
-signoff/dfe_core.toml core --corner CORNER`` on the extracted core at commit 20cd6c2 gave, with
+signoff/dfe_core.toml core --corner CORNER`` on the extracted core at commit 465fb49 gave, with
 5 ps and with 10 ps steps:
 
 ==============================  =================  =================  =================  =================
