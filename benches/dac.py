@@ -75,6 +75,7 @@ BETWEEN_LEVELS = 8
 # resolution, because a level read at the latch input lands up to 0.3 mV from where it was put.
 CLOSING_MARGIN = 0.25e-3
 CLOSING_SPACING = 0.8
+AROUND_LEVELS = 8
 FIRST_LEVELS = (5, COARSE_LEVELS)
 FAR_FROM_THRESHOLD = 10e-3
 # a config's line of levels read over levels asked takes a new slope only over this span
@@ -184,6 +185,20 @@ def window_from_ends(zero, top, code):
     line = (top - zero) * code / H1_TOP
     ends = (zero + BOW[0] * line, zero + BOW[1] * line)
     return _spread(min(ends) - BOW_MARGIN, max(ends) + BOW_MARGIN)
+
+
+def window_around(found, code):
+    """Levels from the threshold of the nearest code found below to that of the nearest above,
+    with BETWEEN_MARGIN more each side: where a monotonic DAC must put the code's threshold."""
+    known = sorted(code_ for code_, value in found.items() if value is not None)
+    below = [k for k in known if k < code]
+    above = [k for k in known if k > code]
+    if not below or not above:
+        raise DacError(f"h1 code {code} is not between two codes found")
+    low, high = found[below[-1]] - BETWEEN_MARGIN, found[above[0]] + BETWEEN_MARGIN
+    if not high > low:
+        raise DacError(f"thresholds of h1 codes {below[-1]} and {above[0]} leave no window")
+    return tuple(np.linspace(low, high, AROUND_LEVELS))
 
 
 def window_between(found, code):
@@ -638,13 +653,14 @@ def _closes(levels, resolution):
     return steps.size > 0 and steps.max() <= resolution * (1 + 1e-9)
 
 
-def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BENCH):
+def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BENCH, fallback=None):
     """Clocked passes over the configs until each threshold is bracketed to the resolution.
 
     An inside search places its levels by every decision since its last closing pass. A pass
     whose levels are spaced within the resolution stands on its own, as every pass of the
     bench's search does, so a threshold that moved with the deck's context between passes is
-    looked for again rather than taken from older decisions.
+    looked for again rather than taken from older decisions. A first pass with one decision only
+    is followed by the config's window in fallback, if it has one, else by the wide window.
     """
     results = {config.name: None for config in chosen}
     records = {config.name: [] for config in chosen}
@@ -690,6 +706,10 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BE
             # one decision only: look further to the side it points to, after an expected window
             # in the wide one
             results[name] = None
+            if attempt == 0 and fallback and name in fallback:
+                windows[name] = tuple(fallback[name])
+                still.append(config)
+                continue
             if search.first_window is not wide_window and attempt == 0:
                 windows[name] = wide_window(config)
                 still.append(config)
@@ -892,10 +912,10 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WO
     spent = {"cycles": 0, "cpu_s": 0.0}
     runners = []
 
-    def run(names, windows, label):
+    def run(names, windows, label, fallback=None):
         runner = Runner(netlist_path, netlist_text, header_text, vdd, folder, workers, BENCH, lines, label)
         runners.append(runner)
-        found = resolve([chosen[name] for name in names], windows, runner, summary)
+        found = resolve([chosen[name] for name in names], windows, runner, summary, fallback=fallback)
         spent["cycles"] += runner.cycles
         spent["cpu_s"] += runner.cpu_s
         return found
@@ -910,13 +930,16 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WO
         for index, codes in enumerate(ROUNDS, start=1):
             found = {code: results[f"h1_{code}"][0] for code in range(H1_TOP + 1)
                      if results.get(f"h1_{code}") is not None}
-            windows = {}
+            # A code whose first window missed looks next between its found neighbours, not over
+            # the wide window, which at ss cost a 16-level pass and two more for each of them.
+            windows, fallback = {}, {}
             for code in codes:
                 try:
                     windows[f"h1_{code}"] = window_between(found, code)
+                    fallback[f"h1_{code}"] = window_around(found, code)
                 except DacError:
                     windows[f"h1_{code}"] = wide_window(chosen[f"h1_{code}"])
-            more, more_records = run(list(windows), windows, f"round{index}_")
+            more, more_records = run(list(windows), windows, f"round{index}_", fallback)
             results.update(more)
             records.update(more_records)
     return results, records, min(vppd for runner in runners for vppd in runner.clock_vppd), spent

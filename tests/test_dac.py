@@ -839,3 +839,36 @@ def test_runner_refuses_a_read_that_falls_with_the_level(monkeypatch, tmp_path):
     monkeypatch.setattr(dac, "clocked_pass", fake_pass)
     with pytest.raises(DacError):
         dac.Runner("n", "", "", 1.8, str(tmp_path), 1)([dac.Config("h1_31", h1=31)], {"h1_31": (0.1, 0.2)})
+
+
+@pytest.mark.parametrize("found", [{0: 1e-3, 16: 70e-3, 31: 150e-3}, {31: 150e-3, 16: 70e-3, 0: 1e-3}])
+def test_window_around_spans_the_nearest_codes_found(found):
+    levels = dac.window_around(dict(found), 20)
+    assert levels[0] == pytest.approx(70e-3 - dac.BETWEEN_MARGIN)
+    assert levels[-1] == pytest.approx(150e-3 + dac.BETWEEN_MARGIN)
+    assert len(levels) == dac.AROUND_LEVELS and np.all(np.diff(levels) > 0)
+    levels = dac.window_around(dict(found), 3)
+    assert levels[0] == pytest.approx(1e-3 - dac.BETWEEN_MARGIN) and levels[-1] == pytest.approx(70e-3 + dac.BETWEEN_MARGIN)
+
+
+def test_window_around_needs_codes_on_both_sides():
+    with pytest.raises(dac.DacError):
+        dac.window_around({0: 1e-3, 16: 70e-3}, 20)
+    with pytest.raises(dac.DacError):
+        dac.window_around({0: 1e-3, 16: 70e-3, 31: None}, 20)
+    with pytest.raises(dac.DacError):
+        dac.window_around({0: 80e-3, 31: 10e-3}, 20)
+
+
+def test_resolve_takes_the_fallback_after_a_first_pass_that_missed(tmp_path):
+    config = dac.Config("h1_22", h1=22)
+    truth = 0.1092
+    run_pass, _ = comparator({"h1_22": truth})
+    first = tuple(np.linspace(0.1071, 0.1106, 4) - 0.01)
+    fallback = tuple(np.linspace(0.099, 0.119, dac.AROUND_LEVELS))
+    with open(tmp_path / "summary.txt", "w") as summary:
+        results, records = dac.resolve([config], {"h1_22": first}, run_pass, summary,
+                                       fallback={"h1_22": fallback})
+    centre, bracket = results["h1_22"]
+    assert bracket <= dac.RESOLUTION and abs(centre - truth) <= bracket / 2 + 1e-12
+    assert tuple(records["h1_22"][1][0]) == fallback
