@@ -355,8 +355,9 @@ open until the CTLE offset trim is built.
      - high
      - One thread for numpy and scipy in every bench process; the model stage runs once per
        corner (``sim/stage_cache.py``); a 143-bit lane; the ``dac`` bench's tighter search and
-       KLU; the loop deck's solver and step; a smaller core for the flow; the circuit-model fault
-       on the ctle bench; both configurations side by side.
+       KLU; the loop deck's solver and step and the core deck's step; a smaller core for the
+       flow; the circuit-model fault on the ctle bench; the tests and both configurations side
+       by side.
      - ``doc/ci_cost.rst``, made with ``python3 -m sim.ci_cost`` from a clean-clone ``.ci/run``,
        and the CPU time that ``.ci/run`` prints.
    * - T7
