@@ -243,3 +243,13 @@ def test_a_missing_or_mislabelled_pulse_stops_the_bench(tmp_path, monkeypatch, c
     finally:
         logic.front_end.cache_clear()
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_pulse_runs_are_found_in_the_model_or_the_lane_folder(tmp_path):
+    (tmp_path / "lane" / "tt" / "pulse").mkdir(parents=True)
+    (tmp_path / "model" / "ss" / "pulse").mkdir(parents=True)
+    (tmp_path / "lane" / "ss" / "pulse").mkdir(parents=True)
+    assert logic_inputs.pulse_folder(tmp_path, "tt") == tmp_path / "lane" / "tt" / "pulse"
+    assert logic_inputs.pulse_folder(tmp_path, "ss") == tmp_path / "model" / "ss" / "pulse"
+    with pytest.raises(logic_inputs.InputsError):
+        logic_inputs.pulse_folder(tmp_path, "ff")
