@@ -82,22 +82,22 @@ copied with all its printed digits, whichever corners they come from. For exampl
     grep -h '^output_setup_ns' build/signoff/rx/spec/lane/*/command.log | sort -k3 -g | head -1
     grep -h '^output_hold_ns' build/signoff/rx/spec/lane/*/command.log | sort -k3 -g | head -1
 
-The figures now in the SDC come from the clean-clone run of commit 3feca01. Its lane bench
+The figures now in the SDC come from the clean-clone run of commit 8bd2343. Its lane bench
 simulated the whole lane in transistors, with the extracted DFE core and the deserialisers and
-other cells from their schematics (240 compared bits at tt, 224 at the other corners, no error):
+other cells from their schematics (128 compared bits at every corner, no error):
 
 =======  ==================  ==================
 Corner   output_setup_ns     output_hold_ns
 =======  ==================  ==================
-tt       2.57679             2.36769
-ss       2.47802             2.43918
-ff       2.62371             2.34098
-ss_lowr  2.49166             2.42691
+tt       2.57747             2.36874
+ss       2.4791              2.43965
+ff       2.62437             2.34299
+ss_lowr  2.4929              2.42833
 =======  ==================  ==================
 
-Set-up binds at ss and hold at ff, so ``lane_setup_ns`` is 2.47802 and ``lane_hold_ns``
-2.34098. The earlier figures, from the CI run of commit 757a773, were 2.4879 and 2.3343, so the
-set-up budget at ss was 10 ps optimistic. The delays count from ``clk200`` at the port, where the
+Set-up binds at ss and hold at ff, so ``lane_setup_ns`` is 2.4791 and ``lane_hold_ns``
+2.34299. The run of 3feca01 gave 2.47802 and 2.34098, and the earlier figures, from the CI run
+of commit 757a773, were 2.4879 and 2.3343, so the set-up budget at ss was then 10 ps optimistic. The delays count from ``clk200`` at the port, where the
 lane measures it, so the logic's clock tree latency adds to the set-up margin of these inputs and
 takes from their hold margin. When the circuits change, the two values are taken again in the
 same way from a later clean-clone run, and the comment names that run's commit.
@@ -110,7 +110,7 @@ drives 10 fF.
 =================================================  ========  ============  ============
 Ports                                              Clock     Delay -max    Delay -min
 =================================================  ========  ============  ============
-``d_even``, ``d_odd`` (in)                         clk200    2.52198 ns    2.34098 ns
+``d_even``, ``d_odd`` (in)                         clk200    2.5209 ns     2.34299 ns
 ``off_ep``, ``off_en``, ``off_op``, ``off_on``,    clk_word  2.0 ns        0 ns
 ``h1``, ``cal``, ``calb`` (out)
 ``prst_n``, ``psel``, ``penable``, ``pwrite``,     pclk      4.0 ns        0 ns

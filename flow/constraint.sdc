@@ -2,9 +2,9 @@ current_design rx_ctrl
 
 # Deserialiser output timing against rising clk200, the least output_setup_ns (ss) and the least
 # output_hold_ns (ff) that python3 -m benches.lane printed at tt, ss, ff and ss_lowr in the
-# clean-clone CI run of commit 3feca01 (transistor lane with the extracted DFE core)
-set lane_setup_ns 2.47802
-set lane_hold_ns 2.34098
+# clean-clone CI run of commit 8bd2343 (transistor lane with the extracted DFE core)
+set lane_setup_ns 2.4791
+set lane_hold_ns 2.34299
 
 # clocks
 set clk200_period 5.0
