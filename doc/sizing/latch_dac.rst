@@ -336,7 +336,14 @@ CPU time with KLU (s)                                    471          815
 ==========================================  ===========  ===========  ===========  ===========  ===========
 
 At ss the latch's memory (3.2 mV) makes decisions near a threshold disagree between passes, so
-brackets close later and the corner takes almost twice the cycles of the others.
+brackets close later. There the first window of many h1 codes between the ends also missed, and
+each of them fell back on the wide window, a 16-level pass and two more. A code whose first
+window misses now looks between the thresholds of its nearest found neighbours
+(``dac.window_around``, eight levels), where a monotonic DAC must put it. With that change
+(commit 11edf47) the four corners took 1376, 1881, 1370 and 1259 cycles at tt, ss, ff and
+ss_lowr against 1476, 2674, 1429 and 1259, with every figure of the code ends unchanged, 32 codes
+and none non-rising at each corner, and the smallest and largest h1 steps at ss 3.94 and
+10.36 mV against 3.77 and 10.67 mV.
 ``signoff sim signoff/rx.toml dac_top`` (ss, −40 C, extracted core) gave 120.85 mV at the top
 code against 120.44 mV in the sign-off of 08e5018, in 95 cycles and 57 CPU-seconds (39 with
 KLU, the same figure), so the h1 DAC was left as it is. The CPU time of 08e5018 is from a run
