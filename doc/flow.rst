@@ -95,9 +95,10 @@ ff       2.62437             2.34299
 ss_lowr  2.4929              2.42833
 =======  ==================  ==================
 
-Set-up binds at ss and hold at ff, so ``lane_setup_ns`` is 2.4791 and ``lane_hold_ns``
-2.34299. The run of 3feca01 gave 2.47802 and 2.34098, and the earlier figures, from the CI run
-of commit 757a773, were 2.4879 and 2.3343, so the set-up budget at ss was then 10 ps optimistic. The delays count from ``clk200`` at the port, where the
+Set-up binds at ss and hold at ff. The run of 3feca01 gave 2.47802 and 2.34098, 1 and 2 ps
+under these, so the SDC keeps the least figures of the two runs, ``lane_setup_ns`` 2.47802 and
+``lane_hold_ns`` 2.34098. The earlier figures, from the CI run of commit 757a773, were 2.4879 and
+2.3343, so the set-up budget at ss was then 10 ps optimistic. The delays count from ``clk200`` at the port, where the
 lane measures it, so the logic's clock tree latency adds to the set-up margin of these inputs and
 takes from their hold margin. When the circuits change, the two values are taken again in the
 same way from a later clean-clone run, and the comment names that run's commit.
@@ -110,7 +111,7 @@ drives 10 fF.
 =================================================  ========  ============  ============
 Ports                                              Clock     Delay -max    Delay -min
 =================================================  ========  ============  ============
-``d_even``, ``d_odd`` (in)                         clk200    2.5209 ns     2.34299 ns
+``d_even``, ``d_odd`` (in)                         clk200    2.52198 ns    2.34098 ns
 ``off_ep``, ``off_en``, ``off_op``, ``off_on``,    clk_word  2.0 ns        0 ns
 ``h1``, ``cal``, ``calb`` (out)
 ``prst_n``, ``psel``, ``penable``, ``pwrite``,     pclk      4.0 ns        0 ns

@@ -2,9 +2,10 @@ current_design rx_ctrl
 
 # Deserialiser output timing against rising clk200, the least output_setup_ns (ss) and the least
 # output_hold_ns (ff) that python3 -m benches.lane printed at tt, ss, ff and ss_lowr in the
-# clean-clone CI run of commit 8bd2343 (transistor lane with the extracted DFE core)
-set lane_setup_ns 2.4791
-set lane_hold_ns 2.34299
+# clean-clone CI runs of commits 3feca01 and 8bd2343 (transistor lane with the extracted DFE
+# core). Both least figures are those of 3feca01, 1 and 2 ps under those of 8bd2343.
+set lane_setup_ns 2.47802
+set lane_hold_ns 2.34098
 
 # clocks
 set clk200_period 5.0

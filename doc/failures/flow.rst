@@ -63,3 +63,20 @@ Q set 0.8 from the floorplan on, and its global routing closed. We take the caus
 placement made for other routing resources, although Q also had a smaller core. The adjustment
 is therefore set only in ``flow/fastroute.tcl``, which the floorplan reads, and never in a later
 stage alone.
+
+Negative set-up slack after a 1 ps change of the lane's input delays
+--------------------------------------------------------------------
+
+With the lane input delays of the clean-clone run of 8bd2343 (``lane_setup_ns`` 2.4791 and
+``lane_hold_ns`` 2.34299, each 1 to 2 ps looser than those of 3feca01), the same RTL and every
+other setting unchanged, ``python3 -m flow.run`` at commit 79fc700 ended with set-up slack
+−0.066 ns at the slow corner, on 4 threads and again on 8. With the delays of 3feca01 the flow
+closes at +0.197 ns (clean-clone CI runs of 4003e43 and 8bd2343). The failing path is not an
+input. It is the release of ``u_reset_sync.rst_no`` to the asynchronous reset of
+``u_gearbox.phase_q`` (a recovery check at the slow corner), where hold repair put a 1.73 ns
+``dlygate4sd3_1`` on the reset net. The input constraint only moves placement and repair, and
+the repaired netlist then differs. The SDC keeps the least figures of the two runs, which are
+the tighter constraint and the one that closes. The margin of that recovery path depends on
+where hold repair puts its delay cells, and it is open: a set-up margin for it, or a reset
+release retimed in the ``clk200`` domain, is the next change to try when the flow is rerun on
+new logic.
