@@ -83,7 +83,7 @@ def _fixed(digits):
 
 
 def _count(value):
-    return str(int(round(value)))
+    return str(int(round(value))).replace("-", "−")
 
 
 def _one(bench, name, form):
