@@ -650,9 +650,9 @@ def main(argv=None):
     start = time.process_time()
 
     names = arguments.cases or list(CASES)
-    print(f"model: schematic pulse of each corner at the lane's sampling phase in mission, "
-          f"schematic clocked DAC figures, {NOISE_V * 1e3:.1f} mV rms Gaussian noise at each "
-          f"latch input, seed {seed}")
+    print(f"model: the model stage's pulse of each corner at the lane's sampling phase in mission "
+          f"and its clocked DAC steps (the run named in each lane line), {NOISE_V * 1e3:.1f} mV rms "
+          f"Gaussian noise at each latch input, seed {seed}")
     try:
         for corner in CORNERS:
             if any(CASES[name][2] == corner for name in names):

@@ -384,8 +384,9 @@ open until the CTLE offset trim is built.
        and DAC table, README slack, and a machine's folder in ``doc/budget.rst``.
      - low
      - ``python3 -m benches.logic --inputs-from build/signoff/rx/spec`` writes the logic bench's
-       inputs from a sign-off run and names it; the flow's delays are named values taken from the
-       lane's printed output timing; the budget names its run only.
+       inputs from a sign-off run and names it (that of 8bd2343); the flow's delays are named
+       values taken from the lane's printed output timing, the least of the runs of 3feca01 and
+       8bd2343; the budget names its run only (d54dafc).
      - The generated files' first lines, ``flow/constraint.sdc``, ``doc/flow.rst`` and the
        README, each naming the clean-clone run they come from.
    * - T11

@@ -174,8 +174,8 @@ trim lies between the two.
 The reach is the range votes' window. A latch is trimmed when code −32 decides 0 and code +31
 decides 1, which holds for latch offsets within 31 DAC steps either way, because the one's
 complement DAC gives 31 steps at −32 as at +31. With the model bench's clocked steps of the sign-off
-run of commit 3feca01 (schematic) that is ±37.2 mV at tt (1.201 mV a step), ±39.4 mV at ss,
-±35.9 mV at ff and ±40.1 mV at ss_lowr. A latch with the trip between two codes near an end is
+run of commit 8bd2343 (extracted DFE core) that is ±38.2 mV at tt (1.234 mV a step), ±40.8 mV at
+ss, ±36.0 mV at ff and ±41.0 mV at ss_lowr. A latch with the trip between two codes near an end is
 trimmed to one of them. Beyond the reach the range vote flags it out of range.
 
 For example, a latch that decides 1 from code 12 after a 0 and from code 9 after a 1 picks 11 in
@@ -306,16 +306,17 @@ post-cursors as in the peak-distortion model. The CTLE offset is the pulse file'
 is below 1 nV in the schematic. The h1 threshold of a code lies on a straight line from 0 mV at
 code 0 with the clocked step, and the offset step is the clocked one. Every latch input gets 1 mV
 rms of Gaussian noise, seeded with the bench seed (1). The lanes below are from the sign-off run of
-commit 3feca01 (schematic) and are printed by the run that made the results table.
+commit 8bd2343 (extracted DFE core) and were printed by the logic bench in the run of d54dafc
+that made the results table.
 
 =======  ========  ======  ======  ============  ============  ======================
 Corner   Phase     Main    h1      h1 per code   Offset step   Worst-case eye, code
          (ps)      (mV)    (mV)    (mV)          (mV)          (mV)
 =======  ========  ======  ======  ============  ============  ======================
-tt       6200.5    246.2   53.5    4.84          1.20          199.2 at 31
-ss       6239.4    300.3   64.6    5.56          1.27          215.6 at 31
-ff       6166.9    191.0   48.1    4.44          1.16          132.7 at 31
-ss_lowr  6179.2    193.9   64.8    5.61          1.29          104.0 at 31
+tt       6199.5    245.6   54.2    4.87          1.23          197.3 at 31
+ss       6238.4    299.8   65.3    5.59          1.31          214.3 at 31
+ff       6168.8    192.1   46.9    4.44          1.16          132.8 at 31
+ss_lowr  6178.2    193.2   65.4    5.63          1.32          103.1 at 31
 =======  ========  ======  ======  ============  ============  ======================
 
 The phase is counted from the bit boundary. The last column is the smallest peak-distortion eye

@@ -212,6 +212,12 @@ codes from −22 to +17. The latch's memory (half the difference of its two thre
 code) has a median of 0.96, 3.06, 0.38 and 1.01 mV at tt, ss, ff and ss_lowr, and reaches 4.65 mV
 at ss, which is why the search presets the latch and why both thresholds are judged.
 
+The clean-clone sign-off of commit d54dafc ran the same 120 samples with the whole lane's
+tolerances in the deck (section Cost) and the window fix of ``doc/failures/offset.rst``. Its
+worst residuals were 4.74, 7.42, 3.52 and 5.49 mV at tt, ss, ff and ss_lowr, no sample was out of
+range, and a sample took 30.3 to 31.6 CPU-seconds on average and 41.7 at most, with the tests and
+the other benches sharing the machine.
+
 Note that seed N is not the same draw of mismatch as before the DAC changed. The kit draws each
 device's mismatch in netlist order, and the cell now has a different number of devices, so ss
 sample 7 is a different circuit from the one that gave 13.29 mV.
