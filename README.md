@@ -120,8 +120,9 @@ larger of each latch's thresholds after a 0 and after a 1. The worst of the 120 
 
 This `.ci/run` took 35.4 minutes of wall time and 195.6 CPU-minutes (user plus system, as the
 script prints) on eight cores, against the aims of 30 minutes there and of 150 CPU-minutes for a
-two-core machine, so neither is met yet. The run of 3feca01 took 56.4 minutes and 315.7
-CPU-minutes. `doc/ci_cost.rst` gives the CPU time of every bench at every corner and where it
+two-core machine, so neither is met yet. A clean-clone run of f370b28, which changes only
+documents and two printed lines, was green again in 36.0 minutes and 202.4 CPU-minutes. The run
+of 3feca01 took 56.4 minutes and 315.7 CPU-minutes. `doc/ci_cost.rst` gives the CPU time of every bench at every corner and where it
 went: the 120 offset samples take 62 CPU-minutes, the `dac` bench 46, the model stage and the
 lane 37 and the OpenROAD flow 31.
 
