@@ -4,7 +4,6 @@ import argparse
 import itertools
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,6 +13,7 @@ from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.decks import FLOORS, FRONT_END_WIRES_FF, front_end_lines
 from sim.corners import CORNERS, CornerError, header
+from sim.spice import cpu_seconds
 from sim.measure import MeasureError, crossings, sample
 
 PERIOD = 625e-12
@@ -187,14 +187,20 @@ def window_from_ends(zero, top, code):
     return _spread(min(ends) - BOW_MARGIN, max(ends) + BOW_MARGIN)
 
 
-def window_around(found, code):
-    """Levels from the threshold of the nearest code found below to that of the nearest above,
-    with BETWEEN_MARGIN more each side: where a monotonic DAC must put the code's threshold."""
+def _neighbours(found, code):
+    """The codes found below and above a code, each in rising order; fails unless both exist."""
     known = sorted(code_ for code_, value in found.items() if value is not None)
     below = [k for k in known if k < code]
     above = [k for k in known if k > code]
     if not below or not above:
         raise DacError(f"h1 code {code} is not between two codes found")
+    return below, above
+
+
+def window_around(found, code):
+    """Levels from the threshold of the nearest code found below to that of the nearest above,
+    with BETWEEN_MARGIN more each side: where a monotonic DAC must put the code's threshold."""
+    below, above = _neighbours(found, code)
     low, high = found[below[-1]] - BETWEEN_MARGIN, found[above[0]] + BETWEEN_MARGIN
     if not high > low:
         raise DacError(f"thresholds of h1 codes {below[-1]} and {above[0]} leave no window")
@@ -209,11 +215,7 @@ def window_between(found, code):
     most BETWEEN_LEVELS of them. A span that a closing pass can cover takes that pass's spacing
     at once.
     """
-    known = sorted(code_ for code_, value in found.items() if value is not None)
-    below = [k for k in known if k < code]
-    above = [k for k in known if k > code]
-    if not below or not above:
-        raise DacError(f"h1 code {code} is not between two codes found")
+    below, above = _neighbours(found, code)
     low_code, high_code = below[-1], above[0]
     low, high = found[low_code], found[high_code]
     if not high > low:
@@ -737,13 +739,6 @@ def resolve(chosen, windows, run_pass, summary, resolution=RESOLUTION, search=BE
     return results, records
 
 
-def child_cpu():
-    """User and system seconds of this process and its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def expected_centre(config):
     """Rough threshold of a config, for putting neighbours next to each other in a deck."""
     sign = -1 if config.latch == "minus" else 1
@@ -827,7 +822,7 @@ class Runner:
                 return self.asked(config.name, windows[config.name])
             return (self.asked(config.name, (min(windows[config.name]),))[0] - RESET_BELOW,)
 
-        before = child_cpu()
+        before = cpu_seconds()
         outcome = {}
         cycles = 0
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
@@ -846,7 +841,7 @@ class Runner:
                     if config.name in names:
                         outcome[config.name] = record
                         self.learn(config.name, asked, record[0])
-        spent = child_cpu() - before
+        spent = cpu_seconds() - before
         self.cycles += cycles
         self.cpu_s += spent
         print(f"dac: {self.label.rstrip('_')} pass {stage}, {len(pending)} configs in {len(groups)} decks, "
@@ -1100,7 +1095,7 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
 
-    figures["cpu_s"] = child_cpu()
+    figures["cpu_s"] = cpu_seconds()
     for name in required:
         if name in figures:
             value = figures[name]

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from sim import measure, spice, stage_cache, stimulus
+from sim.spice import cpu_seconds
 from sim.decks import (CHANNEL, DRIVER_COMMON, LANE_OPTIONS, PARENTS, channel_lines, control, includes,
                        lane_lines, local_netlist, supplies)
 from model.pulse import Pulse
@@ -257,12 +258,6 @@ def write_words(path, odd, even, command):
         handle.write("# one line per rising clk200 edge: d_odd d_even, bit 0 the earliest bit\n")
         for odd_word, even_word in zip(odd @ weights, even @ weights):
             handle.write(f"{int(odd_word):02x} {int(even_word):02x}\n")
-
-
-def cpu_seconds():
-    """User and system seconds of this process and of every finished simulator and Icarus run."""
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 _open_stage = None

@@ -18,6 +18,7 @@ from benches.trim import CODE_MAX, CODE_MIN, PRESETS, VOTES, TrimError, TrimSear
 from model.link import offset_pins, offset_steps
 from sim import spice, stimulus
 from sim.corners import CORNERS, CornerError, header
+from sim.spice import cpu_seconds
 from sim.decks import (CODE_RESISTANCE, DRIVER_COMMON, FRONT_END_WIRES_FF, LANE_OPTIONS, code_bits,
                         front_end_lines, local_netlist)
 from sim.measure import MeasureError, crossings, sample
@@ -844,13 +845,6 @@ def recorder(argv, view):
         commit += " with uncommitted changes"
     command = "python3 -m benches.offset " + " ".join(argv if argv is not None else sys.argv[1:])
     return f"{command} (commit {commit}, {view})"
-
-
-def cpu_seconds():
-    """User and system seconds of this process and its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):

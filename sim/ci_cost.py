@@ -32,7 +32,9 @@ def read_cpu(path):
     return found
 
 
-def _runs(spec_dir):
+def bench_logs(spec_dir):
+    """(bench, run, log) for every run folder of a sign-off spec folder; log is the bench's
+    command.log or the deck's run.log, or None when the folder holds neither."""
     for bench in sorted(os.listdir(spec_dir)):
         bench_dir = os.path.join(spec_dir, bench)
         if not os.path.isdir(bench_dir):
@@ -42,9 +44,7 @@ def _runs(spec_dir):
             if not os.path.isdir(run_dir):
                 continue
             logs = [os.path.join(run_dir, name) for name in LOGS if os.path.isfile(os.path.join(run_dir, name))]
-            if not logs:
-                raise CostError(f"{run_dir}: no bench log")
-            yield bench, run, logs[0]
+            yield bench, run, logs[0] if logs else None
 
 
 def collect(signoff_dir):
@@ -65,7 +65,9 @@ def collect(signoff_dir):
                 if os.path.isdir(fault_spec):
                     places.append((fault, fault_spec))
         for part, folder in places:
-            for bench, run, log in _runs(folder):
+            for bench, run, log in bench_logs(folder):
+                if log is None:
+                    raise CostError(f"{os.path.join(folder, bench, run)}: no bench log")
                 rows.append((config, part, bench, run, read_cpu(log)))
     if not rows:
         raise CostError(f"{signoff_dir}: no bench runs")

@@ -7,10 +7,11 @@ import re
 import statistics
 import sys
 
+from sim.ci_cost import bench_logs
+
 CORNERS = ("tt", "ss", "ff", "ss_lowr")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
-LOGS = ("command.log", "run.log")
 BEGIN = {"md": "<!-- results begin", "rst": ".. results begin"}
 END = {"md": "<!-- results end -->", "rst": ".. results end"}
 
@@ -42,15 +43,9 @@ class Run:
         for spec_dir in spec_dirs:
             if not os.path.isdir(spec_dir):
                 raise ResultsError(f"{spec_dir}: no such folder")
-            for bench in sorted(os.listdir(spec_dir)):
-                bench_dir = os.path.join(spec_dir, bench)
-                if not os.path.isdir(bench_dir):
-                    continue
-                for run in sorted(os.listdir(bench_dir)):
-                    logs = [os.path.join(bench_dir, run, name) for name in LOGS]
-                    logs = [path for path in logs if os.path.isfile(path)]
-                    if logs:
-                        self.runs[(bench, run)] = read_figures(logs[0])
+            for bench, run, log in bench_logs(spec_dir):
+                if log is not None:
+                    self.runs[(bench, run)] = read_figures(log)
 
     def figure(self, bench, corner, name):
         figures = self.runs.get((bench, corner))

@@ -108,6 +108,12 @@ def read_raw(path):
     return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 
+def cpu_seconds():
+    """User and system seconds of this process and of every finished simulator run."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
