@@ -2,15 +2,28 @@
 .subckt latch_dac qp qn hp hn ckp ckn off_0 off_1 off_2 off_3 off_4 off_5 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd vss
 
 * h1 cells, sunk from hp
-xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=1 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ h1 step: 0.48 unit, 24 uA at tt, top code 152 mV at ff
-xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.30 V at ss_lowr
-xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=2 mult=2 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 2 cells
+* Each step is three tail-length devices in series. The stack follows mobility more than the
+* velocity-saturated tail does, so its share of the latch tail rises at -40 C, where the sample
+* pair gains most, and stays under the tail at 100 C.
+xh0a th0 vbn th0b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ h1 step: 0.50 unit, 25 uA at tt
+xh0b th0b vbn th0c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ stack middle
+xh0c th0c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ stack bottom
+xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop at full scale
+xh1a th1 vbn th1b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
+xh1b th1b vbn th1c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
+xh1c th1c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
 xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
-xh2t th2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=4 mult=4 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 4 cells
+xh2a th2 vbn th2b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
+xh2b th2b vbn th2c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
+xh2c th2c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
 xh2s sh h1_2 th2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 4 cells
-xh3t th3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=8 mult=8 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 8 cells
+xh3a th3 vbn th3b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
+xh3b th3b vbn th3c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
+xh3c th3c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
 xh3s sh h1_3 th3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 8 cells
-xh4t th4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.5 m=16 mult=16 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ 16 cells
+xh4a th4 vbn th4b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
+xh4b th4b vbn th4c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
+xh4c th4c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
 xh4s sh h1_4 th4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 mult=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 16 cells
 
 * h1 clock pair
