@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -44,6 +45,12 @@ READ_BEFORE_EDGE = 20e-12
 STEP = 10e-12
 SETTLE_CYCLES = 2
 RESET_BELOW = 40e-3
+# Cycles each level is held for in the top-only bench. At ss and -40 C, 2 and 4 cycles put the
+# settled range from code 0 at 122.44 and 122.90 mV (267 and 537 cycles, 130 and 220 CPU s), and
+# 3 left code 0 after a 1 unbracketed (518 cycles, 217 CPU s), because from 3 on the cycle before
+# the measured one is near the threshold of every latch on the CTLE output at code 0, and the
+# level read moves by up to 1.7 mV with their decisions (4 failed so at tt, -40 C and 1.71 V).
+HELD_CYCLES = 2
 COARSE_LEVELS = 16
 ANCHOR_LOW = -0.16
 ANCHOR_HIGH = 0.32
@@ -271,6 +278,19 @@ def window_refine(bracket):
     return _at_spacing(bracket[0] - REFINE_MARGIN, bracket[1] + REFINE_MARGIN, RESOLUTION * CLOSING_SPACING)
 
 
+@dataclass(frozen=True)
+class Hold:
+    """The cycles of each measured level: one reset at reset volts from it, then the level itself
+    for cycles cycles, of which the last is measured."""
+
+    reset: float
+    cycles: int
+
+
+# the full bench's pattern: one reset under the level and one measured cycle, after a 0
+AFTER_ZERO = Hold(-RESET_BELOW, 1)
+
+
 class Search:
     """Level placement of a clocked search and the options of its decks.
 
@@ -279,12 +299,14 @@ class Search:
     last one as many as the resolution needs and the bracket's ends again, with closing_margin
     more on each side. Its decks keep their configs in place until all of them are found,
     because the top h1 code's threshold moves by up to 2 mV with the codes before it in the deck.
+    hold is the reset and hold pattern of every measured level.
     """
 
     def __init__(self, first_window=wide_window, fine_levels=FINE_LEVELS, passes=MAX_PASSES,
                  inside=False, keep_decks=False, closing_cycles=0, options=FLOORS, closing_margin=0.0,
-                 closing_spacing=1.0, last_pass_ends=False):
+                 closing_spacing=1.0, last_pass_ends=False, hold=AFTER_ZERO):
         self.first_window = first_window
+        self.hold = hold
         self.closing_margin = closing_margin
         self.closing_spacing = closing_spacing
         self.last_pass_ends = last_pass_ends
@@ -599,22 +621,23 @@ def lane_clock_lines(stop, inputs=("dp", "dn"), odd_inputs=None):
     return lines
 
 
-def schedule(segments, closing=0):
+def schedule(segments, closing=0, hold=AFTER_ZERO):
     """Cycle plan of one transient: per segment its codes, first cycle and input levels.
 
-    Every measured level follows a reset cycle RESET_BELOW under it, so each decision has the
-    same history in every pass of the search, whatever the window. The latch remembers how far
-    below the threshold its last input was, and near the top h1 code at ss that memory is tens
-    of millivolts, so a reset tied to the window let the coarse and fine passes disagree.
-    closing adds that many resets under the last level at the end of each segment.
+    Every measured level follows one reset cycle at hold.reset from it (RESET_BELOW under it in
+    the full bench) and is held for hold.cycles cycles, so each decision has the same history in
+    every pass of the search, whatever the window. The latch remembers how far below the
+    threshold its last input was, and near the top h1 code at ss that memory is tens of
+    millivolts, so a reset tied to the window let the coarse and fine passes disagree. closing
+    adds that many resets after the last level at the end of each segment.
     """
     plan = []
     cycle = 0
     for config, levels in segments:
-        cycles = [float(np.min(levels)) - RESET_BELOW] * SETTLE_CYCLES
+        cycles = [float(np.min(levels)) + hold.reset] * SETTLE_CYCLES
         for level in levels:
-            cycles += [float(level) - RESET_BELOW, float(level)]
-        cycles += [float(levels[-1]) - RESET_BELOW] * closing
+            cycles += [float(level) + hold.reset] + [float(level)] * hold.cycles
+        cycles += [float(levels[-1]) + hold.reset] * closing
         plan.append((config, cycle, cycles))
         cycle += len(cycles)
     return plan, cycle
@@ -630,9 +653,10 @@ def emf(level, drive):
     return 2 * (np.asarray(level, dtype=float) - offset) / gain
 
 
-def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS, closing=0, drive=DRIVE_GUESS):
+def clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options=FLOORS, closing=0, drive=DRIVE_GUESS,
+                 hold=AFTER_ZERO):
     """The clocked deck of one pass; levels are at the latch input and drive maps them to the driver."""
-    plan, cycles = schedule(segments, closing)
+    plan, cycles = schedule(segments, closing, hold)
     stop = hold_start(cycles) + PERIOD / 2
     lines = ["dac clocked thresholds", f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "iref vdd iref 100u", "xbias iref vbn vcm vck vdd 0 bias"]
@@ -709,26 +733,31 @@ def _run(deck, folder, header_text):
         raise DacError(str(error)) from error
 
 
-def measured_only(record, programmed=None):
-    """The measured cycles of a (levels, decisions, held) record that alternates reset and level.
+def measured_only(record, programmed=None, hold=AFTER_ZERO):
+    """The measured cycles of a (levels, decisions, held) record of resets and held levels.
 
-    programmed gives the levels as put on the deck when those of the record were read.
-    A reset under a level near the threshold has a history of its own and would blur the fit.
+    programmed gives the levels as put on the deck when those of the record were read, and hold
+    the pattern they must follow. Only the last cycle of each hold is kept, because a reset or an
+    earlier cycle near the threshold has a history of its own and would blur the fit.
     """
-    levels, decisions, held = (np.asarray(part) for part in record)
+    levels, decisions, output = (np.asarray(part) for part in record)
     programmed = levels if programmed is None else np.asarray(programmed)
-    if not programmed.size == levels.size == decisions.size == held.size or levels.size % 2:
-        raise DacError("record does not alternate reset and measured cycles")
-    if not np.allclose(programmed[1::2] - programmed[0::2], RESET_BELOW):
-        raise DacError(f"reset cycles are not {RESET_BELOW * 1e3:g} mV under their levels")
-    return levels[1::2], decisions[1::2], held[1::2]
+    period = hold.cycles + 1
+    if not programmed.size == levels.size == decisions.size == output.size or levels.size % period:
+        raise DacError(f"record is not made of a reset and {hold.cycles} held cycles a level")
+    cycles = programmed.reshape(-1, period)
+    if not np.allclose(cycles[:, 0] - cycles[:, -1], hold.reset):
+        raise DacError(f"reset cycles are not {hold.reset * 1e3:+g} mV from their levels")
+    if not np.allclose(cycles[:, 1:], cycles[:, -1:]):
+        raise DacError("a level changes within its hold")
+    return levels[hold.cycles::period], decisions[hold.cycles::period], output[hold.cycles::period]
 
 
 def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, dac, options=FLOORS,
-                 closing=0):
+                 closing=0, hold=AFTER_ZERO):
     """One transient over the segments; returns the decision records in segment order and the
     smallest peak-to-peak latch clock over the measured cycles."""
-    deck, windows = clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options, closing)
+    deck, windows = clocked_deck(netlist_path, netlist_text, segments, vdd, dac, options, closing, hold=hold)
     _run(deck, folder, header_text)
     waves = spice.read_raw(os.path.join(folder, "clocked.raw"))
     missing = [name for name in ["time"] + SIGNALS if name not in waves]
@@ -738,7 +767,7 @@ def clocked_pass(netlist_path, netlist_text, header_text, vdd, folder, segments,
     records = []
     for config, first, levels in windows:
         qp, qn = OUTPUTS[config.latch]
-        records += [measured_only(record, levels) for record in decisions_from_waves(
+        records += [measured_only(record, levels, hold) for record in decisions_from_waves(
             time, waves["v(cke_n)"], waves["v(cke_p)"], waves[f"v({qp})"], waves[f"v({qn})"],
             waves["v(cp)"], waves["v(cn)"], [(first, levels)])]
     clock = waves["v(cke_n)"] - waves["v(cke_p)"]
@@ -940,11 +969,11 @@ class Runner:
             jobs = []
             for index, (group, kind) in enumerate(groups):
                 segments = [(config, levels(config)) for config in group]
-                cycles += schedule(segments, self.search.closing_cycles)[1]
+                cycles += schedule(segments, self.search.closing_cycles, self.search.hold)[1]
                 jobs.append((segments, pool.submit(clocked_pass, *self.args,
                                                    os.path.join(self.folder, f"{self.label}{stage}_{index}"),
                                                    segments, kind, self.search.options,
-                                                   self.search.closing_cycles)))
+                                                   self.search.closing_cycles, self.search.hold)))
             for segments, job in jobs:
                 records, clock_vppd = job.result()
                 self.clock_vppd.append(clock_vppd)
@@ -1105,14 +1134,52 @@ def measure_all(netlist_path, netlist_text, header_text, vdd, folder, workers=WO
             coarse)
 
 
-def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS):
-    """The top h1 code over the DAC-off reference, for the range row at a crossed corner."""
-    top = f"h1_{H1_TOP}"
-    cost = {}
-    found = clocked_thresholds(netlist_path, netlist_text, header_text, vdd, folder,
-                               [Config("reference", dac="off"), Config(top, h1=H1_TOP)], workers=workers,
-                               cost=cost)
-    return {"h1_top_mv": (found[top] - found["reference"]) * 1e3, **cost}
+def settled_figures(after_zero, after_one):
+    """The top h1 code over code 0 in mV, from thresholds by config name after a 0 and after a 1.
+
+    A code's settled threshold is the mean of its two, and h1_top_mv is the settled range.
+    """
+    names = ("h1_0", f"h1_{H1_TOP}")
+    for found in (after_zero, after_one):
+        if any(found.get(name) is None or not np.isfinite(found[name]) for name in names):
+            raise DacError(f"no threshold of {' or '.join(names)} for one of the histories")
+    settled = {name: (after_zero[name] + after_one[name]) / 2 for name in names}
+
+    def top(found):
+        return (found[names[1]] - found[names[0]]) * 1e3
+
+    return {"h1_top_mv": top(settled), "h1_top_after_zero_mv": top(after_zero),
+            "h1_top_after_one_mv": top(after_one)}
+
+
+def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKERS, cycles=HELD_CYCLES):
+    """The settled range of h1 codes 0 to top, for the range rows at crossed corners.
+
+    Both codes are found after a 0 and after a 1, each with the level held for cycles cycles and
+    alone in its deck, so that no other code's settling reaches its threshold.
+    """
+    codes = [Config("h1_0"), Config(f"h1_{H1_TOP}", h1=H1_TOP)]
+    histories = {"after_zero": -RESET_BELOW, "after_one": RESET_BELOW}
+    costs = []
+    before = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {}
+        for history, reset in histories.items():
+            search = copy.copy(BENCH)
+            search.hold = Hold(reset, cycles)
+            for config in codes:
+                costs.append({})
+                jobs[history, config.name] = pool.submit(
+                    clocked_thresholds, netlist_path, netlist_text, header_text, vdd,
+                    os.path.join(folder, f"{history}_{config.name}"), [config], workers=1, search=search,
+                    cost=costs[-1])
+        found = {history: {} for history in histories}
+        for (history, name), job in jobs.items():
+            found[history][name] = job.result()[name]
+    figures = settled_figures(found["after_zero"], found["after_one"])
+    figures["cycles"] = sum(cost["cycles"] for cost in costs)
+    figures["cpu_s"] = cpu_seconds() - before
+    return figures
 
 
 def code_label(code):
@@ -1186,6 +1253,7 @@ REQUIRED = ["h1_top_mv", "h1_zero_mv", "h1_codes", "h1_nonmonotonic", "h1_step_m
             *(f"offset_code_{code_label(code)}_mv" for code in NEAR_ZERO),
             "offset_step_near_zero_min_mv", "offset_step_zero_mv", "held_one_mv", "held_zero_mv",
             "held_off_mv", "dac_memory_mv", "latch_clock_vppd"]
+TOP_REQUIRED = ["h1_top_mv", "h1_top_after_zero_mv", "h1_top_after_one_mv"]
 
 
 def local_files(corner, folder):
@@ -1209,7 +1277,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder of a local run (default build/run/dac/CORNER)")
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--top-only", action="store_true",
-                        help="measure only the top h1 code against the DAC-off reference")
+                        help="measure only the settled range from h1 code 0 to the top code")
     args = parser.parse_args(argv)
     if args.dir and not args.corner:
         print("--dir is for local runs with --corner", file=sys.stderr)
@@ -1250,7 +1318,7 @@ def main(argv=None):
         vdd = float(match.group(1))
         if args.top_only:
             figures = top_only(netlist_path, netlist_text, header_text, vdd, folder, max(1, args.jobs))
-            required = ["h1_top_mv", "cycles", "cpu_s"]
+            required = TOP_REQUIRED + ["cycles", "cpu_s"]
         else:
             results, records, clock_vppd, spent, coarse = measure_all(netlist_path, netlist_text, header_text,
                                                                       vdd, folder, max(1, args.jobs))

@@ -1,3 +1,4 @@
+import copy
 import re
 
 import numpy as np
@@ -451,30 +452,107 @@ def test_clocked_threshold_is_differential_at_the_latch_input(tmp_path):
     assert found["plain"] - found["shifted"] == pytest.approx(shift, abs=1.5e-3)
 
 
-@pytest.mark.parametrize("order", [("reference", "h1_31"), ("h1_31", "reference")])
-def test_top_only_known_answer_in_both_orders(order, monkeypatch):
-    levels = {"reference": 0.0021, "h1_31": 0.1304}
-    asked = []
+AFTER_ZERO_FOUND = {"h1_0": 1.0e-3, "h1_31": 0.1240}
+AFTER_ONE_FOUND = {"h1_0": 2.0e-3, "h1_31": 0.1190}
 
-    def fake(netlist_path, netlist_text, header_text, vdd, folder, configs, workers=2, cost=None):
-        asked.extend(config.name for config in configs)
+
+@pytest.mark.parametrize("after_zero, after_one, top, top_after_zero, top_after_one", [
+    (AFTER_ZERO_FOUND, AFTER_ONE_FOUND, 120.0, 123.0, 117.0),
+    (AFTER_ONE_FOUND, AFTER_ZERO_FOUND, 120.0, 117.0, 123.0),
+    ({"h1_0": 3.0e-3, "h1_31": 0.1130}, {"h1_0": -1.0e-3, "h1_31": 0.1090}, 110.0, 110.0, 110.0),
+])
+def test_settled_figures_known_answer_in_both_orders(after_zero, after_one, top, top_after_zero,
+                                                     top_after_one):
+    figures = dac.settled_figures(after_zero, after_one)
+    assert figures["h1_top_mv"] == pytest.approx(top, abs=1e-9)
+    assert figures["h1_top_after_zero_mv"] == pytest.approx(top_after_zero, abs=1e-9)
+    assert figures["h1_top_after_one_mv"] == pytest.approx(top_after_one, abs=1e-9)
+    # the mean of the two histories, not their sum
+    assert figures["h1_top_mv"] != pytest.approx(2 * top, rel=0.1)
+
+
+def test_settled_figures_fall_with_a_top_code_under_code_zero():
+    figures = dac.settled_figures({"h1_0": 0.050, "h1_31": 0.040}, {"h1_0": 0.048, "h1_31": 0.036})
+    assert figures["h1_top_mv"] == pytest.approx(-11.0)
+
+
+@pytest.mark.parametrize("after_zero, after_one", [
+    ({"h1_31": 0.12}, AFTER_ONE_FOUND),
+    (AFTER_ZERO_FOUND, {"h1_0": None, "h1_31": 0.12}),
+    (AFTER_ZERO_FOUND, {"h1_0": np.nan, "h1_31": 0.12}),
+    ({}, {}),
+])
+def test_settled_figures_missing_threshold_fails(after_zero, after_one):
+    with pytest.raises(DacError):
+        dac.settled_figures(after_zero, after_one)
+
+
+def fake_top(monkeypatch, truth):
+    """clocked_thresholds that returns the truth by history, and the calls it took."""
+    calls = []
+
+    def fake(netlist_path, netlist_text, header_text, vdd, folder, configs, workers=2, search=dac.BENCH,
+             cost=None):
+        history = "after_zero" if search.hold.reset < 0 else "after_one"
+        calls.append((history, [config.name for config in configs], search.hold, folder, workers))
         cost.update(cycles=10, cpu_s=5.0)
-        return {name: levels[name] for name in order}
+        return {config.name: truth[history][config.name] for config in configs}
 
     monkeypatch.setattr(dac, "clocked_thresholds", fake)
+    return calls
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(AFTER_ZERO_FOUND, AFTER_ONE_FOUND),
+                                                   (AFTER_ONE_FOUND, AFTER_ZERO_FOUND)])
+def test_top_only_known_answer_in_both_orders(after_zero, after_one, monkeypatch):
+    calls = fake_top(monkeypatch, {"after_zero": after_zero, "after_one": after_one})
     figures = dac.top_only("n", "", "", 1.8, "f")
-    assert sorted(asked) == ["h1_31", "reference"]
-    assert figures["h1_top_mv"] == pytest.approx(128.3)
-    assert (figures["cycles"], figures["cpu_s"]) == (10, 5.0)
+    assert figures["h1_top_mv"] == pytest.approx(120.0)
+    assert figures["h1_top_after_zero_mv"] == pytest.approx((after_zero["h1_31"] - after_zero["h1_0"]) * 1e3)
+    assert figures["h1_top_after_one_mv"] == pytest.approx((after_one["h1_31"] - after_one["h1_0"]) * 1e3)
+    assert figures["cycles"] == 40
+    assert not set(dac.TOP_REQUIRED) - set(figures)
+    # each code alone in its deck, once after a 0 and once after a 1, in folders of their own
+    assert sorted((history, names[0]) for history, names, _, _, _ in calls) == [
+        ("after_one", "h1_0"), ("after_one", "h1_31"), ("after_zero", "h1_0"), ("after_zero", "h1_31")]
+    assert all(len(names) == 1 for _, names, _, _, _ in calls)
+    assert {hold for _, _, hold, _, _ in calls} == {dac.Hold(-dac.RESET_BELOW, dac.HELD_CYCLES),
+                                                   dac.Hold(dac.RESET_BELOW, dac.HELD_CYCLES)}
+    assert len({folder for _, _, _, folder, _ in calls}) == 4
+    # the full bench keeps its single cycle after a 0
+    assert dac.BENCH.hold == dac.AFTER_ZERO == dac.Hold(-dac.RESET_BELOW, 1)
+
+
+def test_top_only_takes_the_cycles_asked(monkeypatch):
+    calls = fake_top(monkeypatch, {"after_zero": AFTER_ZERO_FOUND, "after_one": AFTER_ONE_FOUND})
+    dac.top_only("n", "", "", 1.8, "f", cycles=2)
+    assert {hold.cycles for _, _, hold, _, _ in calls} == {2}
 
 
 def test_top_only_passes_a_failed_search_on(monkeypatch):
     def fake(*args, **kwargs):
-        raise dac.DacError("no threshold to 0.40 mV for h1_31")
+        raise dac.DacError("no threshold to 0.40 mV for h1_0")
 
     monkeypatch.setattr(dac, "clocked_thresholds", fake)
     with pytest.raises(dac.DacError):
         dac.top_only("n", "", "", 1.8, "f")
+
+
+def test_top_only_exits_non_zero_on_a_missing_figure(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.71\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in dac.CELLS))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    figures = {"h1_top_mv": 110.0, "h1_top_after_zero_mv": 108.0, "h1_top_after_one_mv": 112.0, "cycles": 40}
+    monkeypatch.setattr(dac, "top_only", lambda *args: dict(figures))
+    assert dac.main(["--top-only"]) == 0
+    printed = capsys.readouterr().out
+    assert "h1_top_mv = 110.000" in printed and "h1_top_after_one_mv = 112.000" in printed
+    del figures["h1_top_after_one_mv"]
+    assert dac.main(["--top-only"]) == 1
 
 
 def test_top_only_without_sign_off_environment_fails(monkeypatch):
@@ -501,6 +579,91 @@ def test_measured_only_keeps_the_levels_after_their_resets(order):
     (np.array([0.0, 0.04]), np.array([0, 1, 1]), np.zeros(2)),
 ])
 def test_measured_only_refuses_a_record_that_does_not_alternate(record):
+    with pytest.raises(DacError):
+        dac.measured_only(record)
+
+
+def test_schedule_holds_each_level_after_a_zero():
+    config = dac.Config("h1_31", h1=31)
+    plan, cycles = dac.schedule([(config, (0.100, 0.110))], closing=1, hold=dac.Hold(-0.04, 3))
+    assert plan == [(config, 0, pytest.approx([0.06, 0.06, 0.06, 0.1, 0.1, 0.1, 0.07, 0.11, 0.11, 0.11, 0.07]))]
+    assert cycles == 11
+
+
+def test_schedule_holds_each_level_after_a_one():
+    config = dac.Config("h1_0")
+    plan, cycles = dac.schedule([(config, (0.002, -0.001))], hold=dac.Hold(0.04, 4))
+    assert plan == [(config, 0, pytest.approx([0.039, 0.039, 0.042, 0.002, 0.002, 0.002, 0.002,
+                                               0.039, -0.001, -0.001, -0.001, -0.001]))]
+    assert cycles == 12
+
+
+def test_schedule_default_is_the_full_bench_pattern():
+    plan, _ = dac.schedule(SEGMENTS, closing=1)
+    assert plan == dac.schedule(SEGMENTS, closing=1, hold=dac.Hold(-dac.RESET_BELOW, 1))[0]
+    _, start, levels = plan[0]
+    assert levels == pytest.approx([-0.03, -0.03, -0.03, 0.01, -0.028, 0.012, -0.028])
+
+
+def test_held_deck_measures_the_last_cycle_of_each_hold():
+    hold = dac.Hold(0.04, 3)
+    deck, windows = dac.clocked_deck("/tmp/netlist.sp", "", SEGMENTS, 1.8, "on", closing=1, hold=hold)
+    plan, cycles = dac.schedule(SEGMENTS, closing=1, hold=hold)
+    for (config, first, levels), (_, start, planned), (_, asked) in zip(windows, plan, SEGMENTS):
+        assert first == pytest.approx(dac.hold_start(start + dac.SETTLE_CYCLES))
+        assert len(levels) == 4 * len(asked)
+        assert list(dac.measured_only((levels, np.zeros(len(levels)), np.zeros(len(levels))), hold=hold)[0]) == \
+            pytest.approx(asked)
+    assert f"tran {dac.STEP:.3e} {dac.hold_start(cycles) + dac.PERIOD / 2:.6e}" in deck
+
+
+def held_record(measured, hold, decisions, earlier):
+    """A record of resets and holds: earlier gives the decisions of the cycles before the last."""
+    levels, chosen = [], []
+    for level, decision in zip(measured, decisions):
+        levels += [level + hold.reset] + [level] * hold.cycles
+        chosen += [1 if hold.reset > 0 else 0] + [earlier] * (hold.cycles - 1) + [decision]
+    levels = np.array(levels)
+    return levels, np.array(chosen), np.arange(levels.size) * 0.01
+
+
+@pytest.mark.parametrize("reset", [-dac.RESET_BELOW, dac.RESET_BELOW])
+@pytest.mark.parametrize("earlier", [0, 1])
+def test_measured_only_keeps_the_last_held_cycle(reset, earlier):
+    hold = dac.Hold(reset, 4)
+    measured = np.array([0.118, 0.119, 0.120, 0.121])
+    record = held_record(measured, hold, [0, 0, 1, 1], earlier)
+    levels, decisions, held = dac.measured_only(record, hold=hold)
+    assert np.allclose(levels, measured)
+    assert list(decisions) == [0, 0, 1, 1]
+    assert np.allclose(held, [0.04, 0.09, 0.14, 0.19])
+    assert dac.threshold(levels, decisions)[0] == pytest.approx(0.1195)
+
+
+@pytest.mark.parametrize("reset, expected", [(dac.RESET_BELOW, -dac.RESET_BELOW),
+                                             (-dac.RESET_BELOW, dac.RESET_BELOW)])
+def test_measured_only_refuses_the_other_history(reset, expected):
+    record = held_record([0.010, 0.012], dac.Hold(reset, 3), [0, 1], 0)
+    with pytest.raises(DacError):
+        dac.measured_only(record, hold=dac.Hold(expected, 3))
+
+
+@pytest.mark.parametrize("cut", [
+    lambda record: tuple(part[:-1] for part in record),
+    lambda record: (record[0], record[1][:-1], record[2]),
+    lambda record: (np.where(np.arange(record[0].size) == 6, record[0] + 1e-3, record[0]),) + record[1:],
+    lambda record: (np.roll(record[0], 1),) + record[1:],
+])
+def test_measured_only_refuses_a_record_that_is_not_held(cut):
+    hold = dac.Hold(-dac.RESET_BELOW, 3)
+    record = held_record([0.010, 0.012, 0.014], hold, [0, 1, 1], 1)
+    dac.measured_only(record, hold=hold)
+    with pytest.raises(DacError):
+        dac.measured_only(cut(record), hold=hold)
+
+
+def test_held_record_with_the_full_bench_pattern_fails():
+    record = held_record([0.010, 0.012, 0.014], dac.Hold(-dac.RESET_BELOW, 2), [0, 1, 1], 1)
     with pytest.raises(DacError):
         dac.measured_only(record)
 
@@ -673,9 +836,9 @@ def test_quick_resolve_follows_a_threshold_that_moved_after_its_first_pass(shift
 def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     asked = []
 
-    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing, hold):
         asked.append(([config.name for config, _ in segments], [levels for _, levels in segments],
-                      kind, options, closing))
+                      kind, options, closing, hold))
         return [(np.asarray(levels), np.zeros(len(levels), dtype=int), np.zeros(len(levels)))
                 for _, levels in segments], 1.0
 
@@ -684,7 +847,7 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     windows = {config.name: (0.001 * index, 0.001 * index + 0.002) for index, config in enumerate(chosen)}
     runner = dac.Runner("n", "", "", 1.8, str(tmp_path), 1, QUICK)
     runner(chosen, windows)
-    first = {kind: names for names, _, kind, _, _ in asked}
+    first = {kind: names for names, _, kind, _, _, _ in asked}
     # neighbours by their expected thresholds
     assert first["on"] == ["offset_max", "h1_0", "offset_min", "h1_31"]
     assert first["off"] == ["reference"]
@@ -692,9 +855,9 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     outcome = runner([chosen[2]], windows)
     # only the deck of the pending config runs, with the others in their places
     assert len(asked) == 1
-    names, levels, kind, options, closing = asked[0]
+    names, levels, kind, options, closing, hold = asked[0]
     assert names == first["on"] and kind == "on"
-    assert options == dac.QUICK_OPTIONS and closing == 1
+    assert options == dac.QUICK_OPTIONS and closing == 1 and hold == dac.AFTER_ZERO
     assert levels[3] == windows["h1_31"]
     assert levels[1] == pytest.approx((windows["h1_0"][0] - dac.RESET_BELOW,))
     assert list(outcome) == ["h1_31"]
@@ -702,8 +865,16 @@ def test_runner_keeps_a_found_config_in_its_place(monkeypatch, tmp_path):
     # the bench's runner takes its own options and closing reset
     asked.clear()
     dac.Runner("n", "", "", 1.8, str(tmp_path), 1)([chosen[2]], windows)
-    assert [names for names, _, _, _, _ in asked] == [["h1_31"]]
+    assert [names for names, _, _, _, _, _ in asked] == [["h1_31"]]
     assert asked[0][3] == dac.BENCH.options and asked[0][4] == dac.BENCH.closing_cycles
+    assert asked[0][5] == dac.BENCH.hold == dac.AFTER_ZERO
+
+    # and the hold of its search
+    asked.clear()
+    held = copy.copy(dac.BENCH)
+    held.hold = dac.Hold(dac.RESET_BELOW, 3)
+    dac.Runner("n", "", "", 1.8, str(tmp_path), 1, held)([chosen[2]], windows)
+    assert asked[0][5] == dac.Hold(dac.RESET_BELOW, 3)
 
 
 def test_model_thresholds_fail_loudly_without_a_bracket(monkeypatch, tmp_path):
@@ -816,7 +987,7 @@ def test_offset_step_spans_62_dac_steps():
 @pytest.mark.parametrize("gain, offset", [(0.8, 5e-3), (1.2, -4e-3)])
 def test_runner_asks_through_the_line_it_read(gain, offset, monkeypatch, tmp_path):
     """After one pass the levels read land on the window, and a new config takes its neighbour's line."""
-    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing, hold):
         return [(gain * np.asarray(levels) + offset, np.zeros(len(levels), dtype=int), np.zeros(len(levels)))
                 for _, levels in segments], 1.0
 
@@ -833,7 +1004,7 @@ def test_runner_asks_through_the_line_it_read(gain, offset, monkeypatch, tmp_pat
 
 
 def test_runner_refuses_a_read_that_falls_with_the_level(monkeypatch, tmp_path):
-    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing):
+    def fake_pass(netlist_path, netlist_text, header_text, vdd, folder, segments, kind, options, closing, hold):
         raise DacError("latch input moves -1.00 times the programmed level (wiring or sign)")
 
     monkeypatch.setattr(dac, "clocked_pass", fake_pass)
