@@ -2,28 +2,18 @@
 .subckt latch_dac qp qn hp hn ckp ckn off_0 off_1 off_2 off_3 off_4 off_5 h1_0 h1_1 h1_2 h1_3 h1_4 vbn vdd vss
 
 * h1 cells, sunk from hp
-* Each step is three tail-length devices in series. The stack follows mobility more than the
-* velocity-saturated tail does, so its share of the latch tail rises at -40 C, where the sample
-* pair gains most, and stays under the tail at 100 C.
-xh0a th0 vbn th0b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ h1 step: 0.50 unit, 25 uA at tt
-xh0b th0b vbn th0c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ stack middle
-xh0c th0c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ stack bottom
-xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop at full scale
-xh1a th1 vbn th1b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
-xh1b th1b vbn th1c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
-xh1c th1c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=2 mult=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 2 cells
+* The step is longer than the 0.5 um tail, so it is less velocity-saturated and gains more current
+* from mobility at -40 C, where the sample pair needs more current for the same threshold. The top
+* code draws 0.97 to 1.01 of the latch tail at -40 C and 0.94 to 0.96 at 100 C.
+xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=1 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ h1 step: 0.47 unit, 23.7 uA at tt, top code 132 mV at tt, 1.71 V and -40 C
+xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.30 V at ss_lowr
+xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=2 mult=2 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 2 cells
 xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
-xh2a th2 vbn th2b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
-xh2b th2b vbn th2c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
-xh2c th2c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=4 mult=4 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4 cells
+xh2t th2 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=4 mult=4 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 4 cells
 xh2s sh h1_2 th2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 4 cells
-xh3a th3 vbn th3b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
-xh3b th3b vbn th3c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
-xh3c th3c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=8 mult=8 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 cells
+xh3t th3 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=8 mult=8 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 8 cells
 xh3s sh h1_3 th3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=8 mult=8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 8 cells
-xh4a th4 vbn th4b vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
-xh4b th4b vbn th4c vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
-xh4c th4c vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 m=16 mult=16 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 16 cells
+xh4t th4 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=16 mult=16 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 16 cells
 xh4s sh h1_4 th4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=16 mult=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 16 cells
 
 * h1 clock pair

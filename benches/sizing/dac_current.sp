@@ -79,7 +79,7 @@ foreach clock 6 9
     let volts = $level / 10
     alter vhp dc = volts
     op
-    let tail_mv = 1000 * (@m.xdac.xh4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xh4a.msky130_fd_pr__nfet_01v8[vdsat])
+    let tail_mv = 1000 * (@m.xdac.xh4t.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xh4t.msky130_fd_pr__nfet_01v8[vdsat])
     let pair_mv = 1000 * (@m.xdac.xhcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xhcp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     echo "h1_tail_margin_mv_{$clock}vppd_{$level}v = $&tail_mv"
     echo "h1_pair_margin_mv_{$clock}vppd_{$level}v = $&pair_mv"

@@ -231,3 +231,51 @@ margin. A code whose first window misses now spans that window and 4 mV beyond t
 decisions point past (``dac.window_beside``). At ss that closed five of the seven codes that
 missed in one pass and the other two in one more, and the codes between the ends took 739 cycles
 in place of 950.
+
+The h1 step lost current against the tail at −40 C
+---------------------------------------------------
+
+An outside run reported the top h1 code at 110.0 mV (ss, 1.71 V, −40 C, high R and C) and
+111.4 mV (tt, 1.71 V, −40 C) for a settled input, against the 120 mV of the specification, and
+showed that the ``dac`` bench's history (each level after a cycle 40 mV below it) is its most
+favourable one. We made ``dac_top`` settled: each level is held for two cycles after a reset 40 mV
+below it and, in a second search, 40 mV above it, and the threshold is the mean of the two, from
+code 0 to code 31. On the landed cell it gave 122.44 mV at ss and −40 C and 124.01 mV at tt,
+1.71 V and −40 C (``signoff sim signoff/rx.toml dac_top``, extracted core), so both rows were met
+by 2 to 3 % and the outside figures were not reproduced. The same bench with one cycle after a
+reset below gives 120.85 mV at ss and −40 C, where the outside run gave 117.0 mV for that
+history, so the two set-ups differ in more than the history, and we did not find where. Holding a
+level for three or four cycles was tried and dropped, because at code 0 all four latches on the
+CTLE outputs then sit at their trip points and their kick-back moves the level by up to 1.7 mV
+within a hold.
+
+The cause of the thin margin is the step device. ``benches/sizing/dac_share.sp`` (top code over
+the latch tail, latch tracking on a static 0.9 Vppd clock) gave 0.94 to 0.96 at −40 C and 0.99 to
+1.01 at 100 C for the 2.75/0.5 step. At a fixed ``vbn`` and VDS the step carried 0.485 of the 5/0.5
+tail unit at ss and −40 C and 0.513 at ss_lowr. The cold corners, where the sample pair has the
+most gm per microampere, got the smallest share, and the hot ones already drew the whole tail.
+
+Three steps were tried before the one kept. Figures are the settled top code from ``dac_top``
+on the extracted core unless marked, and the full ``dac`` bench is the one that signs off.
+
+- Three 8.5/0.5 devices in series. The share became 1.04 to 1.08 at −40 C and 0.98 to 0.99 at
+  100 C, and the top code 143.6 mV at tt and −40 C, 162.1 mV at ss and −40 C and 137.3 mV at ff,
+  1.71 V and −40 C. But the full ``dac`` bench at ss_lowr stopped on the top code (its decisions
+  disagreed between passes, 195 to 191 mV), and at ss the top code reached 194.9 mV with a last
+  step of 24.1 mV. With 8.0 um devices ss_lowr failed in the same way and ff fell to 123.7 mV.
+  The stack puts three times the step's drain width on each bit node, and the clocked threshold
+  then followed the deck around it. Two-device stacks (5.5/0.5 twice, and 7/0.5 over 7/1) gained
+  less at −40 C (133.1 and 138.4 mV at tt and −40 C with the bench's old history).
+- One 3.8/1.0 device gave 144.0 mV at tt and −40 C and 142.4 mV at ff, 1.71 V and −40 C, but
+  the full bench at ss_lowr ended with the top code bracketed to 0.42 mV after eight passes.
+- One 3.2/0.75 device gave 140.8 mV at tt and −40 C and 143.7 mV at ff, 1.71 V and −40 C, but the
+  full bench at ss alternated 0000 and 1111 over the same window near 175 mV until its passes ran
+  out.
+
+The step kept is one 3.1/0.75 device. Its longer channel is less velocity-saturated than the
+0.5 um tail, so its current follows the mobility, which rises at −40 C. The top code draws 0.97 to
+1.01 of the tail at −40 C and 0.94 to 0.96 at 100 C (``doc/sizing/latch_dac.rst``). The full bench
+closed the top code at 160.6 mV at ss and 153.7 mV at ss_lowr, and the settled top code is
+134.7 mV at ff, 1.71 V and −40 C with low R and C, and 136.1 mV at ff, 1.89 V and −40 C with high R
+and C. At 3.0 um the cold crossings fell to 124.6 mV (tt, 1.71 V, −40 C), since the top of the
+curve is steep, so the step is no smaller.

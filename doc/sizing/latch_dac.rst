@@ -94,21 +94,23 @@ threshold per microampere with the latch held tracking (``dac_static.sp``), then
 scale from clocked decisions (``benches.dac``), because the clocked threshold is only about half
 the tracking estimate (``doc/failures/dac.rst`` has the reason).
 
-The step devices use the unit tail's 0.5 um length so that they follow the replica bias. The h1
-step is 0.48 of a unit and the offset step is 0.16 of a unit at tt. The h1 full scale was set at
-ff (−40 C), where the latch gains most, with a bench clock of 0.6 to 1.0 Vppd. Clocked through
-``ck_buf`` as in the lane, the top code gave 122 mV at ff on the schematic with estimated wire
-loads. On the extracted core, with each level measured after a reset 40 mV under it, it gives
-136.8 mV at ff and 171 to 174 mV at ss and ss_lowr (``.ci/run`` of commit 700ef86), over the
-135 mV we aim for, and 120.4 mV at ss and −40 C. It cannot simply be widened, because the top code already
-draws 0.99 of the latch tail at ss (``doc/failures/dac.rst``). The offset step was set at ss_lowr
+The offset step devices use the unit tail's 0.5 um length so that they follow the replica bias.
+The h1 step does not. A step drawn like the tail (2.75/0.5, 0.48 of a unit) lost current against
+the tail at −40 C, where the sample pair needs the most current for a given threshold, so the top
+code fell to about 122 mV there while it reached 171 to 175 mV at 100 C
+(``doc/failures/dac.rst``). The step is now 3.1/0.75. The longer channel is less
+velocity-saturated, so its current follows the mobility, which rises at −40 C, more closely than
+the 0.5 um tail does. The top code then draws 0.97 to 1.01 of the latch tail at −40 C and 0.94 to
+0.96 at 100 C (table below), where the shorter step drew 0.94 to 0.96 and 0.99 to 1.01. The step is
+0.47 of a unit at tt. The top code's settled threshold at the crossings is in the last table of this section.
+The offset step was set at ss_lowr
 to about 1.5 mV with a 0.6 Vppd clock. Through ``ck_buf`` it is 1.14 to 1.26 mV, which leaves the
 trim residual near 0.6 mV and a range of at least ±35 mV.
 
 =================  ================  ==========  ================================================
 Instance           Device            W/L (um)    Reason
 =================  ================  ==========  ================================================
-xh0t..xh4t         nfet_01v8         2.75/0.5    h1 step, 24 uA at tt, m = 1 to 16
+xh0t..xh4t         nfet_01v8         3.1/0.75    h1 step, 23.7 uA at tt, m = 1 to 16
 xh0s..xh4s         nfet_01v8         0.84/0.15   switch, 0.05 V drop at full scale
 xhcp, xhcn         nfet_01v8_lvt     24/0.15     up to 890 uA at ff, 99 % switched at 0.6 Vppd
 xhbp, xhbn         nfet_01v8_lvt     24/0.15     replica of xhcp/xhcn on ``hn``, bleed only
@@ -137,15 +139,15 @@ Figure                         tt       ss       ff       ss_lowr
 =============================  =======  =======  =======  =======
 Unit current (uA)              50.0     39.6     62.1     52.3
 Bleed on hp and hn (uA)        2.69     2.01     3.64     2.57
-h1 step (uA)                   24.1     19.3     29.2     25.5
-h1 full scale (uA)             726      577      888      751
-Full scale in steps            30.1     29.9     30.4     29.5
-h1 tail VDS (V)                0.37     0.34     0.42     0.30
-h1 switch drop (V)             0.035    0.043    0.028    0.054
-h1 tail margin, 0.6 Vppd (mV)  184      135      257      77
-h1 tail margin, 0.9 Vppd (mV)  244      193      317      133
-h1 pair margin, 0.6 Vppd (mV)  655      642      648      649
-h1 current in hold (uA)        1.3      3.8      0.2      6.6
+h1 step (uA)                   23.7     18.6     29.9     23.9
+h1 full scale (uA)             714      555      908      704
+Full scale in steps            30.1     29.8     30.4     29.4
+h1 tail VDS (V)                0.37     0.34     0.42     0.31
+h1 switch drop (V)             0.035    0.042    0.029    0.051
+h1 tail margin, 0.6 Vppd (mV)  165      119      233      65
+h1 tail margin, 0.9 Vppd (mV)  224      177      293      120
+h1 pair margin, 0.6 Vppd (mV)  654      641      649      647
+h1 current in hold (uA)        1.2      3.6      0.2      5.8
 Offset step (uA)               7.8      5.7      10.4     7.6
 Offset +31 (uA)                232      168      313      222
 Offset −32, 31 steps (uA)      −232     −168     −313     −222
@@ -162,11 +164,36 @@ sinks nothing. Before, −32 drew 32 steps (−241 uA at tt) and −1 drew 63. T
 18 to 26 mV in series with the bit switches, and the tail of bit 4 keeps 97 mV over VDSAT at
 ss_lowr.
 
-The full scale is 29.5 to 30.4 steps instead of 31, because the tails lose a little current as the
+The full scale is 29.4 to 30.4 steps instead of 31, because the tails lose a little current as the
 summing node drops at high codes. Every step cell of a bit sees the same drain node, so this
-compresses the curve but cannot reverse a step. Note that the full scale is 0.93 (tt), 0.99 (ss),
-0.87 (ff) and 0.99 (ss_lowr) of the latch tail in ``benches/sizing/latch_gain.sp``, which is what
-stops a wider h1 step.
+compresses the curve but cannot reverse a step. The h1 rows are those of the 3.1/0.75 step. The
+h1 tail keeps 65 mV over VDSAT at ss_lowr with the 0.6 Vppd minimum clock, against 77 mV with the
+shorter step.
+
+``benches/sizing/dac_share.sp`` compares the top code with the latch tail while the latch tracks
+on a static 0.9 Vppd clock, with its inputs at 1.375 V and ``vbn`` from ``bias``. Above 1 the
+tracking latch could not balance, and the clocked latch keeps its threshold only through the
+sample pair's integration after the edge. Below, the share of the 3.1/0.75 step is set beside that
+of the 2.75/0.5 step it replaced. The crossings are ss at −40 C (ss_cold, 1.71 V, high R and C),
+tt at −40 C and 1.71 V (tt_cold), ff at −40 C and 1.71 V with low R and C (ff_cold_lowv), ff at
+−40 C with high R and C (ff_highrc), ff and tt at 100 C and 1.71 V (ff_hot_lowv, tt_hot) and ss
+at 100 C and 1.89 V (ss_hot_highv), run from a scratch header like the sign-off's.
+
+===============  ============  ============
+Corner           3.1/0.75      2.75/0.5
+===============  ============  ============
+tt               0.961         0.982
+ss               0.953         0.988
+ff               0.975         0.964
+ss_lowr          0.937         0.996
+ss_cold          1.009         0.943
+tt_cold          0.992         0.950
+ff_cold_lowv     0.975         0.954
+ff_highrc        0.995         0.955
+ff_hot_lowv      0.936         1.011
+tt_hot           0.945         1.001
+ss_hot_highv     0.956         1.000
+===============  ============  ============
 
 Tracking estimate
 -----------------
