@@ -43,6 +43,7 @@ LEVEL_DELAY = 50e-12
 LEVEL_EDGE = 60e-12
 READ_BEFORE_EDGE = 20e-12
 STEP = 10e-12
+# the unmeasured reset and level that open a segment
 SETTLE_CYCLES = 2
 RESET_BELOW = 40e-3
 # Cycles each level is held for in the top-only bench. At ss and -40 C, 2 and 4 cycles put the
@@ -630,11 +631,17 @@ def schedule(segments, closing=0, hold=AFTER_ZERO):
     threshold its last input was, and near the top h1 code at ss that memory is tens of
     millivolts, so a reset tied to the window let the coarse and fine passes disagree. closing
     adds that many resets after the last level at the end of each segment.
+
+    A segment opens with its first level after a reset, unmeasured, so that the first measured
+    level also follows a level near the threshold. After two resets in a row the CTLE overshoot
+    on the first level was larger, and at ss its decision fell up to 1.5 mV lower than those of
+    the next levels in every pass, so the model stage could not close the code in use.
     """
     plan = []
     cycle = 0
     for config, levels in segments:
-        cycles = [float(np.min(levels)) + hold.reset] * SETTLE_CYCLES
+        first = float(levels[0])
+        cycles = [first + hold.reset, first]
         for level in levels:
             cycles += [float(level) + hold.reset] + [float(level)] * hold.cycles
         cycles += [float(levels[-1]) + hold.reset] * closing

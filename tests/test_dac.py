@@ -586,14 +586,14 @@ def test_measured_only_refuses_a_record_that_does_not_alternate(record):
 def test_schedule_holds_each_level_after_a_zero():
     config = dac.Config("h1_31", h1=31)
     plan, cycles = dac.schedule([(config, (0.100, 0.110))], closing=1, hold=dac.Hold(-0.04, 3))
-    assert plan == [(config, 0, pytest.approx([0.06, 0.06, 0.06, 0.1, 0.1, 0.1, 0.07, 0.11, 0.11, 0.11, 0.07]))]
+    assert plan == [(config, 0, pytest.approx([0.06, 0.1, 0.06, 0.1, 0.1, 0.1, 0.07, 0.11, 0.11, 0.11, 0.07]))]
     assert cycles == 11
 
 
 def test_schedule_holds_each_level_after_a_one():
     config = dac.Config("h1_0")
     plan, cycles = dac.schedule([(config, (0.002, -0.001))], hold=dac.Hold(0.04, 4))
-    assert plan == [(config, 0, pytest.approx([0.039, 0.039, 0.042, 0.002, 0.002, 0.002, 0.002,
+    assert plan == [(config, 0, pytest.approx([0.042, 0.002, 0.042, 0.002, 0.002, 0.002, 0.002,
                                                0.039, -0.001, -0.001, -0.001, -0.001]))]
     assert cycles == 12
 
@@ -602,7 +602,7 @@ def test_schedule_default_is_the_full_bench_pattern():
     plan, _ = dac.schedule(SEGMENTS, closing=1)
     assert plan == dac.schedule(SEGMENTS, closing=1, hold=dac.Hold(-dac.RESET_BELOW, 1))[0]
     _, start, levels = plan[0]
-    assert levels == pytest.approx([-0.03, -0.03, -0.03, 0.01, -0.028, 0.012, -0.028])
+    assert levels == pytest.approx([-0.03, 0.01, -0.03, 0.01, -0.028, 0.012, -0.028])
 
 
 def test_held_deck_measures_the_last_cycle_of_each_hold():
@@ -1222,3 +1222,14 @@ def test_resolve_takes_the_fallback_on_the_side_seen(truth, tmp_path):
     if len(calls) == 2:
         side = 1 if truth < 20e-3 else 0
         assert tuple(records["h1_5"][1][0]) == dac.window_beside(window)[side]
+
+
+def test_every_measured_level_follows_a_level_and_a_reset():
+    plan, _ = dac.schedule(SEGMENTS, closing=1)
+    for config, start, cycles in plan:
+        measured = range(dac.SETTLE_CYCLES + 1, len(cycles) - 1, 2)
+        for index in measured:
+            assert cycles[index - 1] == pytest.approx(cycles[index] - dac.RESET_BELOW)
+            # two cycles back is a level of the segment, never a second reset
+            assert min(abs(cycles[index - 2] - level) for level in cycles[1::2]) < 1e-12
+            assert abs(cycles[index - 2] - cycles[index]) < dac.RESET_BELOW / 2
