@@ -46,11 +46,12 @@ STEP = 10e-12
 # the unmeasured reset and level that open a segment
 SETTLE_CYCLES = 2
 RESET_BELOW = 40e-3
-# Cycles each level is held for in the top-only bench. At ss and -40 C, 2 and 4 cycles put the
-# settled range from code 0 at 122.44 and 122.90 mV (267 and 537 cycles, 130 and 220 CPU s), and
-# 3 left code 0 after a 1 unbracketed (518 cycles, 217 CPU s), because from 3 on the cycle before
-# the measured one is near the threshold of every latch on the CTLE output at code 0, and the
-# level read moves by up to 1.7 mV with their decisions (4 failed so at tt, -40 C and 1.71 V).
+# Cycles each level is held for in the top-only bench. At ss and -40 C on the 2.75/0.5 h1 step,
+# 2 and 4 cycles put the settled range from code 0 at 122.44 and 122.90 mV (267 and 537 cycles,
+# 130 and 220 CPU s), and 3 left code 0 after a 1 unbracketed (518 cycles, 217 CPU s), because
+# from 3 on the cycle before the measured one is near the threshold of every latch on the CTLE
+# output at code 0, and the level read moves by up to 1.7 mV with their decisions (4 failed so at
+# tt, -40 C and 1.71 V).
 HELD_CYCLES = 2
 COARSE_LEVELS = 16
 ANCHOR_LOW = -0.16

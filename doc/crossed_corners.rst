@@ -496,3 +496,12 @@ minutes), and its before column is the README's results of commit 700ef86. The s
 lost about 22 ps because the clock converter gained some 20 ps more than the data converters,
 and they stay 116 ps over the 150 ps row. Neither the lane nor ``dac`` ran at the other corners
 after the mends.
+
+After the h1 step change
+------------------------
+
+The h1 step of ``latch_dac`` went from 2.75/0.5 to 3.1/0.75, whose share of the latch tail rises at
+−40 C (``doc/failures/dac.rst``). The top h1 code at the crossings, now measured for a settled
+input by ``dac_top``, is in ``doc/sizing/latch_dac.rst``, and ss at −40 C and tt at −40 C and
+1.71 V are rows of the sign-off (``h1_range_cold``, ``h1_range_cold_tt``). The other blocks'
+figures above were not run again, since the change touches only the DAC's h1 tails.

@@ -403,3 +403,22 @@ open until the CTLE offset trim is built.
        names the patterns; the README explains the two cell counts.
      - ``tests/test_logic_bench.py``, ``tests/test_lane_evaluate.py`` (unequal set-up and hold in
        both orders), the mission case's check of ``h1_first`` 0 and ``h1_last`` 31.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Settled top h1 code 122.4 mV (ss) and 124.0 mV (tt) at 1.71 V and −40 C, because the
+       2.75/0.5 step lost current against the tail when cold.
+     - medium
+     - A 3.1/0.75 h1 step.
+     - Rows ``h1_range_cold`` and ``h1_range_cold_tt``.

@@ -274,8 +274,23 @@ on the extracted core unless marked, and the full ``dac`` bench is the one that 
 
 The step kept is one 3.1/0.75 device. Its longer channel is less velocity-saturated than the
 0.5 um tail, so its current follows the mobility, which rises at −40 C. The top code draws 0.97 to
-1.01 of the tail at −40 C and 0.94 to 0.96 at 100 C (``doc/sizing/latch_dac.rst``). The full bench
-closed the top code at 160.6 mV at ss and 153.7 mV at ss_lowr, and the settled top code is
-134.7 mV at ff, 1.71 V and −40 C with low R and C, and 136.1 mV at ff, 1.89 V and −40 C with high R
-and C. At 3.0 um the cold crossings fell to 124.6 mV (tt, 1.71 V, −40 C), since the top of the
-curve is steep, so the step is no smaller.
+1.01 of the tail at −40 C and 0.94 to 0.96 at 100 C (``doc/sizing/latch_dac.rst``). In the
+clean-clone sign-off of be51d83 the ``dac`` bench gives 143.9, 160.2, 138.5 and 153.5 mV at the
+top code at tt, ss, ff and ss_lowr, and the settled rows 136.2 mV at ss and −40 C and 131.8 mV
+at tt, 1.71 V and −40 C. At 3.0 um the settled top code at tt, 1.71 V and −40 C fell to 124.6 mV,
+since the top of the curve is steep, so the step is no smaller.
+
+First level of a segment decided low at ss
+------------------------------------------
+
+The first clean-clone sign-off with the 3.1/0.75 step (commit 5010c94) stopped the model and lane
+benches at ss. The model stage's search for the h1 code in use (15) read 1001 over 65.7 to
+68.1 mV in six passes running, so its bracket stayed at 1.89 mV against the 1 mV it needs. The
+first level of each pass decided 1 although it was the lowest. A segment opened with two resets
+and then the first level's own reset, so that level came after three cycles 40 mV down, while
+every later level came after a level near the threshold and one reset. The CTLE overshoot on the
+first level was then larger, and the latch, which integrates the input before the clock edge
+where the level is read, saw more of it. A segment now opens with its first level after a reset,
+unmeasured, and every measured level has the same two cycles before it. The same search then
+closed at 66.92 mV at ss, and the full ``dac`` bench at ss and ss_lowr needed 1039 and 996 cycles
+where it had needed 1430 and 1066, with the top code within 0.5 mV of the earlier figures.

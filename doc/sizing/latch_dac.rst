@@ -102,7 +102,8 @@ code fell to about 122 mV there while it reached 171 to 175 mV at 100 C
 velocity-saturated, so its current follows the mobility, which rises at −40 C, more closely than
 the 0.5 um tail does. The top code then draws 0.97 to 1.01 of the latch tail at −40 C and 0.94 to
 0.96 at 100 C (table below), where the shorter step drew 0.94 to 0.96 and 0.99 to 1.01. The step is
-0.47 of a unit at tt. The top code's settled threshold at the crossings is in the last table of this section.
+0.47 of a unit at tt. Its share of the tail and the top code's settled threshold at the crossings are
+given at the end of the next section.
 The offset step was set at ss_lowr
 to about 1.5 mV with a 0.6 Vppd clock. Through ``ck_buf`` it is 1.14 to 1.26 mV, which leaves the
 trim residual near 0.6 mV and a range of at least ±35 mV.
@@ -195,6 +196,25 @@ tt_hot           0.945         1.001
 ss_hot_highv     0.956         1.000
 ===============  ============  ============
 
+The settled top code (``dac_top``: code 31 over code 0, each the mean of its thresholds after a 0
+and after a 1 with the level held two cycles, extracted core) is below. The ss_cold and tt_cold
+figures are the sign-off rows of the clean-clone run of be51d83, and the others come from the
+same bench on the code of be51d83, run once outside the sign-off from a scratch header. The
+2.75/0.5 step was measured at the two rows only, with ``signoff sim`` on the code before the step
+changed.
+
+===============  ============  ============
+Crossing         3.1/0.75      2.75/0.5
+===============  ============  ============
+ss_cold          136.2 mV      122.4 mV
+tt_cold          131.8 mV      124.0 mV
+ff_cold_lowv     134.7 mV      not run
+ff_highrc        136.1 mV      not run
+ff_hot_lowv      158.2 mV      not run
+tt_hot           156.8 mV      not run
+ss_hot_highv     165.2 mV      not run
+===============  ============  ============
+
 Tracking estimate
 -----------------
 
@@ -212,6 +232,10 @@ Offset code +1 (mV)        −2.17    −2.09    −2.28    −2.50
 
 Clocked thresholds
 ------------------
+
+The tables of this section were measured on the 2.75/0.5 h1 step that the 3.1/0.75 step
+replaced, and they show how the bench and the cell came to be. The present figures are in the
+README and the datasheet.
 
 ``python3 -m benches.dac --corner CORNER`` is the sign-off ``dac`` bench run locally. It clocks
 the latches as the lane does: the bench clock (1.6 GHz, 800 mVppd into 100 Ohm from 50 Ohm per
@@ -488,5 +512,5 @@ Latch at the crossing      33.1     32.4     34.4     32.9
 Latch while tracking       21.4     24.2     19.8     26.2
 =========================  =======  =======  =======  =======
 
-The h1 current at a code k is k steps (24 uA each at tt), and the offset current at a code c is
+The h1 current at a code k is k steps (23.7 uA each at tt), and the offset current at a code c is
 c steps for c ≥ 0 and −c − 1 steps for c < 0. At mid-scale h1 and a small positive offset a DAC draws about 0.4 mA at tt.
