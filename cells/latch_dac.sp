@@ -6,7 +6,7 @@
 * from mobility at -40 C, where the sample pair needs more current for the same threshold. The top
 * code draws 0.97 to 1.01 of the latch tail at -40 C and 0.94 to 0.96 at 100 C.
 xh0t th0 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=1 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ h1 step: 0.47 unit, 23.7 uA at tt, top code 132 mV at tt, 1.71 V and -40 C
-xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.30 V at ss_lowr
+xh0s sh h1_0 th0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch: 0.05 V drop, tail VDS 0.31 V at ss_lowr
 xh1t th1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=2 mult=2 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 2 cells
 xh1s sh h1_1 th1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 cells
 xh2t th2 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.75 m=4 mult=4 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 4 cells
