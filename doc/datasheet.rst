@@ -221,6 +221,16 @@ as one snapshot, so a read never mixes fields of different moments (``doc/logic.
 Training sequence
 =================
 
+Set CONTROL[0] only once the input common mode has settled, 10 ms after power-up with 100 nF
+coupling capacitors. Calibration with the input common mode still low trims the latches wrongly
+or fails. The pads take their common mode from ``vcm`` through the termination legs, and ``vcm``
+is fed from ``vdd`` through 11 kOhm and from ground through 25 kOhm, a source resistance of 7.6
+kOhm at tt and 9.6 kOhm at ss. With both capacitors charging in parallel the time constant is 1.5
+ms at tt, 1.2 ms at ff and 1.9 ms at ss (high poly resistance at 100 C), and 10 ms is five of the
+longest. These are worked by hand from the resistor lengths in ``cells/bias.sp`` and the poly
+resistance per corner in ``doc/sizing/bias.rst`` (Operating point, schematic), not simulated. The
+sequencer's own bias wait of 256 words is far shorter and does not cover it.
+
 After ``prst_n`` is released and the host sets CONTROL[0], the sequencer waits for the bias, then
 trims the four latches one after the other with the CTLE outputs shorted, waits for the host to
 start PRBS and set CONTROL[2], sweeps the h1 code over its 32 values and picks the centre of the

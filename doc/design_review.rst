@@ -422,3 +422,9 @@ Later findings
      - medium
      - A 3.1/0.75 h1 step.
      - Rows ``h1_range_cold`` and ``h1_range_cold_tt``.
+   * - F2
+     - Training started before the input common mode settles (1.9 ms time constant at ss)
+       calibrates wrongly or fails.
+     - medium
+     - Datasheet: set CONTROL[0] 10 ms after power-up.
+     - ``doc/datasheet.rst``, Training sequence.
