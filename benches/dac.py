@@ -642,7 +642,7 @@ def schedule(segments, closing=0, hold=AFTER_ZERO):
     cycle = 0
     for config, levels in segments:
         first = float(levels[0])
-        cycles = [first + hold.reset, first]
+        cycles = [first + hold.reset] + [first] * (SETTLE_CYCLES - 1)
         for level in levels:
             cycles += [float(level) + hold.reset] + [float(level)] * hold.cycles
         cycles += [float(levels[-1]) + hold.reset] * closing
@@ -1169,7 +1169,6 @@ def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKE
     codes = [Config("h1_0"), Config(f"h1_{H1_TOP}", h1=H1_TOP)]
     histories = {"after_zero": -RESET_BELOW, "after_one": RESET_BELOW}
     costs = []
-    before = cpu_seconds()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {}
         for history, reset in histories.items():
@@ -1186,7 +1185,6 @@ def top_only(netlist_path, netlist_text, header_text, vdd, folder, workers=WORKE
             found[history][name] = job.result()[name]
     figures = settled_figures(found["after_zero"], found["after_one"])
     figures["cycles"] = sum(cost["cycles"] for cost in costs)
-    figures["cpu_s"] = cpu_seconds() - before
     return figures
 
 
